@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# spice.py   ngspice runs for command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = {
+    "tt": ("tt", 0.700, 25, 1.0, 1.0),
+    "ss": ("ss", 0.665, 125, 1.2, 1.2),
+    "ff": ("ff", 0.735, -40, 0.8, 0.8),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Header and cells
+# ------------------------------------------------------------------------------
+
+def header():
+    """The corner's models and parameters: signoff's header, or a typical one for hand runs."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given:
+        return Path(given).read_text()
+    process, vdd, temp, rscale, cscale = CORNERS[os.environ.get("HOYDA_CORNER", "tt")]
+    vdd = float(os.environ.get("HOYDA_VDD", vdd))
+    temp = float(os.environ.get("HOYDA_TEMP", temp))
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return "\n".join([
+        f".include {pdk}/asap7/models/ngspice/7nm_{process.upper()}.pm",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param rscale={rscale} cscale={cscale} wscale=1.0",
+    ]) + "\n"
+
+
+PARENTS = ("dcc_asmd", "delay_line", "hoyda_core")
+SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*")
+
+
+def _subcircuits(paths):
+    """Subcircuit texts by name, and the lines that stand outside any subcircuit."""
+    found, outside = {}, []
+    for path in paths:
+        text = path.read_text()
+        for match in SUBCKT.finditer(text):
+            found[match[1].lower()] = match[0]
+        outside.append(SUBCKT.sub("", text))
+    return found, outside
+
+
+def cells():
+    """The blocks' schematics: signoff's netlist of the leaves with the parents, or every file in
+    analog/ for hand runs. HOYDA_BEHAVIOURAL takes blocks from analog/behavioural instead: a
+    comma list of names, 'all', or 'missing' for those with no transistor file yet."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        parents = [ROOT / "analog" / f"{name}.sp" for name in PARENTS]
+        return "\n".join([Path(given).read_text(), *(path.read_text() for path in parents if path.exists())])
+    transistor, outside = _subcircuits(sorted((ROOT / "analog").glob("*.sp")))
+    chosen = os.environ.get("HOYDA_BEHAVIOURAL", "")
+    if not chosen:
+        return "\n".join([*outside, *transistor.values()])
+    behavioural, models = _subcircuits(sorted((ROOT / "analog" / "behavioural").glob("*.sp")))
+    names = {name.strip().lower() for name in chosen.split(",")}
+    pick = dict(transistor)
+    for name, text in behavioural.items():
+        if "all" in names or name in names or ("missing" in names and name not in transistor):
+            pick[name] = text
+    return "\n".join([*outside, *models, *pick.values()])
+
+
+def corner_value(name, default):
+    """A corner parameter as signoff passes it to a command bench, or a hand run's override."""
+    return float(os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"HOYDA_{name.upper()}", default)))
+
+
+def with_mismatch(netlist, sigma_volts=0.010):
+    """Every transistor gets its own threshold offset, drawn from the deck's seed."""
+    device = re.compile(r"(?im)^(n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+\b.*)$")
+    return device.sub(lambda match: f"{match[1]} delvtrand={{agauss(0,{sigma_volts},1)}}", netlist)
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
+    """Write header, cells and body into one deck, run it, and return the log.
+
+    The body's control block prints 'tend = ...' after each transient and echoes
+    run_complete last, because ngspice can stop a transient early and still exit 0.
+    """
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = cells()
+    lines = [f"{name}", header()]
+    if seed is not None:
+        netlist = with_mismatch(netlist)
+        lines.append(f".option seed={seed}")
+    lines += [netlist, body, ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                             r"Unable to open|Too (few|many) parameters|no such vector", line)]
+    if done.returncode != 0 or problems:
+        raise SimulationError(f"{deck} failed: {problems[0] if problems else 'exit code ' + str(done.returncode)}")
+    if "run_complete" not in log:
+        raise SimulationError(f"{deck} did not reach the end of its analysis")
+    if tstop is not None:
+        ends = [float(value) for value in re.findall(r"(?im)^\s*tend\s*=\s*(\S+)", log)]
+        if not ends or min(ends) < 0.999 * tstop:
+            raise SimulationError(f"{deck} stopped its transient before {tstop:g} s")
+    return log
+
+
+def measured(log, name):
+    """A value printed by a .meas or print line as 'name = number'."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise SimulationError(f"the log holds no value for {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise SimulationError(f"{name} is not a number: {found[-1]}") from None
