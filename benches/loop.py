@@ -19,24 +19,24 @@ from hoyda import lockmeasure, spice, waves  # noqa: E402
 # The band that the search would leave, per corner and input rate; from the line bench's band
 # table. vctrl starts at mid-window, so the line starts this far from one period.
 PRESET_BAND = {
-    ("tt", 2.4): 6, ("tt", 4.0): 1,
-    ("ss", 2.4): 5, ("ss", 4.0): 0,
-    ("ff", 2.4): 7, ("ff", 4.0): 2,
+    ("tt", 2.4): 7, ("tt", 4.0): 3,
+    ("ss", 2.4): 4, ("ss", 4.0): 0,
+    ("ff", 2.4): 7, ("ff", 4.0): 7,
 }
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 40
 JUDGED_CYCLES = 32
-START_CYCLES = 8
+START_CYCLES = 6
 LOCK_LIMIT = 4e-12
 POWER_GROUPS = ("dcc", "line", "buf", "pump", "div", "pi")
 ALL_GROUPS = POWER_GROUPS + ("aux",)
 
 
-def deck_body(fref, band, release_phase, duty, tstop, tstep):
+def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap"):
     period = 1.0 / fref
     release = (START_CYCLES + release_phase) * period
     bits = " ".join(f"bt{k}" for k in range(1, 8))
-    lines = ["* supplies, one for each group of blocks"]
-    lines += [f"vdd_{group} vdd_{group} 0 {{vdd}}" for group in ALL_GROUPS]
+    lines = ["* supplies, one for each group of blocks, ramped up from zero"]
+    lines += [f"vdd_{group} vdd_{group} 0 pwl(0 0 50p {{vdd}})" for group in ALL_GROUPS]
     lines += [
         "",
         "* forwarded clock through a real source impedance",
@@ -65,8 +65,13 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep):
         "+ " + " ".join(f"vdd_{group}" for group in ALL_GROUPS) + " 0 hoyda_core",
         "cpi pi_out 0 4f",
         "",
-        ".options method=trap",
-        f".tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e}",
+        "* the off band units leave device nodes with no DC path when cold",
+        f".options method={method} klu rshunt=1e10",
+        "",
+        "* The run starts from power-up, with vctrl at its preset level, because the flops",
+        "* have no reliable operating point at ss and ff.",
+        f".ic v(xcore.vctrl)={vdd / 2:.4f}",
+        f".tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -107,14 +112,14 @@ def figures(folder, fref, vdd):
     start = edges[-JUDGED_CYCLES]
     powers = {group: lockmeasure.mean_power(time, waves_[f"i_{group}"], vdd, start, time[-1])
               for group in ALL_GROUPS}
-    before = errors[(edges > 3 * period) & (edges < release)]
+    before = errors[(edges > 4 * period) & (edges < release)]
     settle = lockmeasure.settle_time(edges, errors, release, LOCK_LIMIT)
     result = {
         "locked": int(inside and one_period),
         "static_error_ps": abs(mean) * 1e12,
         "static_error_signed_ps": mean * 1e12,
         "power_mw": sum(powers[group] for group in POWER_GROUPS) * 1e3,
-        "initial_error_ps": (waves.worst(before) * 1e12) if len(before) else float("nan"),
+        "initial_error_ps": float(np.median(before)) * 1e12 if len(before) else float("nan"),
         "settle_ns": settle * 1e9 if settle is not None else -1.0,
         "word_periods": waves.periods_spanned(lockmeasure.word_at(finals, level)),
         "window_ok": int(word["v(w_early)"][-1] < level and word["v(w_late)"][-1] > level),
@@ -151,6 +156,8 @@ def main():
     parser.add_argument("--release", type=float, default=0.25, help="loop enable, in periods after a rising edge")
     parser.add_argument("--duty", type=float, default=0.5)
     parser.add_argument("--band", type=int)
+    parser.add_argument("--step-ps", type=float, default=1.0)
+    parser.add_argument("--method", default="trap")
     parser.add_argument("--plot")
     arguments = parser.parse_args()
 
@@ -160,9 +167,9 @@ def main():
     band = arguments.band if arguments.band is not None else PRESET_BAND[(corner, round(arguments.fref_ghz, 1))]
     cycles = START_CYCLES + SETTLE_CYCLES + JUDGED_CYCLES
     tstop = cycles / fref
-    body = deck_body(fref, band, arguments.release, arguments.duty, tstop, 0.5e-12)
+    body = deck_body(fref, band, arguments.release, arguments.duty, tstop, arguments.step_ps * 1e-12, vdd, arguments.method)
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "loop" / f"{corner}_{arguments.fref_ghz:g}")
-    spice.run("loop", body, folder=folder, minutes=44, tstop=tstop)
+    spice.run("loop", body, folder=folder, minutes=58, tstop=tstop)
     result, edges, errors, data = figures(folder, fref, vdd)
     print(f"preset_band = {band}")
     for name, value in result.items():

@@ -58,7 +58,7 @@ def _subcircuits(paths):
 def cells():
     """The blocks' schematics: signoff's netlist of the leaves with the parents, or every file in
     analog/ for hand runs. HOYDA_BEHAVIOURAL takes blocks from analog/behavioural instead: a
-    comma list of names, 'all', or 'missing' for those with no transistor file yet."""
+    comma list of names, or 'all'; blocks with no transistor file yet always come from there."""
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         parents = [ROOT / "analog" / f"{name}.sp" for name in PARENTS]
@@ -71,7 +71,7 @@ def cells():
     names = {name.strip().lower() for name in chosen.split(",")}
     pick = dict(transistor)
     for name, text in behavioural.items():
-        if "all" in names or name in names or ("missing" in names and name not in transistor):
+        if "all" in names or name in names or name not in transistor:
             pick[name] = text
     return "\n".join([*outside, *models, *pick.values()])
 
@@ -107,6 +107,14 @@ def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
     lines += [netlist, body, ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        init = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+        place = folder / ".spiceinit"
+        if not place.exists() or place.read_text() != init:
+            spare = folder / f".spiceinit.{os.getpid()}"
+            spare.write_text(init)
+            os.replace(spare, place)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)

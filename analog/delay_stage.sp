@@ -1,0 +1,56 @@
+* ------------------------------------------------------------------------------
+* delay_stage.sp   current-starved inverting delay stage with band load
+* ------------------------------------------------------------------------------
+
+.subckt delay_stage in out bt1 bt2 bt3 bt4 bt5 bt6 bt7 vbn vbp vdd vss
+
+* starved inverter
+Nps1 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver, one of four lines for matching
+Nps2 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver
+Nps3 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver
+Nps4 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver
+Npsw out in  np  vdd pmos_lvt l=20n nfin=10   $ wider than the n switch to even rise and fall in band 0
+Nnsw out in  nn  vss nmos_lvt l=20n nfin=8    $ stiff switch so the starvers set the current
+Nns1 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver, one of four lines for matching
+Nns2 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
+Nns3 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
+Nns4 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
+
+* band units
+* Each unit is a gate load on the output. Its channel node is grounded by the switch
+* when bt_k is high and lifted to vdd by the release device when bt_k is low, so no
+* node is left to leakage (a floating unit node stops ngspice finding an operating point).
+Ncap1 x1 out x1 vss nmos_lvt l=40n nfin=3     $ unit load, one band step
+Nsw1  x1 bt1 vss vss nmos_lvt l=20n nfin=1    $ grounds the channel, unit in
+Nrl1  x1 bt1 vdd vdd pmos_lvt l=20n nfin=1    $ lifts the channel, unit out
+Ncap2 x2 out x2 vss nmos_lvt l=40n nfin=3     $ unit load
+Nsw2  x2 bt2 vss vss nmos_lvt l=20n nfin=1    $ unit in
+Nrl2  x2 bt2 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Ncap3 x3 out x3 vss nmos_lvt l=40n nfin=3     $ unit load
+Nsw3  x3 bt3 vss vss nmos_lvt l=20n nfin=1    $ unit in
+Nrl3  x3 bt3 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Ncap4 x4 out x4 vss nmos_lvt l=40n nfin=3     $ unit load
+Nsw4  x4 bt4 vss vss nmos_lvt l=20n nfin=1    $ unit in
+Nrl4  x4 bt4 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Ncap5 x5 out x5 vss nmos_lvt l=40n nfin=3     $ unit load
+Nsw5  x5 bt5 vss vss nmos_lvt l=20n nfin=1    $ unit in
+Nrl5  x5 bt5 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Ncap6 x6 out x6 vss nmos_lvt l=40n nfin=3     $ unit load
+Nsw6  x6 bt6 vss vss nmos_lvt l=20n nfin=1    $ unit in
+Nrl6  x6 bt6 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Ncap7 x7 out x7 vss nmos_lvt l=40n nfin=3     $ unit load
+Nsw7  x7 bt7 vss vss nmos_lvt l=20n nfin=1    $ unit in
+Nrl7  x7 bt7 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+
+* local nets
+Cnp np vss {0.15f*wscale}
+Cnn nn vss {0.15f*wscale}
+Cx1 x1 vss {0.15f*wscale}
+Cx2 x2 vss {0.15f*wscale}
+Cx3 x3 vss {0.15f*wscale}
+Cx4 x4 vss {0.15f*wscale}
+Cx5 x5 vss {0.15f*wscale}
+Cx6 x6 vss {0.15f*wscale}
+Cx7 x7 vss {0.15f*wscale}
+
+.ends delay_stage

@@ -1,0 +1,20 @@
+* ------------------------------------------------------------------------------
+* phase_buffer.sp   non-inverting buffer driving one distribution wire
+* ------------------------------------------------------------------------------
+
+.subckt phase_buffer in out vdd vss
+
+* input inverter
+Nn1 mid in vss vss nmos_lvt l=20n nfin=1    $ small tap load, split in two lines for matching
+Nn2 mid in vss vss nmos_lvt l=20n nfin=1    $ second line
+Np1 mid in vdd vdd pmos_lvt l=20n nfin=1    $ small tap load
+Np2 mid in vdd vdd pmos_lvt l=20n nfin=1    $ second line
+
+* wire driver
+Nn3 out mid vss vss nmos_lvt l=20n nfin=8     $ drives 30 fF of wire and four 2 fF inputs
+Np3 out mid vdd vdd pmos_lvt l=20n nfin=10    $ matches the n side drive
+
+* local nets
+Cmid mid vss {0.15f*wscale}
+
+.ends phase_buffer

@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------------------
+# test_line.py   range, overlap and band move figures of the line bench
+# ------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "line.py"
+spec = importlib.util.spec_from_file_location("line_bench", BENCH)
+line = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(line)
+
+
+def made_up_table(step=1.1, ratio=2.0):
+    """Band b spans 1/(200 ps * step^b) at the top of the window to ratio times slower at the
+    bottom, with 20% and 80% points on a straight line in delay."""
+    table = {}
+    for band in range(8):
+        fast = 200e-12 * step ** band
+        slow = fast * ratio
+        table[band] = {0: slow, 20: slow + 0.2 * (fast - slow), 80: slow + 0.8 * (fast - slow), 100: fast}
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Known answer
+# ------------------------------------------------------------------------------
+
+def test_range_and_overlap_known_answer():
+    figures = line.range_figures(made_up_table())
+    assert figures["fmax_ghz"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["fmin_ghz"] == pytest.approx(1 / (0.2 * 1.1 ** 7 * 2.0), rel=1e-9)
+    # every adjacent pair: band b+1 spans [f/2.2, f/1.1] against band b [f/2, f]
+    shared = 1 / 1.1 - 1 / 2.0
+    narrower = 1 / 1.1 - 1 / 2.2
+    assert figures["overlap_pct"] == pytest.approx(100 * shared / narrower, rel=1e-9)
+
+
+def test_swapped_band_order_changes_the_ends():
+    table = made_up_table()
+    swapped = {band: table[7 - band] for band in range(8)}
+    figures = line.range_figures(swapped)
+    assert figures["fmax_ghz"] != pytest.approx(5.0, rel=1e-3)
+    assert figures["fmin_ghz"] == pytest.approx(1 / (0.2 * 2.0), rel=1e-9)
+
+
+def test_least_overlap_is_picked_in_both_orders():
+    table = made_up_table()
+    for gap_band in (1, 5):
+        uneven = {band: dict(points) for band, points in table.items()}
+        for point in uneven[gap_band + 1]:
+            uneven[gap_band + 1][point] *= 1.3
+        # the slowed band tops at f/1.43 against f/2 for the band above, and is the narrower
+        top = 1 / (1.1 * 1.3)
+        pair = 100 * (top - 1 / 2.0) / (top - top / 2.0)
+        assert line.range_figures(uneven)["overlap_pct"] == pytest.approx(pair, rel=1e-9)
+
+
+def test_band_move_at_the_slow_end():
+    move = line.band_move_ps(made_up_table(step=1.08))
+    assert move == pytest.approx(0.08 * 1e12 / 2.4e9 / 8, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Gaps and bad input
+# ------------------------------------------------------------------------------
+
+def test_bands_with_a_gap_give_negative_overlap():
+    figures = line.range_figures(made_up_table(step=2.5, ratio=2.0))
+    assert figures["overlap_pct"] < 0
+    # band b+1 tops at f/2.5, band b bottoms at f/2: gap of 0.1 f over the narrower span f/2.5
+    assert figures["overlap_pct"] == pytest.approx(100 * (1 / 2.5 - 1 / 2.0) / (1 / 2.5 - 1 / 5.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("spoil", ["missing band", "missing point", "zero", "nan", "text", "upside down"])
+def test_bad_tables_raise(spoil):
+    table = made_up_table()
+    if spoil == "missing band":
+        del table[4]
+    elif spoil == "missing point":
+        del table[2][80]
+    elif spoil == "zero":
+        table[3][20] = 0.0
+    elif spoil == "nan":
+        table[6][100] = float("nan")
+    elif spoil == "text":
+        table[0][0] = "412p"
+    else:
+        table[5][0], table[5][100] = table[5][100], table[5][0]
+    with pytest.raises(line.TableError):
+        line.range_figures(table)
+
+
+def test_header_without_supply_raises():
+    with pytest.raises(line.spice.SimulationError):
+        line.supply(".temp 25\n.param rscale=1\n")
+    assert line.supply(".temp 25\n.param vdd=0.665\n") == pytest.approx(0.665)
