@@ -134,13 +134,18 @@ def figures(folder, fref, vdd):
 
 
 def plot(path, edges, errors, data, fref):
+    period = 1.0 / fref
+    shown = edges > 4 * period
+    release = (START_CYCLES + 0.5) * period
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=100)
     top.plot(data["time"] * 1e9, data["vctrl"], lw=1)
     top.set_ylabel("vctrl (V)")
-    bottom.plot(edges * 1e9, errors * 1e12, ".", ms=3)
+    for axis in (top, bottom):
+        axis.axvline(release * 1e9, color="grey", lw=0.6, ls="--")
+    bottom.plot(edges[shown] * 1e9, errors[shown] * 1e12, ".", ms=3)
     bottom.axhline(4, color="grey", lw=0.6)
     bottom.axhline(-4, color="grey", lw=0.6)
     bottom.set_ylabel("tap 8 - tap 0 - T (ps)")
@@ -159,6 +164,7 @@ def main():
     parser.add_argument("--step-ps", type=float, default=1.0)
     parser.add_argument("--method", default="trap")
     parser.add_argument("--plot")
+    parser.add_argument("--replot", help="draw the plot again from the waveforms of an earlier run folder")
     arguments = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", os.environ.get("HOYDA_CORNER", "tt"))
@@ -169,7 +175,10 @@ def main():
     tstop = cycles / fref
     body = deck_body(fref, band, arguments.release, arguments.duty, tstop, arguments.step_ps * 1e-12, vdd, arguments.method)
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "loop" / f"{corner}_{arguments.fref_ghz:g}")
-    spice.run("loop", body, folder=folder, minutes=58, tstop=tstop)
+    if arguments.replot:
+        folder = Path(arguments.replot)
+    else:
+        spice.run("loop", body, folder=folder, minutes=58, tstop=tstop)
     result, edges, errors, data = figures(folder, fref, vdd)
     print(f"preset_band = {band}")
     for name, value in result.items():
