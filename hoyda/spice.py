@@ -82,9 +82,11 @@ def corner_value(name, default):
 
 
 def with_mismatch(netlist, sigma_volts=0.010):
-    """Every transistor gets its own threshold offset, drawn from the deck's seed."""
-    device = re.compile(r"(?im)^(n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+\b.*)$")
-    return device.sub(lambda match: f"{match[1]} delvtrand={{agauss(0,{sigma_volts},1)}}", netlist)
+    """Every transistor gets its own threshold offset, drawn from the deck's seed. The offset
+    goes ahead of an inline comment, which ngspice would otherwise swallow it into."""
+    device = re.compile(r"(?im)^(n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+\b[^$;\n]*?)(\s*(?:\s\$|;).*)?$")
+    offset = f" delvtrand={{agauss(0,{sigma_volts},1)}}"
+    return device.sub(lambda match: match[1] + offset + (match[2] or ""), netlist)
 
 
 # ------------------------------------------------------------------------------
