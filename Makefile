@@ -37,7 +37,7 @@ plots: venv
 # loop enable released at three instants over one period, tt 4.0 GHz
 release-sweep: venv
 	for phase in 0.1 0.45 0.8; do \
-	  $(PYTHON) benches/loop.py --fref-ghz 4.0 --release $$phase | sed "s/^/release $$phase: /"; \
+	  SIGNOFF_DIR=build/loop/release_$$phase $(PYTHON) benches/loop.py --fref-ghz 4.0 --step-ps 2 --release $$phase | sed "s/^/release $$phase: /"; \
 	done
 
 # closed loop on behavioural blocks, for development only

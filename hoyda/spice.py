@@ -93,6 +93,17 @@ def with_mismatch(netlist, sigma_volts=0.010):
 # Running
 # ------------------------------------------------------------------------------
 
+def deck_text(name, body, head, netlist, seed=None):
+    """One deck of title, header, cells and body. ngspice keeps the first seed option it
+    reads, so a seed of the header gives way to the bench's own."""
+    if seed is not None:
+        head = re.sub(r"(?im)^(\.options?\b.*?)\s+seed\s*=\s*\S+", r"\1", head)
+        head = re.sub(r"(?im)^\.options?[ \t]*\n", "", head)
+        head = f".option seed={seed}\n{head}"
+        netlist = with_mismatch(netlist)
+    return "\n".join([name, head, netlist, body, ".end"]) + "\n"
+
+
 def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
     """Write header, cells and body into one deck, run it, and return the log.
 
@@ -101,14 +112,8 @@ def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
     """
     folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = cells()
-    lines = [f"{name}", header()]
-    if seed is not None:
-        netlist = with_mismatch(netlist)
-        lines.append(f".option seed={seed}")
-    lines += [netlist, body, ".end"]
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
+    deck.write_text(deck_text(name, body, header(), cells(), seed))
     if not os.environ.get("SPICE_USERINIT_DIR"):
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         init = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"

@@ -33,3 +33,18 @@ def test_measured_reads_the_last_value():
 def test_measured_fails_on_a_missing_or_garbled_value(log):
     with pytest.raises(spice.SimulationError):
         spice.measured(log, "x")
+
+
+def test_bench_seed_comes_before_and_replaces_the_header_seed():
+    head = ".include models.pm\n.option seed=1 reltol=1e-4\n.temp 25\n"
+    deck = spice.deck_text("t", ".tran 1p 1n", head, "Nn1 a b c d nmos_lvt nfin=1\n", seed=5)
+    options = [line for line in deck.splitlines() if line.lower().startswith(".option")]
+    assert options[0] == ".option seed=5"
+    assert all("seed=1" not in line for line in options)
+    assert "reltol=1e-4" in deck and "delvtrand" in deck
+
+
+def test_no_seed_leaves_header_and_devices_alone():
+    head = ".option seed=1\n"
+    deck = spice.deck_text("t", "", head, "Nn1 a b c d nmos_lvt nfin=1\n")
+    assert ".option seed=1" in deck and "delvtrand" not in deck
