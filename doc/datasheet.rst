@@ -112,14 +112,168 @@ drift tracking belong to the logic, which is not built yet.
 4 Results
 =========
 
-The table gives the figures of every row measured so far, from the schematic.
+The table below gives every figure measured so far. Run A is ``bash .ci/run`` in a fresh
+clone of commit bdc6691 on 2026-12-20, whose sign-off run holds every corner. Its dcc bench
+drew the same mismatch sample for every seed, because ngspice kept the header's seed, so its
+duty figures stand for one draw. The bench's seed now comes first, and run B
+(``benches/dcc.py --duties 50 --seeds 1 2`` at tt) shows the spread that follows. The ff loop
+figures are from the loop bench run by hand at ff, the same deck that run A runs. Ranges give
+the least and greatest over the temperature and supply ends at each corner.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench, run
+   * - Lowest lockable frequency, band 7 at 0.2 V
+     - at most 2.4 GHz
+     - 1.46 to 1.60
+     - 1.28 to 1.43
+     - 1.61 to 1.76
+     - line, A
+   * - Highest lockable frequency, band 0 at VDD - 0.2 V
+     - at least 4.0 GHz
+     - 5.33 to 7.42
+     - 4.64 to 6.48
+     - 6.04 to 8.40
+     - line, A
+   * - Least adjacent-band overlap
+     - at least 10%
+     - 95.6%
+     - 96.3%
+     - 94.6%
+     - line, A
+   * - Largest one-stage band move at 2.4 GHz
+     - at most 5 ps
+     - 4.00 ps
+     - 3.50 ps
+     - 4.72 ps
+     - line, A
+   * - Corrected duty, least and greatest, one mismatch draw
+     - 48 to 52%
+     - 46.6 / 50.5%
+     - 40.7 / 49.2%
+     - 46.6 / 50.6%
+     - dcc, A (not met)
+   * - Corrected duty at 50% input, seeds 1 and 2
+     - 48 to 52%
+     - 47.4 / 54.0%
+     - 
+     - 
+     - dcc, B (not met)
+   * - Corrector power with inbuf
+     - 0.60 mW budget
+     - 0.44 mW
+     - 0.34 mW
+     - 0.65 mW
+     - dcc, A
+   * - Interpolator least and greatest step
+     - above 0, at most 4 ps
+     - 1.83 / 2.36 ps
+     - 1.87 / 2.38 ps
+     - 1.85 / 2.35 ps
+     - interp, A
+   * - Loop locked at 2.4 and 4.0 GHz
+     - 1
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - loop, A (ff by hand)
+   * - Static phase error at 2.4 / 4.0 GHz
+     - at most 4 ps
+     - 0.31 / 0.40 ps
+     - 0.10 / 1.89 ps
+     - 1.50 / 0.62 ps
+     - loop, A (ff by hand)
+   * - Initial phase error at 2.4 / 4.0 GHz
+     - at least 20 ps
+     - -58 / +39 ps
+     - -30 / +57 ps
+     - -122 / +43 ps
+     - loop, A (ff by hand)
+   * - Time to settle within 4 ps at 2.4 / 4.0 GHz
+     - 
+     - 7.9 / 6.0 ns
+     - 7.5 / 9.8 ns
+     - 9.1 / 3.8 ns
+     - loop, A (ff by hand)
+   * - Detector reset pulse in lock at 2.4 / 4.0 GHz
+     - under 30 ps at ss
+     - 20.3 / 20.1 ps
+     - 27.0 / 27.1 ps
+     - 15.5 / 15.5 ps
+     - loop, A (ff by hand)
+   * - Power at 4.0 GHz, locked
+     - at most 3 mW
+     - 1.23 mW
+     - 0.96 mW
+     - 1.63 mW
+     - loop, A (ff by hand)
+   * - Pump up and down mismatch over the window
+     - at most 10%
+     - 2.33%
+     - 5.27%
+     - 1.76%
+     - pump, A
+   * - Pump balance point (tap 8 late for zero net charge)
+     - 
+     - -0.91 ps
+     - -0.87 ps
+     - -1.63 ps
+     - pump, A
+   * - Pump current at 4.0 / 2.4 GHz
+     - 
+     - 19.0 / 12.3 uA
+     - 20.4 / 13.4 uA
+     - 18.2 / 11.8 uA
+     - pump, A
+   * - Divider count errors at 2.4 and 4.0 GHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - divider, A
 
 5 Run table
 ===========
 
-RUN_TABLE
+Run A took about 100 minutes of wall time on 8 cores, with other runs sharing the machine
+for part of it. One device evaluation of BSIM-CMG through OSDI costs about 9.5 us here,
+measured with ``rusage`` on 2 ns of the whole-core deck (1604 transistors, 15 ms for each Newton
+iteration). The table gives the wall time of each bench at tt in run A, with the machine fully
+loaded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at each corner
+     - Wall time at tt
+   * - line
+     - 4 (temperature and supply ends), 8 decks each
+     - 5.3 minutes a point
+   * - dcc
+     - 1, 25 decks (3 duties, 8 seeds, 1 without mismatch), plus the doubled-wire study
+     - 26 minutes
+   * - interp
+     - 1, 128 codes in chunks
+     - 7.7 minutes
+   * - pump
+     - 1
+     - 11 minutes
+   * - divider
+     - 2 (2.4 and 4.0 GHz)
+     - 1.5 minutes a point
+   * - loop
+     - 2 (2.4 and 4.0 GHz), plus the doubled-wire study
+     - 31 minutes at 2.4 GHz, 22 minutes at 4.0 GHz
+
+The loop at 2.4 GHz runs over the 30 minutes a corner that the specification allows before the
+split runs take its place, and the split runs are not built yet.
 
 6 Open items
 ============

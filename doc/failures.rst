@@ -174,3 +174,26 @@ Figures come from the schematic at the corner named.
 
 6.2 Scratch runs of two corners shared one input file. Every bench builds its own inputs per
    run.
+
+6.3 The mismatch offset was appended after each device's inline comment, where ngspice read it
+   as part of the comment, so no bench drew any mismatch. The offset now goes ahead of the
+   comment, and a test holds it there.
+
+6.4 With the offset in place, every seed still drew the same sample under sign-off, because
+   ngspice keeps the first seed option it reads and the header's came first. The bench's own
+   seed now replaces the header's, and a test holds that too. Run A of the datasheet predates
+   this fix.
+
+7 Whole loop
+============
+
+7.1 The whole-core deck found no operating point at ss (transient operating point failed). The
+   loop run now starts from power-up, with the supplies ramped from zero over 50 ps and vctrl
+   set to its preset level.
+
+7.2 With a 2 ps largest step the ff run stopped with a time step too small near 0.47 and 1.36
+   ns, under both trapezoidal and Gear integration. A 1 ps largest step runs clean at every
+   corner, and moved the tt static error by 0.07 ps against 2 ps.
+
+7.3 The pump reference took about 35 ns to start, longer than the whole loop run (3.10). The
+   loop now settles a 40 ps start in 24 cycles at tt 4.0 GHz.

@@ -21,7 +21,26 @@ The table gives the figures of the specification's rows measured so far. Each is
 schematic (transistors, no extraction) and names the run that made it. The datasheet,
 `doc/datasheet.rst`, holds the full tables and the run times.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.46 to 1.60 | 1.28 to 1.43 | 1.61 to 1.76 | line bench, both temperature and supply ends, CI run A |
+| Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.33 to 7.42 | 4.64 to 6.48 | 6.04 to 8.40 | line bench, CI run A |
+| Least adjacent-band overlap (%) | at least 10 | 95.6 | 96.3 | 94.6 | line bench, CI run A |
+| Corrected duty, least and greatest (%) | 48 to 52 | 46.6 / 50.5 | 40.7 / 49.2 | 46.6 / 50.6 | dcc bench, one mismatch draw, CI run A (not met) |
+| Corrected duty at 50% input, seeds 1 and 2 (%) | 48 to 52 | 47.4 / 54.0 | | | dcc bench, run B (not met) |
+| Interpolator least and greatest step (ps) | above 0, at most 4 | 1.83 / 2.36 | 1.87 / 2.38 | 1.85 / 2.35 | interp bench, CI run A |
+| Loop locked at 2.4 and 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop bench, CI run A |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.31 / 0.40 | 0.10 / 1.89 | 1.50 / 0.62 | loop bench, CI run A |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.23 | | | loop bench, CI run A |
+| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | pump bench, CI run A |
+| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | divider bench, CI run A |
+
+Run A is `bash .ci/run` in a fresh clone of commit bdc6691 on this machine (`signoff run
+signoff/hoyda.toml`, every corner). Its dcc bench drew the same mismatch sample for every seed,
+because ngspice kept the header's seed; the bench's own seed now comes first. Run B is
+`.venv/bin/python benches/dcc.py --duties 50 --seeds 1 2` at tt after that change. The ff loop
+figures are from the same bench run by hand (`HOYDA_CORNER=ff .venv/bin/python benches/loop.py
+--fref-ghz 2.4` and `4.0`).
 
 Rows not met and parts not built yet stand in `signoff/pending`, which CI prints.
 
