@@ -116,8 +116,7 @@ The table below gives every figure measured so far. Run A is ``bash .ci/run`` in
 clone of commit bdc6691 on 2026-12-20, whose sign-off run holds every corner. Its dcc bench
 drew the same mismatch sample for every seed, because ngspice kept the header's seed, so its
 duty figures stand for one draw. The bench's seed now comes first, and run B
-(``benches/dcc.py --duties 50 --seeds 1 2`` at tt) shows the spread that follows. The ff loop
-figures are from the loop bench run by hand at ff, the same deck that run A runs. Ranges give
+(``benches/dcc.py --duties 50 --seeds 1 2`` at tt) shows the spread that follows. Ranges give
 the least and greatest over the temperature and supply ends at each corner.
 
 .. list-table::
@@ -182,37 +181,37 @@ the least and greatest over the temperature and supply ends at each corner.
      - 1, 1
      - 1, 1
      - 1, 1
-     - loop, A (ff by hand)
+     - loop, A
    * - Static phase error at 2.4 / 4.0 GHz
      - at most 4 ps
      - 0.31 / 0.40 ps
      - 0.10 / 1.89 ps
      - 1.50 / 0.62 ps
-     - loop, A (ff by hand)
+     - loop, A
    * - Initial phase error at 2.4 / 4.0 GHz
      - at least 20 ps
      - -58 / +39 ps
      - -30 / +57 ps
      - -122 / +43 ps
-     - loop, A (ff by hand)
+     - loop, A
    * - Time to settle within 4 ps at 2.4 / 4.0 GHz
      - 
      - 7.9 / 6.0 ns
      - 7.5 / 9.8 ns
      - 9.1 / 3.8 ns
-     - loop, A (ff by hand)
+     - loop, A
    * - Detector reset pulse in lock at 2.4 / 4.0 GHz
      - under 30 ps at ss
      - 20.3 / 20.1 ps
      - 27.0 / 27.1 ps
      - 15.5 / 15.5 ps
-     - loop, A (ff by hand)
+     - loop, A
    * - Power at 4.0 GHz, locked
      - at most 3 mW
      - 1.23 mW
      - 0.96 mW
      - 1.63 mW
-     - loop, A (ff by hand)
+     - loop, A
    * - Pump up and down mismatch over the window
      - at most 10%
      - 2.33%

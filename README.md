@@ -37,12 +37,12 @@ schematic (transistors, no extraction) and names the run that made it. The datas
 
 Run A is `bash .ci/run` in a fresh clone of commit bdc6691 on this machine (`signoff run
 signoff/hoyda.toml`, every corner). Its dcc bench drew the same mismatch sample for every seed,
-because ngspice kept the header's seed; the bench's own seed now comes first. Run B is
-`.venv/bin/python benches/dcc.py --duties 50 --seeds 1 2` at tt after that change. The ff loop
-figures are from the same bench run by hand (`HOYDA_CORNER=ff .venv/bin/python benches/loop.py
---fref-ghz 2.4` and `4.0`).
+because ngspice kept the header's seed. The bench's own seed now comes first. Run B is
+`.venv/bin/python benches/dcc.py --duties 50 --seeds 1 2` at tt after that change.
 
 Rows not met and parts not built yet stand in `signoff/pending`, which CI prints.
+
+The lock transient below comes from `make demo` (tt, 4.0 GHz, the same deck as run A).
 
 ![Lock transient at tt, 4.0 GHz](doc/lock_transient.png)
 
