@@ -65,8 +65,10 @@ is not built yet (each such part stands in ``signoff/pending``).
      - high
      - PFD held in reset while open, enable retimed by a flop on the falling edge of the
        buffered reference (row 13).
-     - Transistor PFD and ``make release-sweep`` (tt, 4.0 GHz, release at 0.1, 0.45 and 0.8 of
-       a period). The model's lock from reset is not built yet.
+     - Transistor PFD and ``make release-sweep`` (tt, 4.0 GHz, 2 ps step, release at 0.1, 0.45
+       and 0.8 of a period). All three locked from +39 ps with 0.33 ps static error and the same
+       6.0 ns settling, because the retimed enable starts the detector on the same edge. The
+       model's lock from reset is not built yet.
    * - 8
      - At ff, 2.1 GHz gives the same search decisions as 2.4 GHz, so either 2.4 GHz is refused
        or 2.1 GHz closes at a rail with no flag.
