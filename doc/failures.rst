@@ -197,3 +197,7 @@ Figures come from the schematic at the corner named.
 
 7.3 The pump reference took about 35 ns to start, longer than the whole loop run (3.10). The
    loop now settles a 40 ps start in 24 cycles at tt 4.0 GHz.
+
+7.4 With wire loads doubled at ss 4.0 GHz (run A, stretch point) the loop settled 11.3 ns after
+   release, inside the 32 judged cycles, so that run reads locked = 0 with 2.84 ps of static
+   error, and the detector's reset pulse reached 34.7 ps. Not fixed yet.
