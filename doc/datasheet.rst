@@ -237,10 +237,15 @@ the least and greatest over the temperature and supply ends at each corner.
      - 0
      - divider, A
 
+The stretch rows with wire loads doubled (wscale = 2) gave, in run A, a static phase error of
+0.33 to 2.84 ps over all six loop points (met, worst at ss 4.0 GHz) and a corrected duty of 35.2
+to 50.7% from one mismatch draw (missed). The jitter and doubled-wire spacing rows have no bench
+yet.
+
 5 Run table
 ===========
 
-Run A took about 100 minutes of wall time on 8 cores, with other runs sharing the machine
+Run A took 84 minutes of wall time on 8 cores (5064 s, as .ci/run prints it), with other runs sharing the machine
 for part of it. One device evaluation of BSIM-CMG through OSDI costs about 9.5 us here,
 measured with ``rusage`` on 2 ns of the whole-core deck (1604 transistors, 15 ms for each Newton
 iteration). The table gives the wall time of each bench at tt in run A, with the machine fully
