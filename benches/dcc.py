@@ -153,7 +153,7 @@ def simulate(name, fref, duty, seed):
     tstop = FIRST_EDGE + (ENABLE_CYCLES + SKIP_EDGES + MEASURED_CYCLES + 1.25) * period
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dcc")
     spice.run(name, body(name, fref, duty, tstop), folder=folder, seed=seed, tstop=tstop, minutes=10)
-    return read_run(folder / f"{name}.dat")
+    return read_run(spice.run_folder(folder, name) / f"{name}.dat")
 
 
 # ------------------------------------------------------------------------------

@@ -176,7 +176,7 @@ def main():
     body, tstop = deck_body(fref)
     try:
         log = spice.run("divider", body, folder=folder, minutes=20, tstop=tstop)
-        data = waves.read_wrdata(folder / "divider.dat")
+        data = waves.read_wrdata(spice.run_folder(folder, "divider") / "divider.dat")
         time = data["time"]
         clock_rises = waves.crossings(time, data["v(clk)"], vdd / 2, "rise")
         clock_falls = waves.crossings(time, data["v(clk)"], vdd / 2, "fall")

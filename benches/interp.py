@@ -169,13 +169,11 @@ def code_delays(ph0_rises, out_rises, starts):
 
 
 def simulate(codes, folder, vdd):
-    """One run over the given codes. Each run gets its own folder, because the runner rewrites
-    the folder's .spiceinit as it starts and a run starting beside it could read it empty."""
+    """One run over the given codes, in its own run folder."""
     name = f"interp_{codes[0]:03d}"
-    folder = Path(folder) / name
     body, tstop = deck_body(name, codes)
     spice.run(name, body, folder=folder, minutes=15, tstop=tstop)
-    data = waves.read_wrdata(folder / f"{name}.dat")
+    data = waves.read_wrdata(spice.run_folder(folder, name) / f"{name}.dat")
     time = data["time"]
     ph0 = waves.crossings(time, data["v(ph0)"], vdd / 2, "rise")
     out = waves.crossings(time, data["v(out)"], vdd / 2, "rise")

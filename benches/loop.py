@@ -31,7 +31,7 @@ POWER_GROUPS = ("dcc", "line", "buf", "pump", "div", "pi")
 ALL_GROUPS = POWER_GROUPS + ("aux",)
 
 
-def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap"):
+def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap", fclk_source=None):
     period = 1.0 / fref
     release = (START_CYCLES + release_phase) * period
     bits = " ".join(f"bt{k}" for k in range(1, 8))
@@ -40,7 +40,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap")
     lines += [
         "",
         "* forwarded clock through a real source impedance",
-        f"vfclk fsrc 0 pulse(0 {{vdd}} 0 20p 20p {duty * period - 20e-12:.6e} {period:.6e})",
+        fclk_source or f"vfclk fsrc 0 pulse(0 {{vdd}} 0 20p 20p {duty * period - 20e-12:.6e} {period:.6e})",
         "rfclk fsrc fclk 100",
         "",
         "* control levels that the logic holds during the run",
@@ -179,6 +179,7 @@ def main():
         folder = Path(arguments.replot)
     else:
         spice.run("loop", body, folder=folder, minutes=58, tstop=tstop)
+        folder = spice.run_folder(folder, "loop")
     result, edges, errors, data = figures(folder, fref, vdd)
     print(f"preset_band = {band}")
     for name, value in result.items():

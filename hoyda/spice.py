@@ -104,31 +104,34 @@ def deck_text(name, body, head, netlist, seed=None):
     return "\n".join([name, head, netlist, body, ".end"]) + "\n"
 
 
-def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
-    """Write header, cells and body into one deck, run it, and return the log.
+def run_folder(folder, name):
+    """The folder of one run: its deck, log, start-up file and waveforms, and nothing else's."""
+    return Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / name
 
-    The body's control block prints 'tend = ...' after each transient and echoes
-    run_complete last, because ngspice can stop a transient early and still exit 0.
+
+def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
+    """Write header, cells and body into one deck, run it in its own folder, and return the log.
+
+    Runs side by side in one bench, threads included, never share a folder, because ngspice
+    reads its start-up file from the folder it starts in. The body's control block prints
+    'tend = ...' after each transient and echoes run_complete last, because ngspice can stop a
+    transient early and still exit 0.
     """
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
+    place = run_folder(folder, name)
+    place.mkdir(parents=True, exist_ok=True)
+    deck = place / f"{name}.sp"
     deck.write_text(deck_text(name, body, header(), cells(), seed))
     if not os.environ.get("SPICE_USERINIT_DIR"):
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         init = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
-        place = folder / ".spiceinit"
-        if not place.exists() or place.read_text() != init:
-            spare = folder / f".spiceinit.{os.getpid()}"
-            spare.write_text(init)
-            os.replace(spare, place)
+        (place / ".spiceinit").write_text(init)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True,
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck} ran over {minutes} minutes") from None
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    (place / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                              r"Unable to open|Too (few|many) parameters|no such vector", line)]

@@ -2,6 +2,8 @@
 # test_spice.py   mismatch insertion and log reading
 # ------------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from hoyda import spice
@@ -48,3 +50,20 @@ def test_no_seed_leaves_header_and_devices_alone():
     head = ".option seed=1\n"
     deck = spice.deck_text("t", "", head, "Nn1 a b c d nmos_lvt nfin=1\n")
     assert ".option seed=1" in deck and "delvtrand" not in deck
+
+
+def test_two_threads_run_side_by_side_in_one_fresh_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr(spice, "cells", lambda: "")
+    body = "\n".join(["vin a 0 0.7", "r1 a b 1k", "r2 b 0 {name}k", ".op", ".control", "run",
+                      "print v(b)", "echo run_complete", ".endc"])
+
+    def one(name):
+        log = spice.run(name, body.replace("{name}", name[-1]), folder=tmp_path)
+        return spice.measured(log, "v(b)")
+
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(one, ["divide_1", "divide_3"]))
+    assert found == pytest.approx([0.35, 0.525], rel=1e-6)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["divide_1", "divide_3"]
