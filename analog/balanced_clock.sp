@@ -1,52 +1,80 @@
 * ------------------------------------------------------------------------------
 * balanced_clock.sp   merges the four edge finders into rclk
 * ------------------------------------------------------------------------------
-.subckt balanced_clock rise_odd rise_odd_b rise_even rise_even_b fall_odd fall_odd_b
-+ fall_even fall_even_b p pb q qb enb rclk vdd vss
+.subckt balanced_clock rise_odd rise_even fall_odd fall_even en rclk vdd vss
 
-* rising edges, each finder enabled through its replay phase
-Npoe     otop    q       vdd     vdd     pmos_lvt  l=20n nfin=6     $ enable, as wide as the switch above it
-Npof     merge   rise_odd_b otop vdd     pmos_lvt  l=20n nfin=6     $ sized against the pull-down for equal delay
-Npee     etop    qb      vdd     vdd     pmos_lvt  l=20n nfin=6     $ enable, as wide as the switch above it
-Npef     merge   rise_even_b etop vdd    pmos_lvt  l=20n nfin=6     $ same as the odd finder
+* Both rclk edges start from a rising fire pulse through a like NOR gate. The set path has one
+* inverter more than the reset path, so the reset path passes a transmission gate whose delay
+* matches it. Both are made of the same two kinds of device, so the balance holds over process,
+* supply and temperature, and neither leaves a slow edge.
 
-* falling edges
-Nnof     merge   fall_odd obot   vss     nmos_lvt  l=20n nfin=6     $ sized against the pull-up for equal delay
-Nnoe     obot    pb      vss     vss     nmos_lvt  l=20n nfin=6     $ enable, as wide as the switch
-Nnef     merge   fall_even ebot  vss     nmos_lvt  l=20n nfin=6     $ same as the odd finder
-Nnee     ebot    p       vss     vss     nmos_lvt  l=20n nfin=6     $ enable, as wide as the switch
+* set and reset merges, one rising fire pulse each
+Npsm1    stopa   rise_odd  vdd   vdd     pmos_lvt  l=20n nfin=1     $ idle pull-up, stacks in both orders
+Npsm2    set_b   rise_even stopa vdd     pmos_lvt  l=20n nfin=1     $ so that both fire inputs see one load
+Npsm3    stopb   rise_even vdd   vdd     pmos_lvt  l=20n nfin=1     $ idle pull-up
+Npsm4    set_b   rise_odd  stopb vdd     pmos_lvt  l=20n nfin=1     $ idle pull-up
+Nnsm1a   set_b   rise_odd  vss   vss     nmos_lvt  l=20n nfin=1     $ the set edge, two units
+Nnsm1b   set_b   rise_odd  vss   vss     nmos_lvt  l=20n nfin=1     $ second unit
+Nnsm2a   set_b   rise_even vss   vss     nmos_lvt  l=20n nfin=1     $ the set edge, two units
+Nnsm2b   set_b   rise_even vss   vss     nmos_lvt  l=20n nfin=1     $ second unit
+Nprm1    rtopa   fall_odd  vdd   vdd     pmos_lvt  l=20n nfin=1     $ same as the set merge
+Nprm2    reset_b fall_even rtopa vdd     pmos_lvt  l=20n nfin=1     $ same as the set merge
+Nprm3    rtopb   fall_even vdd   vdd     pmos_lvt  l=20n nfin=1     $ same as the set merge
+Nprm4    reset_b fall_odd  rtopb vdd     pmos_lvt  l=20n nfin=1     $ same as the set merge
+Nnrm1a   reset_b fall_odd  vss   vss     nmos_lvt  l=20n nfin=1     $ same as the set merge
+Nnrm1b   reset_b fall_odd  vss   vss     nmos_lvt  l=20n nfin=1     $ second unit
+Nnrm2a   reset_b fall_even vss   vss     nmos_lvt  l=20n nfin=1     $ same as the set merge
+Nnrm2b   reset_b fall_even vss   vss     nmos_lvt  l=20n nfin=1     $ second unit
 
-* Dummy loads give every finder output the same load, so that the rise and fall finders keep
-* equal delays up to this node. Each is a skewed inverter, since a device with its drain on its
-* source leaves a singular operating point at ff.
-Nnrodum  rodum   rise_odd   vss  vss     nmos_lvt  l=20n nfin=6     $ matches the pull-down gate
-Nprodum  rodum   rise_odd   vdd  vdd     pmos_lvt  l=20n nfin=1     $ minimum, only defines the node
-Nnredum  redum   rise_even  vss  vss     nmos_lvt  l=20n nfin=6     $ matches the pull-down gate
-Npredum  redum   rise_even  vdd  vdd     pmos_lvt  l=20n nfin=1     $ minimum, only defines the node
-Npfodum  fodum   fall_odd_b vdd  vdd     pmos_lvt  l=20n nfin=6     $ matches the pull-up gate
-Nnfodum  fodum   fall_odd_b vss  vss     nmos_lvt  l=20n nfin=1     $ minimum, only defines the node
-Npfedum  fedum   fall_even_b vdd vdd     pmos_lvt  l=20n nfin=6     $ matches the pull-up gate
-Nnfedum  fedum   fall_even_b vss vss     nmos_lvt  l=20n nfin=1     $ minimum, only defines the node
+* set inverter
+Npset1   set     set_b   vdd     vdd     pmos_lvt  l=20n nfin=2     $ the set edge
+Npset2   set     set_b   vdd     vdd     pmos_lvt  l=20n nfin=2     $ second unit
+Nnset    set     set_b   vss     vss     nmos_lvt  l=20n nfin=2     $ idle pull-down only
 
-* reset and keeper
-Nnrst    merge   enb     vss     vss     nmos_lvt  l=20n nfin=1     $ reset only
-Npkeep   merge   mergeb  vdd     vdd     pmos_rvt  l=20n nfin=1     $ weak, the stacks overpower it
-Nnkeep   merge   mergeb  vss     vss     nmos_rvt  l=20n nfin=1     $ weak, the stacks overpower it
+* delay of one gate on the reset path, without inversion
+Nnpass   reset_d vdd     reset_b vss     nmos_lvt  l=20n nfin=2     $ matches the set inverter's delay
+Nppass   reset_d vss     reset_b vdd     pmos_lvt  l=20n nfin=2     $ matches the set inverter's delay
 
-* output buffer
-Npinv    mergeb  merge   vdd     vdd     pmos_lvt  l=20n nfin=10    $ fanout of about two into the output stage
-Nninv    mergeb  merge   vss     vss     nmos_lvt  l=20n nfin=5     $ half the pull-up fins, PMOS is weaker
-Npout    rclk    mergeb  vdd     vdd     pmos_lvt  l=20n nfin=17    $ 15 fF load and the first line stage
-Nnout    rclk    mergeb  vss     vss     nmos_lvt  l=20n nfin=10    $ trimmed with the pull-up for equal rclk edges
+* rclk_b, pulled down by set and up by reset, held between the pulses
+Nnpull1  rclk_b  set     vss     vss     nmos_lvt  l=20n nfin=1     $ four units average the falling edge
+Nnpull2  rclk_b  set     vss     vss     nmos_lvt  l=20n nfin=1     $ second unit
+Nnpull3  rclk_b  set     vss     vss     nmos_lvt  l=20n nfin=1     $ third unit
+Nnpull4  rclk_b  set     vss     vss     nmos_lvt  l=20n nfin=1     $ fourth unit
+Nppull1  rclk_b  reset_d vdd     vdd     pmos_lvt  l=20n nfin=2     $ four units average the rising edge
+Nppull2  rclk_b  reset_d vdd     vdd     pmos_lvt  l=20n nfin=2     $ second unit
+Nppull3  rclk_b  reset_d vdd     vdd     pmos_lvt  l=20n nfin=2     $ third unit
+Nppull4  rclk_b  reset_d vdd     vdd     pmos_lvt  l=20n nfin=2     $ fourth unit
+Npkeep   rclk_b  buf1    vdd     vdd     pmos_rvt  l=60n nfin=1     $ long, so it barely slows either edge
+Nnkeep   rclk_b  buf1    vss     vss     nmos_rvt  l=60n nfin=1     $ long, so it barely slows either edge
+Npstart  rclk_b  en      vdd     vdd     pmos_lvt  l=20n nfin=1     $ holds rclk low while en is low
 
-Cotop    otop    vss     {0.15f*wscale}
-Cetop    etop    vss     {0.15f*wscale}
-Cobot    obot    vss     {0.15f*wscale}
-Cebot    ebot    vss     {0.15f*wscale}
-Cmerge   merge   vss     {0.15f*wscale}
-Cmergeb  mergeb  vss     {0.15f*wscale}
-Crodum   rodum   vss     {0.15f*wscale}
-Credum   redum   vss     {0.15f*wscale}
-Cfodum   fodum   vss     {0.15f*wscale}
-Cfedum   fedum   vss     {0.15f*wscale}
+* output buffer, like devices for both edges
+Npbuf1a  buf1    rclk_b  vdd     vdd     pmos_lvt  l=20n nfin=3     $ fanout of four, two units
+Npbuf1b  buf1    rclk_b  vdd     vdd     pmos_lvt  l=20n nfin=3     $ second unit
+Nnbuf1a  buf1    rclk_b  vss     vss     nmos_lvt  l=20n nfin=3     $ fanout of four, two units
+Nnbuf1b  buf1    rclk_b  vss     vss     nmos_lvt  l=20n nfin=3     $ second unit
+Npbuf2a  buf2    buf1    vdd     vdd     pmos_lvt  l=20n nfin=8     $ fanout of three, two units
+Npbuf2b  buf2    buf1    vdd     vdd     pmos_lvt  l=20n nfin=8     $ second unit
+Nnbuf2a  buf2    buf1    vss     vss     nmos_lvt  l=20n nfin=8     $ fanout of three, two units
+Nnbuf2b  buf2    buf1    vss     vss     nmos_lvt  l=20n nfin=8     $ second unit
+Npout1   rclk    buf2    vdd     vdd     pmos_lvt  l=20n nfin=8     $ 15 fF load and the first line stage, four units
+Npout2   rclk    buf2    vdd     vdd     pmos_lvt  l=20n nfin=8     $ second unit
+Npout3   rclk    buf2    vdd     vdd     pmos_lvt  l=20n nfin=8     $ third unit
+Npout4   rclk    buf2    vdd     vdd     pmos_lvt  l=20n nfin=8     $ fourth unit
+Nnout1   rclk    buf2    vss     vss     nmos_lvt  l=20n nfin=8     $ same drive as the pull-up, so both edges are fast
+Nnout2   rclk    buf2    vss     vss     nmos_lvt  l=20n nfin=8     $ second unit
+Nnout3   rclk    buf2    vss     vss     nmos_lvt  l=20n nfin=8     $ third unit
+Nnout4   rclk    buf2    vss     vss     nmos_lvt  l=20n nfin=8     $ fourth unit
+
+Cstopa   stopa   vss     {0.15f*wscale}
+Cstopb   stopb   vss     {0.15f*wscale}
+Cset_b   set_b   vss     {0.15f*wscale}
+Crtopa   rtopa   vss     {0.15f*wscale}
+Crtopb   rtopb   vss     {0.15f*wscale}
+Creset_b reset_b vss     {0.15f*wscale}
+Creset_d reset_d vss     {0.15f*wscale}
+Cset     set     vss     {0.15f*wscale}
+Crclk_b  rclk_b  vss     {0.15f*wscale}
+Cbuf1    buf1    vss     {0.15f*wscale}
+Cbuf2    buf2    vss     {0.15f*wscale}
 .ends balanced_clock

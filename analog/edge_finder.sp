@@ -1,150 +1,128 @@
 * ------------------------------------------------------------------------------
-* edge_finder.sp   midpoint edge finder with mirrored ramps
+* edge_finder.sp   midpoint edge finder with two-to-one ramps
 * ------------------------------------------------------------------------------
-.subckt edge_finder clk clkb measure replay precharge en enb vbn fire fireb vdd vss
+.subckt edge_finder clk window window_b measure replay enb vbn vaz fire vdd vss
 
-* Both ramps decay through resistor branches, one for the measure ramp and two in parallel for
-* the replay ramp. The replay ramp then reaches any level in half the time the measure ramp
-* took, whatever the shape of the decay, so the crossing marks the middle of the phase.
+* The replay ramp has half the capacitance of the measure ramp and a copy of its discharge
+* branch, so it falls twice as fast whatever the shape of the decay. Every other device on the
+* measure ramp is twice the one on the replay ramp. Each branch has its own switch, driven by
+* its own gated clock, so that no node behind a resistor keeps charge from one cycle to the next.
 
-* precharge, both ramps from one gate so that its edges kick them alike
-Npgc     pgate   clkb    vdd     vdd     pmos_lvt  l=20n nfin=3     $ ends the precharge a few ps into the measure
-Npgs     pgate   precharge vdd   vdd     pmos_lvt  l=20n nfin=1     $ only starts the precharge
-Nngc     pgate   clkb    pgbot   vss     nmos_lvt  l=20n nfin=3     $ stacked pull-down of the gate
-Nngs     pgbot   precharge vss   vss     nmos_lvt  l=20n nfin=3     $ stacked pull-down of the gate
+* measure select
+Npmeasb  measure_b measure vdd   vdd     pmos_lvt  l=20n nfin=1     $ logic only
+Nnmeasb  measure_b measure vss   vss     nmos_lvt  l=20n nfin=1     $ logic only
+
+* replay select, low while the select is high and the finder has not fired
+Npsr1    sel_r_b replay  vdd     vdd     pmos_lvt  l=20n nfin=1     $ logic only
+Npsr2    sel_r_b edge    vdd     vdd     pmos_lvt  l=20n nfin=1     $ logic only
+Nnsr1    sel_r_b replay  srbot   vss     nmos_lvt  l=20n nfin=2     $ stops the replay once fired
+Nnsr2    srbot   edge    vss     vss     nmos_lvt  l=20n nfin=2     $ stops the replay once fired
+
+* precharge and zeroing window, until the next measure phase starts. The precharge opens on the
+* decision itself, a latch delay early; the zeroing waits for the latch, which it would
+* otherwise race. Both end one gate after the undelayed window clock:
+* pre_b = not ((held or decided) and window), zero = held and window.
+Nppr1    pre_b   window  vdd     vdd     pmos_lvt  l=20n nfin=12    $ ends the precharge at the clock edge
+Nppr2    pre_b   held    prmid   vdd     pmos_lvt  l=20n nfin=4     $ idle pull-up
+Nppr3    prmid   decided vdd     vdd     pmos_lvt  l=20n nfin=4     $ idle pull-up
+Nnpr1    pre_b   held    prbot   vss     nmos_lvt  l=20n nfin=6     $ drives the precharge gates
+Nnpr2    pre_b   decided prbot   vss     nmos_lvt  l=20n nfin=6     $ opens the window at the decision
+Nnpr3    prbot   window  vss     vss     nmos_lvt  l=20n nfin=8     $ drives the precharge gates
+Npz1     ztop    edge    vdd     vdd     pmos_lvt  l=20n nfin=2     $ zeroing gate
+Npz2     zero    window_b ztop   vdd     pmos_lvt  l=20n nfin=2     $ zeroing gate
+Nnz1     zero    edge    vss     vss     nmos_lvt  l=20n nfin=1     $ logic only
+Nnz2     zero    window_b vss    vss     nmos_lvt  l=20n nfin=2     $ ends the zeroing at the clock edge
+
+* gated clocks, high while the switch clock is low and the branch is selected
+Npgm1    gmtop   measure_b vdd   vdd     pmos_lvt  l=20n nfin=4     $ select, settled before the clock edge
+Npgm2    gate_m  clk     gmtop   vdd     pmos_lvt  l=20n nfin=4     $ sets the start of the discharge
+Nngm1    gate_m  clk     vss     vss     nmos_lvt  l=20n nfin=2     $ sets the end of the discharge
+Nngm2    gate_m  measure_b vss   vss     nmos_lvt  l=20n nfin=2     $ select
+Npgr1    grtop   sel_r_b vdd     vdd     pmos_lvt  l=20n nfin=4     $ copy of the measure gate
+Npgr2    gate_r  clk     grtop   vdd     pmos_lvt  l=20n nfin=4     $ copy of the measure gate
+Nngr1    gate_r  clk     vss     vss     nmos_lvt  l=20n nfin=2     $ copy of the measure gate
+Nngr2    gate_r  sel_r_b vss     vss     nmos_lvt  l=20n nfin=2     $ copy of the measure gate
 
 * measure ramp
-Cmeasure mramp   vss     {10f*cscale}
-Npmpre   mramp   pgate   vdd     vdd     pmos_lvt  l=20n nfin=8     $ settles the precharge within the shortest phase
-Npmen    mramp   en      vdd     vdd     pmos_lvt  l=20n nfin=1     $ holds the ramp while en is low
-Rmres    mramp   mres    {27k*rscale}
-Nnmclk   mres    clk     mdis    vss     nmos_lvt  l=20n nfin=2     $ on-resistance small beside the resistor
-Nnmon    mdis    measure vss     vss     nmos_lvt  l=20n nfin=2     $ same as the clock switch
+Cmeasure mramp   vss     {20f*cscale}
+Cmwire   mramp   vss     {0.15f*wscale}
+Rmeasure mramp   mres    {36k*rscale}
+Nnmsw1   mres    gate_m  vss     vss     nmos_lvt  l=20n nfin=4     $ on-resistance small beside the resistor, two units
+Nnmsw2   mres    gate_m  vss     vss     nmos_lvt  l=20n nfin=4     $ second unit
+Npmpre1  mramp   pre_b   vdd     vdd     pmos_rvt  l=20n nfin=32    $ restores the ramp well within the window, leaks little hot
+Npmpre2  mramp   pre_b   vdd     vdd     pmos_rvt  l=20n nfin=32    $ twice the replay precharge
 
 * replay ramp
-* The replay resistors sit 16% below the measure resistor, so the replay closes slightly faster
-* than twice the measure rate and each edge moves earlier by a fixed fraction of its phase. This
-* cancels the comparator delay, which grows with the phase because the ramps cross lower.
 Creplay  rramp   vss     {10f*cscale}
-Nprpre   rramp   pgate   vdd     vdd     pmos_lvt  l=20n nfin=8     $ matches the measure ramp
-Npren    rramp   en      vdd     vdd     pmos_lvt  l=20n nfin=1     $ matches the measure ramp
-Rrres1   rramp   rres1   {22.8k*rscale}
-Nnrclk1  rres1   clk     rdis1   vss     nmos_lvt  l=20n nfin=2     $ each branch a copy of the measure branch
-Nnron1   rdis1   replay  vss     vss     nmos_lvt  l=20n nfin=2     $ copy of the measure branch
-Rrres2   rramp   rres2   {22.8k*rscale}
-Nnrclk2  rres2   clk     rdis2   vss     nmos_lvt  l=20n nfin=2     $ copy of the measure branch
-Nnron2   rdis2   replay  vss     vss     nmos_lvt  l=20n nfin=2     $ copy of the measure branch
+Rreplay  rramp   rres    {36k*rscale}
+Nnrsw1   rres    gate_r  vss     vss     nmos_lvt  l=20n nfin=4     $ copy of the measure branch
+Nnrsw2   rres    gate_r  vss     vss     nmos_lvt  l=20n nfin=4     $ second unit
+Nprpre   rramp   pre_b   vdd     vdd     pmos_rvt  l=20n nfin=32    $ restores the ramp well within the window, leaks little hot
 
-* comparator input pair
-Nntail   tail    vbn     vss     vss     nmos_lvt  l=20n nfin=8     $ mirrors the bias diode
-Nnm1     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ 30 devices a side average the threshold offset
-Nnm2     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm3     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm4     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm5     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm6     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm7     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm8     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm9     sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm10    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm11    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm12    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm13    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm14    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm15    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm16    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm17    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm18    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm19    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm20    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm21    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm22    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm23    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm24    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm25    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm26    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm27    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm28    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm29    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnm30    sense   mramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr1     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr2     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr3     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr4     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr5     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr6     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr7     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr8     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr9     ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr10    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr11    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr12    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr13    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr14    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr15    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr16    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr17    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr18    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr19    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr20    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr21    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr22    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr23    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr24    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr25    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr26    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr27    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr28    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr29    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Nnr30    ref     rramp   tail    vss     nmos_slvt l=20n nfin=1     $ unit of the averaged input pair
-Rsense   vdd     sense   {15k*rscale}
-Rref     vdd     ref     {15k*rscale}
+Xcompare mramp   rramp   pre_b   zero    vbn     vaz     cross   vdd     vss     ramp_comparator
 
-* second stage, trips where sense and ref cross whatever the tail current
-Npsense1 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ parallel lines, the first-stage gain alone leaves too much offset
-Npsense2 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npsense3 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npsense4 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npsense5 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npsense6 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npsense7 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npsense8 stage2  sense   vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref1   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref2   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref3   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref4   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref5   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref6   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref7   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Npref8   mirror  ref     vdd     vdd     pmos_slvt l=20n nfin=1     $ unit of the averaged second stage
-Nnmirror1 mirror mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
-Nnmirror2 mirror mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
-Nnmirror3 mirror mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
-Nnmirror4 mirror mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
-Nnstage1 stage2  mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
-Nnstage2 stage2  mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
-Nnstage3 stage2  mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
-Nnstage4 stage2  mirror  vss     vss     nmos_lvt  l=20n nfin=1     $ unit of the averaged mirror
+* restoring buffer, so that the latch sees one edge rate whatever the slope at the crossing
+Npbuf1a  cross_b cross   vdd     vdd     pmos_lvt  l=20n nfin=1     $ two units average the threshold
+Npbuf1b  cross_b cross   vdd     vdd     pmos_lvt  l=20n nfin=1     $ second unit
+Nnbuf1a  cross_b cross   vss     vss     nmos_lvt  l=20n nfin=1     $ four units average the threshold
+Nnbuf1b  cross_b cross   vss     vss     nmos_lvt  l=20n nfin=1     $ second unit
+Nnbuf1c  cross_b cross   vss     vss     nmos_lvt  l=20n nfin=1     $ third unit
+Nnbuf1d  cross_b cross   vss     vss     nmos_lvt  l=20n nfin=1     $ fourth unit
+Npbuf2a  decided cross_b vdd     vdd     pmos_lvt  l=20n nfin=2     $ drives the evaluate gates
+Npbuf2b  decided cross_b vdd     vdd     pmos_lvt  l=20n nfin=2     $ second unit
+Nnbuf2   decided cross_b vss     vss     nmos_lvt  l=20n nfin=2     $ resets them
 
-* outputs
-Npfireb  fireb   stage2  vdd     vdd     pmos_lvt  l=20n nfin=2     $ light load, edges set by stage2
-Nnfireb  fireb   stage2  vss     vss     nmos_lvt  l=20n nfin=2     $ light load, edges set by stage2
-Npfire   fire    fireb   vdd     vdd     pmos_lvt  l=20n nfin=4     $ drives a clock stack and a dummy
-Nnfire   fire    fireb   vss     vss     nmos_lvt  l=20n nfin=2     $ half the pull-up fins, PMOS is weaker
+* fire latch, reset once the next measure phase has started, and held fired while enb is
+* high so that the window repeats every cycle during reset
+Npreset1 rtop    window  vdd     vdd     pmos_lvt  l=20n nfin=2     $ resets the latch, clocked device away from edge
+Npreset2 edge    replay  rtop    vdd     pmos_lvt  l=20n nfin=2     $ resets the latch
+Nneval1  edge    decided efoot   vss     nmos_lvt  l=20n nfin=4     $ two units average the threshold
+Nneval2  edge    decided efoot   vss     nmos_lvt  l=20n nfin=4     $ second unit
+Nnfoot   efoot   replay  vss     vss     nmos_lvt  l=20n nfin=8     $ evaluates only while the replay is selected
+Nnhold   edge    enb     vss     vss     nmos_lvt  l=20n nfin=4     $ overpowers the reset stack
+Npkeep   edge    held    vdd     vdd     pmos_rvt  l=40n nfin=1     $ weak keeper, long
+Nnkeep   edge    held    vss     vss     nmos_rvt  l=40n nfin=1     $ weak keeper, long
+Npheld   held    edge    vdd     vdd     pmos_lvt  l=20n nfin=2     $ held until the next measure phase
+Nnheld   held    edge    vss     vss     nmos_lvt  l=20n nfin=2     $ ends the window promptly
 
-Cpgate   pgate   vss     {0.15f*wscale}
-Cpgbot   pgbot   vss     {0.15f*wscale}
+* fire pulse, rising with the latch and ending a few gates later, so that the set and reset
+* pulses of rclk never overlap
+Npdly1   hd1     held    vdd     vdd     pmos_lvt  l=20n nfin=1     $ pulse width only
+Nndly1   hd1     held    vss     vss     nmos_lvt  l=20n nfin=1     $ pulse width only
+Npdly2   held_d  hd1     vdd     vdd     pmos_lvt  l=20n nfin=1     $ pulse width only
+Nndly2   held_d  hd1     vss     vss     nmos_lvt  l=20n nfin=1     $ pulse width only
+Nppa1    pa      held_d  vdd     vdd     pmos_lvt  l=20n nfin=4     $ settled before the latch fires
+Nppa2    fire    edge    pa      vdd     pmos_lvt  l=20n nfin=2     $ the fire edge, two units
+Nppa3    fire    edge    pa      vdd     pmos_lvt  l=20n nfin=2     $ second unit
+Nnpa1    fire    edge    vss     vss     nmos_lvt  l=20n nfin=1     $ ends the pulse when the latch resets
+Nnpa2    fire    held_d  vss     vss     nmos_lvt  l=20n nfin=2     $ ends the pulse
+
+Cmeasure_b measure_b vss {0.15f*wscale}
+Csel_r_b sel_r_b vss     {0.15f*wscale}
+Csrbot   srbot   vss     {0.15f*wscale}
+Cprbot   prbot   vss     {0.15f*wscale}
+Cprmid   prmid   vss     {0.15f*wscale}
+Cztop    ztop    vss     {0.15f*wscale}
+Crtop    rtop    vss     {0.15f*wscale}
+Cpre_b   pre_b   vss     {0.15f*wscale}
+Czero    zero    vss     {0.15f*wscale}
 Cmramp   mramp   vss     {0.15f*wscale}
+Cgmtop   gmtop   vss     {0.15f*wscale}
+Cgate_m  gate_m  vss     {0.15f*wscale}
+Cgrtop   grtop   vss     {0.15f*wscale}
+Cgate_r  gate_r  vss     {0.15f*wscale}
 Cmres    mres    vss     {0.15f*wscale}
-Cmdis    mdis    vss     {0.15f*wscale}
+Cmswitch mres    vss     {0.2f*cscale}
 Crramp   rramp   vss     {0.15f*wscale}
-Crres1   rres1   vss     {0.15f*wscale}
-Crdis1   rdis1   vss     {0.15f*wscale}
-Crres2   rres2   vss     {0.15f*wscale}
-Crdis2   rdis2   vss     {0.15f*wscale}
-Ctail    tail    vss     {0.15f*wscale}
-Csense   sense   vss     {0.15f*wscale}
-Cref     ref     vss     {0.15f*wscale}
-Cstage2  stage2  vss     {0.15f*wscale}
-Cmirror  mirror  vss     {0.15f*wscale}
+Crres    rres    vss     {0.15f*wscale}
+Crswitch rres    vss     {0.2f*cscale}
+Ccross   cross   vss     {0.15f*wscale}
+Ccross_b cross_b vss     {0.15f*wscale}
+Cdecided decided vss     {0.15f*wscale}
+Cedge    edge    vss     {0.15f*wscale}
+Cheld    held    vss     {0.15f*wscale}
+Chd1     hd1     vss     {0.15f*wscale}
+Cheld_d  held_d  vss     {0.15f*wscale}
+Cpa      pa      vss     {0.15f*wscale}
+Cefoot   efoot   vss     {0.15f*wscale}
 .ends edge_finder

@@ -1,18 +1,15 @@
 * ------------------------------------------------------------------------------
-* ramp_bias.sp   comparator tail bias and enable inversion
+* ramp_bias.sp   comparator tail bias and offset reset level
 * ------------------------------------------------------------------------------
-.subckt ramp_bias en enb vbn vdd vss
+.subckt ramp_bias vbn vaz vdd vss
 
-* enable
-Npen     enb     en      vdd     vdd     pmos_lvt  l=20n nfin=1     $ one small load, the reset gates
-Nnen     enb     en      vss     vss     nmos_lvt  l=20n nfin=1     $ matches the pull-up
+* tail reference
+Rbias    vdd     vbn     {24k*rscale}
+Nndiode1 vbn     vbn     vss     vss     nmos_lvt  l=80n nfin=1     $ two units set every tail current
+Nndiode2 vbn     vbn     vss     vss     nmos_lvt  l=80n nfin=1     $ second unit
 
-* reference branch
-Npref    top     enb     vdd     vdd     pmos_lvt  l=20n nfin=4     $ wide, so the resistor sets the current
-Rref     top     vbn     {7k*rscale}
-Nndiode  vbn     vbn     vss     vss     nmos_lvt  l=20n nfin=8     $ same size as each comparator tail
-Nnoff    vbn     enb     vss     vss     nmos_lvt  l=20n nfin=1     $ holds every tail off while en is low
-Cvbn     vbn     vss     {10f*cscale}
-
-Ctop     top     vss     {0.15f*wscale}
+* reset level of the stored offsets
+Rzero    vdd     vaz     {10k*rscale}
+Nnzdiode vaz     vaz     vss     vss     nmos_lvt  l=80n nfin=4     $ low impedance, settles within a cycle
+Cvaz     vaz     vss     {10f*cscale}
 .ends ramp_bias

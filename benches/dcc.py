@@ -5,6 +5,8 @@
 
 import argparse
 import os
+import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,15 +18,20 @@ from hoyda import spice, waves  # noqa: E402
 
 DUTIES = (40, 50, 60)
 SEEDS = tuple(range(1, 9))
+FINDERS = ("rise_odd", "rise_even", "fall_odd", "fall_even")
 EDGE = 20e-12
 SUPPLY_RAMP = 50e-12
 SOURCE_OHMS = 200
 LOAD = 15e-15
 FIRST_EDGE = 100e-12
-ENABLE_CYCLES = 2.75
+ENABLE_CYCLES = 1.25
 SKIP_EDGES = 3
-MEASURED_CYCLES = 6
+MEASURED_CYCLES = 4
+TAIL_CYCLES = 1.2
 MIN_CYCLES = 4
+STEP = 2e-12
+WORKERS = 2
+OFFSET_VOLTS = 0.010
 
 
 # ------------------------------------------------------------------------------
@@ -86,22 +93,43 @@ def supply_power(data, vdd, start, period, cycles=MIN_CYCLES):
     return float(-np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * vdd)
 
 
-def edge_shifts(data, reference, vdd, start):
-    """Mean shift of alternate rclk rising and falling edges from a run without mismatch, so each
-    of the four edge finders shows its own error."""
+def finder_edges(data, vdd, start, period):
+    """rclk edges after start, each given to the edge finder whose fire pulse rose last before it.
+    The rise finders own the rising edges and the fall finders the falling ones."""
     level = vdd / 2
+    time = data["time"]
+    owned = {}
+    for edge, finders in (("rise", FINDERS[:2]), ("fall", FINDERS[2:])):
+        missing = [name for name in finders if f"v(xdcc.{name})" not in data]
+        if missing:
+            raise waves.WaveformError(f"the run lacks the fire pulse of {', '.join(missing)}")
+        fires = {name: waves.crossings(time, data[f"v(xdcc.{name})"], level, "rise") for name in finders}
+        outputs = waves.crossings(time, data["v(rclk)"], level, edge)
+        owned.update({name: [] for name in finders})
+        for output in outputs[outputs >= start]:
+            latest = {name: times[times < output][-1] for name, times in fires.items() if np.any(times < output)}
+            if not latest:
+                raise waves.WaveformError(f"an rclk {edge} edge at {output:.4e} s follows no fire pulse")
+            name = max(latest, key=latest.get)
+            if output - latest[name] > period / 2:
+                raise waves.WaveformError(f"the rclk {edge} edge at {output:.4e} s is too far from its fire pulse")
+            owned[name].append(output)
+    return {name: np.array(times) for name, times in owned.items()}
+
+
+def finder_shifts(data, reference, vdd, start, period):
+    """Mean shift of each edge finder's rclk edges from the same finder's edges in a reference run."""
+    ours = finder_edges(data, vdd, start, period)
+    theirs = finder_edges(reference, vdd, start, period)
     shifts = {}
-    for edge in ("rise", "fall"):
-        edges = [waves.crossings(run["time"], run["v(rclk)"], level, edge) for run in (data, reference)]
-        edges = [times[times >= start] for times in edges]
-        count = min(len(times) for times in edges)
-        if count < 4:
-            raise waves.WaveformError(f"too few rclk {edge} edges to pair with the reference run")
-        offsets = edges[0][:count] - edges[1][:count]
-        if np.any(np.abs(offsets) > 0.1 * (edges[1][1] - edges[1][0])):
-            raise waves.WaveformError(f"an rclk {edge} edge has no partner in the reference run")
-        shifts[f"{edge}_a"] = float(np.mean(offsets[0::2]))
-        shifts[f"{edge}_b"] = float(np.mean(offsets[1::2]))
+    for name in FINDERS:
+        count = min(len(ours[name]), len(theirs[name]))
+        if count < 1:
+            raise waves.WaveformError(f"edge finder {name} made no rclk edge to compare")
+        offsets = ours[name][:count] - theirs[name][:count]
+        if np.any(np.abs(offsets) > 0.1 * period):
+            raise waves.WaveformError(f"an rclk edge of {name} has no partner in the reference run")
+        shifts[name] = float(np.mean(offsets))
     return shifts
 
 
@@ -117,30 +145,119 @@ def duty_extremes(results):
 
 
 # ------------------------------------------------------------------------------
+# One-device offsets
+# ------------------------------------------------------------------------------
+
+SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*")
+DEVICE = re.compile(r"(?i)^(n\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([np]mos_\w+)([^$;\n]*)")
+
+
+def subcircuits(text):
+    """Subcircuit texts by lower-case name."""
+    return {match[1].lower(): match[0] for match in SUBCKT.finditer(text)}
+
+
+def statements(text):
+    """Netlist statements with their continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    return [line for line in joined.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def instances(subckt_text, known):
+    """(instance name, subcircuit name) for each instance of a known subcircuit."""
+    found = []
+    for line in statements(subckt_text):
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xX":
+            names = [word for word in words[1:] if "=" not in word]
+            if names and names[-1].lower() in known:
+                found.append((words[0], names[-1].lower()))
+    return found
+
+
+def device_groups(subckts, top, path=()):
+    """Like devices, grouped where they share all four terminals, model and size: (instance path,
+    subcircuit, device names), walking the hierarchy below the subcircuit top."""
+    groups, seen = [], {}
+    for line in statements(subckts[top]):
+        match = DEVICE.match(line)
+        if match:
+            key = tuple(word.lower() for word in match.groups()[1:6]) + (" ".join(match[7].split()).lower(),)
+            if key in seen:
+                seen[key].append(match[1])
+            else:
+                seen[key] = [match[1]]
+                groups.append((path, top, seen[key]))
+    for name, child in instances(subckts[top], subckts):
+        groups += device_groups(subckts, child, path + (name,))
+    return groups
+
+
+def offset_devices(text, devices, volts):
+    """The subcircuit text with a fixed threshold offset on the named devices."""
+    wanted = {name.lower() for name in devices}
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"(?i)^(n\S*)(\s[^$;\n]*?)(\s*(?:\s\$|;).*)?$", line)
+        if match and match[1].lower() in wanted:
+            line = f"{match[1]}{match[2]} delvtrand={volts:g}{match[3] or ''}"
+            wanted.discard(match[1].lower())
+        lines.append(line)
+    if wanted:
+        raise ValueError(f"devices {', '.join(sorted(wanted))} are not in the subcircuit")
+    return "\n".join(lines)
+
+
+def probe_copies(subckts, top, path, devices, volts, tag):
+    """Renamed copies of the subcircuits from top down the instance path, the last one with the
+    offset devices. Returns the copies' text and the new name of top."""
+    copies, names, current = [], [], top
+    for level in range(len(path) + 1):
+        names.append(f"{current}_{tag}{level}")
+        text = subckts[current]
+        text = re.sub(rf"(?i)^(\.subckt\s+){re.escape(current)}\b", rf"\g<1>{names[-1]}", text, count=1)
+        text = re.sub(rf"(?i)^(\.ends)\b.*$", rf"\g<1> {names[-1]}", text, count=1, flags=re.M)
+        if level < len(path):
+            child = dict((name.lower(), sub) for name, sub in instances(text, subckts))[path[level].lower()]
+            pattern = rf"(?im)^({re.escape(path[level])}\s(?:[^\n]|\n\+)*?\s){re.escape(child)}(\s*(?:\$.*)?)$"
+            text, count = re.subn(pattern, rf"\g<1>{child}_{tag}{level + 1}\g<2>", text, count=1)
+            if count != 1:
+                raise ValueError(f"instance {path[level]} not found in {current}")
+            current = child
+        else:
+            text = offset_devices(text, devices, volts)
+        copies.append(text)
+    return "\n".join(copies), names[0]
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def body(name, fref, duty, tstop):
+def body(name, fref, duty, tstop, step=STEP, extra="", corrector="dcc_asmd", buffer="inbuf"):
     # The supply ramps up from zero because the operating point of the flops and latches does
-    # not converge at ff.
+    # not converge at ff. At the 2 ps step trap integration stops at ff with a time step too
+    # small; gear with 0.001 fF on every node runs, and agrees with trap at 1 ps.
     period = 1 / fref
     enable = FIRST_EDGE + ENABLE_CYCLES * period
     width = duty / 100 * period - EDGE
+    fires = " ".join(f"v(xdcc.{finder})" for finder in FINDERS)
     return "\n".join([
-        ".options method=trap",
+        ".options method=gear cshunt=1e-18",
         f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})",
         f"vfin fin 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} {width:.6g} {period:.6g})",
         f"rfin fin fclk {SOURCE_OHMS}",
         f"ven en 0 pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {{vdd}})",
-        "xinbuf fclk bclk bclkb vdd 0 inbuf",
-        "xdcc bclk bclkb en rclk vdd 0 dcc_asmd",
+        f"xinbuf fclk bclk bclkb vdd 0 {buffer}",
+        f"xdcc bclk bclkb en rclk vdd 0 {corrector}",
         f"cload rclk 0 {LOAD:.6g}",
-        f".tran 0.2p {tstop:.6g} 0 0.5p",
+        extra,
+        f".tran {step / 2:.6g} {tstop:.6g} 0 {step:.6g}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.dat v(fin) v(en) v(bclk) v(rclk) i(vdd)",
+        f"wrdata {name}.dat v(fin) v(en) v(bclk) v(rclk) i(vdd) {fires}",
         "let tend = time[length(time)-1]",
         'echo "tend = $&tend"',
         "echo run_complete",
@@ -148,12 +265,89 @@ def body(name, fref, duty, tstop):
     ])
 
 
-def simulate(name, fref, duty, seed):
+def simulate(name, fref, duty, seed, step=STEP, extra="", corrector="dcc_asmd", buffer="inbuf"):
     period = 1 / fref
-    tstop = FIRST_EDGE + (ENABLE_CYCLES + SKIP_EDGES + MEASURED_CYCLES + 1.25) * period
+    # The run lasts 5.45 periods past the third input edge, for the five rclk rising edges of
+    # four whole cycles. At ss with doubled wires the first of them can come a period late.
+    tstop = FIRST_EDGE + (ENABLE_CYCLES + SKIP_EDGES + MEASURED_CYCLES + TAIL_CYCLES) * period
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dcc")
-    spice.run(name, body(name, fref, duty, tstop), folder=folder, seed=seed, tstop=tstop, minutes=10)
+    deck = body(name, fref, duty, tstop, step, extra, corrector, buffer)
+    spice.run(name, deck, folder=folder, seed=seed, tstop=tstop, minutes=20)
     return read_run(spice.run_folder(folder, name) / f"{name}.dat")
+
+
+def core_minutes():
+    """CPU time of every finished ngspice run of this process, in core-minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# ------------------------------------------------------------------------------
+# Sensitivity mode
+# ------------------------------------------------------------------------------
+
+def sensitivity(fref, duties, finders, step, workers, only=None):
+    """Edge shift of each finder for a +10 mV threshold offset on one group of like devices."""
+    vdd = spice.corner_value("vdd", spice.CORNERS[os.environ.get("HOYDA_CORNER", "tt")][1])
+    period = 1 / fref
+    subckts = subcircuits(spice.cells())
+    chosen = {f"x{finder}" for finder in finders}
+    groups = [(("xinbuf",) + path, sub, devices) for path, sub, devices in device_groups(subckts, "inbuf")]
+    for path, sub, devices in device_groups(subckts, "dcc_asmd"):
+        finder = path[0].lower() if path else ""
+        if finder.startswith(("xrise", "xfall")) and finder not in chosen:
+            continue
+        groups.append((("xdcc",) + path, sub, devices))
+    if only:
+        groups = [group for group in groups if re.search(only, ".".join(group[0] + (group[2][0],)), re.I)]
+
+    def one(job):
+        duty, index = job
+        if index is None:
+            return simulate(f"sens_in{duty}_none", fref, duty, None, step)
+        path, _, devices = groups[index]
+        top = "inbuf" if path[0] == "xinbuf" else "dcc_asmd"
+        copies, name = probe_copies(subckts, top, path[1:], devices, OFFSET_VOLTS, f"s{index}_")
+        kind = {"corrector": name} if top == "dcc_asmd" else {"buffer": name}
+        return simulate(f"sens_in{duty}_{index}", fref, duty, None, step, copies, **kind)
+
+    jobs = [(duty, index) for duty in duties for index in [None] + list(range(len(groups)))]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = dict(zip(jobs, pool.map(lambda job: _guarded(one, job), jobs)))
+    failures = [job for job, run in runs.items() if isinstance(run, Exception)]
+    for job in failures:
+        print(f"failed: {job}: {runs[job]}", file=sys.stderr)
+
+    print(f"# One-device sensitivity: +{OFFSET_VOLTS * 1e3:.0f} mV delvtrand on one group of like devices, "
+          f"{fref / 1e9:.1f} GHz, edge shift of each finder in ps")
+    print(f"# {'duty':>4} {'group':<44} {'units':>5} " + " ".join(f"{name:>9}" for name in FINDERS)
+          + f" {'per unit':>9}")
+    worst = 0.0
+    for duty in duties:
+        reference = runs[(duty, None)]
+        if isinstance(reference, Exception):
+            continue
+        start = first_measured_edge(reference["time"], reference["v(fin)"], reference["v(en)"], vdd / 2)
+        for index, (path, sub, devices) in enumerate(groups):
+            run = runs[(duty, index)]
+            if isinstance(run, Exception):
+                continue
+            try:
+                shifts = finder_shifts(run, reference, vdd, start, period)
+            except waves.WaveformError as error:
+                failures.append((duty, index))
+                print(f"failed: {duty}% {path} {devices[0]}: {error}", file=sys.stderr)
+                continue
+            label = ".".join(path[1:] + (devices[0],))
+            largest = max(abs(value) for value in shifts.values()) * 1e12
+            worst = max(worst, largest / len(devices))
+            print(f"  {duty:>4} {label:<44} {len(devices):>5} "
+                  + " ".join(f"{shifts[name] * 1e12:>+9.3f}" for name in FINDERS)
+                  + f" {largest / len(devices):>9.3f}")
+    print(f"dcc_sensitivity_worst_unit_ps = {worst:.3f}")
+    print(f"dcc_core_minutes = {core_minutes():.1f}")
+    if failures:
+        sys.exit(1)
 
 
 # ------------------------------------------------------------------------------
@@ -166,23 +360,35 @@ def main():
     parser.add_argument("--duties", type=int, nargs="+", default=list(DUTIES))
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS),
                         help="mismatch seeds, 0 for a run without mismatch")
+    parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
+    parser.add_argument("--sensitivity", action="store_true",
+                        help="one-device offsets instead of the seeds (not part of the sign-off)")
+    parser.add_argument("--finders", nargs="+", default=["rise_odd"], choices=FINDERS,
+                        help="edge finders whose devices the sensitivity mode offsets")
+    parser.add_argument("--only", help="sensitivity mode: offset only the groups whose path matches")
     options = parser.parse_args()
 
-    vdd = spice.corner_value("vdd", spice.CORNERS[os.environ.get("HOYDA_CORNER", "tt")][1])
     fref = options.fref_ghz * 1e9
+    step = options.step_ps * 1e-12
+    if options.sensitivity:
+        sensitivity(fref, options.duties, options.finders, step, options.workers, options.only)
+        return
+
+    vdd = spice.corner_value("vdd", spice.CORNERS[os.environ.get("HOYDA_CORNER", "tt")][1])
+    period = 1 / fref
     runs = [(seed, duty) for duty in options.duties for seed in options.seeds]
-    probe = (options.seeds[0], 50)
     reference = (0, 50)
-    extra = [reference] if probe in runs and probe[0] != 0 and reference not in runs else []
+    probes = [run for run in runs if run[1] == 50 and run[0] != 0]
+    extra = [reference] if probes and reference not in runs else []
 
     def one(run):
         seed, duty = run
-        name = f"dcc_seed{seed}_in{duty}"
-        data = simulate(name, fref, duty, seed or None)
+        data = simulate(f"dcc_seed{seed}_in{duty}", fref, duty, seed or None, step)
         return data, cycle_duties(data, vdd)
 
     results, waveforms, failures = {}, {}, []
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
         every = runs + extra
         for run, outcome in zip(every, pool.map(lambda run: _guarded(one, run), every)):
             seed, duty = run
@@ -197,17 +403,26 @@ def main():
             print(f"dcc_seed{seed}_in{duty}_duty_pct = {np.mean(duties):.3f}"
                   f"   (cycles {len(duties)}, least {np.min(duties):.3f}, greatest {np.max(duties):.3f})")
 
-    # supply power, delay and each finder's edge shift on the first seed at 50% input
-    if probe in waveforms:
-        data = waveforms[probe]
+    # supply power and delay at 50% input, each finder's edge shift per seed
+    sample = reference if reference in waveforms else next((run for run in runs if run in waveforms
+                                                           and run[1] == 50), None)
+    if sample is not None:
+        data = waveforms[sample]
         start = first_measured_edge(data["time"], data["v(fin)"], data["v(en)"], vdd / 2)
-        print(f"dcc_power_uw = {supply_power(data, vdd, start, 1 / fref) * 1e6:.1f}")
+        print(f"dcc_power_uw = {supply_power(data, vdd, start, period) * 1e6:.1f}")
         print(f"dcc_delay_bclk_to_rclk_ps = {input_delay(data, vdd, start) * 1e12:.2f}")
-        if reference in waveforms and probe != reference:
-            shifts = edge_shifts(data, waveforms[reference], vdd, start)
+        for probe in probes:
+            if probe not in waveforms or reference not in waveforms:
+                continue
+            try:
+                shifts = finder_shifts(waveforms[probe], waveforms[reference], vdd, start, period)
+            except waves.WaveformError as error:
+                failures.append(f"seed {probe[0]} edge shifts: {error}")
+                continue
             for finder, shift in shifts.items():
-                print(f"dcc_seed{probe[0]}_in50_{finder}_edge_shift_ps = {shift * 1e12:.2f}")
+                print(f"dcc_seed{probe[0]}_in50_{finder}_edge_shift_ps = {shift * 1e12:+.2f}")
 
+    print(f"dcc_core_minutes = {core_minutes():.1f}")
     for failure in failures:
         print(f"failed: {failure}", file=sys.stderr)
     if failures or not results:

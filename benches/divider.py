@@ -15,17 +15,17 @@ from hoyda import spice, waves  # noqa: E402
 
 RATIO = 8
 TOLERANCE = 0.25
-CYCLES = 88
+CYCLES = 64
 FIRST_EDGE = 0.2e-9
 EDGE = 20e-12
 SOURCE_OHMS = 200
 LOAD = 2e-15
-STEP = 1e-12
+STEP = 2.5e-12
 STOPPED = 12e-9
 SETTLE = 2e-9
 LOSS_LIMIT = 10e-9
 POWER_FROM = 16
-POWER_TO = 80
+POWER_TO = 56
 
 
 class MeasurementError(ValueError):
@@ -81,6 +81,7 @@ def count_errors(clock_rises, divided_rises, ratio=RATIO, tolerance=TOLERANCE):
 
 def loss_figures(time, lost, level, start, stop, settle=SETTLE, limit=LOSS_LIMIT):
     """Judge the clock-loss flag: low from settle after start until stop, high within limit after.
+    The run may end once the flag has risen; without a rise it must last until the limit.
 
     Returns (ok, rise, fall): the flag's first rise after stop and its last fall before
     start + settle, each measured from its reference edge, or nan where there is none.
@@ -96,8 +97,8 @@ def loss_figures(time, lost, level, start, stop, settle=SETTLE, limit=LOSS_LIMIT
         raise MeasurementError("the clock-loss waveform holds a value that is not finite")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("the clock-loss waveform has time running backwards")
-    if not time[0] <= start < stop or time[-1] < stop + limit:
-        raise MeasurementError("the clock-loss run does not span the clock and the stop limit")
+    if not time[0] <= start < stop:
+        raise MeasurementError("the clock-loss run does not span the clock")
 
     running = (time >= start + settle) & (time <= stop)
     if not np.any(running):
@@ -106,6 +107,8 @@ def loss_figures(time, lost, level, start, stop, settle=SETTLE, limit=LOSS_LIMIT
 
     rises = waves.crossings(time, lost, level, "rise")
     after = rises[rises > stop]
+    if len(after) == 0 and time[-1] < stop + limit:
+        raise MeasurementError("the clock-loss run ends before the flag rises or the limit passes")
     rise = float(after[0] - stop) if len(after) else float("nan")
     falls = waves.crossings(time, lost, level, "fall")
     before = falls[falls <= start + settle]
@@ -118,7 +121,7 @@ def loss_figures(time, lost, level, start, stop, settle=SETTLE, limit=LOSS_LIMIT
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck_body(fref):
+def deck_body(fref, vdd, step=STEP):
     period = 1.0 / fref
     stop = FIRST_EDGE + CYCLES * period
     tstop = stop + STOPPED
@@ -142,14 +145,16 @@ def deck_body(fref):
         "* clock-loss detector",
         "xloss rclk lost vdd 0 clock_loss",
         "",
-        f".meas tran divider_current avg i(vdivider) from={FIRST_EDGE + POWER_FROM * period:.6e} "
-        f"to={FIRST_EDGE + POWER_TO * period:.6e}",
         ".options method=trap",
-        f".tran {STEP:.3e} {tstop:.6e} 0 {STEP:.3e}",
+        f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        # The transient ends at the first point after the flag rises past the stop.
+        f"stop when time > {stop:.6e} when v(lost) > {vdd / 2:.4f}",
         "run",
+        f"meas tran divider_current avg i(vdivider) from={FIRST_EDGE + POWER_FROM * period:.6e} "
+        f"to={FIRST_EDGE + POWER_TO * period:.6e}",
         "let tend = time[length(time)-1]",
         'echo "tend = $&tend"',
         "wrdata divider.dat v(clk) v(div8) v(lost)",
@@ -166,6 +171,7 @@ def deck_body(fref):
 def main():
     parser = argparse.ArgumentParser(description="divide-by-8 count and clock-loss detector")
     parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--step-scale", type=float, default=1.0, help="factor on the largest time step")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "divider")
     corner = spice.CORNERS[os.environ.get("HOYDA_CORNER", "tt")]
@@ -173,9 +179,10 @@ def main():
     fref = spice.corner_value("fref_ghz", 4.0) * 1e9
 
     began = clock.time()
-    body, tstop = deck_body(fref)
+    step = STEP * arguments.step_scale
     try:
-        log = spice.run("divider", body, folder=folder, minutes=20, tstop=tstop)
+        log, step = spice.run_stepped("divider", lambda at: deck_body(fref, vdd, at)[0], (step, step / 2),
+                                      folder=folder, minutes=20)
         data = waves.read_wrdata(spice.run_folder(folder, "divider") / "divider.dat")
         time = data["time"]
         clock_rises = waves.crossings(time, data["v(clk)"], vdd / 2, "rise")
@@ -198,6 +205,8 @@ def main():
     print(f"lost_rise_ns = {rise * 1e9:.3f}")
     print(f"lost_fall_ns = {fall * 1e9:.3f}")
     print(f"bench_seconds = {clock.time() - began:.0f}")
+    print(f"time_step_ps = {step * 1e12:g}")
+    print(f"core_minutes = {spice.core_minutes():.2f}")
     return 0
 
 

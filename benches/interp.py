@@ -26,7 +26,7 @@ WARM_CYCLES = 2
 CODE_EDGE = 10e-12
 CODE_LEAD = 0.3 * PERIOD
 CHUNKS = 2
-STEP = 0.5e-12
+STEP = 2e-12
 
 
 class MeasurementError(ValueError):
@@ -112,7 +112,7 @@ def code_source(bit, codes, starts):
     return f"vcode{bit} code{bit} 0 pwl({text})"
 
 
-def deck_body(name, codes):
+def deck_body(name, codes, step=STEP):
     applied, _ = cycles(codes)
     starts = anchors(applied)
     tstop = starts[-1] + PERIOD
@@ -131,7 +131,7 @@ def deck_body(name, codes):
         f"cload out 0 {LOAD:.3e}",
         "",
         ".options method=trap",
-        f".tran {STEP:.2e} {tstop:.5e} 0 {STEP:.2e}",
+        f".tran {step:.2e} {tstop:.5e} 0 {step:.2e}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -168,11 +168,12 @@ def code_delays(ph0_rises, out_rises, starts):
     return np.array(delays)
 
 
-def simulate(codes, folder, vdd):
+def simulate(codes, folder, vdd, step=STEP):
     """One run over the given codes, in its own run folder."""
     name = f"interp_{codes[0]:03d}"
-    body, tstop = deck_body(name, codes)
-    spice.run(name, body, folder=folder, minutes=15, tstop=tstop)
+    _, tstop = deck_body(name, codes, step)
+    _, step = spice.run_stepped(name, lambda at: deck_body(name, codes, at)[0], (step, step / 2),
+                                folder=folder, minutes=15, tstop=tstop)
     data = waves.read_wrdata(spice.run_folder(folder, name) / f"{name}.dat")
     time = data["time"]
     ph0 = waves.crossings(time, data["v(ph0)"], vdd / 2, "rise")
@@ -182,7 +183,7 @@ def simulate(codes, folder, vdd):
     delays = code_delays(ph0, out, starts[measured])
     settled = time > starts[0] - PERIOD
     power = np.trapezoid(data["isupply"][settled], time[settled]) / (time[-1] - time[settled][0]) * vdd
-    return delays, power
+    return delays, power, step
 
 
 # ------------------------------------------------------------------------------
@@ -192,6 +193,7 @@ def simulate(codes, folder, vdd):
 def main():
     parser = argparse.ArgumentParser(description="interpolator steps over all codes at 4.0 GHz")
     parser.add_argument("--folder", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--step-scale", type=float, default=1.0, help="factor on the largest time step")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "interp")
     corner = spice.CORNERS[os.environ.get("HOYDA_CORNER", "tt")]
@@ -201,7 +203,7 @@ def main():
     chunks = np.array_split(np.arange(CODES), CHUNKS)
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            results = list(pool.map(lambda codes: simulate(list(codes), folder, vdd), chunks))
+            results = list(pool.map(lambda codes: simulate(list(codes), folder, vdd, STEP * arguments.step_scale), chunks))
         delays = np.concatenate([result[0] for result in results])
         step = steps(delays)
         inl = integral_error(delays)
@@ -218,6 +220,8 @@ def main():
     print(f"delay_code0_ps = {delays[0] * 1e12:.3f}")
     print(f"power_uw = {power * 1e6:.2f}")
     print(f"bench_seconds = {clock.time() - began:.0f}")
+    print(f"time_step_ps = {max(result[2] for result in results) * 1e12:g}")
+    print(f"core_minutes = {spice.core_minutes():.2f}")
     return 0
 
 

@@ -3,6 +3,7 @@
 # line.py   delay line range, band overlap and delay gain
 # ------------------------------------------------------------------------------
 
+import argparse
 import math
 import re
 import sys
@@ -20,6 +21,8 @@ GAIN_POINTS = (45, 55)
 LOCK_PERIOD_SLOW = 1 / 2.4e9
 STAGES = 8
 PERIOD = 4e-9
+FIRST_EDGE = 50e-12
+STEP = 2e-12
 WORKERS = 2
 
 
@@ -106,43 +109,49 @@ def instance(name, band, point):
     return lines
 
 
-def body(points, vdd, tstop):
+def body(points, vdd, step=STEP):
+    """One deck of line instances, stopped once every instance's tap 8 has risen."""
     lines = ["* sampler input stand-in: a minimum inverter",
              ".subckt line_sampler_load a y vdd vss",
              "Nn y a vss vss nmos_lvt l=20n nfin=2",
              "Np y a vdd vdd pmos_lvt l=20n nfin=2",
              ".ends line_sampler_load",
              "Vdd vdd 0 {vdd}",
-             f"Vclk clk 0 pulse(0 {{vdd}} 50p 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})"]
-    measures = []
+             f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})"]
+    measures, risen = [], []
     for name, (band, point) in points.items():
         lines += instance(name, band, point)
         measures.append(f"meas tran d_{name} trig v({name}_in) val={vdd / 2:g} rise=1 "
                         f"targ v({name}_t8) val={vdd / 2:g} rise=1")
+        risen.append(f"when v({name}_t8) > {vdd / 2:g}")
     # The band units' MOS capacitors leave internal device nodes without a DC path when
     # cold, so the operating point of a deck with several lines fails at -40 C. KLU with a
     # 10 Gohm shunt on every node finds it.
-    lines += [".options method=trap klu rshunt=1e10", f".tran 1p {tstop:g}", ".control", "run",
-              "let tend = time[length(time)-1]", "print tend", *measures, "echo run_complete", ".endc"]
+    lines += [".options method=trap klu rshunt=1e10", f".tran {step:.3g} {PERIOD / 2:g} 0 {step:.3g}",
+              ".control",
+              # The transient stops at the first time point where every tap 8 is high, after
+              # the edge that each measure reads; an edge that never comes fails its measure.
+              "stop " + " ".join(risen),
+              "run", "let tend = time[length(time)-1]", "print tend", *measures, "echo run_complete", ".endc"]
     return "\n".join(lines)
 
 
-def simulate(tag, points, vdd):
-    """Delay of every instance in one deck, rerun longer while a tap 8 edge lies past the end.
+def simulate(tag, points, vdd, step=STEP):
+    """Delay of every instance in one deck, and the time step that ran."""
+    log, used = spice.run_stepped(f"line_{tag}", lambda at: body(points, vdd, at), (step, step / 2))
+    return {name: spice.measured(log, f"d_{name}") for name in points}, used
 
-    ngspice reports a measurement that runs out of the transient as an error, which
-    spice.run raises, so that one case is caught here and the deck is run again longer.
-    """
-    tstop = 1.2e-9
-    while True:
-        try:
-            log = spice.run(f"line_{tag}", body(points, vdd, tstop), tstop=tstop)
-        except spice.SimulationError as error:
-            if "out of interval" not in str(error) or tstop >= PERIOD / 2:
-                raise
-            tstop = min(2 * tstop, PERIOD / 2)
-            continue
-        return {name: spice.measured(log, f"d_{name}") for name in points}
+
+def decks():
+    """Instances grouped by window point, so each deck stops near its own slowest delay."""
+    grouped = {}
+    for band in BANDS:
+        for point in POINTS:
+            grouped.setdefault(f"v{point:03d}", {})[f"b{band}p{point:03d}"] = (band, point)
+    for point in GAIN_POINTS:
+        grouped["v020"][f"b{GAIN_BAND}p{point:03d}"] = (GAIN_BAND, point)
+    grouped["v080"].update(grouped.pop("v100"))
+    return grouped
 
 
 # ------------------------------------------------------------------------------
@@ -150,20 +159,18 @@ def simulate(tag, points, vdd):
 # ------------------------------------------------------------------------------
 
 def main():
+    parser = argparse.ArgumentParser(description="delay line range, band overlap and delay gain")
+    parser.add_argument("--step-scale", type=float, default=1.0, help="factor on the largest time step")
+    arguments = parser.parse_args()
     vdd = supply(spice.header())
-    decks = {}
-    for band in BANDS:
-        points = {f"b{band}p{point:03d}": (band, point) for point in POINTS}
-        if band == GAIN_BAND:
-            points.update({f"b{band}p{point:03d}": (band, point) for point in GAIN_POINTS})
-        decks[f"band{band}"] = points
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda item: simulate(item[0], item[1], vdd), decks.items()))
+            results = list(pool.map(lambda item: simulate(item[0], item[1], vdd, STEP * arguments.step_scale),
+                                    decks().items()))
     except spice.SimulationError as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
-    delays = {name: value for result in results for name, value in result.items()}
+    delays = {name: value for result, _ in results for name, value in result.items()}
 
     table = {band: {point: delays[f"b{band}p{point:03d}"] for point in POINTS} for band in BANDS}
     window = vdd - 0.4
@@ -177,6 +184,8 @@ def main():
             print(f"band{band}_v{point:03d}_ghz = {1e-9 / table[band][point]:.4f}")
     print(f"kline_ps_per_v = {gain:.1f}")
     print(f"band_move_ps = {band_move_ps(table):.2f}")
+    print(f"time_step_ps = {max(used for _, used in results) * 1e12:g}")
+    print(f"core_minutes = {spice.core_minutes():.2f}")
     return 0
 
 

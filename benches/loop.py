@@ -1,15 +1,20 @@
 # ------------------------------------------------------------------------------
-# loop.py   whole core on transistors, locking from a preset start
+# loop.py   closed loop: split runs, or one whole transient
 # ------------------------------------------------------------------------------
 
 import argparse
 import os
+import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# benches/model.py would shadow the model package, so this script's folder leaves the path
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:] = [path for path in sys.path if Path(path or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
 from hoyda import lockmeasure, spice, waves  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -17,26 +22,126 @@ from hoyda import lockmeasure, spice, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 
 # The band that the search would leave, per corner and input rate; from the line bench's band
-# table. vctrl starts at mid-window, so the line starts this far from one period.
+# table.
 PRESET_BAND = {
     ("tt", 2.4): 7, ("tt", 4.0): 3,
     ("ss", 2.4): 4, ("ss", 4.0): 0,
     ("ff", 2.4): 7, ("ff", 4.0): 7,
 }
-SETTLE_CYCLES = 40
-JUDGED_CYCLES = 32
-START_CYCLES = 6
-LOCK_LIMIT = 4e-12
+
+# vctrl on C_loop at the start, about 26 ps from lock with wire loads as drawn, the line slow
+# (below the lock level) except at ff 4.0 GHz. There band 7 passes no edge to tap 8 once
+# vctrl falls near mid-window, so the line starts fast. Doubled wire loads slow the line and
+# move the start error toward positive. From the lock levels of the loop runs at 2 ps.
+START_VOLTS = {
+    ("tt", 2.4): 0.3001, ("tt", 4.0): 0.3606,
+    ("ss", 2.4): 0.3040, ("ss", 4.0): 0.3759,
+    ("ff", 2.4): 0.2729, ("ff", 4.0): 0.4500,
+}
+
+# cycles from release to the judged window; the loop factor is near 0.06 a cycle at ss 4.0 GHz
+SETTLE_CYCLES     = 25
+SETTLE_SLOW       = {("ss", 4.0): 45}
+JUDGED_CYCLES     = 32
+START_CYCLES      = 22         # ibias still moved 0.5 mV in the 4 cycles before an 18-cycle release at ss 4.0 GHz
+LOCK_LIMIT        = 4e-12
+SETTLED_VOLTS     = 0.8e-3     # cycle means of ibias (2% of I_cp at tt, 40 mV an e-fold) and vrep - vctrl
+STEP              = 2e-12
 POWER_GROUPS = ("dcc", "line", "buf", "pump", "div", "pi")
 ALL_GROUPS = POWER_GROUPS + ("aux",)
 
+# The transistor run starts this far slow of the lock point. Before release vctrl rises on
+# C_loop by 1.3 to 2.3 mV, which takes 0.7 to 1.3 ps off the start error at 4.0 GHz and 2.9
+# to 3.7 ps at 2.4 GHz, where the line's gain is higher.
+SPLIT_OFFSET = {2.4: 8e-12, 4.0: 5e-12}
 
-def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap", fclk_source=None):
+# Reference cycles before the transistor run's release, once ibias and the replica have
+# settled. rclk starts 3 to 4 cycles after power-up. The cycle means must then stay within
+# 0.8 mV of their level, and drift by less than 0.4 mV over the last four cycles before
+# release, which they did from 4.5 ns at tt 4.0 GHz, 4.4 ns at tt 2.4 GHz and 5.0 ns at ss
+# 4.0 GHz in the split runs at 2 ps.
+SPLIT_START_CYCLES = {
+    ("tt", 2.4): 15, ("tt", 4.0): 19,
+    ("ss", 2.4): 17, ("ss", 4.0): 23,
+    ("ff", 2.4): 15, ("ff", 4.0): 19,
+}
+CHECK_CYCLES      = 10
+CHECK_LEAST       = 1e-12      # a smaller start error shows no sign
+WINDOW_LIMIT      = 10e-12     # the window samplers' lock window
+
+
+def start_cycles(fref):
+    """Reference cycles before the loop is released, once the pump current has settled. The
+    switched-capacitor reference settles in a number of cycles rather than a time."""
+    return START_CYCLES
+
+
+def release_time(fref, release_phase, start=None):
+    return ((start_cycles(fref) if start is None else start) + release_phase) / fref
+
+
+def pump_state(vdd, start_volts=None, folder=None):
+    """Node voltages of the pump reference and the pump in the core, from their operating point
+    with rclk stopped and the detector in reset, as after a long reset.
+
+    From zero supply the reference takes about 5.5 ns to settle at tt, because its VDD/2
+    divider charges 20 fF through 100 kohm, so the loop run starts the pump group here.
+    """
+    hold = "vpreset preset 0 {vdd}" if start_volts is None else f"vpreset preset 0 0\nvhold vctrl 0 {start_volts:.5f}"
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vrclk rclk 0 0",
+        "vup up 0 0",
+        "vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        hold,
+        "xiref rclk ibias vdd 0 pump_reference",
+        "xcp up upb dn dnb ibias preset vctrl vdd 0 charge_pump",
+        "cibias ibias 0 {0.15f*wscale}",
+        "cvctrl vctrl 0 {0.15f*wscale}",
+        ".options klu",
+        ".control",
+        "op",
+        "print all",
+        "echo run_complete",
+        ".endc",
+    ])
+    return state_from_log(spice.run("loop_pump_state", body, folder=folder))
+
+
+def state_from_log(log):
+    """Core node voltages from the operating point's 'name = value' lines of the pump group."""
+    state = {}
+    for name, value in re.findall(r"(?m)^\s*(x(?:iref|cp)\.[^\s#=]+|ibias|vctrl)\s*=\s*(\S+)\s*$", log):
+        try:
+            state[f"xcore.{name}"] = float(value)
+        except ValueError:
+            raise spice.SimulationError(f"{name} is not a number: {value}") from None
+    if "xcore.ibias" not in state or not any(name.startswith("xcore.xiref.") for name in state):
+        raise spice.SimulationError("the pump operating point holds no reference nodes")
+    return state
+
+
+def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap", fclk_source=None,
+              start_volts=None, pump=None, start=None):
+    """The whole core from power-up. With start_volts the preset stays low and vctrl starts at
+    that level on C_loop; otherwise the preset holds vctrl at mid-window until release. pump
+    holds node voltages (pump_state) that the pump group starts from, at full supply. start is
+    the number of reference cycles before release (default: start_cycles)."""
     period = 1.0 / fref
-    release = (START_CYCLES + release_phase) * period
+    release = release_time(fref, release_phase, start)
+    if start_volts is None:
+        preset = f"vpreset preset_s 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)"
+        start_volts = vdd / 2
+    else:
+        preset = "vpreset preset_s 0 0"
+    pump = dict(pump or {})
+    pump["xcore.vctrl"] = start_volts
     bits = " ".join(f"bt{k}" for k in range(1, 8))
     lines = ["* supplies, one for each group of blocks, ramped up from zero"]
-    lines += [f"vdd_{group} vdd_{group} 0 pwl(0 0 50p {{vdd}})" for group in ALL_GROUPS]
+    lines += [f"vdd_{group} vdd_{group} 0 {{vdd}}" if group == "pump" and len(pump) > 1 else
+              f"vdd_{group} vdd_{group} 0 pwl(0 0 50p {{vdd}})" for group in ALL_GROUPS]
     lines += [
         "",
         "* forwarded clock through a real source impedance",
@@ -46,7 +151,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         "* control levels that the logic holds during the run",
         f"vdccen dcc_en_s 0 pwl(0 0 {0.5 * period:.6e} 0 {0.5 * period + 20e-12:.6e} {{vdd}})",
         f"vloopen loop_en_s 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})",
-        f"vpreset preset_s 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 20e-12:.6e} 0)",
+        preset,
         "rdccen dcc_en_s dcc_en 1k",
         "rloopen loop_en_s loop_en 1k",
         "rpreset preset_s preset 1k",
@@ -69,8 +174,9 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         f".options method={method} klu rshunt=1e10",
         "",
         "* The run starts from power-up, with vctrl at its preset level, because the flops",
-        "* have no reliable operating point at ss and ff.",
-        f".ic v(xcore.vctrl)={vdd / 2:.4f}",
+        "* have no reliable operating point at ss and ff. The pump group starts from its own",
+        "* operating point with the clock stopped.",
+        *(f".ic v({node})={volts:.6g}" for node, volts in pump.items()),
         f".tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e} uic",
         ".control",
         "set wr_singlescale",
@@ -83,11 +189,13 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         "let vctrl = v(xcore.vctrl)",
         "let up = v(xcore.up)",
         "let dn = v(xcore.dn)",
+        "let ibias = v(xcore.ibias)",
+        "let replica = v(xcore.xcp.vrep) - v(xcore.vctrl)",
     ]
     lines += [f"let i_{group} = -i(vdd_{group})" for group in ALL_GROUPS]
     samples = " ".join(f"v(s{k})" for k in range(9))
     lines += [
-        "wrdata loop.dat ref fb vctrl up dn " + " ".join(f"i_{group}" for group in ALL_GROUPS),
+        "wrdata loop.dat ref fb vctrl up dn ibias replica " + " ".join(f"i_{group}" for group in ALL_GROUPS),
         f"wrdata word.dat {samples} v(w_early) v(w_late)",
         "echo run_complete",
         ".endc",
@@ -99,13 +207,12 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(folder, fref, vdd):
+def figures(folder, fref, vdd, release):
     period = 1.0 / fref
     waves_ = waves.read_wrdata(folder / "loop.dat")
     word = waves.read_wrdata(folder / "word.dat")
     time, level = waves_["time"], vdd / 2
     edges, errors = lockmeasure.phase_errors(time, waves_["ref"], waves_["fb"], level)
-    release = (START_CYCLES + 0.5) * period
     mean, inside = lockmeasure.settled(errors, JUDGED_CYCLES, LOCK_LIMIT)
     finals = [word[f"v(s{k})"][-1] for k in range(9)]
     one_period = lockmeasure.spans_one_period(finals, level)
@@ -114,6 +221,8 @@ def figures(folder, fref, vdd):
               for group in ALL_GROUPS}
     before = errors[(edges > 4 * period) & (edges < release)]
     settle = lockmeasure.settle_time(edges, errors, release, LOCK_LIMIT)
+    pump = [lockmeasure.settled_by(edges, lockmeasure.cycle_means(time, waves_[name], edges), release,
+                                   SETTLED_VOLTS) for name in ("ibias", "replica")]
     result = {
         "locked": int(inside and one_period),
         "static_error_ps": abs(mean) * 1e12,
@@ -121,6 +230,9 @@ def figures(folder, fref, vdd):
         "power_mw": sum(powers[group] for group in POWER_GROUPS) * 1e3,
         "initial_error_ps": float(np.median(before)) * 1e12 if len(before) else float("nan"),
         "settle_ns": settle * 1e9 if settle is not None else -1.0,
+        "release_ns": release * 1e9,
+        "reference_settle_ns": pump[0] * 1e9 if pump[0] is not None else -1.0,
+        "replica_settle_ns": pump[1] * 1e9 if pump[1] is not None else -1.0,
         "word_periods": waves.periods_spanned(lockmeasure.word_at(finals, level)),
         "window_ok": int(word["v(w_early)"][-1] < level and word["v(w_late)"][-1] > level),
         "vctrl_final_v": float(np.mean(waves_["vctrl"][time >= start])),
@@ -133,10 +245,9 @@ def figures(folder, fref, vdd):
     return result, edges, errors, waves_
 
 
-def plot(path, edges, errors, data, fref):
+def plot(path, edges, errors, data, fref, release):
     period = 1.0 / fref
     shown = edges > 4 * period
-    release = (START_CYCLES + 0.5) * period
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -155,38 +266,335 @@ def plot(path, edges, errors, data, fref):
     figure.savefig(path)
 
 
+# ------------------------------------------------------------------------------
+# Split runs
+# ------------------------------------------------------------------------------
+
+LOCK_CYCLES       = 5          # line deck: cycles run
+LOCK_SINCE        = 2.5        # line deck: cycles before the averaged edges; the error holds from the third edge
+LOCK_NEAR         = 3e-12      # line deck: a point this near lock is moved by the fitted gain alone
+LOCK_STEP         = 2e-12
+LOCK_EDGE         = 6e-12      # rclk edges of the corrector, 10 to 90%, into the core
+
+
+def lock_deck(fref, band, points, tstop, step):
+    """The line of the core at each vctrl point, driven at fref through a real source
+    impedance, with the core's tap loads and the detector's two phase buffers and their loads.
+    The line bias is settled at each point, so the deck needs only a few cycles."""
+    period = 1.0 / fref
+    high = 0.5 * period - LOCK_EDGE
+    lines = ["vdd vdd 0 {vdd}", "vlow low 0 0",
+             f"vrclk rsrc 0 pulse(0 {{vdd}} 10p {LOCK_EDGE:.3e} {LOCK_EDGE:.3e} {high:.6e} {period:.6e})"]
+    for k in range(1, 8):
+        lines += [f"vbt{k} bt{k} 0 {'{vdd}' if k <= band else '0'}"]
+    outputs = []
+    for i, volts in enumerate(points):
+        taps = " ".join(f"tap{k}_{i}" for k in range(1, 9))
+        lines += [
+            f"* point {i}, vctrl {volts:.5f} V",
+            f"rrclk_{i} rsrc rclk_{i} 100",
+            f"vc_{i} vctrl_{i} 0 {volts:.5f}",
+            f"xline_{i} rclk_{i} {taps} bt1 bt2 bt3 bt4 bt5 bt6 bt7 vctrl_{i} vdd 0 delay_line",
+            f"xpbref_{i} rclk_{i} ref_{i} vdd 0 phase_buffer",
+            f"xpbfb_{i} tap8_{i} fb_{i} vdd 0 phase_buffer",
+            f"xpfd_{i} ref_{i} fb_{i} low up_{i} upb_{i} dn_{i} dnb_{i} vdd 0 pfd",
+            f"xwref_{i} ref_{i} ref_early_{i} ref_mid_{i} ref_late_{i} vdd 0 window_delay",
+            f"xwfb_{i} fb_{i} fb_early_{i} fb_mid_{i} fb_late_{i} vdd 0 window_delay",
+            f"xwe_{i} fb_mid_{i} ref_early_{i} w_early_{i} vdd 0 sampler",
+            f"xwl_{i} fb_mid_{i} ref_late_{i} w_late_{i} vdd 0 sampler",
+            f"xs0_{i} rclk_{i} ref_{i} s0_{i} vdd 0 sampler",
+        ]
+        lines += [f"c_{node}_{i} {node}_{i} 0 {{0.15f*wscale}}" for node in
+                  ("rclk", "ref", "fb", "ref_early", "ref_mid", "ref_late", "fb_early", "fb_mid", "fb_late")]
+        for k in range(1, 9):
+            tap = f"tap{k}_{i}"
+            lines += [f"xpb{k}_{i} {tap} pnear{k}_{i} vdd 0 phase_buffer",
+                      f"xwire{k}_{i} pnear{k}_{i} phase{k}_{i} 0 dist_wire",
+                      f"xs{k}_{i} {tap} ref_{i} s{k}_{i} vdd 0 sampler",
+                      f"c_{tap} {tap} 0 {{0.15f*wscale}}",
+                      f"c_pnear{k}_{i} pnear{k}_{i} 0 {{0.15f*wscale}}"]
+            # three lane replicas and the interpolator's own input stage
+            lines += [f"xload{k}{n}_{i} phase{k}_{i} vdd 0 pi_load" for n in "abcd"]
+        outputs += [f"v(ref_{i})", f"v(fb_{i})"]
+    lines += [
+        ".options method=trap klu rshunt=1e10",
+        f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "let tend = time[length(time)-1]",
+        'echo "tend = $&tend"',
+        "wrdata lock.dat " + " ".join(outputs),
+        "echo run_complete",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def lock_errors(data, count, vdd, since):
+    """Mean tap 8 minus tap 0 error at the buffers of each line instance, over the reference
+    edges after since."""
+    errors = []
+    for i in range(count):
+        if f"v(ref_{i})" not in data or f"v(fb_{i})" not in data:
+            raise waves.WaveformError(f"the line deck's waveforms hold no point {i}")
+        edges, values = lockmeasure.phase_errors(data["time"], data[f"v(ref_{i})"], data[f"v(fb_{i})"], vdd / 2)
+        values = values[edges > since]
+        if len(values) < 2:
+            raise waves.WaveformError(f"line point {i} has {len(values)} reference edges to average")
+        errors.append(float(np.mean(values)))
+    return np.array(errors)
+
+
+def transistor_lock_point(folder, fref, band, vdd, guess, gain, step=LOCK_STEP):
+    """vctrl of the lock point from the line on transistors: one point at guess, moved by the
+    fitted gain, and a second point at the moved level when the first is over LOCK_NEAR from
+    lock, with the lock point then between the two. Returns the lock point, the gain used,
+    and each point with its error."""
+    tstop = LOCK_CYCLES / fref
+    points, errors = [guess], []
+    for attempt in range(2):
+        name = f"loop_lock_{attempt + 1}"
+        spice.run_stepped(name, lambda at: lock_deck(fref, band, points[-1:], tstop, at), (step, step / 2),
+                          folder=folder, minutes=20, tstop=tstop)
+        data = waves.read_wrdata(spice.run_folder(folder, name) / "lock.dat")
+        errors += list(lock_errors(data, 1, vdd, LOCK_SINCE / fref))
+        if abs(errors[-1]) <= LOCK_NEAR or attempt == 1:
+            break
+        points.append(points[-1] - errors[-1] / gain)
+    if len(points) == 2:
+        order = np.argsort(points)
+        lock, gain = lockmeasure.zero_crossing(np.array(points)[order], np.array(errors)[order])
+    else:
+        lock = points[0] - errors[0] / gain
+    return lock, gain, list(zip(points, errors))
+
+
+def split_start_cycles(corner, fref):
+    """Reference cycles before release in the transistor run of the split mode."""
+    return SPLIT_START_CYCLES[(corner, round(fref / 1e9, 1))]
+
+
+def neighbour_band(band):
+    return band + 1 if band < 7 else band - 1
+
+
+def fitted_line(folder, corner, band):
+    """Model parameters with the line of the preset band and its neighbour fitted by this run's
+    own ring deck at the header's corner, supply, temperature and wire scale; the other blocks
+    as nominal_params gives them for the corner."""
+    from model import fit
+    return fit.fit_range_end(Path(folder) / "fit", corner, bands=tuple(sorted((band, neighbour_band(band)))))
+
+
+def settling_run(params, fref, band, start_volts, release_phase, settle):
+    """The whole-transient run's start in the edge-by-edge model: the same band, start vctrl,
+    release and cycle counts. Returns its figures and its trace."""
+    import model
+    from model.samplers import periods
+
+    core = model.Core(params, fref_hz=fref, enable_phase=release_phase, record=True)
+    core.vctrl = start_volts
+    core.set_controls(dcc_en=1, loop_en=0, preset=0, stage_bands=(band,) * 8)
+    core.run_cycles(start_cycles(fref))
+    release = core.time_s + release_phase / fref
+    core.set_controls(loop_en=1)
+    flags = core.run_cycles(settle + JUDGED_CYCLES)
+    trace = core.trace()
+    edges, errors = trace[:, 0], trace[:, 1]
+    mean, inside = lockmeasure.settled(errors, JUDGED_CYCLES, LOCK_LIMIT)
+    before = errors[(edges > release - 4 / fref) & (edges < release)]
+    if len(before) == 0:
+        raise waves.WaveformError("the model run has no reference edge before release")
+    settle_s = lockmeasure.settle_time(edges, errors, release, LOCK_LIMIT)
+    locked = inside and periods(flags.word) == 1 and flags.w_early == 0 and flags.w_late == 1
+    return {
+        "model_locked": int(locked),
+        "model_static_error_ps": abs(mean) * 1e12,
+        "model_initial_error_ps": float(np.median(before)) * 1e12,
+        "model_settle_ns": settle_s * 1e9 if settle_s is not None else -1.0,
+    }, trace
+
+
+def fitted_lock_point(params, fref, band):
+    """vctrl at which the fitted line spans one period in a band, and its gain there (s/V)."""
+    from model.line import LineTable
+
+    table = LineTable(params)
+    volts = table.lock_vctrl(band, fref)
+    if volts is None:
+        raise spice.SimulationError(f"band {band} does not span {1e-9 * fref:g} GHz in the fitted line")
+    gain = table.gain(band, volts)
+    if not gain < 0:
+        raise spice.SimulationError(f"the fitted line does not speed up with vctrl at {volts:.4f} V")
+    return volts, gain
+
+
+def correction_figures(folder, fref, vdd, release):
+    """The transistor run's response over the check cycles after release."""
+    data = waves.read_wrdata(folder / "loop.dat")
+    edges, errors = lockmeasure.phase_errors(data["time"], data["ref"], data["fb"], vdd / 2)
+    volts = np.interp(edges, data["time"], data["vctrl"])
+    initial, final, move = lockmeasure.correction(edges, errors, volts, release, CHECK_CYCLES)
+    after = np.count_nonzero(edges > release)
+    if after < CHECK_CYCLES + JUDGED_CYCLES:
+        raise waves.WaveformError(f"only {after} reference edges after release, fewer than "
+                                  f"{CHECK_CYCLES} checked and {JUDGED_CYCLES} judged")
+    return {
+        "initial_error_ps": initial * 1e12,
+        "check_error_ps": final * 1e12,
+        "check_vctrl_mv": move * 1e3,
+        "correction_ok": int(lockmeasure.corrects(initial, final, move, CHECK_LEAST, WINDOW_LIMIT)),
+    }
+
+
+def run_split(arguments, corner, vdd, fref, band, folder, step):
+    """Settling run in the model, lock point from the line on transistors, and the whole core
+    on transistors started near lock; prints every figure with the run it comes from."""
+    from model import fit
+
+    rate = round(fref / 1e9, 1)
+    start_volts = arguments.start_volts if arguments.start_volts is not None else START_VOLTS[(corner, rate)]
+    settle = arguments.settle_cycles
+    if settle is None:
+        settle = SETTLE_SLOW.get((corner, rate), SETTLE_CYCLES)
+    wscale = spice.corner_value("wscale", 1.0)
+    celsius = fit.header_value(spice.header(), "temp")
+
+    # ring step follows the step study
+    fit.LINE_STEP = fit.LINE_STEP * arguments.step_scale
+    spent = [spice.core_minutes()]
+    params = fitted_line(folder, corner, band)
+    spent.append(spice.core_minutes())
+    model_result, _ = settling_run(params, fref, band, start_volts, arguments.release, settle)
+    model_volts, model_gain = fitted_lock_point(params, fref, band)
+    lock_volts, gain, line_points = transistor_lock_point(folder, fref, band, vdd, model_volts, model_gain,
+                                                          LOCK_STEP * arguments.step_scale)
+    offset = SPLIT_OFFSET[rate]
+    check_volts = lock_volts + offset / gain
+    spent.append(spice.core_minutes())
+
+    start = split_start_cycles(corner, fref)
+    release = release_time(fref, arguments.release, start)
+    tstop = (start + 1 + CHECK_CYCLES + JUDGED_CYCLES) / fref
+    pump = pump_state(vdd, check_volts, folder)
+    _, step = spice.run_stepped(
+        "loop", lambda at: deck_body(fref, band, arguments.release, arguments.duty, tstop, at, vdd, arguments.method,
+                                     start_volts=check_volts, pump=pump, start=start),
+        (step, step / 2), folder=folder, minutes=60, tstop=tstop)
+    spent.append(spice.core_minutes())
+    run = spice.run_folder(folder, "loop")
+    result, _, _, _ = figures(run, fref, vdd, release)
+    check = correction_figures(run, fref, vdd, release)
+    held = result.pop("locked")
+    settled = result["reference_settle_ns"] >= 0 and result["replica_settle_ns"] >= 0
+    locked = model_result["model_locked"] and held and result["window_ok"] and check["correction_ok"] and settled
+    for name in ("initial_error_ps", "settle_ns"):
+        result.pop(name)
+
+    print(f"# settling run: edge-by-edge model from vctrl {start_volts:.4f} V, release {arguments.release:g} of a "
+          f"period after {start_cycles(fref)} cycles, {settle} settling and {JUDGED_CYCLES} judged cycles; line of "
+          f"bands {band} and {neighbour_band(band)} fitted by this run's ring deck at {corner}, {vdd:g} V, "
+          f"{celsius:g} C, wscale {wscale:g}; pump, reference, detector and samplers hand-set "
+          f"(model.params.nominal_params('{corner}'))")
+    print(f"# lock point: the fitted line of band {band} spans one period at {model_volts:.4f} V; the line on "
+          f"transistors with the core's loads (line deck, " + ", ".join(
+              f"{volts:.4f} V: {error * 1e12:+.2f} ps" for volts, error in line_points) +
+          f") at {lock_volts:.4f} V ({gain * 1e9:.3f} ps/mV); the transistor run starts "
+          f"{offset * 1e12:g} ps slow of it")
+    print(f"# transistor run: whole core (schematic) from power-up, pump group from its operating point, vctrl "
+          f"{check_volts:.4f} V on C_loop, released after {start} cycles, {CHECK_CYCLES} checked and "
+          f"{JUDGED_CYCLES} judged cycles")
+    print("# model_* figures come from the settling run; every other figure from the transistor run, and locked "
+          "from both (it also needs ibias and the replica settled before release, -1 when not)")
+    print(f"# ngspice core-minutes: ring fit {spent[1] - spent[0]:.2f}, line deck {spent[2] - spent[1]:.2f}, "
+          f"pump operating point and whole core {spent[3] - spent[2]:.2f}")
+    print(f"preset_band = {band}")
+    print(f"time_step_ps = {step * 1e12:g}")
+    print(f"locked = {int(bool(locked))}")
+    # the fitted line's error at the transistor lock point, from the line deck's gain
+    model_lock = {"model_lock_vctrl_v": model_volts, "model_lock_error_ps": (model_volts - lock_volts) * gain * 1e12}
+    for name, value in {**model_result, **model_lock, "lock_vctrl_v": lock_volts, "start_vctrl_v": check_volts,
+                        **check, **result}.items():
+        print(f"{name} = {value:.6g}")
+    # the model runs in this process, so its own time counts too
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"core_minutes = {spice.core_minutes() + (used.ru_utime + used.ru_stime) / 60:.2f}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--fref-ghz", type=float, default=spice.corner_value("fref_ghz", 4.0))
+    parser.add_argument("--full", action="store_true",
+                        help="one whole-transient run from the preset start instead of the split runs")
     parser.add_argument("--release", type=float, default=0.25, help="loop enable, in periods after a rising edge")
     parser.add_argument("--duty", type=float, default=0.5)
     parser.add_argument("--band", type=int)
-    parser.add_argument("--step-ps", type=float, default=1.0)
+    parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
+    parser.add_argument("--step-scale", type=float, default=1.0, help="factor on the largest time step")
+    parser.add_argument("--start-volts", type=float, help="vctrl at the start (default: from START_VOLTS)")
+    parser.add_argument("--preset", action="store_true", help="start from the mid-window preset instead (--full)")
+    parser.add_argument("--settle-cycles", type=int)
     parser.add_argument("--method", default="trap")
-    parser.add_argument("--plot")
-    parser.add_argument("--replot", help="draw the plot again from the waveforms of an earlier run folder")
+    parser.add_argument("--plot", help="lock transient figure (--full)")
+    parser.add_argument("--replot", help="draw the plot again from the waveforms of an earlier run folder (--full)")
     arguments = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", os.environ.get("HOYDA_CORNER", "tt"))
     vdd = spice.corner_value("vdd", spice.CORNERS.get(corner, spice.CORNERS["tt"])[1])
     fref = arguments.fref_ghz * 1e9
     band = arguments.band if arguments.band is not None else PRESET_BAND[(corner, round(arguments.fref_ghz, 1))]
-    cycles = START_CYCLES + SETTLE_CYCLES + JUDGED_CYCLES
-    tstop = cycles / fref
-    body = deck_body(fref, band, arguments.release, arguments.duty, tstop, arguments.step_ps * 1e-12, vdd, arguments.method)
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "loop" / f"{corner}_{arguments.fref_ghz:g}")
+    step = arguments.step_ps * arguments.step_scale * 1e-12
+    if not arguments.full:
+        if arguments.plot or arguments.replot or arguments.preset:
+            parser.error("--plot, --replot and --preset need --full")
+        try:
+            return run_split(arguments, corner, vdd, fref, band, folder, step)
+        except (spice.SimulationError, waves.WaveformError, ValueError, RuntimeError, OSError) as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return 1
+
+    start_volts = arguments.start_volts
+    if start_volts is None and not arguments.preset:
+        start_volts = START_VOLTS[(corner, round(arguments.fref_ghz, 1))]
+    settle = arguments.settle_cycles
+    if settle is None:
+        settle = SETTLE_SLOW.get((corner, round(arguments.fref_ghz, 1)), SETTLE_CYCLES)
+    cycles = start_cycles(fref) + settle + JUDGED_CYCLES
+    tstop = cycles / fref
+    release = release_time(fref, arguments.release)
     if arguments.replot:
         folder = Path(arguments.replot)
     else:
-        spice.run("loop", body, folder=folder, minutes=58, tstop=tstop)
+        try:
+            pump = pump_state(vdd, start_volts, folder)
+            _, step = spice.run_stepped(
+                "loop", lambda at: deck_body(fref, band, arguments.release, arguments.duty, tstop, at, vdd,
+                                             arguments.method, start_volts=start_volts, pump=pump),
+                (step, step / 2), folder=folder, minutes=80, tstop=tstop)
+        except spice.SimulationError as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return 1
         folder = spice.run_folder(folder, "loop")
-    result, edges, errors, data = figures(folder, fref, vdd)
+    try:
+        result, edges, errors, data = figures(folder, fref, vdd, release)
+    except waves.WaveformError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print("# whole-transient run: whole core (schematic) from the preset start to the judged cycles")
     print(f"preset_band = {band}")
+    if not arguments.replot:
+        print(f"time_step_ps = {step * 1e12:g}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"core_minutes = {spice.core_minutes():.2f}")
     if arguments.plot:
-        plot(arguments.plot, edges, errors, data, fref)
+        plot(arguments.plot, edges, errors, data, fref, release)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -11,21 +11,35 @@ Hoyda eight-phase receive clock IP
 
 Hoyda generates eight clock phases, 45° apart, from a forwarded clock of 2.4 to 4.0 GHz with 40
 to 60% duty, for a four-lane receiver. It is a delay-locked loop on ASAP7 at 0.70 V ±5% and -40
-to 125 °C. Every block is an ASAP7 transistor schematic simulated in ngspice; no layout exists
-yet, so every figure below is from the schematic.
+to 125 °C. Every analog block is an ASAP7 transistor schematic simulated in ngspice, and the
+logic is synthesisable SystemVerilog. No layout exists yet, so every circuit figure below is
+from the schematic, and every model figure says so.
 
-The input buffer turns fclk into a complementary pair, bclk and bclkb, and the duty-cycle-corrected
-analog synchronous mirror delay (DCC-ASMD) makes the reference rclk from them. The corrector rests
-on one fact: the middle of the high phase and the middle of the low phase are exactly half a
-period apart, whatever the duty. Each of its four edge finders holds two precharged ramps. The
-measure ramp discharges over one phase, and the replay ramp discharges at twice the rate from the
-start of the same phase one cycle later, so it crosses the measure ramp at the middle of that
-phase. The two rise finders (odd and even cycles) mark the middles of the high phases, which
-become rclk's rising edges, and the two fall finders mark the middles of the low phases, which
-become its falling edges. Each finder measures, holds, replays and precharges over two cycles,
-so rclk is ready two input cycles after enable. The ramps discharge through resistor branches,
-one for the measure ramp and two for the replay ramp, so the half-time relation holds whatever
-the shape of the decay and the 1:2 ratio carries no transistor mismatch.
+The input buffer turns fclk into a complementary pair, bclk and bclkb, and the
+duty-cycle-corrected analog synchronous mirror delay (DCC-ASMD) makes the reference rclk from
+them. The corrector makes rclk from bclk and bclkb. It rests on one fact: the middle of the high phase
+and the middle of the low phase are exactly half a period apart, whatever the input duty. Four
+edge finders mark those middles. The two rise finders (odd and even cycles) mark the middles of
+the high phases, which become the rising edges of rclk, and the two fall finders mark the middles
+of the low phases, which become its falling edges.
+
+Each edge finder holds two precharged ramps. The measure ramp (20 fF) discharges through a
+36 kΩ resistor and a switch for one whole phase and then holds. One cycle later the replay ramp
+(10 fF, a copy of the same resistor and switch) discharges from the start of the same phase.
+Because it has half the capacitance behind the same branch, it falls at twice the rate whatever
+the shape of the decay, and it crosses the held measure ramp at the middle of the phase. An
+offset-stored comparator (ramp_comparator) fires at the crossing, a latch holds the decision, and
+a fire pulse goes to the balanced clock generator. After the decision the finder precharges both
+ramps and stores the comparator's offsets until its next measure phase, so each finder measures,
+replays and restores over two cycles, and rclk is ready two input cycles after enable.
+
+The switch clocks (switch_clock) are two-gate copies of bclk and bclkb, so every precharge and
+offset store, which ends on the undelayed clock, is over before a measure starts. The toggle flops
+select the odd and even finders. The balanced clock generator makes both edges of rclk from a
+rising fire pulse. A NOR merge of the two rise finders sets rclk and a like NOR merge of the two
+fall finders resets it. The set path then passes an inverter and the reset path a transmission
+gate of the same two device types, and both end in the same output buffer. No element is
+trimmed or tuned at one corner.
 
 The delay line has eight inverting current-starved stages. Tap 0 is rclk and tap k the output of
 stage k, so tap 8 is rclk delayed by the line and the odd taps carry rclk's falling edge. Output
@@ -43,12 +57,15 @@ period. Eleven samplers read the taps and a ±10 ps window around tap 0, four cl
 watch vctrl, a clock-loss detector watches rclk, and a TSPC divide-by-8 makes clk_div for the
 logic.
 
+The logic (section 3) searches the band, closes the loop, flags lock and loss of lock, and
+tracks drift. The edge-by-edge model (section 4), fitted at each corner by its own block runs,
+closes the loop around the logic for lock from reset, false lock, drift and bandwidth.
+
 2 Ports
 =======
 
-The analog core (``hoyda_core``) has the following ports. The logic that drives its control
-inputs and reads its flags is not built yet, so the benches drive the control inputs as levels
-through 1 kohm.
+The analog core (``hoyda_core``) has the following ports. In the transistor benches the control
+inputs are driven as levels through 1 kohm; the logic drives them in the model runs.
 
 .. list-table::
    :header-rows: 1
@@ -99,25 +116,526 @@ through 1 kohm.
      - supply
      - separate supplies so that each group's power can be read
 
-3 Operation
-===========
+The logic's ports are in section 3.2.
 
-After power-up the band is preset, vctrl is held at mid-window and the corrector is enabled.
-After a few input cycles the loop is enabled, the detector starts at the next falling edge of
-the reference, and the pump moves vctrl until tap 8 lies one period after tap 0. The loop is
-first order, and each cycle the phase error shrinks by a factor (1 - β), with β near 0.12 at tt
-4.0 GHz from the loop bench's transient. The band search, false-lock detection, lock flags and
-drift tracking belong to the logic, which is not built yet.
+3 Logic
+=======
 
-4 Results
+3.1 Design
+----------
+
+The logic is synthesisable SystemVerilog, top module ``hoyda_logic`` in
+``rtl/hoyda_logic.sv``, one module a file. It runs on clk_div (rclk/8, 500 MHz at most) with an
+asynchronous active-low reset, and holds no latch and no combinational loop. It contains the
+register block, the start-up sequencer with the binary band search, false-lock detection, the
+lock and loss-of-lock flags and the drift tracker.
+
+Every analog flag (the sampler word, w_early, w_late and the four vctrl monitors) passes a
+two-flop synchroniser. The odd taps arrive inverted, so the logic re-inverts bits 1, 3, 5 and 7
+of the word after the synchroniser. The clock-loss flag ``lost`` is used without clk_div, since
+clk_div stops with the reference. Its rising edge sets a loss-of-lock flop of its own, and while
+it is high it holds the sequencer in reset, so lock falls and the loop opens at once. The
+sequencer's reset is released through a two-flop synchroniser on clk_div once the reference
+returns, and the start-up sequence then runs again.
+
+The corrector makes rclk, and clk_div is rclk divided by 8, so the corrector enable (dcc_en) is
+held high through reset and clock loss. A logic that lowered it in reset could never raise it
+again (failures list, logic).
+
+The band output is 56 flip-flops, a 7-bit thermometer for each stage, so no decode glitch
+reaches the band switches. loop_en and preset are flip-flops too.
+
+3.2 Ports
+---------
+
+The module has the ports below. Band 0 is the fastest and band 7 the slowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - clk_div
+     - in
+     - 1
+     - logic clock, rclk/8, at most 500 MHz
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - reg_we
+     - in
+     - 1
+     - register write strobe, synchronous to clk_div
+   * - reg_addr
+     - in
+     - 4
+     - register address
+   * - reg_wdata
+     - in
+     - 8
+     - register write data
+   * - reg_rdata
+     - out
+     - 8
+     - register read data, combinational from reg_addr
+   * - word
+     - in
+     - 9
+     - raw tap samplers s0 to s8, bit k = s_k, odd taps inverted
+   * - w_early
+     - in
+     - 1
+     - window sampler, 0 when tap 8 is not more than 10 ps early
+   * - w_late
+     - in
+     - 1
+     - window sampler, 1 when tap 8 is not more than 10 ps late
+   * - vc_min, vc_low, vc_high, vc_max
+     - in
+     - 1 each
+     - vctrl above 0.2 V, 20% of the window, 80% of the window and VDD - 0.2 V
+   * - lost
+     - in
+     - 1
+     - clock-loss detector, asynchronous
+   * - dcc_en
+     - out
+     - 1
+     - corrector enable, held high
+   * - loop_en
+     - out
+     - 1
+     - loop enable (the core retimes it)
+   * - preset
+     - out
+     - 1
+     - ties vctrl to mid-window while high
+   * - band
+     - out
+     - 56
+     - band[7*s +: 7] = bt1 to bt7 of stage s+1; code b sets bt1 to btb high
+   * - pi_code
+     - out
+     - 7
+     - lane-0 interpolator code
+   * - lock
+     - out
+     - 1
+     - lock flag
+   * - lol
+     - out
+     - 1
+     - sticky loss-of-lock flag, cleared by a register write or reset
+   * - cal_fail
+     - out
+     - 1
+     - calibration failed
+
+3.3 Registers
+-------------
+
+The registers are written on the rising edge of clk_div while reg_we is high. A write to an
+address not listed, or to a read-only register, is ignored, and an address not listed reads 0.
+Bits not listed read 0. Reset clears every register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x0
+     - CONTROL
+     - read and write
+     - 0 restart (reads 0), 1 manual band override, 2 loop forced open, 3 lol clear (reads 0)
+   * - 0x1
+     - BAND
+     - read and write
+     - 2:0 manual band code, used when the override is set
+   * - 0x2
+     - PI_CODE
+     - read and write
+     - 6:0 interpolator code, driven on pi_code
+   * - 0x3
+     - STATUS
+     - read only
+     - 0 lock, 1 lol, 2 cal_fail, 3 band move in progress, 5:4 failed attempts
+   * - 0x4
+     - SEQUENCE
+     - read only
+     - 2:0 state (table in 4), 6:4 band code
+   * - 0x5 to 0xF
+     - none
+     - none
+     - read 0, writes ignored
+
+A restart runs the start-up sequence again and clears the attempt count and cal_fail. While
+the loop is forced open the sequencer stays in START, and clearing the bit starts the sequence.
+With the override set, the sequence skips the search and closes the loop in the manual band, and
+the drift tracker is off. The band code reads the code of the last completed move, so it lags
+the stages during a move.
+
+3.4 Sequence
+------------
+
+In reset the logic drives loop_en low, preset high, every stage at band 4, pi_code 0 and
+lock, lol and cal_fail low, with dcc_en high. After reset the sequencer has five states. The
+table gives each state's controls and every transition.
+A restart or a forced-open loop sends any state to START, and clock loss resets the sequencer to
+START asynchronously.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Controls
+     - Next state
+     - When
+   * - 0
+     - START
+     - preset 1, loop_en 0
+     - SEARCH
+     - after 32 cycles with no band move in progress; band 4 is loaded
+   * - 
+     - 
+     - 
+     - CLOSE
+     - the same with the override set; the manual band is loaded
+   * - 1
+     - SEARCH
+     - preset 1, loop_en 0
+     - SEARCH
+     - every 6 cycles, one decision and the next trial band
+   * - 
+     - 
+     - 
+     - CLOSE
+     - after the third decision, with the kept band loaded
+   * - 2
+     - CLOSE
+     - preset 0, loop_en 1
+     - LOCKED
+     - 32 good samples in a row
+   * - 
+     - 
+     - 
+     - FAIL
+     - vctrl at a window edge with no band left for 64 samples in a row
+   * - 
+     - 
+     - 
+     - START
+     - a word of zero or two periods on 4 samples in a row, or 256 cycles without lock,
+       on the first or second failed attempt
+   * - 
+     - 
+     - 
+     - FAIL
+     - the same on the third failed attempt
+   * - 3
+     - LOCKED
+     - preset 0, loop_en 1, lock 1
+     - START
+     - loss of lock, which sets lol and clears the attempt count
+   * - 4
+     - FAIL
+     - preset 1, loop_en 0, cal_fail 1
+     - START
+     - restart only
+
+A good sample has a word of exactly one period, w_early low and w_late high (tap 8 within
+±10 ps of rclk), and vc_min high and vc_max low (vctrl inside the window edges). The first two
+samples after closing come from the open loop through the synchronisers, so CLOSE counts none of
+them. No band is left when the band is 7 and vc_min is low, or the band is 0 and vc_max is high.
+
+Loss of lock is any of the following in LOCKED: a word of other than one period on 4 samples in
+a row, the window samplers failing on 2 samples in a row, or no band left. The clock-loss
+input sets lol without clk_div. Each sample reaches the sequencer two cycles after the core took
+it, so lol follows the second failing window sample by at most 3 logic cycles. The architecture
+planned 16 failing window samples, but the loop pulls a step from 4.0 to 2.4 GHz back inside the
+window within about three logic cycles (logic bench, case frequency_step), so a 16-sample rule
+never saw that loss of lock. In lock the phase error stays within a few ps of zero, inside the
+window, so two failures in a row mark a real loss.
+
+3.5 Band search
+---------------
+
+The word counts the periods that the line spans as its low-to-high steps from tap k to tap k+1
+after re-inversion: none below about half a period, one near a period and two near two periods.
+With one period the position of the step says more. Half a period back lies near tap 4.5 for a
+line of one period, so a step at tap 5 or above marks a clearly short line and a step at tap 3
+or below a clearly long one. Near one period the window samplers give the sign.
+
+The search takes three binary decisions from the most significant bit, starting at band 4 with
+vctrl preset to mid-window. A line of no period, or of one period that is short or not more than
+10 ps late, keeps the bit (a slower band). A line of two periods, or of one period that is long
+or more than 10 ps late, clears it. The kept band is the slowest whose mid-window delay is not
+over one period. Its slower neighbour is over one period, so the kept band is one of the two
+nearest, and the loop then pulls vctrl below mid-window to lock. The samplers give only the sign
+of the error, so the search cannot tell which of the two lies nearer. When every band is short
+the search ends at band 7, and when every band is long at band 0. The loop then closes, and
+cal_fail is set only if vctrl holds at the window edge with no band left for 64 cycles, so a
+reachable range end is not refused.
+
+A search step waits 6 cycles after each band load, so that the synchronisers hold samples of the
+new band. The search loads every stage at once, which is allowed because the loop is open.
+
+3.6 Drift tracker
+-----------------
+
+The tracker runs in CLOSE and LOCKED unless the override is set. vc_high high means the loop has
+raised the starving current to keep a slow band at one period, so the band moves one code faster
+(down). vc_low low moves it one code slower (up). Either condition must hold for 16 samples in a
+row, and a move starts only 32 cycles or more after the last one ended. At band 0 or 7 the
+tracker holds.
+
+A move changes stage 1's thermometer by one unit, then stage 2 on the next cycle, and so on to
+stage 8, so it takes 8 cycles. A started move always runs to stage 8. The band and the tracker
+are reset by rst_n alone, so a move that a clock loss interrupts finishes when clk_div returns,
+and the sequencer waits for it before it loads a band.
+
+4 Model
+=======
+
+4.1 Structure
+-------------
+
+The model (``model/``, Python with NumPy and numba) follows the core one edge at a time. A
+numba kernel (``model/core.py``) processes events in time order: forwarded-clock edges into
+the corrector, corrected reference edges into the line, each edge's arrival at the next tap,
+the end of the detector's reset pulse, the landing of a loop_en change, and the sampling
+instants of the tap word and the window samplers. Between events it integrates vctrl on
+C_loop with the pump currents, the leakage and the preset, and it moves the pump reference
+current toward its settled value. A run starts with the line empty, rclk low and the
+corrector off.
+
+The blocks follow the circuit as below. Each is a small module of ``model/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Model
+   * - Corrector
+     - rclk rises at the middle of the input's high phase and falls at the middle of its low
+       phase, each replayed from the previous cycle, plus a delay and a residual duty error.
+       rclk starts on the third input rising edge after dcc_en, so it is ready two input
+       cycles after enable.
+   * - Line
+     - Each edge passes eight stages. A stage's delay is read from a table of delay against
+       band code, vctrl, temperature and supply, separately for a rising and a falling
+       output, with the stage's own band code and the vctrl at the instant the edge enters
+       it. Tables are smooth in vctrl (monotone cubic in log delay), linear in temperature
+       and exponential in supply.
+   * - Detector
+     - A state machine: an input sets its output on a rising edge when the retimed enable
+       is high and the detector is out of reset. Both outputs high start the reset pulse,
+       which clears both after the fitted width. loop_en is retimed on the falling edge of
+       the reference, so the first event after release is the tap 8 edge of the reference
+       edge that released it.
+   * - Pump
+     - Up and down currents against vctrl (compliance near the rails and mismatch included),
+       scaled by the input rate and by the reference's start-up. The detector's net charge
+       at zero error is carried as an extra down width at the end of each reset.
+   * - Pump reference
+     - A dead time and a first-order settling from the first rclk edge. With rclk stopped
+       the current decays.
+   * - vctrl
+     - C_loop with the measured leakage of the idle pump and the preset, a first-order pull
+       to mid-window while preset is high.
+   * - Samplers
+     - Nine samplers read the tap levels at the reference edge plus a sampling offset, odd
+       taps raw (inverted). The window samplers read tap 8 at the reference edge minus the
+       early edge and plus the late edge of the window.
+   * - Monitors
+     - Four thresholds as fractions of VDD, read at the end of each logic cycle.
+   * - Clock-loss detector
+     - lost is high from a fitted time after the last rclk edge until the next one, and
+       before the first.
+   * - Divider
+     - A logic cycle is eight input periods.
+
+The loop equations of the architecture hold in the model as they do in the circuit. Each
+cycle the pump moves vctrl by I_cp times the error over C_loop, and the line answers with its
+delay gain, so the error shrinks by (1 - β) with β = I_cp·K_line/C_loop. The bandwidth is read
+from the phase-step response as F_ref/(2π·τ), τ being the decay constant in cycles. One
+difference from an ideal first-order loop is kept on purpose. The correction lands while the
+next edge is inside stage 1, so that stage still sees the old vctrl and the decay per cycle
+is very slightly slower than (1 - β), by 0.16% of the rate at β = 0.1.
+
+The package exports ``Core`` and ``nominal_params``.
+``Core`` also takes ``enable_phase`` (0 to 1, where within the input period a loop_en change
+lands after the start of a logic cycle) and ``record`` (keep the phase error and vctrl of every
+reference edge), and has ``run_cycles``, ``settle_reference``, ``peak_error_s`` and ``trace``
+for model-only runs. ``nominal_params(corner)`` holds hand-set values (line shape from the tt
+line measured as a ring, pump currents, reset pulses and reference settling from the
+datasheet) for development. ``model.fit.fit_corner`` returns fitted parameters, and
+``model.save`` and ``model.load`` write and read them as JSON. A missing, garbled, incomplete
+or physically impossible file fails with ``ParamsError``.
+
+4.2 Fitting
+-----------
+
+``model.fit.fit_corner(folder)`` runs short decks at the corner in force (the deck header of
+``hoyda/spice.py``, so signoff's header and netlist under sign-off) and returns the
+parameters. Nothing is kept between benches: each bench fits its own model in its own folder.
+The decks are listed below. Every deck has its blocks as transistors with their real loads
+and stimuli through 200 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Blocks
+     - What it gives
+   * - line_corner
+     - delay_line with its bias, a sampler, a phase buffer, its wire and lane load on every
+       tap
+     - Stage delay, rising and falling, in bands 0 and 7 at eight vctrl points (both rails
+       and six across the window) at the corner's temperature, and the supply gain from two
+       points at VDD x 1.05
+   * - line_m40, line_p125 (or line_p42p5)
+     - the same
+     - The factor on the corner's table at the other temperatures, from bands 0 and 7 at
+       10, 50 and 90% of the window
+   * - pump_fast
+     - pump_reference at 4.0 GHz, a down-alone pump, pfd with two phase buffers driving a
+       pump, an idle pump with the preset on
+     - Reference current, the detector's reset pulse and net charge at zero error, the
+       preset's time constant
+   * - pump_slow
+     - pump_reference at 2.4 GHz, a down-alone pump
+     - Pump current at 2.4 GHz against 4.0 GHz, and the reference's start-up
+   * - pump_dc
+     - pump_reference with rclk held, an up-alone, a down-alone and an idle pump, DC sweep
+     - Up, down and leakage current against vctrl from rail to rail, 25 mV apart
+   * - vctrl_cap
+     - charge_pump with C_loop, line_bias, vc_monitor, small signal at 1 GHz
+     - The capacitance on vctrl
+   * - monitor
+     - vc_monitor against a vctrl staircase, clock_loss with its clock stopped
+     - The four thresholds, the clock-loss time
+   * - window
+     - two phase buffers, two window_delay chains and the two window samplers, tap 8 offset
+       from -22 to +27 ps
+     - The window's early and late edges
+
+The line is measured on the whole line closed into a ring. Stages 1 to 4 feed back to the
+input through a NAND, so every stage sees edges spaced by about four stage delays, as at lock,
+in any band and at any vctrl, with all eight stages on their own bias. Bands 0 and 7 are
+measured and the others taken linear in the code. At tt, 25 °C, a band 3 measured in the same
+ring lay within 0.3% of the straight line between them (29.7 against 29.76 ps rising, 37.3
+against 37.29 ps falling, at 0.38 V).
+
+The following values are hand-set and not fitted: the corrector's delay (30 ps) and residual
+duty error (none), which move no model row, the sampling offset of the tap samplers (23 ps,
+a phase buffer and the sampler's capture time), and the reference's decay with rclk stopped
+(5 ns), which matters only to the logic bench's clock-stop case.
+
+The fit is cheap by design: 1.2 to 1.7 core-minutes a corner, with two ngspice runs at a
+time (section 6). Its decks use the largest step that runs at every corner (8 ps for the ring,
+5 ps for the pump, 3 ps for the monitor, 1.5 ps for the window samplers), and a deck that stalls
+is repeated with a finer step.
+
+4.3 Benches
+-----------
+
+``benches/model.py model`` fits the model and then runs the RTL (``rtl/``, Icarus) through
+cocotb (``tb/test_model_runs.py`` on the logic's harness) against it. It prints the following
+figures, all from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - lock_time_us, lock_time_4g_us
+     - Lock from reset at 2.4 and 4.0 GHz: every band code in the line before reset, vctrl
+       at 0 and at VDD, loop_en landing at ten phases over one input period (160 runs at each
+       rate). The time runs from reset release to the lock flag. A run that never locks within
+       3 µs counts as 3 µs and in lock_missed.
+   * - false_locks
+     - Runs that hold lock for 64 logic cycles with the line spanning zero or two periods.
+   * - drift_error_ps, lock_drops
+     - Lock at -40 °C, then the temperature ramps to 125 °C in 100 µs with the drift tracker
+       of the RTL acting, at 2.4 and 4.0 GHz. The largest magnitude of the phase error at any reference edge
+       of the ramp, and the number of falls of the lock flag (a run that does not lock counts
+       1000 ps and one drop).
+   * - band_move_ps
+     - The largest line-delay change for one stage moving one code, from the tables, over 20
+       to 80% of the window and every temperature row.
+   * - bw_ratio_min, bw_ratio_max
+     - From the phase-step response (input period stepped by 10 ps after 400 settled
+       cycles, decay constant fitted from the third pair after the step) at every band that
+       locks 2.4 or 4.0 GHz inside the control window.
+
+``benches/model.py agreement`` fits the model and runs the loop bench's whole-core deck
+(``benches/loop.py`` deck_body, every block transistors) at 4.0 GHz in the loop bench's band
+for the corner. It first finds the lock point of the line on transistors with the core's loads
+(the loop bench's lock-point deck, 5.3.1), because the ring that the model's table comes from
+lacks those loads and puts the lock 4 to 8 ps away. The transistor run starts there: the pump
+group from its operating point with rclk stopped, vctrl on C_loop with the preset off, the loop
+released after 22.5 cycles (5.63 ns), once the pump reference has settled, and one cycle later
+the input period grows by 10 ps through the clock's own 100 ohm. The model runs the same
+timeline with its line table scaled so that it locks at the same vctrl. In each run the first
+edge whose error leaves its level before the step by half the step marks the answer, because
+the transistor corrector passes the step to rclk one cycle later than the model's. The two
+edges from there are left out, because the corrector replays the last high phase, so the first
+stepped period carries a further half of the step, and the decay constant of the phase error
+(tap 8 against the reference at two identical phase buffers) is fitted over the next 24 edges.
+step_error_pct is 100·abs(τ_model - τ_transistor) / τ_transistor.
+
+5 Results
 =========
 
-The table below gives every figure measured so far. Run A is ``bash .ci/run`` in a fresh
-clone of commit bdc6691 on 2026-12-20, whose sign-off run holds every corner. Its dcc bench
-drew the same mismatch sample for every seed, because ngspice kept the header's seed, so its
-duty figures stand for one draw. The bench's seed now comes first, and run B
-(``benches/dcc.py --duties 50 --seeds 1 2`` at tt) shows the spread that follows. Ranges give
-the least and greatest over the temperature and supply ends at each corner.
+Every figure below names the run that made it, and says whether it comes from the schematic or
+the model. The runs are the following, all on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it is
+   * - A
+     - ``bash .ci/run`` in a fresh clone of commit bdc6691 (2026-12-20), whose sign-off run
+       held every corner. The line, pump, divider and interpolator circuits are unchanged
+       since then; the benches now run at coarser steps (section 7).
+   * - S
+     - ``signoff sim signoff/hoyda.toml BENCH --corner C`` on the tree of this datasheet,
+       2026-12-20: divider at ff, pump at ss, interp at ff.
+   * - T
+     - The time-step study at tt (``make step-study`` and the commands of section 7),
+       2026-12-20, on the line, pump, divider and interpolator of this tree.
+   * - D
+     - ``HOYDA_CORNER=C .venv/bin/python benches/dcc.py --workers 4`` at tt, ss and ff on the
+       corrector of this tree, 2026-12-20, and the same with ``--seeds 0``, ``--sensitivity``
+       and the crossings as named.
+   * - P
+     - ``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` in split mode on this
+       tree, 2026-12-20, with ``HOYDA_WSCALE=2`` for doubled wires.
+   * - F
+     - ``HOYDA_CORNER=tt .venv/bin/python benches/loop.py --fref-ghz 4.0 --full``, the whole
+       transient from a preset start, on this tree's circuits, 2026-12-20.
+   * - M
+     - ``HOYDA_CORNER=C .venv/bin/python benches/model.py model`` at tt, ss and ff,
+       2026-12-20 (model, fitted by the run itself; the tt run repeated on this tree's logic).
+   * - G
+     - ``HOYDA_CORNER=C .venv/bin/python benches/model.py agreement``, 2026-12-20 (model
+       against the schematic).
+   * - L
+     - ``.venv/bin/python benches/logic.py`` on this tree, 2026-12-20 (RTL against the model
+       fitted at tt by the run itself).
+
+5.1 Block benches
+-----------------
+
+The table gives the block rows. Ranges give the least and greatest over the temperature and
+supply ends at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -127,15 +645,15 @@ the least and greatest over the temperature and supply ends at each corner.
      - tt
      - ss
      - ff
-     - Bench, run
-   * - Lowest lockable frequency, band 7 at 0.2 V
-     - at most 2.4 GHz
+     - Run
+   * - Lowest lockable frequency, band 7 at 0.2 V (GHz)
+     - at most 2.4
      - 1.46 to 1.60
      - 1.28 to 1.43
      - 1.61 to 1.76
      - line, A
-   * - Highest lockable frequency, band 0 at VDD - 0.2 V
-     - at least 4.0 GHz
+   * - Highest lockable frequency, band 0 at VDD - 0.2 V (GHz)
+     - at least 4.0
      - 5.33 to 7.42
      - 4.64 to 6.48
      - 6.04 to 8.40
@@ -152,137 +670,1533 @@ the least and greatest over the temperature and supply ends at each corner.
      - 3.50 ps
      - 4.72 ps
      - line, A
-   * - Corrected duty, least and greatest, one mismatch draw
-     - 48 to 52%
-     - 46.6 / 50.5%
-     - 40.7 / 49.2%
-     - 46.6 / 50.6%
-     - dcc, A (not met)
-   * - Corrected duty at 50% input, seeds 1 and 2
-     - 48 to 52%
-     - 47.4 / 54.0%
-     - 
-     - 
-     - dcc, B (not met)
-   * - Corrector power with inbuf
-     - 0.60 mW budget
-     - 0.44 mW
-     - 0.34 mW
-     - 0.65 mW
-     - dcc, A
    * - Interpolator least and greatest step
      - above 0, at most 4 ps
-     - 1.83 / 2.36 ps
+     - 1.85 / 2.33 ps
      - 1.87 / 2.38 ps
-     - 1.85 / 2.35 ps
-     - interp, A
-   * - Loop locked at 2.4 and 4.0 GHz
-     - 1
-     - 1, 1
-     - 1, 1
-     - 1, 1
-     - loop, A
-   * - Static phase error at 2.4 / 4.0 GHz
-     - at most 4 ps
-     - 0.31 / 0.40 ps
-     - 0.10 / 1.89 ps
-     - 1.50 / 0.62 ps
-     - loop, A
-   * - Initial phase error at 2.4 / 4.0 GHz
-     - at least 20 ps
-     - -58 / +39 ps
-     - -30 / +57 ps
-     - -122 / +43 ps
-     - loop, A
-   * - Time to settle within 4 ps at 2.4 / 4.0 GHz
-     - 
-     - 7.9 / 6.0 ns
-     - 7.5 / 9.8 ns
-     - 9.1 / 3.8 ns
-     - loop, A
-   * - Detector reset pulse in lock at 2.4 / 4.0 GHz
-     - under 30 ps at ss
-     - 20.3 / 20.1 ps
-     - 27.0 / 27.1 ps
-     - 15.5 / 15.5 ps
-     - loop, A
-   * - Power at 4.0 GHz, locked
-     - at most 3 mW
-     - 1.23 mW
-     - 0.96 mW
-     - 1.63 mW
-     - loop, A
+     - 1.84 / 2.39 ps
+     - interp, T (tt), A (ss), S (ff)
    * - Pump up and down mismatch over the window
      - at most 10%
      - 2.33%
      - 5.27%
      - 1.76%
-     - pump, A
-   * - Pump balance point (tap 8 late for zero net charge)
-     - 
-     - -0.91 ps
-     - -0.87 ps
-     - -1.63 ps
-     - pump, A
+     - pump, T (tt), S (ss), A (ff)
    * - Pump current at 4.0 / 2.4 GHz
      - 
-     - 19.0 / 12.3 uA
-     - 20.4 / 13.4 uA
-     - 18.2 / 11.8 uA
-     - pump, A
+     - 19.0 / 12.3 µA
+     - 20.4 / 13.4 µA
+     - 18.2 / 11.8 µA
+     - pump, T, S, A
+   * - Detector reset pulse (pump bench)
+     - under 30 ps at ss
+     - 20.6 ps
+     - 27.1 ps
+     - 15.5 ps
+     - pump, T (tt) and S (ss); loop, A (ff)
    * - Divider count errors at 2.4 and 4.0 GHz
      - 0
      - 0
      - 0
      - 0
-     - divider, A
+     - divider, T (tt), A (ss), S (ff)
+   * - Clock-loss flag after fclk stops, 2.4 / 4.0 GHz
+     - 
+     - 2.55 / 2.71 ns
+     - 
+     - 1.60 / 1.73 ns
+     - divider, T, S
 
-The stretch rows with wire loads doubled (wscale = 2) gave, in run A, a static phase error of
-0.33 to 2.84 ps over all six loop points (met, worst at ss 4.0 GHz) and a corrected duty of 35.2
-to 50.7% from one mismatch draw (missed). The jitter and doubled-wire spacing rows have no bench
-yet.
+The interpolator's per-code delays are monotonic at every corner (least step above 0).
 
-5 Run table
+5.2 Corrector
+-------------
+
+The corrector's figures are from run D (schematic).
+
+5.2.1 Devices and their roles
+.............................
+
+The devices whose offset reaches an rclk edge are listed below, with their roles. Where a device
+is split into parallel units, it is because the offset is drawn per instance, so the units
+average it. Section 4 gives each group's measured effect.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Role
+   * - edge_finder
+     - Nnmsw1, Nnmsw2 and Nnrsw1, Nnrsw2
+     - Measure and replay switches, two units of 4 fins each, alike in both branches, so their
+       resistance scales with the two-to-one capacitance.
+   * - edge_finder
+     - Npmpre1, Npmpre2 and Nprpre
+     - Ramp precharge, regular threshold, 32 fins each, two on the measure ramp and one on the
+       replay ramp. They restore both ramps to VDD well inside the shortest zeroing window and
+       leak little at 125 °C.
+   * - edge_finder
+     - Npgm1, Npgm2, Nngm1, Nngm2 and the replay copies
+     - Gated clocks of the two switches, alike in both branches.
+   * - edge_finder
+     - Nnbuf1a to Nnbuf1d, Npbuf2a, Npbuf2b
+     - Restoring buffer after the comparator, four units on the edge that times the decision.
+   * - edge_finder
+     - Nneval1, Nneval2, Nnfoot, Nppa2, Nppa3
+     - Fire latch and fire pulse, two units on each timed edge.
+   * - ramp_comparator
+     - Nin1m1, Nin1m2, Nin1r, Rload1m, Rload1r
+     - First stage, scaled two to one like the ramps. The regular-threshold pair keeps the same
+       gain at the offset store (ramps at VDD) as at the crossing.
+   * - ramp_comparator
+     - Ntail1, Ntail2a to Ntail2f
+     - Tails of the two stages. The second-stage tail has six units, because its current sets
+       the gain and common-mode rejection of the stage that feeds the single-ended decision.
+   * - ramp_comparator
+     - Nnzero2m, Nnzero2r, Nnzero, Npzero, Nnzero3, Npzero3
+     - Offset-store switches. They are small (1 or 2 fins), because the charge they leave when
+       they open carries their threshold offset.
+   * - ramp_comparator
+     - Npdec1 to Npdec4, Npsharp1, Npsharp2
+     - Decision inverters, zeroed at their own threshold, four and two units.
+   * - balanced_clock
+     - Nnsm1a to Nnrm2b, Npset1, Npset2, Nnpull1 to Nnpull4, Nppull1 to Nppull4
+     - Set and reset merges and the rclk_b drivers, two or four units on each timed edge.
+   * - ramp_bias
+     - Nndiode1, Nndiode2, Nnzdiode
+     - Tail bias and the offset reset level vaz, shared by the four finders.
+
+All figures in this section come from the schematic, with 10 mV sigma threshold offsets drawn on
+every transistor from fixed seeds 1 to 8 inside the bench, at 4.0 GHz, with a 200 Ω source of
+20 ps edges and a 15 fF load on rclk. Each duty is one whole rclk cycle, from the third input
+cycle after enable, four cycles a run. They were made on 2026-12-20 by
+``SIGNOFF_DIR=build/c2/final_CORNER HOYDA_CORNER=CORNER .venv/bin/python benches/dcc.py --workers 4``
+with CORNER set to tt, ss and ff (wscale 1). The seed-0 columns are the same bench with
+``--seeds 0`` (folders build/c2/final_s0_CORNER), which runs without mismatch.
+
+5.2.2 Corrected duty
+....................
+
+The table gives the least and greatest duty over the 96 cycles of 24 runs (three input duties,
+eight seeds) at each corner, and the systematic duty of seed 0 at each input duty. The limits are
+48% and 52%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least (%)
+     - Greatest (%)
+     - Seed 0, 40% (%)
+     - Seed 0, 50% (%)
+     - Seed 0, 60% (%)
+   * - tt
+     - 48.891
+     - 50.512
+     - 50.118
+     - 49.848
+     - 49.658
+   * - ss
+     - 48.274
+     - 50.572
+     - 49.924
+     - 49.603
+     - 49.295
+   * - ff
+     - 48.976
+     - 50.757
+     - 50.384
+     - 49.929
+     - 49.646
+
+Both rows are met at every corner. The low side has the least margin (0.27% at ss). Odd and
+even finders now agree within 0.5% of duty in every run at ss (it was up to 1.8% in the design
+the redesign reached first, failures list 1.13). What is left is a shift of the whole run per seed, up to -0.9% at ss
+(seed 2), which comes from devices that both rise finders or both fall finders share, and a
+systematic part at ss near -0.4% that falls by a further 0.6% from 40% to 60% input.
+
+5.2.3 Power, delay and cost
+...........................
+
+The bench also prints the supply power of the input buffer and corrector at 50% input, the delay
+from a bclk rising edge to the next rclk rising edge, and the core-minutes of its ngspice runs
+(25 runs, user and system time). The machine was shared with other loop runs while these ran,
+with a load of 4 to 8 on 8 cores, which inflates the CPU time of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power (µW)
+     - bclk to rclk (ps)
+     - Core-minutes
+   * - tt
+     - 573.7
+     - 160.91
+     - 12.1
+   * - ss
+     - 443.8
+     - 192.37
+     - 12.5
+   * - ff
+     - 787.8
+     - 137.89
+     - 11.2
+
+The power at tt is inside the 0.60 mW budget of the input buffer and corrector. The cost misses
+the 11 core-minute aim at every corner. An earlier version with the same device count
+and a run 4% shorter took 8.5 to 8.7 core-minutes at tt and ff with two workers at a load near 5,
+so part of the miss is contention, but it is not shown that an unloaded invocation stays under
+11 core-minutes. Six invocations at this cost (about 12 each, more with doubled wires) exceed the
+70 core-minute allowance of the dcc bench.
+
+5.2.4 Time step
+...............
+
+The bench runs at a largest step of 2 ps (gear integration). The table compares every printed
+figure at tt with the same bench at 1 ps
+(``SIGNOFF_DIR=build/c2/final_tt1ps HOYDA_CORNER=tt .venv/bin/python benches/dcc.py --workers 4 --step-ps 1``,
+2026-12-20, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1 ps
+     - Largest change
+   * - duty_min_pct (%)
+     - 48.891
+     - 48.870
+     - 0.021
+   * - duty_max_pct (%)
+     - 50.512
+     - 50.535
+     - 0.023
+   * - Mean duty of each of the 24 runs (%)
+     - 48.936 to 50.486
+     - 48.912 to 50.507
+     - 0.031
+   * - Least and greatest cycle of each run (%)
+     - 48.891 to 50.512
+     - 48.870 to 50.535
+     - 0.045
+   * - Edge shift of each finder, seeds 1 to 8 (ps)
+     - -1.65 to +1.83
+     - -1.68 to +1.94
+     - 0.11
+   * - dcc_power_uw (µW)
+     - 573.7
+     - 572.8
+     - 0.9
+   * - dcc_delay_bclk_to_rclk_ps (ps)
+     - 160.91
+     - 160.20
+     - 0.71
+   * - dcc_core_minutes
+     - 12.1
+     - 17.6
+     - 5.5
+
+Every duty figure holds within 0.05% of duty at half the step, so 2 ps stays. On an earlier step
+of the design a 3 ps step ran one seed at tt (0.35 core-minutes a run), and 4 ps stopped with a
+time step too small at fclk. A coarser step was not adopted, because it was not studied on the
+final design or at ss and ff.
+
+5.2.5 Doubled wires
+...................
+
+The doubled-wire run at ss (``SIGNOFF_DIR=build/c2/final_ssw2 HOYDA_CORNER=ss HOYDA_WSCALE=2
+.venv/bin/python benches/dcc.py --workers 4``, 2026-12-20, schematic) fails, so the stretch rows
+duty_low_wires and duty_high_wires have no figure. At 50% input every seed runs, with duty 48.648
+to 51.683%. At 40% input every seed lacks rclk cycles (two or three whole cycles where four are
+needed), and at 60% input six seeds lack cycles while seed 2 reads 42.369 to 48.414% and seed 5
+21.826 to 74.093%. Seed 0 fails the same way. The finder that measures the 100 ps phase fires out
+of turn: at 40% input without mismatch, rise_odd fires at 847, 1575 and 1889 ps where it should
+fire every 500 ps. The probed run (seed 0, 40% input) shows the cause. The ramps cross about
+50 ps into the 100 ps replay phase, and the comparator, buffer and latch then need about 85 ps,
+while the latch may evaluate only until the replay select falls, one toggle-flop delay after the
+phase ends (about 86 ps after the crossing). The latch switched 2 ps before the select fell, the
+held state that starts the precharge and the offset store never formed, and the ramps fired again
+out of turn a cycle later. The long-phase finder has 25 ps more time and works. The design this
+work started from fails the same run in the same way (seed 0, ``SIGNOFF_NETLIST`` holding its
+cells), and so do two variants tried here (a stronger precharge driver and the 16-fin precharge).
+A select that ends later than the phase after the replay, or a shorter path from the crossing to
+the latch, is the next step. It stands in ``signoff/pending`` as dcc-wires.
+
+5.2.6 Crossings
+...............
+
+The crossings ran once without mismatch, each with a header that sets the process, temperature,
+supply and passives:
+``SIGNOFF_HEADER=HEADER HOYDA_CORNER=ss HOYDA_VDD=0.665 .venv/bin/python benches/dcc.py --workers 4 --seeds 0``
+(2026-12-20, schematic), with HOYDA_CORNER=ff for FF hot. HEADER is a four-line file holding
+the 7nm_SS or 7nm_FF model include, .temp, vdd = 0.665 V, and rscale, cscale and wscale. The
+table gives the mean duty of each run
+and the least and greatest cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 40% input (%)
+     - 50% input (%)
+     - 60% input (%)
+     - Cycles (%)
+     - Power (µW)
+     - bclk to rclk (ps)
+   * - SS, -40 °C, 0.665 V, rscale and cscale 0.8
+     - 50.817
+     - 50.028
+     - 49.186
+     - 48.946 to 50.828
+     - 447.4
+     - 173.51
+   * - FF, 125 °C, 0.665 V, rscale and cscale 1.2
+     - 49.658
+     - 49.721
+     - 49.841
+     - 49.631 to 49.872
+     - 578.1
+     - 160.82
+
+The corrector works at both crossings. SS cold has the steepest slope with input duty (1.6% from
+40 to 60% input), which is the zeroing-window effect of the failures list, 1.14 at the slowest edges. No
+mismatch run was made at the crossings.
+
+5.2.7 Sensitivity
+.................
+
+Each group of like devices (same terminals, model and size) was given +10 mV of threshold offset
+alone, with no other mismatch, and the shift of each finder's rclk edges was measured against a
+run without offsets. The run was
+``SIGNOFF_DIR=build/c2/final_sens HOYDA_CORNER=tt .venv/bin/python benches/dcc.py --sensitivity --duties 50 --workers 4``
+(tt, 4.0 GHz, 50% input, 2026-12-20, schematic). It offsets every device of the input buffer, the
+shared blocks and the rise_odd finder, 183 groups in all. The other three finders are copies of
+rise_odd. The run took 84.8 core-minutes and is not part of the sign-off.
+
+The table lists the 36 groups that move some edge by 0.1 ps or more, largest first. The other 147
+groups move every edge by less than 0.1 ps (at most 0.095 ps). The last column is the largest
+shift divided by the number of units, which is what one unit's own offset does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - rise_odd (ps)
+     - rise_even (ps)
+     - fall_odd (ps)
+     - fall_even (ps)
+     - Per unit (ps)
+   * - Xrise_odd.Xcompare.Ntail2a
+     - 6
+     - -0.492
+     - -0.005
+     - -0.020
+     - +0.012
+     - 0.082
+   * - Xrise_odd.Xcompare.Npdec1
+     - 4
+     - -0.323
+     - +0.001
+     - -0.004
+     - +0.002
+     - 0.081
+   * - Xrise_odd.Nnbuf1a
+     - 4
+     - -0.266
+     - +0.001
+     - -0.004
+     - +0.002
+     - 0.066
+   * - Xbias.Nndiode1
+     - 2
+     - +0.232
+     - +0.239
+     - +0.211
+     - +0.210
+     - 0.120
+   * - Xrise_odd.Xcompare.Npsharp1
+     - 2
+     - -0.205
+     - +0.001
+     - -0.003
+     - +0.001
+     - 0.103
+   * - Xclock.Nppull1
+     - 4
+     - +0.000
+     - +0.000
+     - -0.191
+     - -0.191
+     - 0.048
+   * - Xrise_odd.Xcompare.Npzero
+     - 1
+     - -0.183
+     - +0.000
+     - -0.002
+     - +0.001
+     - 0.183
+   * - Xclock.Nnrm1a
+     - 2
+     - +0.000
+     - -0.000
+     - -0.182
+     - -0.000
+     - 0.091
+   * - Xclock.Nnrm2a
+     - 2
+     - +0.000
+     - +0.000
+     - -0.000
+     - -0.182
+     - 0.091
+   * - Xrise_odd.Xcompare.Ntail1
+     - 1
+     - +0.181
+     - -0.003
+     - +0.015
+     - +0.033
+     - 0.181
+   * - Xrise_odd.Xcompare.Nin2r1
+     - 2
+     - +0.175
+     - -0.002
+     - -0.014
+     - +0.007
+     - 0.088
+   * - Xclock.Npbuf1a
+     - 2
+     - -0.155
+     - -0.158
+     - +0.018
+     - +0.018
+     - 0.079
+   * - Xclock.Npout1
+     - 4
+     - -0.155
+     - -0.156
+     - +0.029
+     - +0.029
+     - 0.039
+   * - Nnin
+     - 1
+     - -0.146
+     - -0.142
+     - -0.149
+     - -0.150
+     - 0.150
+   * - Xclock.Nnout1
+     - 4
+     - +0.024
+     - +0.026
+     - -0.149
+     - -0.149
+     - 0.037
+   * - Xclock.Nnbuf1a
+     - 2
+     - +0.016
+     - +0.018
+     - -0.146
+     - -0.146
+     - 0.073
+   * - Xclock.Nnsm1a
+     - 2
+     - -0.143
+     - -0.000
+     - +0.000
+     - +0.000
+     - 0.072
+   * - Xclock.Nnsm2a
+     - 2
+     - -0.000
+     - -0.142
+     - -0.000
+     - +0.000
+     - 0.071
+   * - Npin
+     - 1
+     - -0.127
+     - -0.126
+     - -0.135
+     - -0.136
+     - 0.136
+   * - Xclock.Npbuf2a
+     - 2
+     - +0.035
+     - +0.037
+     - -0.133
+     - -0.133
+     - 0.067
+   * - Xclock.Nnbuf2a
+     - 2
+     - -0.131
+     - -0.133
+     - +0.029
+     - +0.029
+     - 0.067
+   * - Xrise_odd.Nnrsw1
+     - 2
+     - -0.132
+     - +0.001
+     - -0.002
+     - +0.001
+     - 0.066
+   * - Xrise_odd.Npgr2
+     - 1
+     - -0.130
+     - +0.000
+     - -0.002
+     - +0.001
+     - 0.130
+   * - Xrise_odd.Nppa2
+     - 2
+     - -0.127
+     - -0.000
+     - +0.000
+     - -0.000
+     - 0.063
+   * - Xbias.Nnzdiode
+     - 1
+     - -0.120
+     - -0.123
+     - -0.119
+     - -0.120
+     - 0.123
+   * - Xclocks.Npt1a
+     - 2
+     - +0.001
+     - +0.001
+     - -0.121
+     - -0.121
+     - 0.061
+   * - Xrise_odd.Nneval1
+     - 2
+     - -0.120
+     - +0.001
+     - -0.002
+     - +0.002
+     - 0.060
+   * - Xrise_odd.Xcompare.Nnzero2m
+     - 1
+     - -0.119
+     - -0.000
+     - -0.001
+     - +0.001
+     - 0.119
+   * - Xrise_odd.Npbuf2a
+     - 2
+     - -0.118
+     - +0.000
+     - -0.002
+     - +0.001
+     - 0.059
+   * - Xclocks.Npc1a
+     - 2
+     - -0.111
+     - -0.109
+     - +0.001
+     - +0.002
+     - 0.055
+   * - Xclocks.Nnt1a
+     - 2
+     - -0.000
+     - -0.000
+     - -0.105
+     - -0.106
+     - 0.053
+   * - Xclock.Nnpull1
+     - 4
+     - -0.104
+     - -0.106
+     - -0.000
+     - +0.000
+     - 0.026
+   * - Npc2
+     - 1
+     - -0.096
+     - -0.096
+     - -0.105
+     - -0.104
+     - 0.105
+   * - Xrise_odd.Nnmsw1
+     - 2
+     - +0.104
+     - -0.001
+     - +0.002
+     - +0.000
+     - 0.052
+   * - Xrise_odd.Nngm1
+     - 1
+     - -0.103
+     - +0.005
+     - -0.001
+     - +0.000
+     - 0.103
+   * - Xrise_odd.Xcompare.Nnzero
+     - 1
+     - +0.100
+     - -0.000
+     - +0.001
+     - -0.000
+     - 0.100
+
+No single device moves an edge by more than 0.183 ps (the PMOS half of the decision zeroing
+switch), inside the 0.3 ps aim. Two groups move the rise_odd edge by more than 0.3 ps when all of
+their units are offset together: the six second-stage tail units (0.492 ps) and the four
+decision-inverter PMOS (0.323 ps). Their units carry independent offsets, so they add 0.20 and
+0.16 ps rms.
+
+Weighting each group by its number of units (group shift over the square root of the units)
+gives the random error of one finder. The rise_odd edge has 0.70 ps rms at tt, and its
+difference from the fall_odd edge, which sets a duty, has 0.68 ps rms (0.27% of duty). The
+largest shares come from the comparator: the second-stage tail (0.20 ps), the decision zeroing
+switch (0.18 ps), the first-stage tail (0.18 ps), the decision inverters (0.16 and 0.15 ps) and
+the second-stage replay input (0.12 ps). The bias diodes and the input buffer move all four edges
+alike, so they move the phase of rclk but not its duty.
+
+5.2.8 Mismatch of the ramp ratio
+................................
+
+The ramp capacitors and resistors are ideal, so the two-to-one ratio itself has no mismatch.
+The devices around them do. Each switch's resistance is in series with its branch resistor, the
+precharge devices set each ramp's start level and leak onto it, and the comparator's input pair
+reads the two ramps. The earlier statement that the 1:2 ratio carries no transistor mismatch is
+therefore wrong. From the table of 5.2.7, these devices move the rise_odd edge by 0.104 ps
+(measure switch, two units), -0.132 ps (replay switch, two units), 0.058 and -0.055 ps (measure
+and replay precharge) and -0.028 and -0.076 ps (first-stage input units) for +10 mV. With every
+unit drawn independently, they add 0.16 ps rms to one edge at tt, 50% input, which includes the
+switches' timing as well as their resistance.
+
+5.3 Closed loop
+---------------
+
+5.3.1 Split runs
+................
+
+Sign-off runs the loop bench (``benches/loop.py``) in split mode, the two runs that the
+specification allows where one closed-loop transient would take over 30 minutes a corner.
+``benches/loop.py --full`` keeps the whole transient from the preset start, which ``make demo``
+and ``make release-sweep`` use. Each invocation of the split mode takes the corner, supply,
+temperature and wire scale from the deck header, and the input rate from ``SIGNOFF_FREF_GHZ``
+or ``--fref-ghz``. It makes three runs in its own folder, and nothing is read from an
+earlier invocation.
+
+1. Settling run (model). The edge-by-edge model (``model.Core``) runs the whole-transient
+   run's start: the preset band of ``PRESET_BAND``, vctrl on C_loop at ``START_VOLTS``
+   (about 26 ps from lock), the loop released 0.25 of a period after 22 cycles, then the
+   settling cycles of the whole-transient run (25, or 45 at ss 4.0 GHz) and 32 judged
+   cycles. The line of the preset band and one neighbouring band is fitted by the
+   invocation's own ring deck (``model.fit.fit_range_end``) at the header's corner, supply,
+   temperature and wire scale. The pump, reference, detector, samplers and corrector are set
+   by hand for the corner (``model.params.nominal_params``), which the bench prints in a
+   ``#`` line.
+2. Lock point (schematic). A deck of the line alone on transistors, with the core's loads on
+   every tap (sampler, phase buffer, distribution wire and four interpolator input stages),
+   the detector's two phase buffers with their sampler, window and detector loads, and rclk
+   driven at the input rate through 100 Ω with 6 ps edges (the corrector's rclk edges into
+   the core, 10 to 90%), gives tap 8 - tap 0 - T at the buffers after five cycles. The first
+   point is the fitted line's lock point. When its error is over 3 ps, a second point is run
+   where the fitted gain puts lock, and the lock point is read between the two.
+3. Transistor run (schematic). The whole-core deck of the loop bench starts from power-up
+   with the pump group at its own operating point (rclk stopped, detector in reset) and vctrl
+   on C_loop slow of the lock point, by 5 ps at 4.0 GHz and 8 ps at 2.4 GHz. vctrl rises by
+   1.3 to 2.3 mV before release, so the error at release is smaller (failures list, 7.13). The loop is
+   released 0.25 of a period after 19 cycles at 4.0 GHz (23 at ss) and 15 at 2.4 GHz (17 at
+   ss), once ibias and the replica node have settled. The run then holds 10 check cycles and
+   the 32 judged cycles.
+
+The table gives every figure that the split mode prints and the run it comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Meaning
+   * - model_locked, model_static_error_ps, model_settle_ns, model_initial_error_ps
+     - settling run
+     - lock, mean error of the 32 judged cycles, settling within 4 ps after release, error
+       before release
+   * - model_lock_vctrl_v, model_lock_error_ps
+     - settling run, lock-point deck
+     - the fitted line's lock point, and the transistor line's error there
+   * - lock_vctrl_v, start_vctrl_v
+     - lock-point deck
+     - lock point of the transistor line, and the transistor run's start slow of it
+   * - initial_error_ps, check_error_ps, check_vctrl_mv, correction_ok
+     - transistor run
+     - error before release (median of 4 cycles), error and vctrl move 10 cycles after
+       release, and whether vctrl moved the way that shrinks the error and the error shrank
+       from a start of 1 to 10 ps in size
+   * - static_error_ps, power_mw, reset_ps, vctrl_final_v, word_periods, window_ok
+     - transistor run
+     - over the 32 judged cycles, and the samplers at the end
+   * - reference_settle_ns, replica_settle_ns
+     - transistor run
+     - settling of the cycle means of ibias and of vrep - vctrl before release, -1 when
+       either still moves at release
+   * - locked
+     - both
+     - 1 only if model_locked, word_periods = 1, window_ok, correction_ok, every judged cycle
+       inside 4 ps and both pump settling times before release
+   * - time_step_ps, core_minutes
+     - all
+     - largest step of the transistor run, and the CPU time of the invocation (ngspice and
+       the model)
+
+The transistor run starts near lock, so its 32 judged cycles hold the tail of a start of a
+few ps. At ss 4.0 GHz, where the loop factor is near 0.06 a cycle, the tail of a 4.5 ps start
+adds about 1 ps to the mean. The settling from a large error is shown by the model.
+
+5.3.2 Figures
+.............
+
+The table gives the split mode's figures (run P) from ``benches/loop.py`` with ``HOYDA_CORNER``
+and ``SIGNOFF_FREF_GHZ`` as given (and ``HOYDA_WSCALE=2`` for the doubled wires), on 2026-12-20,
+from the schematic except the model figures. The corrector was still being redesigned while
+these runs were made: ss 4.0 GHz ran on its state at 21:37 UTC, every other column on a copy of
+its state at 21:46 UTC. Its last changes (5.2, failures list 1.13 and 1.14) came after these
+runs, so the sign-off run is the first to measure the loop with it. The column for tt 4.0 GHz is
+the step study's 2 ps run. The first table is at 4.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit or check
+     - tt
+     - ss
+     - ff
+     - ss, wscale 2
+   * - time_step_ps
+     -
+     - 2
+     - 2
+     - 2
+     - 2
+   * - locked
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - static_error_ps (signed)
+     - at most 4
+     - 0.588
+     - 1.468
+     - -0.650
+     - 1.856
+   * - power_mw
+     - at most 3 (tt)
+     - 1.321
+     - 1.064
+     - 1.713
+     - 1.144
+   * - reset_ps
+     - under 30 at ss
+     - 20.57
+     - 27.47
+     - 16.06
+     - 34.88
+   * - initial_error_ps
+     - 1 to 10 in size
+     - 4.21
+     - 4.49
+     - 4.32
+     - 3.68
+   * - check_error_ps, check_vctrl_mv
+     -
+     - 1.90, 3.27
+     - 2.67, 3.37
+     - 0.97, 4.67
+     - 2.66, 2.42
+   * - correction_ok, word_periods, window_ok
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+   * - reference_settle_ns / replica_settle_ns, release_ns
+     - before release
+     - 2.96 / 2.96, 4.81
+     - 4.25 / 3.75, 5.81
+     - 2.43 / 2.43, 4.81
+     - 4.29 / 4.04, 5.81
+   * - vctrl_final_v
+     -
+     - 0.3944
+     - 0.4065
+     - 0.4172
+     - 0.4254
+   * - lock_vctrl_v, start_vctrl_v
+     -
+     - 0.3945, 0.3876
+     - 0.4093, 0.3997
+     - 0.4155, 0.4086
+     - 0.4313, 0.4197
+   * - model_lock_error_ps
+     -
+     - -4.68
+     - -8.33
+     - -3.72
+     - -8.24
+   * - model_locked, model_static_error_ps, model_settle_ns
+     - 1, at most 4
+     - 1, 0.347, 5.03
+     - 1, 0.260, 7.03
+     - 1, 0.707, 4.28
+     - 1, 0.954, 8.78
+   * - core_minutes
+     -
+     - 13.78
+     - 10.34
+     - 11.17
+     - 12.45
+
+The next table is at 2.4 GHz, on the 21:46 UTC corrector, with the 8 ps start. The power limit is stated at
+4.0 GHz only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit or check
+     - tt
+     - ss
+     - ff
+   * - time_step_ps
+     -
+     - 2
+     - 2
+     - 2
+   * - locked
+     - 1
+     - 1
+     - 1
+     - 1
+   * - static_error_ps (signed)
+     - at most 4
+     - -0.444
+     - 0.207
+     - -1.514
+   * - power_mw
+     -
+     - 0.971
+     - 0.792
+     - 1.252
+   * - reset_ps
+     - under 30 at ss
+     - 20.32
+     - 27.00
+     - 15.80
+   * - initial_error_ps
+     - 1 to 10 in size
+     - 5.27
+     - 4.34
+     - 4.63
+   * - check_error_ps, check_vctrl_mv
+     -
+     - 1.09, 2.53
+     - 1.28, 2.06
+     - -0.13, 2.88
+   * - correction_ok, word_periods, window_ok
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+   * - reference_settle_ns / replica_settle_ns, release_ns
+     - before release
+     - 4.42 / 4.00, 6.35
+     - 5.29 / 4.87, 7.19
+     - 3.55 / 3.97, 6.35
+   * - vctrl_final_v
+     -
+     - 0.3164
+     - 0.3186
+     - 0.2892
+   * - lock_vctrl_v, start_vctrl_v
+     -
+     - 0.3159, 0.3115
+     - 0.3187, 0.3137
+     - 0.2879, 0.2838
+   * - model_lock_error_ps
+     -
+     - -2.10
+     - -7.25
+     - -2.68
+   * - model_locked, model_static_error_ps, model_settle_ns
+     - 1, at most 4
+     - 1, 0.330, 5.45
+     - 1, 0.244, 6.70
+     - 1, 0.333, 4.62
+   * - core_minutes
+     -
+     - 16.39
+     - 16.33
+     - 17.25
+
+The lock-point deck put the line on transistors within 0.5 to 1.3 ps of the core at 4.0 GHz,
+from the start errors of 4.21 (tt), 4.49 (ss), 4.32 (ff) and 3.68 ps (ss, wscale 2) against
+the intended 5 ps, of which 0.7 to 1.3 ps is the drift of vctrl before release (failures list, 7.9). The
+fitted line of the settling run alone lies 2.1 to 8.3 ps from the transistor line
+(model_lock_error_ps), which is why the lock point comes from the line deck.
+
+No split run was made at 2.4 GHz with doubled wires.
+
+5.3.3 Whole transient
+.....................
+
+Run F ran the whole transient at tt, 4.0 GHz, on this tree's circuits: the whole core from
+power-up with the pump group at its operating point, vctrl on C_loop 26.4 ps slow of lock, the
+loop released after 22.25 cycles and 57 cycles after release. It locked (locked = 1) with a
+static error of 0.431 ps over the last 32 cycles, settled within 4 ps 4.39 ns after release,
+drew 1.316 mW (0.544 mW of it the corrector and input buffer), and its reset pulse was 20.70 ps.
+The pump reference and the replica settled 2.71 and 2.96 ns after power-up, before the release
+at 5.56 ns. It cost 13.73 core-minutes at a 2 ps step. ``make demo`` makes this run and draws its
+lock transient; the plot in ``doc/lock_transient.png`` is from the deck of commit 9441318, with
+the corrector of that commit.
+
+5.4 Model
+---------
+
+The model bench's figures follow (run M, model, RTL in Icarus). The tt run was repeated on this
+tree's logic and gave the same figures in 4.12 core-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Lock from reset at 2.4 GHz, worst of 160 runs (lock_time_us)
+     - at most 1.5 µs
+     - 0.293
+     - 0.287
+     - 0.293
+   * - Lock from reset at 4.0 GHz, worst of 160 runs (lock_time_4g_us)
+     - 
+     - 0.172
+     - 0.174
+     - 0.172
+   * - Runs that never locked (lock_missed)
+     - 
+     - 0
+     - 0
+     - 0
+   * - False locks (false_locks)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Drift, largest phase error at 2.4 / 4.0 GHz (drift_error_ps)
+     - at most 8 ps
+     - 1.40 / 1.38
+     - 0.86 / 1.45
+     - 0.05 / 0.06
+   * - Drift, lock flag drops (lock_drops)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Largest one-stage band move from the tables (band_move_ps)
+     - at most 5 ps
+     - 3.22
+     - 3.56
+     - 3.36
+   * - Least bandwidth over input rate (bw_ratio_min)
+     - at least 0.01
+     - 0.0141
+     - 0.0109
+     - 0.0185
+   * - Greatest bandwidth over input rate (bw_ratio_max)
+     - at most 0.04
+     - 0.0283
+     - 0.0240
+     - 0.0329
+   * - Bench cost (core_minutes)
+     - 25 in all
+     - 3.04
+     - 3.60
+     - 3.52
+
+The least bandwidth at every corner is at 4.0 GHz in the slowest band the loop can hold,
+near the top of the window (tt band 4 at 74%, ss band 0 at 85%, ff band 7 at 66%), where
+g/I is lowest. Points that the tracker leaves are printed too: ss 4.0 GHz band 1 at 95% of the
+window reads 0.0098 and tt 4.0 GHz band 7 at 96% reads 0.0092, but the loop cannot sit there.
+In the drift runs the loop stayed in its band from -40 to 125 °C at every corner and rate (tt
+bands 7 and 2, ss 7 and 0, ff 7 and 4).
+
+The fitted values below come from the fit of each run (run M at tt, run G at ss and ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - tt
+     - ss
+     - ff
+   * - Capacitance on vctrl
+     - 150.6 fF
+     - 180.6 fF
+     - 120.7 fF
+   * - Pump current at 4.0 / 2.4 GHz, mid-window
+     - 18.96 / 12.26 µA
+     - 20.40 / 13.38 µA
+     - 18.25 / 11.85 µA
+   * - Detector reset pulse
+     - 21.0 ps
+     - 28.3 ps
+     - 18.8 ps
+   * - Window edges, early / late
+     - -7.5 / +16.5 ps
+     - -10.5 / +20.0 ps
+     - -4.5 / +10.5 ps
+   * - Monitor thresholds
+     - 0.200, 0.260, 0.456, 0.516 V
+     - 0.190, 0.247, 0.418, 0.491 V
+     - 0.210, 0.273, 0.478, 0.541 V
+   * - Pump reference start (dead time, time constant, 2.4 GHz)
+     - 1.39, 0.12 ns
+     - 1.56, 0.14 ns
+     - 0.93, 0.32 ns
+   * - Preset time constant
+     - 8.4 ns
+     - 12.2 ns
+     - 5.3 ns
+   * - Clock-loss time after the last rclk edge
+     - 2.67 ns
+     - 3.78 ns
+     - 1.73 ns
+   * - Fit cost
+     - 1.46 core-min
+     - 1.65 core-min
+     - 1.41 core-min
+
+The two upper monitor thresholds sit about 16 mV above their ladder taps at every corner
+(0.456 against 0.440 V at tt), an offset of the NMOS comparators. The window is not centred
+on zero (tt -7.5 to +16.5 ps), although the samplers are driven here by sources with 20 ps
+edges rather than by tap 8's own slower edge.
+
+The agreement bench's figures follow (run G, model against the schematic, 2026-12-20, on this
+tree). Each run found the lock point of the transistor line first; the fitted line alone locked
+4.1 to 8.3 ps away from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Band (loop bench preset)
+     - 
+     - 3
+     - 0
+     - 7
+   * - Lock point of the fitted line / of the transistor line
+     - 
+     - 0.4017 / 0.3945 V
+     - 0.4252 / 0.4093 V
+     - 0.4213 / 0.4155 V
+   * - Decay constant, model (tau_model_cycles)
+     - 
+     - 10.03
+     - 13.96
+     - 8.59
+   * - Decay constant, transistors (tau_transistor_cycles)
+     - 
+     - 8.98
+     - 12.62
+     - 8.55
+   * - Difference (step_error_pct)
+     - at most 20%
+     - 11.70
+     - 10.59
+     - 0.37
+   * - Bench cost, fit included (core_minutes)
+     - 36 in all
+     - 12.26
+     - 12.36
+     - 12.40
+
+The transistor decay is faster than the model's at tt and ss. Before the line was matched and
+the answer to the step found in the errors, the same decks read 56.3% at tt and 80.0% at ss
+(failures list, 7.18).
+
+5.5 Logic
+---------
+
+The logic bench (``benches/logic.py``, bench ``logic`` in ``signoff/hoyda.toml``) builds the
+RTL in Icarus with cocotb 2.1 and runs ``tb/test_logic.py`` against the model, one model call
+for each clk_div cycle through ``tb/harness.py``. It also runs the reset test
+(``tb/reset_tb.sv``), Verilator's lint with every warning on and a generic Yosys synthesis. It
+prints ``failures`` (failed checks of the self-checking bench) and ``reset_unknowns`` (output
+bits unknown after reset, read at every register address, before any clock edge and again 8
+cycles after release), and exits non-zero when a case stops before its end, a result file is
+missing or garbled, or a tool fails. Its model is fitted in the same run: every block at tt
+with ``model.fit.fit_corner``, and the line (bands 0 and 7) at ss and ff with the model's ring
+decks, the other blocks at those corners from the nominal parameters. Every figure below is
+from run L and from the model, none from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case or figure
+     - Limit or expectation
+     - Run L
+   * - Failed checks (``failures``)
+     - 0
+     - 0 of 151
+   * - Unknown output bits after reset (``reset_unknowns``)
+     - 0
+     - 0
+   * - lock_2g4: lock from reset at 2.4 GHz, vctrl starting at 0 V
+     - within 1.5 µs, one period
+     - 0.293 µs, band 7, error -1.40 ps
+   * - lock_4g0: lock from reset at 4.0 GHz, vctrl starting at VDD
+     - one period
+     - 0.172 µs, band 1, error -1.38 ps
+   * - unreachable: 1.141 and 7.505 GHz (0.8 and 1.25 times the tt range ends, 1.427 and
+       6.004 GHz)
+     - cal_fail, never lock
+     - cal_fail at 1.220 µs and 0.185 µs, no lock
+   * - range_ff_low: ff range end 1.715 GHz, inside 1.801 GHz, outside 1.633 GHz
+     - inside locks, outside cal_fail
+     - lock at 0.391 µs, error -0.49 ps; cal_fail at 0.852 µs, no lock
+   * - range_ss_high: ss range end 4.361 GHz, inside 4.143 GHz, outside 4.591 GHz
+     - inside locks, outside cal_fail
+     - lock at 0.170 µs, error -0.23 ps; cal_fail at 0.303 µs, no lock
+   * - frequency_step: 4.0 to 2.4 GHz in lock
+     - lol within 8 logic cycles, lock again at 2.4 GHz
+     - lol 4 logic cycles after the step, lock again, error -1.40 ps, one period
+   * - loss_rules: each rule forced in lock at 2.4 GHz (band 7)
+     - 1 failing window sample or 3 wrong words keep lock; 2, or 4, or one sample with no
+       band left set lol at most 4 cycles after the sample that completes the rule
+     - lol 2 cycles after that sample for every rule, relock and lol clear after each
+   * - closure_rules: false lock and time-out after closing
+     - restart after 4 wrong words and after 256 cycles; cal_fail on the third attempt
+     - 7 and 256, 256 closed cycles; cal_fail with attempts 3, loop open
+   * - clock_stop: fclk stopped for 1 µs in lock at 2.4 GHz
+     - lol while clk_div is stopped, lock low
+     - lol 3 ns after the stop (the model's clock-loss delay, 1 ns steps), relock, lol sticky,
+       cleared by CONTROL bit 3
+   * - reset_in_lock: rst_n low for 4 cycles in lock at 4.0 GHz
+     - flags cleared, relock within 1.5 µs
+     - relock at 0.172 µs
+   * - registers: unused addresses 0x5 to 0xF and read-only 0x3, 0x4 written with 0xFF,
+       0x00, 0xA5 and 0x5A in lock; control bits
+     - ignored, read 0, nothing changes
+     - every check met
+   * - drift_tracker: ramp in lock from 4.0 to 1.640 GHz and on to 5.223 GHz, 1500 cycles a
+       leg
+     - moves one stage a cycle, each finished, 32 cycles or more apart, lock held
+     - 6 moves up (band 1 to 7), 7 down (7 to 0), every move clean, largest error 3.93 ps
+   * - Verilator ``--lint-only -Wall``
+     - no warning
+     - 0
+   * - Yosys ``synth -top hoyda_logic`` (generic cells)
+     - no latch, no combinational loop
+     - 740 cells, 164 flip-flops, 0 latches
+   * - Bench cost (user and system time of the bench and its children)
+     - 5 core-minutes
+     - 2.85 core-minutes, of which 2.41 for the fits
+
+The planted fault ``tests/faults/logic_tracker_direction.patch`` swaps the tracker's direction.
+Applied with ``patch -p1`` to a copy of the tree, the bench gave ``failures = 4`` on the logic
+before the window rule changed (the ff inside frequency did not lock, and the drift ramp moved
+the band the wrong way and dropped lock for 87 cycles); sign-off applies it in every run. The
+bench does not sweep the loop enable over a period or start from every band code, which the
+model bench does.
+
+6 Run table
 ===========
 
-Run A took 84 minutes of wall time on 8 cores (5064 s, as .ci/run prints it), with other runs sharing the machine
-for part of it. One device evaluation of BSIM-CMG through OSDI costs about 9.5 us here,
-measured with ``rusage`` on 2 ns of the whole-core deck (1604 transistors, 15 ms for each Newton
-iteration). The table gives the wall time of each bench at tt in run A, with the machine fully
-loaded.
+Each bench prints ``core_minutes``, the user and system time of its ngspice runs (and, for the
+model, logic and loop benches, of its own process), and ``make run-table`` sums them over the
+folders of the last sign-off run against the allowances of section 8 of the architecture. The
+table gives the cost of one invocation measured in the runs of section 5, the number of
+invocations that sign-off makes, and the projection over all of them. Every figure was measured
+on this machine with other runs sharing its 8 cores (load 4 to 8), which moved like runs by up
+to 40%. A whole sign-off run of this tree has not been timed yet; ``.ci/run`` prints its wall
+time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs at each corner
-     - Wall time at tt
+     - Allowance
+     - Invocations
+     - One invocation, measured
+     - Projected
    * - line
-     - 4 (temperature and supply ends), 8 decks each
-     - 5.3 minutes a point
+     - 40
+     - 12
+     - 2.22 (tt), 2.37 (ss, -40 °C, 0.665 V), runs T
+     - 28
    * - dcc
-     - 1, 25 decks (3 duties, 8 seeds, 1 without mismatch), plus the doubled-wire study
-     - 26 minutes
-   * - interp
-     - 1, 128 codes in chunks
-     - 7.7 minutes
+     - 70
+     - 6
+     - 12.1 (tt), 12.5 (ss), 11.2 (ff), run D
+     - 75 (over)
    * - pump
-     - 1
-     - 11 minutes
+     - 20
+     - 3
+     - 4.08 (tt, T), 3.14 (ss, S), 3.61 (ff)
+     - 11
    * - divider
-     - 2 (2.4 and 4.0 GHz)
-     - 1.5 minutes a point
+     - 10
+     - 6
+     - 0.22 to 0.44 (T, S)
+     - 2.5
+   * - interp
+     - 30
+     - 3
+     - 4.90 (tt, T), 2.56 (ss), 4.21 (ff, S)
+     - 12
    * - loop
-     - 2 (2.4 and 4.0 GHz), plus the doubled-wire study
-     - 31 minutes at 2.4 GHz, 22 minutes at 4.0 GHz
+     - 90
+     - 12
+     - 10.3 to 13.8 at 4.0 GHz, 16.3 to 17.3 at 2.4 GHz, run P
+     - 173 (over)
+   * - model
+     - 25
+     - 3
+     - 3.04 (tt), 3.60 (ss), 3.52 (ff), run M; 4.12 (tt, repeated)
+     - 11
+   * - agreement
+     - 36
+     - 3
+     - 12.26 (tt), 12.36 (ss), 12.40 (ff), run G
+     - 37 (over)
+   * - logic
+     - 5
+     - 1
+     - 2.85, run L
+     - 3
+   * - faults
+     - 40
+     - 2 of 4 built
+     - logic bench once (2.85), model bench at three corners (about 11)
+     - 14
+   * - spacing, flow, jitter
+     - 100, 15, 15
+     - 
+     - not built
+     - 
 
-The loop at 2.4 GHz runs over the 30 minutes a corner that the specification allows before the
-split runs take its place, and the split runs are not built yet.
+The projection is about 370 core-minutes, which on 8 cores is about 46 minutes of
+sign-off. The loop, dcc and agreement benches are over their allowances; ``signoff/pending`` holds both
+with their figures, and the failures list records the attempts (1.24 and 7.9, 7.15, 7.17).
 
-6 Open items
+7 Time steps and bench changes for cost
+=======================================
+
+7.1 Bench changes
+-----------------
+
+The line bench groups its 34 line instances by window point (three decks) instead of by band
+(eight decks), so each deck stops soon after its slowest tap 8 edge. A ``stop when`` on every
+instance's tap 8 ends the transient at the first time point where all of them have risen, in
+place of a fixed 1.2 ns with a rerun at twice the length. The largest step went from 1 to 2 ps.
+
+The pump bench ran one 45 ns sweep with the detector in it, at 1 ps. The sweep now holds only
+the reference and the two pumps, at 2 ps, with a 6 ns warm-up and 3 ns a point, averaged over the
+last 1 ns (four periods). The detector's reset width and the power come from their own 8.5 ns
+deck at 1 ps. The 2.4 GHz current deck averages over four whole periods, as before. The balance
+deck keeps three references, one for each pump, because one shared reference moved the balance
+by 0.1 ps, and runs 13 ns at 2 ps in place of 24 ns at 0.5 ps. The bench prints the settling of
+the down current (reference) and of the up current (reference and replica amplifier), and fails
+when either settles after the first measure.
+
+The divider runs 64 input cycles in place of 88, which still judges five output periods, and
+stops once the clock-loss flag has risen after the clock stops. The power is averaged over
+cycles 16 to 56. The largest step went from 1 to 2.5 ps.
+
+The interpolator bench went from a 0.5 ps to a 2 ps largest step.
+
+Every bench runs each deck at its step and, when ngspice stops with "Timestep too small", once
+more at half of it (``spice.run_stepped``), and prints the step that ran (``time_step_ps``). The
+step study of 7.2 covers both steps. All benches take ``--step-scale``, a factor on
+their steps, and ``make step-study`` runs every block and loop bench at tt at both steps.
+
+The loop bench runs in split mode (5.3).
+
+7.2 Step study
+--------------
+
+The corrector's study is in 5.2.4. Each table gives every figure that a bench prints at its step and at half of it, at tt, from
+the commands given, on 2026-12-20 (schematic).
+
+The line bench (``benches/line.py``, 25 °C, 0.70 V, ``--step-scale 0.5`` for 1 ps) moves by at
+most 0.09% in any frequency. The table gives the figures with rows and the largest changes
+among the 32 band points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1 ps
+     - Difference
+   * - fmin_ghz
+     - 1.4925
+     - 1.4926
+     - -0.0001
+   * - fmax_ghz (band0_v100_ghz)
+     - 6.3108
+     - 6.3166
+     - -0.0058
+   * - overlap_pct
+     - 96.0577
+     - 96.0590
+     - -0.0013
+   * - band1_v100_ghz
+     - 5.9091
+     - 5.9137
+     - -0.0046
+   * - band0_v080_ghz
+     - 5.6600
+     - 5.6631
+     - -0.0031
+   * - band7_v000_ghz
+     - 1.4925
+     - 1.4926
+     - -0.0001
+   * - kline_ps_per_v
+     - -1084.7
+     - -1085.1
+     - 0.4
+   * - band_move_ps
+     - 3.74
+     - 3.74
+     - 0
+
+The pump bench (``benches/pump.py``, ``--step-scale 0.5`` halves the sweep, detector and
+balance steps of 2, 1 and 2 ps) gives the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Chosen steps
+     - Half steps
+     - Difference
+   * - mismatch_pct
+     - 2.326
+     - 2.326
+     - 0
+   * - iup_ua / idn_ua (mid-window)
+     - 19.018 / 18.967
+     - 19.016 / 18.964
+     - 0.002 / 0.003
+   * - up and dn currents at the seven points
+     - 
+     - 
+     - at most 0.003 uA
+   * - icp_ua_24
+     - 12.274
+     - 12.272
+     - 0.002
+   * - reference_settle_ns / _24_ns
+     - 2.75 / 3.33
+     - 2.75 / 3.33
+     - 0
+   * - up_settle_ns / _24_ns
+     - 4.00 / 4.17
+     - 4.00 / 4.17
+     - 0
+   * - reset_ps
+     - 20.55
+     - 20.48
+     - 0.07
+   * - power_uw
+     - 92.86
+     - 92.81
+     - 0.05
+   * - vctrl drift at -2, 0, +2 ps (mV a cycle)
+     - -0.143, 0.132, 0.441
+     - -0.154, 0.134, 0.423
+     - at most 0.018
+   * - balance_ps
+     - -0.98
+     - -0.93
+     - -0.05
+
+The divider bench (``SIGNOFF_FREF_GHZ=2.4`` or ``4.0 benches/divider.py``, 2.5 and 1.25 ps)
+gives the following at 2.4 / 4.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2.5 ps
+     - 1.25 ps
+     - Difference
+   * - count_errors
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - output_periods
+     - 5 / 5
+     - 5 / 5
+     - 0
+   * - divider_power_mw
+     - 0.00252 / 0.00417
+     - 0.00251 / 0.00416
+     - 0.00001
+   * - clock_loss_ok
+     - 1 / 1
+     - 1 / 1
+     - 0
+   * - lost_rise_ns
+     - 2.554 / 2.714
+     - 2.550 / 2.712
+     - 0.004 / 0.002
+   * - lost_fall_ns
+     - 0.455 / 0.287
+     - 0.455 / 0.288
+     - 0 / -0.001
+
+The interpolator bench (``benches/interp.py``, 2 and 1 ps) gives the following. The 128
+per-code delays move together by 0.24 ps, and by at most 0.05 ps about that shift, so no
+per-code step moves by more than 0.061 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1 ps
+     - Difference
+   * - min_step_ps
+     - 1.8451
+     - 1.8257
+     - 0.0194
+   * - max_step_ps
+     - 2.3332
+     - 2.3501
+     - -0.0169
+   * - inl_ps
+     - 0.1931
+     - 0.2083
+     - -0.0152
+   * - delay_code0_ps
+     - 117.005
+     - 116.783
+     - 0.222
+   * - power_uw
+     - 67.31
+     - 67.23
+     - 0.08
+   * - per-code step, largest change
+     - 
+     - 
+     - 0.061
+
+The loop bench's table gives every figure of the split mode at tt 4.0 GHz at its steps and at half of
+them (``benches/loop.py --step-scale 0.5``: the transistor run and the lock-point deck at 1 ps
+in place of 2 ps, the ring fit at 4 ps in place of 8 ps), 2026-12-20 (run P).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ps
+     - 1 ps
+     - Difference
+   * - locked, correction_ok, word_periods, window_ok
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+     - 0
+   * - static_error_ps (signed)
+     - 0.588
+     - 0.634
+     - -0.046
+   * - power_mw
+     - 1.3209
+     - 1.3202
+     - 0.0007
+   * - power of each supply group, largest change
+     -
+     -
+     - 0.0005 mW (dcc)
+   * - reset_ps
+     - 20.57
+     - 20.44
+     - 0.13
+   * - initial_error_ps
+     - 4.207
+     - 4.251
+     - -0.044
+   * - check_error_ps
+     - 1.903
+     - 1.895
+     - 0.008
+   * - check_vctrl_mv
+     - 3.269
+     - 3.305
+     - -0.036
+   * - reference_settle_ns / replica_settle_ns
+     - 2.956 / 2.956
+     - 2.955 / 2.955
+     - 0.001
+   * - vctrl_final_v
+     - 0.39439
+     - 0.39433
+     - 0.00006
+   * - lock_vctrl_v (line deck)
+     - 0.39453
+     - 0.39445
+     - 0.00008
+   * - model_lock_vctrl_v
+     - 0.4010
+     - 0.3993
+     - 0.0017
+   * - model_lock_error_ps
+     - -4.68
+     - -3.52
+     - -1.16
+   * - model_locked
+     - 1
+     - 1
+     - 0
+   * - model_static_error_ps
+     - 0.347
+     - 0.302
+     - 0.045
+   * - model_settle_ns
+     - 5.03
+     - 4.78
+     - 0.25
+   * - model_initial_error_ps
+     - 35.76
+     - 34.50
+     - 1.27
+   * - core_minutes
+     - 13.78
+     - 23.90
+     -
+
+Every transistor figure moves by at most 0.13 ps or 0.0007 mW. The model figures move more,
+because the ring fit at 4 ps puts the fitted lock point 1.2 ps away from the fit at 8 ps. The
+8 ps step is the model bench's own (``model.fit.LINE_STEP``), and the lock point of the
+transistor run does not depend on it.
+
+8 Open items
 ============
 
-Every row not met and every part not built stands in ``signoff/pending`` with its reason. The
-main ones are the corrector's duty with mismatch, the spacing bench, the edge-by-edge model with
-its lock, drift and bandwidth rows, the agreement bench, the logic with its bench, reset test and
-layout flow, the jitter estimate and the four planted faults.
+Every row not met, every part not built and every find not mended stands in
+``signoff/pending`` with its reason and figure, which CI prints. The parts not built are the
+spacing bench, the logic's layout flow, the jitter estimate, the wire-margins target, the
+crossings of the blocks other than the line and the corrector, the band step in lock, and two of
+the four planted faults. Measured and not met are the CPU cost of the loop and dcc benches, the
+corrector with doubled wires at ss, and the detector's reset pulse with doubled wires at ss.
+Four finds of the model's fits are listed there too: the ss 4.0 GHz lock point near the top of
+the window, the model line's offset against the transistor line, the lock window off centre and
+the offset of the upper vctrl monitors.

@@ -9,8 +9,10 @@ Design review
 The plan was reviewed against the Hoyda specification by reviewers who had no part in it, each
 working concrete cases at the worst corner. Every finding below was shown with a failing case,
 and the plan was changed. No limit was eased. Rows 13 and 14 come from a second reading of the
-plan. The last column says which test or run covers the row today, and plainly where that test
-is not built yet (each such part stands in ``signoff/pending``).
+plan, and rows 15 to 19 from a review of the first closed loop. The last column says which test
+or run covers the row today, and plainly where that test is not built yet (each such part stands
+in ``signoff/pending``). Figures in it name their run; the runs are described in section 5 of
+the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -27,27 +29,30 @@ is not built yet (each such part stands in ``signoff/pending``).
      - high
      - Parallel input devices in every edge-finder comparator, corrector designed to 1.0%.
      - ``dcc`` bench at 4.0 GHz with 40, 50 and 60% input and seeds 1 to 8 at every corner,
-       printing each run's duty and each finder's edge shift.
+       printing each run's duty and each finder's edge shift: 48.274 to 50.757% over tt, ss and
+       ff (run D, met). Each comparator stores its own offset (row 15).
    * - 2
      - A 45° step spans three stages, so single devices give 5 to 8 ps of step error against a
        2 ps share.
      - high
      - Per-step budget under the loop constraint, parallel instances where an offset moves an
        edge by more than 0.3 ps.
-     - The ``spacing`` bench, with line-only and buffer-only mismatch runs, is not built yet.
+     - Not built yet: the ``spacing`` bench, with line-only and buffer-only mismatch runs.
    * - 3
      - With vctrl held, any error in the line delay moves every step by 3/8 or 5/8 of it.
      - medium
      - The spacing bench closes the loop per seed.
-     - The ``spacing`` bench is not built yet.
+     - Not built yet: the ``spacing`` bench.
    * - 4
      - A pump mirrored from the line gives a bandwidth that follows the period and the
        capacitor spread, out of the window at ff 2.4 GHz.
      - high
      - Pump current from a switched-capacitor reference clocked by rclk, so the loop gain is
        set by capacitor ratios and g/I.
-     - The ``pump`` bench prints the pump current at 2.4 and 4.0 GHz. The model's bandwidth
-       rows are not built yet.
+     - ``pump`` bench (pump current at 2.4 and 4.0 GHz) and ``model`` bench at every corner:
+       bandwidth over input rate from the phase-step response at every lock point the loop can
+       hold at 2.4 and 4.0 GHz, 0.0109 to 0.0329 (run M, model). The planted fault
+       ``circuit_loop_capacitor`` (C_loop halved) raises the greatest to 0.0627 at tt.
    * - 5
      - 10% pump mismatch over a 40 ps reset pulse at ss gives 5.5 ps of static error.
      - high
@@ -58,48 +63,68 @@ is not built yet (each such part stands in ``signoff/pending``).
      - The planned benches exceed the CPU budget before the block benches are counted.
      - medium
      - Device cost measured, run table kept, split runs where a loop run exceeds 30 minutes.
-     - Run table in the datasheet, from a timed sign-off run.
+     - Run table in section 6 of the datasheet, each bench's ``core_minutes`` from the runs
+       of section 5, projected over the sign-off's invocations (about 370 core-minutes);
+       ``make run-table`` sums a sign-off run's folders. The loop bench runs as the split runs
+       of the specification. The loop (about 173 against 90) and dcc (about 75 against 70)
+       benches are over their allowances and stand in ``signoff/pending``.
    * - 7
      - A loop enable released between tap 8 and the next rclk edge pairs a reference edge with
        its own tap 8 edge and drives vctrl to the fast rail with no flag.
      - high
      - PFD held in reset while open, enable retimed by a flop on the falling edge of the
        buffered reference (row 13).
-     - Transistor PFD and ``make release-sweep`` (tt, 4.0 GHz, 2 ps step, release at 0.1, 0.45
-       and 0.8 of a period). All three locked from +39 ps with 0.33 ps static error and the same
-       6.0 ns settling, because the retimed enable starts the detector on the same edge. The
-       model's lock from reset is not built yet.
+     - Transistor PFD and ``make release-sweep`` (tt, 4.0 GHz, release at 0.1, 0.45 and 0.8 of a
+       period; all three locked with the same settling, commit 9441318's deck). ``model``
+       bench at every corner: lock from reset at 2.4 and 4.0 GHz with loop_en landing at ten
+       phases of a period, from every band code and both rails, 320 runs a corner with the RTL
+       in Icarus, no false and no missed lock (run M, model). ``logic`` bench, case
+       closure_rules (false lock and time-out restarts, cal_fail on the third attempt).
    * - 8
      - At ff, 2.1 GHz gives the same search decisions as 2.4 GHz, so either 2.4 GHz is refused
        or 2.1 GHz closes at a rail with no flag.
      - high
      - Window-edge comparators, and cal_fail only after 64 logic cycles at a window edge in
        band 0 or 7.
-     - The comparators are built in ``vc_monitor``. The logic cases are not built yet.
+     - ``logic`` bench (run L, model), cases range_ff_low and range_ss_high: 5% inside the range
+       end fitted at ff (1.80 GHz) and at ss (4.14 GHz) locks, 5% outside (1.63 and 4.59 GHz)
+       sets cal_fail without lock. Case unreachable does the same at 0.8 and 1.25 times the tt
+       range ends.
    * - 9
      - A frequency step in lock leaves a large error while the word reads one period, and a
        stopped fclk freezes both flags.
      - high
      - Two window samplers (±10 ps), vctrl inside the window edges, a clock-loss detector that
        acts without clk_div.
-     - ``window_delay``, the window samplers and ``clock_loss`` are built. The ``loop`` bench
-       prints the window result and the ``divider`` bench the clock-loss result. The logic cases
-       are not built yet.
+     - ``logic`` bench (run L, model): case frequency_step, 4.0 to 2.4 GHz in lock, lol set 4
+       logic cycles after the step (due by 8) and lock again at 2.4 GHz; case clock_stop, fclk
+       stopped for 1 µs, lol 3 ns after the stop from the clock-loss input, relock after; case
+       loss_rules, each loss rule forced at its threshold. The loss rule for the window is 2
+       failing samples in a row, because the loop pulls the step back inside the window within
+       about three logic cycles (failures list, 8.7).
    * - 10
      - Binary bands with a 3.4 ratio move a stage by 7 to 8 ps at 2.4 GHz, beyond the drift
        limit.
      - high
      - Equal unit band capacitors of at most 0.096 of the band-0 load, one unit a move.
-     - The ``line`` bench prints the largest one-stage band move. The model's drift run is not
-       built yet.
+     - ``line`` bench (largest one-stage band move, both temperature and supply ends) and
+       ``model`` bench at every corner: the largest move from its band tables (3.22 to 3.56
+       ps) and the drift run from -40 to 125 °C in 100 µs at 2.4 and 4.0 GHz, peak error 0.05
+       to 1.45 ps, no lock drop (run M, model). The drift runs did not move the band; the
+       tracker's moves are shown by the ``logic`` bench's drift_tracker case (13 moves, lock
+       held, largest error 3.93 ps, run L).
    * - 11
      - With 10% end margins the range ends lock near 14% and 86% of the window, beyond the drift
        thresholds.
      - medium
      - Both range ends inside 20 to 80% of the window at every corner, tracker holds at band
        0 and 7.
-     - The ``line`` bench band table at 20% and 80% of the window. The model's drift run is not
-       built yet.
+     - ``line`` bench band table at 20% and 80% of the window, and the ``model`` bench's lock
+       points. Not met in the model at one point: ss 4.0 GHz locks in band 0 at 69% of the
+       window at -40 °C and 85% at 125 °C (run M). The model's line is 3.4% slow there against
+       the transistor line (agreement run G), which puts the transistor lock nearer 79%. The
+       tracker holds at band 0 and the ss 4.0 GHz drift run keeps lock. It stands in
+       ``signoff/pending``.
    * - 12
      - Ideal band capacitors add their ±20% spread to the transistor spread, so a 3.4 ratio
        is short.
@@ -112,13 +137,71 @@ is not built yet (each such part stands in ``signoff/pending``).
      - high
      - PFD released on the falling edge of the buffered reference, which pairs edges rightly
        for line delays from T/2 to 3T/2.
-     - Transistor PFD and the ``loop`` bench at ss 4.0 GHz. The model's lock from reset at 4.0
-       GHz is not built yet.
+     - Transistor PFD and the ``loop`` bench at ss 4.0 GHz (run A, from +57 ps); the ``model``
+       bench's lock from reset at 4.0 GHz at every corner (run M, model).
    * - 14
      - A binary band step (011 to 100) switches four units on as three go off at no set time
        against the stage's edge, and can move that edge by about 15 ps.
      - high
      - Equal units switched one at a time, each change retimed to when its stage's output has
        settled.
-     - Equal units built. The retiming and a transistor run that steps the band in lock are
-       not built yet.
+     - Equal units are built, and the logic moves one unit of one stage a clk_div cycle. The
+       retiming in the core and a transistor run that steps the band in lock are not built
+       yet.
+   * - 15
+     - Corrector mismatch ten times its budget: at tt, seed 2, 40% input, the odd and even rise
+       finders sat 33 ps apart (duty 55.5 to 63.1%), and the 1:2 ramp ratio was claimed free
+       of mismatch although each branch's switch is in series with its resistor.
+     - high
+     - One-device sensitivity runs over the corrector, then a circuit whose worst device moves
+       an edge by at most 0.3 ps.
+     - ``dcc`` bench at tt, ss and ff, seeds 1 to 8, 40, 50 and 60% input, printing every
+       run's duty and each finder's edge shift: 48.891 to 50.512% at tt, 48.274 to 50.572% at
+       ss, 48.976 to 50.757% at ff (run D, met). One-device runs (``benches/dcc.py
+       --sensitivity --duties 50`` at tt, 183 groups): no single device moves an edge by more
+       than 0.183 ps; two groups of parallel units move it by 0.492 and 0.323 ps when all their
+       units are offset together. The table and the corrected ramp-ratio statement are in 5.2
+       of the datasheet.
+   * - 16
+     - Corrector drifts with corner without mismatch (seed 0: 50.04 to 50.09% at tt, 48.69 to
+       49.48% at ss), with a replay correction set at tt and rclk's edges made by unlike
+       devices.
+     - medium
+     - Both rclk edges through like devices, and no correction tuned at one corner.
+     - ``dcc`` bench with ``--seeds 0`` at tt, ss and ff: 49.295 to 50.384% over 40, 50 and
+       60% input (run D), and at the crossings once (``make crossings``): SS cold 49.186 to
+       50.817%, FF hot at 0.665 V 49.658 to 49.841%. Both rclk edges start from a rising fire
+       pulse through like NOR merges into one output buffer, and nothing is tuned at one
+       corner.
+   * - 17
+     - Two threads of one bench wrote the same ngspice start-up file, and the crash failed the
+       bench.
+     - high
+     - One run folder a worker.
+     - ``hoyda/spice.py`` runs every deck in its own folder, and
+       ``tests/test_spice.py::test_two_threads_run_side_by_side_in_one_fresh_folder`` starts two
+       runs from two threads in one fresh folder.
+   * - 18
+     - CI took 84 of the 120 minutes it is allowed before the model, agreement, logic and
+       faults existed; the loop ran at 1 ps and the dcc bench at 0.5 ps.
+     - high
+     - A core-minute allowance per bench, a step study for each bench, and the split runs
+       where a loop run stays over 30 minutes a corner.
+     - Run table (datasheet, section 6) and the step study of every bench (datasheet, 5.2.4
+       and 7.2): every figure at its step and at half of it at tt. Steps: line 2 ps, pump 2,
+       1 and 2 ps, divider 2.5 ps, interpolator 2 ps, dcc 2 ps, loop 2 ps, each with a fall-back
+       to half. ``.ci/run`` prints its wall time. The loop runs as the split runs at every
+       corner.
+   * - 19
+     - The loop was released before the pump reference settled, so a phase step applied then
+       was not first order.
+     - medium
+     - The agreement run applies its step after the reference has settled, and the model
+       carries the reference's start-up.
+     - Loop bench split runs: the pump group starts from its operating point and the loop is
+       released after 19 cycles at 4.0 GHz (23 at ss) and 15 at 2.4 GHz (17 at ss); the bench
+       prints ``reference_settle_ns`` and ``replica_settle_ns`` and reads locked = 0 when either
+       settles after release (tt 4.0 GHz 2.96 and 2.96 ns against a 4.81 ns release, run P).
+       The agreement bench applies its step one cycle after a release at 5.63 ns, after the
+       reference has settled (2.71 ns at tt, run F), and the model carries the reference's
+       start-up in its lock from reset.

@@ -47,15 +47,159 @@ Figures come from the schematic at the corner named.
    The flops and latches do not converge to an operating point at ff. The dcc bench ramps vdd
    from zero over 50 ps. The cause inside the blocks is not found yet.
 
-1.9 Duty spread with mismatch (not fixed)
+1.9 Duty spread with mismatch
    More comparator input devices (12, 20, then 30 a side) did not shrink the seed spread as
-   expected. The worst cycle at tt reached 47.55% at 60% input, because the long-phase finder
-   crosses at a lower common mode where the first stage has less gain. A higher-gain first stage
-   or offset cancellation in each finder's idle cycle is the next step.
+   expected, and the worst cycle at tt reached 47.55% at 60% input. One-device runs showed that
+   each branch's switch resistance sat in series with its resistor, so the 1:2 resistor ratio
+   carried the switches' mismatch, and that the 30-unit averaged comparator still moved an edge
+   by about 5 ps sigma. Fixed by the redesign of 1.11.
 
-1.10 Duty drifts with corner (not fixed)
-   The rise and fall path balance and the replay-resistor correction are tuned at tt, and at ss
-   the corrected duty falls to 47.7 to 48.9% without mismatch.
+1.10 Duty drifts with corner
+   The rise and fall path balance and the replay-resistor correction were tuned at tt, and at ss
+   the corrected duty fell to 47.7 to 48.9% without mismatch. Fixed by the redesign of 1.11:
+   nothing is tuned at one corner, and seed 0 reads 49.295 to 50.384% at tt, ss and ff (run D).
+
+1.11 Redesign of the edge finder and the clock generator
+   The corrector was redesigned around the two failures above. The replay ramp has half the
+   measure ramp's capacitance behind a copy of its resistor and switch, so the two-to-one rate
+   needs no resistor ratio. Each finder's comparator stores its own offset while both ramps sit
+   at VDD (ramp_comparator), switch clocks end every precharge before a measure starts
+   (switch_clock), and both rclk edges start from a rising fire pulse through like NOR merges
+   into one output buffer (balanced_clock). The first complete version (2026-12-20, seeds 1 to
+   8, 40 to 60% input) read 48.467 to 51.204% at tt, 46.787 to 51.790% at ss and 48.387 to
+   51.403% at ff, and a later one 47.601 to 52.059% at ss, where the odd and even finders
+   differed by up to 1.8% of duty. Entries 1.13 to 1.24 follow from there.
+
+1.12 Stalled time step in the old corrector
+   The loop at ff stopped with "Timestep too small" at a 2 ps step near 0.47 and 1.36 ns with the
+   corrector of commit 37fdd3c. With the redesigned corrector the whole core runs at 2 ps at ff
+   (run P), so the stall followed the old corrector's circuit.
+
+1.13 Odd and even finders disagreed
+   Before the changes below the odd and even finders differed by up to 1.8% of duty at ss
+   (47.601 to 52.059%). Mismatch in one block at a time (three seeds, ss, 60% input) gave an rms
+   edge shift of 0.89 ps from the edge-finder devices, 1.10 ps from the comparator and 0.36 ps
+   from the balanced clock generator. The one-device table at ss, 60% input, summed in quadrature
+   to 1.37 ps a finder. Its largest entries were the second-stage tail (three units, 1.16 ps
+   together), the first-stage tail (0.43 ps), the PMOS half of the decision zeroing switch
+   (0.43 ps), the restoring buffer NMOS (two units, 0.55 ps together), the replay switch (0.30 ps)
+   and the measure precharge (two devices, 0.40 ps together, through its leakage at 125 °C). The
+   fix splits the second-stage tail into six units, each switch into two, and the buffer NMOS into
+   four, halves every offset-store switch, and makes the precharge regular-threshold.
+
+1.14 Ramps not restored in the short zeroing window
+   The zeroing window runs from the decision to the finder's next measure phase, so the finder
+   that measured the long phase gets the shorter window (83 ps against 108 ps at ss, 60% input).
+   The 16-fin precharge left the replay ramp 1.1 mV below the measure ramp at the end of the short
+   window and 0.2 mV in the long one, and the comparator stored the difference as offset, about
+   1 ps. The duty therefore fell as the input duty rose, most at ss. Each precharge device now has
+   32 fins. The seed mean at ss moved from 50.65, 49.97 and 49.36% (40, 50 and 60% input) to
+   50.24, 49.86 and 49.50%.
+
+1.15 Low-threshold comparator input pair (reverted)
+   A low-threshold first-stage pair with 6 and 12 kΩ loads gave the tail more headroom at the
+   crossing and met both rows at every corner (tt 49.245 to 51.100%, ss 48.806 to 51.549%, ff
+   49.228 to 51.158%). The sensitivity run then showed the replay input device moving its edge by
+   1.109 ps for 10 mV at tt, 50% input (the two measure units 1.122 ps together). The pair leaves
+   saturation while the ramps sit at VDD during the offset store, so the offset it stores is not
+   the one it has at the crossing. The regular-threshold pair with 4 and 8 kΩ loads is back, and
+   its replay device moves the edge by 0.076 ps.
+
+1.16 Lower tail bias (reverted)
+   Doubling the bias diode and every tail lowered vbn from 0.419 to 0.369 V at ss and put the
+   tails in weak inversion, where 10 mV moves their current most. The rms edge shift at tt rose
+   from 1.19 to 2.60 ps, and the duty read 47.732 to 52.896% at tt and 47.958 to 52.760% at ff.
+
+1.17 Longer tails (reverted)
+   Tails of 160 nm length slowed the comparator (42.6 ps from crossing to decision at ss, against
+   37.1 ps) and made the crossing level matter more: seed 0 at ss read 51.220% at 40% input and
+   48.315% at 60%.
+
+1.18 Resistor tail in the second stage (reverted)
+   A resistor tail removes the tail's mismatch, but it passes the first stage's common-mode shift
+   between the offset store and the crossing to the single-ended decision. At ss the seed mean
+   went to 51.96% at 40% input and 48.23% at 60%, and the duty read 46.410 to 53.689%.
+
+1.19 Higher offset reset level (reverted)
+   A one-fin vaz diode raised the second stage's common mode to give its tail more headroom. Seed
+   0 at ss read 50.182% and 49.229% at 40 and 60% input, against 50.138% and 49.386% before.
+
+1.20 Three-unit first-stage tail (not kept)
+   Splitting the first-stage tail into three units, with the low-threshold pair of 6.3, drew new
+   offsets for every seed and gave 48.650 to 51.961% at tt (rms edge shift 1.61 ps). It was
+   dropped with the low-threshold pair, whose replay device dominated that run.
+
+1.21 Earlier enable in the bench (reverted)
+   With enable 0.75 periods after the first input edge instead of 1.25, seed 0 at ss, 40% input,
+   read 50.11 to 50.69% over its four cycles (50.105 to 50.168% before), because the bias had not
+   settled. The bench keeps 1.25 periods.
+
+1.22 Too few rclk cycles with doubled wires at ss
+   The run ended 5.05 periods after the third input edge. At ss with doubled wires the rclk
+   latency puts the first measured rising edge nearly a period after that input edge, and seed 8
+   at 60% input had three whole cycles, so the bench failed. The run now lasts 5.45 periods past
+   that edge, which costs 4% more time.
+
+1.23 Late decision of the short-phase finder with doubled wires (not fixed)
+   At ss with wscale 2 the finder that measures the 100 ps phase decides about 85 ps after its
+   ramps cross, while its latch may evaluate for only about 86 ps, until the replay select falls.
+   The latch then misses its held state, the precharge and offset store do not start, and the
+   finder fires out of turn. Section 5.2.5 of the datasheet gives the figures. Not fixed.
+
+1.24 Attempts at the duty rows
+   The table lists every design measured since 1.11, with the least and greatest duty over
+   seeds 1 to 8 and 40, 50 and 60% input, or seed 0 where only that ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt (%)
+     - ss (%)
+     - ff (%)
+   * - First complete version (1.11)
+     - 48.467 to 51.204
+     - 46.787 to 51.790
+     - 48.387 to 51.403
+   * - Later version (1.11, 1.13)
+     - not rerun
+     - 47.601 to 52.059
+     - not rerun
+   * - Split tails, switches and buffer, low-threshold pair, regular-threshold precharge
+     - 49.224 to 51.164
+     - 48.594 to 52.073
+     - 49.176 to 51.246
+   * - The same with lower tail bias (1.16)
+     - 47.732 to 52.896
+     - seed 0: 50.351, 49.437
+     - 47.958 to 52.760
+   * - Longer tails (1.17)
+     - not run
+     - seed 0: 51.220, 48.315
+     - not run
+   * - 32-fin precharge (1.14)
+     - 49.245 to 51.100
+     - 48.806 to 51.549
+     - 49.228 to 51.158
+   * - Resistor tail in the second stage (1.18)
+     - not run
+     - 46.410 to 53.689
+     - not run
+   * - Higher offset reset level (1.19)
+     - seed 0: 50.011, 49.867
+     - seed 0: 50.182, 49.229
+     - not run
+   * - Three-unit first-stage tail (1.20)
+     - 48.650 to 51.961
+     - not run
+     - not run
+   * - Regular-threshold pair restored (final)
+     - 48.891 to 50.512
+     - 48.274 to 50.572
+     - 48.976 to 50.757
+
+Seed 0 entries give the duty at 40% and 60% input. The starting design was run at ss only
+(``SIGNOFF_DIR=build/dcc_ss_now HOYDA_CORNER=ss .venv/bin/python benches/dcc.py --workers 4``).
 
 2 Delay line
 ============
@@ -184,6 +328,33 @@ Figures come from the schematic at the corner named.
    seed now replaces the header's, and a test holds that too. Run A of the datasheet predates
    this fix.
 
+6.5 Two threads of one bench share a process id, so the atomic rename of 6.1 still collided
+   (FileNotFoundError, dcc at tt, seeds 1 and 2, fresh folder). Every ngspice run now has its own
+   folder, and a test starts two runs from two threads in one fresh folder.
+
+6.6 Coarse steps stop on the kit's gate tunnelling
+   With a largest step above about 2 ps, ngspice stops with "Timestep too small" at a node
+   driven through a resistor from an ideal source: fclk in the loop (tt at 3 and 4 ps, ff at
+   2 ps), clk in the divider (ff at 2 and 2.5 ps, tt at 5 ps at 2.4 GHz) and rclk of the
+   clock-loss detector. The input buffer alone reproduces it (ff fails at 4 to 6 ps over 20 ns),
+   and it disappears with igcmod = 0 in a copy of the models at tt and ff, even at 8 ps, so the
+   gate-to-channel tunnelling current of BSIM-CMG stops Newton converging; gidlmod = 0 does not
+   help. Gear integration, reltol 1e-4 or 2e-3, abstol 1e-9 or 1e-10, vntol, itl4 = 100 or
+   200, xmu, gmin, a 1 to 20 fF pad capacitor, a 1 mohm source, 40 ps edges and a sine source
+   each moved the failure in time or corner but none removed it. The kit cannot be changed, so
+   every bench now falls back to half its step when ngspice stops this way.
+
+6.7 Stretched figures under a stopped transient
+   The divider's power measure was a .meas card, which a transient stopped by ``stop when``
+   does not reach. It is a control-block measure now. ngspice then prints "Too many iterations
+   without convergence" after the stop in the divider's log, although the transient reached the
+   stop condition (the flag at 0.354 V, 2.55 ns after the clock stops, as in a full run).
+
+6.8 Reset width in steps of the time step
+   The loop bench read the detector's reset pulse from sampled points, so it moved in steps of
+   the time step (20.0 ps at 2 ps). It interpolates both edges now (20.59 ps at 2 ps, 20.45 ps
+   at 1 ps).
+
 7 Whole loop
 ============
 
@@ -200,4 +371,248 @@ Figures come from the schematic at the corner named.
 
 7.4 With wire loads doubled at ss 4.0 GHz (run A, stretch point) the loop settled 11.3 ns after
    release, inside the 32 judged cycles, so that run reads locked = 0 with 2.84 ps of static
-   error, and the detector's reset pulse reached 34.7 ps. Not fixed yet.
+   error, and the detector's reset pulse reached 34.7 ps. The split runs (7.10 on) start the
+   transistor run near lock and leave the settling to the model, which settles that point in
+   8.78 ns (run P). The reset pulse, 34.9 ps in run P, is not fixed.
+
+7.5 The ff start stops at 2 ps
+   The loop at ff 4.0 GHz stopped at 2 ps near 0.47 and 1.36 ns, as the first landing found.
+   A 300 ps supply ramp with fclk starting at 0.5 ns (stopped at 0.86 ns), fclk starting at
+   0.5 ns alone (1.36 ns) and Gear (1.36 ns) did not help. The ff runs fall back to 1 ps, and
+   cost about twice a tt run.
+
+7.6 Reference from zero supply
+   From power-up the pump current settled only 5.5 ns (tt) after power-up, because the
+   reference's VDD/2 divider (200 kohm each side, 20 fF) starts at 0 V and the replica node of
+   the pump starts near 0.58 V. The pump group now starts from its operating point with the
+   clock stopped. From there the down current settles within 2% 2.75 ns (tt) and 3.0 ns (ss)
+   after the clock starts, and the up current 4.0 ns (tt) and 4.75 ns (ss), so the pump bench's
+   warm-up is 6 ns.
+
+7.7 Start at mid-window at ff 4.0 GHz
+   With band 7 and vctrl at mid-window (0.367 V) the line passed no edge to tap 8 at ff
+   4.0 GHz. The loop only pulled in because the detector, seeing reference edges alone, pumped
+   vctrl up to 0.43 V within 1 ns of release, and the initial error read 2.7 ns. The bench now
+   starts at ff 4.0 GHz 23 to 27 ps fast of lock.
+
+7.8 Slow loop at ss 4.0 GHz
+   From a 60 ps start at ss 4.0 GHz the error shrank by 0.88 to 0.93 a cycle and was still
+   1.0 ps after 72 cycles, a loop factor near 0.06 against the design's 0.116. The judged window
+   starts 45 cycles after release there. The model's bandwidth_low row at ss 4.0 GHz should be
+   checked against this.
+
+7.9 Loop cost over its allowance, first attempts
+   See the run table of the datasheet. Attempts: (1) 4 ps largest step, stopped at 0.87 ns (tt, 6.6); (2) 2.5 ps in
+   a second stage restarted from the node voltages of a 1 ps first stage, 30 s a ns against
+   38 s at 2 ps, with no gain worth the restart; (3) reltol 2e-3, 4085 against 4171 Newton
+   iterations over 2 ns (no gain); (4) fewer cycles: the 32 judged cycles are fixed, the
+   release must follow the pump current (22 cycles), and 25 settling cycles from a 26 ps start
+   (45 at ss 4.0 GHz) are the least that keep the judged window near lock. The specification's
+   split runs would not be cheaper here, because the settling run would still carry the
+   transistor corrector and interpolator, which are most of the deck, and the static error is
+   defined over 32 judged cycles of a closed-loop run.
+
+7.10 Fitted line's lock point off by up to 8 ps
+   The settling run's line, fitted from a ring of stages 1 to 4 and the median delay of
+   stages 2 to 7, put the lock point 4.7 ps (tt 4.0 GHz), 2.1 ps (tt 2.4 GHz), 8.3 ps (ss 4.0
+   GHz) and 3.7 ps (ff 4.0 GHz) slow of the transistor line, because it holds neither the
+   first stage driven by rclk nor the two detector buffers on tap 0 and tap 8. A first split
+   run that started 5 ps slow of the fitted point began at 0.3 ps at tt 2.4 GHz and at -4.1 ps
+   at ss 4.0 GHz, too near zero for the correction's sign to show. The lock point now comes
+   from a short deck of the line on transistors with the core's loads.
+
+7.11 Slow rclk edges in the lock-point deck
+   With rclk driven through 100 Ω with 20 ps edges, the lock-point deck put the lock 3.6 ps
+   fast of the core at both tt 4.0 GHz (0.3901 V) and tt 2.4 GHz (0.3139 V), against the
+   whole-transient runs' lock levels. The corrector drives rclk with 5 to 6 ps edges (10 to
+   90%, tt, into 5 fF), and with 6 ps edges the deck put the lock at 0.3947 V at tt 4.0 GHz,
+   0.2 ps from the core. In the split runs the error at release lay 0.5 to 1.3 ps below the
+   intended start at 4.0 GHz and 2.7 to 3.7 ps below it at 2.4 GHz, mostly from the drift of
+   vctrl before release (7.13).
+
+7.12 Release before the pump group settled
+   With the release after 5.06 ns at ss 4.0 GHz (20 cycles), 5.10 ns at tt 2.4 GHz (12 cycles),
+   4.31 ns at tt 4.0 GHz (17 cycles) and 6.77 ns at ss 2.4 GHz (16 cycles), ibias or the
+   replica still moved by 0.4 mV or more over the last four cycles, so the bench printed -1 and
+   locked read 0. The tt 4.0 GHz run with the 17-cycle release passed every other test (static
+   error 0.51 ps, 1.353 mW, correction from 4.19 to 1.84 ps with vctrl up 3.28 mV). rclk starts
+   3 to 4 cycles after power-up, and ibias overshoots by about 7 mV before it settles (ss 4.0
+   GHz, 258 mV against 251.5 mV). The release now follows a count for each corner and rate
+   (``SPLIT_START_CYCLES``), and the bench fails the lock row when either settles after it.
+
+7.13 vctrl drifts before release
+   With the loop open, vctrl on C_loop rose by 1.3 to 1.8 mV at 4.0 GHz and 1.6 to 2.3 mV at
+   2.4 GHz between its initial level and the release (ss 2.4 GHz, 315.5 to 317.8 mV over 6.8
+   ns), which speeds the line by 0.7 to 1.3 ps at 4.0 GHz and 2.9 to 3.7 ps at 2.4 GHz. With
+   a 5 ps start the error at release was then 1.21 ps at ss 2.4 GHz and 1.64 ps at ff 2.4 GHz,
+   close to the 1 ps below which the correction's sign does not show.
+   The start at 2.4 GHz, where the line's gain is 1.6 to 2.0 ps/mV, is now 8 ps slow of lock.
+
+7.14 Warm start of the pump group (attempt, not kept)
+   A deck of the pump reference and pump alone, with the clock running and then stopped for
+   three cycles, shows that a stop drains ibias from 250 mV to 193 mV within 0.75 ns (tt 4.0
+   GHz), and that it then settles within 0.8 mV 2.45 ns after the clock returns, against 3.0
+   ns from the operating point with the clock stopped. The whole core holds rclk low for 3 to
+   4 cycles after power-up while the corrector starts, so a warm pump state would save about
+   two cycles and was not built.
+
+7.15 Coarser step (attempt, not kept)
+   The first 4 ns of the whole core at tt 4.0 GHz cost 2.71 core-minutes at 2 ps and 2.29 at
+   3 ps (16% less) with the working tree's corrector. At 4 ps the run stopped with "Timestep
+   too small" at 1.57 ns, 70 ps after an fclk edge, on dcc_en, and on fclk once dcc_en carried
+   a 2 fF capacitor, so the stall lies in the corrector's start rather than at the named
+   node. 3 ps was not adopted, because it alone does not reach the allowance (datasheet, section 6) and
+   needs its own step study and fall-back at every corner.
+
+7.16 The ff start at 2 ps
+   With the working tree's corrector the whole core at ff 4.0 GHz ran at 2 ps without the
+   fall-back, both in a 2 ns test and in the split run (time_step_ps = 2), where the corrector
+   of commit 37fdd3c stopped near 0.47 and 1.36 ns. The stall therefore follows the corrector's
+   circuit rather than the input source, in line with 7.15.
+
+7.17 Loop cost over its allowance (not met)
+   See the run table of the datasheet. Attempts: (1) split runs in place of the whole transient, from about 260 to
+   about 173 core-minutes over the 12 runs; (2) a warm pump start (7.14), about two cycles
+   saved, not built; (3) a 3 ps largest step (7.15), 16% less on the first 4 ns; (4) the least
+   release counts that pass the settling check (7.12). The bound is the transistor run's 42
+   cycles after release (10 checked and 32 judged). The whole-core deck cost 0.14 to 0.20
+   core-minutes a cycle at 4.0 GHz and 0.24 to 0.28 at 2.4 GHz, so those 42 cycles alone take
+   5.9 to 8.4 and 10.1 to 11.6 core-minutes, against 7.5 on average for the whole invocation.
+   The allowance cannot be met at a 2 ps step with 42 transistor cycles after release.
+
+7.18 Agreement after the 22-cycle release
+   ``benches/model.py agreement`` read step_error_pct = 34.5% at tt (tau 10.37 cycles in the
+   model, 7.71 on transistors) on the redesigned corrector, and 29.6% on the corrector of commit
+   37fdd3c, against 20%. Two causes were found. The transistor run started at the fitted line's
+   lock point, 4 to 8 ps from the transistor line's, so it met the step with a further error;
+   started at the transistor line's lock point instead, it read 56.3% at tt, 80.0% at ss and
+   35.1% at ff. The edges after the step were then taken from a fixed time, but the redesigned
+   corrector passes the step to rclk one cycle later than the model's, so the transistor record
+   began with the replayed half step. The bench now takes the lock point from the line on
+   transistors with the core's loads, scales the model's line table to lock at the same vctrl,
+   and finds the first answer to the step in each record. It reads 11.70% at tt, 10.59% at ss
+   and 0.37% at ff (run G).
+
+8 Logic
+=======
+
+The entries below were met while building the logic and its bench. The figures in 8.3 and 8.4 come
+from hand runs of ``benches/logic.py`` on 2026-12-20 with the model's nominal parameters of that
+time, before the fit existed.
+
+8.1 Corrector disabled in reset
+   The first sequencer held dcc_en low in reset and raised it in START. The corrector makes
+   rclk and clk_div is rclk divided by 8, so no clk_div edge ever came to raise it, and no case
+   of the bench locked. The model also raises the clock-loss flag while no rclk edge has come,
+   which held the sequencer in reset as well. dcc_en is now held high.
+
+8.2 Lock flag register with two asynchronous controls
+   lol was first one flop set by lost and cleared by rst_n. Yosys (read_slang) refuses a flop
+   with more than one asynchronous load. The clock-loss flag now sets a flop of its own, clocked
+   by the rising edge of lost and cleared by rst_n or the lol clear, and lol is the OR of that
+   flop and the clk_div flop.
+
+8.3 Search judged by the tap sampler
+   The first search took early or late from the tap 8 sampler, which is clocked by the buffered
+   reference about 23 ps after rclk in the model. At 4.0 GHz, with the nominal tt tables of that
+   time, it kept band 2 at 271 ps, where band 1 at 254 ps was nearer. The window samplers, which compare buffered
+   tap 8 with buffered rclk, now give the sign.
+
+8.4 Search misread a line of 1.6 periods
+   With the nominal ss tables at 4.60 GHz, band 2 at mid-window spans 1.6 periods. The word read one
+   period because of the late sampling clock, and the window samplers alias beyond half a period
+   of error, so they read tap 8 as not late. The search kept band 2, the loop then pulled the
+   line to two periods, and every attempt ended in false lock (no lock in 863 cycles). The search
+   now reads the position of the word's step (tap 5 or above short, tap 3 or below long) and
+   uses the window samplers only near one period.
+
+8.5 Lock counted open-loop samples
+   The lock counter took the two samples that were still in the synchronisers when the loop
+   closed, which the open loop had made. CLOSE now counts no sample in its first two cycles, and
+   the bench checks that the 32 samples before each lock were taken with the loop closed and
+   met the lock rule.
+
+8.6 Reset test saw no reset edge
+   The reset test first declared rst_n with an initial value of 0, which is no negative edge, so
+   the flops were never reset and 93 output bits read unknown. The test now drives rst_n high
+   and lowers it at 50 ps.
+
+8.7 Frequency step did not set lol
+   Review row 9 expected a 4.0 to 2.4 GHz step in lock to leave a large error for microseconds.
+   In the model the loop pulls the error back under 10 ps within 2 to 3 logic cycles, because
+   the band that locks at 4.0 GHz reaches 2.4 GHz inside the window. The window samplers failed
+   for 3 samples, fewer than the 16 that the first loss rule asked, so lol stayed low through a
+   loss of lock of about 20 reference cycles. The rule is now 2 failing samples in a row, and
+   the logic bench's frequency_step case sets lol 4 logic cycles after the step (due by 8) and
+   locks again at 2.4 GHz (``benches/logic.py``, 2026-12-20, model fitted at tt).
+
+9 Model
+=======
+
+The entries below were met while building the model and its fit. Figures are from the schematic
+at the corner named.
+
+9.1 Stage delay from short chains
+   Three-stage chains (driver, stage under test, load stage) read the band 7 falling delay at
+   tt, 0.35 V, as 49.7 ps with three chains on one bias and 54.1 ps with one chain. The other
+   stages' switching kicks the shared bias through the starvers' gate-drain capacitance, so
+   the delay depends on how many stages share the bias and when they switch. The delay also
+   depends on how far the output settled before its next edge: with the input pulse at 3.6
+   stage delays the same stage read 51.2 ps. The tables now come from the whole line closed
+   into a ring through stages 1 to 4, which spaces every stage's edges by about four stage
+   delays, as at lock.
+
+9.2 Whole line clocked at the rate
+   Three lines in one deck, clocked at 4.0 GHz with a vctrl ramp, cost 104 core-seconds for
+   one temperature, and at vctrl = 0 a 125 ps half period swallowed the band 7 pulses. The
+   ring deck measures one line, with the band bits stepped inside each vctrl point, and sets
+   its own pace.
+
+9.3 Stalled time steps
+   ngspice stopped with "Timestep too small" in four decks: the ring with clocked TSPC
+   samplers at a 10 ps step (tt), the ring at ff and -40 °C at 10 ps, the monitor deck at ff at
+   5 ps and the window deck at ff at 2 ps. A 150 fF capacitor on vctrl, removing KLU,
+   itl4=50 and gear integration did not help, and chgtol=1e-16 cured the ring but stalled
+   the monitor. The samplers on the line's taps now have their clocks parked low, the ring runs
+   at 8 ps, the monitor at 3 ps and the window at 1.5 ps, and a deck that still stalls is run
+   again with 0.6 times the step, twice at most.
+
+9.4 Pump current after a vctrl step
+   With vctrl stepped every 1.5 ns, the up current read 16.2 µA at 0.2 V against 18.1 µA
+   settled (tt), because the replica amplifier needs about 2 ns to settle after a step. Twelve
+   pumps held at their own vctrl on one reference slowed the reference, whose current read
+   17.9 against 19.0 µA at 4 ns. The shape against vctrl now comes from a DC sweep with the
+   reference's diode fed through a resistor, scaled by the transient's down current, which
+   mirrors ibias directly.
+
+9.5 Up current read before the replica settled
+   A first planted fault that swapped the loop capacitor with the replica node's capacitor
+   read the up current at 17.3 µA at ss, because the larger replica capacitor slows the
+   amplifier beyond the 4 ns deck. The up current is now taken from the DC sweep only (9.4).
+
+9.6 Window edges from a coarse sweep
+   Tap 8 offsets 6 ps apart around zero read the ff early edge as 0 ps, where a 1 ps sweep
+   showed -5 ps. The sweep is 3 ps apart from -12 to +18 ps now (ff: -4.5 ps and +10.5 ps).
+
+9.7 Quantised times
+   The reference's start-up constant read 0.259 ns at both tt and ss, two whole periods at
+   2.4 GHz over ln 25, and the reset pulse read 20.0 ps at tt and ff, the 5 ps step. Both are
+   now interpolated (start-up from a running one-period average, reset from the crossings).
+
+9.8 The corrector's replay in a step response
+   After an input period step the corrector replays the previous high phase, so the first
+   stepped period carries a further half of the step (12.5 ps for a 10 ps step at tt). A
+   decay fitted from the first pair read τ = 9.05 cycles in band 3 at tt, 4.0 GHz, and from
+   the third pair 10.19. Both the bandwidth and the agreement fits start at the third pair.
+
+9.9 The model's reference in a short lead
+   The model's agreement run first set the reference settled and released after four
+   cycles, but the model's reference decays while rclk has not started and then waits its
+   dead time, so the model decayed with τ near 13 cycles. The model now runs the transistor
+   deck's own timeline from t = 0.
+
+9.10 Agreement on the working tree
+   The first transistor agreement run (tt, 14 core-minutes) had no rclk, because the
+   corrector in the tree was being redesigned. The agreement was then run on a copy with the
+   corrector's netlists of commit 37fdd3c. Section 5.4 of the datasheet gives the
+   agreement on the redesigned corrector (7.18).

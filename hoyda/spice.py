@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -24,19 +25,21 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 
 def header():
-    """The corner's models and parameters: signoff's header, or a typical one for hand runs."""
+    """The corner's models and parameters: signoff's header, or one from HOYDA_CORNER, HOYDA_VDD,
+    HOYDA_TEMP and HOYDA_WSCALE for hand runs."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given:
         return Path(given).read_text()
     process, vdd, temp, rscale, cscale = CORNERS[os.environ.get("HOYDA_CORNER", "tt")]
     vdd = float(os.environ.get("HOYDA_VDD", vdd))
     temp = float(os.environ.get("HOYDA_TEMP", temp))
+    wscale = float(os.environ.get("HOYDA_WSCALE", 1.0))
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     return "\n".join([
         f".include {pdk}/asap7/models/ngspice/7nm_{process.upper()}.pm",
         f".temp {temp}",
         f".param vdd={vdd}",
-        f".param rscale={rscale} cscale={cscale} wscale=1.0",
+        f".param rscale={rscale} cscale={cscale} wscale={wscale}",
     ]) + "\n"
 
 
@@ -146,6 +149,22 @@ def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
     return log
 
 
+def run_stepped(name, body_at, steps, folder=None, seed=None, minutes=30, tstop=None):
+    """run() at the first largest step of steps, then at each next one while ngspice stops on
+    'Timestep too small'. Returns the log and the step that ran.
+
+    ASAP7's gate-tunnelling current stops Newton from converging now and then at a node driven
+    through a resistor from an ideal source, more often the coarser the step and the colder the
+    corner, so a bench whose figures hold at both steps may fall back to the finer one.
+    """
+    for number, step in enumerate(steps):
+        try:
+            return run(name, body_at(step), folder, seed, minutes, tstop), step
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or number == len(steps) - 1:
+                raise
+
+
 def measured(log, name):
     """A value printed by a .meas or print line as 'name = number'."""
     found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
@@ -155,3 +174,10 @@ def measured(log, name):
         return float(found[-1])
     except ValueError:
         raise SimulationError(f"{name} is not a number: {found[-1]}") from None
+
+
+def core_minutes():
+    """CPU time, user and system, of every child that this process has waited for (the ngspice
+    runs of a bench, threads included), in minutes."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60

@@ -110,7 +110,7 @@ def test_waveform_file_without_rclk_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Edge shift of each finder
+# Edges of each finder
 # ------------------------------------------------------------------------------
 
 def clock_from_edges(time, rises, falls, edge=20e-12):
@@ -122,15 +122,115 @@ def clock_from_edges(time, rises, falls, edge=20e-12):
     return np.interp(time, points, levels)
 
 
-def test_edge_shifts_keep_sign_and_finder():
+def pulses(time, starts, width=50e-12):
+    return clock_from_edges(time, starts, [start + width for start in starts])
+
+
+def finder_run(rise_shift=(0.0, 0.0), fall_shift=(0.0, 0.0), cycles=10):
+    """rclk made by four finders: rising edges alternate odd and even, and so do falling edges.
+    Each fire pulse rises 35 ps before its rclk edge, and each finder's edges move by its shift."""
     time = np.arange(0, 4e-9, 0.25e-12)
-    rises = 1.0e-9 + PERIOD * np.arange(10)
-    falls = rises + PERIOD / 2
-    reference = {"time": time, "v(rclk)": clock_from_edges(time, rises, falls)}
-    late = rises + np.where(np.arange(10) % 2 == 0, 2e-12, -1e-12)
-    shifted = {"time": time, "v(rclk)": clock_from_edges(time, late, falls + 0.5e-12)}
-    shifts = dcc.edge_shifts(shifted, reference, VDD, 0.9e-9)
-    assert shifts["rise_a"] == pytest.approx(2e-12, abs=0.02e-12)
-    assert shifts["rise_b"] == pytest.approx(-1e-12, abs=0.02e-12)
-    assert shifts["fall_a"] == pytest.approx(0.5e-12, abs=0.02e-12)
-    assert shifts["fall_b"] == pytest.approx(0.5e-12, abs=0.02e-12)
+    index = np.arange(cycles)
+    rises = 1.0e-9 + PERIOD * index + np.where(index % 2 == 0, rise_shift[0], rise_shift[1])
+    falls = 1.0e-9 + PERIOD * index + PERIOD / 2 + np.where(index % 2 == 0, fall_shift[0], fall_shift[1])
+    nominal = 1.0e-9 + PERIOD * index
+    return {
+        "time": time,
+        "v(rclk)": clock_from_edges(time, rises, falls),
+        "v(xdcc.rise_odd)": pulses(time, nominal[0::2] - 35e-12),
+        "v(xdcc.rise_even)": pulses(time, nominal[1::2] - 35e-12),
+        "v(xdcc.fall_odd)": pulses(time, nominal[0::2] + PERIOD / 2 - 35e-12),
+        "v(xdcc.fall_even)": pulses(time, nominal[1::2] + PERIOD / 2 - 35e-12),
+    }
+
+
+def test_each_rclk_edge_goes_to_the_finder_that_fired_before_it():
+    edges = dcc.finder_edges(finder_run(), VDD, 0.9e-9, PERIOD)
+    assert edges["rise_odd"][0] == pytest.approx(1.0e-9, abs=0.1e-12)
+    assert edges["rise_even"][0] == pytest.approx(1.0e-9 + PERIOD, abs=0.1e-12)
+    assert edges["fall_odd"][0] == pytest.approx(1.0e-9 + PERIOD / 2, abs=0.1e-12)
+    assert edges["fall_even"][0] == pytest.approx(1.0e-9 + 1.5 * PERIOD, abs=0.1e-12)
+    assert all(len(times) == 5 for times in edges.values())
+
+
+def test_finder_shifts_keep_sign_and_finder():
+    shifted = finder_run(rise_shift=(2e-12, -1e-12), fall_shift=(0.5e-12, -3e-12))
+    shifts = dcc.finder_shifts(shifted, finder_run(), VDD, 0.9e-9, PERIOD)
+    assert shifts["rise_odd"] == pytest.approx(2e-12, abs=0.02e-12)
+    assert shifts["rise_even"] == pytest.approx(-1e-12, abs=0.02e-12)
+    assert shifts["fall_odd"] == pytest.approx(0.5e-12, abs=0.02e-12)
+    assert shifts["fall_even"] == pytest.approx(-3e-12, abs=0.02e-12)
+
+
+def test_a_run_without_fire_pulses_fails():
+    data = finder_run()
+    del data["v(xdcc.fall_even)"]
+    with pytest.raises(waves.WaveformError):
+        dcc.finder_edges(data, VDD, 0.9e-9, PERIOD)
+
+
+def test_an_rclk_edge_far_from_any_fire_pulse_fails():
+    data = finder_run()
+    data["v(xdcc.rise_even)"] = np.zeros_like(data["time"])
+    with pytest.raises(waves.WaveformError):
+        dcc.finder_edges(data, VDD, 0.9e-9, PERIOD)
+
+
+def test_an_edge_without_a_partner_in_the_reference_fails():
+    with pytest.raises(waves.WaveformError):
+        dcc.finder_shifts(finder_run(rise_shift=(60e-12, 0.0)), finder_run(), VDD, 0.9e-9, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# One-device offsets
+# ------------------------------------------------------------------------------
+
+NETLIST = """
+.subckt leaf a b vdd vss
+Nunit1   a   b   vss  vss  nmos_lvt  l=20n nfin=2     $ first unit
+Nunit2   a   b   vss  vss  nmos_lvt  l=20n nfin=2     $ second unit
+Ntop     a   b   mid  vss  nmos_lvt  l=20n nfin=2     $ stacked
+Nbottom  mid b   vss  vss  nmos_lvt  l=20n nfin=2     $ stacked
+Rload    vdd a   10k
+.ends leaf
+.subckt parent in out vdd vss
+Nself    out in  vss  vss  pmos_lvt  l=20n nfin=1
+Xleaf    out in  vdd  vss  leaf
+.ends parent
+"""
+
+
+def test_like_devices_group_and_a_stack_does_not():
+    groups = dcc.device_groups(dcc.subcircuits(NETLIST), "parent")
+    names = sorted(tuple(devices) for _, _, devices in groups)
+    assert names == [("Nbottom",), ("Nself",), ("Ntop",), ("Nunit1", "Nunit2")]
+    assert [path for path, _, devices in groups if devices == ["Ntop"]] == [("Xleaf",)]
+
+
+def test_offset_lands_on_the_named_devices_ahead_of_the_comment():
+    text = dcc.offset_devices(dcc.subcircuits(NETLIST)["leaf"], ["Nunit2"], 0.01)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("N")}
+    assert "delvtrand=0.01" in lines["Nunit2"]
+    assert lines["Nunit2"].index("delvtrand") < lines["Nunit2"].index("$")
+    assert "delvtrand" not in lines["Nunit1"] + lines["Ntop"]
+
+
+def test_offset_on_an_unknown_device_fails():
+    with pytest.raises(ValueError):
+        dcc.offset_devices(dcc.subcircuits(NETLIST)["leaf"], ["Nabsent"], 0.01)
+
+
+def test_probe_copies_rename_the_path_and_offset_only_the_copy():
+    subckts = dcc.subcircuits(NETLIST)
+    text, top = dcc.probe_copies(subckts, "parent", ("Xleaf",), ["Ntop"], 0.01, "p")
+    assert top == "parent_p0"
+    copies = dcc.subcircuits(text)
+    assert set(copies) == {"parent_p0", "leaf_p1"}
+    assert "leaf_p1" in copies["parent_p0"].split("Xleaf")[1].splitlines()[0]
+    assert copies["leaf_p1"].count("delvtrand") == 1
+    assert "delvtrand" not in subckts["leaf"]
+
+
+def test_probe_copies_of_a_missing_instance_fail():
+    with pytest.raises(KeyError):
+        dcc.probe_copies(dcc.subcircuits(NETLIST), "parent", ("Xabsent",), ["Ntop"], 0.01, "p")

@@ -157,8 +157,16 @@ def test_flag_that_never_clears_fails():
     assert not ok
 
 
-def test_run_too_short_for_the_limit_raises():
+def test_run_that_ends_after_the_rise_passes():
     time, lost = lost_wave()
+    inside = time < STOP + 3.1e-9
+    ok, rise, _ = divider.loss_figures(time[inside], lost[inside], VDD / 2, START, STOP, limit=10e-9)
+    assert ok
+    assert rise == pytest.approx(3e-9, abs=20e-12)
+
+
+def test_run_too_short_for_the_limit_without_a_rise_raises():
+    time, lost = lost_wave(rise=45e-9)
     with pytest.raises(divider.MeasurementError):
         divider.loss_figures(time, lost, VDD / 2, START, STOP, limit=20e-9)
 

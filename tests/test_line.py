@@ -97,3 +97,21 @@ def test_header_without_supply_raises():
     with pytest.raises(line.spice.SimulationError):
         line.supply(".temp 25\n.param rscale=1\n")
     assert line.supply(".temp 25\n.param vdd=0.665\n") == pytest.approx(0.665)
+
+
+def test_decks_hold_every_band_point_once():
+    decks = line.decks()
+    names = [name for points in decks.values() for name in points]
+    assert len(names) == len(set(names)) == 8 * 4 + 2
+    for band in range(8):
+        for point in line.POINTS:
+            assert any(points.get(f"b{band}p{point:03d}") == (band, point) for points in decks.values())
+    # each deck waits for its slowest tap 8, so the fast points share a deck
+    assert sorted({point for points in decks.values() for _, point in points.values()}) == [0, 20, 45, 55, 80, 100]
+    assert {point for _, point in decks["v080"].values()} == {80, 100}
+
+
+def test_deck_stops_once_every_tap_8_has_risen():
+    text = line.body({"b0p000": (0, 0), "b7p100": (7, 100)}, 0.7)
+    assert "stop when v(b0p000_t8) > 0.35 when v(b7p100_t8) > 0.35" in text
+    assert ".tran 2e-12 2e-09 0 2e-12" in text

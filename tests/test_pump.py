@@ -101,3 +101,43 @@ def test_balance_refuses_bad_input():
         pump.balance([-2e-12, 2e-12], [0.1e-3, -0.1e-3])
     with pytest.raises(pump.MeasurementError):
         pump.balance([-2e-12, 2e-12], [0.1e-3, float("nan")])
+
+
+# reference settling
+def settling_current(tau, final=19e-6, period=250e-12, stop=10e-9):
+    time = np.linspace(0, stop, 20001)
+    return time, final * (1 - np.exp(-time / tau))
+
+
+def test_settle_time_known_answer():
+    # cycle k's mean lies (tau / T) (1 - exp(-T / tau)) exp(-k T / tau) below the end: 2.4% for
+    # k = 7 and 1.4% for k = 8 with tau = 2 T
+    time, current = settling_current(0.5e-9)
+    settle = pump.settle_time(time, current, 250e-12, 10e-9)
+    assert settle == pytest.approx(2.0e-9, abs=1e-12)
+    # twice the time constant takes twice as long
+    time, current = settling_current(1.0e-9)
+    assert pump.settle_time(time, current, 250e-12, 10e-9) == pytest.approx(4.0e-9, abs=1e-12)
+
+
+def test_settle_time_of_a_falling_current():
+    time, current = settling_current(0.5e-9)
+    assert pump.settle_time(time, 2 * 19e-6 - current, 250e-12, 10e-9) == pytest.approx(2.0e-9, abs=1e-12)
+
+
+def test_settle_time_refuses_bad_input():
+    time, current = settling_current(0.5e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.settle_time(time, current, 250e-12, 12e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.settle_time(time, np.zeros_like(time), 250e-12, 10e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.settle_time(time[:-1], current, 250e-12, 10e-9)
+    bad = current.copy()
+    bad[100] = np.nan
+    with pytest.raises(pump.MeasurementError):
+        pump.settle_time(time, bad, 250e-12, 10e-9)
+    # still moving at the end of the window
+    time, current = settling_current(5e-9)
+    with pytest.raises(pump.MeasurementError):
+        pump.settle_time(time, current, 250e-12, 10e-9)

@@ -5,7 +5,9 @@ multiphase delay-locked loop of eight inverting current-starved stages runs from
 ASAP7 at 0.7 V, and its reference first passes a duty-cycle-corrected analog synchronous mirror
 delay (DCC-ASMD), so that the odd phases, launched by the reference's falling edge, keep their
 spacing for 40 to 60% input duty. Every block is a hand-written SPICE subcircuit of ASAP7
-transistors in `analog/`, simulated in ngspice. It is a pre-layout design.
+transistors in `analog/`, simulated in ngspice. The logic that calibrates it is synthesisable
+SystemVerilog in `rtl/`, and an edge-by-edge model in `model/` closes the loop around it. It is a
+pre-layout design.
 
 ```
 fclk -> inbuf -> DCC-ASMD -> rclk -+-> delay line (8 stages, band) -> taps 1..8 -> phase buffers -> wires -> 4 x PI
@@ -17,32 +19,40 @@ fclk -> inbuf -> DCC-ASMD -> rclk -+-> delay line (8 stages, band) -> taps 1..8 
 
 ## Results
 
-The table gives the figures of the specification's rows measured so far. Each is from the
-schematic (transistors, no extraction) and names the run that made it. The datasheet,
-`doc/datasheet.rst`, holds the full tables and the run times.
+The table gives the figures of the specification's rows. Each says whether it is from the
+schematic (transistors, no extraction) or from the model, and names the run that made it; the
+runs are described in section 5 of `doc/datasheet.rst`, which holds the full tables, the run
+table and the time-step studies.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.46 to 1.60 | 1.28 to 1.43 | 1.61 to 1.76 | line bench, both temperature and supply ends, CI run A |
-| Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.33 to 7.42 | 4.64 to 6.48 | 6.04 to 8.40 | line bench, CI run A |
-| Least adjacent-band overlap (%) | at least 10 | 95.6 | 96.3 | 94.6 | line bench, CI run A |
-| Corrected duty, least and greatest (%) | 48 to 52 | 46.6 / 50.5 | 40.7 / 49.2 | 46.6 / 50.6 | dcc bench, one mismatch draw, CI run A (not met) |
-| Corrected duty at 50% input, seeds 1 and 2 (%) | 48 to 52 | 47.4 / 54.0 | | | dcc bench, run B (not met) |
-| Interpolator least and greatest step (ps) | above 0, at most 4 | 1.83 / 2.36 | 1.87 / 2.38 | 1.85 / 2.35 | interp bench, CI run A |
-| Loop locked at 2.4 and 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | loop bench, CI run A |
-| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.31 / 0.40 | 0.10 / 1.89 | 1.50 / 0.62 | loop bench, CI run A |
-| Power at 4.0 GHz, locked (mW) | at most 3 | 1.23 | | | loop bench, CI run A |
-| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | pump bench, CI run A |
-| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | divider bench, CI run A |
+| Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.46 to 1.60 | 1.28 to 1.43 | 1.61 to 1.76 | schematic, line bench, run A |
+| Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.33 to 7.42 | 4.64 to 6.48 | 6.04 to 8.40 | schematic, line bench, run A |
+| Least adjacent-band overlap (%) | at least 10 | 95.6 | 96.3 | 94.6 | schematic, line bench, run A |
+| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 48.891 / 50.512 | 48.274 / 50.572 | 48.976 / 50.757 | schematic, dcc bench, run D |
+| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.87 / 2.38 | 1.84 / 2.39 | schematic, interp bench, runs T, A, S |
+| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run P |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.44 / 0.59 | 0.21 / 1.47 | 1.51 / 0.65 | schematic, loop bench split runs, run P |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.32 | | | schematic, loop bench, run P |
+| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, runs T, S, A |
+| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, runs T, A, S |
+| Lock from reset at 2.4 GHz, worst of 160 runs (µs) | at most 1.5 | 0.293 | 0.287 | 0.293 | model with the RTL, model bench, run M |
+| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run M |
+| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 1.40 | 1.45 | 0.06 | model with the RTL, model bench, run M |
+| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run M |
+| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0141 / 0.0283 | 0.0109 / 0.0240 | 0.0185 / 0.0329 | model, model bench, run M |
+| Step decay constant, model against transistors (%) | at most 20 | 11.70 | 10.59 | 0.37 | model and schematic, agreement bench, run G |
+| Logic bench failed checks | 0 | 0 of 151 | | | RTL against the model fitted at tt, logic bench, run L |
+| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run L |
 
-Run A is `bash .ci/run` in a fresh clone of commit bdc6691 on this machine (`signoff run
-signoff/hoyda.toml`, every corner). Its dcc bench drew the same mismatch sample for every seed,
-because ngspice kept the header's seed. The bench's own seed now comes first. Run B is
-`.venv/bin/python benches/dcc.py --duties 50 --seeds 1 2` at tt after that change.
+The loop rows come from the split runs of the specification (section 5.3 of the datasheet): a
+settling run in the edge-by-edge model, fitted at the corner by the run's own transistor decks,
+and the whole core on transistors started near lock for 10 checked and 32 judged cycles. Rows
+not met, parts not built and finds not mended stand in `signoff/pending`, which CI prints. The
+wire-doubled stretch rows are in the datasheet.
 
-Rows not met and parts not built yet stand in `signoff/pending`, which CI prints.
-
-The lock transient below comes from `make demo` (tt, 4.0 GHz, the same deck as run A).
+The lock transient below comes from `make demo` on the deck of commit 9441318 (tt, 4.0 GHz, the
+whole transient from a preset start, with that commit's corrector).
 
 ![Lock transient at tt, 4.0 GHz](doc/lock_transient.png)
 
@@ -53,16 +63,19 @@ Two commands set up a fresh machine and run the project. Both make the Python en
 
 | Command | What it does |
 |---|---|
-| `make demo` | Runs the whole core on transistors at tt, 4.0 GHz, from a preset band with a phase error, prints the loop's figures and draws `doc/lock_transient.png` (about 20 minutes on one core) |
+| `make demo` | Runs the whole core on transistors at tt, 4.0 GHz, from a preset band with a phase error, prints the loop's figures and draws `doc/lock_transient.png` (about 14 core-minutes) |
 | `make test` | Runs the measurement tests (pytest) and `signoff run signoff/hoyda.toml`, the project's sign-off; this is what `.ci/run` calls |
 
 Other targets are `make plots` (tuning curves), `make release-sweep` (loop enable released at
-three instants over one period), `make crossings` (line bench at the crossings of the ranges)
-and `make behavioural` (the loop closed on behavioural blocks, for development).
+three instants over one period), `make crossings` (line and corrector benches at the crossings
+of the ranges), `make step-study` (every block and loop figure at its time step and at half of
+it), `make run-table` (core-minutes of each bench in the last sign-off run) and `make
+behavioural` (the loop closed on behavioural blocks, for development).
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Python 3.11, GNU make and
+The project needs ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Icarus Verilog, Verilator,
+Yosys, Python 3.11 (NumPy, numba, cocotb and the rest of `requirements.txt`), GNU make and
 `signoff`, the machine's sign-off command. `signoff run` prints a verdict as its last line. Only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 `signoff/pending` with its reason, and SIGNOFF FAIL or ERROR fails CI.
@@ -75,6 +88,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `analog/behavioural/` | Behavioural stand-ins used to close the loop first; never in a signed-off deck |
 | `benches/` | ngspice benches, each a Python command that builds and runs its decks |
 | `hoyda/` | ngspice runner and measurement code used by the benches |
-| `tests/` | Tests of the measurement code |
+| `model/` | Edge-by-edge model of the loop and its fit to the block decks |
+| `rtl/` | Logic: register block, sequencer, band search, lock flags, drift tracker (SystemVerilog) |
+| `tb/` | cocotb benches of the logic and the model runs, and the Icarus reset test |
+| `tests/` | Tests of the measurement code and the model; `tests/faults/` holds the planted faults |
 | `signoff/` | Sign-off configuration, the locked limits and the open items |
 | `doc/` | Datasheet, design review, design failures and plots |
