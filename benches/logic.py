@@ -15,7 +15,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = "hoyda_logic"
+# This folder holds benches/model.py, which would shadow the model package, so it leaves the
+# path, and the root and tb/ come first whatever PYTHONPATH holds.
+sys.path[:] = [str(ROOT), str(ROOT / "tb")] + [
+    path for path in sys.path if Path(path or ".").resolve() not in (ROOT, ROOT / "tb", ROOT / "benches")]
+from hoyda import rtlrun  # noqa: E402
+
+TOP = rtlrun.TOP
 TEST_MODULE = "test_logic"
 RESET_BENCH = ROOT / "tb" / "reset_tb.sv"
 CASES = (
@@ -155,30 +161,12 @@ def model_parameters(folder):
 # Simulations
 # ------------------------------------------------------------------------------
 
-def sources():
-    found = sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(path.stem == TOP for path in found):
-        raise BenchError(f"rtl/{TOP}.sv is missing")
-    return found
+sources = rtlrun.sources
 
 
 def run_cocotb(folder, environment):
-    from cocotb_tools.runner import get_runner
-
-    results = folder / "checks.jsonl"
-    results.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                     always=True, log_file=folder / "build.log")
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                    test_dir=folder, extra_env={**environment, "HOYDA_LOGIC_RESULTS": str(results)},
-                    log_file=folder / "cocotb.log")
-    except SystemExit as stop:
-        raise BenchError(f"the simulator failed ({stop.code}), see {folder / 'cocotb.log'}") from None
-    except subprocess.CalledProcessError as error:
-        raise BenchError(f"the Icarus build failed ({error.returncode}), see {folder / 'build.log'}") from None
-    return read_results(results)
+    return read_results(rtlrun.run_module(folder, TEST_MODULE, ("HOYDA_LOGIC_RESULTS", folder / "checks.jsonl"),
+                                          environment))
 
 
 def run_reset_test(folder):
@@ -265,9 +253,6 @@ def main():
     cache = {"PYTHONPYCACHEPREFIX": str(folder / "pycache"), "NUMBA_CACHE_DIR": str(folder / "numba")}
     os.environ.update(cache)
     sys.pycache_prefix = cache["PYTHONPYCACHEPREFIX"]
-    for path in (ROOT / "tb", ROOT):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
 
     try:
         warnings = run_lint(folder)
@@ -277,7 +262,7 @@ def main():
         environment = model_parameters(folder)
         fitting = core_minutes() - before
         failures, total, figures, failed = run_cocotb(folder, {**environment, **cache})
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, rtlrun.RtlError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     except Exception as error:

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,11 +21,10 @@ for path in (ROOT / "tb", ROOT):
         sys.path.insert(0, str(path))
 
 import model  # noqa: E402
-from hoyda import lockmeasure, spice, waves  # noqa: E402
+from hoyda import lockmeasure, rtlrun, spice, waves  # noqa: E402
 from model import fit  # noqa: E402
 from model.line import LineTable  # noqa: E402
 
-TOP = "hoyda_logic"
 TEST_MODULE = "test_model_runs"
 RATES = (2.4e9, 4.0e9)
 STEP_S = 10e-12
@@ -133,13 +131,6 @@ def largest_band_move(params):
 # RTL runs
 # ------------------------------------------------------------------------------
 
-def rtl_sources():
-    found = sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(path.stem == TOP for path in found):
-        raise BenchError(f"rtl/{TOP}.sv is missing")
-    return found
-
-
 def read_entries(path):
     """Run records of the cocotb module; both tests must have closed their records."""
     try:
@@ -165,22 +156,8 @@ def read_entries(path):
 
 
 def run_rtl(folder, environment):
-    from cocotb_tools.runner import get_runner
-
-    results = folder / "runs.jsonl"
-    results.unlink(missing_ok=True)
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=rtl_sources(), hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                     always=True, log_file=folder / "build.log")
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build",
-                    test_dir=folder, extra_env={**environment, "HOYDA_MODEL_RESULTS": str(results)},
-                    log_file=folder / "cocotb.log")
-    except SystemExit as stop:
-        raise BenchError(f"the simulator failed ({stop.code}), see {folder / 'cocotb.log'}") from None
-    except subprocess.CalledProcessError as error:
-        raise BenchError(f"the Icarus build failed ({error.returncode}), see {folder / 'build.log'}") from None
-    return read_entries(results)
+    return read_entries(rtlrun.run_module(folder, TEST_MODULE, ("HOYDA_MODEL_RESULTS", folder / "runs.jsonl"),
+                                          environment))
 
 
 def lock_figures(entries, fref):
@@ -418,7 +395,7 @@ def main():
             bench_model(folder, corner)
         else:
             bench_agreement(folder, corner)
-    except (BenchError, fit.FitError, model.ParamsError, spice.SimulationError, waves.WaveformError,
+    except (BenchError, rtlrun.RtlError, fit.FitError, model.ParamsError, spice.SimulationError, waves.WaveformError,
             OSError) as error:
         print(f"{arguments.bench}: {error}", file=sys.stderr)
         return 1

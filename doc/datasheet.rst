@@ -17,8 +17,8 @@ from the schematic, and every model figure says so.
 
 The input buffer turns fclk into a complementary pair, bclk and bclkb, and the
 duty-cycle-corrected analog synchronous mirror delay (DCC-ASMD) makes the reference rclk from
-them. The corrector makes rclk from bclk and bclkb. It rests on one fact: the middle of the high phase
-and the middle of the low phase are exactly half a period apart, whatever the input duty. Four
+them. The corrector rests on one fact: the middle of the high phase and the middle of the low
+phase are exactly half a period apart, whatever the input duty. Four
 edge finders mark those middles. The two rise finders (odd and even cycles) mark the middles of
 the high phases, which become the rising edges of rclk, and the two fall finders mark the middles
 of the low phases, which become its falling edges.

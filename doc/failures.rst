@@ -355,6 +355,13 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    the time step (20.0 ps at 2 ps). It interpolates both edges now (20.59 ps at 2 ps, 20.45 ps
    at 1 ps).
 
+6.9 The planted logic fault failed to run under sign-off. In the fault run's copy of the
+   project ``benches/logic.py`` imported ``benches/model.py`` in place of the model package,
+   because the project's root already stood on the path behind the script's own folder, so the
+   bench did not move it to the front. The bench now removes its own folder from the path and
+   puts the root and ``tb/`` first, and the fault was run again on a copy with the root on
+   ``PYTHONPATH``.
+
 7 Whole loop
 ============
 
