@@ -630,6 +630,13 @@ the model. The runs are the following, all on this machine.
    * - L
      - ``.venv/bin/python benches/logic.py`` on this tree, 2026-12-20 (RTL against the model
        fitted at tt by the run itself).
+   * - C
+     - ``bash .ci/run`` in a fresh clone of commit e1846ea with an empty HOME, started on
+       2026-12-20 at 23:37 UTC: ``signoff run signoff/hoyda.toml``, every bench at every
+       corner, at-condition and stretch point, and the planted faults. Its circuits, benches
+       and RTL are those of this datasheet; only the logic bench's import path changed after
+       it (failures list, 6.9). Spec verdict OPEN (22 of 26 items passed, the four others not
+       built), wall time 2982 s.
 
 5.1 Block benches
 -----------------
@@ -1359,7 +1366,7 @@ and ``SIGNOFF_FREF_GHZ`` as given (and ``HOYDA_WSCALE=2`` for the doubled wires)
 from the schematic except the model figures. The corrector was still being redesigned while
 these runs were made: ss 4.0 GHz ran on its state at 21:37 UTC, every other column on a copy of
 its state at 21:46 UTC. Its last changes (5.2, failures list 1.13 and 1.14) came after these
-runs, so the sign-off run is the first to measure the loop with it. The column for tt 4.0 GHz is
+runs. Run C (5.6) measured the loop with the final corrector. The column for tt 4.0 GHz is
 the step study's 2 ps run. The first table is at 4.0 GHz.
 
 .. list-table::
@@ -1814,17 +1821,83 @@ the band the wrong way and dropped lock for 87 cycles); sign-off applies it in e
 bench does not sweep the loop enable over a period or start from every band code, which the
 model bench does.
 
+5.6 Sign-off run
+----------------
+
+Run C gave every row below at every corner (schematic unless marked model). The loop's
+figures there come from the final corrector, which the split runs of 5.3.2 preceded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - duty_low, duty_high: dcc.duty_min_pct, duty_max_pct
+     - at least 48, at most 52
+     - 48.891, 50.512
+     - 48.274, 50.572
+     - 48.976, 50.757
+   * - lock_typical, lock_corners: loop.locked at 2.4 / 4.0 GHz
+     - 1
+     - 1 / 1
+     - 1 / 1
+     - 1 / 1
+   * - static_error: loop.static_error_ps (signed) at 2.4 / 4.0 GHz
+     - at most 4
+     - -0.466 / 0.416
+     - 0.213 / 1.486
+     - -1.464 / -0.666
+   * - power: loop.power_mw at 4.0 GHz
+     - at most 3
+     - 1.319
+     - 
+     - 
+   * - Detector reset pulse at 2.4 / 4.0 GHz (loop bench)
+     - under 30 at ss
+     - 20.40 / 20.67 ps
+     - 27.01 / 27.46 ps
+     - 15.86 / 16.02 ps
+   * - lock_time, false_lock, drift_error, drift_lock (model)
+     - 1.5 µs, 0, 8 ps, 0
+     - 0.293, 0, 1.404, 0
+     - 0.287, 0, 1.411, 0
+     - 0.293, 0, 0.059, 0
+   * - bandwidth_low, bandwidth_high (model)
+     - at least 0.01, at most 0.04
+     - 0.01412, 0.02827
+     - 0.01089, 0.02404
+     - 0.01845, 0.03292
+   * - agreement: step_error_pct (model and schematic)
+     - at most 20
+     - 11.684
+     - 10.590
+     - 0.368
+   * - logic_bench, logic_reset (model fitted at tt; RTL)
+     - 0, 0
+     - 0 of 151, 0
+     - 
+     - 
+
+With wire loads doubled (stretch rows), run C gave a static error of 0.377 to 1.913 ps over
+the six loop points (met) and a duty of 48.965 to 50.847% at tt and 48.942 to 50.886% at ff
+(met). At ss the dcc bench failed (5.2.5), so the duty rows have no figure there, and the
+detector's reset pulse reached 34.34 ps at 2.4 GHz and 34.88 ps at 4.0 GHz. In run C the
+planted circuit fault (C_loop halved) failed bandwidth_high as it should. The planted logic
+fault did not run, because the bench imported the wrong module in the fault's copy (failures
+list, 6.9); it was run again by hand on a copy with the fix, and gave ``failures = 4`` against
+0 on the clean tree.
+
 6 Run table
 ===========
 
 Each bench prints ``core_minutes``, the user and system time of its ngspice runs (and, for the
 model, logic and loop benches, of its own process), and ``make run-table`` sums them over the
-folders of the last sign-off run against the allowances of section 8 of the architecture. The
-table gives the cost of one invocation measured in the runs of section 5, the number of
-invocations that sign-off makes, and the projection over all of them. Every figure was measured
-on this machine with other runs sharing its 8 cores (load 4 to 8), which moved like runs by up
-to 40%. A whole sign-off run of this tree has not been timed yet; ``.ci/run`` prints its wall
-time.
+folders of a sign-off run against the allowances of section 8 of the architecture. The table
+gives those sums for run C, which ran every invocation on 8 cores (two threads in most
+benches), with nothing else on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -1832,67 +1905,71 @@ time.
    * - Bench
      - Allowance
      - Invocations
-     - One invocation, measured
-     - Projected
+     - Core-minutes, run C
+     - Largest invocation
    * - line
      - 40
      - 12
-     - 2.22 (tt), 2.37 (ss, -40 °C, 0.665 V), runs T
-     - 28
+     - 26.0
+     - 
    * - dcc
      - 70
      - 6
-     - 12.1 (tt), 12.5 (ss), 11.2 (ff), run D
-     - 75 (over)
+     - 70.3 (over by 0.3)
+     - 12.4 (ff, wscale 2)
    * - pump
      - 20
      - 3
-     - 4.08 (tt, T), 3.14 (ss, S), 3.61 (ff)
-     - 11
+     - 11.2
+     - 
    * - divider
      - 10
      - 6
-     - 0.22 to 0.44 (T, S)
-     - 2.5
+     - 2.3
+     - 
    * - interp
      - 30
      - 3
-     - 4.90 (tt, T), 2.56 (ss), 4.21 (ff, S)
-     - 12
+     - 12.4
+     - 
    * - loop
      - 90
      - 12
-     - 10.3 to 13.8 at 4.0 GHz, 16.3 to 17.3 at 2.4 GHz, run P
-     - 173 (over)
+     - 151.6 (over)
+     - 15.8 (ss 2.4 GHz)
    * - model
      - 25
      - 3
-     - 3.04 (tt), 3.60 (ss), 3.52 (ff), run M; 4.12 (tt, repeated)
-     - 11
+     - 8.0
+     - 
    * - agreement
      - 36
      - 3
-     - 12.26 (tt), 12.36 (ss), 12.40 (ff), run G
-     - 37 (over)
+     - 33.0
+     - 
    * - logic
      - 5
      - 1
-     - 2.85, run L
-     - 3
+     - 2.5
+     - 
    * - faults
      - 40
      - 2 of 4 built
-     - logic bench once (2.85), model bench at three corners (about 11)
-     - 14
+     - 166 s of wall time
+     - 
    * - spacing, flow, jitter
      - 100, 15, 15
      - 
      - not built
      - 
 
-The projection is about 370 core-minutes, which on 8 cores is about 46 minutes of
-sign-off. The loop, dcc and agreement benches are over their allowances; ``signoff/pending`` holds both
-with their figures, and the failures list records the attempts (1.24 and 7.9, 7.15, 7.17).
+The benches took 317.3 core-minutes, and the whole ``.ci/run`` 2982 s of wall time (the
+sign-off's spec checks 2757 s, its faults 166 s). The dcc bench's ss point with doubled wires
+failed but printed its cost, which is counted. The loop and dcc benches are over their
+allowances, and ``signoff/pending`` holds both with their figures; the failures list records
+the attempts (1.24, 7.9, 7.15 and 7.17). The run table of the hand runs of section 5 gave like
+figures with the machine shared (loop 10.3 to 17.3 an invocation, dcc 11.2 to 12.5, agreement
+12.26 to 12.40).
 
 7 Time steps and bench changes for cost
 =======================================

@@ -63,11 +63,11 @@ the datasheet.
      - The planned benches exceed the CPU budget before the block benches are counted.
      - medium
      - Device cost measured, run table kept, split runs where a loop run exceeds 30 minutes.
-     - Run table in section 6 of the datasheet, each bench's ``core_minutes`` from the runs
-       of section 5, projected over the sign-off's invocations (about 370 core-minutes);
-       ``make run-table`` sums a sign-off run's folders. The loop bench runs as the split runs
-       of the specification. The loop (about 173 against 90) and dcc (about 75 against 70)
-       benches are over their allowances and stand in ``signoff/pending``.
+     - Run table in section 6 of the datasheet, from ``make run-table`` over the folders of
+       run C (``.ci/run`` on commit e1846ea): 317.3 core-minutes of benches and 2982 s of CI
+       wall time on 8 cores. The loop bench runs as the split runs of the specification. The
+       loop (151.6 against 90) and dcc (70.3 against 70) benches are over their allowances and
+       stand in ``signoff/pending``.
    * - 7
      - A loop enable released between tap 8 and the next rclk edge pairs a reference edge with
        its own tap 8 edge and drives vctrl to the fast rail with no flag.

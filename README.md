@@ -22,26 +22,28 @@ fclk -> inbuf -> DCC-ASMD -> rclk -+-> delay line (8 stages, band) -> taps 1..8 
 The table gives the figures of the specification's rows. Each says whether it is from the
 schematic (transistors, no extraction) or from the model, and names the run that made it; the
 runs are described in section 5 of `doc/datasheet.rst`, which holds the full tables, the run
-table and the time-step studies.
+table and the time-step studies. Run C is `bash .ci/run` in a fresh clone of commit e1846ea
+(`signoff run`, every corner): spec OPEN, with only the parts not built failing, in 2982 s of
+wall time on 8 cores.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.46 to 1.60 | 1.28 to 1.43 | 1.61 to 1.76 | schematic, line bench, run A |
 | Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.33 to 7.42 | 4.64 to 6.48 | 6.04 to 8.40 | schematic, line bench, run A |
 | Least adjacent-band overlap (%) | at least 10 | 95.6 | 96.3 | 94.6 | schematic, line bench, run A |
-| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 48.891 / 50.512 | 48.274 / 50.572 | 48.976 / 50.757 | schematic, dcc bench, run D |
+| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 48.891 / 50.512 | 48.274 / 50.572 | 48.976 / 50.757 | schematic, dcc bench, runs D and C |
 | Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.87 / 2.38 | 1.84 / 2.39 | schematic, interp bench, runs T, A, S |
-| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run P |
-| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.44 / 0.59 | 0.21 / 1.47 | 1.51 / 0.65 | schematic, loop bench split runs, run P |
-| Power at 4.0 GHz, locked (mW) | at most 3 | 1.32 | | | schematic, loop bench, run P |
+| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run C |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.47 / 0.42 | 0.21 / 1.49 | 1.46 / 0.67 | schematic, loop bench split runs, run C |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.32 | | | schematic, loop bench, run C |
 | Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, runs T, S, A |
 | Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, runs T, A, S |
-| Lock from reset at 2.4 GHz, worst of 160 runs (µs) | at most 1.5 | 0.293 | 0.287 | 0.293 | model with the RTL, model bench, run M |
+| Lock from reset at 2.4 GHz, worst of 160 runs (µs) | at most 1.5 | 0.293 | 0.287 | 0.293 | model with the RTL, model bench, runs M and C |
 | False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run M |
-| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 1.40 | 1.45 | 0.06 | model with the RTL, model bench, run M |
+| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 1.40 | 1.41 | 0.06 | model with the RTL, model bench, run C |
 | Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run M |
 | Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0141 / 0.0283 | 0.0109 / 0.0240 | 0.0185 / 0.0329 | model, model bench, run M |
-| Step decay constant, model against transistors (%) | at most 20 | 11.70 | 10.59 | 0.37 | model and schematic, agreement bench, run G |
+| Step decay constant, model against transistors (%) | at most 20 | 11.68 | 10.59 | 0.37 | model and schematic, agreement bench, run C |
 | Logic bench failed checks | 0 | 0 of 151 | | | RTL against the model fitted at tt, logic bench, run L |
 | Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run L |
 
