@@ -9,7 +9,6 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # path, and the root and tb/ come first whatever PYTHONPATH holds.
 sys.path[:] = [str(ROOT), str(ROOT / "tb")] + [
     path for path in sys.path if Path(path or ".").resolve() not in (ROOT, ROOT / "tb", ROOT / "benches")]
-from hoyda import rtlrun  # noqa: E402
+from hoyda import rtlrun, spice  # noqa: E402
 
 TOP = rtlrun.TOP
 TEST_MODULE = "test_logic"
@@ -230,14 +229,6 @@ def run_synthesis(folder):
     return read_synthesis(stat)
 
 
-def core_minutes():
-    used = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        used += usage.ru_utime + usage.ru_stime
-    return used / 60
-
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -258,9 +249,9 @@ def main():
         warnings = run_lint(folder)
         cells, flops, latches = run_synthesis(folder)
         unknowns = run_reset_test(folder)
-        before = core_minutes()
+        before = spice.process_minutes()
         environment = model_parameters(folder)
-        fitting = core_minutes() - before
+        fitting = spice.process_minutes() - before
         failures, total, figures, failed = run_cocotb(folder, {**environment, **cache})
     except (BenchError, rtlrun.RtlError, OSError, subprocess.TimeoutExpired) as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -284,7 +275,7 @@ def main():
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     print(f"fit_core_minutes = {fitting:.3f}")
-    print(f"core_minutes = {core_minutes():.3f}")
+    print(f"core_minutes = {spice.process_minutes():.3f}")
     return 0
 
 

@@ -7,7 +7,6 @@ import argparse
 import json
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -295,14 +294,6 @@ def model_step(params, band, vctrl):
 # Main
 # ------------------------------------------------------------------------------
 
-def core_minutes():
-    used = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        used += usage.ru_utime + usage.ru_stime
-    return used / 60
-
-
 def fitted(folder):
     params = fit.fit_corner(folder / "fit")
     path = model.save(params, folder / "params.json")
@@ -347,7 +338,7 @@ def bench_model(folder, corner):
     print(f"band_move_ps = {move * 1e12:.3f}")
     print(f"bw_ratio_min = {min(ratios):.5f}")
     print(f"bw_ratio_max = {max(ratios):.5f}")
-    print(f"core_minutes = {core_minutes():.3f}")
+    print(f"core_minutes = {spice.process_minutes():.3f}")
 
 
 def bench_agreement(folder, corner):
@@ -379,7 +370,7 @@ def bench_agreement(folder, corner):
     print(f"tau_model_cycles = {tau_model:.4f}")
     print(f"tau_transistor_cycles = {tau_transistor:.4f}")
     print(f"step_error_pct = {error:.3f}")
-    print(f"core_minutes = {core_minutes():.3f}")
+    print(f"core_minutes = {spice.process_minutes():.3f}")
 
 
 def main():

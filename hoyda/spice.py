@@ -181,3 +181,13 @@ def core_minutes():
     runs of a bench, threads included), in minutes."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (used.ru_utime + used.ru_stime) / 60
+
+
+def process_minutes():
+    """CPU time of this process and of every child it has waited for, in minutes, for benches
+    whose own Python (the model, cocotb) does part of the work."""
+    used = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        used += usage.ru_utime + usage.ru_stime
+    return used / 60

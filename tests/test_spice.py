@@ -67,3 +67,14 @@ def test_two_threads_run_side_by_side_in_one_fresh_folder(tmp_path, monkeypatch)
         found = list(pool.map(one, ["divide_1", "divide_3"]))
     assert found == pytest.approx([0.35, 0.525], rel=1e-6)
     assert sorted(path.name for path in tmp_path.iterdir()) == ["divide_1", "divide_3"]
+
+
+def test_process_minutes_adds_own_and_children_time(monkeypatch):
+    class Usage:
+        def __init__(self, user, system):
+            self.ru_utime, self.ru_stime = user, system
+
+    times = {spice.resource.RUSAGE_SELF: Usage(30.0, 6.0), spice.resource.RUSAGE_CHILDREN: Usage(84.0, 0.0)}
+    monkeypatch.setattr(spice.resource, "getrusage", lambda who: times[who])
+    assert spice.process_minutes() == pytest.approx(2.0)
+    assert spice.core_minutes() == pytest.approx(1.4)
