@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural clean
+.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural wire-margins clean
 
 all: test
 
@@ -81,6 +81,32 @@ crossings: venv
 	  SIGNOFF_HEADER=$$head SIGNOFF_DIR=$(CURDIR)/build/crossings/dcc_$$1 HOYDA_CORNER=$$1 HOYDA_VDD=$$3 \
 	    $(PYTHON) benches/dcc.py --seeds 0 | sed "s/^/$$1 $$2 C $$3 V dcc: /"; \
 	done
+
+# margin of every binding row at wscale 1 and 2, every corner, recorded in doc/wire_margins.rst
+# (about 410 core-minutes); BENCHES and CORNERS narrow it, JOBS is signoff's cores
+BENCHES = $(shell $(PYTHON) -m hoyda.margins --config $(CONFIG) benches)
+CORNERS = tt ss ff
+JOBS = 4
+WIRES := build/wire_margins
+WIRE_RECORD = doc/wire_margins.rst
+WIRE_SECTION = 8
+wire-margins: venv
+	mkdir -p $(WIRES)
+	for bench in $(BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    for load in 1 2; do \
+	      run=$(WIRES)/$${bench}_$${corner}_w$$load; \
+	      rm -f $$run.log $$run.time $$run.rc; \
+	      status=0; \
+	      /usr/bin/time -f "%U %S" -o $$run.time signoff sim -j $(JOBS) --out $$run $(CONFIG) $$bench \
+	        --corner $$corner --at wscale=$$load > $$run.log 2>&1 || status=$$?; \
+	      echo $$status > $$run.rc; \
+	      echo "$$bench $$corner wscale $$load: exit $$status, user and system $$(tail -n 1 $$run.time) s"; \
+	    done; \
+	  done; \
+	done
+	$(PYTHON) -m hoyda.margins --config $(CONFIG) record --runs $(WIRES) --benches "$(BENCHES)" \
+	  --corners "$(CORNERS)" --section $(WIRE_SECTION) --out $(WIRE_RECORD)
 
 clean:
 	rm -rf build
