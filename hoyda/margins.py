@@ -43,8 +43,8 @@ class Row:
 
     @property
     def limit(self):
-        bars = [f"{word} {bar:g}" for word, bar in (("at least", self.minimum), ("at most", self.maximum)) if bar is not None]
-        return ", ".join(bars)
+        bars = (("at least", self.minimum), ("at most", self.maximum))
+        return ", ".join(f"{word} {bar:g}" for word, bar in bars if bar is not None)
 
     @property
     def source(self):
@@ -103,10 +103,10 @@ def read_config(path, root="."):
             raise MarginError(f"the row {entry.get('name', '?')} has no name or no BENCH.NAME figure")
         if entry.get("min") is None and entry.get("max") is None:
             raise MarginError(f"the binding row {entry['name']} has no limit")
-        at = tuple((name.lower(), tuple(condition_value(value) for value in (values if isinstance(values, list) else [values])))
+        at = tuple((name.lower(), tuple(map(condition_value, values if isinstance(values, list) else [values])))
                    for name, values in sorted(entry.get("at", {}).items()) if name.lower() != "wscale")
-        rows.append(Row(entry["name"], bench, quantity.lower(), entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                        entry.get("about", ""), tuple(entry.get("corners", ())), at))
+        rows.append(Row(entry["name"], bench, quantity.lower(), entry.get("min"), entry.get("max"),
+                        entry.get("unit", ""), entry.get("about", ""), tuple(entry.get("corners", ())), at))
     if not corners or not rows:
         raise MarginError(f"{path} gives no corner or no binding row")
     return Config(corners, rows, benches)
@@ -269,7 +269,9 @@ class Entry:
         first, second = (self.margins.get(load) for load in LOADS)
         if first is not None and second is not None:
             return f"{second - first:+.5g}"
-        return {(True, False): "figure lost", (False, True): "figure gained"}.get((first is not None, second is not None), "no figure")
+        if first is not None:
+            return "figure lost"
+        return "figure gained" if second is not None else "no figure"
 
 
 def entries(config, runs, benches, corners):
@@ -302,26 +304,34 @@ def number(value):
 
 
 def conditions_text(conditions):
-    return " ".join(f"{name}={value:g}" if isinstance(value, float) else f"{name}={value}" for name, value in conditions) or "corner"
+    words = [f"{name}={value:g}" if isinstance(value, float) else f"{name}={value}" for name, value in conditions]
+    return " ".join(words) or "corner"
 
 
 def escaped(text, longest=300):
-    """Run output made safe for an RST table cell."""
-    text = " ".join(str(text).split())
+    """Run output made safe for an RST table cell, without the paths of its logs."""
+    text = " ".join(re.sub(r";? see \S+", "", str(text)).split())
     text = text if len(text) <= longest else text[:longest - 4] + " ..."
     return re.sub(r"_(?=\s|$)", r"\\_", re.sub(r"([\\*`|])", r"\\\1", text))
 
 
-def simple_table(header, lines, numeric=()):
-    """An RST simple table, every column as wide as its widest cell, the numeric columns to the right."""
-    widths = [max(len(str(cells[index])) for cells in [header, *lines]) for index in range(len(header))]
+def simple_table(header, lines, numeric=(), wrap=None):
+    """An RST simple table, every column as wide as its widest cell, the numeric columns to the right.
+    wrap folds the last column to that width on continuation lines."""
+    rows = []
+    for cells in lines:
+        last = str(cells[-1])
+        pieces = textwrap.wrap(last, wrap, break_long_words=False, break_on_hyphens=False) if wrap else [last]
+        rows.append([*cells[:-1], pieces[0] if pieces else ""])
+        rows += [[""] * (len(cells) - 1) + [piece] for piece in pieces[1:]]
+    widths = [max(len(str(cells[index])) for cells in [header, *rows]) for index in range(len(header))]
     rule = "  ".join("=" * width for width in widths)
 
     def line(cells):
         return "  ".join(str(cell).rjust(width) if index in numeric else str(cell).ljust(width)
                          for index, (cell, width) in enumerate(zip(cells, widths))).rstrip()
 
-    return "\n".join([rule, line(header), rule, *map(line, lines), rule])
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule])
 
 
 def title(text, mark):
@@ -345,15 +355,15 @@ def rows_phrase(items, one, many):
 
 def left_out(config, benches):
     """Sentences on the rows that this record does not hold."""
-    outside = [bench for bench in dict.fromkeys(row.bench for row in config.rows) if config.benches.get(bench, {}).get("no_corners")]
+    held = dict.fromkeys(row.bench for row in config.rows)
+    outside = [bench for bench in held if config.benches.get(bench, {}).get("no_corners")]
     unbuilt = [row.name for row in config.rows if row.bench not in config.benches]
     skipped = [row.name for row in config.rows if row.bench in wired_benches(config) and row.bench not in benches]
     narrowed = [row for row in config.rows if row.corners and row.bench in benches]
     notes = []
     for bench in outside:
-        held = [row.name for row in config.rows if row.bench == bench]
         notes.append(f"The {bench} bench simulates no corner, so wscale does not reach it, and its rows "
-                     f"({names(held)}) are outside this record.")
+                     f"({names(row.name for row in config.rows if row.bench == bench)}) are outside this record.")
     if unbuilt:
         notes.append(rows_phrase(unbuilt, "has no bench in the configuration yet, so it has",
                                  "have no bench in the configuration yet, so they have") + " no figure here.")
@@ -390,27 +400,28 @@ def document(config, runs, benches, corners, section, date, commit):
                   + f" {names(benches)}, at {names(corners)}. " + left_out(config, benches)),
     ]
 
-    text += ["", title(f"{section}.1 Rows", "-"), "", "The table gives each recorded row, its limit and the source of its figure.", ""]
+    text += ["", title(f"{section}.1 Rows", "-"), "",
+             "The table gives each recorded row, its limit and the source of its figure.", ""]
     shown = list(dict.fromkeys(entry.row for entry in made))
-    text.append(simple_table(["Row", "Figure", "Limit", "Unit", "Source"],
-                             [[row.name, f"{row.bench}.{row.quantity}", row.limit, row.unit, row.source] for row in shown])
-                if shown else "No row was recorded.")
+    lines = [[row.name, f"{row.bench}.{row.quantity}", row.limit, row.unit, row.source] for row in shown]
+    header = ["Row", "Figure", "Limit", "Unit", "Source"]
+    text.append(simple_table(header, lines) if lines else "No row was recorded.")
 
     text += ["", title(f"{section}.2 Margins", "-"), "",
              paragraph("The table gives the figure and the margin of each row in the row's unit, in the columns "
                        "marked 1 with the estimated wire loads and in those marked 2 with the loads doubled."), ""]
     lines = [[entry.row.name, entry.corner, conditions_text(entry.conditions),
-              *(part for load in LOADS for part in (number(entry.figures.get(load)), number(entry.margins.get(load)))),
-              entry.move] for entry in made]
-    text.append(simple_table(["Row", "Corner", "Conditions", "Figure, 1", "Margin, 1", "Figure, 2", "Margin, 2", "Move"], lines,
-                             numeric=(3, 4, 5, 6, 7)) if lines else "No row was recorded.")
+              *(number(found.get(load)) for load in LOADS for found in (entry.figures, entry.margins)), entry.move]
+             for entry in made]
+    header = ["Row", "Corner", "Conditions", "Figure, 1", "Margin, 1", "Figure, 2", "Margin, 2", "Move"]
+    text.append(simple_table(header, lines, numeric=(3, 4, 5, 6, 7)) if lines else "No row was recorded.")
 
-    failed = [[entry.row.name, entry.corner, conditions_text(entry.conditions), str(load), escaped(entry.reasons[load])]
-              for entry in made for load in LOADS if load in entry.reasons]
+    failed = [[entry.row.name, entry.corner, conditions_text(entry.conditions), str(load), escaped(reason)]
+              for entry in made for load, reason in sorted(entry.reasons.items())]
     text += ["", title(f"{section}.3 Failures", "-"), ""]
     if failed:
         text += ["The table gives every figure that failed to appear, with the reason from the run.", "",
-                 simple_table(["Row", "Corner", "Conditions", "wscale", "Reason"], failed, numeric=(3,))]
+                 simple_table(["Row", "Corner", "Conditions", "wscale", "Reason"], failed, numeric=(3,), wrap=60)]
     else:
         text.append("Every figure appeared.")
 
@@ -418,19 +429,20 @@ def document(config, runs, benches, corners, section, date, commit):
              paragraph("The table gives each run's exit code and its core-minutes (user and system time of signoff "
                        "sim and every process under it). A non-zero exit follows a missed limit as well as a failed "
                        "run."), ""]
-    text.append(simple_table(["Bench", "Corner", "wscale", "Exit", "Core-minutes"],
-                             [[run.bench, run.corner, str(run.load), "none" if run.exit is None else str(run.exit),
-                               "none" if run.minutes is None else f"{run.minutes:.2f}"] for run in ran], numeric=(2, 3, 4)))
+    lines = [[run.bench, run.corner, str(run.load), "none" if run.exit is None else str(run.exit),
+              "none" if run.minutes is None else f"{run.minutes:.2f}"] for run in ran]
+    text.append(simple_table(["Bench", "Corner", "wscale", "Exit", "Core-minutes"], lines, numeric=(2, 3, 4)))
     total = sum(run.minutes for run in ran if run.minutes is not None)
     text += ["", f"The runs took {total:.1f} core-minutes in all."]
     return "\n".join(text) + "\n"
 
 
 def commit_of(root):
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        head, changed = git("rev-parse", "--short", "HEAD"), git("status", "--porcelain", "--untracked-files=no")
     except (OSError, subprocess.CalledProcessError) as error:
         raise MarginError(f"git gives no commit: {error}") from None
     return head + " with changes not committed" * bool(changed)
@@ -440,7 +452,7 @@ def record(config, folder, benches, corners, section, out, root="."):
     """Write the record. True unless a run is missing or left values that can't be read."""
     unknown = [bench for bench in benches if bench not in wired_benches(config)]
     if not benches or unknown:
-        raise MarginError(f"no bench to record, or not a bench with binding rows that wscale reaches: {names(unknown)}")
+        raise MarginError(f"no bench, or not one with binding rows that wscale reaches: {names(unknown)}")
     if not corners or set(corners) - set(config.corners):
         raise MarginError(f"the corners {names(corners)} are not among {names(config.corners)}")
     runs = {(bench, corner, load): read_run(Path(folder), bench, corner, load)
@@ -475,7 +487,8 @@ def main(argv=None):
         if arguments.command == "benches":
             print(" ".join(wired_benches(config)))
             return 0
-        whole = record(config, arguments.runs, arguments.benches.split(), arguments.corners.split(), arguments.section, arguments.out)
+        whole = record(config, arguments.runs, arguments.benches.split(), arguments.corners.split(),
+                       arguments.section, arguments.out)
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

@@ -83,7 +83,8 @@ def write_run(folder, bench, corner, load, values=None, log="", code=0, seconds=
     if values is not None:
         spec = folder / name / "spec"
         spec.mkdir(parents=True)
-        lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},,schematic" for row, where, value in values]
+        lines = [f"{row},{where},{value},,schematic" for row, where, value in values]
+        lines.insert(0, "row,where,value,unit,netlist")
         (spec / "values.csv").write_text("\n".join(lines) + "\n")
 
 
@@ -212,7 +213,7 @@ def test_margins_and_move_recorded(config, tmp_path, monkeypatch):
     write_run(tmp_path, "loop", "tt", 2, loop_values("tt", 2, errors=(3.0, 0.5), power="1.4"))
     whole, text = record(config, tmp_path, monkeypatch)
     assert whole
-    assert table_line(text, "static_error", "tt", "fref_ghz=2.4") == ["static_error", "tt", "fref_ghz=2.4", "1.5", "2.5", "3", "1", "-1.5"]
+    assert table_line(text, "static_error", "tt", "fref_ghz=2.4")[3:] == ["1.5", "2.5", "3", "1", "-1.5"]
     assert table_line(text, "power", "tt") == ["power", "tt", "fref_ghz=4", "1.3", "1.7", "1.4", "1.6", "-0.1"]
     assert "commit abc1234" in text and "Every figure appeared." in text
     assert "logic_bench" in text and "spacing" in text
@@ -221,22 +222,24 @@ def test_margins_and_move_recorded(config, tmp_path, monkeypatch):
 def test_missing_figure_is_printed_as_failed(config, tmp_path, monkeypatch):
     write_run(tmp_path, "loop", "tt", 1, loop_values("tt", 1))
     log = "row static_error, not measured: 1 of 2 runs gave no value: at tt fref_ghz=2.4 wscale=2.0, lock lost\n"
-    write_run(tmp_path, "loop", "tt", 2, [row for row in loop_values("tt", 2) if row[0] != "static_error"], log=log, code=1)
+    kept = [row for row in loop_values("tt", 2) if row[0] != "static_error"]
+    write_run(tmp_path, "loop", "tt", 2, kept, log=log, code=1)
     whole, text = record(config, tmp_path, monkeypatch)
     assert whole
     assert table_line(text, "static_error", "tt", "fref_ghz=4") == ["static_error", "tt", "fref_ghz=4", "0.5", "3.5",
                                                                    "failed", "failed", "figure", "lost"]
-    assert table_line(text, "static_error", "tt", "fref_ghz=2.4", "2")[4:] == ["1", "of", "2", "runs", "gave", "no", "value:",
-                                                                              "at", "tt", "fref_ghz=2.4", "wscale=2.0,", "lock", "lost"]
+    assert table_line(text, "static_error", "tt", "fref_ghz=2.4", "2")[4:8] == ["1", "of", "2", "runs"]
+    assert "no value: at tt fref_ghz=2.4 wscale=2.0, lock lost" in " ".join(text.split())
 
 
 def test_run_without_values_is_printed_as_failed(config, tmp_path, monkeypatch):
     write_run(tmp_path, "dcc", "tt", 1, [("duty_low", "tt wscale=1.0", "48.9")])
-    write_run(tmp_path, "dcc", "tt", 2, None, log="dcc: the finder fired out of turn\nSIGNOFF ERROR: broken\n", code=2)
+    log = "dcc: the finder fired out of turn\nSIGNOFF ERROR: broken\n"
+    write_run(tmp_path, "dcc", "tt", 2, None, log=log, code=2)
     whole, text = record(config, tmp_path, monkeypatch, benches=("dcc",))
     assert whole
-    assert table_line(text, "duty_low", "tt", "corner") == ["duty_low", "tt", "corner", "48.9", "0.9", "failed", "failed", "figure", "lost"]
-    assert "exited 2 and left no values.csv: SIGNOFF ERROR: broken" in text
+    assert table_line(text, "duty_low", "tt", "corner")[3:] == ["48.9", "0.9", "failed", "failed", "figure", "lost"]
+    assert "exited 2 and left no values.csv: SIGNOFF ERROR: broken" in " ".join(text.split())
 
 
 def test_missing_run_or_garbled_values_fail_the_record(config, tmp_path, monkeypatch):
@@ -258,4 +261,8 @@ def test_unknown_bench_or_corner_fails(config, tmp_path, monkeypatch):
 
 
 def test_run_output_is_escaped_for_a_table():
-    assert margins.escaped("no *value*  for\nname_ | see `log`") == r"no \*value\* for name\_ \| see \`log\`"
+    assert margins.escaped("no *value*  for\nname_ | in `log`") == r"no \*value\* for name\_ \| in \`log\`"
+
+
+def test_log_paths_are_left_out_of_a_reason():
+    assert margins.escaped("exited with 1: no edge; see build/x/command.log") == "exited with 1: no edge"
