@@ -83,7 +83,7 @@ crossings: venv
 	done
 
 # margin of every binding row at wscale 1 and 2, every corner, recorded in doc/wire_margins.rst
-# (about 410 core-minutes); BENCHES and CORNERS narrow it, JOBS is signoff's cores
+# (about 410 to 450 core-minutes); BENCHES and CORNERS narrow it, JOBS is signoff's cores
 BENCHES = $(shell $(PYTHON) -m hoyda.margins --config $(CONFIG) benches)
 CORNERS = tt ss ff
 JOBS = 4
