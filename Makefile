@@ -69,18 +69,45 @@ behavioural: venv
 
 # block benches at the crossings of the ranges, outside CI
 # (SS cold and FF hot at 0.665 V, each with the other corner's passives); the corrector without
-# mismatch
+# mismatch. Every bench reads the point's header through SIGNOFF_HEADER, and every deck that it
+# wrote must hold each line of that header, so temperature, supply and passives are the
+# crossing's. A bench that fails does not stop the others, and the target fails at the end.
+CROSSINGS := $(CURDIR)/build/crossings
 crossings: venv
-	mkdir -p build/crossings
+	failed=""; \
 	for point in "ss -40 0.665 0.8" "ff 125 0.665 1.2"; do \
 	  set -- $$point; \
-	  head=$(CURDIR)/build/crossings/$$1.head; \
+	  place=$(CROSSINGS)/$$1; \
+	  rm -rf $$place; mkdir -p $$place; \
+	  head=$$place/header.sp; \
 	  printf '.include %s/asap7/models/ngspice/7nm_%s.pm\n.temp %s\n.param vdd=%s\n.param rscale=%s cscale=%s wscale=1.0\n' \
 	    "$${PDK_ROOT:-/opt/pdk}" "$$(echo $$1 | tr a-z A-Z)" $$2 $$3 $$4 $$4 > $$head; \
-	  HOYDA_CORNER=$$1 HOYDA_TEMP=$$2 HOYDA_VDD=$$3 $(PYTHON) benches/line.py | sed "s/^/$$1 $$2 C $$3 V: /"; \
-	  SIGNOFF_HEADER=$$head SIGNOFF_DIR=$(CURDIR)/build/crossings/dcc_$$1 HOYDA_CORNER=$$1 HOYDA_VDD=$$3 \
-	    $(PYTHON) benches/dcc.py --seeds 0 | sed "s/^/$$1 $$2 C $$3 V dcc: /"; \
-	done
+	  label="$$1 $$2 C $$3 V"; \
+	  export SIGNOFF_HEADER=$$head HOYDA_CORNER=$$1 HOYDA_VDD=$$3; \
+	  SIGNOFF_DIR=$$place/line $(PYTHON) benches/line.py \
+	    | sed "s/^/$$label line: /" || failed="$$failed, $$label line"; \
+	  SIGNOFF_DIR=$$place/dcc $(PYTHON) benches/dcc.py --seeds 0 --workers 1 \
+	    | sed "s/^/$$label dcc: /" || failed="$$failed, $$label dcc"; \
+	  SIGNOFF_DIR=$$place/pump $(PYTHON) benches/pump.py \
+	    | sed "s/^/$$label pump: /" || failed="$$failed, $$label pump"; \
+	  for fref in 2.4 4.0; do \
+	    SIGNOFF_DIR=$$place/divider_$$fref SIGNOFF_FREF_GHZ=$$fref $(PYTHON) benches/divider.py \
+	      | sed "s/^/$$label divider $$fref: /" || failed="$$failed, $$label divider $$fref"; \
+	  done; \
+	  SIGNOFF_DIR=$$place/interp $(PYTHON) benches/interp.py \
+	    | sed "s/^/$$label interp: /" || failed="$$failed, $$label interp"; \
+	  for bench in line dcc pump divider_2.4 divider_4.0 interp; do \
+	    decks=$$(find $$place/$$bench -name '*.sp' 2>/dev/null || true); \
+	    [ -n "$$decks" ] || failed="$$failed, $$label $$bench wrote no deck"; \
+	    for deck in $$decks; do \
+	      while read -r line; do \
+	        grep -Fxq -- "$$line" $$deck || failed="$$failed, $$label $$deck lacks '$$line'"; \
+	      done < $$head; \
+	    done; \
+	    echo "$$label $$bench: $$(echo $$decks | wc -w) decks checked against $$head"; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings failed: $${failed#, }" >&2; exit 1; fi
 
 clean:
 	rm -rf build
