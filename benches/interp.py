@@ -130,7 +130,9 @@ def deck_body(name, codes, step=STEP):
         + " ".join(f"code{bit}" for bit in range(7)) + " out vdd 0 interpolator",
         f"cload out 0 {LOAD:.3e}",
         "",
-        ".options method=trap",
+        # The operating point needs a shunt on every node at SS, -40 C and 0.665 V. At 10 Gohm
+        # each node leaks under 0.1 nA, and no code's delay moves by 0.01 ps at tt, ss or ff.
+        ".options method=trap rshunt=1e10",
         f".tran {step:.2e} {tstop:.5e} 0 {step:.2e}",
         ".control",
         "set wr_singlescale",

@@ -274,9 +274,10 @@ def balance_deck(vdd, period, step=BALANCE_STEP):
         "* Balance of PFD and pump near zero phase error",
         "* ------------------------------------------------------------------------------",
         *lines,
-        # The operating point of three loops does not converge at ff without a shunt on
-        # every node. At 1 Tohm it moves vctrl by under 1e-22 C a cycle.
-        ".options method=trap rshunt=1e12",
+        # The operating point of three loops needs a shunt on every node, of 10 Gohm at SS,
+        # -40 C and 0.665 V, where 1 Tohm does not converge. It takes under 2e-20 C a cycle from
+        # C_loop and moves the balance by under 0.01 ps at tt, ss and ff.
+        ".options method=trap rshunt=1e10",
         f".tran {step:.3g} {tstop:.4e} 0 {step:.3g}",
         *control(measures),
     ])
