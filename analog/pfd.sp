@@ -13,12 +13,12 @@
 Narmp1 arms1 rst  vdd   vdd pmos_slvt l=20n nfin=1   $ arming is not timed, keeps rst light
 Narmp2 arms2 enrb arms1 vdd pmos_slvt l=20n nfin=1   $ arming is not timed
 Narmp3 arm   clk  arms2 vdd pmos_slvt l=20n nfin=2   $ arming is not timed
-Nclr   arm   rst  vss   vss nmos_slvt l=20n nfin=3   $ clear edge sets reset width
+Nclr   arm   rst  vss   vss nmos_slvt l=20n nfin=5   $ clear edge sets reset width, sized to the 6-fin release gate
 Nstop  arm   enrb vss   vss nmos_slvt l=20n nfin=1   $ start gate clear
 
 * hold is low while armed and clock high
 Nnp1   hold  clk  vdd   vdd pmos_slvt l=20n nfin=2   $ release edge
-Nnp2   hold  arm  vdd   vdd pmos_slvt l=20n nfin=3   $ release edge sets reset width
+Nnp2   hold  arm  vdd   vdd pmos_slvt l=20n nfin=6   $ release edge sets reset width, 6 fins for doubled wire loads
 Nnn1   hold  clk  mid   vss nmos_slvt l=20n nfin=3   $ stacked pair, set edge
 Nnn2   mid   arm  vss   vss nmos_slvt l=20n nfin=3   $ stacked pair, set edge
 
@@ -43,17 +43,18 @@ Xup ref rstd enr enrb holdup up upb vdd vss pfd_flop
 Xdn fb  rstd enr enrb holddn dn dnb vdd vss pfd_flop
 
 * reset while both holds are low
-Nrp1   rsts  holdup vdd  vdd pmos_slvt l=20n nfin=4   $ series pair, rising edge sets reset width
-Nrp2   rst   holddn rsts vdd pmos_slvt l=20n nfin=4   $ series pair, rising edge sets reset width
+Nrp1   rsts  holdup vdd  vdd pmos_slvt l=20n nfin=6   $ series pair, rising edge sets reset width, 6 fins for doubled wire loads
+Nrp2   rst   holddn rsts vdd pmos_slvt l=20n nfin=6   $ series pair, rising edge sets reset width, 6 fins for doubled wire loads
 Nrn1   rst   holdup vss  vss nmos_slvt l=20n nfin=1   $ release only
 Nrn2   rst   holddn vss  vss nmos_slvt l=20n nfin=1   $ release only
 
 * The reset is delayed by two inverters, so the later output still reaches the
-* rail and the pump sees no dead zone around zero phase error.
-Nd1p   rsti  rst    vdd  vdd pmos_slvt l=20n nfin=2   $ delay
-Nd1n   rsti  rst    vss  vss nmos_slvt l=20n nfin=2   $ delay
-Nd2p   rstd  rsti   vdd  vdd pmos_slvt l=20n nfin=2   $ drives two clears and two arming gates
-Nd2n   rstd  rsti   vss  vss nmos_slvt l=20n nfin=2   $ drives two clears and two arming gates
+* rail and the pump sees no dead zone around zero phase error. The path is sized
+* so that doubled wire loads at ss keep the pulse well under 30 ps.
+Nd1p   rsti  rst    vdd  vdd pmos_slvt l=20n nfin=3   $ delay, sized to the second inverter
+Nd1n   rsti  rst    vss  vss nmos_slvt l=20n nfin=3   $ delay, sized to the second inverter
+Nd2p   rstd  rsti   vdd  vdd pmos_slvt l=20n nfin=4   $ drives two 5-fin clears and two arming gates
+Nd2n   rstd  rsti   vss  vss nmos_slvt l=20n nfin=4   $ drives two 5-fin clears and two arming gates
 
 * start gate, en retimed on the falling edge of ref
 * A release on the falling edge pairs each reference edge with the tap 8 edge of
