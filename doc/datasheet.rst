@@ -630,6 +630,21 @@ the model. The runs are the following, all on this machine.
    * - L
      - ``.venv/bin/python benches/logic.py`` on this tree, 2026-12-20 (RTL against the model
        fitted at tt by the run itself).
+   * - X
+     - ``make crossings`` on 2026-12-21 (schematic): every block bench at SS, -40 °C, 0.665 V
+       with rscale and cscale at 0.8, and at FF, 125 °C, 0.665 V with 1.2, the corrector
+       without mismatch.
+   * - Y
+     - ``signoff sim -j 1 signoff/hoyda.toml B --corner C`` for the pump and interpolator at
+       tt, ss and ff, 2026-12-21, with the 10 GΩ shunt of failures 6.11 (schematic).
+   * - U
+     - ``signoff run -j 1 --only faults signoff/hoyda.toml`` in a copy of the tree whose
+       configuration held the divider fault alone, 2026-12-21 (schematic). Its fault result
+       was complete; the clean copy's whole specification that follows was stopped.
+   * - K
+     - ``signoff sim -j 1 signoff/hoyda.toml divider --corner C`` at tt, ss and ff on the
+       clean tree, 2026-12-21 (schematic); K2 is ``make wire-margins BENCHES=divider
+       CORNERS=tt`` on the same tree.
    * - C
      - ``bash .ci/run`` in a fresh clone of commit e1846ea with an empty HOME, started on
        2026-12-20 at 23:37 UTC: ``signoff run signoff/hoyda.toml``, every bench at every
@@ -1889,6 +1904,184 @@ planted circuit fault (C_loop halved) failed bandwidth_high as it should. The pl
 fault did not run, because the bench imported the wrong module in the fault's copy (failures
 list, 6.9); it was run again by hand on a copy with the fix, and gave ``failures = 4`` against
 0 on the clean tree.
+
+5.7 Crossings
+-------------
+
+Each block's bench ran once at the two crossings of the specification's ranges in run X,
+outside CI. The target writes one header for each point and hands it to every bench through
+``SIGNOFF_HEADER``, with the supply in ``HOYDA_VDD``, the divider's rate in
+``SIGNOFF_FREF_GHZ`` and a run folder per bench. It then checks that every deck that a bench
+wrote holds each line of the header, so the process, temperature, supply and passives of every
+run are the crossing's. The two points are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Models
+     - Temperature
+     - VDD
+     - rscale, cscale
+     - wscale
+   * - SS cold
+     - 7nm_SS
+     - -40 °C
+     - 0.665 V
+     - 0.8
+     - 1.0
+   * - FF hot
+     - 7nm_FF
+     - 125 °C
+     - 0.665 V
+     - 1.2
+     - 1.0
+
+All 28 decks of the two points held the header, and the target passed. The pump's balance
+deck and the interpolator's decks carry a 10 GΩ shunt on every node, without which they find
+no operating point at SS cold (failures list, 6.11). The table gives every row figure of run X
+against its limit (schematic). The corrector ran without mismatch, so its duty rows, which are
+stated for seeds 1 to 8, are held here against seed 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - SS cold
+     - FF hot
+   * - range_low (line.fmin_ghz)
+     - at most 2.4 GHz
+     - 1.3498
+     - 1.6118
+   * - range_high (line.fmax_ghz)
+     - at least 4.0 GHz
+     - 5.3665
+     - 6.0370
+   * - band_overlap (line.overlap_pct)
+     - at least 10%
+     - 96.4032
+     - 94.6189
+   * - duty_low (dcc.duty_min_pct, seed 0)
+     - at least 48%
+     - 48.946
+     - 49.631
+   * - duty_high (dcc.duty_max_pct, seed 0)
+     - at most 52%
+     - 50.828
+     - 49.872
+   * - pump_match (pump.mismatch_pct)
+     - at most 10%
+     - 0.483
+     - 6.357
+   * - divider at 2.4 and 4.0 GHz (divider.count_errors)
+     - 0
+     - 0, 0
+     - 0, 0
+   * - interp_monotonic (interp.min_step_ps)
+     - above 0 ps
+     - 1.8174
+     - 1.8784
+   * - interp_step (interp.max_step_ps)
+     - at most 4 ps
+     - 2.3155
+     - 2.4160
+
+Every row is met at both points. The other figures of run X are given below. None of them has
+a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SS cold
+     - FF hot
+   * - band_move_ps (line)
+     - 3.30
+     - 4.02
+   * - Corrected duty at 40 / 50 / 60% input (%)
+     - 50.817 / 50.028 / 49.186
+     - 49.658 / 49.721 / 49.841
+   * - iup_ua / idn_ua at mid-window, icp_ua_24 (pump)
+     - 13.579 / 13.565, 8.674
+     - 23.678 / 23.335, 15.690
+   * - reset_ps, power_uw, balance_ps (pump)
+     - 22.82, 69.63, -1.29
+     - 20.41, 101.41, -0.83
+   * - clock_loss_ok, lost_rise_ns at 2.4 / 4.0 GHz (divider)
+     - 1, 1.641 / 1.777
+     - 1, 3.834 / 4.021
+   * - inl_ps, delay_code0_ps, power_uw (interpolator)
+     - 0.1918, 127.625, 51.58
+     - 0.2591, 121.839, 71.99
+
+At SS cold the divider's 2.4 GHz deck ran at its fallback step of 1.25 ps (failures list,
+6.6). The whole target used 23.63 core-minutes. Not run at the crossings are the corrector
+with mismatch, the loop, the spacing bench and the stretch rows with doubled wires.
+
+5.8 Planted faults
+------------------
+
+Three of the four planted faults are built. Each is a patch that sign-off applies to a copy of
+the tree, and whose first lines say that it is a deliberate test bug. The table gives each one
+with the row that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row that fails
+   * - ``logic_tracker_direction``
+     - the drift tracker moves the band the wrong way
+     - logic_bench (tt)
+   * - ``circuit_loop_capacitor``
+     - the loop capacitor is half its size
+     - bandwidth_high (model, every corner)
+   * - ``circuit_divider_rail``
+     - the pull-down of the first divide-by-two's output buffer has its source and body on vdd
+     - divider (every corner, 2.4 and 4.0 GHz)
+
+The divider slip is the one made when the pull-up's line is copied and only the device type is
+changed. Both output devices can then only pull up, so the first stage keeps toggling inside
+while its output stays high, and the two stages after it get no clock. Run U applied it with
+sign-off's own fault mechanism, and run K ran the clean tree. Each cell gives count_errors at
+2.4 / 4.0 GHz (schematic), against a limit of 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - With the fault (run U)
+     - Clean tree (run K)
+   * - tt
+     - 7 / 7
+     - 0 / 0
+   * - ss
+     - 7 / 7
+     - 0 / 0
+   * - ff
+     - 7 / 7
+     - 0 / 0
+
+With no output edge, the bench counts each of the seven whole output periods of its 64 input
+cycles as an error, so the row fails by its figure and no run crashes. The clock-loss flag
+still rises with the fault (clock_loss_ok = 1), because the detector takes rclk. The fault's
+rerun took 1.91 core-minutes over its six invocations in run U. The slip in the layout of the
+logic waits for the flow.
+
+5.9 Wire margins
+----------------
+
+``make wire-margins`` runs every bench that holds a binding row, at tt, ss and ff, with wscale
+1 and 2, through ``signoff sim``, and writes ``doc/wire_margins.rst`` with each row's margin at
+both loads, its move and every failure, with the run's date and commit. The margin is the limit
+minus the figure for a maximum and the figure minus the limit for a minimum, and a figure that
+did not appear is printed as a failure. The logic bench has no corners, so wire loads do not
+reach it. The target was tried on the divider at tt (run K2: count_errors 0 at both loads and
+both rates, so a margin of 0 that did not move, at 0.69 and 0.98 core-minutes a point). The
+whole target has not been run. From the run table it costs about 410 to 450 core-minutes, and
+the record is pending.
 
 6 Run table
 ===========

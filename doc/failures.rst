@@ -362,6 +362,31 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    puts the root and ``tb/`` first, and the fault was run again on a copy with the root on
    ``PYTHONPATH``.
 
+6.10 The line ran at the crossings with its corner's own passives
+   The first ``make crossings`` gave the line bench ``HOYDA_CORNER``, ``HOYDA_TEMP`` and
+   ``HOYDA_VDD`` only, so the bench built its header from the corner's table, and SS cold ran
+   with rscale and cscale at 1.2 and FF hot at 0.8, which is not the passive crossing. Every
+   bench of the target now reads the point's header through ``SIGNOFF_HEADER``, and the target
+   fails when any deck lacks a line of that header.
+
+6.11 No operating point at SS cold in the pump's balance deck and the interpolator's decks
+   At SS, -40 °C, 0.665 V with rscale and cscale at 0.8 (run X), the pump's balance deck (1 TΩ
+   shunt) and both interpolator decks (no shunt) stopped at the transient's operating point.
+   Dynamic and true gmin stepping and source stepping failed, naming rclk0 and ph0, the inputs
+   driven through 200 Ω from the clock sources. The same decks start at every CI corner and at
+   FF hot. An operating point alone failed with ``method=trap`` only, with ``klu``, and with
+   shunts of 1 TΩ and 100 GΩ, and converged in about 3 s of CPU with a 10 GΩ shunt on every
+   node. The cause is not isolated. The likely one is nodes that only leakage holds at DC,
+   whose leakage is least with slow devices cold at low supply, with the kit's gate tunnelling
+   at a node driven through a resistor (6.6).
+
+   Both interpolator decks and the pump's balance deck now carry ``rshunt=1e10``, the line's
+   remedy (2.4). Below VDD the shunt takes under 0.1 nA from any node and under 2e-20 C a cycle
+   from C_loop. Against the CI run of commit 107bd13, the runs with the shunt (run Y) moved
+   max_step_ps by at most 0.0011 ps, inl_ps by 0.0005 ps, the interpolator's power by 0.02 µW
+   and balance_ps by 0.0046 ps, each under a quarter of its change at half the time step
+   (7.2), and left every other pump figure unchanged to the last printed digit.
+
 7 Whole loop
 ============
 

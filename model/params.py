@@ -198,7 +198,7 @@ BAND_RISE = 0.0215
 BAND_FALL = 0.104
 
 PUMP_CURRENT = {"tt": (12.3e-6, 19.0e-6), "ss": (13.4e-6, 20.4e-6), "ff": (11.8e-6, 18.2e-6)}
-RESET = {"tt": 20.3e-12, "ss": 27.0e-12, "ff": 15.5e-12}
+RESET = {"tt": 15.9e-12, "ss": 20.6e-12, "ff": 12.7e-12}
 SETTLE_2PCT = {"tt": 2.6e-9, "ss": 3.2e-9, "ff": 2.2e-9}
 
 
