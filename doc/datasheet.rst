@@ -630,6 +630,17 @@ the model. The runs are the following, all on this machine.
    * - L
      - ``.venv/bin/python benches/logic.py`` on this tree, 2026-12-20 (RTL against the model
        fitted at tt by the run itself).
+   * - W
+     - ``HOYDA_CORNER=C HOYDA_WSCALE=S .venv/bin/python benches/loop.py --fref-ghz F`` in split
+       mode on the resized detector, 2026-12-21: ss with wscale 2 at 2.4 and 4.0 GHz, tt at
+       4.0 GHz and ff at 2.4 GHz with wscale 1 (schematic, model_* figures from the model).
+   * - W2, Y2
+     - ``signoff sim signoff/hoyda.toml pump --corner C`` on the resized detector, 2026-12-21:
+       W2 at tt and ss, Y2 at ff with the balance deck's 10 GΩ shunt (schematic).
+   * - Z2
+     - A detector deck with the core's loads on ref, fb, up, upb, dn and dnb, driven by two
+       sources with 6 ps edges through 100 Ω, ten cycles at a 1 ps step, used for the sizing of
+       the reset path (failures list, 3.11), 2026-12-21 (schematic, not kept as a bench).
    * - X
      - ``make crossings`` on 2026-12-21 (schematic): every block bench at SS, -40 °C, 0.665 V
        with rscale and cscale at 0.8, and at FF, 125 °C, 0.665 V with 1.2, the corrector
@@ -712,10 +723,10 @@ supply ends at each corner.
      - pump, T, S, A
    * - Detector reset pulse (pump bench)
      - under 30 ps at ss
-     - 20.6 ps
-     - 27.1 ps
-     - 15.5 ps
-     - pump, T (tt) and S (ss); loop, A (ff)
+     - 15.85 ps
+     - 20.63 ps
+     - 12.69 ps
+     - pump, W2 (tt, ss), Y2 (ff)
    * - Divider count errors at 2.4 and 4.0 GHz
      - 0
      - 0
@@ -2082,6 +2093,61 @@ reach it. The target was tried on the divider at tt (run K2: count_errors 0 at b
 both rates, so a margin of 0 that did not move, at 0.69 and 0.98 core-minutes a point). The
 whole target has not been run. From the run table it costs about 410 to 450 core-minutes, and
 the record is pending.
+
+5.10 Detector reset with doubled wires
+--------------------------------------
+
+The reset path of the detector is sized so that its local net capacitors do not set its
+delay, and with wire loads doubled at ss the loop bench's reset pulse is 24.52 ps at 2.4 GHz
+and 24.79 ps at 4.0 GHz (run W), against 34.34 and 34.88 ps in run C and the 30 ps aim of
+design review row 5. Failures list 3.11 gives the sizing steps. The table gives run W's loop
+figures (schematic, model_* figures from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss 2.4 GHz, wscale 2
+     - ss 4.0 GHz, wscale 2
+     - tt 4.0 GHz
+     - ff 2.4 GHz
+   * - reset_ps
+     - 24.52
+     - 24.79
+     - 15.96
+     - 12.26
+   * - locked, word_periods, window_ok, correction_ok
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+     - 1, 1, 1, 1
+   * - static_error_ps (signed)
+     - 1.007
+     - 2.163
+     - 0.855
+     - -1.634
+   * - power_mw
+     - 0.961
+     - 1.144
+     - 1.321
+     - 1.247
+   * - reference and replica settled, release (ns)
+     - 5.33, 4.91, 7.19
+     - 4.29, 4.04, 5.81
+     - 2.96, 2.96, 4.81
+     - 3.56, 3.97, 6.35
+   * - core_minutes
+     - 18.17
+     - 12.76
+     - 12.64
+     - 17.76
+
+The static error at tt 4.0 GHz rose from 0.416 to 0.855 ps, mostly because the pump's balance
+moved from -0.98 to -0.59 ps (pump bench, runs W2 and Y2: -0.59, -0.73 and -1.31 ps at tt, ss
+and ff). The later output still reaches the rail before the reset at ff, where the pulse is
+shortest, and the vctrl drift against feedback delay keeps its slope through zero, so the
+detector has no dead zone. The model's reset widths now follow the pump bench (15.9, 20.6 and
+12.7 ps).
 
 6 Run table
 ===========

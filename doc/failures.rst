@@ -271,6 +271,30 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    resistor and smaller compensation and reservoir capacitors give 2% settling in 2.6, 3.2 and
    2.2 ns at tt, ss and ff. At ss the current overshoots by 6.9% once.
 
+3.11 Reset pulse 34.9 ps at ss with wire loads doubled
+   At ss with wscale 2 the reset pulse read 34.34 ps (2.4 GHz) and 34.88 ps (4.0 GHz) in run C,
+   above the 30 ps aim, because each of the six stages of the reset path drove its
+   0.15 fF·wscale net capacitor with one to four fins. A detector deck with the core's loads
+   (run Z2, ss, wscale 2, 4.0 GHz) read 34.63 ps on the earlier sizes. Delay inverters at 3 and
+   4 fins gave 32.47 ps, the release device at 5 fins 31.09 ps, the clear device at 5 fins
+   33.84 ps, the series pair at 6 fins 32.35 ps and the set stack at 4 fins 35.39 ps. A wider
+   output NMOS gave 32.10 ps but moved the overlap of upb and dnb apart from that of up and dn
+   (3.9), so it was not kept. Together, the series pair at 6, the delay inverters at 3 and 4,
+   the clear device at 5 and the release device at 6 fins give 24.39 ps in that deck, and the
+   loop bench reads 24.52 ps (2.4 GHz) and 24.79 ps (4.0 GHz) at ss with wscale 2 (run W). The
+   later output still crosses 0.9·VDD 5.09 ps before the reset at ff with wscale 1, where the
+   pulse is shortest, and the pump's vctrl drift against fb delay keeps its slope through zero
+   (0.149 mV a cycle per ps at tt), so no dead zone opened. The balance moved from -0.98 to
+   -0.59 ps at tt.
+
+3.12 No operating point at ff in the pump's balance deck with the resized detector
+   With the resized detector the balance deck (1 TΩ shunt) found no operating point at ff
+   (-40 °C). Five single size changes and seven sets of them failed the same way, while the
+   deck converged with KLU, with a 10 GΩ shunt or with a nodeset on the start gate's latch, so
+   the solver's path through nodes that only leakage holds failed, not the circuit. The 10 GΩ
+   shunt of 6.11 serves here too, and the pump bench at ff then gives balance_ps -1.31 ps and
+   mismatch 1.762% (run Y2).
+
 4 Samplers, divider and clock loss
 ==================================
 
@@ -405,7 +429,7 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    release, inside the 32 judged cycles, so that run reads locked = 0 with 2.84 ps of static
    error, and the detector's reset pulse reached 34.7 ps. The split runs (7.10 on) start the
    transistor run near lock and leave the settling to the model, which settles that point in
-   8.78 ns (run P). The reset pulse, 34.9 ps in run P, is not fixed.
+   8.78 ns (run P). The reset pulse, 34.9 ps in run P, is now 24.79 ps (run W, 3.11).
 
 7.5 The ff start stops at 2 ps
    The loop at ff 4.0 GHz stopped at 2 ps near 0.47 and 1.36 ns, as the first landing found.
