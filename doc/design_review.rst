@@ -58,7 +58,9 @@ the datasheet.
      - high
      - Replica-biased pump matched within 4% at lock, reset pulse under 30 ps at ss.
      - ``pump`` bench (mismatch over the window, reset width) and ``loop`` bench (reset width
-       and static error at every corner).
+       and static error at every corner). With the reset path resized, the pump bench's reset
+       pulse is 15.85, 20.63 and 12.69 ps at tt, ss and ff (runs W2 and Y2), and the loop's is
+       24.52 and 24.79 ps at ss with wire loads doubled (run W, 2.4 and 4.0 GHz).
    * - 6
      - The planned benches exceed the CPU budget before the block benches are counted.
      - medium
@@ -169,8 +171,9 @@ the datasheet.
      - medium
      - Both rclk edges through like devices, and no correction tuned at one corner.
      - ``dcc`` bench with ``--seeds 0`` at tt, ss and ff: 49.295 to 50.384% over 40, 50 and
-       60% input (run D), and at the crossings once (``make crossings``): SS cold 49.186 to
-       50.817%, FF hot at 0.665 V 49.658 to 49.841%. Both rclk edges start from a rising fire
+       60% input (run D), and at the crossings once (``make crossings``, run X): SS cold
+       49.186 to 50.817%, FF hot at 0.665 V 49.658 to 49.841%. Every other block bench met its
+       rows at both crossings in run X (datasheet, 5.7). Both rclk edges start from a rising fire
        pulse through like NOR merges into one output buffer, and nothing is tuned at one
        corner.
    * - 17
