@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural clean
+.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural spacing-sources clean
 
 all: test
 
@@ -80,6 +80,14 @@ crossings: venv
 	  HOYDA_CORNER=$$1 HOYDA_TEMP=$$2 HOYDA_VDD=$$3 $(PYTHON) benches/line.py | sed "s/^/$$1 $$2 C $$3 V: /"; \
 	  SIGNOFF_HEADER=$$head SIGNOFF_DIR=$(CURDIR)/build/crossings/dcc_$$1 HOYDA_CORNER=$$1 HOYDA_VDD=$$3 \
 	    $(PYTHON) benches/dcc.py --seeds 0 | sed "s/^/$$1 $$2 C $$3 V dcc: /"; \
+	done
+
+# sources of the phase spacing error at tt, outside CI: mismatch in the line only, in the
+# phase buffers only, the detector held with tap 8 - tap 0 = T + 4 ps, and no mismatch
+spacing-sources: venv
+	for run in "line --mismatch line" "buffers --mismatch buffers" "held --held-error-ps 4" "nominal --seeds 0"; do \
+	  set -- $$run; name=$$1; shift; \
+	  HOYDA_CORNER=tt SIGNOFF_DIR=build/spacing/sources_$$name $(PYTHON) benches/spacing.py "$$@" | sed "s/^/$$name: /"; \
 	done
 
 clean:

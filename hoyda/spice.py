@@ -84,26 +84,38 @@ def corner_value(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"HOYDA_{name.upper()}", default)))
 
 
-def with_mismatch(netlist, sigma_volts=0.010):
-    """Every transistor gets its own threshold offset, drawn from the deck's seed. The offset
-    goes ahead of an inline comment, which ngspice would otherwise swallow it into."""
+def with_mismatch(netlist, sigma_volts=0.010, cells=None):
+    """Every transistor gets its own threshold offset, drawn from the deck's seed, or with cells
+    given only those inside the named subcircuits. The offset goes ahead of an inline comment,
+    which ngspice would otherwise swallow it into."""
     device = re.compile(r"(?im)^(n\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+\b[^$;\n]*?)(\s*(?:\s\$|;).*)?$")
     offset = f" delvtrand={{agauss(0,{sigma_volts},1)}}"
-    return device.sub(lambda match: match[1] + offset + (match[2] or ""), netlist)
+
+    def marked(text):
+        return device.sub(lambda match: match[1] + offset + (match[2] or ""), text)
+
+    if cells is None:
+        return marked(netlist)
+    chosen = {name.lower() for name in cells}
+    missing = chosen - {match[1].lower() for match in SUBCKT.finditer(netlist)}
+    if missing:
+        raise SimulationError(f"no subcircuit {', '.join(sorted(missing))} to put mismatch on")
+    return SUBCKT.sub(lambda match: marked(match[0]) if match[1].lower() in chosen else match[0], netlist)
 
 
 # ------------------------------------------------------------------------------
 # Running
 # ------------------------------------------------------------------------------
 
-def deck_text(name, body, head, netlist, seed=None):
+def deck_text(name, body, head, netlist, seed=None, mismatch_cells=None):
     """One deck of title, header, cells and body. ngspice keeps the first seed option it
-    reads, so a seed of the header gives way to the bench's own."""
+    reads, so a seed of the header gives way to the bench's own. mismatch_cells limits the
+    seed's offsets to those subcircuits."""
     if seed is not None:
         head = re.sub(r"(?im)^(\.options?\b.*?)\s+seed\s*=\s*\S+", r"\1", head)
         head = re.sub(r"(?im)^\.options?[ \t]*\n", "", head)
         head = f".option seed={seed}\n{head}"
-        netlist = with_mismatch(netlist)
+        netlist = with_mismatch(netlist, cells=mismatch_cells)
     return "\n".join([name, head, netlist, body, ".end"]) + "\n"
 
 
@@ -112,7 +124,7 @@ def run_folder(folder, name):
     return Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / name
 
 
-def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
+def run(name, body, folder=None, seed=None, minutes=30, tstop=None, mismatch_cells=None):
     """Write header, cells and body into one deck, run it in its own folder, and return the log.
 
     Runs side by side in one bench, threads included, never share a folder, because ngspice
@@ -123,7 +135,7 @@ def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
     place = run_folder(folder, name)
     place.mkdir(parents=True, exist_ok=True)
     deck = place / f"{name}.sp"
-    deck.write_text(deck_text(name, body, header(), cells(), seed))
+    deck.write_text(deck_text(name, body, header(), cells(), seed, mismatch_cells))
     if not os.environ.get("SPICE_USERINIT_DIR"):
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         init = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
@@ -149,7 +161,7 @@ def run(name, body, folder=None, seed=None, minutes=30, tstop=None):
     return log
 
 
-def run_stepped(name, body_at, steps, folder=None, seed=None, minutes=30, tstop=None):
+def run_stepped(name, body_at, steps, folder=None, seed=None, minutes=30, tstop=None, mismatch_cells=None):
     """run() at the first largest step of steps, then at each next one while ngspice stops on
     'Timestep too small'. Returns the log and the step that ran.
 
@@ -159,7 +171,7 @@ def run_stepped(name, body_at, steps, folder=None, seed=None, minutes=30, tstop=
     """
     for number, step in enumerate(steps):
         try:
-            return run(name, body_at(step), folder, seed, minutes, tstop), step
+            return run(name, body_at(step), folder, seed, minutes, tstop, mismatch_cells), step
         except SimulationError as error:
             if "Timestep too small" not in str(error) or number == len(steps) - 1:
                 raise

@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# spacing.py   phase spacing of the closed loop over mismatch
+# ------------------------------------------------------------------------------
+
+import argparse
+import importlib.util
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+# benches/model.py would shadow the model package, so this script's folder leaves the path
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:] = [path for path in sys.path if Path(path or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
+from hoyda import lockmeasure, phases, spice, waves  # noqa: E402
+
+
+def bench(name):
+    """Another bench script, loaded as a module for its constants and measurements."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+dcc = bench("dcc")
+loop = bench("loop")
+
+FREF = 4.0e9
+SEEDS = tuple(range(1, 9))
+DUTIES = (40, 60)
+STEP = 3e-12
+WORKERS = 2
+
+# phase k is tap 5k mod 8, with tap 8 for phase 0
+PHASE_TAPS = (8, 5, 2, 7, 4, 1, 6, 3)
+MISMATCH = {
+    "all": None,
+    "line": ("delay_line", "delay_stage", "line_bias"),
+    "buffers": ("phase_buffer",),
+}
+
+# The corner's lock point of the line with the core's loads at 4.0 GHz (split loop runs) and
+# the line's delay gain there. Each seed's own lock point is found from here.
+LOCK_GUESS = {"tt": (0.3945, -0.75e-9), "ss": (0.4093, -0.75e-9), "ff": (0.4155, -0.75e-9)}
+LOCK_SPACING      = 3e-3       # least spacing of the two line deck points
+
+# loop run, in periods of the input
+ENABLE_CYCLES     = dcc.ENABLE_CYCLES
+RELEASE_CYCLES    = 3.35       # after enable: the first detector event pairs the third regular rclk rise
+MEASURED_CYCLES   = 1
+# Periods from the third input edge to the end of the run, which the measured cycle's last
+# phase 0 edge reaches 3.02 periods after it at tt (60% input), 3.22 at ss and 2.86 at ff.
+TAIL_CYCLES       = {"tt": 3.1, "ss": 3.35, "ff": 3.0}
+TAIL_WIRES        = 0.3        # more for each unit of wscale above 1; 3.21 was needed at tt with wscale 2
+
+# line and pump decks, clocked through 100 ohm with the corrector's 6 ps rclk edges
+LINE_CYCLES       = 2.45       # the third reference edge and a tap 8 edge up to 0.3 periods after it
+LINE_SINCE        = 1.5        # the first edge through the idle line is 2.6 ps off, the second within 0.1 ps of later ones
+LINE_PAIRED       = 0.3        # largest error, in periods, that the line deck can pair
+PUMP_CYCLES       = 10         # ibias and vrep settle in about 2 ns from a stopped clock
+
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+# The loop run lists its blocks in this order, line and loads first, because the seed's
+# offsets are drawn instance by instance. The line deck, which lists the same first blocks,
+# then gives them the same offsets as the loop run does.
+
+def pump_blocks():
+    return [
+        "xiref   rclk ibias vdd_pump 0 pump_reference",
+        "xcp     up upb dn dnb ibias preset vctrl vdd_pump 0 charge_pump",
+        "c_ibias ibias 0 {0.15f*wscale}",
+        "c_vctrl vctrl 0 {0.15f*wscale}",
+    ]
+
+
+def line_blocks():
+    """The line, the detector's buffers and detector, the phase buffers and wires, and every
+    load on the taps, ref and fb."""
+    taps = " ".join(f"tap{k}" for k in range(1, 9))
+    bits = " ".join(f"bt{k}" for k in range(1, 8))
+    lines = [
+        f"xline   rclk {taps} {bits} vctrl vdd 0 delay_line",
+        "xpbref  rclk ref vdd_pump 0 phase_buffer",
+        "xpbfb   tap8 fb vdd_pump 0 phase_buffer",
+        "xpfd    ref fb loop_en up upb dn dnb vdd_pump 0 pfd",
+    ]
+    lines += [f"xpb{k}    tap{tap} pnear{k} vdd 0 phase_buffer" for k, tap in enumerate(PHASE_TAPS)]
+    lines += [f"xwire{k}  pnear{k} phase{k} 0 dist_wire" for k in range(8)]
+    lines += ["xs0     rclk ref s0 vdd 0 sampler"]
+    lines += [f"xs{k}     tap{k} ref s{k} vdd 0 sampler" for k in range(1, 9)]
+    lines += [
+        "xwref   ref ref_early ref_mid ref_late vdd 0 window_delay",
+        "xwfb    fb fb_early fb_mid fb_late vdd 0 window_delay",
+    ]
+    nets = (["rclk", "ref", "fb", "up", "upb", "dn", "dnb"] + [f"tap{k}" for k in range(1, 9)]
+            + [f"pnear{k}" for k in range(8)]
+            + [f"{side}_{tap}" for side in ("ref", "fb") for tap in ("early", "mid", "late")])
+    return lines + [f"c_{net} {net} 0 {{0.15f*wscale}}" for net in nets]
+
+
+def phase_loads(interpolator=False):
+    """Four lane inputs at the far end of every phase wire: three pi_load copies and the lane-0
+    interpolator, or a fourth copy in its place."""
+    lanes = "abc" if interpolator else "abcd"
+    lines = [f"xload{k}{lane} phase{k} vdd 0 pi_load" for k in range(8) for lane in lanes]
+    if interpolator:
+        phase_list = " ".join(f"phase{k}" for k in range(8))
+        codes = " ".join(f"code{k}" for k in range(7))
+        lines += [f"xpi     {phase_list} {codes} pi_out vdd 0 interpolator", "cpi     pi_out 0 4f"]
+        for k in range(7):
+            lines += [f"vcode{k} code{k}_s 0 0", f"rcode{k} code{k}_s code{k} 1k"]
+    return lines
+
+
+def rclk_loads():
+    """The clock-loss detector and the divider's first stage, which the core hangs on rclk."""
+    return [
+        "xloss   rclk lost vdd 0 clock_loss",
+        "xdiv1   rclk div2 div2b vdd 0 tspc_div2",
+        "c_div2  div2 0 {0.15f*wscale}",
+        "c_div2b div2b 0 {0.15f*wscale}",
+    ]
+
+
+def corrector_blocks():
+    return [
+        "xinbuf  fclk bclk bclkb vdd_dcc 0 inbuf",
+        "xdcc    bclk bclkb dcc_en rclk vdd_dcc 0 dcc_asmd",
+        "c_bclk  bclk 0 {0.15f*wscale}",
+        "c_bclkb bclkb 0 {0.15f*wscale}",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def controls(band, release=None):
+    """Band bits, preset and loop enable through 1 kohm, as the logic drives them; the loop
+    enable rises at release, or never."""
+    lines = []
+    for k in range(1, 8):
+        lines += [f"vbt{k} bt{k}_s 0 {'{vdd}' if k <= band else '0'}", f"rbt{k} bt{k}_s bt{k} 1k"]
+    if release is None:
+        lines += ["vloopen loop_en_s 0 0"]
+    else:
+        lines += [f"vloopen loop_en_s 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})"]
+    return lines + ["rloopen loop_en_s loop_en 1k", "vpreset preset_s 0 0", "rpreset preset_s preset 1k"]
+
+
+def clock(fref):
+    """rclk from a source through 100 ohm, with the corrector's edges."""
+    period = 1 / fref
+    high = 0.5 * period - loop.LOCK_EDGE
+    return [f"vrclk rsrc 0 pulse(0 {{vdd}} 10p {loop.LOCK_EDGE:.3e} {loop.LOCK_EDGE:.3e} {high:.6e} {period:.6e})",
+            "rrclk rsrc rclk 100"]
+
+
+def transient(name, outputs, tstop, step):
+    return [
+        ".options method=trap klu rshunt=1e10 cshunt=1e-18",
+        f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "let tend = time[length(time)-1]",
+        'echo "tend = $&tend"',
+        f"wrdata {name}.dat {outputs}",
+        "echo run_complete",
+        ".endc",
+    ]
+
+
+def pump_deck(fref, volts, tstop, step):
+    """The pump reference and charge pump clocked by rclk with the detector in reset and vctrl
+    held, from their operating point with the clock stopped."""
+    lines = [
+        "vdd_pump vdd_pump 0 {vdd}",
+        *clock(fref),
+        "vup up 0 0",
+        "vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        "vpreset preset_s 0 0",
+        "rpreset preset_s preset 1k",
+        f"vc vctrl 0 {volts:.5f}",
+        *pump_blocks(),
+    ]
+    return "\n".join(lines + transient("pump", "all", tstop, step))
+
+
+def line_deck(fref, band, volts, tstop, step):
+    """The line with the detector's buffers and every load on the taps, ref and fb at a held
+    vctrl, clocked by a source, the detector held in reset."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vdd_pump vdd_pump 0 {vdd}",
+        *clock(fref),
+        f"vc vctrl 0 {volts:.5f}",
+        *controls(band),
+        *line_blocks(),
+    ]
+    return "\n".join(lines + transient("line", "v(ref) v(fb)", tstop, step))
+
+
+def loop_deck(fref, band, duty, vdd, state, tstop, step, enable, release, interpolator=False):
+    """The corrector, line, buffers, loads, detector and pump in a closed loop. The corrector
+    powers up from zero, as in the dcc bench. Every other block starts from its operating point
+    with rclk low and the detector's start gate in reset, the pump group and vctrl held at
+    their running levels (state) until the transient starts."""
+    period = 1 / fref
+    width = duty / 100 * period - dcc.EDGE
+    outputs = " ".join(["v(fin)", "v(dcc_en)", "v(rclk)", "v(ref)", "v(fb)", "v(vctrl)"]
+                       + [f"v(phase{k})" for k in range(8)])
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vdd_pump vdd_pump 0 {vdd}",
+        f"vdd_dcc vdd_dcc 0 pwl(0 0 {dcc.SUPPLY_RAMP:.6g} {{vdd}})",
+        f"vfin fin 0 pulse(0 {{vdd}} {dcc.FIRST_EDGE:.6g} {dcc.EDGE:.6g} {dcc.EDGE:.6g} {width:.6g} {period:.6g})",
+        f"rfin fin fclk {dcc.SOURCE_OHMS}",
+        f"ven en_s 0 pwl(0 0 {enable:.6g} 0 {enable + dcc.EDGE:.6g} {{vdd}})",
+        "ren en_s dcc_en 1k",
+        *controls(band, release),
+        *line_blocks(),
+        *phase_loads(interpolator),
+        *pump_blocks(),
+        *rclk_loads(),
+        *corrector_blocks(),
+        *(f".ic v({node})={value:.6g}" for node, value in sorted(state.items())),
+        f".ic v(xpfd.m)={vdd:g} v(xpfd.mb)=0 v(xpfd.enr)=0 v(xpfd.enrb)={vdd:g}",
+    ]
+    return "\n".join(lines + transient("spacing", outputs, tstop, step))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def read_run(path):
+    data = waves.read_wrdata(path)
+    wanted = ["time", "v(fin)", "v(dcc_en)", "v(rclk)", "v(ref)", "v(fb)", "v(vctrl)"]
+    missing = [name for name in wanted + [f"v(phase{k})" for k in range(8)] if name not in data]
+    if missing:
+        raise waves.WaveformError(f"waveform file {path} lacks {', '.join(missing)}")
+    return data
+
+
+def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES):
+    """Step errors, corrected duty and remaining phase error of one loop run, over the phase
+    cycles launched by rclk from the third input edge after the corrector's enable."""
+    period, level, time = 1 / fref, vdd / 2, data["time"]
+    third = dcc.first_measured_edge(time, data["v(fin)"], data["v(dcc_en)"], level)
+    rises = waves.crossings(time, data["v(rclk)"], level, "rise")
+    rises = rises[rises >= third]
+    if len(rises) < cycles + 2:
+        raise waves.WaveformError(f"rclk has {len(rises)} rising edges after the third input edge, "
+                                  f"fewer than {cycles + 2}")
+
+    # phase cycles launched by rclk from rises[0]
+    start = rises[0] + period / 2
+    firsts, steps = phases.phase_steps(time, [data[f"v(phase{k})"] for k in range(8)], level, start,
+                                       start + cycles * period, period)
+    if len(firsts) != cycles:
+        raise waves.WaveformError(f"{len(firsts)} phase cycles where {cycles} are measured")
+
+    # rclk cycles that launch them
+    starts, duties = waves.high_fractions(time, data["v(rclk)"], level)
+    duties = duties[(starts >= rises[0]) & (starts <= rises[cycles])]
+    if len(duties) != cycles + 1:
+        raise waves.WaveformError(f"{len(duties)} rclk cycles launch the measured phases, not {cycles + 1}")
+
+    # reference edges whose tap 8 partners lie in the measured phase cycles
+    edges, errors = lockmeasure.phase_errors(time, data["v(ref)"], data["v(fb)"], level)
+    inside = (edges > rises[1] - period / 2) & (edges < rises[cycles + 1] + period / 2)
+    if np.count_nonzero(inside) != cycles + 1:
+        raise waves.WaveformError(f"{np.count_nonzero(inside)} reference edges in the measured cycles, "
+                                  f"not {cycles + 1}")
+    volts = np.interp([rises[0], rises[cycles + 1]], time, data["v(vctrl)"])
+    return {
+        "errors": phases.step_errors(steps, period),
+        "duty_pct": 100 * float(np.mean(duties)),
+        "phase_error_ps": 1e12 * float(np.mean(errors[inside])),
+        "vctrl_move_mv": 1e3 * float(volts[1] - volts[0]),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Runs:
+    """The runs of one invocation: its corner, folder, step, mismatch and options."""
+
+    def __init__(self, corner, vdd, folder, step, cells, target, held, interpolator):
+        self.corner, self.vdd, self.folder, self.step = corner, vdd, folder, step
+        self.cells, self.target, self.held, self.interpolator = cells, target, held, interpolator
+        self.band = loop.PRESET_BAND[(corner, round(FREF / 1e9, 1))]
+        self.wscale = spice.corner_value("wscale", 1.0)
+        self.guess, self.gain = LOCK_GUESS[corner]
+
+    def simulate(self, name, deck_at, seed, tstop):
+        _, used = spice.run_stepped(name, deck_at, (self.step, self.step / 2), folder=self.folder, seed=seed or None,
+                                    minutes=30, tstop=tstop, mismatch_cells=self.cells)
+        return spice.run_folder(self.folder, name), used
+
+    def line_error(self, seed, volts, tag):
+        """tap 8 - tap 0 - T at the detector's buffers at a held vctrl, from the third
+        reference edge on."""
+        tstop = LINE_CYCLES / FREF
+        place, _ = self.simulate(f"spacing_line{tag}_s{seed}",
+                                 lambda at: line_deck(FREF, self.band, volts, tstop, at), seed, tstop)
+        data = waves.read_wrdata(place / "line.dat")
+        edges, errors = lockmeasure.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], self.vdd / 2)
+        errors = errors[edges > LINE_SINCE / FREF]
+        if len(errors) < 1:
+            raise waves.WaveformError(f"the line deck of seed {seed} at {volts:.4f} V has no reference edge")
+        if np.any(np.abs(errors) >= LINE_PAIRED / FREF):
+            raise waves.WaveformError(f"the line deck of seed {seed} at {volts:.4f} V has no tap 8 edge within "
+                                      f"{LINE_PAIRED:g} periods of its reference edge")
+        return float(np.mean(errors))
+
+    def lock_point(self, seed):
+        """vctrl at which the seed's own line spans one period plus target at the detector's
+        buffers. The first line deck runs at the corner's lock point, the second where a pure
+        vctrl offset would put the seed's lock, and the level between them comes from a
+        straight line in 1/D, because the starved current, and so 1/D, follows vctrl."""
+        period = 1 / FREF
+        rate = lambda error: period - period ** 2 / (period + error)  # noqa: E731
+        first = self.line_error(seed, self.guess, 1)
+        offset = rate(first) - rate(self.target)
+        second_volts = self.guess - offset / self.gain
+        if abs(second_volts - self.guess) < LOCK_SPACING:
+            second_volts = self.guess + LOCK_SPACING * (1 if offset <= 0 else -1)
+        second = self.line_error(seed, second_volts, 2)
+        points = sorted([(self.guess, first), (second_volts, second)])
+        volts, _ = lockmeasure.zero_crossing([v for v, _ in points],
+                                             [rate(error) - rate(self.target) for _, error in points])
+        return volts, points
+
+    def reference_state(self):
+        """Node voltages of the pump reference after it has run clocked, ending with rclk low.
+        A switched-capacitor reference has no operating point to start from, and from a
+        stopped clock it needs about 2 ns to settle."""
+        tstop = (PUMP_CYCLES + 0.75) / FREF
+        place, _ = self.simulate("spacing_pump", lambda at: pump_deck(FREF, self.guess, tstop, at), 0, tstop)
+        data = waves.read_wrdata(place / "pump.dat")
+        state = {name: float(values[-1]) for name, values in data.items()
+                 if name == "ibias" or name.startswith("xiref.")}
+        if "ibias" not in state or "xiref.gate" not in state:
+            raise waves.WaveformError("the pump deck holds no ibias or reference gate")
+        return state
+
+    def loop(self, seed, duty, volts, reference):
+        period = 1 / FREF
+        enable = dcc.FIRST_EDGE + ENABLE_CYCLES * period
+        release = None if self.held else enable + RELEASE_CYCLES * period
+        third = dcc.FIRST_EDGE + (np.floor(ENABLE_CYCLES) + 3) * period
+        tail = TAIL_CYCLES.get(self.corner, max(TAIL_CYCLES.values())) + TAIL_WIRES * (self.wscale - 1)
+        tstop = third + (MEASURED_CYCLES - 1 + tail) * period
+        state = {**reference, "vctrl": volts}
+        place, used = self.simulate(
+            f"spacing_s{seed}_d{duty}",
+            lambda at: loop_deck(FREF, self.band, duty, self.vdd, state, tstop, at, enable, release, self.interpolator),
+            seed, tstop)
+        return run_figures(read_run(place / "spacing.dat"), self.vdd, FREF), used
+
+
+def guarded(function, *arguments):
+    try:
+        return function(*arguments)
+    except (spice.SimulationError, waves.WaveformError, ValueError) as error:
+        return error
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Phase spacing of the closed loop over mismatch.")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="0 for a run without mismatch")
+    parser.add_argument("--duties", type=int, nargs="+", default=list(DUTIES))
+    parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
+    parser.add_argument("--mismatch", choices=sorted(MISMATCH), default="all",
+                        help="blocks whose transistors get the seed's offsets")
+    parser.add_argument("--held-error-ps", type=float,
+                        help="vctrl set for tap 8 - tap 0 = T plus this, and the detector held open")
+    parser.add_argument("--interpolator", action="store_true",
+                        help="the lane interpolator itself in place of the fourth pi_load copy on each phase")
+    options = parser.parse_args()
+
+    corner = os.environ.get("SIGNOFF_CORNER", os.environ.get("HOYDA_CORNER", "tt"))
+    vdd = spice.corner_value("vdd", spice.CORNERS.get(corner, spice.CORNERS["tt"])[1])
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spacing" / corner)
+    held = options.held_error_ps is not None
+    runs = Runs(corner, vdd, folder, options.step_ps * 1e-12, MISMATCH[options.mismatch],
+                options.held_error_ps * 1e-12 if held else 0.0, held, options.interpolator)
+
+    failures, starts, results, steps = [], {}, {}, set()
+    with ThreadPoolExecutor(options.workers) as pool:
+        reference = pool.submit(guarded, runs.reference_state)
+        for seed, outcome in zip(options.seeds, pool.map(lambda seed: guarded(runs.lock_point, seed), options.seeds)):
+            if isinstance(outcome, Exception):
+                failures.append(f"seed {seed} start: {outcome}")
+            else:
+                starts[seed] = outcome
+        reference = reference.result()
+    if isinstance(reference, Exception):
+        failures.append(f"pump reference: {reference}")
+        starts = {}
+    start_minutes = spice.core_minutes()
+
+    jobs = [(seed, duty) for seed in options.seeds for duty in options.duties if seed in starts]
+    with ThreadPoolExecutor(options.workers) as pool:
+        outcomes = pool.map(lambda job: guarded(runs.loop, job[0], job[1], starts[job[0]][0], reference), jobs)
+        for job, outcome in zip(jobs, outcomes):
+            if isinstance(outcome, Exception):
+                failures.append(f"seed {job[0]}, {job[1]}% input: {outcome}")
+            else:
+                results[job], used = outcome
+                steps.add(used)
+
+    describe(runs, options)
+    for seed, (volts, points) in starts.items():
+        print(f"# seed {seed}: line deck " + ", ".join(f"{v:.4f} V {e * 1e12:+.2f} ps" for v, e in points)
+              + f", loop run from {volts:.4f} V")
+        print(f"start_vctrl_s{seed}_v = {volts:.5f}")
+    for (seed, duty), result in results.items():
+        worst, step = phases.worst_error(result["errors"])
+        label = f"s{seed}_d{duty}"
+        print(f"# seed {seed}, {duty}% input: step errors " + " ".join(f"{value * 1e12:+.2f}" for value in
+                                                                    result["errors"].ravel())
+              + f" ps, worst phase {step} to {(step + 1) % 8}")
+        print(f"step_error_{label}_ps = {worst * 1e12:+.3f}")
+        print(f"duty_{label}_pct = {result['duty_pct']:.3f}")
+        print(f"phase_error_{label}_ps = {result['phase_error_ps']:+.3f}")
+        print(f"vctrl_move_{label}_mv = {result['vctrl_move_mv']:+.3f}")
+    if steps:
+        print(f"time_step_ps = {max(steps) * 1e12:g}")
+    print(f"start_core_minutes = {start_minutes:.2f}")
+    print(f"core_minutes = {spice.core_minutes():.2f}")
+    for failure in failures:
+        print(f"failed: {failure}", file=sys.stderr)
+    if failures or not results:
+        return 1
+    (seed, duty), worst, step = phases.worst_of_runs({job: result["errors"] for job, result in results.items()})
+    print(f"# worst step: seed {seed}, {duty}% input, phase {step} to {(step + 1) % 8}, {worst * 1e12:+.3f} ps")
+    print(f"step_error_ps = {abs(worst) * 1e12:.3f}")
+    return 0
+
+
+def describe(runs, options):
+    """The printed comment: what the decks hold, what they leave out and why."""
+    print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges; per seed, two line decks find the seed's own "
+          "lock point, a pump deck runs the pump group clocked there, and each loop run starts from both")
+    print("# loop run: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, PFD, "
+          "pump reference and charge pump, eight phase buffers with dist_wire and four lane inputs, tap and "
+          "window samplers' loads, clock-loss detector and first divider stage on rclk")
+    print("# left out: vc_monitor (four gates on vctrl beside 150 fF, clocked by clk_div), the second and third "
+          "divider stages (they load div2 only), the window samplers (behind the window delays' output buffers); "
+          "the lane interpolator is its fourth pi_load copy" + (" (here the interpolator itself)" if options.interpolator else ""))
+    mismatch = "every transistor" if runs.cells is None else "transistors of " + ", ".join(runs.cells) + " only"
+    print(f"# mismatch: delvtrand 10 mV sigma on {mismatch}, seeds {' '.join(map(str, options.seeds))}")
+    if runs.held:
+        print(f"# detector held open, vctrl set for tap 8 - tap 0 = T {runs.target * 1e12:+g} ps")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

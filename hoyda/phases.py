@@ -1,0 +1,92 @@
+# ------------------------------------------------------------------------------
+# phases.py   phase steps of the eight phases, and their errors
+# ------------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+
+from .waves import WaveformError, crossings
+
+PHASES = 8
+
+
+def cycle_steps(edges, start, stop, period):
+    """The eight steps of each cycle whose phase 0 edge lies in [start, stop): phase 0 to 1,
+    1 to 2, and so on, the eighth from phase 7 to the next phase 0 edge. edges holds the
+    rising crossings of phase 0 to 7. Returns the phase 0 edges and a cycles x 8 array.
+
+    Each next edge must follow the one before within half a period, so a missing, doubled or
+    reordered phase fails rather than giving a step near a whole period."""
+    if len(edges) != PHASES:
+        raise WaveformError(f"{len(edges)} phases given, {PHASES} needed")
+    edges = [np.asarray(times, dtype=float) for times in edges]
+    for k, times in enumerate(edges):
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise WaveformError(f"the edges of phase {k} are not finite times that rise")
+    firsts = edges[0][(edges[0] >= start) & (edges[0] < stop)]
+    if len(firsts) == 0:
+        raise WaveformError("phase 0 has no rising edge in the measured cycles")
+    steps = []
+    for first in firsts:
+        times, previous = [first], first
+        for k in list(range(1, PHASES)) + [0]:
+            later = edges[k][edges[k] > previous]
+            if len(later) == 0 or later[0] - previous >= period / 2:
+                raise WaveformError(f"phase {k} has no rising edge within half a period of "
+                                    f"the edge of phase {(k - 1) % PHASES} at {previous:.4e} s")
+            previous = later[0]
+            times.append(previous)
+        steps.append(np.diff(times))
+    return firsts, np.array(steps)
+
+
+def phase_steps(time, phases, level, start, stop, period):
+    """cycle_steps from the waveforms of phase 0 to 7, crossing level upward."""
+    return cycle_steps([crossings(time, volts, level, "rise") for volts in phases], start, stop, period)
+
+
+def step_errors(steps, period):
+    """Each step less its ideal eighth of the period."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.size == 0 or steps.shape[-1] != PHASES or not np.all(np.isfinite(steps)):
+        raise WaveformError("the steps are not cycles of eight finite values")
+    return steps - period / PHASES
+
+
+def worst_error(errors):
+    """The signed error of largest size, and the step (0 to 7) it belongs to."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise WaveformError("no finite step errors to pick the worst of")
+    index = np.unravel_index(np.argmax(np.abs(errors)), errors.shape)
+    return float(errors[index]), int(index[-1])
+
+
+def worst_of_runs(results):
+    """The run, signed error and step of the largest error over runs given as
+    {run: errors}."""
+    if not results:
+        raise WaveformError("no runs to pick the worst of")
+    picked = {run: worst_error(errors) for run, errors in results.items()}
+    run = max(picked, key=lambda name: abs(picked[name][0]))
+    return run, *picked[run]
+
+
+def node_voltages(log, skip=()):
+    """Node voltages that 'print all' wrote after an operating point, as {node: volts}. Device
+    internal nodes and branch currents, whose names hold '#', take no initial condition and are
+    left out, and so are the nodes in skip."""
+    found = {}
+    for name, value in re.findall(r"(?m)^([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", log):
+        if name.lower() in skip:
+            continue
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise WaveformError(f"node {name} has a voltage that is not a number: {value}") from None
+    if not found:
+        raise WaveformError("the log holds no node voltages")
+    if not all(np.isfinite(list(found.values()))):
+        raise WaveformError("a node voltage is not finite")
+    return found

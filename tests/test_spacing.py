@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------------------
+# test_spacing.py   phase steps, their worst, and the spacing bench's figures
+# ------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoyda import phases, spice, waves
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "spacing.py"
+spec = importlib.util.spec_from_file_location("spacing_bench", BENCH)
+spacing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(spacing)
+
+VDD = 0.7
+PERIOD = 250e-12
+EIGHTH = PERIOD / 8
+
+
+def square(time, start, high, period=PERIOD, edge=6e-12):
+    """Rail-to-rail clock with linear edges, crossing VDD/2 going up at start + k*period and
+    going down high later."""
+    points, levels = [0.0], [0.0]
+    for rise in np.arange(start, time[-1] + period, period):
+        for middle, before, after in ((rise, 0.0, VDD), (rise + high, VDD, 0.0)):
+            points += [middle - edge / 2, middle + edge / 2]
+            levels += [before, after]
+    return np.interp(time, points, levels)
+
+
+def phase_waves(time, offsets, first=1.0e-9):
+    """Phase k rising at first + k*T/8 + offsets[k] each period, high for (40 + 2k)% of it, so
+    that steps between falling edges would come out 5 ps longer."""
+    return [square(time, first + k * EIGHTH + offsets[k], (0.4 + 0.02 * k) * PERIOD) for k in range(8)]
+
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+
+def test_steps_of_known_phases():
+    time = np.arange(0, 2e-9, 0.1e-12)
+    offsets = np.array([0, 3, 0, -2, 0, 0, 5, 0]) * 1e-12
+    _, steps = phases.phase_steps(time, phase_waves(time, offsets), VDD / 2, 1.1e-9, 1.35e-9, PERIOD)
+    errors = phases.step_errors(steps, PERIOD)
+    assert errors.shape == (1, 8)
+    expected = np.array([3, -3, -2, 2, 0, 5, -5, 0]) * 1e-12
+    assert errors[0] == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_a_late_phase_lengthens_the_step_before_it():
+    edges = [np.array([1e-9 + k * EIGHTH, 1e-9 + k * EIGHTH + PERIOD]) for k in range(8)]
+    edges[1] = edges[1] + 4e-12
+    _, steps = phases.cycle_steps(edges, 0.9e-9, 1.1e-9, PERIOD)
+    errors = phases.step_errors(steps, PERIOD)[0]
+    assert errors[0] == pytest.approx(4e-12) and errors[1] == pytest.approx(-4e-12)
+    assert errors[2:] == pytest.approx(np.zeros(6), abs=1e-18)
+
+
+def test_eighth_step_runs_to_the_next_phase_0():
+    edges = [np.array([1e-9 + k * EIGHTH, 1e-9 + k * EIGHTH + PERIOD]) for k in range(8)]
+    edges[0] = np.array([1e-9, 1e-9 + PERIOD + 2e-12])
+    _, steps = phases.cycle_steps(edges, 0.9e-9, 1.1e-9, PERIOD)
+    assert steps[0][7] == pytest.approx(EIGHTH + 2e-12)
+
+
+@pytest.mark.parametrize("change", ["swap", "missing"])
+def test_reordered_or_missing_phases_fail(change):
+    edges = [np.array([1e-9 + k * EIGHTH, 1e-9 + k * EIGHTH + PERIOD]) for k in range(8)]
+    if change == "swap":
+        edges[2], edges[3] = edges[3], edges[2]
+    else:
+        edges[5] = edges[5][1:]
+    with pytest.raises(waves.WaveformError):
+        phases.cycle_steps(edges, 0.9e-9, 1.1e-9, PERIOD)
+
+
+def test_no_cycle_in_the_window_fails():
+    edges = [np.array([1e-9 + k * EIGHTH]) for k in range(8)]
+    with pytest.raises(waves.WaveformError):
+        phases.cycle_steps(edges, 2e-9, 3e-9, PERIOD)
+
+
+def test_seven_phases_or_garbled_times_fail():
+    edges = [np.array([1e-9 + k * EIGHTH, 1.25e-9 + k * EIGHTH]) for k in range(8)]
+    with pytest.raises(waves.WaveformError):
+        phases.cycle_steps(edges[:7], 0.9e-9, 1.1e-9, PERIOD)
+    edges[3] = np.array([1e-9 + 3 * EIGHTH, np.nan])
+    with pytest.raises(waves.WaveformError):
+        phases.cycle_steps(edges, 0.9e-9, 1.1e-9, PERIOD)
+    with pytest.raises(waves.WaveformError):
+        phases.step_errors(np.zeros((1, 7)), PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Worst
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, expected, index", [
+    ([3e-12, -5e-12, 1e-12], -5e-12, 1),
+    ([-5e-12, 3e-12, 1e-12], -5e-12, 0),
+    ([5e-12, -3e-12, 1e-12], 5e-12, 0),
+    ([1e-12, -3e-12, 5e-12], 5e-12, 2),
+])
+def test_worst_error_keeps_sign_and_step(values, expected, index):
+    assert phases.worst_error(values) == (pytest.approx(expected), index)
+
+
+def test_worst_error_over_cycles_gives_the_step_within_a_cycle():
+    errors = np.zeros((2, 8))
+    errors[1, 6] = -7e-12
+    assert phases.worst_error(errors) == (pytest.approx(-7e-12), 6)
+
+
+def test_worst_of_runs_in_both_orders():
+    small, large = np.r_[2e-12, np.zeros(7)], np.r_[np.zeros(3), -9e-12, np.zeros(4)]
+    for runs in ({"a": small, "b": large}, {"b": large, "a": small}):
+        assert phases.worst_of_runs(runs) == ("b", pytest.approx(-9e-12), 3)
+
+
+@pytest.mark.parametrize("values", [[], [1e-12, np.nan]])
+def test_worst_of_nothing_or_nan_fails(values):
+    with pytest.raises(waves.WaveformError):
+        phases.worst_error(values)
+    with pytest.raises(waves.WaveformError):
+        phases.worst_of_runs({})
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+def test_node_voltages_leave_out_internal_nodes_and_skipped_ones():
+    log = "Doing analysis at TEMP = 25.0\nvctrl = 3.945e-01\nn.xcp.nbd#di = 7.0e-01\nvdd#branch = -1e-05\n" \
+          "xline.xs1.np = 6.5e-01\nvdd = 7.0e-01\n"
+    found = phases.node_voltages(log, skip={"vdd"})
+    assert found == {"vctrl": pytest.approx(0.3945), "xline.xs1.np": pytest.approx(0.65)}
+
+
+@pytest.mark.parametrize("log", ["", "no values here\n", "vctrl = 0.39x\n"])
+def test_node_voltages_fail_on_no_or_garbled_values(log):
+    with pytest.raises(waves.WaveformError):
+        phases.node_voltages(log)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch on chosen cells
+# ------------------------------------------------------------------------------
+
+NETLIST = """.subckt line_bias a b vdd vss
+Nin a b vss vss nmos_slvt l=20n nfin=1    $ control device
+.ends line_bias
+.subckt phase_buffer in out vdd vss
+Nn1 out in vss vss nmos_lvt l=20n nfin=1
+Np1 out in vdd vdd pmos_lvt l=20n nfin=1
+.ends phase_buffer
+"""
+
+
+def test_mismatch_on_chosen_cells_only():
+    text = spice.with_mismatch(NETLIST, cells=["phase_buffer"])
+    bias, buffer = text.split(".ends line_bias")
+    assert "delvtrand" not in bias
+    assert buffer.count("delvtrand") == 2
+
+
+def test_mismatch_on_every_cell_by_default():
+    assert spice.with_mismatch(NETLIST).count("delvtrand") == 3
+    assert spice.with_mismatch(NETLIST, cells=["LINE_BIAS", "phase_buffer"]).count("delvtrand") == 3
+
+
+def test_mismatch_on_an_unknown_cell_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.with_mismatch(NETLIST, cells=["delay_stage"])
+
+
+def test_deck_passes_the_chosen_cells_on():
+    deck = spice.deck_text("t", "", "", NETLIST, seed=3, mismatch_cells=["line_bias"])
+    assert deck.count("delvtrand") == 1 and ".option seed=3" in deck
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+def loop_record(duty=0.5, odd_shift=0.0, fb_late=0.0, stop=2.4e-9):
+    """A loop run: input from 0.1 ns, enable at 0.4 ns, rclk 170 ps behind the input, the
+    line one period long (plus fb_late at the detector), phases 45 ps behind their taps, odd
+    phases moved by odd_shift."""
+    time = np.arange(0, stop, 0.1e-12)
+    rclk_first = 0.1e-9 + 0.17e-9
+    data = {
+        "time": time,
+        "v(fin)": square(time, 0.1e-9, 0.4 * PERIOD, edge=20e-12),
+        "v(dcc_en)": np.where(time > 0.4e-9, VDD, 0.0),
+        "v(rclk)": square(time, rclk_first, duty * PERIOD),
+        "v(ref)": square(time, rclk_first + 12e-12, 0.5 * PERIOD),
+        "v(fb)": square(time, rclk_first + 12e-12 + fb_late, 0.5 * PERIOD),
+        "v(vctrl)": np.full_like(time, 0.39),
+    }
+    for k in range(8):
+        shift = odd_shift if k % 2 else 0.0
+        data[f"v(phase{k})"] = square(time, rclk_first + 45e-12 + k * EIGHTH + shift, 0.5 * PERIOD)
+    return data
+
+
+def test_bench_figures_of_a_known_run():
+    figures = spacing.run_figures(loop_record(duty=0.52, odd_shift=-3e-12, fb_late=1.5e-12), VDD, 1 / PERIOD)
+    assert figures["errors"][0] == pytest.approx([-3e-12, 3e-12] * 4, abs=0.02e-12)
+    assert figures["duty_pct"] == pytest.approx(52.0, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(1.5, abs=0.01)
+    assert figures["vctrl_move_mv"] == pytest.approx(0.0)
+
+
+def test_bench_measures_the_cycle_after_the_third_input_edge_after_enable():
+    # rclk from the third input edge after enable (1.1 ns) rises at 1.27 ns, so its phase 0
+    # edge comes at 1.565 ns; odd phases 10 ps early before then stay out of the figures
+    early, late = loop_record(odd_shift=-10e-12), loop_record()
+    before = early["time"] < 1.55e-9
+    for k in range(8):
+        late[f"v(phase{k})"] = np.where(before, early[f"v(phase{k})"], late[f"v(phase{k})"])
+    figures = spacing.run_figures(late, VDD, 1 / PERIOD)
+    assert np.abs(figures["errors"]).max() < 0.02e-12
+    figures = spacing.run_figures(early, VDD, 1 / PERIOD)
+    assert np.abs(figures["errors"]).max() == pytest.approx(10e-12, abs=0.02e-12)
+
+
+def test_bench_fails_on_a_short_record_or_a_missing_column(tmp_path):
+    with pytest.raises(waves.WaveformError):
+        spacing.run_figures(loop_record(stop=1.6e-9), VDD, 1 / PERIOD)
+    data = loop_record(stop=1.0e-9)
+    path = tmp_path / "spacing.dat"
+    names = [name for name in data if name != "v(fb)"]
+    np.savetxt(path, np.column_stack([data[name] for name in names]), header=" ".join(names), comments="")
+    with pytest.raises(waves.WaveformError):
+        spacing.read_run(path)
