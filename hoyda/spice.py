@@ -169,9 +169,10 @@ def run_stepped(name, body_at, steps, folder=None, seed=None, minutes=30, tstop=
     through a resistor from an ideal source, more often the coarser the step and the colder the
     corner, so a bench whose figures hold at both steps may fall back to the finer one.
     """
+    limited = {} if mismatch_cells is None else {"mismatch_cells": mismatch_cells}
     for number, step in enumerate(steps):
         try:
-            return run(name, body_at(step), folder, seed, minutes, tstop, mismatch_cells), step
+            return run(name, body_at(step), folder, seed, minutes, tstop, **limited), step
         except SimulationError as error:
             if "Timestep too small" not in str(error) or number == len(steps) - 1:
                 raise
