@@ -33,7 +33,9 @@ loop = bench("loop")
 FREF = 4.0e9
 SEEDS = tuple(range(1, 9))
 DUTIES = (40, 60)
-STEP = 3e-12
+# Largest time step. At ff a 3 ps step stopped on 'Timestep too small' in every loop run
+# (at fclk, dcc_en, loop_en or a band bit, each driven through a resistor) and 2.5 ps ran.
+STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 WORKERS = 2
 
 # phase k is tap 5k mod 8, with tap 8 for phase 0
@@ -45,18 +47,20 @@ MISMATCH = {
 }
 
 # The corner's lock point of the line with the core's loads at 4.0 GHz (split loop runs) and
-# the line's delay gain there. Each seed's own lock point is found from here.
-LOCK_GUESS = {"tt": (0.3945, -0.75e-9), "ss": (0.4093, -0.75e-9), "ff": (0.4155, -0.75e-9)}
+# the line's delay gain there (line decks of seeds 2, 3 and 8). Each seed's own lock point is
+# found from here.
+LOCK_GUESS = {"tt": (0.3945, -0.75e-9), "ss": (0.4093, -0.58e-9), "ff": (0.4155, -0.73e-9)}
 LOCK_SPACING      = 3e-3       # least spacing of the two line deck points
 
 # loop run, in periods of the input
 ENABLE_CYCLES     = dcc.ENABLE_CYCLES
 RELEASE_CYCLES    = 3.35       # after enable: the first detector event pairs the third regular rclk rise
 MEASURED_CYCLES   = 1
-# Periods from the third input edge to the end of the run, which the measured cycle's last
-# phase 0 edge reaches 3.02 periods after it at tt (60% input), 3.22 at ss and 2.86 at ff.
-TAIL_CYCLES       = {"tt": 3.1, "ss": 3.35, "ff": 3.0}
-TAIL_WIRES        = 0.3        # more for each unit of wscale above 1; 3.21 was needed at tt with wscale 2
+FIRST_PHASE       = 5
+# Periods from the third input edge to the end of the run. The measured cycle's last phase 5
+# edge came 2.67 periods after it at tt, 2.88 at ss, 2.49 at ff and 2.85 at tt with wscale 2.
+TAIL_CYCLES       = {"tt": 2.75, "ss": 2.95, "ff": 2.55}
+TAIL_WIRES        = 0.25       # more for each unit of wscale above 1
 
 # line and pump decks, clocked through 100 ohm with the corrector's 6 ps rclk edges
 LINE_CYCLES       = 2.45       # the third reference edge and a tap 8 edge up to 0.3 periods after it
@@ -165,10 +169,10 @@ def clock(fref):
             "rrclk rsrc rclk 100"]
 
 
-def transient(name, outputs, tstop, step):
+def transient(name, outputs, tstop, step, uic=False):
     return [
         ".options method=trap klu rshunt=1e10 cshunt=1e-18",
-        f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
+        f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}" + (" uic" if uic else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -213,15 +217,17 @@ def line_deck(fref, band, volts, tstop, step):
     return "\n".join(lines + transient("line", "v(ref) v(fb)", tstop, step))
 
 
-def loop_deck(fref, band, duty, vdd, state, tstop, step, enable, release, interpolator=False):
+def loop_deck(fref, band, duty, vdd, held, tstop, step, enable, release, interpolator=False, start=None,
+              name="spacing"):
     """The corrector, line, buffers, loads, detector and pump in a closed loop. The corrector
     powers up from zero, as in the dcc bench. Every other block starts from its operating point
-    with rclk low and the detector's start gate in reset, the pump group and vctrl held at
-    their running levels (state) until the transient starts."""
+    with rclk low and the detector's start gate in reset, the pump reference and vctrl held at
+    their running levels (held) while it is found. With start, the node voltages of that
+    operating point, the run starts from them without finding it again."""
     period = 1 / fref
     width = duty / 100 * period - dcc.EDGE
-    outputs = " ".join(["v(fin)", "v(dcc_en)", "v(rclk)", "v(ref)", "v(fb)", "v(vctrl)"]
-                       + [f"v(phase{k})" for k in range(8)])
+    outputs = "all" if start is None else " ".join(
+        ["v(fin)", "v(dcc_en)", "v(rclk)", "v(ref)", "v(fb)", "v(vctrl)"] + [f"v(phase{k})" for k in range(8)])
     lines = [
         "vdd vdd 0 {vdd}",
         "vdd_pump vdd_pump 0 {vdd}",
@@ -236,10 +242,11 @@ def loop_deck(fref, band, duty, vdd, state, tstop, step, enable, release, interp
         *pump_blocks(),
         *rclk_loads(),
         *corrector_blocks(),
-        *(f".ic v({node})={value:.6g}" for node, value in sorted(state.items())),
-        f".ic v(xpfd.m)={vdd:g} v(xpfd.mb)=0 v(xpfd.enr)=0 v(xpfd.enrb)={vdd:g}",
     ]
-    return "\n".join(lines + transient("spacing", outputs, tstop, step))
+    driven = {line.split()[1].lower() for line in lines if line[:1].lower() == "v"}
+    clamps = {**(start or {}), **held, "xpfd.m": vdd, "xpfd.mb": 0.0, "xpfd.enr": 0.0, "xpfd.enrb": vdd}
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(clamps.items()) if node not in driven]
+    return "\n".join(lines + transient(name, outputs, tstop, step, uic=start is not None))
 
 
 # ------------------------------------------------------------------------------
@@ -257,35 +264,38 @@ def read_run(path):
 
 def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES):
     """Step errors, corrected duty and remaining phase error of one loop run, over the phase
-    cycles launched by rclk from the third input edge after the corrector's enable."""
+    cycles launched by rclk from the third input edge after the corrector's enable.
+
+    Each cycle starts at phase 5 (tap 1), the first phase that the falling rclk edge after
+    that rise launches, and ends at phase 5 again. It holds every step once, and ends 0.4
+    periods sooner than a cycle from phase 0 would."""
     period, level, time = 1 / fref, vdd / 2, data["time"]
     third = dcc.first_measured_edge(time, data["v(fin)"], data["v(dcc_en)"], level)
     rises = waves.crossings(time, data["v(rclk)"], level, "rise")
     rises = rises[rises >= third]
-    if len(rises) < cycles + 2:
+    if len(rises) < cycles + 1:
         raise waves.WaveformError(f"rclk has {len(rises)} rising edges after the third input edge, "
-                                  f"fewer than {cycles + 2}")
+                                  f"fewer than {cycles + 1}")
 
     # phase cycles launched by rclk from rises[0]
-    start = rises[0] + period / 2
+    start = rises[0] + period / 4
     firsts, steps = phases.phase_steps(time, [data[f"v(phase{k})"] for k in range(8)], level, start,
-                                       start + cycles * period, period)
+                                       start + cycles * period, period, first=FIRST_PHASE)
     if len(firsts) != cycles:
         raise waves.WaveformError(f"{len(firsts)} phase cycles where {cycles} are measured")
 
-    # rclk cycles that launch them
+    # whole rclk cycles that launch them
     starts, duties = waves.high_fractions(time, data["v(rclk)"], level)
-    duties = duties[(starts >= rises[0]) & (starts <= rises[cycles])]
-    if len(duties) != cycles + 1:
-        raise waves.WaveformError(f"{len(duties)} rclk cycles launch the measured phases, not {cycles + 1}")
+    duties = duties[(starts >= rises[0]) & (starts < rises[0] + (cycles - 0.5) * period)]
+    if len(duties) != cycles:
+        raise waves.WaveformError(f"{len(duties)} whole rclk cycles launch the measured phases, not {cycles}")
 
     # reference edges whose tap 8 partners lie in the measured phase cycles
     edges, errors = lockmeasure.phase_errors(time, data["v(ref)"], data["v(fb)"], level)
-    inside = (edges > rises[1] - period / 2) & (edges < rises[cycles + 1] + period / 2)
-    if np.count_nonzero(inside) != cycles + 1:
-        raise waves.WaveformError(f"{np.count_nonzero(inside)} reference edges in the measured cycles, "
-                                  f"not {cycles + 1}")
-    volts = np.interp([rises[0], rises[cycles + 1]], time, data["v(vctrl)"])
+    inside = (edges > rises[1] - period / 2) & (edges < rises[cycles] + period / 2)
+    if np.count_nonzero(inside) != cycles:
+        raise waves.WaveformError(f"{np.count_nonzero(inside)} reference edges in the measured cycles, not {cycles}")
+    volts = np.interp([rises[0], time[-1]], time, data["v(vctrl)"])
     return {
         "errors": phases.step_errors(steps, period),
         "duty_pct": 100 * float(np.mean(duties)),
@@ -360,17 +370,38 @@ class Runs:
             raise waves.WaveformError("the pump deck holds no ibias or reference gate")
         return state
 
-    def loop(self, seed, duty, volts, reference):
+    def timing(self):
         period = 1 / FREF
         enable = dcc.FIRST_EDGE + ENABLE_CYCLES * period
         release = None if self.held else enable + RELEASE_CYCLES * period
         third = dcc.FIRST_EDGE + (np.floor(ENABLE_CYCLES) + 3) * period
         tail = TAIL_CYCLES.get(self.corner, max(TAIL_CYCLES.values())) + TAIL_WIRES * (self.wscale - 1)
-        tstop = third + (MEASURED_CYCLES - 1 + tail) * period
-        state = {**reference, "vctrl": volts}
+        return enable, release, third + (MEASURED_CYCLES - 1 + tail) * period
+
+    def start_state(self, seed, volts, reference):
+        """Node voltages of the loop run's operating point for a seed. The input is low at the
+        start at either duty, so both runs of a seed start from one operating point."""
+        enable, release, _ = self.timing()
+        held = {**reference, "vctrl": volts}
+        place, _ = self.simulate(
+            f"spacing_state_s{seed}",
+            lambda at: loop_deck(FREF, self.band, DUTIES[0], self.vdd, held, at, at, enable, release,
+                                 self.interpolator, name="state"),
+            seed, None)
+        data = waves.read_wrdata(place / "state.dat")
+        state = {name.lower(): float(values[0]) for name, values in data.items() if "#" not in name and name != "time"}
+        for node in ("vctrl", "rclk", "tap8", "xcp.vrep", "ibias"):
+            if node not in state:
+                raise waves.WaveformError(f"the operating point of seed {seed} holds no voltage for {node}")
+        return held, state
+
+    def loop(self, seed, duty, start):
+        held, state = start
+        enable, release, tstop = self.timing()
         place, used = self.simulate(
             f"spacing_s{seed}_d{duty}",
-            lambda at: loop_deck(FREF, self.band, duty, self.vdd, state, tstop, at, enable, release, self.interpolator),
+            lambda at: loop_deck(FREF, self.band, duty, self.vdd, held, tstop, at, enable, release, self.interpolator,
+                                 state),
             seed, tstop)
         return run_figures(read_run(place / "spacing.dat"), self.vdd, FREF), used
 
@@ -390,7 +421,7 @@ def main():
     parser = argparse.ArgumentParser(description="Phase spacing of the closed loop over mismatch.")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="0 for a run without mismatch")
     parser.add_argument("--duties", type=int, nargs="+", default=list(DUTIES))
-    parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
+    parser.add_argument("--step-ps", type=float, help="largest time step (default: the corner's)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
     parser.add_argument("--mismatch", choices=sorted(MISMATCH), default="all",
                         help="blocks whose transistors get the seed's offsets")
@@ -404,26 +435,34 @@ def main():
     vdd = spice.corner_value("vdd", spice.CORNERS.get(corner, spice.CORNERS["tt"])[1])
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spacing" / corner)
     held = options.held_error_ps is not None
-    runs = Runs(corner, vdd, folder, options.step_ps * 1e-12, MISMATCH[options.mismatch],
+    step = options.step_ps * 1e-12 if options.step_ps else STEP.get(corner, min(STEP.values()))
+    runs = Runs(corner, vdd, folder, step, MISMATCH[options.mismatch],
                 options.held_error_ps * 1e-12 if held else 0.0, held, options.interpolator)
 
-    failures, starts, results, steps = [], {}, {}, set()
+    # lock points and the pump reference, then each seed's operating point, then the loop runs
+    failures, locks, starts, results, steps = [], {}, {}, {}, set()
     with ThreadPoolExecutor(options.workers) as pool:
         reference = pool.submit(guarded, runs.reference_state)
         for seed, outcome in zip(options.seeds, pool.map(lambda seed: guarded(runs.lock_point, seed), options.seeds)):
             if isinstance(outcome, Exception):
-                failures.append(f"seed {seed} start: {outcome}")
+                failures.append(f"seed {seed} lock point: {outcome}")
+            else:
+                locks[seed] = outcome
+        reference = reference.result()
+        if isinstance(reference, Exception):
+            failures.append(f"pump reference: {reference}")
+            locks = {}
+        outcomes = pool.map(lambda seed: guarded(runs.start_state, seed, locks[seed][0], reference), list(locks))
+        for seed, outcome in zip(list(locks), outcomes):
+            if isinstance(outcome, Exception):
+                failures.append(f"seed {seed} operating point: {outcome}")
             else:
                 starts[seed] = outcome
-        reference = reference.result()
-    if isinstance(reference, Exception):
-        failures.append(f"pump reference: {reference}")
-        starts = {}
     start_minutes = spice.core_minutes()
 
     jobs = [(seed, duty) for seed in options.seeds for duty in options.duties if seed in starts]
     with ThreadPoolExecutor(options.workers) as pool:
-        outcomes = pool.map(lambda job: guarded(runs.loop, job[0], job[1], starts[job[0]][0], reference), jobs)
+        outcomes = pool.map(lambda job: guarded(runs.loop, job[0], job[1], starts[job[0]]), jobs)
         for job, outcome in zip(jobs, outcomes):
             if isinstance(outcome, Exception):
                 failures.append(f"seed {job[0]}, {job[1]}% input: {outcome}")
@@ -432,7 +471,7 @@ def main():
                 steps.add(used)
 
     describe(runs, options)
-    for seed, (volts, points) in starts.items():
+    for seed, (volts, points) in locks.items():
         print(f"# seed {seed}: line deck " + ", ".join(f"{v:.4f} V {e * 1e12:+.2f} ps" for v, e in points)
               + f", loop run from {volts:.4f} V")
         print(f"start_vctrl_s{seed}_v = {volts:.5f}")

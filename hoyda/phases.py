@@ -11,39 +11,41 @@ from .waves import WaveformError, crossings
 PHASES = 8
 
 
-def cycle_steps(edges, start, stop, period):
-    """The eight steps of each cycle whose phase 0 edge lies in [start, stop): phase 0 to 1,
-    1 to 2, and so on, the eighth from phase 7 to the next phase 0 edge. edges holds the
-    rising crossings of phase 0 to 7. Returns the phase 0 edges and a cycles x 8 array.
+def cycle_steps(edges, start, stop, period, first=0):
+    """The eight steps of each cycle that starts with a rising edge of phase first in
+    [start, stop): phase first to first + 1 and so on round to phase first again. edges holds
+    the rising crossings of phase 0 to 7. Returns the starting edges and a cycles x 8 array in
+    which step k runs from phase k to phase k + 1, the eighth from phase 7 to phase 0.
 
-    Each next edge must follow the one before within half a period, so a missing, doubled or
-    reordered phase fails rather than giving a step near a whole period."""
+    Each next edge must follow the one before within half a period, so a missing or reordered
+    phase fails rather than giving a step near a whole period."""
     if len(edges) != PHASES:
         raise WaveformError(f"{len(edges)} phases given, {PHASES} needed")
     edges = [np.asarray(times, dtype=float) for times in edges]
     for k, times in enumerate(edges):
         if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
             raise WaveformError(f"the edges of phase {k} are not finite times that rise")
-    firsts = edges[0][(edges[0] >= start) & (edges[0] < stop)]
-    if len(firsts) == 0:
-        raise WaveformError("phase 0 has no rising edge in the measured cycles")
+    starts = edges[first][(edges[first] >= start) & (edges[first] < stop)]
+    if len(starts) == 0:
+        raise WaveformError(f"phase {first} has no rising edge in the measured cycles")
     steps = []
-    for first in firsts:
-        times, previous = [first], first
-        for k in list(range(1, PHASES)) + [0]:
+    for edge in starts:
+        times, previous = [edge], edge
+        for j in range(1, PHASES + 1):
+            k = (first + j) % PHASES
             later = edges[k][edges[k] > previous]
             if len(later) == 0 or later[0] - previous >= period / 2:
                 raise WaveformError(f"phase {k} has no rising edge within half a period of "
                                     f"the edge of phase {(k - 1) % PHASES} at {previous:.4e} s")
             previous = later[0]
             times.append(previous)
-        steps.append(np.diff(times))
-    return firsts, np.array(steps)
+        steps.append(np.roll(np.diff(times), first))
+    return starts, np.array(steps)
 
 
-def phase_steps(time, phases, level, start, stop, period):
+def phase_steps(time, phases, level, start, stop, period, first=0):
     """cycle_steps from the waveforms of phase 0 to 7, crossing level upward."""
-    return cycle_steps([crossings(time, volts, level, "rise") for volts in phases], start, stop, period)
+    return cycle_steps([crossings(time, volts, level, "rise") for volts in phases], start, stop, period, first)
 
 
 def step_errors(steps, period):

@@ -60,6 +60,16 @@ def test_a_late_phase_lengthens_the_step_before_it():
     assert errors[2:] == pytest.approx(np.zeros(6), abs=1e-18)
 
 
+def test_a_cycle_from_phase_5_gives_each_step_by_its_phase():
+    edges = [1e-9 + k * EIGHTH + np.arange(3) * PERIOD for k in range(8)]
+    edges[3] = edges[3] + 2e-12
+    _, from_0 = phases.cycle_steps(edges, 0.9e-9, 1.1e-9, PERIOD)
+    starts, from_5 = phases.cycle_steps(edges, 1.1e-9, 1.35e-9, PERIOD, first=5)
+    assert starts == pytest.approx([1e-9 + 5 * EIGHTH])
+    assert from_5[0] == pytest.approx(from_0[0])
+    assert from_5[0][2] == pytest.approx(EIGHTH + 2e-12) and from_5[0][3] == pytest.approx(EIGHTH - 2e-12)
+
+
 def test_eighth_step_runs_to_the_next_phase_0():
     edges = [np.array([1e-9 + k * EIGHTH, 1e-9 + k * EIGHTH + PERIOD]) for k in range(8)]
     edges[0] = np.array([1e-9, 1e-9 + PERIOD + 2e-12])
@@ -216,10 +226,10 @@ def test_bench_figures_of_a_known_run():
 
 
 def test_bench_measures_the_cycle_after_the_third_input_edge_after_enable():
-    # rclk from the third input edge after enable (1.1 ns) rises at 1.27 ns, so its phase 0
-    # edge comes at 1.565 ns; odd phases 10 ps early before then stay out of the figures
+    # rclk from the third input edge after enable (1.1 ns) rises at 1.27 ns, and the measured
+    # cycle runs from its phase 5 edge at 1.471 ns; odd phases 10 ps early before then stay out
     early, late = loop_record(odd_shift=-10e-12), loop_record()
-    before = early["time"] < 1.55e-9
+    before = early["time"] < 1.45e-9
     for k in range(8):
         late[f"v(phase{k})"] = np.where(before, early[f"v(phase{k})"], late[f"v(phase{k})"])
     figures = spacing.run_figures(late, VDD, 1 / PERIOD)
