@@ -17,27 +17,31 @@ def cycle_steps(edges, start, stop, period, first=0):
     the rising crossings of phase 0 to 7. Returns the starting edges and a cycles x 8 array in
     which step k runs from phase k to phase k + 1, the eighth from phase 7 to phase 0.
 
-    Each next edge must follow the one before within half a period, so a missing or reordered
-    phase fails rather than giving a step near a whole period."""
+    Each next phase's edge is the one nearest to an eighth of a period after the edge before,
+    and must lie within a quarter period of that point. A step can then come out negative,
+    where one phase crosses before the phase ahead of it, while a missing edge fails rather
+    than giving a step near a whole period."""
     if len(edges) != PHASES:
         raise WaveformError(f"{len(edges)} phases given, {PHASES} needed")
     edges = [np.asarray(times, dtype=float) for times in edges]
     for k, times in enumerate(edges):
-        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        if times.ndim != 1 or len(times) == 0 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
             raise WaveformError(f"the edges of phase {k} are not finite times that rise")
     starts = edges[first][(edges[first] >= start) & (edges[first] < stop)]
     if len(starts) == 0:
         raise WaveformError(f"phase {first} has no rising edge in the measured cycles")
+    eighth = period / PHASES
     steps = []
     for edge in starts:
         times, previous = [edge], edge
         for j in range(1, PHASES + 1):
             k = (first + j) % PHASES
-            later = edges[k][edges[k] > previous]
-            if len(later) == 0 or later[0] - previous >= period / 2:
-                raise WaveformError(f"phase {k} has no rising edge within half a period of "
-                                    f"the edge of phase {(k - 1) % PHASES} at {previous:.4e} s")
-            previous = later[0]
+            expected = previous + eighth
+            nearest = edges[k][np.argmin(np.abs(edges[k] - expected))]
+            if abs(nearest - expected) >= period / 4:
+                raise WaveformError(f"phase {k} has no rising edge within a quarter period of {expected:.4e} s, "
+                                    f"an eighth of a period after phase {(k - 1) % PHASES}")
+            previous = nearest
             times.append(previous)
         steps.append(np.roll(np.diff(times), first))
     return starts, np.array(steps)

@@ -77,13 +77,26 @@ def test_eighth_step_runs_to_the_next_phase_0():
     assert steps[0][7] == pytest.approx(EIGHTH + 2e-12)
 
 
-@pytest.mark.parametrize("change", ["swap", "missing"])
-def test_reordered_or_missing_phases_fail(change):
+def test_a_phase_crossing_before_the_one_ahead_gives_a_negative_step():
+    edges = [np.array([1e-9 + k * EIGHTH, 1e-9 + k * EIGHTH + PERIOD]) for k in range(8)]
+    edges[1] = edges[1] - 33e-12
+    _, steps = phases.cycle_steps(edges, 0.9e-9, 1.1e-9, PERIOD)
+    errors = phases.step_errors(steps, PERIOD)[0]
+    assert errors[0] == pytest.approx(-33e-12) and errors[1] == pytest.approx(33e-12)
+    assert steps[0][0] == pytest.approx(-1.75e-12)
+
+
+@pytest.mark.parametrize("change", ["swap", "missing", "empty", "far"])
+def test_swapped_missing_or_misplaced_phases_fail(change):
     edges = [np.array([1e-9 + k * EIGHTH, 1e-9 + k * EIGHTH + PERIOD]) for k in range(8)]
     if change == "swap":
         edges[2], edges[3] = edges[3], edges[2]
-    else:
+    elif change == "missing":
         edges[5] = edges[5][1:]
+    elif change == "empty":
+        edges[5] = np.array([])
+    else:
+        edges[5] = edges[5] + 0.3 * PERIOD
     with pytest.raises(waves.WaveformError):
         phases.cycle_steps(edges, 0.9e-9, 1.1e-9, PERIOD)
 
