@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural wire-margins clean
+.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources clean
 
 all: test
 
@@ -134,6 +134,14 @@ wire-margins: venv
 	done
 	$(PYTHON) -m hoyda.margins --config $(CONFIG) record --runs $(WIRES) --benches "$(BENCHES)" \
 	  --corners "$(CORNERS)" --section $(WIRE_SECTION) --out $(WIRE_RECORD)
+
+# sources of the phase spacing error at tt, outside CI: mismatch in the line only, in the
+# phase buffers only, the detector held with tap 8 - tap 0 = T + 4 ps, and no mismatch
+spacing-sources: venv
+	for run in "line --mismatch line" "buffers --mismatch buffers" "held --held-error-ps 4" "nominal --seeds 0"; do \
+	  set -- $$run; name=$$1; shift; \
+	  HOYDA_CORNER=tt SIGNOFF_DIR=build/spacing/sources_$$name $(PYTHON) benches/spacing.py "$$@" | sed "s/^/$$name: /"; \
+	done
 
 clean:
 	rm -rf build
