@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -50,20 +51,20 @@ STEP              = 2e-12
 POWER_GROUPS = ("dcc", "line", "buf", "pump", "div", "pi")
 ALL_GROUPS = POWER_GROUPS + ("aux",)
 
-# The transistor run starts this far slow of the lock point. Before release vctrl rises on
-# C_loop by 1.3 to 2.3 mV, which takes 0.7 to 1.3 ps off the start error at 4.0 GHz and 2.9
-# to 3.7 ps at 2.4 GHz, where the line's gain is higher.
-SPLIT_OFFSET = {2.4: 8e-12, 4.0: 5e-12}
+# The transistor run starts this far slow of the lock point. vctrl on C_loop rises by about
+# 0.5 mV as the other supplies ramp up, which takes about 0.4 ps off the start error at 4.0 GHz
+# and 0.9 ps at 2.4 GHz, so the error at release is near 4 and 5 ps, as from power-up before.
+SPLIT_OFFSET = {2.4: 5.5e-12, 4.0: 4e-12}
 
-# Reference cycles before the transistor run's release, once ibias and the replica have
-# settled. rclk starts 3 to 4 cycles after power-up. The cycle means must then stay within
-# 0.8 mV of their level, and drift by less than 0.4 mV over the last four cycles before
-# release, which they did from 4.5 ns at tt 4.0 GHz, 4.4 ns at tt 2.4 GHz and 5.0 ns at ss
-# 4.0 GHz in the split runs at 2 ps.
+# Reference cycles before the transistor run's release. rclk and the pump group run from the
+# start (warm start below), and the line's error holds from the third reference edge, which
+# leaves four clean cycles for the error at release and for the settle check of ibias and the
+# replica. At tt 4.0 GHz the ibias cycle means drifted by 0.32 mV over the first four cycles,
+# near the 0.4 mV that the check allows, so the release there waits one cycle more.
 SPLIT_START_CYCLES = {
-    ("tt", 2.4): 15, ("tt", 4.0): 19,
-    ("ss", 2.4): 17, ("ss", 4.0): 23,
-    ("ff", 2.4): 15, ("ff", 4.0): 19,
+    ("tt", 2.4): 6, ("tt", 4.0): 7,
+    ("ss", 2.4): 6, ("ss", 4.0): 7,
+    ("ff", 2.4): 6, ("ff", 4.0): 7,
 }
 CHECK_CYCLES      = 10
 CHECK_LEAST       = 1e-12      # a smaller start error shows no sign
@@ -123,12 +124,190 @@ def state_from_log(log):
     return state
 
 
+# ------------------------------------------------------------------------------
+# Warm start
+# ------------------------------------------------------------------------------
+
+WARM_CYCLES       = 7          # corrector run: input cycles from power-up; rclk starts after 3 to 4
+PUMP_WARM_CYCLES  = {2.4: 16, 4.0: 24}   # pump group run: its reference settles in 7 to 13 cycles
+RCLK_LOAD         = 5e-15      # the core's rclk fan-out, which the corrector drives with 5 to 6 ps edges
+BENCH_EDGE        = 6e-12      # pump group's clock, as the corrector's rclk edges, 10 to 90%
+TAIL              = 0.3        # periods kept after the last judged reference edge
+
+
+def read_last_point(path):
+    """Node voltages at the last time point of an ngspice ASCII raw file, by node name; the
+    device-internal nodes (names holding '#') and branch currents are left out."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise waves.WaveformError(f"cannot read raw file {path}: {error.strerror}") from None
+    head, found, values = text.partition("\nValues:\n")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    listed = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+(\S+)\s*$", head.partition("\nVariables:\n")[2])
+    if not found or not count or len(listed) != int(count[1]) or len(listed) < 2:
+        raise waves.WaveformError(f"raw file {path} has no readable variable list")
+    tokens = values.split()
+    width = len(listed) + 1
+    if not tokens or len(tokens) % width:
+        raise waves.WaveformError(f"raw file {path} holds a partial time point")
+    try:
+        last = np.array(tokens[-width + 1:], dtype=float)
+    except ValueError:
+        raise waves.WaveformError(f"raw file {path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(last)):
+        raise waves.WaveformError(f"raw file {path} holds a value that is not finite")
+    state = {}
+    for (name, kind), value in zip(listed, last):
+        match = re.fullmatch(r"v\(([^#()]+)\)", name)
+        if kind == "voltage" and match:
+            state[match[1]] = float(value)
+    return state
+
+
+def corrector_deck(fref, duty, tstop, tstep, window):
+    """The input buffer and corrector of the core from power-up, as the core starts them, with
+    rclk on the corrector's design load. The last window is kept for the state."""
+    period = 1.0 / fref
+    return "\n".join([
+        "vdd_dcc vdd_dcc 0 pwl(0 0 50p {vdd})",
+        f"vfclk fsrc 0 pulse(0 {{vdd}} 0 20p 20p {duty * period - 20e-12:.6e} {period:.6e})",
+        "rfclk fsrc fclk 100",
+        f"vdccen dcc_en_s 0 pwl(0 0 {0.5 * period:.6e} 0 {0.5 * period + 20e-12:.6e} {{vdd}})",
+        "rdccen dcc_en_s dcc_en 1k",
+        "xinbuf fclk bclk bclkb vdd_dcc 0 inbuf",
+        "xdcc bclk bclkb dcc_en rclk vdd_dcc 0 dcc_asmd",
+        "c_bclk bclk 0 {0.15f*wscale}",
+        "c_bclkb bclkb 0 {0.15f*wscale}",
+        "c_rclk rclk 0 {0.15f*wscale}",
+        f"cload rclk 0 {RCLK_LOAD:.6g}",
+        ".options method=trap klu rshunt=1e10",
+        f".tran {tstep:.3e} {tstop:.6e} {tstop - window:.6e} {tstep:.3e} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "set filetype=ascii",
+        "write corrector.raw",
+        "let tend = time[length(time)-1]",
+        'echo "tend = $&tend"',
+        "wrdata rclk.dat v(rclk)",
+        "echo run_complete",
+        ".endc",
+    ])
+
+
+def corrector_state(fref, duty, vdd, folder, cycles, step):
+    """Node voltages of the input buffer and corrector after cycles input periods from
+    power-up, named as in the core, and the time from the last rclk rising edge to the end."""
+    period = 1.0 / fref
+    tstop = cycles * period
+    spice.run_stepped("loop_corrector", lambda at: corrector_deck(fref, duty, tstop, at, 2.2 * period),
+                      (step, step / 2), folder=folder, minutes=20, tstop=tstop)
+    place = spice.run_folder(folder, "loop_corrector")
+    data = waves.read_wrdata(place / "rclk.dat")
+    rises = waves.crossings(data["time"], data["v(rclk)"], vdd / 2, "rise")
+    if len(rises) < 2 or abs(rises[-1] - rises[-2] - period) > 0.05 * period:
+        raise waves.WaveformError(f"rclk does not run at the input rate {cycles} cycles after power-up")
+    return corrector_nodes(read_last_point(place / "corrector.raw")), float(tstop - rises[-1])
+
+
+def corrector_nodes(last):
+    """The corrector run's node voltages named as in the core deck."""
+    state = {}
+    for name, volts in last.items():
+        if name in ("fclk", "dcc_en"):
+            state[name] = volts
+        elif name in ("bclk", "bclkb", "rclk") or name.startswith(("xinbuf.", "xdcc.")):
+            state[f"xcore.{name}"] = volts
+    if not any(name.startswith("xcore.xdcc.") for name in state) or "xcore.rclk" not in state:
+        raise waves.WaveformError("the corrector run holds no corrector nodes")
+    return state
+
+
+def pump_deck(fref, start_volts, phase, cycles, tstep):
+    """Pump reference and pump clocked by a bench clock at fref with real edges through 100 ohm,
+    from the operating point with the clock stopped, ending phase after a rising edge; the
+    detector held in reset and vctrl held at start_volts."""
+    period = 1.0 / fref
+    delay = 0.1 * period
+    tstop = delay + 0.5 * BENCH_EDGE + cycles * period + phase
+    high = 0.5 * period - BENCH_EDGE
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"vclock csrc 0 pulse(0 {{vdd}} {delay:.6e} {BENCH_EDGE:.3e} {BENCH_EDGE:.3e} {high:.6e} {period:.6e})",
+        "rclock csrc rclk 100",
+        "crclk rclk 0 {0.15f*wscale}",
+        "vup up 0 0",
+        "vupb upb 0 {vdd}",
+        "vdn dn 0 0",
+        "vdnb dnb 0 {vdd}",
+        "vpreset preset 0 0",
+        f"vhold vctrl 0 {start_volts:.5f}",
+        "xiref rclk ibias vdd 0 pump_reference",
+        "xcp up upb dn dnb ibias preset vctrl vdd 0 charge_pump",
+        "cibias ibias 0 {0.15f*wscale}",
+        "cvctrl vctrl 0 {0.15f*wscale}",
+        ".options method=trap klu rshunt=1e10",
+        f".tran {tstep:.3e} {tstop:.6e} {tstop - 0.2 * period:.6e} {tstep:.3e}",
+        ".control",
+        "run",
+        "set filetype=ascii",
+        "write pump.raw",
+        "let tend = time[length(time)-1]",
+        'echo "tend = $&tend"',
+        "echo run_complete",
+        ".endc",
+    ]), tstop
+
+
+def pump_periodic_state(vdd, fref, start_volts, phase, folder=None, cycles=24, step=STEP):
+    """Node voltages of the pump reference and pump in the core in their periodic state, phase
+    after a rising edge of their clock (pump_deck), with vctrl at start_volts."""
+    _, tstop = pump_deck(fref, start_volts, phase, cycles, step)
+    spice.run_stepped("loop_pump", lambda at: pump_deck(fref, start_volts, phase, cycles, at)[0], (step, step / 2),
+                      folder=folder, minutes=10, tstop=tstop)
+    last = read_last_point(spice.run_folder(folder, "loop_pump") / "pump.raw")
+    state = {f"xcore.{name}": volts for name, volts in last.items()
+             if name.startswith(("xiref.", "xcp.")) or name == "ibias"}
+    if "xcore.ibias" not in state or not any(name.startswith("xcore.xiref.") for name in state):
+        raise spice.SimulationError("the pump group's raw file holds no reference nodes")
+    state["xcore.vctrl"] = start_volts
+    return state
+
+
+def split_stop(fref, start, release_phase, first_rise):
+    """End of the transistor run, TAIL periods after the last judged reference edge, with the
+    rclk edges every period from first_rise. The buffered reference edges come a few ps
+    later, so the count of edges after release never falls short."""
+    period = 1.0 / fref
+    release = (start + release_phase) * period
+    first = first_rise + math.ceil((release - first_rise) / period) * period
+    return first + (CHECK_CYCLES + JUDGED_CYCLES - 1 + TAIL) * period
+
+
+COLD_NOTE = (
+    "* The run starts from power-up, with vctrl at its preset level, because the flops",
+    "* have no reliable operating point at ss and ff. The pump group starts from its own",
+    "* operating point with the clock stopped.",
+)
+WARM_NOTE = (
+    "* The corrector and the pump group start running, from the node voltages of their own",
+    "* runs, and every other group from zero supply. The operating point holds each given",
+    "* node, so the device-internal nodes, which take no .ic, start consistent; with uic they",
+    "* would start at 0 V and upset rclk and ibias for two cycles.",
+)
+
+
 def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap", fclk_source=None,
-              start_volts=None, pump=None, start=None):
-    """The whole core from power-up. With start_volts the preset stays low and vctrl starts at
-    that level on C_loop; otherwise the preset holds vctrl at mid-window until release. pump
-    holds node voltages (pump_state) that the pump group starts from, at full supply. start is
-    the number of reference cycles before release (default: start_cycles)."""
+              start_volts=None, pump=None, start=None, corrector=None):
+    """The whole core with its supplies ramped up from zero. With start_volts the preset stays
+    low and vctrl starts at that level on C_loop; otherwise the preset holds vctrl at
+    mid-window until release. pump holds node voltages (pump_state or pump_periodic_state)
+    that the pump group starts from, at full supply. start is the number of reference cycles
+    before release (default: start_cycles). corrector holds node voltages (corrector_state)
+    that the input buffer and corrector start from, at full supply with the corrector
+    enabled, so rclk runs from the start."""
     period = 1.0 / fref
     release = release_time(fref, release_phase, start)
     if start_volts is None:
@@ -140,8 +319,11 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
     pump["xcore.vctrl"] = start_volts
     bits = " ".join(f"bt{k}" for k in range(1, 8))
     lines = ["* supplies, one for each group of blocks, ramped up from zero"]
-    lines += [f"vdd_{group} vdd_{group} 0 {{vdd}}" if group == "pump" and len(pump) > 1 else
+    warm = {"pump"} if len(pump) > 1 else set()
+    warm |= {"dcc"} if corrector else set()
+    lines += [f"vdd_{group} vdd_{group} 0 {{vdd}}" if group in warm else
               f"vdd_{group} vdd_{group} 0 pwl(0 0 50p {{vdd}})" for group in ALL_GROUPS]
+    enable = "{vdd}" if corrector else f"pwl(0 0 {0.5 * period:.6e} 0 {0.5 * period + 20e-12:.6e} {{vdd}})"
     lines += [
         "",
         "* forwarded clock through a real source impedance",
@@ -149,7 +331,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         "rfclk fsrc fclk 100",
         "",
         "* control levels that the logic holds during the run",
-        f"vdccen dcc_en_s 0 pwl(0 0 {0.5 * period:.6e} 0 {0.5 * period + 20e-12:.6e} {{vdd}})",
+        f"vdccen dcc_en_s 0 {enable}",
         f"vloopen loop_en_s 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})",
         preset,
         "rdccen dcc_en_s dcc_en 1k",
@@ -173,11 +355,10 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         "* the off band units leave device nodes with no DC path when cold",
         f".options method={method} klu rshunt=1e10",
         "",
-        "* The run starts from power-up, with vctrl at its preset level, because the flops",
-        "* have no reliable operating point at ss and ff. The pump group starts from its own",
-        "* operating point with the clock stopped.",
+        *(WARM_NOTE if corrector else COLD_NOTE),
         *(f".ic v({node})={volts:.6g}" for node, volts in pump.items()),
-        f".tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e} uic",
+        *(f".ic v({node})={volts:.6g}" for node, volts in (corrector or {}).items()),
+        f".tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e}" + ("" if corrector else " uic"),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -273,7 +454,8 @@ def plot(path, edges, errors, data, fref, release):
 LOCK_CYCLES       = 5          # line deck: cycles run
 LOCK_SINCE        = 2.5        # line deck: cycles before the averaged edges; the error holds from the third edge
 LOCK_NEAR         = 3e-12      # line deck: a point this near lock is moved by the fitted gain alone
-LOCK_STEP         = 2e-12
+LOCK_STEP         = 2e-12      # line deck, as the agreement bench runs it
+SPLIT_LOCK_STEP   = 3e-12      # line deck of the split runs; its lock point moved 0.06 ps at 1.5 ps
 LOCK_EDGE         = 6e-12      # rclk edges of the corrector, 10 to 90%, into the core
 
 
@@ -470,18 +652,20 @@ def run_split(arguments, corner, vdd, fref, band, folder, step):
     model_result, _ = settling_run(params, fref, band, start_volts, arguments.release, settle)
     model_volts, model_gain = fitted_lock_point(params, fref, band)
     lock_volts, gain, line_points = transistor_lock_point(folder, fref, band, vdd, model_volts, model_gain,
-                                                          LOCK_STEP * arguments.step_scale)
+                                                          SPLIT_LOCK_STEP * arguments.step_scale)
     offset = SPLIT_OFFSET[rate]
     check_volts = lock_volts + offset / gain
     spent.append(spice.core_minutes())
 
     start = split_start_cycles(corner, fref)
     release = release_time(fref, arguments.release, start)
-    tstop = (start + 1 + CHECK_CYCLES + JUDGED_CYCLES) / fref
-    pump = pump_state(vdd, check_volts, folder)
+    corrector, elapsed = corrector_state(fref, arguments.duty, vdd, folder, WARM_CYCLES, step)
+    pump = pump_periodic_state(vdd, fref, check_volts, elapsed, folder, PUMP_WARM_CYCLES[rate], step)
+    spent.append(spice.core_minutes())
+    tstop = split_stop(fref, start, arguments.release, 1.0 / fref - elapsed)
     _, step = spice.run_stepped(
         "loop", lambda at: deck_body(fref, band, arguments.release, arguments.duty, tstop, at, vdd, arguments.method,
-                                     start_volts=check_volts, pump=pump, start=start),
+                                     start_volts=check_volts, pump=pump, start=start, corrector=corrector),
         (step, step / 2), folder=folder, minutes=60, tstop=tstop)
     spent.append(spice.core_minutes())
     run = spice.run_folder(folder, "loop")
@@ -503,13 +687,15 @@ def run_split(arguments, corner, vdd, fref, band, folder, step):
               f"{volts:.4f} V: {error * 1e12:+.2f} ps" for volts, error in line_points) +
           f") at {lock_volts:.4f} V ({gain * 1e9:.3f} ps/mV); the transistor run starts "
           f"{offset * 1e12:g} ps slow of it")
-    print(f"# transistor run: whole core (schematic) from power-up, pump group from its operating point, vctrl "
-          f"{check_volts:.4f} V on C_loop, released after {start} cycles, {CHECK_CYCLES} checked and "
-          f"{JUDGED_CYCLES} judged cycles")
+    print(f"# transistor run: whole core (schematic) with the input buffer and corrector {WARM_CYCLES} input "
+          f"cycles after power-up (corrector run, rclk on {RCLK_LOAD * 1e15:g} fF) and the pump group in its "
+          f"periodic state after {PUMP_WARM_CYCLES[rate]} cycles of a bench clock (pump run), every other block "
+          f"from power-up; vctrl {check_volts:.4f} V on C_loop, released after {start} cycles, {CHECK_CYCLES} "
+          f"checked and {JUDGED_CYCLES} judged cycles")
     print("# model_* figures come from the settling run; every other figure from the transistor run, and locked "
           "from both (it also needs ibias and the replica settled before release, -1 when not)")
     print(f"# ngspice core-minutes: ring fit {spent[1] - spent[0]:.2f}, line deck {spent[2] - spent[1]:.2f}, "
-          f"pump operating point and whole core {spent[3] - spent[2]:.2f}")
+          f"corrector and pump runs {spent[3] - spent[2]:.2f}, whole core {spent[4] - spent[3]:.2f}")
     print(f"preset_band = {band}")
     print(f"time_step_ps = {step * 1e12:g}")
     print(f"locked = {int(bool(locked))}")

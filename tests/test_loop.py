@@ -73,14 +73,111 @@ def test_voltage_start_with_pump_state_keeps_the_preset_off():
 # Split runs
 # ------------------------------------------------------------------------------
 
-def test_split_release_follows_the_pump_settling_at_both_rates():
-        # ibias settled by 4.5 ns at ss 4.0 GHz and the replica by 4.4 ns at tt 2.4 GHz, and four
-    # cycles of means after that
-    assert loop.release_time(4.0e9, 0.25, loop.split_start_cycles("ss", 4.0e9)) > 4.5e-9 + 4 / 4.0e9
+def test_split_release_leaves_four_settled_cycles_after_the_line_fills():
+    # rclk runs from the start, the line's error holds from the third reference edge, and the
+    # settle check needs four cycle means before release
     for corner in ("tt", "ss", "ff"):
-        assert loop.release_time(2.4e9, 0.25, loop.split_start_cycles(corner, 2.4e9)) > 4.4e-9 + 4 / 2.4e9
+        for fref in (2.4e9, 4.0e9):
+            assert loop.release_time(fref, 0.25, loop.split_start_cycles(corner, fref)) * fref >= 6
     body = loop.deck_body(4e9, 3, 0.25, 0.5, 12e-9, 2e-12, 0.7, start_volts=0.4, start=23)
     assert f"vloopen loop_en_s 0 pwl(0 0 {23.25 / 4e9:.6e} 0" in body
+
+
+# ------------------------------------------------------------------------------
+# Warm start
+# ------------------------------------------------------------------------------
+
+RAW = """Title: loop_corrector
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(rclk)\tvoltage
+\t2\tv(n.xdcc.xclock.n1#di)\tvoltage
+\t3\tv(xdcc.xrise_odd.ramp)\tvoltage
+\t4\tv(fclk)\tvoltage
+\t5\ti(vdd_dcc)\tcurrent
+Values:
+ 0\t1.0e-09
+\t0.0
+\t0.1
+\t0.2
+\t0.3
+\t-1.0e-06
+ 1\t1.002e-09
+\t0.7
+\t0.6
+\t0.45
+\t0.01
+\t-2.0e-06
+"""
+
+
+def test_last_point_of_a_raw_file_keeps_the_node_voltages(tmp_path):
+    path = tmp_path / "corrector.raw"
+    path.write_text(RAW)
+    assert loop.read_last_point(path) == {"rclk": pytest.approx(0.7), "xdcc.xrise_odd.ramp": pytest.approx(0.45),
+                                          "fclk": pytest.approx(0.01)}
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("\t-2.0e-06\n", ""),
+    RAW.replace("\t0.45\n", "\tnan\n"),
+    RAW.replace("\t0.45\n", "\t0.4.5\n"),
+    RAW.replace("No. Variables: 6", "No. Variables: 7"),
+    RAW.replace("Values:", "Binary:"),
+    "",
+])
+def test_raw_file_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "corrector.raw"
+    path.write_text(text)
+    with pytest.raises(loop.waves.WaveformError):
+        loop.read_last_point(path)
+    with pytest.raises(loop.waves.WaveformError):
+        loop.read_last_point(tmp_path / "absent.raw")
+
+
+def test_corrector_nodes_take_the_core_names():
+    last = {"fclk": 0.01, "dcc_en": 0.7, "fsrc": 0.0, "vdd_dcc": 0.7, "dcc_en_s": 0.7, "rclk": 0.69,
+            "bclk": 0.02, "xdcc.xrise_odd.ramp": 0.45, "xinbuf.inb": 0.68}
+    assert loop.corrector_nodes(last) == {"fclk": 0.01, "dcc_en": 0.7, "xcore.rclk": 0.69, "xcore.bclk": 0.02,
+                                          "xcore.xdcc.xrise_odd.ramp": 0.45, "xcore.xinbuf.inb": 0.68}
+    with pytest.raises(loop.waves.WaveformError):
+        loop.corrector_nodes({"fclk": 0.01, "rclk": 0.69, "xinbuf.inb": 0.68})
+
+
+def test_split_stop_keeps_every_judged_edge_and_the_tail():
+    period = 250e-12
+    # rclk rises 200 ps into each input period: the first edge after a release at 7.25 periods
+    # is at 7.8 periods, the 42nd at 48.8
+    assert loop.split_stop(4e9, 7, 0.25, 200e-12) == pytest.approx((48.8 + loop.TAIL) * period)
+    # rclk rises 30 ps in, ahead of the release phase, so the first edge after it is a period on
+    assert loop.split_stop(4e9, 7, 0.25, 30e-12) == pytest.approx((49.12 + loop.TAIL) * period)
+
+
+def test_warm_deck_starts_the_corrector_running_from_its_state():
+    corrector = {"xcore.rclk": 0.69, "xcore.xdcc.xrise_odd.ramp": 0.45, "dcc_en": 0.7, "fclk": 0.01}
+    pump = {"xcore.ibias": 0.25, "xcore.xiref.gate": 0.53, "xcore.vctrl": 0.35}
+    body = loop.deck_body(4e9, 3, 0.25, 0.5, 12e-9, 3e-12, 0.7, start_volts=0.388, pump=pump, start=7,
+                          corrector=corrector)
+    assert "vdd_dcc vdd_dcc 0 {vdd}" in body and "vdd_pump vdd_pump 0 {vdd}" in body
+    assert "vdd_line vdd_line 0 pwl(0 0 50p {vdd})" in body
+    assert "vdccen dcc_en_s 0 {vdd}" in body
+    assert ".ic v(xcore.xdcc.xrise_odd.ramp)=0.45" in body and ".ic v(xcore.vctrl)=0.388" in body
+    # the operating point holds every given node, so the device-internal nodes start consistent
+    assert ".tran 3.000e-12 1.200000e-08 0 3.000e-12\n" in body
+    cold = loop.deck_body(4e9, 3, 0.25, 0.5, 12e-9, 3e-12, 0.7, start_volts=0.388, pump=pump, start=7)
+    assert "3.000e-12 uic" in cold and "vdd_dcc vdd_dcc 0 pwl(0 0 50p {vdd})" in cold
+
+
+def test_pump_deck_ends_at_the_corrector_phase():
+    body, tstop = loop.pump_deck(4e9, 0.388, 50e-12, 24, 3e-12)
+    delay = 25e-12
+    assert tstop == pytest.approx(delay + 0.5 * loop.BENCH_EDGE + 24 * 250e-12 + 50e-12)
+    assert "vhold vctrl 0 0.38800" in body and "rclock csrc rclk 100" in body
+    assert f"pulse(0 {{vdd}} {delay:.6e} 6.000e-12 6.000e-12" in body
 
 
 def test_fitted_lock_point_spans_one_period():
