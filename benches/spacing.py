@@ -33,9 +33,14 @@ loop = bench("loop")
 FREF = 4.0e9
 SEEDS = tuple(range(1, 9))
 DUTIES = (40, 60)
-# Largest time step. At ff a 3 ps step stopped on 'Timestep too small' in every loop run
-# (at fclk, dcc_en, loop_en or a band bit, each driven through a resistor) and 2.5 ps ran.
+# Largest time step of the loop runs, and the steps tried after a stall. ASAP7's gate
+# current stops Newton now and then (trouble reported at fclk, dcc_en, loop_en or a band bit,
+# each driven through a resistor), more often at ff: 3 ps stalled in every ff loop run, 2.5 ps
+# in 4 of 16, and a slightly finer step usually passes the same point. The line and pump
+# decks hold no corrector and run at 3 ps at every corner.
 STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
+RETRY_STEPS = (0.88, 0.5)
+DECK_STEP = 3e-12
 WORKERS = 2
 
 # phase k is tap 5k mod 8, with tap 8 for phase 0
@@ -314,13 +319,16 @@ class Runs:
     def __init__(self, corner, vdd, folder, step, cells, target, held, interpolator):
         self.corner, self.vdd, self.folder, self.step = corner, vdd, folder, step
         self.cells, self.target, self.held, self.interpolator = cells, target, held, interpolator
+        self.deck_step = DECK_STEP * step / STEP.get(corner, min(STEP.values()))
         self.band = loop.PRESET_BAND[(corner, round(FREF / 1e9, 1))]
         self.wscale = spice.corner_value("wscale", 1.0)
         self.guess, self.gain = LOCK_GUESS[corner]
 
-    def simulate(self, name, deck_at, seed, tstop):
-        _, used = spice.run_stepped(name, deck_at, (self.step, self.step / 2), folder=self.folder, seed=seed or None,
-                                    minutes=30, tstop=tstop, mismatch_cells=self.cells)
+    def simulate(self, name, deck_at, seed, tstop, step=None):
+        step = step or self.step
+        steps = (step,) + tuple(step * factor for factor in RETRY_STEPS)
+        _, used = spice.run_stepped(name, deck_at, steps, folder=self.folder, seed=seed or None, minutes=30,
+                                    tstop=tstop, mismatch_cells=self.cells)
         return spice.run_folder(self.folder, name), used
 
     def line_error(self, seed, volts, tag):
@@ -328,7 +336,7 @@ class Runs:
         reference edge on."""
         tstop = LINE_CYCLES / FREF
         place, _ = self.simulate(f"spacing_line{tag}_s{seed}",
-                                 lambda at: line_deck(FREF, self.band, volts, tstop, at), seed, tstop)
+                                 lambda at: line_deck(FREF, self.band, volts, tstop, at), seed, tstop, self.deck_step)
         data = waves.read_wrdata(place / "line.dat")
         edges, errors = lockmeasure.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], self.vdd / 2)
         errors = errors[edges > LINE_SINCE / FREF]
@@ -362,7 +370,8 @@ class Runs:
         A switched-capacitor reference has no operating point to start from, and from a
         stopped clock it needs about 2 ns to settle."""
         tstop = (PUMP_CYCLES + 0.75) / FREF
-        place, _ = self.simulate("spacing_pump", lambda at: pump_deck(FREF, self.guess, tstop, at), 0, tstop)
+        place, _ = self.simulate("spacing_pump", lambda at: pump_deck(FREF, self.guess, tstop, at), 0, tstop,
+                                 self.deck_step)
         data = waves.read_wrdata(place / "pump.dat")
         state = {name: float(values[-1]) for name, values in data.items()
                  if name == "ibias" or name.startswith("xiref.")}
@@ -487,6 +496,7 @@ def main():
         print(f"vctrl_move_{label}_mv = {result['vctrl_move_mv']:+.3f}")
     if steps:
         print(f"time_step_ps = {max(steps) * 1e12:g}")
+        print(f"finest_step_ps = {min(steps) * 1e12:g}")
     print(f"start_core_minutes = {start_minutes:.2f}")
     print(f"core_minutes = {spice.core_minutes():.2f}")
     for failure in failures:
