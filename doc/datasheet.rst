@@ -630,6 +630,10 @@ the model. The runs are the following, all on this machine.
    * - L
      - ``.venv/bin/python benches/logic.py`` on this tree, 2026-12-20 (RTL against the model
        fitted at tt by the run itself).
+   * - V
+     - ``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` with the warm start of
+       section 7.3, at tt, ss and ff, 2026-12-21 (schematic, the detector before its resize),
+       and the same on the cold start at tt for comparison.
    * - W
      - ``HOYDA_CORNER=C HOYDA_WSCALE=S .venv/bin/python benches/loop.py --fref-ghz F`` in split
        mode on the resized detector, 2026-12-21: ss with wscale 2 at 2.4 and 4.0 GHz, tt at
@@ -2149,6 +2153,406 @@ shortest, and the vctrl drift against feedback delay keeps its slope through zer
 detector has no dead zone. The model's reset widths now follow the pump bench (15.9, 20.6 and
 12.7 ps).
 
+5.11 Phase spacing
+------------------
+
+The spacing row holds every step between adjacent phases within ±7 ps of 31.25 ps at 4.0 GHz,
+with 40% and 60% input, seeds 1 to 8 and no trim, at tt, ss and ff. The stretch row
+spacing_wires holds the same figure with wire loads doubled. Both read ``step_error_ps`` from
+``benches/spacing.py``, the largest size of a step error over the eight steps of all 16 runs.
+The row is not met at any corner, and the causes are in the line (failures list, 10).
+
+5.11.1 Runs
+...........
+
+The figures of this section come from the following runs, all on this machine on 2026-12-21,
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it is
+   * - N
+     - ``signoff sim signoff/hoyda.toml spacing --corner tt -j 1`` at commit 25bb151: the
+       spacing row at tt and the spacing_wires point at tt with wscale 2. That commit's step
+       pairing stopped on 7 of the 16 wscale 2 runs (failures list, 10.7), so the wscale 2
+       figure is the final pairing of commit 516d4b3 applied to the waveforms that run N
+       wrote.
+   * - O
+     - ``HOYDA_CORNER=ss SIGNOFF_DIR=build/sp_ss2 .venv/bin/python benches/spacing.py`` at
+       commit 25bb151, and the same at ff (``build/sp_ff3``) at commit 3c74727.
+   * - Q
+     - ``make spacing-sources`` at commit 3c74727 (tt): mismatch in the line only, in the
+       phase buffers only, the detector held with tap 8 - tap 0 = T + 4 ps, and no mismatch.
+       Two hand runs add mismatch in ``line_bias`` only and in ``delay_stage`` only, seeds 4
+       and 6 at 60% input, made with a version of the bench that has these two choices and is
+       not in this tree.
+   * - R
+     - The time-step study (``--step-ps 1.5`` at tt), the load check (``--seeds 0
+       --interpolator`` at tt) and a 3 ns probe of the seed 0 loop run at tt with every tap
+       saved, at commit 3c74727.
+
+5.11.2 Bench
+............
+
+Each invocation takes the corner, supply, temperature and wire scale from the deck header, and
+makes all its runs in its own folder. For each seed it runs the following, all with the seed's
+offsets (10 mV sigma of delvtrand on every transistor).
+
+1. Two line decks find the seed's own lock point. Each holds the line, the detector's two
+   phase buffers, the detector, the eight phase buffers and wires, the nine tap samplers and
+   the two window delays, with vctrl held and rclk driven through 100 Ω with 6 ps edges for
+   2.45 periods. The first runs at the corner's lock point from the loop bench (0.3945 V at
+   tt, 0.4093 V at ss, 0.4155 V at ff), and the second where a pure offset of vctrl would put
+   the seed's lock. The lock point is read between the two by a straight line in 1/D, since
+   the starved current, and so 1/D, follows vctrl. The loop run lists the same blocks first,
+   and ngspice draws the offsets instance by instance, so the line decks carry the same
+   offsets as the loop runs.
+2. One operating point of the loop run, with rclk low, the detector's start gate in reset
+   and vctrl and the pump reference held, starts both loop runs of the seed. The pump
+   reference comes from one clocked pump deck of the invocation (ten cycles, no offsets),
+   because a switched-capacitor reference has no operating point to start from and needs
+   about 2 ns to settle from a stopped clock.
+3. Two loop runs, at 40% and 60% input, close the loop. fclk comes from a source through
+   200 Ω with 20 ps edges, and the corrector powers up from zero and is enabled 1.25 periods
+   after the first input edge, as in the dcc bench. The detector is released 3.35 periods
+   after the enable. The measured cycle holds the eight steps launched by rclk from the third
+   input edge after enable, from phase 5 (tap 1, launched by the falling edge) round to phase
+   5, which holds every step once and ends 0.4 periods sooner than a cycle from phase 0.
+
+A loop run holds inbuf and dcc_asmd, the line, the detector's buffers, the PFD, the pump
+reference and charge pump with C_loop, eight phase buffers with dist_wire and four lane inputs
+on every phase, the tap samplers, the window delays, and the clock-loss detector and first
+divider stage on rclk. It leaves out the vctrl monitor (four comparator gates on vctrl beside
+the 150 fF loop capacitor, clocked by clk_div), the second and third divider stages (they load
+div2, not rclk) and the window samplers (behind the window delays' output buffers, two gates
+from ref and fb). The lane interpolator is a fourth pi_load copy on each phase. With the
+interpolator itself in its place no step moved by more than 0.01 ps (run R, tt, no mismatch).
+
+The seed offsets move the lock point far. At tt the line decks put it between 0.3053 and
+0.4481 V, and tap 8 - tap 0 at the corner's lock point ran from -54.99 to +44.31 ps. With a
+loop factor near 0.12 a cycle a run from the corner's lock point would need about 30 cycles
+to settle, so each run starts at its seed's own lock point and the loop acts on the last two
+detector events of the run. The bench prints the remaining phase error, the mean of tap 8 - tap
+0 - T at the detector's buffers over the measured cycle, so that a reader sees how far each
+run still is from its own lock.
+
+The bench prints the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - step_error_ps
+     - largest size of a step error over every step of every run (the row figure)
+   * - step_error_sS_dD_ps
+     - the run's worst step error, with its sign (a ``#`` line above it gives all eight)
+   * - duty_sS_dD_pct
+     - corrected duty of the rclk cycle that launches the measured phases
+   * - phase_error_sS_dD_ps
+     - remaining phase error, tap 8 - tap 0 - T at the detector's buffers
+   * - vctrl_move_sS_dD_mv
+     - move of vctrl from the first measured rclk rise to the end of the run
+   * - start_vctrl_sS_v
+     - the seed's lock point from the line decks, where the loop runs start
+   * - time_step_ps, finest_step_ps
+     - the largest time step of the loop runs and the finest that any run needed
+   * - start_core_minutes, core_minutes
+     - CPU time of the line, pump and operating-point runs, and of the whole invocation
+
+A failed simulation, a missing column or edge, or a measured cycle that does not close makes
+the bench exit with 1 and print no row figure.
+
+5.11.3 Figures
+..............
+
+The table gives the row figure and its spread at each corner. No corner meets the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - tt, wscale 2
+   * - step_error_ps
+     - at most 7
+     - 21.282
+     - 34.645
+     - 25.014
+     - 45.39
+   * - Worst run
+     -
+     - seed 8, 60%, phase 3 to 4
+     - seed 6, 40%, phase 0 to 1
+     - seed 8, 60%, phase 3 to 4
+     - seed 6, 40%, phase 0 to 1
+   * - Worst step of each run (ps)
+     -
+     - 6.30 to 21.28
+     - 11.35 to 34.65
+     - 3.80 to 25.01
+     - 11.4 to 45.4
+   * - Remaining phase error (ps)
+     -
+     - -2.03 to +1.25
+     - -2.75 to +0.73
+     - -1.11 to +1.52
+     - -3.36 to +2.51
+   * - Corrected duty (%)
+     -
+     - 49.538 to 50.563
+     - 49.219 to 50.636
+     - 49.401 to 50.823
+     - 49.53 to 50.84
+   * - Lock points (V)
+     -
+     - 0.3053 to 0.4481
+     - 0.3269 to 0.4582
+     - 0.3105 to 0.4814
+     - 0.3150 to 0.4619
+   * - Time step, largest / finest (ps)
+     -
+     - 3 / 3
+     - 3 / 3
+     - 2.5 / 1.25
+     - 3 / 3
+   * - Core-minutes
+     -
+     - 11.05
+     - 12.90
+     - 19.50
+     - 12.05
+   * - Run
+     -
+     - N
+     - O
+     - O
+     - N
+
+Without mismatch the worst step is 7.43 ps at 40% and 9.51 ps at 60% input at tt (run Q), and
+12.68 and 14.91 ps at ff (``HOYDA_CORNER=ff .venv/bin/python benches/spacing.py --seeds 0`` with
+the code of commit 25bb151). The tt runs of run N follow. Each
+row gives the eight step errors, phase 0 to 1 first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed, input
+     - Step errors (ps)
+     - Duty (%)
+     - Remaining phase error (ps)
+   * - 1, 40%
+     - -7.95 +13.62 -10.08 +12.71 -13.61 +12.33 -12.20 +4.87
+     - 50.235
+     - +0.095
+   * - 1, 60%
+     - -10.93 +16.20 -13.04 +15.67 -15.93 +14.55 -14.82 +7.57
+     - 49.619
+     - +0.547
+   * - 2, 40%
+     - +8.62 -4.27 +6.12 -6.16 +3.57 -2.42 +2.21 -6.87
+     - 50.211
+     - -1.416
+   * - 2, 60%
+     - +6.30 -2.18 +3.94 -3.80 +1.91 -0.45 +0.10 -4.70
+     - 49.690
+     - -0.980
+   * - 3, 40%
+     - +13.09 -4.54 +4.80 -11.73 +0.77 -0.40 +2.48 -5.04
+     - 50.528
+     - -0.697
+   * - 3, 60%
+     - +8.44 -1.23 +1.37 -7.94 -2.04 +3.69 -1.71 -0.69
+     - 49.538
+     - +0.588
+   * - 4, 40%
+     - +15.04 -7.95 +13.64 -15.17 -0.51 +0.56 +4.49 -8.63
+     - 50.246
+     - -2.034
+   * - 4, 60%
+     - +13.64 -7.30 +12.95 -14.42 -0.97 +1.71 +3.26 -7.32
+     - 50.112
+     - -1.353
+   * - 5, 40%
+     - -9.83 +14.80 -18.90 +19.25 -7.51 +10.11 -12.97 +5.92
+     - 50.563
+     - +0.258
+   * - 5, 60%
+     - -12.22 +16.16 -20.77 +21.11 -8.40 +11.89 -15.06 +8.00
+     - 50.228
+     - +1.250
+   * - 6, 40%
+     - +19.75 -13.93 +16.90 -14.50 -2.79 +10.37 -0.84 -14.82
+     - 50.359
+     - -1.013
+   * - 6, 60%
+     - +16.27 -12.39 +15.30 -12.69 -4.31 +13.05 -3.67 -11.69
+     - 49.940
+     - +0.635
+   * - 7, 40%
+     - -7.50 +9.42 -16.12 +17.24 -7.20 +2.99 -10.45 +11.44
+     - 50.214
+     - +0.166
+   * - 7, 60%
+     - -8.81 +9.84 -16.70 +17.83 -7.80 +3.92 -11.61 +12.59
+     - 49.999
+     - +0.948
+   * - 8, 40%
+     - -13.84 +17.04 -15.39 +19.48 -12.51 +11.97 -14.83 +8.59
+     - 50.430
+     - -1.458
+   * - 8, 60%
+     - -15.68 +18.56 -17.17 +21.28 -13.83 +13.35 -16.44 +10.19
+     - 50.175
+     - -1.050
+
+5.11.4 Sources of the error
+...........................
+
+Run Q splits the tt error against the budget of section 6 of the architecture. A source's
+figure is the largest change of any step from the same step without mismatch at the same input
+duty, over the 16 runs, except where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contribution
+     - Budget (ps)
+     - Measured at tt (ps)
+     - From
+   * - Corrector residual duty error
+     - 2.50
+     - 1.41
+     - duty 49.538 to 50.563% over the 16 runs of run N, at most 0.563% of 250 ps
+   * - Static phase error share
+     - 1.25
+     - 1.27
+     - remaining phase error -2.03 to +1.25 ps (run N), times 5/8
+   * - Line mismatch
+     - 2.00
+     - 23.64
+     - line-only run, worst step 21.829 ps
+   * - Phase buffer mismatch
+     - 0.75
+     - 4.06
+     - buffer-only run, worst step 13.455 ps
+   * - Stage rise and fall difference, halved
+     - 0.50
+     - 9.51
+     - worst step without mismatch (it also holds the corrector's own 0.27% and 0.28 ps of
+       remaining phase error)
+
+The run with the detector held open and vctrl set for tap 8 - tap 0 = T + 4 ps read a phase
+error 3.23 to 4.08 ps larger than the closed runs of the same seeds. Per picosecond of phase
+error the steps moved by -0.40, -0.33, +0.57, -0.34, -0.40, +0.61, -0.35 and +0.61 ps on
+average (phase 0 to 1 first), close to the -3/8 and +5/8 of a uniform line, so a static error
+of e costs 5/8 e on the worst step as the budget has it. Its worst step was 21.010 ps, against
+21.282 ps closed, because the worst step of that run moved the other way.
+
+Two hand runs at 60% input split the line for seeds 4 and 6, whose line-only steps moved most
+(-22.9 and +23.6 ps). With offsets on the five line_bias devices only, seed 6's lock point
+moved by 53.5 ps at the corner's lock point and its steps by up to 7.8 ps, while seed 4's steps
+moved by up to 0.7 ps. With offsets on the delay stages only, seed 4's steps moved by up to
+11.9 ps and seed 6's by up to 5.9 ps. Both parts are far above the budget. The bias mirrors set the
+ratio of pull-up to pull-down current in every stage at once, and the single switching devices
+and band units of each stage act on its own edges. No one-device sensitivity run was made.
+
+5.11.5 Error without mismatch
+.............................
+
+The probe of run R saved every tap of the seed 0 loop run at tt for 3 ns. In the last cycles,
+at 60% input, every stage's falling output takes 34.4 to 35.5 ps and its rising output 27.4 to
+28.0 ps (stages 2 to 7), 7 ps apart against the 1 ps that the budget assumes. Stage 1, driven
+by rclk's sharp edges, rises in 24.8 ps. Stage 8 rises in 21.8 ps and falls in 28.8 ps, because
+tap 8 carries two phase buffers and a sampler but no next stage. The loop locks the detector's
+buffer outputs, and the feedback buffer, driven by tap 8's starved edge, is 4.6 ps slower than
+the reference buffer, driven by rclk. Tap 8 - tap 0 at the taps is therefore T - 4.6 ps.
+
+The rising edges of the odd taps, launched by rclk's falling edge, come 6.5 to 7.7 ps early
+against k·T/8, and those of taps 2, 4 and 6 within 0.8 ps. Phase buffer and wire add 50.0 to
+51.3 ps, about 1 ps more behind taps 2, 4 and 6. So the odd phases sit about 7 ps early and the
+steps alternate between about -9 and +9.5 ps at 60% input, where the corrector's 0.27% low duty
+adds 0.7 ps. At 40% input they read -7.4 to +7.4 ps. At ff the difference is larger (14.91 ps
+worst at 60%) and at ss smaller.
+
+5.11.6 Time step and loads
+..........................
+
+The loop runs use a largest step of 3 ps at tt and ss and 2.5 ps at ff, with 2.64 ps (2.2 ps at
+ff) and then half the step after a stall. The line and pump decks use 3 ps. The study repeated
+run N at tt at 1.5 ps, with the line and pump decks at 1.5 ps (run R). The table gives the
+figures at both steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 3 ps (run N)
+     - 1.5 ps (run R)
+     - Largest change
+   * - step_error_ps
+     - 21.282
+     - 21.177
+     - 0.105
+   * - Worst step of a run, in size
+     - 6.30 to 21.28
+     - 6.24 to 21.18
+     - 1.11
+   * - Any one step
+     -
+     -
+     - 1.18 (seed 6, 60%)
+   * - Duty
+     - 49.538 to 50.563%
+     - 49.512 to 50.560%
+     - 0.16%
+   * - Remaining phase error
+     - -2.03 to +1.25 ps
+     - -1.74 to +1.82 ps
+     - 0.73 ps
+   * - Lock points
+     -
+     -
+     - 0.22 mV
+   * - core_minutes
+     - 11.05
+     - 21.74
+     -
+
+The row figure holds within 0.5% at half the step. Single steps move by up to 1.18 ps, in runs
+whose odd phases move together, so the step is fit for a figure three times its limit but not
+for a margin of a picosecond. At ff a 3 ps step stopped on 'Timestep too small' in every loop
+run, and 2.5 ps in 3 of 16 runs of run O (one needed 1.25 ps). No step study was run at ss or
+ff.
+
+5.11.7 Cost
+...........
+
+The bench aims at 10 core-minutes an invocation at tt, and at most 15. Run N took 11.05 at tt
+(2.31 of it in the line, pump and operating-point runs), over the aim and under the limit. ss
+took 12.90 and ff 19.50, where the finer step and the runs that stalled and ran again cost
+most. An ff run at commit 25bb151, with 2.5 ps line decks and four loop runs at 1.25 ps, took
+16.96. The wscale 2 point at tt took 12.05, 9% more than at wscale 1. The wscale 2 points at
+ss and ff were not run; if they cost 9% more too, the six sign-off invocations come to about
+90 core-minutes against the 100 of the allowance.
+
+A loop run took 0.55 core-minutes at tt and 0.67 at ss at 3 ps, and holds 1309 devices, 515
+of them in the corrector. Dropping the two line decks of each seed would save about 2
+core-minutes an invocation but start each run tens of picoseconds from its lock.
+
+5.11.8 Not run
+..............
+
+No step study at ss or ff, no wscale 2 run at ss or ff, no crossings run, and no one-device
+sensitivity run of the line or the phase buffers. The sources runs were made at tt only. The
+loop acts on two detector events in each run, so the static error of the pump and detector
+with mismatch is not measured by this bench (the loop bench measures it without mismatch).
+
 6 Run table
 ===========
 
@@ -2524,15 +2928,79 @@ because the ring fit at 4 ps puts the fitted lock point 1.2 ps away from the fit
 8 ps step is the model bench's own (``model.fit.LINE_STEP``), and the lock point of the
 transistor run does not depend on it.
 
+7.3 Warm start of the loop's transistor run
+-------------------------------------------
+
+The loop bench's transistor run no longer starts the whole core cold. Two short runs of the
+same invocation come first: the input buffer and corrector alone for seven input cycles from
+power-up, with their design load on rclk, and the pump reference and pump alone, clocked at the
+input rate by a bench clock with real edges through 100 Ω, from their operating point with the
+clock stopped (16 cycles at 2.4 GHz, 24 at 4.0 GHz). Their last node voltages start the core
+run, whose operating point holds each given node, and every other group starts from zero
+supply. The run is released a few cycles after rclk runs, once ibias and the replica meet the
+same settling test as before, and still has its 10 checked and 32 judged cycles. The start
+offset became 5.5 ps at 2.4 GHz and 4 ps at 4.0 GHz, and the split runs' line deck runs at
+3 ps, which moved its lock point by 0.06 ps against 1.5 ps.
+
+The table compares the whole-core part of one invocation before and after, in hand runs of
+``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` at a 2 ps step on 2026-12-21
+(run V, schematic, with the detector before its resize). A 3 ps step was studied as well and
+not kept, because at tt 2.4 GHz it moved the static error by 0.23 ps against 1.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Whole core before (core-minutes)
+     - After
+     - Static error after (ps)
+     - locked
+   * - tt 2.4 GHz
+     - 16.18
+     - 11.63
+     - 0.442
+     - 1
+   * - tt 4.0 GHz
+     - 11.20
+     - 7.61
+     - 0.484
+     - 1
+   * - ss 2.4 GHz
+     -
+     - 10.84
+     - 0.284
+     - 1
+   * - ss 4.0 GHz
+     -
+     - 7.68
+     - 1.450
+     - 1
+   * - ff 2.4 GHz
+     -
+     - 12.42
+     - 1.399
+     - 1
+   * - ff 4.0 GHz
+     -
+     - 7.72
+     - 0.624
+     - 1
+
+The tt static errors before were 0.466 and 0.416 ps. The two warm-up runs and the line deck
+cost about 1.3 to 1.8 core-minutes an invocation. Section 6 gives the loop bench's cost in the
+last CI run.
+
 8 Open items
 ============
 
 Every row not met, every part not built and every find not mended stands in
-``signoff/pending`` with its reason and figure, which CI prints. The parts not built are the
-spacing bench, the logic's layout flow, the jitter estimate, the wire-margins target, the
-crossings of the blocks other than the line and the corrector, the band step in lock, and two of
-the four planted faults. Measured and not met are the CPU cost of the loop and dcc benches, the
-corrector with doubled wires at ss, and the detector's reset pulse with doubled wires at ss.
-Four finds of the model's fits are listed there too: the ss 4.0 GHz lock point near the top of
-the window, the model line's offset against the transistor line, the lock window off centre and
-the offset of the upper vctrl monitors.
+``signoff/pending`` with its reason and figure, which CI prints. The spacing row is measured
+and missed at every corner, by about three times, because the line's stages rise faster than
+they fall and the line and phase buffers have single devices where their offsets move a step
+by several picoseconds (5.11). The parts not built are the logic's layout flow, the jitter
+estimate, the band step in lock with its retiming, the benches as plain decks, and the planted
+slip in the layout of the logic. The wire-margins target is built and has not been run whole.
+Measured and not met are the CPU cost of the loop and dcc benches and the corrector with
+doubled wires at ss. Four finds of the model's fits are listed there too: the ss 4.0 GHz lock
+point near the top of the window, the model line's offset against the transistor line, the
+lock window off centre and the offset of the upper vctrl monitors.

@@ -37,12 +37,23 @@ the datasheet.
      - high
      - Per-step budget under the loop constraint, parallel instances where an offset moves an
        edge by more than 0.3 ps.
-     - Not built yet: the ``spacing`` bench, with line-only and buffer-only mismatch runs.
+     - ``spacing`` bench, seeds 1 to 8, 40% and 60% input at 4.0 GHz, every corner:
+       step_error_ps 21.282 ps at tt (run N), 34.645 ps at ss and 25.014 ps at ff (run O)
+       against 7 ps, not met. ``make spacing-sources`` (run Q, tt) measures line mismatch alone
+       at 23.6 ps against 2.0, phase buffer mismatch alone at 4.1 ps against 0.75, and 9.5 ps
+       without mismatch (stage rise and fall 7 ps apart) against 0.5. A static error of e moves
+       the worst step by 5/8 e (detector held at tap 8 - tap 0 = T + 4 ps). The fix has not
+       been carried out in the line, whose stages hold single switching devices and band units
+       and whose bias mirrors are single devices (failures list, 10.1 to 10.3).
    * - 3
      - With vctrl held, any error in the line delay moves every step by 3/8 or 5/8 of it.
      - medium
      - The spacing bench closes the loop per seed.
-     - Not built yet: the ``spacing`` bench.
+     - ``spacing`` bench: each run closes the loop (corrector, line, buffers, PFD and pump),
+       starting at the seed's own lock point from two line decks with the same offsets, and
+       prints the remaining phase error: -2.03 to +1.25 ps at tt, -2.75 to +0.73 ps at ss,
+       -1.11 to +1.52 ps at ff (runs N and O). The loop acts on two detector events of each
+       run.
    * - 4
      - A pump mirrored from the line gives a bandwidth that follows the period and the
        capacitor spread, out of the window at ff 2.4 GHz.

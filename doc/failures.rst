@@ -672,3 +672,72 @@ at the corner named.
    corrector in the tree was being redesigned. The agreement was then run on a copy with the
    corrector's netlists of commit 37fdd3c. Section 5.4 of the datasheet gives the
    agreement on the redesigned corrector (7.18).
+
+10 Phase spacing
+================
+
+10.1 Step error without mismatch (not fixed)
+   At tt the worst step is 9.51 ps with no mismatch (60% input, run Q), against 7 ps. A
+   stage's rising output is 7 ps faster than its falling output (27.4 to 28.0 against 34.4
+   to 35.5 ps), so the odd taps, launched by rclk's falling edge, arrive 6.5 to 7.7 ps early.
+   Stage 1 (sharp input) and stage 8 (no next stage on tap 8) are faster still, and the
+   detector's feedback buffer is 4.6 ps slower than its reference buffer, so the loop holds
+   tap 8 at T - 4.6 ps. The fix is in the line: rise and fall balanced within 1 ps at every
+   lock point (the starvers' pull-up to pull-down ratio), a dummy stage or a matched load on
+   tap 8, and a detector reference whose input edge matches tap 8's.
+
+10.2 Line mismatch ten times its budget (not fixed)
+   Mismatch in the line alone moves a step by up to 23.6 ps at tt (run Q), against 2 ps.
+   The line_bias mirrors (single devices) set the pull-up to pull-down ratio of every stage,
+   and the stages' single switches and band units act on their own edges. Offsets in the bias
+   alone moved a step of seed 6 by 7.8 ps, and offsets in the stages alone a step of seed 4
+   by 11.9 ps. Parallel instances sized from one-device
+   sensitivity runs, as the corrector got, are the next step.
+
+10.3 Phase buffer mismatch five times its budget (not fixed)
+   Mismatch in the phase buffers alone moves a step by up to 4.1 ps at tt (run Q), against
+   0.75 ps. The wire drivers (Nn3, Np3) are single devices; the input pair is split in two.
+
+10.4 A corner's lock point is no start for a seed
+   A loop run started at the corner's lock point was 55 ps from the seed's own lock (seed 6,
+   tt), which a loop with a factor near 0.12 would need about 30 cycles to remove. Each seed
+   now gets its lock point from two line decks with its own offsets, which the loop run
+   shares by listing the same blocks first. With a gain of 0.75 ps/mV at ss the second point
+   missed lock by up to 7.3 ps and the loop runs started up to 3 ps away; the corner's own
+   gain (0.58 ps/mV) brought the second point within 1.7 ps.
+
+10.5 Pump reference from a stopped clock
+   Started from the pump's operating point with rclk stopped, ibias was 0.08 V against 0.25 V
+   running, and vrep sat 0.18 V above vctrl because the replica amplifier had no current. Each
+   detector event then shared the source nodes' charge into vctrl and moved it by about
+   0.7 mV, and vctrl drifted 2.4 mV in the measured cycle. The reference now starts from a
+   clocked pump deck, and vrep follows vctrl in the operating point. vctrl then moved by at
+   most 0.56 mV in any run at tt, ss and ff.
+
+10.6 Start gate enabled from the operating point
+   The detector's start-gate latch came out of the operating point enabled, and the
+   corrector's first stray rclk edge gave a 250 ps up pulse that raised vctrl by 15 mV. A
+   .nodeset did not hold under gmin stepping, so the gate's four nodes are now held in reset
+   by .ic while the operating point is found.
+
+10.7 Phases crossing with doubled wires
+   With wscale 2 the phases at the wire ends swing 0.07 to 0.65 V, and in 7 of 16 tt runs a
+   phase crossed VDD/2 before the phase ahead of it, which the first pairing rule took for a
+   missing edge. Each phase is now paired with its edge nearest an eighth of a period on, so
+   the step reads negative, and the tt figure is 45.39 ps.
+
+10.8 Time step at ff
+   At ff every loop run stopped on 'Timestep too small' at 3 ps, with trouble reported at
+   fclk, dcc_en, loop_en or a band bit, each driven through a resistor. cshunt, gear, 1 fF on
+   those nodes, driving the static bits directly, vntol 10 µV and a 50-iteration limit each
+   moved the stall elsewhere. 2.5 ps ran 13 of 16 runs, and a retry at 2.2 ps passed two of
+   the other three.
+
+10.9 Cost over the aim
+   A first version ran each loop run from its own operating point with a measured cycle from
+   phase 0, 16.3 core-minutes at ss. Sharing one operating point between a seed's two runs,
+   ending the run on the phase 5 edge and a tail per corner brought tt to 11.05 and ss to
+   12.90. A 3 ps step with reltol 2e-3 changed no figure and saved about 2% of the
+   iterations; it was not kept. Enabling the corrector a period earlier saved 11% of the
+   iterations but measured the second pass of an edge through the idle line, which moved a
+   step by 0.9 ps.
