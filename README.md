@@ -24,7 +24,8 @@ schematic (transistors, no extraction) or from the model, and names the run that
 runs are described in section 5 of `doc/datasheet.rst`, which holds the full tables, the run
 table and the time-step studies. Run C is `bash .ci/run` in a fresh clone of commit e1846ea
 (`signoff run`, every corner): spec OPEN, with only the parts not built failing, in 2982 s of
-wall time on 8 cores.
+wall time on 8 cores. Run E is the same on commit 2abfc83, with the spacing bench, the resized
+detector and the loop bench's warm start.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -32,11 +33,12 @@ wall time on 8 cores.
 | Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.33 to 7.42 | 4.64 to 6.48 | 6.04 to 8.40 | schematic, line bench, run A |
 | Least adjacent-band overlap (%) | at least 10 | 95.6 | 96.3 | 94.6 | schematic, line bench, run A |
 | Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 48.891 / 50.512 | 48.274 / 50.572 | 48.976 / 50.757 | schematic, dcc bench, runs D and C |
+| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 21.28 | 34.65 | 25.02 | schematic, spacing bench, run E (not met) |
 | Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.87 / 2.38 | 1.84 / 2.39 | schematic, interp bench, runs T, A, S |
-| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run C |
-| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.47 / 0.42 | 0.21 / 1.49 | 1.46 / 0.67 | schematic, loop bench split runs, run C |
-| Power at 4.0 GHz, locked (mW) | at most 3 | 1.32 | | | schematic, loop bench, run C |
-| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, runs T, S, A |
+| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run E |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.16 / 0.93 | 0.75 / 1.77 | 1.56 / 0.14 | schematic, loop bench split runs, run E |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.32 | | | schematic, loop bench, run E |
+| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run E |
 | Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, runs T, A, S |
 | Lock from reset at 2.4 GHz, worst of 160 runs (µs) | at most 1.5 | 0.293 | 0.287 | 0.293 | model with the RTL, model bench, runs M and C |
 | False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run M |
@@ -69,8 +71,11 @@ Two commands set up a fresh machine and run the project. Both make the Python en
 | `make test` | Runs the measurement tests (pytest) and `signoff run signoff/hoyda.toml`, the project's sign-off; this is what `.ci/run` calls |
 
 Other targets are `make plots` (tuning curves), `make release-sweep` (loop enable released at
-three instants over one period), `make crossings` (line and corrector benches at the crossings
-of the ranges), `make step-study` (every block and loop figure at its time step and at half of
+three instants over one period), `make crossings` (every block bench at the crossings of the
+ranges), `make spacing-sources` (the spacing bench with mismatch in the line only, in the phase
+buffers only, with the detector held at tap 8 - tap 0 = T + 4 ps, and without mismatch), `make
+wire-margins` (every binding row's margin at single and doubled wire loads, recorded in
+`doc/wire_margins.rst`), `make step-study` (every block and loop figure at its time step and at half of
 it), `make run-table` (core-minutes of each bench in the last sign-off run) and `make
 behavioural` (the loop closed on behavioural blocks, for development).
 
