@@ -630,6 +630,12 @@ the model. The runs are the following, all on this machine.
    * - L
      - ``.venv/bin/python benches/logic.py`` on this tree, 2026-12-20 (RTL against the model
        fitted at tt by the run itself).
+   * - E
+     - ``bash .ci/run`` in a fresh clone of commit 2abfc83 with an empty HOME, started on
+       2026-12-21 at 06:09 UTC while other work ran on the machine at low priority: ``signoff
+       run signoff/hoyda.toml`` with the spacing bench, the resized detector and the loop
+       bench's warm start. Figures of runs finished when this datasheet was written are quoted
+       from its bench logs (spacing, loop, pump, model, logic at wscale 1).
    * - V
      - ``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` with the warm start of
        section 7.3, at tt, ss and ff, 2026-12-21 (schematic, the detector before its resize),
