@@ -634,8 +634,9 @@ the model. The runs are the following, all on this machine.
      - ``bash .ci/run`` in a fresh clone of commit 2abfc83 with an empty HOME, started on
        2026-12-21 at 06:09 UTC while other work ran on the machine at low priority: ``signoff
        run signoff/hoyda.toml`` with the spacing bench, the resized detector and the loop
-       bench's warm start. Figures of runs finished when this datasheet was written are quoted
-       from its bench logs (spacing, loop, pump, model, logic at wscale 1).
+       bench's warm start. Its spec check ended ERROR after 5588 s, because the interp bench
+       passed its 10-minute time-out at tt and ss with the machine shared; its other figures are
+       quoted from its bench logs.
    * - V
      - ``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` with the warm start of
        section 7.3, at tt, ss and ff, 2026-12-21 (schematic, the detector before its resize),
