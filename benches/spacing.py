@@ -30,24 +30,30 @@ def bench(name):
 dcc = bench("dcc")
 loop = bench("loop")
 
-FREF = 4.0e9
-SEEDS = tuple(range(1, 9))
-DUTIES = (40, 60)
+FREF              = 4.0e9
+SEEDS             = tuple(range(1, 9))
+DUTIES            = (40, 60)
+
 # Largest time step of the loop runs, and the steps tried after a stall. ASAP7's gate
 # current stops Newton now and then (trouble reported at fclk, dcc_en, loop_en or a band bit,
 # each driven through a resistor), more often at ff: 3 ps stalled in every ff loop run, 2.5 ps
 # in 4 of 16, and a slightly finer step usually passes the same point. The line and pump
 # decks hold no corrector and run at 3 ps at every corner.
-STEP = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
-RETRY_STEPS = (0.88, 0.5)
-DECK_STEP = 3e-12
-WORKERS = 2
+STEP              = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
+RETRY_STEPS       = (0.88, 0.5)
+DECK_STEP         = 3e-12
+WORKERS           = 2
+
+# largest step change when the lane interpolator replaces its fourth pi_load copy
+INTERPOLATOR_CHECK_PS = 0.01
 
 # phase k is tap 5k mod 8, with tap 8 for phase 0
 PHASE_TAPS = (8, 5, 2, 7, 4, 1, 6, 3)
 MISMATCH = {
     "all": None,
     "line": ("delay_line", "delay_stage", "line_bias"),
+    "stages": ("delay_stage",),
+    "bias": ("line_bias",),
     "buffers": ("phase_buffer",),
 }
 
@@ -59,7 +65,7 @@ LOCK_SPACING      = 3e-3       # least spacing of the two line deck points
 
 # loop run, in periods of the input
 ENABLE_CYCLES     = dcc.ENABLE_CYCLES
-RELEASE_CYCLES    = 3.35       # after enable: the first detector event pairs the third regular rclk rise
+RELEASE_CYCLES    = 3.35       # after enable; the first detector event then pairs ref and fb of regular rclk rises
 MEASURED_CYCLES   = 1
 FIRST_PHASE       = 5
 # Periods from the third input edge to the end of the run. The measured cycle's last phase 5
@@ -511,14 +517,19 @@ def main():
 
 def describe(runs, options):
     """The printed comment: what the decks hold, what they leave out and why."""
-    print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges; per seed, two line decks find the seed's own "
-          "lock point, a pump deck runs the pump group clocked there, and each loop run starts from both")
+    print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges. Per seed, two line decks (line, buffers and "
+          "every load on the taps, ref and fb, clocked through 100 ohm) find the seed's own lock point; one pump deck "
+          "gives the running pump reference; each seed's operating point starts both its loop runs")
     print("# loop run: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, PFD, "
-          "pump reference and charge pump, eight phase buffers with dist_wire and four lane inputs, tap and "
-          "window samplers' loads, clock-loss detector and first divider stage on rclk")
-    print("# left out: vc_monitor (four gates on vctrl beside 150 fF, clocked by clk_div), the second and third "
-          "divider stages (they load div2 only), the window samplers (behind the window delays' output buffers); "
-          "the lane interpolator is its fourth pi_load copy" + (" (here the interpolator itself)" if options.interpolator else ""))
+          "pump reference and charge pump, eight phase buffers, dist_wire and four lane inputs on every phase, "
+          "tap samplers, window delays, clock-loss detector and first divider stage; detector released "
+          f"{RELEASE_CYCLES:g} periods after enable; steps of the phase cycle launched by rclk from the third input "
+          "edge after enable, from phase 5")
+    print("# left out: vc_monitor (four comparator gates on vctrl beside the 150 fF loop capacitor, clocked by "
+          "clk_div), the second and third divider stages (they load div2, not rclk), the window samplers (behind the "
+          "window delays' output buffers, two gates from ref and fb); the lane interpolator is a fourth pi_load copy, "
+          f"which moved no step by more than {INTERPOLATOR_CHECK_PS:g} ps against the interpolator itself (tt, no "
+          "mismatch)" + (" (here the interpolator itself)" if options.interpolator else ""))
     mismatch = "every transistor" if runs.cells is None else "transistors of " + ", ".join(runs.cells) + " only"
     print(f"# mismatch: delvtrand 10 mV sigma on {mismatch}, seeds {' '.join(map(str, options.seeds))}")
     if runs.held:
