@@ -60,10 +60,13 @@ SPLIT_OFFSET = {2.4: 5.5e-12, 4.0: 4e-12}
 # start (warm start below), and the line's error holds from the third reference edge, which
 # leaves four clean cycles for the error at release and for the settle check of ibias and the
 # replica. At tt 4.0 GHz the ibias cycle means drifted by 0.32 mV over the first four cycles,
-# near the 0.4 mV that the check allows, so the release there waits one cycle more.
+# near the 0.4 mV that the check allows, so the release there waits one cycle more. At ss
+# 4.0 GHz with doubled wires the replica's cycle means moved 0.63 mV over the four cycles
+# before a release after 7 (-6.41 to -7.05 mV, CI run of commit 2abfc83) and 0.08 mV over the
+# three cycles after, so the release there waits two cycles more.
 SPLIT_START_CYCLES = {
     ("tt", 2.4): 6, ("tt", 4.0): 7,
-    ("ss", 2.4): 6, ("ss", 4.0): 7,
+    ("ss", 2.4): 6, ("ss", 4.0): 9,
     ("ff", 2.4): 6, ("ff", 4.0): 7,
 }
 CHECK_CYCLES      = 10
