@@ -636,11 +636,17 @@ the model. The runs are the following, all on this machine.
        run signoff/hoyda.toml`` with the spacing bench, the resized detector and the loop
        bench's warm start. Its spec check ended ERROR after 5588 s, because the interp bench
        passed its 10-minute time-out at tt and ss with the machine shared; its other figures are
-       quoted from its bench logs.
+       quoted from its bench logs. The time-out is now 20 minutes; the project's CI on the
+       landing of commit e65bf3e, which carries it, passed in 3784 s (its report is not kept
+       here).
    * - V
      - ``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` with the warm start of
        section 7.3, at tt, ss and ff, 2026-12-21 (schematic, the detector before its resize),
        and the same on the cold start at tt for comparison.
+   * - H
+     - ``HOYDA_CORNER=ss HOYDA_WSCALE=S .venv/bin/python benches/loop.py --fref-ghz 4.0`` with
+       wscale 2 and 1, on commit 3550f84 (release after nine cycles at ss 4.0 GHz), 2026-12-21
+       (schematic, model_* figures from the model).
    * - W
      - ``HOYDA_CORNER=C HOYDA_WSCALE=S .venv/bin/python benches/loop.py --fref-ghz F`` in split
        mode on the resized detector, 2026-12-21: ss with wscale 2 at 2.4 and 4.0 GHz, tt at
@@ -2994,7 +3000,13 @@ not kept, because at tt 2.4 GHz it moved the static error by 0.23 ps against 1.5
      - 1
 
 The tt static errors before were 0.466 and 0.416 ps. The two warm-up runs and the line deck
-cost about 1.3 to 1.8 core-minutes an invocation. Section 6 gives the loop bench's cost in the
+cost about 1.3 to 1.8 core-minutes an invocation.
+
+In run E the loop at ss 4.0 GHz with doubled wires was released after seven cycles, before its
+replica had settled, and read locked 0 with a static error of 0.82 ps. The release there now
+comes after nine cycles. In run H that point locked with a static error of 0.819 ps
+(replica settled 0.79 ns after the start, 7.88 core-minutes), and the same point with wscale 1
+locked with 1.773 ps (9.30 core-minutes), as in run E. Section 6 gives the loop bench's cost in the
 last CI run.
 
 8 Open items

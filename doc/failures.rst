@@ -549,6 +549,17 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    and finds the first answer to the step in each record. It reads 11.70% at tt, 10.59% at ss
    and 0.37% at ff (run G).
 
+7.19 Release before the replica settled with doubled wires
+   With the warm start, the loop at ss 4.0 GHz with doubled wires was released after seven
+   reference cycles while the replica's cycle means still moved by 0.63 mV over the four cycles
+   before release (-6.41 to -7.05 mV), so the bench printed replica_settle_ns = -1 and locked
+   read 0, although the static error was 0.82 ps (CI run of commit 2abfc83). The means moved
+   0.08 mV over the three cycles after, so the release at ss 4.0 GHz now comes after nine
+   cycles. ``HOYDA_CORNER=ss HOYDA_WSCALE=2 .venv/bin/python benches/loop.py --fref-ghz 4.0``
+   then read locked 1, replica_settle_ns 0.79, static error 0.819 ps and 7.88 core-minutes,
+   and the same at wscale 1 locked 1 with a static error of 1.773 ps and 9.30 core-minutes
+   (run H, 2026-12-21, schematic).
+
 8 Logic
 =======
 
