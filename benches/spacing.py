@@ -62,6 +62,7 @@ MISMATCH = {
 # found from here.
 LOCK_GUESS = {"tt": (0.3945, -0.75e-9), "ss": (0.4093, -0.58e-9), "ff": (0.4155, -0.73e-9)}
 LOCK_SPACING      = 3e-3       # least spacing of the two line deck points
+WINDOW_EDGE       = 0.20       # control window, from 0.20 V to VDD - 0.20 V
 
 # loop run, in periods of the input
 ENABLE_CYCLES     = dcc.ENABLE_CYCLES
@@ -367,9 +368,21 @@ class Runs:
             second_volts = self.guess + LOCK_SPACING * (1 if offset <= 0 else -1)
         second = self.line_error(seed, second_volts, 2)
         points = sorted([(self.guess, first), (second_volts, second)])
-        volts, _ = lockmeasure.zero_crossing([v for v, _ in points],
-                                             [rate(error) - rate(self.target) for _, error in points])
+        try:
+            volts, _ = lockmeasure.zero_crossing(*self.rates(points, rate))
+        except waves.WaveformError:
+            # A lock point far from the corner's, as with doubled wires at ff, lies beyond the
+            # reach of the two points; a third deck runs where their line crosses zero.
+            third_volts, _ = lockmeasure.zero_crossing(*self.rates(points, rate), reach=np.inf)
+            if not WINDOW_EDGE < third_volts < self.vdd - WINDOW_EDGE:
+                raise
+            points = sorted(points + [(third_volts, self.line_error(seed, third_volts, 3))])
+            volts, _ = lockmeasure.zero_crossing(*self.rates(points, rate))
         return volts, points
+
+    def rates(self, points, rate):
+        """vctrl of each line deck and its error in rate from the target's."""
+        return [v for v, _ in points], [rate(error) - rate(self.target) for _, error in points]
 
     def reference_state(self):
         """Node voltages of the pump reference after it has run clocked, ending with rclk low.
@@ -517,7 +530,7 @@ def main():
 
 def describe(runs, options):
     """The printed comment: what the decks hold, what they leave out and why."""
-    print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges. Per seed, two line decks (line, buffers and "
+    print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges. Per seed, two line decks (a third where their crossing lies beyond reach; line, buffers and "
           "every load on the taps, ref and fb, clocked through 100 ohm) find the seed's own lock point; one pump deck "
           "gives the running pump reference; each seed's operating point starts both its loop runs")
     print("# loop run: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, PFD, "

@@ -260,3 +260,41 @@ def test_bench_fails_on_a_short_record_or_a_missing_column(tmp_path):
     np.savetxt(path, np.column_stack([data[name] for name in names]), header=" ".join(names), comments="")
     with pytest.raises(waves.WaveformError):
         spacing.read_run(path)
+
+
+# ------------------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------------------
+
+class LineOf(spacing.Runs):
+    """Runs whose line deck is a known line: 1/D rises 0.4% a mV from lock, so that D falls
+    about 1 ps a mV there, as the bench's straight line in 1/D assumes."""
+
+    def __init__(self, lock, guess, gain):
+        self.vdd, self.target = VDD, 0.0
+        self.guess, self.gain, self.lock, self.decks = guess, gain, lock, []
+
+    def line_error(self, seed, volts, tag):
+        self.decks.append(tag)
+        return PERIOD / (1 + 4.0 * (volts - self.lock)) - PERIOD
+
+
+def test_lock_point_from_two_decks_near_the_guess():
+    runs = LineOf(lock=0.400, guess=0.398, gain=-1e-9)
+    volts, points = runs.lock_point(1)
+    assert volts == pytest.approx(0.400, abs=1e-5)
+    assert runs.decks == [1, 2] and len(points) == 2
+
+
+def test_lock_point_far_from_the_guess_takes_a_third_deck():
+    # the gain is ten times too small, so the second deck lands 0.2 mV beside the first
+    runs = LineOf(lock=0.440, guess=0.400, gain=-10e-9)
+    volts, points = runs.lock_point(1)
+    assert volts == pytest.approx(0.440, abs=1e-5)
+    assert runs.decks == [1, 2, 3] and len(points) == 3
+
+
+def test_lock_point_outside_the_window_fails():
+    runs = LineOf(lock=0.600, guess=0.400, gain=-10e-9)
+    with pytest.raises(waves.WaveformError):
+        runs.lock_point(1)
