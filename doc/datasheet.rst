@@ -643,6 +643,9 @@ the model. The runs are the following, all on this machine.
      - ``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` with the warm start of
        section 7.3, at tt, ss and ff, 2026-12-21 (schematic, the detector before its resize),
        and the same on the cold start at tt for comparison.
+   * - H2
+     - ``HOYDA_CORNER=ff HOYDA_WSCALE=2 .venv/bin/python benches/spacing.py --seeds 4
+       --workers 1`` on commit 9c081c4 (third line deck), 2026-12-21 (schematic).
    * - H
      - ``HOYDA_CORNER=ss HOYDA_WSCALE=S .venv/bin/python benches/loop.py --fref-ghz 4.0`` with
        wscale 2 and 1, on commit 3550f84 (release after nine cycles at ss 4.0 GHz), 2026-12-21
@@ -2346,6 +2349,13 @@ The table gives the row figure and its spread at each corner. No corner meets th
      - O
      - O
      - N
+
+In run E the spacing_wires point at ff stopped at seed 4, whose lock point lay beyond the reach
+of its two line decks. The bench now runs a third line deck where their line crosses zero. With
+``HOYDA_CORNER=ff HOYDA_WSCALE=2 .venv/bin/python benches/spacing.py --seeds 4 --workers 1`` on
+2026-12-21 (run H2, schematic) the third deck at 0.4120 V read +0.21 ps, the loop runs started
+from 0.4123 V, and seed 4's worst steps were +10.871 ps at 40% and -9.348 ps at 60% input
+(2.31 core-minutes). The other seeds at ff with doubled wires were not run by hand.
 
 Without mismatch the worst step is 7.43 ps at 40% and 9.51 ps at 60% input at tt (run Q), and
 12.68 and 14.91 ps at ff (``HOYDA_CORNER=ff .venv/bin/python benches/spacing.py --seeds 0`` with

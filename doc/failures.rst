@@ -737,14 +737,22 @@ at the corner named.
    missing edge. Each phase is now paired with its edge nearest an eighth of a period on, so
    the step reads negative, and the tt figure is 45.39 ps.
 
-10.8 Time step at ff
+10.8 Lock point beyond reach with doubled wires at ff
+   In the CI run of commit 2abfc83 the spacing bench with doubled wires at ff stopped at seed
+   4: its two line decks, at the corner's lock guess and one gain step from it, put the zero
+   crossing at 0.4120 V, beyond the one spacing that the crossing may lie outside them. A third
+   line deck now runs where their line crosses zero, if that lies inside the control window,
+   and the lock point comes from the three. Seed 4 then ran at ff with doubled wires (run H2):
+   third deck +0.21 ps at 0.4120 V, worst step 10.871 ps.
+
+10.9 Time step at ff
    At ff every loop run stopped on 'Timestep too small' at 3 ps, with trouble reported at
    fclk, dcc_en, loop_en or a band bit, each driven through a resistor. cshunt, gear, 1 fF on
    those nodes, driving the static bits directly, vntol 10 µV and a 50-iteration limit each
    moved the stall elsewhere. 2.5 ps ran 13 of 16 runs, and a retry at 2.2 ps passed two of
    the other three.
 
-10.9 Cost over the aim
+10.10 Cost over the aim
    A first version ran each loop run from its own operating point with a measured cycle from
    phase 0, 16.3 core-minutes at ss. Sharing one operating point between a seed's two runs,
    ending the run on the phase 5 edge and a tail per corner brought tt to 11.05 and ss to
