@@ -145,6 +145,13 @@ Figures come from the schematic at the corner named.
    ramps cross, while its latch may evaluate for only about 86 ps, until the replay select falls.
    The latch then misses its held state, the precharge and offset store do not start, and the
    finder fires out of turn. Section 5.2.5 of the datasheet gives the figures. Not fixed.
+   Attempt (not kept): the replay on a window clock one gate after bclk, the switch clocks three
+   gates after it, and the latch foot and precharge held to the armed window, so that the
+   finder's latch keeps its whole evaluation time. ``signoff sim signoff/hoyda.toml dcc
+   --corner ss`` with wscale 2 on 2026-12-21 (schematic) ran every duty run, with single-cycle
+   duties from 49.61 to 51.86% at 40% input, 48.97 to 50.47% at 50% and 47.94 to 50.35% at 60%,
+   but the edge-shift runs of seeds 1, 6 and 7 lost an rclk edge, so the bench failed and the
+   change was not taken. It was not run at tt or ff.
 
 1.24 Attempts at the duty rows
    The table lists every design measured since 1.11, with the least and greatest duty over
