@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources clean
+.PHONY: all venv test unit signoff deck run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources clean
 
 all: test
 
@@ -29,6 +29,25 @@ signoff: venv
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# one bench deck by hand at the typical header of HOYDA_CORNER (tt by default): the deck in
+# build/deck/NAME/ includes that header and every cell of analog/ after its title line, so
+# it can be edited and run again there with ngspice
+NAME ?= divider
+DECK := build/deck/$(NAME)
+deck: venv
+	test -f benches/$(NAME).sp
+	rm -rf $(DECK)
+	mkdir -p $(DECK)
+	$(PYTHON) -c 'from hoyda import spice; print(spice.header(), end="")' > $(DECK)/header.sp
+	$(PYTHON) -c 'from hoyda import spice; print(spice.cells())' > $(DECK)/cells.sp
+	sed '1a .include header.sp\n.include cells.sp' benches/$(NAME).sp > $(DECK)/$(NAME).sp
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' \
+	  "$${PDK_ROOT:-/opt/pdk}" > $(DECK)/.spiceinit
+	cd $(DECK) && ngspice -b $(NAME).sp > $(NAME).log 2>&1
+	grep -E '^ *[A-Za-z_][A-Za-z0-9_]* *= ' $(DECK)/$(NAME).log
+	! grep -E '^ *(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted' $(DECK)/$(NAME).log
+	grep -q run_complete $(DECK)/$(NAME).log
 
 # core-minutes of each bench in the last sign-off run
 run-table: venv

@@ -15,17 +15,10 @@ from hoyda import spice, waves  # noqa: E402
 
 RATIO = 8
 TOLERANCE = 0.25
-CYCLES = 64
-FIRST_EDGE = 0.2e-9
-EDGE = 20e-12
-SOURCE_OHMS = 200
-LOAD = 2e-15
-STEP = 2.5e-12
-STOPPED = 12e-9
+CYCLES = int(spice.parameters("divider")["cycles"])
+STEP = spice.parameters("divider")["step"]
 SETTLE = 2e-9
 LOSS_LIMIT = 10e-9
-POWER_FROM = 16
-POWER_TO = 56
 
 
 class MeasurementError(ValueError):
@@ -118,53 +111,6 @@ def loss_figures(time, lost, level, start, stop, settle=SETTLE, limit=LOSS_LIMIT
 
 
 # ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-
-def deck_body(fref, vdd, step=STEP):
-    period = 1.0 / fref
-    stop = FIRST_EDGE + CYCLES * period
-    tstop = stop + STOPPED
-    lines = [
-        "* supplies",
-        "vdd vdd 0 {vdd}",
-        "vdivider vdd_div 0 {vdd}",
-        "",
-        f"* clock, {CYCLES} cycles and then held low",
-        f"vclock source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.4e} {EDGE:.4e} "
-        f"{period / 2 - EDGE:.6e} {period:.6e} {CYCLES})",
-        f"rclock source clk {SOURCE_OHMS}",
-        f"rloss source rclk {SOURCE_OHMS}",
-        "",
-        "* divide-by-8",
-        "xdiv1 clk div2 div2b vdd_div 0 tspc_div2",
-        "xdiv2 div2 div4 div4b vdd_div 0 tspc_div2",
-        "xdiv3 div4 div8 div8b vdd_div 0 tspc_div2",
-        f"cload div8 0 {LOAD:.3e}",
-        "",
-        "* clock-loss detector",
-        "xloss rclk lost vdd 0 clock_loss",
-        "",
-        ".options method=trap",
-        f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        # The transient ends at the first point after the flag rises past the stop.
-        f"stop when time > {stop:.6e} when v(lost) > {vdd / 2:.4f}",
-        "run",
-        f"meas tran divider_current avg i(vdivider) from={FIRST_EDGE + POWER_FROM * period:.6e} "
-        f"to={FIRST_EDGE + POWER_TO * period:.6e}",
-        "let tend = time[length(time)-1]",
-        'echo "tend = $&tend"',
-        "wrdata divider.dat v(clk) v(div8) v(lost)",
-        "echo run_complete",
-        ".endc",
-    ]
-    return "\n".join(lines), tstop
-
-
-# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -181,8 +127,8 @@ def main():
     began = clock.time()
     step = STEP * arguments.step_scale
     try:
-        log, step = spice.run_stepped("divider", lambda at: deck_body(fref, vdd, at)[0], (step, step / 2),
-                                      folder=folder, minutes=20)
+        log, step = spice.run_stepped("divider", lambda at: spice.deck("divider", fref=fref, step=at),
+                                      (step, step / 2), folder=folder, minutes=20)
         data = waves.read_wrdata(spice.run_folder(folder, "divider") / "divider.dat")
         time = data["time"]
         clock_rises = waves.crossings(time, data["v(clk)"], vdd / 2, "rise")

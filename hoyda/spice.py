@@ -104,6 +104,67 @@ def with_mismatch(netlist, sigma_volts=0.010, cells=None):
 
 
 # ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+
+PARAM = re.compile(r"(?i)^(\.param\s+)(\w+)(\s*=\s*)(\{[^}\n]*\}|\S+)(.*)$")
+DECKS = ROOT / "benches"
+
+
+def _deck_lines(name):
+    """The lines of benches/NAME.sp after its title, without the closing .end."""
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise SimulationError(f"no bench deck {path}")
+    lines = path.read_text().splitlines()[1:]
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise SimulationError(f"{path} does not end with .end")
+    return lines[:-1]
+
+
+def parameters(name):
+    """The .param defaults of benches/NAME.sp that are plain numbers, by lower-case name."""
+    found = {}
+    for line in _deck_lines(name):
+        match = PARAM.match(line)
+        if match:
+            try:
+                found[match[2].lower()] = float(match[4])
+            except ValueError:
+                continue
+    return found
+
+
+def deck(name, **values):
+    """The body of benches/NAME.sp for one run: every line after the title up to .end, with the
+    value of each named .param replaced. Each name must stand on exactly one .param line of the
+    deck, and may be given once whatever its case, since ngspice ignores case."""
+    given = {}
+    for key, value in values.items():
+        if key.lower() in given:
+            raise SimulationError(f"parameter {key} is given twice")
+        given[key.lower()] = value if isinstance(value, str) else f"{value:.12g}"
+    lines = _deck_lines(name)
+    places = {}
+    for index, line in enumerate(lines):
+        match = PARAM.match(line)
+        if match and match[2].lower() in given:
+            places.setdefault(match[2].lower(), []).append(index)
+    unknown = sorted(set(given) - set(places))
+    if unknown:
+        raise SimulationError(f"benches/{name}.sp has no .param {', '.join(unknown)}")
+    twice = sorted(key for key, found in places.items() if len(found) > 1)
+    if twice:
+        raise SimulationError(f"benches/{name}.sp sets .param {', '.join(twice)} on more than one line")
+    for key, (index,) in places.items():
+        match = PARAM.match(lines[index])
+        lines[index] = f"{match[1]}{match[2]}{match[3]}{given[key]}{match[5]}"
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
 # Running
 # ------------------------------------------------------------------------------
 
@@ -204,3 +265,4 @@ def process_minutes():
         usage = resource.getrusage(who)
         used += usage.ru_utime + usage.ru_stime
     return used / 60
+

@@ -78,3 +78,84 @@ def test_process_minutes_adds_own_and_children_time(monkeypatch):
     monkeypatch.setattr(spice.resource, "getrusage", lambda who: times[who])
     assert spice.process_minutes() == pytest.approx(2.0)
     assert spice.core_minutes() == pytest.approx(1.4)
+
+
+# ------------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------------
+
+DECK = """probe bench: a title line
+* banner
+.param fref  = 4e9      $ reference clock
+.param step  = 2e-12
+.param period = {1/fref}
+vclock a 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
+.tran {step} 1n
+.end
+"""
+
+
+@pytest.fixture
+def decks(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "DECKS", tmp_path)
+    (tmp_path / "probe.sp").write_text(DECK)
+    return tmp_path
+
+
+def test_deck_sets_each_named_value_and_keeps_the_rest(decks):
+    lines = spice.deck("probe", fref=2.4e9, step="{1e-12}").splitlines()
+    assert lines[0] == "* banner"
+    assert ".param fref  = 2400000000      $ reference clock" in lines
+    assert ".param step  = {1e-12}" in lines
+    assert ".param period = {1/fref}" in lines
+    assert not any(line.strip().lower() == ".end" or "title" in line for line in lines)
+
+
+def test_deck_at_its_defaults_is_the_file_without_title_and_end(decks):
+    assert spice.deck("probe") == "\n".join(DECK.splitlines()[1:-1])
+
+
+def test_deck_names_ignore_case_as_ngspice_does(decks):
+    assert ".param fref  = 1000000000 " in spice.deck("probe", FREF=1e9)
+
+
+@pytest.mark.parametrize("values", [{"fclk": 1e9}, {"fref": 1e9, "FRef": 2e9}, {"vdd": 0.7}])
+def test_deck_fails_on_an_unknown_name_or_one_given_twice(decks, values):
+    with pytest.raises(spice.SimulationError):
+        spice.deck("probe", **values)
+
+
+def test_deck_fails_on_a_name_set_on_two_lines(decks):
+    (decks / "probe.sp").write_text(DECK.replace(".tran", ".param step = 1e-12\n.tran"))
+    with pytest.raises(spice.SimulationError, match="more than one line"):
+        spice.deck("probe", step=3e-12)
+
+
+@pytest.mark.parametrize("text", [None, DECK.replace(".end\n", ""), ""])
+def test_deck_fails_when_missing_or_without_end(decks, text):
+    if text is None:
+        (decks / "probe.sp").unlink()
+    else:
+        (decks / "probe.sp").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.deck("probe")
+
+
+def test_parameters_are_the_plain_number_defaults(decks):
+    assert spice.parameters("probe") == {"fref": 4e9, "step": 2e-12}
+
+
+# the parameters that each bench script sets in its deck
+BENCH_SETTINGS = {
+    "divider": {"fref": 2.4e9, "step": 1.25e-12},
+}
+
+
+@pytest.mark.parametrize("name", sorted(BENCH_SETTINGS))
+def test_bench_decks_have_a_title_banner_and_end_and_take_their_settings(name):
+    lines = (spice.DECKS / f"{name}.sp").read_text().splitlines()
+    assert lines[0].strip() and lines[0][0] not in "*."
+    assert lines[1].startswith("* ----") and lines[2].startswith(f"* {name}.sp ")
+    assert lines[-1] == ".end"
+    body = spice.deck(name, **BENCH_SETTINGS[name])
+    assert "{vdd}" in body and "run_complete" in body
