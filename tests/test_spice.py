@@ -147,7 +147,11 @@ def test_parameters_are_the_plain_number_defaults(decks):
 
 # the parameters that each bench script sets in its deck
 BENCH_SETTINGS = {
-    "divider": {"fref": 2.4e9, "step": 1.25e-12},
+    "divider":       {"fref": 2.4e9, "step": 1.25e-12},
+    "pump_sweep":    {"fref": 4e9, "step": 1e-12},
+    "pump_detector": {"fref": 4e9, "step": 5e-13},
+    "pump_rate":     {"fref": 2.4e9, "step": 1e-12},
+    "pump_balance":  {"fref": 4e9, "step": 1e-12},
 }
 
 
