@@ -31,8 +31,9 @@ signoff: venv
 test: unit signoff
 
 # one bench deck by hand at the typical header of HOYDA_CORNER (tt by default): the deck in
-# build/deck/NAME/ includes that header and every cell of analog/ after its title line, so
-# it can be edited and run again there with ngspice
+# build/deck/NAME/ includes that header and every cell of analog/ after its title line, and
+# finds there the stimulus files benches/NAME_*.inc that it includes, so it can be edited and
+# run again there with ngspice
 NAME ?= divider
 DECK := build/deck/$(NAME)
 deck: venv
@@ -42,6 +43,7 @@ deck: venv
 	$(PYTHON) -c 'from hoyda import spice; print(spice.header(), end="")' > $(DECK)/header.sp
 	$(PYTHON) -c 'from hoyda import spice; print(spice.cells())' > $(DECK)/cells.sp
 	sed '1a .include header.sp\n.include cells.sp' benches/$(NAME).sp > $(DECK)/$(NAME).sp
+	$(if $(wildcard benches/$(NAME)_*.inc),cp benches/$(NAME)_*.inc $(DECK)/)
 	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' \
 	  "$${PDK_ROOT:-/opt/pdk}" > $(DECK)/.spiceinit
 	cd $(DECK) && ngspice -b $(NAME).sp > $(NAME).log 2>&1

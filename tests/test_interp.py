@@ -2,10 +2,15 @@
 # test_interp.py   interpolator steps and delays on known lists
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import interp
+from hoyda import spice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 250e-12
 IDEAL = PERIOD / 128
@@ -126,3 +131,35 @@ def test_a_new_pair_gets_a_settling_cycle():
     applied, measured = interp.cycles([14, 15, 16, 17, 32])
     assert applied == [14, 15, 16, 16, 17, 32, 32]
     assert measured == [0, 1, 3, 4, 6]
+
+
+# ------------------------------------------------------------------------------
+# Code sources
+# ------------------------------------------------------------------------------
+
+def test_code_file_steps_each_bit_and_stops_a_period_after_the_last_cycle():
+    text, tstop = interp.code_file([14, 15, 16])
+    sources = [line for line in text.splitlines() if line.startswith("vcode")]
+    assert len(sources) == 7
+    # 14 to 15 sets bit 0, 15 to 16 clears bits 0 to 3 and sets bit 4, with 16 held two cycles
+    assert sources[0].count("{vdd}") == 2 and sources[4].count("{vdd}") == 1 and sources[5].count("{vdd}") == 0
+    assert tstop == pytest.approx(interp.anchors([14, 15, 16, 16])[-1] + PERIOD)
+
+
+def test_hand_run_codes_match_the_first_run_and_the_deck_stop_time():
+    text, tstop = interp.code_file(list(range(64)))
+    committed = (ROOT / "benches" / "interp_codes.inc").read_text()
+    assert [line for line in committed.splitlines() if line.startswith("vcode")] == \
+        [line for line in text.splitlines() if line.startswith("vcode")]
+    assert spice.parameters("interp")["tstop"] == float(f"{tstop:.5e}")
+
+
+def test_deck_phases_are_the_ones_the_bench_measures_against():
+    sources = [line.split("pulse(")[1].rstrip(")").split() for line in
+               (ROOT / "benches" / "interp.sp").read_text().splitlines() if line.startswith("vph")]
+    assert len(sources) == interp.PHASES
+    for k, fields in enumerate(sources):
+        delay, rise, fall, width, period = (float(value) for value in fields[2:7])
+        assert delay == pytest.approx(interp.FIRST_EDGE + k * interp.PERIOD / interp.PHASES, abs=1e-16)
+        assert (rise, fall, period) == pytest.approx((interp.EDGE, interp.EDGE, interp.PERIOD), abs=1e-16)
+        assert width == pytest.approx(interp.PERIOD / 2 - interp.EDGE, abs=1e-16)

@@ -152,6 +152,7 @@ BENCH_SETTINGS = {
     "pump_detector": {"fref": 4e9, "step": 5e-13},
     "pump_rate":     {"fref": 2.4e9, "step": 1e-12},
     "pump_balance":  {"fref": 4e9, "step": 1e-12},
+    "interp":        {"step": 1e-12, "tstop": "1.73962e-08"},
 }
 
 
