@@ -16,20 +16,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hoyda import spice, waves  # noqa: E402
 
+DECK = spice.parameters("dcc")
 DUTIES = (40, 50, 60)
 SEEDS = tuple(range(1, 9))
 FINDERS = ("rise_odd", "rise_even", "fall_odd", "fall_even")
-EDGE = 20e-12
-SUPPLY_RAMP = 50e-12
-SOURCE_OHMS = 200
-LOAD = 15e-15
-FIRST_EDGE = 100e-12
-ENABLE_CYCLES = 1.25
+EDGE = DECK["edge"]
+SUPPLY_RAMP = DECK["supply_ramp"]
+SOURCE_OHMS = int(DECK["source_ohms"])
+FIRST_EDGE = DECK["first_edge"]
+ENABLE_CYCLES = DECK["enable_cycles"]
+RUN_CYCLES = DECK["run_cycles"]
 SKIP_EDGES = 3
-MEASURED_CYCLES = 4
-TAIL_CYCLES = 1.2
 MIN_CYCLES = 4
-STEP = 2e-12
+STEP = DECK["step"]
 WORKERS = 2
 OFFSET_VOLTS = 0.010
 
@@ -234,46 +233,24 @@ def probe_copies(subckts, top, path, devices, volts, tag):
 # Deck
 # ------------------------------------------------------------------------------
 
-def body(name, fref, duty, tstop, step=STEP, extra="", corrector="dcc_asmd", buffer="inbuf"):
-    # The supply ramps up from zero because the operating point of the flops and latches does
-    # not converge at ff. At the 2 ps step trap integration stops at ff with a time step too
-    # small; gear with 0.001 fF on every node runs, and agrees with trap at 1 ps.
-    period = 1 / fref
-    enable = FIRST_EDGE + ENABLE_CYCLES * period
-    width = duty / 100 * period - EDGE
-    fires = " ".join(f"v(xdcc.{finder})" for finder in FINDERS)
-    return "\n".join([
-        ".options method=gear cshunt=1e-18",
-        f"vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{vdd}})",
-        f"vfin fin 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} {width:.6g} {period:.6g})",
-        f"rfin fin fclk {SOURCE_OHMS}",
-        f"ven en 0 pwl(0 0 {enable:.6g} 0 {enable + EDGE:.6g} {{vdd}})",
-        f"xinbuf fclk bclk bclkb vdd 0 {buffer}",
-        f"xdcc bclk bclkb en rclk vdd 0 {corrector}",
-        f"cload rclk 0 {LOAD:.6g}",
-        extra,
-        f".tran {step / 2:.6g} {tstop:.6g} 0 {step:.6g}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.dat v(fin) v(en) v(bclk) v(rclk) i(vdd) {fires}",
-        "let tend = time[length(time)-1]",
-        'echo "tend = $&tend"',
-        "echo run_complete",
-        ".endc",
-    ])
+def on_copies(body, copies, corrector, buffer):
+    """The deck body with the buffer and corrector instances on renamed copies of their
+    subcircuits, and the copies added."""
+    for instance, name, copy in (("xinbuf", "inbuf", buffer), ("xdcc", "dcc_asmd", corrector)):
+        body, count = re.subn(rf"(?im)^({instance}\s.*\s){name}[ \t]*$", rf"\g<1>{copy}", body)
+        if count != 1:
+            raise ValueError(f"the deck has no instance {instance} of {name}")
+    return body + "\n" + copies
 
 
 def simulate(name, fref, duty, seed, step=STEP, extra="", corrector="dcc_asmd", buffer="inbuf"):
-    period = 1 / fref
-    # The run lasts 5.45 periods past the third input edge, for the five rclk rising edges of
-    # four whole cycles. At ss with doubled wires the first of them can come a period late.
-    tstop = FIRST_EDGE + (ENABLE_CYCLES + SKIP_EDGES + MEASURED_CYCLES + TAIL_CYCLES) * period
+    tstop = FIRST_EDGE + RUN_CYCLES / fref
     folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dcc")
-    deck = body(name, fref, duty, tstop, step, extra, corrector, buffer)
+    deck = spice.deck("dcc", fref=fref, duty=duty, step=step)
+    if extra:
+        deck = on_copies(deck, extra, corrector, buffer)
     spice.run(name, deck, folder=folder, seed=seed, tstop=tstop, minutes=20)
-    return read_run(spice.run_folder(folder, name) / f"{name}.dat")
+    return read_run(spice.run_folder(folder, name) / "dcc.dat")
 
 
 def core_minutes():

@@ -265,4 +265,3 @@ def process_minutes():
         usage = resource.getrusage(who)
         used += usage.ru_utime + usage.ru_stime
     return used / 60
-

@@ -234,3 +234,20 @@ def test_probe_copies_rename_the_path_and_offset_only_the_copy():
 def test_probe_copies_of_a_missing_instance_fail():
     with pytest.raises(KeyError):
         dcc.probe_copies(dcc.subcircuits(NETLIST), "parent", ("Xabsent",), ["Ntop"], 0.01, "p")
+
+
+def test_sensitivity_deck_puts_the_instances_on_the_copies():
+    body = dcc.on_copies(dcc.spice.deck("dcc"), ".subckt dcc_asmd_s1_0 a\n.ends", "dcc_asmd_s1_0", "inbuf")
+    instances = {line.split()[0]: line.split()[-1] for line in body.splitlines() if line[:1] == "x"}
+    assert instances == {"xinbuf": "inbuf", "xdcc": "dcc_asmd_s1_0"}
+    assert body.endswith(".subckt dcc_asmd_s1_0 a\n.ends")
+
+
+def test_sensitivity_deck_without_the_instance_fails():
+    with pytest.raises(ValueError):
+        dcc.on_copies("xother a b inbuf\n", "", "dcc_asmd_s1_0", "inbuf")
+
+
+def test_run_length_covers_the_skipped_and_measured_cycles():
+    # en, three skipped input edges, four measured cycles and a tail of more than a period
+    assert dcc.RUN_CYCLES - dcc.ENABLE_CYCLES - dcc.SKIP_EDGES - dcc.MIN_CYCLES > 1

@@ -153,6 +153,7 @@ BENCH_SETTINGS = {
     "pump_rate":     {"fref": 2.4e9, "step": 1e-12},
     "pump_balance":  {"fref": 4e9, "step": 1e-12},
     "interp":        {"step": 1e-12, "tstop": "1.73962e-08"},
+    "dcc":           {"fref": 2.4e9, "duty": 40, "step": 1e-12},
 }
 
 
