@@ -590,6 +590,148 @@ stepped period carries a further half of the step, and the decay constant of the
 (tap 8 against the reference at two identical phase buffers) is fitted over the next 24 edges.
 step_error_pct is 100·abs(τ_model - τ_transistor) / τ_transistor.
 
+4.4 Bench decks
+---------------
+
+Four benches keep their circuits in plain decks and set them through ``spice.deck(name,
+**values)``. The function returns the lines after the title, up to ``.end``, with the value of
+each named ``.param`` line replaced. It fails on a name that the deck does not set on exactly one
+``.param`` line, and on a name given twice in any case, since ngspice ignores case. The bench then
+runs the text through ``spice.run`` or ``spice.run_stepped`` with the header and cells as before.
+The values that each bench sets are given below. Every other value is the deck's default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Set by the bench
+     - Read by the bench from the deck's defaults
+   * - ``divider.sp``
+     - ``fref``, ``step``
+     - ``cycles``, ``step``
+   * - ``pump_sweep.sp``
+     - ``fref`` (4.0 GHz), ``step``
+     - ``warm``, ``dwell``, ``points``, ``step``
+   * - ``pump_detector.sp``
+     - ``fref`` (4.0 GHz), ``step``
+     - ``warm``, ``pulses``, ``step``
+   * - ``pump_rate.sp``
+     - ``fref`` (2.4 GHz), ``step``
+     - ``warm``, ``dwell``, ``step``
+   * - ``pump_balance.sp``
+     - ``fref`` (4.0 GHz), ``step``
+     - ``release``, ``settle``, ``hold``, ``fb_shift0`` to ``fb_shift2``, ``step``
+   * - ``interp.sp``
+     - ``step``, ``tstop``, and the code sources in ``interp_codes.inc``
+     - ``step``
+   * - ``dcc.sp``
+     - ``fref``, ``duty``, ``step``
+     - ``edge``, ``supply_ramp``, ``source_ohms``, ``first_edge``, ``enable_cycles``,
+       ``run_cycles``, ``step``
+
+Values that the control blocks need (measure windows, thresholds, the divider's stop time) reach
+them through ``.csparam``, because ``.param`` values are not seen inside ``.control``. The
+measures stay inside ``.control``, because a ``.meas`` card in the netlist makes ``ngspice -b``
+run the whole analysis a second time after the control block.
+
+Each bench ran at tt on 2026-12-21 (run J, schematic, typical header from ``HOYDA_CORNER=tt``,
+0.7 V, 25 °C) on the tree of commit 8b46c04 and again after its own change, with the command below,
+and every printed line was compared. Every figure is the same. Only ``bench_seconds`` and the
+core-minutes differ, since the machine was shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Command
+     - Lines compared
+     - Core-minutes before, after
+   * - divider
+     - ``HOYDA_CORNER=tt SIGNOFF_DIR=build/cmp/divider .venv/bin/python benches/divider.py``
+     - 7 of 9 the same (``bench_seconds``, ``core_minutes`` differ), ``divider.dat`` byte for byte the same
+     - 0.20, 0.23
+   * - pump
+     - ``HOYDA_CORNER=tt SIGNOFF_DIR=build/cmp/pump .venv/bin/python benches/pump.py``
+     - 25 of 26 the same (``core_minutes`` differs)
+     - 2.62, 3.35
+   * - interp
+     - ``HOYDA_CORNER=tt SIGNOFF_DIR=build/cmp/interp .venv/bin/python benches/interp.py``
+     - 134 of 136 the same (``bench_seconds``, ``core_minutes`` differ)
+     - 2.51, 3.32
+   * - dcc
+     - ``HOYDA_CORNER=tt SIGNOFF_DIR=build/cmp/dcc .venv/bin/python benches/dcc.py``
+     - 61 of 62 the same (``dcc_core_minutes`` differs)
+     - 10.6, 9.8
+
+The interpolator row is its second attempt (failures list, 11.1). The pump bench ran a second time on the
+committed decks, after two parameters of ``pump_sweep.sp`` were renamed (``vc_low``,
+``vc_pitch``), and again printed the same figures (3.92 core-minutes). The figures printed at tt
+are listed below (the same before and after). The
+interpolator's and the corrector's per-code and per-seed lines are left out here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt
+   * - divider
+     - output_periods 5, count_errors 0, divider_power_mw 0.00417, clock_loss_ok 1,
+       lost_rise_ns 2.714, lost_fall_ns 0.287, time_step_ps 2.5
+   * - pump
+     - mismatch_pct 2.326, iup_ua 19.018, idn_ua 18.967, icp_ua_24 12.274,
+       reference_settle_ns 2.75, reference_settle_24_ns 3.33, up_settle_ns 4.00,
+       up_settle_24_ns 4.17, reset_ps 15.85, power_uw 95.40, balance_ps -0.59, steps 2 1 2 2 ps
+   * - interp
+     - min_step_ps 1.8450, max_step_ps 2.3338, inl_ps 0.1935, delay_code0_ps 117.004,
+       power_uw 67.32, time_step_ps 2
+   * - dcc
+     - duty_min_pct 48.891, duty_max_pct 50.512, dcc_power_uw 573.7,
+       dcc_delay_bclk_to_rclk_ps 160.91
+
+The divider was also compared at tt and 2.4 GHz (``SIGNOFF_FREF_GHZ=2.4``, the same command),
+where every figure is the same (divider_power_mw 0.00252, lost_rise_ns 2.554, lost_fall_ns
+0.455), and ``signoff sim signoff/hoyda.toml divider --corner tt`` ran the new deck through
+signoff's header and netlist at 2.4 and 4.0 GHz with the same figures. The corrector at 2.4 GHz
+and every bench at ss and ff were not run by hand after the change; the sign-off run of section
+6 runs them. Their waveforms can differ from the old decks' in the last bit of a stimulus time
+(failures list, 11.1), so a figure there may move in its last printed digit.
+
+``make deck NAME=...`` ran once for each converted deck at tt on 2026-12-21 (schematic, typical
+header, ``make -o .venv/.done deck NAME=...`` in a worktree whose ``.venv`` is a link). Every run
+reached ``run_complete`` without an error line. Each was compared with the bench's own run of the
+same deck at tt, as given below. The core-seconds are user and system time of the whole target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Compared with the bench's run
+     - Core-seconds
+   * - divider
+     - ``divider.dat`` byte for byte the same, divider_current -5.961279e-06 A
+     - 13.7
+   * - pump_sweep
+     - every measure the same, ``pump_sweep.dat`` byte for byte the same
+     - 59.2
+   * - pump_detector
+     - every measure the same
+     - 34.7
+   * - pump_rate
+     - every measure the same
+     - 18.2
+   * - pump_balance
+     - every measure the same
+     - 128.1
+   * - interp
+     - ``interp.dat`` byte for byte the same as the bench's run over codes 0 to 63
+     - 118.0
+   * - dcc
+     - ``dcc.dat`` byte for byte the same as the bench's run at 50% input without mismatch
+     - 32.1
+
+The line, loop, spacing and model benches still write their decks from Python. The logic bench
+runs cocotb on Icarus and has no ngspice deck.
+
 5 Results
 =========
 
@@ -643,6 +785,10 @@ the model. The runs are the following, all on this machine.
      - ``HOYDA_CORNER=C .venv/bin/python benches/loop.py --fref-ghz F`` with the warm start of
        section 7.3, at tt, ss and ff, 2026-12-21 (schematic, the detector before its resize),
        and the same on the cold start at tt for comparison.
+   * - J
+     - ``HOYDA_CORNER=tt SIGNOFF_DIR=build/cmp/NAME .venv/bin/python benches/NAME.py`` for the
+       divider, pump, interp and dcc benches, on commit 8b46c04 and after each bench's change
+       to a plain deck, and ``make deck NAME=...`` for each deck, 2026-12-21 (schematic, tt).
    * - H2
      - ``HOYDA_CORNER=ff HOYDA_WSCALE=2 .venv/bin/python benches/spacing.py --seeds 4
        --workers 1`` on commit 9c081c4 (third line deck), 2026-12-21 (schematic).

@@ -767,3 +767,22 @@ at the corner named.
    iterations; it was not kept. Enabling the corrector a period earlier saved 11% of the
    iterations but measured the second pass of an edge through the idle line, which moved a
    step by 0.9 ps.
+
+11 Bench decks
+==============
+
+11.1 Interpolator phases through numparam
+   The first interpolator deck wrote its eight phase sources with expressions
+   (``{first_edge + 3*period/8}`` and so on). At tt, 17 of its 136 printed lines changed in the
+   last digit: 15 code delays or steps by 0.001 ps and max_step_ps from 2.3338 to 2.3339 ps. The
+   cause is numparam, which writes every substituted value back into the line as 16 digits
+   (``2.000000000000000e-11``, seen with ``listing e``). ngspice's number reader turns that text into
+   a double one bit away from the one it reads from the short number (``2e-11``) in many cases,
+   among them 40 ps and 165 ps, the delays of ph0 and ph4. The fix is to write the fixed phase
+   sources as plain numbers, as the old deck had them. After it every figure matched.
+
+   The same effect moves the currents of the pump rate deck at time zero (about 59 nA) by 8e-6 of
+   their value (``{vdd/2}`` against ``0.3500``) and the 2.4 GHz clock period by 3e-16 s
+   (``{1/fref}`` against ``4.16667e-10``). The corrector deck's ``{1/fref}``, input width and stop
+   time differ in the same way. No printed figure at tt changed from it. Values that a run
+   changes must go through ``.param``, so this cannot be avoided for them.

@@ -79,6 +79,18 @@ wire-margins` (every binding row's margin at single and doubled wire loads, reco
 it), `make run-table` (core-minutes of each bench in the last sign-off run) and `make
 behavioural` (the loop closed on behavioural blocks, for development).
 
+The circuits of the divider, pump, interpolator and corrector benches stand as plain ngspice
+decks in `benches/` (`divider.sp`, `pump_sweep.sp`, `pump_detector.sp`, `pump_rate.sp`,
+`pump_balance.sp`, `interp.sp` and `dcc.sp`). Each starts with its title line and holds a
+`.param` line for every value that a run changes, with the typical value as default. The decks
+hold no models or cells. `make deck NAME=divider` writes `build/deck/divider/` with the typical
+header of `HOYDA_CORNER` (tt unless set) and every cell of `analog/` included after the title
+line, runs ngspice there and prints the deck's figures. The deck in that folder can be edited and
+run again with `ngspice divider.sp`. The interpolator deck includes its code sources from
+`interp_codes.inc`, which the bench writes for each run and which `benches/interp_codes.inc`
+holds for codes 0 to 63. The line, loop, spacing and model benches still write their decks from
+Python.
+
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, Icarus Verilog, Verilator,
@@ -93,7 +105,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 |---|---|
 | `analog/` | One block a file; `dcc_asmd`, `delay_line` and `hoyda_core` are parents |
 | `analog/behavioural/` | Behavioural stand-ins used to close the loop first; never in a signed-off deck |
-| `benches/` | ngspice benches, each a Python command that builds and runs its decks |
+| `benches/` | ngspice benches: the circuits of the divider, pump, interpolator and corrector benches as plain decks (`NAME.sp`), and each bench's Python command, which sets their parameters, runs them and measures the waveforms; the other benches still write their decks from Python |
 | `hoyda/` | ngspice runner and measurement code used by the benches |
 | `model/` | Edge-by-edge model of the loop and its fit to the block decks |
 | `rtl/` | Logic: register block, sequencer, band search, lock flags, drift tracker (SystemVerilog) |
