@@ -38,8 +38,9 @@ dcc bench: corrected duty of the DCC-ASMD
 * The supply ramps up from zero because the operating point of the flops and
 * latches does not converge at ff. At the 2 ps step trap integration stops at ff
 * with a time step too small. Gear with 0.001 fF on every node runs, and agrees
-* with trap at 1 ps.
-.options method=gear cshunt=1e-18
+* with trap at 1 ps. KLU took 12 to 25% less time than the default solver, with
+* every printed duty the same (tt seeds 1 and 2 at 40%, ss seed 3 at 40 and 60%).
+.options method=gear cshunt=1e-18 klu
 vdd  vdd 0 pwl(0 0 {supply_ramp} {vdd})
 vfin fin 0 pulse(0 {vdd} {first_edge} {edge} {edge} {duty/100*period - edge} {period})
 rfin fin fclk {source_ohms}    $ source impedance
