@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources clean
+.PHONY: all venv test unit signoff run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources band-step clean
 
 all: test
 
@@ -142,6 +142,13 @@ spacing-sources: venv
 	  set -- $$run; name=$$1; shift; \
 	  HOYDA_CORNER=tt SIGNOFF_DIR=build/spacing/sources_$$name $(PYTHON) benches/spacing.py "$$@" | sed "s/^/$$name: /"; \
 	done
+
+# band 3 to 4 and back in lock at tt, 2.4 GHz, one stage each clk_div period, outside CI
+# (whole core on transistors); --bypass holds the retiming pass gates open for comparison
+band-step: venv
+	mkdir -p build/bandstep
+	HOYDA_CORNER=tt SIGNOFF_DIR=build/bandstep/tt_2.4 $(PYTHON) benches/bandstep.py --fref-ghz 2.4 \
+	  --plot build/bandstep/band_step.png
 
 clean:
 	rm -rf build

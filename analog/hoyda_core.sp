@@ -3,8 +3,16 @@
 * ------------------------------------------------------------------------------
 
 .subckt hoyda_core
-+ fclk dcc_en loop_en preset bt1 bt2 bt3 bt4 bt5 bt6 bt7 code0
-+ code1 code2 code3 code4 code5 code6 phase0 phase1 phase2 phase3 phase4 phase5
++ fclk dcc_en loop_en preset
++ b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7
++ b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b2_7
++ b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b3_7
++ b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 b4_7
++ b5_1 b5_2 b5_3 b5_4 b5_5 b5_6 b5_7
++ b6_1 b6_2 b6_3 b6_4 b6_5 b6_6 b6_7
++ b7_1 b7_2 b7_3 b7_4 b7_5 b7_6 b7_7
++ b8_1 b8_2 b8_3 b8_4 b8_5 b8_6 b8_7
++ code0 code1 code2 code3 code4 code5 code6 phase0 phase1 phase2 phase3 phase4 phase5
 + phase6 phase7 pi_out s0 s1 s2 s3 s4 s5 s6 s7 s8
 + w_early w_late vc_min vc_low vc_high vc_max lost clk_div vdd_dcc vdd_line vdd_buf vdd_pump
 + vdd_div vdd_pi vdd_aux vss
@@ -14,7 +22,16 @@ xinbuf  fclk bclk bclkb vdd_dcc vss inbuf
 xdcc    bclk bclkb dcc_en rclk vdd_dcc vss dcc_asmd
 
 * delay line
-xline   rclk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 bt1 bt2 bt3 bt4 bt5 bt6 bt7 vctrl vdd_line vss delay_line
+xline   rclk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
++ b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7
++ b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b2_7
++ b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b3_7
++ b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 b4_7
++ b5_1 b5_2 b5_3 b5_4 b5_5 b5_6 b5_7
++ b6_1 b6_2 b6_3 b6_4 b6_5 b6_6 b6_7
++ b7_1 b7_2 b7_3 b7_4 b7_5 b7_6 b7_7
++ b8_1 b8_2 b8_3 b8_4 b8_5 b8_6 b8_7
++ vctrl vdd_line vss delay_line
 
 * phases, wires and lane loads
 xpb0    tap8 pnear0 vdd_buf vss phase_buffer

@@ -95,7 +95,8 @@ def control(point):
 
 
 def instance(name, band, point):
-    bits = " ".join("vdd" if k <= band else "0" for k in range(1, 8))
+    # every stage at the band
+    bits = " ".join("vdd" if k <= band else "0" for _ in range(STAGES) for k in range(1, 8))
     taps = " ".join(f"{name}_t{k}" for k in range(1, 9))
     lines = [f"Vc_{name} {name}_vc 0 {control(point)}",
              f"Rs_{name} clk {name}_in 200",

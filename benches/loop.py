@@ -299,15 +299,37 @@ WARM_NOTE = (
 )
 
 
+STAGES = 8
+UNITS  = 7
+
+
+def band_nets(shared=True):
+    """The line's 56 band port nets, stage 1 first: with shared, the nets bt1 to bt7 that every
+    stage takes, one band in every stage; otherwise one net b<stage>_<unit> for each bit."""
+    if shared:
+        return " ".join(f"bt{unit}" for _ in range(STAGES) for unit in range(1, UNITS + 1))
+    return " ".join(f"b{stage}_{unit}" for stage in range(1, STAGES + 1) for unit in range(1, UNITS + 1))
+
+
+def band_sources(band):
+    """One band in every stage: seven bits through 1 kohm, as the logic drives them."""
+    lines = []
+    for k in range(1, UNITS + 1):
+        lines += [f"vbt{k} bt{k}_s 0 {'{vdd}' if k <= band else '0'}", f"rbt{k} bt{k}_s bt{k} 1k"]
+    return lines
+
+
 def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap", fclk_source=None,
-              start_volts=None, pump=None, start=None, corrector=None):
+              start_volts=None, pump=None, start=None, corrector=None, band_drive=None, probes=()):
     """The whole core with its supplies ramped up from zero. With start_volts the preset stays
     low and vctrl starts at that level on C_loop; otherwise the preset holds vctrl at
     mid-window until release. pump holds node voltages (pump_state or pump_periodic_state)
     that the pump group starts from, at full supply. start is the number of reference cycles
     before release (default: start_cycles). corrector holds node voltages (corrector_state)
     that the input buffer and corrector start from, at full supply with the corrector
-    enabled, so rclk runs from the start."""
+    enabled, so rclk runs from the start. band_drive holds the band's source lines and the
+    56 port nets instead of one band in every stage; probes are further vectors written to
+    probe.dat."""
     period = 1.0 / fref
     release = release_time(fref, release_phase, start)
     if start_volts is None:
@@ -317,7 +339,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         preset = "vpreset preset_s 0 0"
     pump = dict(pump or {})
     pump["xcore.vctrl"] = start_volts
-    bits = " ".join(f"bt{k}" for k in range(1, 8))
+    bit_lines, bits = band_drive or (band_sources(band), band_nets())
     lines = ["* supplies, one for each group of blocks, ramped up from zero"]
     warm = {"pump"} if len(pump) > 1 else set()
     warm |= {"dcc"} if corrector else set()
@@ -338,15 +360,15 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         "rloopen loop_en_s loop_en 1k",
         "rpreset preset_s preset 1k",
     ]
-    for k in range(1, 8):
-        level = "{vdd}" if k <= band else "0"
-        lines += [f"vbt{k} bt{k}_s 0 {level}", f"rbt{k} bt{k}_s bt{k} 1k"]
+    lines += bit_lines
     for k in range(7):
         lines += [f"vcode{k} code{k}_s 0 0", f"rcode{k} code{k}_s code{k} 1k"]
     lines += [
         "",
         "* core; the lane sampler's clock input loads the interpolator",
-        "xcore fclk dcc_en loop_en preset " + bits + " code0 code1 code2 code3 code4 code5 code6",
+        "xcore fclk dcc_en loop_en preset",
+        "+ " + bits,
+        "+ code0 code1 code2 code3 code4 code5 code6",
         "+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 pi_out",
         "+ s0 s1 s2 s3 s4 s5 s6 s7 s8 w_early w_late vc_min vc_low vc_high vc_max lost clk_div",
         "+ " + " ".join(f"vdd_{group}" for group in ALL_GROUPS) + " 0 hoyda_core",
@@ -378,6 +400,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
     lines += [
         "wrdata loop.dat ref fb vctrl up dn ibias replica " + " ".join(f"i_{group}" for group in ALL_GROUPS),
         f"wrdata word.dat {samples} v(w_early) v(w_late)",
+        *([f"wrdata probe.dat {' '.join(probes)}"] if probes else []),
         "echo run_complete",
         ".endc",
     ]
@@ -467,7 +490,7 @@ def lock_deck(fref, band, points, tstop, step):
     high = 0.5 * period - LOCK_EDGE
     lines = ["vdd vdd 0 {vdd}", "vlow low 0 0",
              f"vrclk rsrc 0 pulse(0 {{vdd}} 10p {LOCK_EDGE:.3e} {LOCK_EDGE:.3e} {high:.6e} {period:.6e})"]
-    for k in range(1, 8):
+    for k in range(1, UNITS + 1):
         lines += [f"vbt{k} bt{k} 0 {'{vdd}' if k <= band else '0'}"]
     outputs = []
     for i, volts in enumerate(points):
@@ -476,7 +499,7 @@ def lock_deck(fref, band, points, tstop, step):
             f"* point {i}, vctrl {volts:.5f} V",
             f"rrclk_{i} rsrc rclk_{i} 100",
             f"vc_{i} vctrl_{i} 0 {volts:.5f}",
-            f"xline_{i} rclk_{i} {taps} bt1 bt2 bt3 bt4 bt5 bt6 bt7 vctrl_{i} vdd 0 delay_line",
+            f"xline_{i} rclk_{i} {taps} {band_nets()} vctrl_{i} vdd 0 delay_line",
             f"xpbref_{i} rclk_{i} ref_{i} vdd 0 phase_buffer",
             f"xpbfb_{i} tap8_{i} fb_{i} vdd 0 phase_buffer",
             f"xpfd_{i} ref_{i} fb_{i} low up_{i} upb_{i} dn_{i} dnb_{i} vdd 0 pfd",

@@ -101,9 +101,8 @@ def line_blocks():
     """The line, the detector's buffers and detector, the phase buffers and wires, and every
     load on the taps, ref and fb."""
     taps = " ".join(f"tap{k}" for k in range(1, 9))
-    bits = " ".join(f"bt{k}" for k in range(1, 8))
     lines = [
-        f"xline   rclk {taps} {bits} vctrl vdd 0 delay_line",
+        f"xline   rclk {taps} {loop.band_nets()} vctrl vdd 0 delay_line",
         "xpbref  rclk ref vdd_pump 0 phase_buffer",
         "xpbfb   tap8 fb vdd_pump 0 phase_buffer",
         "xpfd    ref fb loop_en up upb dn dnb vdd_pump 0 pfd",
@@ -162,9 +161,7 @@ def corrector_blocks():
 def controls(band, release=None):
     """Band bits, preset and loop enable through 1 kohm, as the logic drives them; the loop
     enable rises at release, or never."""
-    lines = []
-    for k in range(1, 8):
-        lines += [f"vbt{k} bt{k}_s 0 {'{vdd}' if k <= band else '0'}", f"rbt{k} bt{k}_s bt{k} 1k"]
+    lines = loop.band_sources(band)
     if release is None:
         lines += ["vloopen loop_en_s 0 0"]
     else:

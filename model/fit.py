@@ -171,7 +171,7 @@ def ring_deck(vdd, celsius, segments, tstop):
              f"Ven en 0 pwl(0 0 60p 0 80p {vdd:.4f})"]
     lines += [f"Vbt{k} bt{k} 0 {pwl(bits[k])}" for k in range(1, 8)]
     lines += [
-        f"Xline t0 {taps} bt1 bt2 bt3 bt4 bt5 bt6 bt7 vc vdd 0 delay_line",
+        f"Xline t0 {taps} {' '.join(f'bt{k}' for _ in range(8) for k in range(1, 8))} vc vdd 0 delay_line",
         "* ring closure from tap 4, held still until en rises",
         "Nrp1 t0 t4 vdd vdd pmos_lvt l=20n nfin=2   $ NAND, fast against a stage",
         "Nrp2 t0 en vdd vdd pmos_lvt l=20n nfin=2   $ NAND, fast against a stage",
