@@ -186,3 +186,25 @@ def test_divider_delay_is_taken_from_the_rclk_edge_before():
     assert bandstep.divider_delay(time, rclk, clock, 0.35, 0.0) == pytest.approx(45e-12, abs=0.1e-12)
     with pytest.raises(bandstep.waves.WaveformError):
         bandstep.divider_delay(time, rclk, np.zeros(len(time)), 0.35, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Core deck with the band drive
+# ------------------------------------------------------------------------------
+
+def test_one_band_ties_each_unit_of_every_stage_to_one_net():
+    nets = bandstep.loop.band_nets().split()
+    assert nets == [f"bt{unit}" for _ in range(8) for unit in range(1, 8)]
+    body = bandstep.loop.deck_body(4e9, 3, 0.25, 0.5, 5e-9, 2e-12, 0.7)
+    assert "vbt3 bt3_s 0 {vdd}" in body and "vbt4 bt4_s 0 0" in body
+    assert "+ " + " ".join(nets) in body
+
+
+def test_the_core_deck_takes_the_band_drive_and_probes():
+    up = bandstep.move_times(0.0, PERIOD, 10, 8)
+    drive = bandstep.band_drive(3, 4, up, [])
+    body = bandstep.loop.deck_body(2.4e9, 3, 0.25, 0.5, 5e-9, 2e-12, 0.7, band_drive=drive,
+                                   probes=("v(clk_div)",))
+    assert "vbt" not in body
+    assert "+ " + " ".join(f"b{s}_{u}" for s in range(1, 9) for u in range(1, 8)) in body
+    assert "wrdata probe.dat v(clk_div)" in body
