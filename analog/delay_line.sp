@@ -27,7 +27,7 @@ Xs6 tap5 tap6 g6_1 g6_2 g6_3 g6_4 g6_5 g6_6 g6_7 vbn vbp vdd vss delay_stage
 Xs7 tap6 tap7 g7_1 g7_2 g7_3 g7_4 g7_5 g7_6 g7_7 vbn vbp vdd vss delay_stage
 Xs8 tap7 tap8 g8_1 g8_2 g8_3 g8_4 g8_5 g8_6 g8_7 vbn vbp vdd vss delay_stage
 
-* band retiming, each tap sensed once; stage 8 closed by tap 1 of the next reference edge
+* band retiming, stage 8 closed by tap 1 of the next reference edge
 Xr1 tap1 tapb1 tapb2 b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7 g1_1 g1_2 g1_3 g1_4 g1_5 g1_6 g1_7 vdd vss band_retime
 Xr2 tap2 tapb2 tapb3 b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b2_7 g2_1 g2_2 g2_3 g2_4 g2_5 g2_6 g2_7 vdd vss band_retime
 Xr3 tap3 tapb3 tapb4 b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b3_7 g3_1 g3_2 g3_3 g3_4 g3_5 g3_6 g3_7 vdd vss band_retime
