@@ -85,9 +85,11 @@ inputs are driven as levels through 1 kohm; the logic drives them in the model r
    * - preset
      - in
      - ties vctrl to mid-window while high
-   * - bt1 to bt7
+   * - b1_1 to b8_7
      - in
-     - band, thermometer code; bt1 to btb high selects band b
+     - band, one thermometer code a stage (b<s>_<u> is band[7(s-1)+u-1] of the logic, stage 1
+       at the line input); b<s>_1 to b<s>_b high selects band b in stage s. Each stage's bits
+       reach its units through its own retiming block (section 5.12)
    * - code0 to code6
      - in
      - interpolator code, code x 360/128 degrees
@@ -789,6 +791,20 @@ the model. The runs are the following, all on this machine.
      - ``HOYDA_CORNER=tt SIGNOFF_DIR=build/cmp/NAME .venv/bin/python benches/NAME.py`` for the
        divider, pump, interp and dcc benches, on commit 8b46c04 and after each bench's change
        to a plain deck, and ``make deck NAME=...`` for each deck, 2026-12-21 (schematic, tt).
+   * - R1
+     - ``HOYDA_CORNER=tt .venv/bin/python benches/loop.py --fref-ghz 4.0`` before (a copy of
+       commit 8b46c04) and after the band retiming, and ``HOYDA_CORNER=tt .venv/bin/python
+       benches/line.py`` likewise, 2026-12-21 (schematic).
+   * - R2
+     - ``signoff sim signoff/hoyda.toml line --corner tt`` on the retimed line, 2026-12-21
+       (schematic).
+   * - R3
+     - ``make band-step`` (``benches/bandstep.py --fref-ghz 2.4`` at tt), 2026-12-21, the whole
+       core on transistors (schematic).
+   * - R4
+     - ``benches/bandstep.py --bypass --stages 1 --lead-cycles 12 --settle-cycles 16
+       --tail-cycles 16`` and the same without ``--bypass``, tt, 2.4 GHz, 2026-12-21
+       (schematic).
    * - H2
      - ``HOYDA_CORNER=ff HOYDA_WSCALE=2 .venv/bin/python benches/spacing.py --seeds 4
        --workers 1`` on commit 9c081c4 (third line deck), 2026-12-21 (schematic).
@@ -2721,6 +2737,394 @@ No step study at ss or ff, no wscale 2 run at ss or ff, no crossings run, and no
 sensitivity run of the line or the phase buffers. The sources runs were made at tt only. The
 loop acts on two detector events in each run, so the static error of the pump and detector
 with mismatch is not measured by this bench (the loop bench measures it without mismatch).
+
+5.12 Band retiming and band step in lock
+----------------------------------------
+
+The runs of this section are named R1 to R4 in the run list.
+
+5.12.1 Per-stage band ports
+...........................
+
+The line and the core take the logic's 56 band bits. They are named b<stage>_<unit>, stage 1 at
+the line input, so b1_1 to b1_7 carry band[6:0] of ``rtl/hoyda_band.sv`` and b8_1 to b8_7 carry
+band[55:49]. The ports of ``delay_line`` are now in, tap1 to tap8, b1_1 to b8_7, vctrl, vdd and
+vss, and ``hoyda_core`` takes the same 56 bits in place of bt1 to bt7.
+
+Every bench that drives one band in every stage ties the eight ports of each unit to one net
+(``loop.band_nets()``), driven through 1 kΩ as before (``loop.band_sources()``). Those decks
+are the circuit they were, with the retiming blocks of section 2 added. The files changed for
+the ports are ``benches/loop.py`` (deck_body and lock_deck), ``benches/spacing.py``,
+``benches/line.py``, ``model/fit.py`` (the ring deck of the line fit) and the behavioural
+line ``analog/behavioural/delay_line.sp``, which now takes one band code a stage.
+``hoyda/spice.py`` lists no ports and is unchanged.
+
+5.12.2 Retiming circuit
+.......................
+
+Each stage has a retiming block, ``analog/band_retime.sp``, placed in ``delay_line``. It passes
+the stage's seven bits to the gates of its unit switches through one transmission gate a bit,
+opened by a strobe while the stage's output is high and the next tap is still high. That window
+lasts about one stage delay and starts just after the stage's output rises, so a unit switches
+while the output stands at the rail and never during its edge. Between windows the switch gates
+hold their level on their own capacitance. Stage 8 closes its window with tap 1 of the next
+reference edge.
+
+The only load that a block puts on its tap is one minimum inverter (one fin each side). Its
+output serves the block's own window and, as nextb, the window of the stage before, so every
+tap carries the same load. The strobe is a NOR of the two inverted taps and an inverter for the
+gates' other polarity. The pass gates are slvt, so that their off leakage holds each switch
+gate at its bit at DC, where the window never opens. At the operating point of a line deck at
+tt the held gates sit at 0.6929 V for a high bit and 20 µV for a low one.
+
+The next table gives the devices that the retiming adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Transistors a stage
+     - Whole line
+   * - Tap inverter
+     - 2
+     - 16
+   * - Window NOR and inverter
+     - 6
+     - 48
+   * - Transmission gates, seven bits
+     - 14
+     - 112
+   * - Total
+     - 22
+     - 176
+
+The core grows from 1667 to 1843 transistors and from 932 to 1020 capacitors (each new local
+net carries {0.15f*wscale}: 56 switch gates, 8 inverted taps and 3 nets a block).
+
+In a line deck of the loop bench at tt, 4.0 GHz, band 3 and vctrl 0.40 V (2026-12-21,
+schematic), the strobe of stage 1 opened 23 ps after tap 1 rose and stayed open for 37 ps at
+full swing. The retiming made the line 9.6 ps slower there (tap 8 - tap 0 - T went from
+-3.92 to +5.64 ps), which is 1.2 ps a stage.
+
+5.12.3 Static lock point and cost
+.................................
+
+The loop bench ran at tt, 4.0 GHz, band 3, before and after the retiming, on 2026-12-21, each
+by ``HOYDA_CORNER=tt .venv/bin/python benches/loop.py --fref-ghz 4.0`` (split mode, schematic
+for every figure below). The run before used a copy of commit 8b46c04. The run after put the
+ring fit on one worker, so that one ngspice ran at a time, which changes no figure. The
+following table compares the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - locked
+     - 1
+     - 1
+   * - lock_vctrl_v
+     - 0.394391
+     - 0.408027
+   * - static_error_ps
+     - 0.926006
+     - 0.979756
+   * - power_mw
+     - 1.3203
+     - 1.35457
+   * - power_line_mw
+     - 0.0929332
+     - 0.127132
+   * - core_minutes
+     - 8.24
+     - 11.59
+   * - whole core alone (core-minutes)
+     - 6.87
+     - 9.88
+
+The static band decks lock as before, with the lock point 13.6 mV higher, because the tap
+inverters slow the line. The static error moved by 0.05 ps. The line's power rose by 0.034 mW,
+the switching of the tap inverters and strobes.
+
+The two whole-core figures were taken at different loads on a shared machine, so they
+overstate the cost. The first 4 ns of both whole-core decks, run one after the other at the
+same load, took 166.4 s before and 180.5 s after, with 2190 accepted time points and 8990
+against 9005 Newton iterations. The retiming adds about 8.5% to each whole-core deck (loop,
+spacing, agreement) and no time points.
+
+5.12.4 Line bench on the retimed line
+.....................................
+
+The line bench ran at tt (``HOYDA_CORNER=tt .venv/bin/python benches/line.py`` with one worker,
+2026-12-21, schematic) on the retimed line. The table compares it with the same run on a copy
+of commit 8b46c04.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - fmin_ghz
+     - 1.4925
+     - 1.4404
+   * - fmax_ghz
+     - 6.3108
+     - 6.0137
+   * - overlap_pct
+     - 96.0577
+     - 96.2821
+   * - kline_ps_per_v
+     - -1084.7
+     - -1133.0
+   * - band_move_ps
+     - 3.74
+     - 3.55
+   * - core_minutes
+     - 2.00
+     - 2.96
+
+The retiming slows the line, by 4.7% at the top of the range (fmax) and 3.5% at the
+bottom (fmin), which moves every lock point up the window. At ss 4.0 GHz in band 0, which the
+pending item range-end-ss puts near 79% of the window at 125 °C on transistors, this shift
+may carry the lock point past the 80% drift threshold. That point was not run.
+
+Sign-off's own run of the line bench at tt, ``signoff sim signoff/hoyda.toml line --corner tt``
+(2026-12-21, schematic), took the retiming block from the cell list of ``signoff/hoyda.toml``,
+which now names band_retime in the library and in the line, loop, spacing, model and agreement
+benches. It ran the four supply and temperature ends of tt, and the next table gives its rows
+and figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin_ghz
+     - fmax_ghz
+     - overlap_pct
+     - band_move_ps
+     - core_minutes
+   * - -40 °C, 0.665 V
+     - 2.1053
+     - 5.9208
+     - 99.881
+     - 1.05
+     - 3.34
+   * - -40 °C, 0.735 V
+     - 2.1401
+     - 7.0573
+     - 99.905
+     - 1.52
+     - 2.86
+   * - 125 °C, 0.665 V
+     - 1.4123
+     - 5.076
+     - 95.809
+     - 3.28
+     - 3.83
+   * - 125 °C, 0.735 V
+     - 1.4427
+     - 5.8108
+     - 96.233
+     - 3.45
+     - 3.65
+
+The rows range_low (2.1401 GHz, at most 2.4), range_high (5.076 GHz, at least 4) and
+band_overlap (95.81%, at least 10%) were met at tt. The ss and ff corners were not run.
+
+5.12.5 Band step bench
+......................
+
+``make band-step`` runs ``benches/bandstep.py`` at tt, 2.4 GHz, outside CI. It takes the lock
+point of band 3 from the loop bench's line deck on transistors (two points, the first from the
+hand-set line table of ``model.params.nominal_params``), starts the whole core there with the
+corrector and the pump group warm (``loop.corrector_state``, ``loop.pump_periodic_state``), and
+releases the loop after 6 cycles. After 16 more cycles it steps the band from 3 to 4 one stage
+at a time, stage 1 first, one stage every 8 reference cycles (a clk_div period), as the logic
+does. 40 cycles after the last move it steps back from 4 to 3 the same way, and the run ends 40
+cycles after the last move back.
+
+Each of the 56 bits has its own source through 1 kΩ with 20 ps edges. A bit changes at a fixed
+time, 70 ps, after the rclk rising edge that starts its clk_div period (the divider's three TSPC
+stages and a flop's clock to output, estimated). The run measures the core's own clk_div 37 ps
+after rclk, so the 70 ps leave 33 ps for the flop. The bits are not clocked by the core's
+clk_div output.
+
+The settling after each step is as many cycles as the error needs, not 32 clk_div cycles: a
+one-stage move settled in about 16 cycles, and 40 cycles (5 clk_div periods) are left after the
+last move of each step. The bench checks this. settled_ok is 1 only when the mean error of the
+8 cycles before each step, and of the last 8 cycles, lies within 0.5 ps of the mean of the 8
+cycles before it.
+
+The bench prints the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - excursion_up_ps, excursion_down_ps
+     - largest |error - settled error before the step| at any reference edge from the
+       step's first move to the next step (up) or to the end (down)
+   * - largest_error_ps
+     - largest |error| at any reference edge from 8 cycles before the first move to the end
+   * - settled_before_up_ps, settled_before_down_ps, settled_end_ps, settled_ok
+     - mean error of the 8 cycles before each step and at the end, and the settling check
+   * - word_one_period, words_read
+     - 1 when the word s0 to s8 read at every clk_div rising edge from 8 cycles before the
+       first move spans one period, and the number of words read
+   * - clk_div_delay_ps
+     - clk_div rising edge after the rclk rising edge before it
+   * - core_minutes
+     - ngspice and the bench's own process
+
+5.12.6 Band step figures
+........................
+
+The run was ``make band-step`` (``HOYDA_CORNER=tt SIGNOFF_DIR=build/bandstep/tt_2.4
+.venv/bin/python benches/bandstep.py --fref-ghz 2.4 --plot build/bandstep/band_step.png``) at
+tt, 0.70 V, 25 °C, wscale 1, 2.4 GHz, on 2026-12-21, the whole core on transistors
+(schematic). The lock point of band 3 from the line deck was 0.2805 V (0.2837 V: -6.30 ps,
+0.2803 V: +0.26 ps), at a 2 ps step. The next table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - excursion_up_ps
+     - 4.61031
+   * - excursion_down_ps
+     - 5.13405
+   * - largest_error_ps
+     - 5.31405
+   * - settled_before_up_ps, settled_before_down_ps, settled_end_ps
+     - -0.392174, -0.179996, -0.377321
+   * - settled_ok
+     - 1
+   * - word_one_period (words read)
+     - 1 (25)
+   * - clk_div_delay_ps
+     - 36.9648
+   * - core_minutes
+     - 58.59 (whole core 57.33, line deck 0.81, corrector and pump 0.38)
+
+The phase error stayed within -5.31 to +4.92 ps of zero through both steps, and the tap word
+showed one period at every clk_div edge. The error settled within about 16 cycles of the last
+move of each step.
+
+The moves are not alike. The following table gives the change of the error at the first
+reference edge after each stage's unit switched, read from the same run's waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 3 to 4 (ps)
+     - 4 to 3 (ps)
+   * - 1
+     - +4.84
+     - -4.63
+   * - 2
+     - +0.30
+     - -0.13
+   * - 3
+     - +4.33
+     - -4.37
+   * - 4
+     - +0.63
+     - -0.35
+   * - 5
+     - +3.81
+     - -4.48
+   * - 6
+     - +1.19
+     - -0.97
+   * - 7
+     - +3.92
+     - -4.61
+   * - 8
+     - +0.61
+     - -1.25
+
+The detector compares the rising edge of tap 8, which leaves the odd stages as a falling
+output. A unit is a gate load on the output with its channel held at ground, so it loads a
+falling output from the rail far more than a rising one. An odd stage's move therefore shifts
+the compared edge by 3.8 to 4.8 ps, and an even stage's by 0.1 to 1.3 ps. The line bench's
+band_move_ps (3.55 ps at tt) is the mean over the stages of a whole-band change, so it
+understates the largest single-stage move, which here stood at 4.84 ps against the 5 ps that
+section 4 of the architecture allows. At ss and ff, and in other bands, the single-stage move was not
+measured.
+
+5.12.7 Retiming bypassed
+........................
+
+``benches/bandstep.py --bypass`` runs the same deck with every retiming pass gate held open
+(gates tied to the rails), so each bit reaches its unit switches at once while the tap loads stay
+as they are. To keep it cheap it moved stage 1 alone (``--stages 1 --lead-cycles 12
+--settle-cycles 16 --tail-cycles 16``), with the bit 45 ps after rclk, which put the unit
+switch gate's crossing on tap 1's falling edge (8213.69 against 8213.67 ps). The retimed run
+with the same cycles moved the bit 70 ps after rclk and its gate crossed 34 ps after tap 1 rose.
+Both ran at tt, 2.4 GHz, 2026-12-21 (schematic). The next table gives the error at the
+reference edges around each move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Step
+     - Error before (ps)
+     - First edge after (ps)
+     - Second edge after (ps)
+   * - retimed
+     - 3 to 4
+     - -0.49
+     - +4.62
+     - +3.85
+   * - bypassed
+     - 3 to 4
+     - -0.59
+     - -2.12
+     - +4.65
+   * - retimed
+     - 4 to 3
+     - +0.12
+     - -4.52
+     - -4.10
+   * - bypassed
+     - 4 to 3
+     - -0.27
+     - +2.17
+     - -4.54
+
+With the retiming the error moves once, by the band move, and then decays. Without it the
+unit that switched during the edge pushed that edge the wrong way, by 1.5 ps on the way up
+and 2.4 ps on the way down, for one cycle before the move itself arrived. The excursions of
+the two single-stage runs were alike (5.01 and 5.05 ps up, 4.67 and 4.74 ps down), because
+that kick points against the move. Only one alignment was run, so a larger kick at another
+alignment is not excluded. The runs cost 15.60 (retimed) and 13.52 (bypassed) core-minutes.
+
+5.12.8 Band move in the model's drift run
+.........................................
+
+The model applies a band change to the next edge that enters the stage (``model/core.py``
+computes each stage delay when the edge enters it, from the stage's band at that time). That is
+the behaviour that the retiming gives on transistors, so the model has no edge disturbance to
+add. In the model with the hand-set tables of tt, the same step (band 3 to 4 and back at
+2.4 GHz, one stage each 8 cycles, from the lock point 0.2837 V) gives an excursion of 5.04 ps
+up and 5.21 ps down (a one-off model run, 2026-12-21).
+
+The drift run therefore needs no extra term for the edge itself. What it should carry is the
+size of each move, and the model's line tables hold rising and falling stage delays for each
+band, so an odd and an even stage move differently there too. The proposal is a check rather
+than a change. The model bench should print the model's excursion for this same step at tt,
+2.4 GHz, beside the transistor figure of ``make band-step``. Where the two differ by more than
+1 ps, ``model.Core`` should take a one-edge extra delay on the moved stage, set from the
+difference, so that the drift run's drift_error_ps carries it. The line fit
+(``model/fit.py``) already runs the retimed line, since its ring deck instantiates
+``delay_line``. Nothing in ``model/`` was changed beyond the ring deck's band ports, and its
+tests pass.
 
 6 Run table
 ===========

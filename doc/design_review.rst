@@ -158,9 +158,16 @@ the datasheet.
      - high
      - Equal units switched one at a time, each change retimed to when its stage's output has
        settled.
-     - Equal units are built, and the logic moves one unit of one stage a clk_div cycle. The
-       retiming in the core and a transistor run that steps the band in lock are not built
-       yet.
+     - Equal units are built, and the logic moves one unit of one stage a clk_div cycle. The line
+       and the core take the logic's 56 band bits, and each stage's bits reach its units
+       through its own retiming block (``analog/band_retime.sp``), which passes them only in
+       a window just after the stage's output rises. ``make band-step``
+       (``benches/bandstep.py``) steps the band from 3 to 4 and back in lock on the whole
+       core at tt, 2.4 GHz, one stage each clk_div period: excursion 4.61 ps up and 5.13 ps
+       down, largest error 5.31 ps, the tap word one period at every clk_div edge (run R3,
+       2026-12-21, schematic). With the retiming bypassed, a unit switched on tap 1's
+       falling edge pushed that edge 1.5 to 2.4 ps the wrong way for one cycle (run R4, one
+       alignment, stage 1 only). Not run at ss or ff, nor at 4.0 GHz.
    * - 15
      - Corrector mismatch ten times its budget: at tt, seed 2, 40% input, the odd and even rise
        finders sat 33 ps apart (duty 55.5 to 63.1%), and the 1:2 ramp ratio was claimed free

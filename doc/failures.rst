@@ -786,3 +786,20 @@ at the corner named.
    (``{1/fref}`` against ``4.16667e-10``). The corrector deck's ``{1/fref}``, input width and stop
    time differ in the same way. No printed figure at tt changed from it. Values that a run
    changes must go through ``.param``, so this cannot be avoided for them.
+
+12 Band retiming
+================
+
+12.1 NAND strobe on the taps
+   The first retiming block made its window with a two-input NAND on the stage's tap and the next
+   tap, one fin a device. Each tap then carried two NAND inputs, and the line at tt, 4.0 GHz,
+   band 3, vctrl 0.40 V ran 15.9 ps slower (tap 8 - tap 0 - T from -3.92 to +11.95 ps), 2 ps a
+   stage. The cause is the gate load of four fins on each tap. The fix senses each tap with one
+   minimum inverter and builds the window from the inverted taps with a NOR, which halved the
+   added delay to 9.6 ps at a cost of 16 more transistors (176 in all, against 160 with the NAND).
+
+12.2 Cost read from loaded runs
+   The whole-core deck of the loop bench took 6.87 core-minutes before the retiming and 9.88
+   after, which read as 44% more. The two runs were made at different machine loads. The same
+   4 ns of both decks, run one after the other, took 166.4 and 180.5 s with the same time points
+   and Newton iterations, so the retiming costs about 8.5%.
