@@ -17,28 +17,39 @@ Nns3 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
 Nns4 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
 
 * band units
-* Each unit is a gate load on the output. Its channel node is grounded by the switch
-* when bt_k is high and lifted to vdd by the release device when bt_k is low, so no
-* node is left to leakage (a floating unit node stops ngspice finding an operating point).
-Ncap1 x1 out x1 vss nmos_lvt l=40n nfin=3     $ unit load, one band step
+* Each unit is two equal NMOS gate loads. The upper one has its gate on the output and its
+* channel on x_k, grounded by the switch when bt_k is high and lifted to vdd by the release
+* device when bt_k is low, so no node is left to leakage (a floating unit node stops ngspice
+* finding an operating point). It is large with the output above threshold and so slows the
+* fall. The lower one has its gate on bt_k and its channel on the output, and is large with
+* the output below VDD - threshold, which slows the rise as much. Its gate draws only the
+* tunnelling current from the band driver.
+Ncap1 x1 out x1 vss nmos_lvt l=60n nfin=1     $ upper half, a pair near the old unit's band step
+Nbal1 out bt1 out vss nmos_lvt l=60n nfin=1   $ lower half, the upper half mirrored about VDD/2
 Nsw1  x1 bt1 vss vss nmos_lvt l=20n nfin=1    $ grounds the channel, unit in
 Nrl1  x1 bt1 vdd vdd pmos_lvt l=20n nfin=1    $ lifts the channel, unit out
-Ncap2 x2 out x2 vss nmos_lvt l=40n nfin=3     $ unit load
+Ncap2 x2 out x2 vss nmos_lvt l=60n nfin=1     $ upper half
+Nbal2 out bt2 out vss nmos_lvt l=60n nfin=1   $ lower half
 Nsw2  x2 bt2 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl2  x2 bt2 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
-Ncap3 x3 out x3 vss nmos_lvt l=40n nfin=3     $ unit load
+Ncap3 x3 out x3 vss nmos_lvt l=60n nfin=1     $ upper half
+Nbal3 out bt3 out vss nmos_lvt l=60n nfin=1   $ lower half
 Nsw3  x3 bt3 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl3  x3 bt3 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
-Ncap4 x4 out x4 vss nmos_lvt l=40n nfin=3     $ unit load
+Ncap4 x4 out x4 vss nmos_lvt l=60n nfin=1     $ upper half
+Nbal4 out bt4 out vss nmos_lvt l=60n nfin=1   $ lower half
 Nsw4  x4 bt4 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl4  x4 bt4 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
-Ncap5 x5 out x5 vss nmos_lvt l=40n nfin=3     $ unit load
+Ncap5 x5 out x5 vss nmos_lvt l=60n nfin=1     $ upper half
+Nbal5 out bt5 out vss nmos_lvt l=60n nfin=1   $ lower half
 Nsw5  x5 bt5 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl5  x5 bt5 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
-Ncap6 x6 out x6 vss nmos_lvt l=40n nfin=3     $ unit load
+Ncap6 x6 out x6 vss nmos_lvt l=60n nfin=1     $ upper half
+Nbal6 out bt6 out vss nmos_lvt l=60n nfin=1   $ lower half
 Nsw6  x6 bt6 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl6  x6 bt6 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
-Ncap7 x7 out x7 vss nmos_lvt l=40n nfin=3     $ unit load
+Ncap7 x7 out x7 vss nmos_lvt l=60n nfin=1     $ upper half
+Nbal7 out bt7 out vss nmos_lvt l=60n nfin=1   $ lower half
 Nsw7  x7 bt7 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl7  x7 bt7 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
 
