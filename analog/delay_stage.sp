@@ -5,16 +5,29 @@
 .subckt delay_stage in out bt1 bt2 bt3 bt4 bt5 bt6 bt7 vbn vbp vdd vss
 
 * starved inverter
-Nps1 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver, one of four lines for matching
-Nps2 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver
-Nps3 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver
-Nps4 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ pull-up starver
-Npsw out in  np  vdd pmos_lvt l=20n nfin=10   $ wider than the n switch to even rise and fall in band 0
-Nnsw out in  nn  vss nmos_lvt l=20n nfin=8    $ stiff switch so the starvers set the current
-Nns1 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver, one of four lines for matching
-Nns2 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
-Nns3 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
-Nns4 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ pull-down starver
+* The bench draws one threshold offset a device whatever its size, as ASAP7 has no
+* mismatch model, so each starver and switch is split into parallel lines: n lines
+* average their offsets to 1/sqrt(n), as the area law would for n times the area.
+Nps1 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver, one of eight lines for matching
+Nps2 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Nps3 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Nps4 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Nps5 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Nps6 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Nps7 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Nps8 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Npsw1 out in  np  vdd pmos_lvt l=20n nfin=5   $ wider than the n switch to even rise and fall in band 0
+Npsw2 out in  np  vdd pmos_lvt l=20n nfin=5   $ second line of the p switch
+Nnsw1 out in  nn  vss nmos_lvt l=20n nfin=4   $ stiff switch so the starvers set the current
+Nnsw2 out in  nn  vss nmos_lvt l=20n nfin=4   $ second line of the n switch
+Nns1 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver, one of eight lines for matching
+Nns2 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
+Nns3 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
+Nns4 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
+Nns5 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
+Nns6 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
+Nns7 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
+Nns8 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
 
 * band units
 * Each unit is two equal NMOS gate loads. The upper one has its gate on the output and its
