@@ -37,7 +37,28 @@ Xr6 tap6 tapb6 tapb7 b6_1 b6_2 b6_3 b6_4 b6_5 b6_6 b6_7 g6_1 g6_2 g6_3 g6_4 g6_5
 Xr7 tap7 tapb7 tapb8 b7_1 b7_2 b7_3 b7_4 b7_5 b7_6 b7_7 g7_1 g7_2 g7_3 g7_4 g7_5 g7_6 g7_7 vdd vss band_retime
 Xr8 tap8 tapb8 tapb1 b8_1 b8_2 b8_3 b8_4 b8_5 b8_6 b8_7 g8_1 g8_2 g8_3 g8_4 g8_5 g8_6 g8_7 vdd vss band_retime
 
+* tap 8 load
+* Taps 1 to 7 each drive the next stage's switches, and tap 8 drives the detector's feedback
+* buffer in their place. Stage 8 ran 6.5 ps faster than the others at tt. A starved inverter
+* with three fifths of a stage's switches makes up the difference, the feedback buffer's
+* own input being the rest.
+Ndps  dps   vbp  vdd vdd pmos_lvt l=60n nfin=8    $ pull-up starver, as a stage's eight lines
+Ndpsw dummy tap8 dps vdd pmos_lvt l=20n nfin=6    $ three fifths of a stage's p switch
+Ndnsw dummy tap8 dns vss nmos_lvt l=20n nfin=5    $ about three fifths of a stage's n switch
+Ndns  dns   vbn  vss vss nmos_lvt l=60n nfin=8    $ pull-down starver, as a stage's eight lines
+
+* stage 1 trim
+* rclk's sharp falling edge makes stage 1's rising output 2.5 ps faster than the other
+* stages', which puts the odd taps early. This gate load, large while tap 1 is low, slows
+* that edge alone.
+Ntrim tap1 vdd tap1 vss nmos_lvt l=90n nfin=1    $ 2 ps on stage 1's rising edge at tt
+
 * local nets
+Cvbn   vbn   vss {0.15f*wscale}
+Cvbp   vbp   vss {0.15f*wscale}
+Cdummy dummy vss {0.15f*wscale}
+Cdps   dps   vss {0.15f*wscale}
+Cdns   dns   vss {0.15f*wscale}
 Ctapb1 tapb1 vss {0.15f*wscale}
 Ctapb2 tapb2 vss {0.15f*wscale}
 Ctapb3 tapb3 vss {0.15f*wscale}
@@ -46,8 +67,6 @@ Ctapb5 tapb5 vss {0.15f*wscale}
 Ctapb6 tapb6 vss {0.15f*wscale}
 Ctapb7 tapb7 vss {0.15f*wscale}
 Ctapb8 tapb8 vss {0.15f*wscale}
-Cvbn vbn vss {0.15f*wscale}
-Cvbp vbp vss {0.15f*wscale}
 Cg1_1 g1_1 vss {0.15f*wscale}
 Cg1_2 g1_2 vss {0.15f*wscale}
 Cg1_3 g1_3 vss {0.15f*wscale}
