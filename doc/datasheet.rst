@@ -791,6 +791,22 @@ the model. The runs are the following, all on this machine.
      - ``HOYDA_CORNER=tt SIGNOFF_DIR=build/cmp/NAME .venv/bin/python benches/NAME.py`` for the
        divider, pump, interp and dcc benches, on commit 8b46c04 and after each bench's change
        to a plain deck, and ``make deck NAME=...`` for each deck, 2026-12-21 (schematic, tt).
+   * - SP0 to SP3
+     - ``HOYDA_CORNER=C SIGNOFF_DIR=build/spacing/NAME .venv/bin/python benches/spacing.py``
+       with 1 or 2 workers, 2026-12-21 (schematic): SP0 is ``--seeds 0 --duties 40`` at tt with
+       and without ``--interpolator`` on commit 8b46c04; SP1 and SP2 are ``--seeds 0`` and seeds
+       1 to 8 at tt on the commits of attempts 1 (e297dac) and 2 (06ffe17); SP3 is ``--seeds 0``,
+       seeds 1 to 8, ``--mismatch line`` and ``--mismatch buffers`` at tt, and seeds 1 to 8 at
+       ss and ff, on attempt 3 (930480f). None of them holds the band retiming.
+   * - SP3L
+     - ``signoff sim -j 1 signoff/hoyda.toml line --corner C`` at tt, ss and ff on commit
+       930480f, and ``HOYDA_CORNER=ff .venv/bin/python benches/line.py`` at -40 °C and 0.735 V,
+       2026-12-21 (schematic).
+   * - SPS
+     - Hand line decks at a held vctrl (the spacing bench's line deck, five periods, every tap
+       saved) from a script outside the tree: stage rise and fall delays, buffer delays, and
+       the change of each for +10 mV of delvtrand on one device name in every instance, tt,
+       band 3, at each design's own lock point, 2026-12-21 (schematic).
    * - R1
      - ``HOYDA_CORNER=tt .venv/bin/python benches/loop.py --fref-ghz 4.0`` before (a copy of
        commit 8b46c04) and after the band retiming, and ``HOYDA_CORNER=tt .venv/bin/python
@@ -2737,6 +2753,164 @@ No step study at ss or ff, no wscale 2 run at ss or ff, no crossings run, and no
 sensitivity run of the line or the phase buffers. The sources runs were made at tt only. The
 loop acts on two detector events in each run, so the static error of the pump and detector
 with mismatch is not measured by this bench (the loop bench measures it without mismatch).
+
+5.11.9 Design attempts
+......................
+
+Three attempts at the row were made in the circuit, each kept as its own commit. Each builds on
+the one before. The table gives, for each, the transistors of hoyda_core, the worst step without
+mismatch (seed 0, 40% and 60% input), the row figure at tt, and the bench's CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Commit
+     - hoyda_core transistors
+     - Seed 0 worst step, 40% / 60% (ps)
+     - step_error_ps at tt
+     - Core-minutes (seed 0 / all seeds)
+     - Run
+   * - Before the attempts
+     - 8b46c04
+     - 1667
+     - 7.43 / 9.51
+     - 21.284
+     - 
+     - CI run of commit 2abfc83, run Q (seed 0)
+   * - Attempt 1, rise and fall
+     - e297dac
+     - 1723
+     - 5.90 / 3.97
+     - 20.749
+     - 1.72 / 14.89
+     - SP1
+   * - Attempt 2, line mismatch
+     - 06ffe17
+     - 1826
+     - 5.90 / 3.97
+     - 10.385
+     - 1.80 / 15.29
+     - SP2
+   * - Attempt 3, buffers and loads
+     - 930480f
+     - 1871
+     - 2.36 / 2.46
+     - 11.699
+     - 2.44 / 17.87
+     - SP3
+
+The mismatch splits of attempt 3 at tt follow (run SP3), measured as in section 5.11.4: a
+source's figure is the largest change of any step from the same step without mismatch at the
+same input duty, over the 16 runs. The figures before the attempts are from run Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on
+     - Budget (ps)
+     - Before the attempts (ps)
+     - Attempt 3 (ps)
+     - Attempt 3 worst step (ps)
+     - Core-minutes (attempt 3)
+   * - the line only (delay_line, delay_stage, line_bias)
+     - 2.00
+     - 23.64
+     - 8.31
+     - 10.600
+     - 13.87
+   * - the phase buffers only
+     - 0.75
+     - 4.06
+     - 3.24
+     - 5.699
+     - 14.93
+   * - every transistor
+     -
+     -
+     - 9.41
+     - 11.699
+     - 17.87
+
+On the same measure the whole runs of attempt 1 and attempt 2 moved a step by up to 19.86 and
+8.40 ps from seed 0. No split was run for attempts 1 and 2.
+
+Attempt 3 at the other corners (run SP3) reads 14.483 ps at ss and 12.123 ps at ff, against
+34.645 and 25.024 before the attempts. In both the worst run is seed 6 at 60% input, phase 1
+to 2, as at tt. The ss run took 15.30 core-minutes at 3 ps. The ff run took 23.64 at 2.5 ps,
+and some of its runs stopped on 'Timestep too small' and ran again at 2.2 ps. The corrected
+duty ran from 48.660 to 50.654% at ss and from 49.010 to 50.576% at ff, and no operating
+point failed at either corner.
+
+5.11.10 Line rows of attempt 3
+..............................
+
+The line bench holds its rows with attempt 3 (run SP3L). The table gives the worst value over
+the four temperature and supply points of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Lowest lockable frequency (GHz)
+     - at most 2.4
+     - 1.4261
+     - 1.2800
+     - 1.5532
+   * - Highest lockable frequency (GHz)
+     - at least 4.0
+     - 5.0205
+     - 4.3941
+     - 5.6441
+   * - Least adjacent-band overlap
+     - at least 10%
+     - 96.014%
+     - 96.705%
+     - 94.988%
+   * - Largest one-stage band move at 2.4 GHz
+     - at most 5 ps
+     - 4.01 ps
+     - 3.48 ps
+     - 4.77 ps
+
+The band move is the bench's band_move_ps, which the rows do not read. At tt and at three ss
+points it comes from the invocations' logs. At ff and at ss, 125 C and 0.735 V, the logs were
+overwritten by the next invocation before they were read, so the ff figure is the hand run at
+-40 C and 0.735 V, and bands 0 to 6 of the other points, which the signoff summary printed,
+give at most 4.51 ps at ff and 3.19 ps at ss, 125 C and 0.735 V. Before the attempts the
+datasheet gave 4.00, 3.50 and 4.72 ps. The highest lockable frequency fell from 5.33, 4.64 and
+6.04 GHz and keeps 0.39 GHz of margin at ss. Band 0 of attempt 1 was 3.8% slower than before
+at tt at the same vctrl (run SPS), from the capacitance of the new devices with the units out.
+
+The line invocations took 3.0 to 4.4 core-minutes each (13.7, 17.3 and 13.5 for the four
+points of tt, ss and ff), since the line holds 417 transistors against 253 before.
+
+5.11.11 Load check of the lane interpolator
+...........................................
+
+With the lane interpolator itself in place of the fourth pi_load copy on each phase, no step
+of seed 0 at 40% input moved by more than 0.0069 ps (7.428 against 7.427 ps worst step, run
+SP0, tt). The bench's INTERPOLATOR_CHECK_PS of 0.01 ps holds and was left as it is. The check
+was made on the design before the attempts, and the attempts change no lane load.
+
+5.11.12 Attempts: what was not run
+..................................
+
+Attempts 1 and 2 were run at tt only, with no mismatch split. The line bench was run for
+attempt 3 only. No bench other than spacing and line was run with the attempts: the loop,
+pump, model agreement and CI runs still hold the design before them. No wscale 2 point and no
+step study was run. The lock point of seed 0 at tt moved from 0.3947 to 0.4167 V, so the
+spacing bench's LOCK_GUESS (0.3945 V at tt) and the loop bench's START_VOLTS now lie further
+from lock than their comments say. The spacing bench still finds each seed's lock from its
+second line deck.
+
+The design in the tree is attempt 3 with the band retiming of section 5.12 on top. The two
+were made apart and first ran together in the sign-off run of section 6, whose figures
+stand in the README's results table.
 
 5.12 Band retiming and band step in lock
 ----------------------------------------

@@ -703,6 +703,9 @@ at the corner named.
    tap 8 at T - 4.6 ps. The fix is in the line: rise and fall balanced within 1 ps at every
    lock point (the starvers' pull-up to pull-down ratio), a dummy stage or a matched load on
    tap 8, and a detector reference whose input edge matches tap 8's.
+   With attempt 3 (10.13) the worst step without mismatch is 2.46 ps (60% input) and 2.36 ps
+   (40%) at tt (run SP3). Stage rise and fall agree within 1 ps at tt, tap 8 carries a load
+   within 0.4 ps of the other taps', and the detector's buffers differ by 2.1 ps (10.11, 10.13).
 
 10.2 Line mismatch ten times its budget (not fixed)
    Mismatch in the line alone moves a step by up to 23.6 ps at tt (run Q), against 2 ps.
@@ -711,10 +714,13 @@ at the corner named.
    alone moved a step of seed 6 by 7.8 ps, and offsets in the stages alone a step of seed 4
    by 11.9 ps. Parallel instances sized from one-device
    sensitivity runs, as the corrector got, are the next step.
+   With attempt 3 mismatch in the line alone moves a step by up to 8.31 ps, from 23.64 ps,
+   against 2 ps (run SP3; 10.12, 10.14).
 
 10.3 Phase buffer mismatch five times its budget (not fixed)
    Mismatch in the phase buffers alone moves a step by up to 4.1 ps at tt (run Q), against
    0.75 ps. The wire drivers (Nn3, Np3) are single devices; the input pair is split in two.
+   With attempt 3 it moves a step by up to 3.24 ps, from 4.06 ps (run SP3; 10.13).
 
 10.4 A corner's lock point is no start for a seed
    A loop run started at the corner's lock point was 55 ps from the seed's own lock (seed 6,
@@ -767,6 +773,82 @@ at the corner named.
    iterations; it was not kept. Enabling the corrector a period earlier saved 11% of the
    iterations but measured the second pass of an edge through the idle line, which moved a
    step by 0.9 ps.
+
+10.11 Attempt 1, band units even about VDD/2 (not met)
+   Each band unit was one NMOS gate load on the output, large above threshold, so it slowed a
+   falling output and barely a rising one. At tt, band 3, a stage rose in 27.4 to 28.0 ps and
+   fell in 34.4 to 35.6 ps, and from band 0 to band 7 the mean fall grew by 17.3 ps and the
+   mean rise by 3.4 ps (run SPS). Each unit is now two equal NMOS gate loads of l=60n and one
+   fin. The upper half keeps the old form. The lower half has its gate on bt_k and its channel
+   on the output, so it is large while the output is below VDD - threshold. The lower half's
+   gate sits on the band bit itself, which costs one device a unit against the three of a local
+   inverter, and no operating point failed at tt, ss or ff. The pull-up to pull-down current
+   ratio is Nnd / Npm in line_bias, and one fin in twelve moved it by 8%, so the bias was
+   doubled (Nin, Nfix, Npd, Npm, Nnd) and set to 25 / 24. At tt, band 3, at the lock point,
+   stages 2 to 7 then rise 0.3 to 1.0 ps slower than they fall, and at band 0 and band 7
+   (0.3945 V) within -0.9 to +2.9 ps (run SPS). At ss, band 0, the rise is 2.1 to 2.9 ps
+   faster than the fall, and at ff, band 7 and 2.4 GHz, 2.2 to 3.8 ps slower, because the p and
+   n starver currents follow temperature and process differently. One fixed ratio cannot even
+   both. hoyda_core went from 1667 to 1723 transistors. The worst step without mismatch fell
+   from 9.51 to 5.90 ps and the row figure from 21.284 to 20.749 ps at tt (run SP1). The
+   remainder was line mismatch, seed 5 alternating by up to 20.75 ps between odd and even
+   phases, the mark of an offset in the bias ratio, and without mismatch tap 8, early by about
+   6 ps.
+
+10.12 Attempt 2, parallel lines against the line's offsets (not met)
+   The bench draws one 10 mV offset a transistor whatever its size, as ASAP7 has no mismatch
+   model, so it credits area only as parallel devices: n lines average their offsets to
+   1/sqrt(n), which is what the area law gives for n times the area. One-device runs at tt,
+   band 3 (run SPS) gave, for +10 mV, 0.5 ps on the rise from one of four pull-up starver
+   lines, 0.9 ps on the fall from one of four pull-down lines, 0.5 ps on each edge from either
+   switch, 0.03 ps from a band unit, and from the bias 2.1 ps (Npm) and 3.3 ps (Nnd) on the
+   fall of every stage at once. Npd and Nin move every edge alike, which the loop removes. Each
+   starver set became eight lines of one fin, each switch two lines, and Npm and Nnd twelve and
+   thirteen lines with the same fins, so the delay range is unchanged and the nominal stage
+   delays agreed within 0.01 ps. hoyda_core went from 1723 to 1826 transistors. The row figure
+   fell to 10.385 ps at tt (run SP2), the worst step without mismatch stayed 5.90 ps, and most
+   runs still had tap 8 early.
+
+10.13 Attempt 3, tap 8 load, stage 1 and the detector's buffers (not met)
+   Tap 8 drove no next stage, so stage 8 was 6.5 ps faster than the others. A full dummy stage
+   made it 3.5 ps slower, because tap 8 also carries the detector's feedback buffer, so
+   delay_line now holds a starved inverter with three fifths of a stage's switches on tap 8,
+   which brings stage 8 within 0.4 ps. rclk's sharp falling edge made stage 1's rising output
+   2.5 ps faster than the other stages', which put the odd taps early, and a gate load on tap 1
+   that is large while tap 1 is low (l=90n, one fin) slows that edge alone. The detector's
+   feedback buffer, with tap 8's slow edge, was 4.7 ps slower than its reference buffer, with
+   rclk's sharp one. The phase buffer's input NMOS is now slvt, whose lower trip point takes a
+   slow rising edge sooner, which brought the two within 2.1 ps, and its pull-up is split into
+   five lines. hoyda_core went from 1826 to 1871 transistors. The worst step without mismatch
+   fell to 2.46 ps, and 14 of the 16 runs read at most 6.94 ps, but seed 6 reads 8.99 ps at 40%
+   and 11.699 ps at 60% input at tt (run SP3), above attempt 2's 10.385 ps. In that run phase 2
+   is late. With mismatch in the line only the same step reads 10.600 ps, of which 8.31 ps is
+   the line's offsets and 2.3 ps the error that remains at 60% input without mismatch. Seed 6
+   locks at 0.3607 V, the lowest vctrl of any seed, where the starved current is least and an
+   offset should move it most. The phase buffers alone move a step by up to 3.24 ps against
+   0.75, from 4.06, because the input devices are still two lines of one fin a side. For 10 mV
+   on one input NMOS line a buffer's delay moved by 0.45 ps, against 0.8 ps for the single
+   pull-up before it was split (run SPS, lvt input).
+
+10.14 What 7 ps needs
+   With attempt 3 mismatch in the line alone moves a step by up to 8.31 ps from seed 0 at tt,
+   against its 2.0 ps budget. By the area law this part falls as one over the square root of
+   the matching area, so 2.0 ps needs (8.31 / 2.0)^2, about 17 times the area of the starvers,
+   switches and bias mirrors of attempt 2, and 140 times that of the design before the attempts
+   (23.64 ps). In the bench that means 17 times the parallel lines, about 138 starver lines and
+   34 switch lines a stage side, some 3,000 transistors in the line against 417 now, which
+   would make the core about 4,500 transistors and each spacing run about 2.4 times as long. In
+   silicon the switches' 17 times the gate area is 17 times the tap load, which needs 17 times
+   the starved current for the same delay. The phase buffers need about 19 times their matching
+   area for 0.75 ps (3.24 ps now). Area alone therefore cannot reach the budget at a cost the
+   project can carry. The remaining ways are lower sensitivity (10 mV on a whole pull-down set
+   moved a stage's fall by about 12%, and a hand line deck with sixteen pull-down lines of
+   l=120n and a like Nnd moved it by as much, 3.4 against 3.3 ps, so a longer channel at the
+   same current did not help and was not kept), trimming each stage's delay after power-up from
+   the tap samplers, or fewer stages between adjacent phases. Seed 6, the worst run, locks at
+   the lowest vctrl, where the starved current is least, so a line that locks nearer mid-window
+   at every seed may also help. The corrector's duty and the static phase error take the rest
+   of the 7 ps.
 
 11 Bench decks
 ==============
