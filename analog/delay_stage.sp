@@ -34,37 +34,53 @@ Nns8 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
 * channel on x_k, grounded by the switch when bt_k is high and lifted to vdd by the release
 * device when bt_k is low, so no node is left to leakage (a floating unit node stops ngspice
 * finding an operating point). It is large with the output above threshold and so slows the
-* fall. The lower one has its gate on bt_k and its channel on the output, and is large with
-* the output below VDD - threshold, which slows the rise as much. Its gate draws only the
-* tunnelling current from the band driver.
+* fall. The lower one has its gate on y_k and its channel on the output, and is large with
+* the output below VDD - threshold, which slows the rise as much. y_k is x_k inverted by a
+* minimum inverter, high with the unit in. With the lower half's gate on bt_k itself, which
+* the band retiming holds on its own capacitance between windows, the output's swing coupled
+* into bt_k and the unit no longer slowed the rise at ss.
 Ncap1 x1 out x1 vss nmos_lvt l=60n nfin=1     $ upper half, a pair near the old unit's band step
-Nbal1 out bt1 out vss nmos_lvt l=60n nfin=1   $ lower half, the upper half mirrored about VDD/2
+Nbal1 out y1 out vss nmos_lvt l=60n nfin=1    $ lower half, the upper half mirrored about VDD/2
 Nsw1  x1 bt1 vss vss nmos_lvt l=20n nfin=1    $ grounds the channel, unit in
 Nrl1  x1 bt1 vdd vdd pmos_lvt l=20n nfin=1    $ lifts the channel, unit out
+Nyl1  y1 x1 vss vss nmos_lvt l=20n nfin=1     $ y1 low with the unit out, least load on x1
+Nyh1  y1 x1 vdd vdd pmos_lvt l=20n nfin=1     $ y1 high with the unit in
 Ncap2 x2 out x2 vss nmos_lvt l=60n nfin=1     $ upper half
-Nbal2 out bt2 out vss nmos_lvt l=60n nfin=1   $ lower half
+Nbal2 out y2 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw2  x2 bt2 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl2  x2 bt2 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Nyl2  y2 x2 vss vss nmos_lvt l=20n nfin=1     $ inverts x2
+Nyh2  y2 x2 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x2
 Ncap3 x3 out x3 vss nmos_lvt l=60n nfin=1     $ upper half
-Nbal3 out bt3 out vss nmos_lvt l=60n nfin=1   $ lower half
+Nbal3 out y3 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw3  x3 bt3 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl3  x3 bt3 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Nyl3  y3 x3 vss vss nmos_lvt l=20n nfin=1     $ inverts x3
+Nyh3  y3 x3 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x3
 Ncap4 x4 out x4 vss nmos_lvt l=60n nfin=1     $ upper half
-Nbal4 out bt4 out vss nmos_lvt l=60n nfin=1   $ lower half
+Nbal4 out y4 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw4  x4 bt4 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl4  x4 bt4 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Nyl4  y4 x4 vss vss nmos_lvt l=20n nfin=1     $ inverts x4
+Nyh4  y4 x4 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x4
 Ncap5 x5 out x5 vss nmos_lvt l=60n nfin=1     $ upper half
-Nbal5 out bt5 out vss nmos_lvt l=60n nfin=1   $ lower half
+Nbal5 out y5 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw5  x5 bt5 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl5  x5 bt5 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Nyl5  y5 x5 vss vss nmos_lvt l=20n nfin=1     $ inverts x5
+Nyh5  y5 x5 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x5
 Ncap6 x6 out x6 vss nmos_lvt l=60n nfin=1     $ upper half
-Nbal6 out bt6 out vss nmos_lvt l=60n nfin=1   $ lower half
+Nbal6 out y6 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw6  x6 bt6 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl6  x6 bt6 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Nyl6  y6 x6 vss vss nmos_lvt l=20n nfin=1     $ inverts x6
+Nyh6  y6 x6 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x6
 Ncap7 x7 out x7 vss nmos_lvt l=60n nfin=1     $ upper half
-Nbal7 out bt7 out vss nmos_lvt l=60n nfin=1   $ lower half
+Nbal7 out y7 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw7  x7 bt7 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl7  x7 bt7 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
+Nyl7  y7 x7 vss vss nmos_lvt l=20n nfin=1     $ inverts x7
+Nyh7  y7 x7 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x7
 
 * local nets
 Cnp np vss {0.15f*wscale}
@@ -76,5 +92,12 @@ Cx4 x4 vss {0.15f*wscale}
 Cx5 x5 vss {0.15f*wscale}
 Cx6 x6 vss {0.15f*wscale}
 Cx7 x7 vss {0.15f*wscale}
+Cy1 y1 vss {0.15f*wscale}
+Cy2 y2 vss {0.15f*wscale}
+Cy3 y3 vss {0.15f*wscale}
+Cy4 y4 vss {0.15f*wscale}
+Cy5 y5 vss {0.15f*wscale}
+Cy6 y6 vss {0.15f*wscale}
+Cy7 y7 vss {0.15f*wscale}
 
 .ends delay_stage

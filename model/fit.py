@@ -115,6 +115,10 @@ TEMP_POINTS = (0.1, 0.5, 0.9)
 LINE_STEP = 8e-12
 VCTRL_SETTLE = 150e-12
 BAND_SETTLE = 40e-12
+# The band retiming passes a band change to a stage just after that stage's output rises, so
+# up to one ring period after the bits change; the wait is in units of the schedule's estimate.
+# The ring decks therefore step vctrl inside a band and change the band as seldom as they can.
+RETIME_WAIT = 1.7
 SUPPLY_STEP = 1.05
 SUPPLY_POINTS = (0.3, 0.7)
 SUPPLY_BAND = 7
@@ -132,22 +136,26 @@ def window_points(vdd, fractions):
 
 def line_estimator(corner):
     """A generous line delay (band, vctrl, temperature) for the schedule, from the hand-set
-    tables of the corner."""
+    tables of the corner. The line with its parallel lines, balanced band units and band
+    retiming runs up to about 50% slower than those tables at the slow end of ss."""
     from .line import LineTable
     table = LineTable(nominal_params(corner))
-    return lambda band, volts, celsius: 1.2 * float(table.line_delay(band, volts, celsius))
+    return lambda band, volts, celsius: 1.6 * float(table.line_delay(band, volts, celsius))
 
 
 def line_schedule(cases, estimate):
     """Segments (vctrl, band, supply factor, start, measure from, end) in time order.
 
-    Bands change inside a vctrl point, since a band unit switches within a few ps while the
-    bias needs VCTRL_SETTLE after a vctrl step. Each segment lasts one ring period and more.
+    vctrl steps inside a band, each step followed by VCTRL_SETTLE for the bias, and a band
+    change waits for the band retiming as well (RETIME_WAIT). Each segment lasts one ring
+    period and more.
     """
-    segments, t, previous = [], 150e-12, None
+    segments, t, previous, previous_band = [], 150e-12, None, 0
     for volts, band, supply in cases:
         settle = VCTRL_SETTLE if (volts, supply) != previous else BAND_SETTLE
-        previous = (volts, supply)
+        if band != previous_band:
+            settle += RETIME_WAIT * estimate(band, volts)
+        previous, previous_band = (volts, supply), band
         start = t
         begin = start + settle
         stop = begin + 1.2 * estimate(band, volts) + 50e-12
@@ -249,14 +257,14 @@ def line_jobs(corner, vdd, celsius, temps, bands=LINE_BANDS):
     def estimate_at(at):
         return lambda band, volts: estimator(band, volts, at)
 
-    cases = [(volts, band, 1.0) for volts in points for band in bands]
+    cases = [(volts, band, 1.0) for band in bands for volts in points]
     cases += [(volts, SUPPLY_BAND, SUPPLY_STEP) for volts in window_points(vdd, SUPPLY_POINTS)]
     jobs = [("line_corner", celsius, cases, estimate_at(celsius))]
     probe = window_points(vdd, TEMP_POINTS)
     for temp in temps:
         if abs(temp - celsius) > 1e-6:
             tag = f"line_{'m' if temp < 0 else 'p'}{abs(temp):g}".replace(".", "p")
-            jobs.append((tag, temp, [(volts, band, 1.0) for volts in probe for band in TEMP_BANDS],
+            jobs.append((tag, temp, [(volts, band, 1.0) for band in TEMP_BANDS for volts in probe],
                          estimate_at(temp)))
     return jobs
 
@@ -270,7 +278,7 @@ def line_tables(vdd, celsius, jobs, results, bands=LINE_BANDS):
     points = line_points(vdd)
     main = results[0]
     count = len(points) * len(bands)
-    measured = main[:count].reshape(len(points), len(bands), 2).transpose(1, 0, 2)
+    measured = main[:count].reshape(len(bands), len(points), 2)
     table = expand_bands(bands, measured)
     supply = main[count:]
     base = np.array([[np.interp(volts, points, table[SUPPLY_BAND][:, edge]) for edge in range(2)]
@@ -281,7 +289,7 @@ def line_tables(vdd, celsius, jobs, results, bands=LINE_BANDS):
     rows = {celsius: table}
     low, high = TEMP_BANDS
     for job, result in zip(jobs[1:], results[1:]):
-        probed = result.reshape(len(probe), len(TEMP_BANDS), 2).transpose(1, 0, 2)
+        probed = result.reshape(len(TEMP_BANDS), len(probe), 2)
         here = np.array([[[np.interp(volts, points, table[band][:, edge]) for edge in range(2)]
                           for volts in probe] for band in TEMP_BANDS])
         ratio = probed / here
