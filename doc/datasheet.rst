@@ -807,6 +807,11 @@ the model. The runs are the following, all on this machine.
        saved) from a script outside the tree: stage rise and fall delays, buffer delays, and
        the change of each for +10 mV of delvtrand on one device name in every instance, tt,
        band 3, at each design's own lock point, 2026-12-21 (schematic).
+   * - SM
+     - The ring deck of the model's range-end fit (``model.fit.line_jobs`` and ``run_ring`` for
+       bands 0 and 1) at ss from a short script outside the tree, on the merged line before and
+       after the fixes of failures 12.3 and 12.4, and the loop, model, agreement and spacing
+       benches at single points on commit 23c4187 (2026-12-21, schematic).
    * - R1
      - ``HOYDA_CORNER=tt .venv/bin/python benches/loop.py --fref-ghz 4.0`` before (a copy of
        commit 8b46c04) and after the band retiming, and ``HOYDA_CORNER=tt .venv/bin/python

@@ -885,3 +885,27 @@ at the corner named.
    after, which read as 44% more. The two runs were made at different machine loads. The same
    4 ns of both decks, run one after the other, took 166.4 and 180.5 s with the same time points
    and Newton iterations, so the retiming costs about 8.5%.
+
+12.3 Balanced unit coupled into the held band bit
+   Attempt 1 of the spacing work (10.11) put the gate of each band unit's lower half on the
+   band bit itself, driven through 1 kΩ. The band retiming (datasheet, 5.12) holds that bit on
+   its own capacitance between windows, so with both in the tree the output's swing coupled through the lower half's gate into the held bit. The
+   model's range-end fit at ss then read a band 1 rise 0.5 ps faster than band 0's at the
+   second vctrl point (86.05 against 86.59 ps a stage), and the loop bench stopped with "the
+   band fit does not slow the stage at every higher code" (hand run at ss, 4.0 GHz,
+   2026-12-21). The lower half's gate now sits on y_k, x_k inverted by a minimum inverter in
+   the stage, two transistors a unit (112 in the line). The same fit then read 84.15 and
+   88.77 ps for the rise and 88.18 and 92.46 ps for the fall in bands 0 and 1 (run SM).
+
+12.4 Line fit before the retiming had acted
+   The ring decks of the model's line fit changed the band inside each vctrl point and waited
+   40 ps. The retiming passes a band change to a stage only just after that stage's output
+   rises, up to one ring period (about 1.9 ns at the slow end of ss) later, so part of each
+   band's segment still ran in the old band. The rise step from band 0 to 1 at the second
+   vctrl point at ss read 0.7 ps against 4.8 ps with a long enough wait. The decks now step
+   vctrl inside a band and wait 1.7 times the schedule's line estimate after each band
+   change, and the estimate is 1.6 times the hand-set table (from 1.2), since the line now
+   runs up to about 50% slower than that table at the slow end of ss, where a segment
+   otherwise held only five stage falls. The range-end fit at ss took 101 core-seconds in
+   this order against 195 with the wait after every band change.
+
