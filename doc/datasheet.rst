@@ -3748,6 +3748,19 @@ comes after nine cycles. In run H that point locked with a static error of 0.819
 locked with 1.773 ps (9.30 core-minutes), as in run E. Section 6 gives the loop bench's cost in the
 last CI run.
 
+7.4 Solver
+----------
+
+The corrector deck (``benches/dcc.sp``) now runs on ngspice's KLU solver. Two pairs of hand runs
+of ``benches/dcc.py --workers 1`` on 2026-12-21 (schematic) printed the same duties to the last
+digit with and without it: tt, seeds 1 and 2 at 40% input, 57.8 against 43.6 core-seconds,
+run one after the other, and ss, seed 3 at 40 and 60% input, 45.1 against 39.5 core-seconds,
+run side by side. The pump and interpolator decks were tried the same way at tt and were not
+changed: the pump printed the same figures but took longer (3.95 core-minutes against 2.6 to
+3.4), and the interpolator took longer too (3.98 against 2.5 to 3.3) and moved min_step_ps and
+max_step_ps in their last digit (1.8451 and 2.3340 against 1.8450 and 2.3338). The loop,
+spacing, line and model decks already used KLU.
+
 8 Open items
 ============
 
