@@ -15,7 +15,7 @@ Nps4 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
 Nps5 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
 Nps6 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
 Nps7 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
-Nps8 np  vbp vdd vdd pmos_lvt l=60n nfin=1    $ pull-up starver
+Nps8 np  vbp vdd vdd pmos_lvt l=60n nfin=2    $ two fins, nine in all, for 4.0 GHz inside the window at ss
 Npsw1 out in  np  vdd pmos_lvt l=20n nfin=5   $ wider than the n switch to even rise and fall in band 0
 Npsw2 out in  np  vdd pmos_lvt l=20n nfin=5   $ second line of the p switch
 Nnsw1 out in  nn  vss nmos_lvt l=20n nfin=4   $ stiff switch so the starvers set the current
@@ -27,7 +27,7 @@ Nns4 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
 Nns5 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
 Nns6 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
 Nns7 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
-Nns8 nn  vbn vss vss nmos_lvt l=60n nfin=1    $ pull-down starver
+Nns8 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ two fins, nine in all, as the pull-up
 
 * band units
 * Each unit is two equal NMOS gate loads. The upper one has its gate on the output and its

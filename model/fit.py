@@ -85,9 +85,9 @@ def simulate(folder, name, body, tstop, minutes=20):
         body = finer_step(body)
 
 
-def control_block(outputs, tstop, step):
+def control_block(outputs, tstop, step, klu=True):
     return [
-        ".options method=trap klu rshunt=1e10",
+        ".options method=trap klu rshunt=1e10" if klu else ".options method=trap rshunt=1e10",
         f".tran {min(step, 1e-12):.3e} {tstop:.6e} 0 {step:.3e}",
         ".control",
         "set wr_singlescale",
@@ -350,7 +350,9 @@ def pump_deck(vdd, period, tstop, detector=True):
                   f"vcpfd vcpfd 0 {middle:.5f}",
                   "cref ref 0 {0.15f*wscale}", "cfb fb 0 {0.15f*wscale}"]
         outputs += " i(vcpfd) v(up) v(dn) v(vpre)"
-    lines += control_block(f"pump.dat {outputs}", tstop, PUMP_STEP)
+    # With the phase buffers' slvt inputs the pump deck found no operating point at ff on KLU,
+    # and does on the default solver.
+    lines += control_block(f"pump.dat {outputs}", tstop, PUMP_STEP, klu=False)
     return "\n".join(lines)
 
 
