@@ -22,8 +22,9 @@ Nip  shut   open  vdd  vdd pmos_lvt  l=20n nfin=2   $ drives seven pass gate fin
 Nin  shut   open  vss  vss nmos_lvt  l=20n nfin=2   $ drives seven pass gate fins
 
 * pass gates
-* slvt, so their off leakage holds each switch gate at its bit at DC, where the window
-* never opens.
+* slvt, so their off leakage pulls each switch gate toward its bit at DC, where the window
+* never opens. At -40 C gate leakage of the switches holds it between the rails instead, so
+* a bench that measures before the windows have run sets the gates by .ic.
 Nt1n g1 open b1 vss nmos_slvt l=20n nfin=1   $ charges two unit switch gates in a few ps
 Nt1p g1 shut b1 vdd pmos_slvt l=20n nfin=1   $ passes a full high level
 Nt2n g2 open b2 vss nmos_slvt l=20n nfin=1   $ as bit 1

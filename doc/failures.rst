@@ -909,3 +909,30 @@ at the corner named.
    otherwise held only five stage falls. The range-end fit at ss took 101 core-seconds in
    this order against 195 with the wait after every band change.
 
+12.5 4.0 GHz at the top of the window at ss
+   The spacing attempts and the retiming slowed the line, and with both in the tree the
+   model bench at ss locked 4.0 GHz in band 0 at 0.461 V, 99% of the control window, where
+   the bandwidth ratio fell to 0.0094 against the 0.01 of row bandwidth_low
+   (``signoff sim signoff/hoyda.toml model --corner ss``, run SM). One of the eight starver
+   lines of each side now has two fins, nine in all, which makes the line about 11% faster
+   with no transistor added. The same run then locked 4.0 GHz in band 0 at 0.413 V, 80% of
+   the window, with bw_ratio_min 0.01239, and the line bench at ss read fmax 4.6886 GHz
+   against 4.2095 (run SM).
+
+12.6 The model's pump decks without an operating point at ff
+   With the phase buffers' slvt inputs the model's pump_fast deck at ff found no operating
+   point on KLU ("Transient op failed, timestep too small", gmin and source stepping failed)
+   and the model bench stopped. The same deck on ngspice's default solver finds it, so the
+   pump decks of the model's fit now run without KLU. The model bench at ff then met every
+   row (run SM).
+
+12.7 Band units idle in the line bench at -40 C
+   The line bench measures the first edge through the line from the operating point, before
+   any retiming window has opened. At the operating point each unit switch gate sits where
+   the leakage of its slvt pass gate and the gate leakage of its switches balance, which at
+   -40 C is between the rails, so no band unit acted and at ff, -40 C, 0.735 V the lowest
+   lockable frequency read 2.7447 GHz against at most 2.4 (run SM). The bench now starts
+   the gates at their band by .ic, as after the line has run. The benches that run the line
+   for cycles before they measure (loop, spacing, the model's fit, band step) refresh the
+   gates in their first cycles.
+
