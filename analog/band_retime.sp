@@ -23,8 +23,8 @@ Nin  shut   open  vss  vss nmos_lvt  l=20n nfin=2   $ drives seven pass gate fin
 
 * pass gates
 * slvt, so their off leakage pulls each switch gate toward its bit at DC, where the window
-* never opens. At -40 C gate leakage of the switches holds it between the rails instead, so
-* a bench that measures before the windows have run sets the gates by .ic.
+* never opens. At -40 C the benches' 10 Gohm node shunts outweigh that leakage and leave the
+* gates between the rails until the windows have run.
 Nt1n g1 open b1 vss nmos_slvt l=20n nfin=1   $ charges two unit switch gates in a few ps
 Nt1p g1 shut b1 vdd pmos_slvt l=20n nfin=1   $ passes a full high level
 Nt2n g2 open b2 vss nmos_slvt l=20n nfin=1   $ as bit 1

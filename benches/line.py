@@ -101,12 +101,6 @@ def instance(name, band, point):
     lines = [f"Vc_{name} {name}_vc 0 {control(point)}",
              f"Rs_{name} clk {name}_in 200",
              f"X{name} {name}_in {taps} {bits} {name}_vc vdd 0 delay_line"]
-    # The band retiming holds each unit switch gate on its own capacitance between windows,
-    # and no window opens before the measured edge has passed, so the gates start at the
-    # band as after the line has run; left to the operating point's leakage they sat between
-    # the rails at -40 C and no band unit acted.
-    lines += [f".ic v(x{name}.g{stage}_{k})={'{vdd}' if k <= band else 0}"
-              for stage in range(1, STAGES + 1) for k in range(1, 8)]
     for k in range(1, 9):
         tap = f"{name}_t{k}"
         lines += [f"Xq_{name}_{k} {tap} {name}_q{k} vdd 0 line_sampler_load",

@@ -926,13 +926,17 @@ at the corner named.
    pump decks of the model's fit now run without KLU. The model bench at ff then met every
    row (run SM).
 
-12.7 Band units idle in the line bench at -40 C
+12.7 Band units idle in the line bench at -40 C (not mended)
    The line bench measures the first edge through the line from the operating point, before
    any retiming window has opened. At the operating point each unit switch gate sits where
-   the leakage of its slvt pass gate and the gate leakage of its switches balance, which at
-   -40 C is between the rails, so no band unit acted and at ff, -40 C, 0.735 V the lowest
-   lockable frequency read 2.7447 GHz against at most 2.4 (run SM). The bench now starts
-   the gates at their band by .ic, as after the line has run. The benches that run the line
-   for cycles before they measure (loop, spacing, the model's fit, band step) refresh the
-   gates in their first cycles.
-
+   the leakage of its slvt pass gate and the deck's 10 GΩ node shunt balance, which at -40 C
+   is between the rails, so no band unit acts: at ff, -40 C, 0.735 V the lowest lockable
+   frequency read 2.7447 GHz against at most 2.4, and at ss, -40 C the eight bands lay within
+   0.4% of one another (run SM). Starting the gates at their band by .ic gave the right state,
+   but the operating point of a deck with 16 lines and 896 such conditions ran for over 20
+   minutes without finishing, against under 2.5 minutes without them, and a 1 TΩ shunt in
+   place of the 10 GΩ one ran as long; neither was kept. The benches that run the line for
+   cycles before they measure (loop, spacing, the model's fit, band step) refresh the gates
+   in their first cycles. The mend is a static hold for each gate that the retiming can
+   overdrive (a weak keeper), or a line bench that lets the windows run before its measured
+   edge; neither is built, and the row stands in the pending list.
