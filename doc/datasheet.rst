@@ -3766,12 +3766,18 @@ spacing, line and model decks already used KLU.
 
 Every row not met, every part not built and every find not mended stands in
 ``signoff/pending`` with its reason and figure, which CI prints. The spacing row is measured
-and missed at every corner, by about three times, because the line's stages rise faster than
-they fall and the line and phase buffers have single devices where their offsets move a step
-by several picoseconds (5.11). The parts not built are the logic's layout flow, the jitter
-estimate, the band step in lock with its retiming, the benches as plain decks, and the planted
-slip in the layout of the logic. The wire-margins target is built and has not been run whole.
-Measured and not met are the CPU cost of the loop and dcc benches and the corrector with
-doubled wires at ss. Four finds of the model's fits are listed there too: the ss 4.0 GHz lock
-point near the top of the window, the model line's offset against the transistor line, the
-lock window off centre and the offset of the upper vctrl monitors.
+and missed. Three attempts in the line and buffers (5.11.9) brought the hand-run figure at tt
+from 21.284 to 10.385 ps (attempt 2) and 11.699 ps (attempt 3, in the tree), and by the area
+law the line's matching would need about 17 times its area for the budget. With the band
+retiming added the tt figure read 15.146 ps in run SM, before the fixes of failures 12.3 to
+12.5. Row range_low is missed at ff, because at -40 °C the line bench measures a line whose
+retimed band gates sit between the rails (failures list, 12.7). The parts not built are the
+logic's layout flow, the jitter estimate, the plain decks of the line, loop, spacing and model
+benches, and the planted slip in the layout of the logic. The band step in lock is built and
+run at tt, 2.4 GHz only. The wire-margins target is built and has not been run whole.
+Measured and not met are the CPU cost of the loop, dcc and spacing benches, the band
+retiming's added cost, the corrector and the spacing bench with doubled wires at ss, and the
+warm start with doubled wires until a CI run shows it. The finds are the model's range end at
+ss, its line offset, the lock window off centre, the offset of the upper vctrl monitors, the
+larger move of an odd stage's band step, the retiming's effect on the range end and the line
+bench's band figures at -40 °C.

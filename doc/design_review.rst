@@ -39,12 +39,16 @@ the datasheet.
        edge by more than 0.3 ps.
      - ``spacing`` bench, seeds 1 to 8, 40% and 60% input at 4.0 GHz, every corner:
        step_error_ps 21.282 ps at tt (run N), 34.645 ps at ss and 25.014 ps at ff (run O)
-       against 7 ps, not met. ``make spacing-sources`` (run Q, tt) measures line mismatch alone
-       at 23.6 ps against 2.0, phase buffer mismatch alone at 4.1 ps against 0.75, and 9.5 ps
-       without mismatch (stage rise and fall 7 ps apart) against 0.5. A static error of e moves
-       the worst step by 5/8 e (detector held at tap 8 - tap 0 = T + 4 ps). The fix has not
-       been carried out in the line, whose stages hold single switching devices and band units
-       and whose bias mirrors are single devices (failures list, 10.1 to 10.3).
+       against 7 ps, not met. ``make spacing-sources`` (run Q, tt) measured line mismatch
+       alone at 23.6 ps against 2.0, phase buffer mismatch alone at 4.1 ps against 0.75, and
+       9.5 ps without mismatch (stage rise and fall 7 ps apart) against 0.5. Three attempts
+       followed (failures list, 10.11 to 10.14; runs SP1 to SP3): band units even about VDD/2
+       (20.749 ps at tt), parallel lines for the starvers, switches and bias mirrors (10.385
+       ps), and a tap 8 load, a stage 1 gate load and slvt phase buffer inputs (11.699 ps at
+       tt, 14.483 at ss, 12.123 at ff; line mismatch alone 8.31 ps, buffers alone 3.24 ps,
+       2.46 ps without mismatch). By the area law the line needs about 17 times its matching
+       area for its 2 ps share. The row stays pending. With the band retiming also in the
+       tree the tt figure read 15.146 ps (run SM, before failures 12.3 to 12.5).
    * - 3
      - With vctrl held, any error in the line delay moves every step by 3/8 or 5/8 of it.
      - medium
