@@ -27,6 +27,16 @@ table and the time-step studies. Run C is `bash .ci/run` in a fresh clone of com
 wall time on 8 cores. Run E is the same on commit 2abfc83, with the spacing bench, the resized
 detector and the loop bench's warm start.
 
+The line has changed since run E: parallel starver, switch and bias lines, balanced band units,
+a tap 8 load, slvt phase buffer inputs, nine-fin starvers and the band retiming (datasheet,
+5.11.9 and 5.12). The table still gives run E's figures. The rows that the change moves were
+run by hand on the new line at single points (runs SP1 to SP3, R1 to R3 and SM): range_low is
+now missed at ff, -40 °C (failures list, 12.7), the model's bandwidth rows hold at ss and ff
+(bw_ratio_min 0.01239 at ss), the loop locks at ss 4.0 GHz with a static error of 1.56 ps, and
+the spacing row reads 15.146 ps at tt before the last three fixes. A CI run of the new tree
+(commit a824d4c) was started on 2026-12-21 at 12:51 UTC; section 5 of the datasheet says how far
+it got.
+
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.46 to 1.60 | 1.28 to 1.43 | 1.61 to 1.76 | schematic, line bench, run A |
