@@ -859,6 +859,11 @@ the model. The runs are the following, all on this machine.
      - ``signoff sim -j 1 signoff/hoyda.toml divider --corner C`` at tt, ss and ff on the
        clean tree, 2026-12-21 (schematic); K2 is ``make wire-margins BENCHES=divider
        CORNERS=tt`` on the same tree.
+   * - I
+     - ``bash .ci/run`` in a fresh clone of commit a824d4c with an empty HOME, started on
+       2026-12-21 at 12:51 UTC on a quiet machine, the first run of the changed line with every
+       bench. It had not finished when this datasheet was last written; the items it had
+       finished by then are named where they are quoted.
    * - C
      - ``bash .ci/run`` in a fresh clone of commit e1846ea with an empty HOME, started on
        2026-12-20 at 23:37 UTC: ``signoff run signoff/hoyda.toml``, every bench at every

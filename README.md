@@ -34,8 +34,8 @@ run by hand on the new line at single points (runs SP1 to SP3, R1 to R3 and SM):
 now missed at ff, -40 °C (failures list, 12.7), the model's bandwidth rows hold at ss and ff
 (bw_ratio_min 0.01239 at ss), the loop locks at ss 4.0 GHz with a static error of 1.56 ps, and
 the spacing row reads 15.146 ps at tt before the last three fixes. A CI run of the new tree
-(commit a824d4c) was started on 2026-12-21 at 12:51 UTC; section 5 of the datasheet says how far
-it got.
+(run I, commit a824d4c) was started on 2026-12-21 at 12:51 UTC; section 5 of the datasheet says
+how far it got.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
