@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import importlib.util
 import os
 import resource
 import sys
@@ -18,16 +17,7 @@ sys.path[:] = [path for path in sys.path if Path(path or ".").resolve() != ROOT 
 sys.path.insert(0, str(ROOT))
 from hoyda import lockmeasure, spice, waves  # noqa: E402
 
-
-def bench(name):
-    """Another bench script, loaded as a module for its decks and measurements."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-loop = bench("loop")
+loop = spice.bench_module("loop")
 
 FREF              = 2.4e9
 BAND_FROM         = 3

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import importlib.util
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,17 +17,8 @@ sys.path[:] = [path for path in sys.path if Path(path or ".").resolve() != ROOT 
 sys.path.insert(0, str(ROOT))
 from hoyda import lockmeasure, phases, spice, waves  # noqa: E402
 
-
-def bench(name):
-    """Another bench script, loaded as a module for its constants and measurements."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-dcc = bench("dcc")
-loop = bench("loop")
+dcc = spice.bench_module("dcc")
+loop = spice.bench_module("loop")
 
 FREF              = 4.0e9
 SEEDS             = tuple(range(1, 9))

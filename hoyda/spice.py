@@ -2,6 +2,7 @@
 # spice.py   ngspice runs for command benches
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import os
 import re
 import resource
@@ -265,3 +266,12 @@ def process_minutes():
         usage = resource.getrusage(who)
         used += usage.ru_utime + usage.ru_stime
     return used / 60
+
+
+def bench_module(name):
+    """Another bench script, loaded as a module for its decks, constants and measurements."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
