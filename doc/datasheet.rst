@@ -44,8 +44,12 @@ trimmed or tuned at one corner.
 The delay line has eight inverting current-starved stages. Tap 0 is rclk and tap k the output of
 stage k, so tap 8 is rclk delayed by the line and the odd taps carry rclk's falling edge. Output
 phase k is tap (5k mod 8), with tap 8 for phase 0. Each stage carries seven equal band units,
-each a MOS gate load switched in from the stage output, set by a thermometer code (band 0
-fastest). The control voltage vctrl sets the starving current through line_bias.
+each a pair of MOS gate loads on the stage output, one large above threshold and one below it,
+so that rise and fall see the same load, set by the stage's own thermometer code (band 0
+fastest). Each stage's code reaches its units through a retiming block that passes it only just
+after that stage's output rises (section 5.12). The starvers, switches and bias mirrors are
+split into parallel lines for matching, tap 8 carries a load like a next stage's, and the
+control voltage vctrl sets the starving current through line_bias.
 
 The phase-frequency detector compares tap 0 and tap 8 through two buffers identical to the phase
 buffers. It is held in reset while the loop is open, and its enable is retimed on the falling
