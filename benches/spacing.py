@@ -170,7 +170,10 @@ def clock(fref):
 
 def transient(name, outputs, tstop, step, uic=False):
     return [
-        ".options method=trap klu rshunt=1e10 cshunt=1e-18",
+        # At ff, -40 C every seed's line deck found no operating point with 10 Gohm on every
+        # node once the band retiming held the unit gates (CI run of commit a824d4c); with
+        # 1 Gohm seed 1's first deck found it and ran to its end.
+        ".options method=trap klu rshunt=1e9 cshunt=1e-18",
         f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}" + (" uic" if uic else ""),
         ".control",
         "set wr_singlescale",

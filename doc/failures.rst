@@ -940,3 +940,13 @@ at the corner named.
    in their first cycles. The mend is a static hold for each gate that the retiming can
    overdrive (a weak keeper), or a line bench that lets the windows run before its measured
    edge; neither is built, and the row stands in the pending list.
+
+12.8 Spacing line decks without an operating point at ff
+   In run I every seed's line deck of the spacing bench at ff, -40 C found no operating point
+   ("Transient op failed"; gmin and source stepping failed, singular at a held band gate, the
+   balanced units' internal nodes and the feedback window delay), so the spacing row had no
+   figure at ff there. Seed 1's first deck with a 1 GΩ node shunt in place of the 10 GΩ one
+   found its operating point and ran to its end; a 100 MΩ resistor from each band bit to its
+   held gate, or the default solver in place of KLU, did not. The spacing decks now use 1 GΩ.
+   The whole bench at ff was not rerun before the end of this work.
+
