@@ -3314,6 +3314,72 @@ difference, so that the drift run's drift_error_ps carries it. The line fit
 ``delay_line``. Nothing in ``model/`` was changed beyond the ring deck's band ports, and its
 tests pass.
 
+5.13 Run I, as far as it went
+-----------------------------
+
+Run I is ``bash .ci/run`` in a fresh clone of commit a824d4c, the first whole run of the changed
+line. It had not finished when this datasheet was last written, at 13:28 UTC. The next table
+gives every bench invocation that had ended by then, with the figures that the rows read and
+its core-minutes (schematic). An invocation that printed no figure failed; the failures list
+gives the cause where it is known (12.7, 12.8). The rows of run I that are not listed here were
+not reached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Invocation
+     - Figures
+   * - dcc/ff
+     - dcc_core_minutes 12.6, duty_min_pct 48.976, duty_max_pct 50.757
+   * - dcc/ss
+     - dcc_core_minutes 11.8, duty_min_pct 48.274, duty_max_pct 50.572
+   * - dcc/tt
+     - dcc_core_minutes 11.9, duty_min_pct 48.891, duty_max_pct 50.512
+   * - divider/tt_fref_ghz_2.4
+     - count_errors 0, core_minutes 0.36
+   * - divider/tt_fref_ghz_4.0
+     - count_errors 0, core_minutes 0.24
+   * - interp/ff
+     - min_step_ps 1.8435, max_step_ps 2.3862, core_minutes 4.74
+   * - interp/ss
+     - min_step_ps 1.8813, max_step_ps 2.3853, core_minutes 4.01
+   * - interp/tt
+     - min_step_ps 1.8450, max_step_ps 2.3338, core_minutes 4.08
+   * - line/ff_temp_-40_vdd_0.665
+     - fmin_ghz 2.6450, fmax_ghz 7.0671, overlap_pct 99.9200, core_minutes 5.48
+   * - line/ff_temp_-40_vdd_0.735
+     - fmin_ghz 2.7447, fmax_ghz 8.2937, overlap_pct 99.9316, core_minutes 5.24
+   * - line/ff_temp_125_vdd_0.665
+     - fmin_ghz 1.5669, fmax_ghz 6.0157, overlap_pct 95.2552, core_minutes 6.55
+   * - line/ff_temp_125_vdd_0.735
+     - fmin_ghz 1.5718, fmax_ghz 6.8238, overlap_pct 95.7637, core_minutes 6.47
+   * - line/ss_temp_-40_vdd_0.665
+     - fmin_ghz 1.9037, fmax_ghz 5.4217, overlap_pct 99.9600, core_minutes 6.04
+   * - line/ss_temp_-40_vdd_0.735
+     - fmin_ghz 2.0247, fmax_ghz 6.5112, overlap_pct 99.9653, core_minutes 5.50
+   * - line/ss_temp_125_vdd_0.665
+     - fmin_ghz 1.2623, fmax_ghz 4.6886, overlap_pct 96.8002, core_minutes 7.27
+   * - line/ss_temp_125_vdd_0.735
+     - fmin_ghz 1.2957, fmax_ghz 5.4025, overlap_pct 97.0981, core_minutes 6.83
+   * - line/tt_temp_-40_vdd_0.665
+     - fmin_ghz 2.2512, fmax_ghz 6.2348, overlap_pct 99.9430, core_minutes 5.18
+   * - line/tt_temp_-40_vdd_0.735
+     - fmin_ghz 2.3652, fmax_ghz 7.4001, overlap_pct 99.9483, core_minutes 5.26
+   * - line/tt_temp_125_vdd_0.665
+     - fmin_ghz 1.4321, fmax_ghz 5.3560, overlap_pct 96.1305, core_minutes 6.99
+   * - line/tt_temp_125_vdd_0.735
+     - fmin_ghz 1.4531, fmax_ghz 6.1171, overlap_pct 96.5190, core_minutes 6.58
+   * - pump/ss
+     - mismatch_pct 5.267, reset_ps 20.63, core_minutes 3.97
+   * - pump/tt
+     - mismatch_pct 2.326, reset_ps 15.85, core_minutes 3.40
+   * - spacing/ff
+     - core_minutes 4.51
+   * - spacing/ss
+     - core_minutes 20.28, step_error_ps 23.884
+   * - spacing/tt
+     - core_minutes 34.11, step_error_ps 19.270
+
 6 Run table
 ===========
 
