@@ -3844,8 +3844,8 @@ Every row not met, every part not built and every find not mended stands in
 and missed. Three attempts in the line and buffers (5.11.9) brought the hand-run figure at tt
 from 21.284 to 10.385 ps (attempt 2) and 11.699 ps (attempt 3, in the tree), and by the area
 law the line's matching would need about 17 times its area for the budget. With the band
-retiming added the tt figure read 15.146 ps in run SM, before the fixes of failures 12.3 to
-12.5. Row range_low is missed at ff, because at -40 °C the line bench measures a line whose
+retiming, the balanced units' inverters and the nine-fin starvers also in the tree, run I read
+19.270 ps at tt and 23.884 ps at ss, and found no operating point at ff (failures list, 12.8). Row range_low is missed at ff, because at -40 °C the line bench measures a line whose
 retimed band gates sit between the rails (failures list, 12.7). The parts not built are the
 logic's layout flow, the jitter estimate, the plain decks of the line, loop, spacing and model
 benches, and the planted slip in the layout of the logic. The band step in lock is built and

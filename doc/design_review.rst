@@ -48,7 +48,8 @@ the datasheet.
        tt, 14.483 at ss, 12.123 at ff; line mismatch alone 8.31 ps, buffers alone 3.24 ps,
        2.46 ps without mismatch). By the area law the line needs about 17 times its matching
        area for its 2 ps share. The row stays pending. With the band retiming also in the
-       tree the tt figure read 15.146 ps (run SM, before failures 12.3 to 12.5).
+       tree the tt figure read 15.146 ps (run SM, before failures 12.3 to 12.5), and in run I
+       19.270 ps at tt and 23.884 ps at ss, with no figure at ff (failures list, 12.8).
    * - 3
      - With vctrl held, any error in the line delay moves every step by 3/8 or 5/8 of it.
      - medium
