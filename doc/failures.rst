@@ -950,3 +950,12 @@ at the corner named.
    held gate, or the default solver in place of KLU, did not. The spacing decks now use 1 GΩ.
    The whole bench at ff was not rerun before the end of this work.
 
+12.9 Spacing worse with the retiming (not analysed)
+   Attempt 3 alone read 11.699 ps at tt and 14.483 ps at ss (run SP3). With the band
+   retiming, the balanced units' local inverters and the nine-fin starvers added, run I read
+   19.270 ps at tt (seed 6, 60% input, phase 2 to 3) and 23.884 ps at ss (seed 4, 40%, phase
+   3 to 4). The run with the retiming alone on attempt 3 read 15.146 ps at tt (run SM). The
+   cause was not analysed before the end of this work. Candidates are the retiming's sense
+   inverter on every tap and its strobes, the starver line with two fins, whose offset now
+   weighs twice that of the others, and the mismatch of the 112 new inverters.
+
