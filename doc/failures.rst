@@ -957,5 +957,5 @@ at the corner named.
    3 to 4). The run with the retiming alone on attempt 3 read 15.146 ps at tt (run SM). The
    cause was not analysed before the end of this work. Candidates are the retiming's sense
    inverter on every tap and its strobes, the starver line with two fins, whose offset now
-   weighs twice that of the others, and the mismatch of the 112 new inverters.
+   weighs twice that of the others, and the mismatch of the 56 new inverters (112 transistors).
 
