@@ -830,6 +830,10 @@ the model. The runs are the following, all on this machine.
      - ``benches/bandstep.py --bypass --stages 1 --lead-cycles 12 --settle-cycles 16
        --tail-cycles 16`` and the same without ``--bypass``, tt, 2.4 GHz, 2026-12-21
        (schematic).
+   * - H3
+     - ``HOYDA_CORNER=ff .venv/bin/python benches/spacing.py --workers 2`` on the spacing decks
+       of commit 6207e05 (1 GΩ node shunt, failures list 12.8), 2026-12-21, while run I shared
+       the machine (schematic).
    * - H2
      - ``HOYDA_CORNER=ff HOYDA_WSCALE=2 .venv/bin/python benches/spacing.py --seeds 4
        --workers 1`` on commit 9c081c4 (third line deck), 2026-12-21 (schematic).
@@ -3318,7 +3322,7 @@ tests pass.
 -----------------------------
 
 Run I is ``bash .ci/run`` in a fresh clone of commit a824d4c, the first whole run of the changed
-line. It had not finished when this datasheet was last written, at 13:28 UTC. The next table
+line. It had not finished when this datasheet was last written, at 13:53 UTC. The next table
 gives every bench invocation that had ended by then, with the figures that the rows read and
 its core-minutes (schematic). An invocation that printed no figure failed; the failures list
 gives the cause where it is known (12.7, 12.8). The rows of run I that are not listed here were
@@ -3333,8 +3337,20 @@ not reached.
      - dcc_core_minutes 12.6, duty_min_pct 48.976, duty_max_pct 50.757
    * - dcc/ss
      - dcc_core_minutes 11.8, duty_min_pct 48.274, duty_max_pct 50.572
+   * - dcc/ss_wscale_2.0
+     - dcc_core_minutes 12.3
    * - dcc/tt
      - dcc_core_minutes 11.9, duty_min_pct 48.891, duty_max_pct 50.512
+   * - dcc/tt_wscale_2.0
+     - dcc_core_minutes 13.2, duty_min_pct 48.965, duty_max_pct 50.847
+   * - divider/ff_fref_ghz_2.4
+     - count_errors 0, core_minutes 0.61
+   * - divider/ff_fref_ghz_4.0
+     - count_errors 0, core_minutes 0.45
+   * - divider/ss_fref_ghz_2.4
+     - count_errors 0, core_minutes 0.34
+   * - divider/ss_fref_ghz_4.0
+     - count_errors 0, core_minutes 0.25
    * - divider/tt_fref_ghz_2.4
      - count_errors 0, core_minutes 0.36
    * - divider/tt_fref_ghz_4.0
@@ -3369,6 +3385,26 @@ not reached.
      - fmin_ghz 1.4321, fmax_ghz 5.3560, overlap_pct 96.1305, core_minutes 6.99
    * - line/tt_temp_125_vdd_0.735
      - fmin_ghz 1.4531, fmax_ghz 6.1171, overlap_pct 96.5190, core_minutes 6.58
+   * - loop/ff_fref_ghz_2.4
+     - locked 1, static_error_ps 1.32883, power_mw 1.32466, reset_ps 12.4379, core_minutes 23.22
+   * - loop/ff_fref_ghz_4.0
+     - locked 1, static_error_ps 0.0598838, power_mw 1.83459, reset_ps 12.7402, core_minutes 16.37
+   * - loop/ss_fref_ghz_2.4
+     - locked 1, static_error_ps 0.62712, power_mw 0.837217, reset_ps 20.3938, core_minutes 21.08
+   * - loop/ss_fref_ghz_4.0
+     - locked 1, static_error_ps 1.56055, power_mw 1.09842, reset_ps 20.6278, core_minutes 15.14
+   * - loop/tt_fref_ghz_2.4
+     - locked 1, static_error_ps 0.0014231, power_mw 1.0278, reset_ps 15.6505, core_minutes 22.07
+   * - loop/tt_fref_ghz_4.0
+     - locked 1, static_error_ps 0.876773, power_mw 1.40328, reset_ps 15.9116, core_minutes 16.90
+   * - model/ff
+     - lock_time_us 0.2933, false_locks 0, drift_error_ps 0.532, lock_drops 0, bw_ratio_min 0.01965, bw_ratio_max 0.03406, core_minutes 11.184
+   * - model/ss
+     - lock_time_us 0.2867, false_locks 0, drift_error_ps 1.257, lock_drops 0, bw_ratio_min 0.01239, bw_ratio_max 0.02582, core_minutes 7.011
+   * - model/tt
+     - lock_time_us 0.2933, false_locks 0, drift_error_ps 0.940, lock_drops 0, bw_ratio_min 0.01393, bw_ratio_max 0.02911, core_minutes 9.517
+   * - pump/ff
+     - mismatch_pct 1.762, reset_ps 12.69, core_minutes 4.19
    * - pump/ss
      - mismatch_pct 5.267, reset_ps 20.63, core_minutes 3.97
    * - pump/tt
@@ -3845,7 +3881,8 @@ and missed. Three attempts in the line and buffers (5.11.9) brought the hand-run
 from 21.284 to 10.385 ps (attempt 2) and 11.699 ps (attempt 3, in the tree), and by the area
 law the line's matching would need about 17 times its area for the budget. With the band
 retiming, the balanced units' inverters and the nine-fin starvers also in the tree, run I read
-19.270 ps at tt and 23.884 ps at ss, and found no operating point at ff (failures list, 12.8). Row range_low is missed at ff, because at -40 °C the line bench measures a line whose
+19.270 ps at tt and 23.884 ps at ss, and found no operating point at ff (failures list, 12.8);
+with the 1 GΩ node shunt since, the ff figure is 18.043 ps (run H3). Row range_low is missed at ff, because at -40 °C the line bench measures a line whose
 retimed band gates sit between the rails (failures list, 12.7). The parts not built are the
 logic's layout flow, the jitter estimate, the plain decks of the line, loop, spacing and model
 benches, and the planted slip in the layout of the logic. The band step in lock is built and

@@ -948,7 +948,8 @@ at the corner named.
    figure at ff there. Seed 1's first deck with a 1 GΩ node shunt in place of the 10 GΩ one
    found its operating point and ran to its end; a 100 MΩ resistor from each band bit to its
    held gate, or the default solver in place of KLU, did not. The spacing decks now use 1 GΩ.
-   The whole bench at ff was not rerun before the end of this work.
+   The whole bench at ff then ran every seed and read 18.043 ps (seed 6, 60% input, phase 2
+   to 3; 34.53 core-minutes, run H3).
 
 12.9 Spacing worse with the retiming (not analysed)
    Attempt 3 alone read 11.699 ps at tt and 14.483 ps at ss (run SP3). With the band

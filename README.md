@@ -33,7 +33,9 @@ a tap 8 load, slvt phase buffer inputs, nine-fin starvers and the band retiming 
 run by hand on the new line at single points (runs SP1 to SP3, R1 to R3 and SM): range_low is
 now missed at ff, -40 °C (failures list, 12.7), the model's bandwidth rows hold at ss and ff
 (bw_ratio_min 0.01239 at ss), the loop locks at ss 4.0 GHz with a static error of 1.56 ps, and
-the spacing row reads 19.270 ps at tt and 23.884 ps at ss in run I. A CI run of the new tree
+the spacing row reads 19.270 ps at tt and 23.884 ps at ss in run I and 18.043 ps at ff by hand
+(run H3), and in run I the loop locked at all six wscale-1 points (static error 0.001 to 1.561 ps,
+1.403 mW at tt 4.0 GHz). A CI run of the new tree
 (run I, commit a824d4c) was started on 2026-12-21 at 12:51 UTC; section 5 of the datasheet says
 how far it got.
 
