@@ -174,3 +174,33 @@ def test_finer_step_cuts_the_largest_step(line, expect):
 def test_finer_step_refuses_a_deck_without_transient():
     with pytest.raises(fit.FitError):
         fit.finer_step("* deck\n.op\n.end")
+
+
+# line schedule with the band retiming
+def test_schedule_waits_for_the_retiming_only_after_a_band_change():
+    estimate = lambda band, volts: 100e-12  # noqa: E731
+    cases = [(0.3, 0, 1.0), (0.4, 0, 1.0), (0.3, 7, 1.0), (0.4, 7, 1.0)]
+    segments, _ = fit.line_schedule(cases, estimate)
+    settles = [begin - start for _, _, _, start, begin, _ in segments]
+    assert settles[0] == pytest.approx(fit.VCTRL_SETTLE)
+    assert settles[1] == pytest.approx(fit.VCTRL_SETTLE)
+    assert settles[2] == pytest.approx(fit.VCTRL_SETTLE + fit.RETIME_WAIT * 100e-12)
+    assert settles[3] == pytest.approx(fit.VCTRL_SETTLE)
+
+
+def test_ring_cases_step_vctrl_inside_each_band():
+    jobs = fit.line_jobs("tt", 0.7, 25, [25], bands=(0, 7))
+    bands = [band for _, band, supply in jobs[0][2] if supply == 1.0]
+    assert bands == sorted(bands) and bands[0] == 0 and bands[-1] == 7
+
+
+def test_line_tables_read_band_major_results():
+    vdd, points = 0.7, fit.line_points(0.7)
+    jobs = fit.line_jobs("tt", vdd, 25, [25], bands=(0, 7))
+    # band 7 twice as slow as band 0, every vctrl point and both edges
+    main = [np.full(2, 50e-12 * (2 if band == 7 else 1)) for _, band, supply in jobs[0][2] if supply == 1.0]
+    supply = [np.full(2, 100e-12) for _, _, s in jobs[0][2] if s != 1.0]
+    results = [np.array(main + supply)]
+    _, _, table, _ = fit.line_tables(vdd, 25, jobs, results, bands=(0, 7))
+    assert table[0][0][:, 0] == pytest.approx(np.full(len(points), 50e-12))
+    assert table[0][7][:, 0] == pytest.approx(np.full(len(points), 100e-12))
