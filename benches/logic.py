@@ -7,10 +7,12 @@ import contextlib
 import dataclasses
 import json
 import math
+import multiprocessing
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,21 +138,30 @@ def fit_line(folder, corner):
         line_vctrl=points, line_temps=temps, line_delay=table, line_vdd_gain=gain).check()
 
 
-def model_parameters(folder):
-    """Parameter files fitted by this run: every block at tt, and the line at the range-end
-    corners. Returns the environment entries naming them."""
+def fit_one(folder, corner):
+    """One corner's parameter file, in a process of its own, because the deck header comes from
+    the environment. tt fits every block; a range-end corner fits its line."""
     import model
     from model import fit
 
-    environment = {}
-    with corner_header("tt"):
-        params = fit.fit_corner(folder / "fit_tt", corner="tt")
-    environment["HOYDA_MODEL_PARAMS"] = str(model.save(params, folder / "params_tt.json"))
-    for corner in RANGE_CORNERS:
-        with corner_header(corner):
+    with corner_header(corner):
+        if corner == "tt":
+            params = fit.fit_corner(folder / "fit_tt", corner="tt")
+        else:
             params = fit_line(folder / f"fit_{corner}", corner)
-        path = model.save(params, folder / f"params_{corner}.json")
-        environment[f"HOYDA_MODEL_PARAMS_{corner.upper()}"] = str(path)
+    return str(model.save(params, folder / f"params_{corner}.json"))
+
+
+def model_parameters(folder):
+    """Parameter files fitted by this run: every block at tt, and the line at the range-end
+    corners, the three fits side by side. Returns the environment entries naming them."""
+    import model
+
+    corners = ("tt", *RANGE_CORNERS)
+    with ProcessPoolExecutor(len(corners), mp_context=multiprocessing.get_context("spawn")) as pool:
+        paths = dict(zip(corners, pool.map(fit_one, [folder] * len(corners), corners)))
+    environment = {"HOYDA_MODEL_PARAMS": paths["tt"]}
+    environment.update({f"HOYDA_MODEL_PARAMS_{corner.upper()}": paths[corner] for corner in RANGE_CORNERS})
     for path in environment.values():
         model.load(path)
     return environment

@@ -124,10 +124,18 @@ SUPPLY_POINTS = (0.3, 0.7)
 SUPPLY_BAND = 7
 
 
+# The top point stands just below VDD: with vctrl at VDD itself the ring decks stopped ngspice
+# ("Timestep too small" about 70 ps after the step to the rail, at tt, 8 ps largest step), which
+# cost a rerun at a finer step. The table is held beyond its outer points, and the stage delay
+# moves by under 0.5% over the last 5 mV (band 0 at tt: 17 fs/mV on average from 0.5 V to VDD,
+# against 17.2 ps at VDD).
+TOP_MARGIN = 0.005
+
+
 def line_points(vdd):
-    """vctrl points: both rails and six across the window 0.2 V to VDD - 0.2 V."""
+    """vctrl points: ground, VDD less TOP_MARGIN, and six across the window 0.2 V to VDD - 0.2 V."""
     window = [0.2 + f * (vdd - 0.4) for f in (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)]
-    return np.round(np.array([0.0, *window, vdd]), 5)
+    return np.round(np.array([0.0, *window, vdd - TOP_MARGIN]), 5)
 
 
 def window_points(vdd, fractions):
