@@ -960,3 +960,39 @@ at the corner named.
    inverter on every tap and its strobes, the starver line with two fins, whose offset now
    weighs twice that of the others, and the mismatch of the 56 new inverters (112 transistors).
 
+
+13 Sign-off time
+================
+
+13.1 Logic bench stopped by its time-out
+   The CI run of commit 6ade034 ended SIGNOFF FAIL after 6333 s. The logic bench did not end
+   inside its 10-minute time-out, so spec:logic_bench had no figure and the planted logic
+   fault could not be judged against it. The bench fits the model at tt and the line at ss
+   and ff before its cocotb cases, one fit after the other, and with the retimed line each
+   ring deck cost about three times as much as before. A hand run of that commit on a quiet
+   machine took 9 min 50 s (11.96 core-minutes, 0 failures in 151 checks). The three fits
+   now run side by side in processes of their own, and the ring decks no longer stall at
+   the top rail (13.2). The bench then took 4 min 36 s and 9.53 core-minutes, 0 failures
+   (hand run of commit d4da14d), against its allowance of 5 core-minutes.
+
+13.2 Ring decks stalled at VDD and when cold
+   The model's ring decks stopped with "Timestep too small" about 70 ps after vctrl stepped
+   to VDD (tt, 8 ps largest step) and ran again at 4.8 ps, so the ring fit of the loop bench
+   at tt 4.0 GHz took 3.47 core-minutes. With the top vctrl point 5 mV below VDD the deck ran
+   at 8 ps in 86 s, and the fit took 1.55 core-minutes (hand runs). At ff, -40 C the decks
+   also stalled at a mid-window vctrl, at 8 and at 4.8 ps, with the current into vc changing
+   sign from step to step. A 10 fF capacitor on vc, vc driven with no resistor, method=gear,
+   xmu=0.4, cshunt of 0.01 and 0.1 fF, gmin of 1e-11, rshunt of 1 GΩ and itl4 of 50 and 200
+   all stalled within 0.4 ns of the same time. A deck below 0 C now starts at 0.36 of the
+   step (2.9 ps), at which the ff deck ran.
+
+13.3 Loop bench cost, further attempts
+   The ring fit of 13.2 took the loop bench at tt 4.0 GHz from 12.50 to about 10.6
+   core-minutes. Two more levers were tried there and not kept (hand runs of commit d4da14d).
+   A 3 ps largest step in place of 2 ps cut the whole-core deck from 7.77 to 7.30
+   core-minutes, because the edges and not the step set most time points, and it moved the
+   static error from 0.877 to 0.728 ps. Sixteen judged cycles in place of 32 cut the deck to
+   6.02 core-minutes (9.35 for the invocation, with the machine shared), and the loop still
+   locked at tt and ss (static error 1.070 and 1.809 ps, as the tail of the start now
+   weighs more). The architecture defines the static error as the mean over the last 32
+   cycles of a run, so the 32 judged cycles stay.

@@ -113,6 +113,10 @@ LINE_BANDS = (0, 7)
 TEMP_BANDS = (0, 7)
 TEMP_POINTS = (0.1, 0.5, 0.9)
 LINE_STEP = 8e-12
+# At -40 C the ring decks stalled at 8 and 4.8 ps (ff, 'Timestep too small' with the bias
+# nodes ringing from step to step) and ran at 2.9 ps, so a cold deck starts there rather
+# than pay for two stalled runs.
+COLD_STEP_FACTOR = 0.36
 VCTRL_SETTLE = 150e-12
 BAND_SETTLE = 40e-12
 # The band retiming passes a band change to a stage just after that stage's output rises, so
@@ -204,7 +208,8 @@ def ring_deck(vdd, celsius, segments, tstop):
                   f"X{tap}w {tap}p {tap}w 0 dist_wire", f"C{tap}w {tap}w 0 8f", f"C{tap} {tap} 0 {{0.15f*wscale}}"]
     lines += ["Xfb t8 fb vdd 0 phase_buffer", "Cfb fb 0 4f"]
     outputs = " ".join(f"v(t{k})" for k in range(9))
-    lines += control_block(f"ring.dat {outputs}", tstop, LINE_STEP)
+    step = LINE_STEP * (COLD_STEP_FACTOR if celsius < 0 else 1.0)
+    lines += control_block(f"ring.dat {outputs}", tstop, step)
     return "\n".join(lines)
 
 

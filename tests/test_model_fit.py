@@ -204,3 +204,17 @@ def test_line_tables_read_band_major_results():
     _, _, table, _ = fit.line_tables(vdd, 25, jobs, results, bands=(0, 7))
     assert table[0][0][:, 0] == pytest.approx(np.full(len(points), 50e-12))
     assert table[0][7][:, 0] == pytest.approx(np.full(len(points), 100e-12))
+
+
+def test_line_points_stop_short_of_the_rail():
+    points = fit.line_points(0.7)
+    assert points[0] == 0.0 and points[-1] == pytest.approx(0.695)
+    assert np.all(np.diff(points) > 0)
+
+
+@pytest.mark.parametrize("celsius, step", [(25, 8e-12), (125, 8e-12), (-40, 2.88e-12)])
+def test_ring_deck_starts_cold_decks_at_a_finer_step(celsius, step):
+    segments, tstop = fit.line_schedule([(0.3, 0, 1.0), (0.4, 0, 1.0)], lambda band, volts: 100e-12)
+    body = fit.ring_deck(0.7, celsius, segments, tstop)
+    largest = float(fit.TRAN.search(body)[2])
+    assert largest == pytest.approx(step, rel=1e-3)
