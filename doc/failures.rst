@@ -972,8 +972,9 @@ at the corner named.
    ring deck cost about three times as much as before. A hand run of that commit on a quiet
    machine took 9 min 50 s (11.96 core-minutes, 0 failures in 151 checks). The three fits
    now run side by side in processes of their own, and the ring decks no longer stall at
-   the top rail (13.2). The bench then took 4 min 36 s and 9.53 core-minutes, 0 failures
-   (hand run of commit d4da14d), against its allowance of 5 core-minutes.
+   the top rail or start cold at a step that stalls (13.2). The bench then took 2 min 45 s
+   and 7.15 core-minutes, 0 failures in 151 checks (hand run of commit 84345db), against its
+   allowance of 5 core-minutes.
 
 13.2 Ring decks stalled at VDD and when cold
    The model's ring decks stopped with "Timestep too small" about 70 ps after vctrl stepped
