@@ -4,9 +4,10 @@
 
 * The pass gates open while out is high and the next tap is still high, a window of
 * about one stage delay just after out rises, so a unit switches while the stage's
-* output stands at the rail and never during its edge. Between windows the unit switch
-* gates hold their level on their own capacitance. The only load on the tap is one
-* minimum inverter, whose output outb also serves the previous stage's window as nextb.
+* output stands at the rail and never during its edge. Between windows each unit switch
+* gate is held by a weak keeper in the delay stage, which the pass gates overwrite in the
+* window. The only load on the tap is one minimum inverter, whose output outb also serves
+* the previous stage's window as nextb.
 .subckt band_retime out outb nextb b1 b2 b3 b4 b5 b6 b7 g1 g2 g3 g4 g5 g6 g7 vdd vss
 
 * tap sense
@@ -22,9 +23,11 @@ Nip  shut   open  vdd  vdd pmos_lvt  l=20n nfin=2   $ drives seven pass gate fin
 Nin  shut   open  vss  vss nmos_lvt  l=20n nfin=2   $ drives seven pass gate fins
 
 * pass gates
-* slvt, so their off leakage pulls each switch gate toward its bit at DC, where the window
-* never opens. At -40 C the benches' 10 Gohm node shunts outweigh that leakage and leave the
-* gates between the rails until the windows have run.
+* slvt, so they write the switch gate and its keeper well inside a short window. Their off
+* leakage pulls each gate toward the next bit, strongly at 125 C, and the stage's keeper holds
+* the gate against it. Without the keeper the benches' 10 Gohm node shunts outweighed that
+* leakage at -40 C and left the gates between the rails at the operating point, so a bench
+* sets each held gate to its bit with a nodeset and the latch keeps it.
 Nt1n g1 open b1 vss nmos_slvt l=20n nfin=1   $ charges two unit switch gates in a few ps
 Nt1p g1 shut b1 vdd pmos_slvt l=20n nfin=1   $ passes a full high level
 Nt2n g2 open b2 vss nmos_slvt l=20n nfin=1   $ as bit 1

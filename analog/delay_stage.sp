@@ -37,50 +37,69 @@ Nns8 nn  vbn vss vss nmos_lvt l=60n nfin=2    $ two fins, nine in all, as the pu
 * fall. The lower one has its gate on y_k and its channel on the output, and is large with
 * the output below VDD - threshold, which slows the rise as much. y_k is x_k inverted by a
 * minimum inverter, high with the unit in. With the lower half's gate on bt_k itself, which
-* the band retiming holds on its own capacitance between windows, the output's swing coupled
-* into bt_k and the unit no longer slowed the rise at ss.
+* the band retiming drives only in its window, the output's swing coupled into bt_k and the
+* unit no longer slowed the rise at ss.
+* A weak inverter from x_k back to bt_k makes each bt_k a latch that the retiming's pass gates
+* overwrite in their window. Held on its own capacitance, bt_k sat between the rails at the
+* operating point at -40 C and drifted toward the next bit through the pass gates' leakage
+* at 125 C. The keeper is long and of the highest threshold so the write at ss, 125 C still
+* passes the latch's trip point about 12 ps into the 27 ps window at 4.0 GHz.
 Ncap1 x1 out x1 vss nmos_lvt l=60n nfin=1     $ upper half, a pair near the old unit's band step
 Nbal1 out y1 out vss nmos_lvt l=60n nfin=1    $ lower half, the upper half mirrored about VDD/2
 Nsw1  x1 bt1 vss vss nmos_lvt l=20n nfin=1    $ grounds the channel, unit in
 Nrl1  x1 bt1 vdd vdd pmos_lvt l=20n nfin=1    $ lifts the channel, unit out
 Nyl1  y1 x1 vss vss nmos_lvt l=20n nfin=1     $ y1 low with the unit out, least load on x1
 Nyh1  y1 x1 vdd vdd pmos_lvt l=20n nfin=1     $ y1 high with the unit in
+Nkp1  bt1 x1 vdd vdd pmos_sram l=80n nfin=1   $ keeper, long, highest threshold, loses to the pass gates
+Nkn1  bt1 x1 vss vss nmos_sram l=80n nfin=1   $ keeper, long, highest threshold, loses to the pass gates
 Ncap2 x2 out x2 vss nmos_lvt l=60n nfin=1     $ upper half
 Nbal2 out y2 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw2  x2 bt2 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl2  x2 bt2 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
 Nyl2  y2 x2 vss vss nmos_lvt l=20n nfin=1     $ inverts x2
 Nyh2  y2 x2 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x2
+Nkp2  bt2 x2 vdd vdd pmos_sram l=80n nfin=1   $ keeps bt2, as bt1
+Nkn2  bt2 x2 vss vss nmos_sram l=80n nfin=1   $ keeps bt2, as bt1
 Ncap3 x3 out x3 vss nmos_lvt l=60n nfin=1     $ upper half
 Nbal3 out y3 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw3  x3 bt3 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl3  x3 bt3 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
 Nyl3  y3 x3 vss vss nmos_lvt l=20n nfin=1     $ inverts x3
 Nyh3  y3 x3 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x3
+Nkp3  bt3 x3 vdd vdd pmos_sram l=80n nfin=1   $ keeps bt3, as bt1
+Nkn3  bt3 x3 vss vss nmos_sram l=80n nfin=1   $ keeps bt3, as bt1
 Ncap4 x4 out x4 vss nmos_lvt l=60n nfin=1     $ upper half
 Nbal4 out y4 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw4  x4 bt4 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl4  x4 bt4 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
 Nyl4  y4 x4 vss vss nmos_lvt l=20n nfin=1     $ inverts x4
 Nyh4  y4 x4 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x4
+Nkp4  bt4 x4 vdd vdd pmos_sram l=80n nfin=1   $ keeps bt4, as bt1
+Nkn4  bt4 x4 vss vss nmos_sram l=80n nfin=1   $ keeps bt4, as bt1
 Ncap5 x5 out x5 vss nmos_lvt l=60n nfin=1     $ upper half
 Nbal5 out y5 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw5  x5 bt5 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl5  x5 bt5 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
 Nyl5  y5 x5 vss vss nmos_lvt l=20n nfin=1     $ inverts x5
 Nyh5  y5 x5 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x5
+Nkp5  bt5 x5 vdd vdd pmos_sram l=80n nfin=1   $ keeps bt5, as bt1
+Nkn5  bt5 x5 vss vss nmos_sram l=80n nfin=1   $ keeps bt5, as bt1
 Ncap6 x6 out x6 vss nmos_lvt l=60n nfin=1     $ upper half
 Nbal6 out y6 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw6  x6 bt6 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl6  x6 bt6 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
 Nyl6  y6 x6 vss vss nmos_lvt l=20n nfin=1     $ inverts x6
 Nyh6  y6 x6 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x6
+Nkp6  bt6 x6 vdd vdd pmos_sram l=80n nfin=1   $ keeps bt6, as bt1
+Nkn6  bt6 x6 vss vss nmos_sram l=80n nfin=1   $ keeps bt6, as bt1
 Ncap7 x7 out x7 vss nmos_lvt l=60n nfin=1     $ upper half
 Nbal7 out y7 out vss nmos_lvt l=60n nfin=1    $ lower half
 Nsw7  x7 bt7 vss vss nmos_lvt l=20n nfin=1    $ unit in
 Nrl7  x7 bt7 vdd vdd pmos_lvt l=20n nfin=1    $ unit out
 Nyl7  y7 x7 vss vss nmos_lvt l=20n nfin=1     $ inverts x7
 Nyh7  y7 x7 vdd vdd pmos_lvt l=20n nfin=1     $ inverts x7
+Nkp7  bt7 x7 vdd vdd pmos_sram l=80n nfin=1   $ keeps bt7, as bt1
+Nkn7  bt7 x7 vss vss nmos_sram l=80n nfin=1   $ keeps bt7, as bt1
 
 * local nets
 Cnp np vss {0.15f*wscale}

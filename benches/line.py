@@ -23,6 +23,8 @@ STAGES = 8
 PERIOD = 4e-9
 FIRST_EDGE = 50e-12
 STEP = 2e-12
+SETTLE_STEP = 5e-12              # operating point by a transient from the initial conditions
+SETTLE_TIME = 1e-9
 WORKERS = 2
 
 
@@ -94,13 +96,28 @@ def control(point):
     return f"{{0.2+{point / 100:g}*(vdd-0.4)}}"
 
 
-def instance(name, band, point):
+def held_gates(name, band, vdd):
+    """An initial condition on every kept band gate of one line at its bit, as the retiming
+    would have written it before the first edge.
+
+    A nodeset does not hold these latches: the operating point's gmin stepping releases it
+    and every latch falls to its low state.
+    """
+    if band not in BANDS:
+        raise ValueError(f"band {band!r} is not one of the line's bands")
+    levels = " ".join(f"v(x{name}.g{stage}_{k})={vdd if k <= band else 0:g}"
+                      for stage in range(1, STAGES + 1) for k in range(1, 8))
+    return f".ic {levels}"
+
+
+def instance(name, band, point, vdd):
     # every stage at the band
     bits = " ".join("vdd" if k <= band else "0" for _ in range(STAGES) for k in range(1, 8))
     taps = " ".join(f"{name}_t{k}" for k in range(1, 9))
     lines = [f"Vc_{name} {name}_vc 0 {control(point)}",
              f"Rs_{name} clk {name}_in 200",
-             f"X{name} {name}_in {taps} {bits} {name}_vc vdd 0 delay_line"]
+             f"X{name} {name}_in {taps} {bits} {name}_vc vdd 0 delay_line",
+             held_gates(name, band, vdd)]
     for k in range(1, 9):
         tap = f"{name}_t{k}"
         lines += [f"Xq_{name}_{k} {tap} {name}_q{k} vdd 0 line_sampler_load",
@@ -121,7 +138,7 @@ def body(points, vdd, step=STEP):
              f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})"]
     measures, risen = [], []
     for name, (band, point) in points.items():
-        lines += instance(name, band, point)
+        lines += instance(name, band, point, vdd)
         measures.append(f"meas tran d_{name} trig v({name}_in) val={vdd / 2:g} rise=1 "
                         f"targ v({name}_t8) val={vdd / 2:g} rise=1")
         risen.append(f"when v({name}_t8) > {vdd / 2:g}")
@@ -130,6 +147,11 @@ def body(points, vdd, step=STEP):
     # 10 Gohm shunt on every node finds it.
     lines += [".options method=trap klu rshunt=1e10", f".tran {step:.3g} {PERIOD / 2:g} 0 {step:.3g}",
               ".control",
+              # Gmin stepping with the kept gates held by their initial conditions took about
+              # 9 times as long as without them. A settling transient from those conditions,
+              # with no gmin or source stepping, reaches the same point to a microvolt at ff,
+              # -40 C in a third of that time.
+              f"optran 0 0 0 {SETTLE_STEP:g} {SETTLE_TIME:g} 0",
               # The transient stops at the first time point where every tap 8 is high, after
               # the edge that each measure reads; an edge that never comes fails its measure.
               "stop " + " ".join(risen),

@@ -115,3 +115,25 @@ def test_deck_stops_once_every_tap_8_has_risen():
     text = line.body({"b0p000": (0, 0), "b7p100": (7, 100)}, 0.7)
     assert "stop when v(b0p000_t8) > 0.35 when v(b7p100_t8) > 0.35" in text
     assert ".tran 2e-12 2e-09 0 2e-12" in text
+
+
+def test_operating_point_settles_by_transient_before_the_run():
+    text = line.body({"b0p000": (0, 0)}, 0.7).splitlines()
+    settle = text.index("optran 0 0 0 5e-12 1e-09 0")
+    assert settle < text.index("run")
+
+
+def test_kept_gates_start_at_the_band_bits():
+    text = line.held_gates("b3p020", 3, 0.7)
+    assert text.startswith(".ic ")
+    levels = dict(item.split("=") for item in text.split()[1:])
+    assert len(levels) == 8 * 7
+    assert levels["v(xb3p020.g1_3)"] == "0.7" and levels["v(xb3p020.g8_1)"] == "0.7"
+    assert levels["v(xb3p020.g1_4)"] == "0" and levels["v(xb3p020.g8_7)"] == "0"
+    assert line.held_gates("b3p020", 3, 0.7) in line.body({"b3p020": (3, 20)}, 0.7)
+
+
+@pytest.mark.parametrize("band", [-1, 8, 3.5])
+def test_kept_gates_of_a_band_outside_the_line_raise(band):
+    with pytest.raises(ValueError):
+        line.held_gates("bad", band, 0.7)
