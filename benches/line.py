@@ -23,8 +23,8 @@ STAGES = 8
 PERIOD = 4e-9
 FIRST_EDGE = 50e-12
 STEP = 2e-12
-SETTLE_STEP = 5e-12              # operating point by a transient from the initial conditions
-SETTLE_TIME = 1e-9
+SETTLE_STEP = 5e-12              # operating point by a settling transient
+SETTLE_TIME = 0.5e-9
 WORKERS = 2
 
 
@@ -149,8 +149,9 @@ def body(points, vdd, step=STEP):
               ".control",
               # Gmin stepping with the kept gates held by their initial conditions took about
               # 9 times as long as without them. A settling transient from those conditions,
-              # with no gmin or source stepping, reaches the same point to a microvolt at ff,
-              # -40 C in a third of that time.
+              # with no gmin or source stepping, is cheaper and costs in proportion to its
+              # length. After 0.5 ns every tap, load and bias is within 1 mV of a 2 ns settle
+              # at ss, -40 C, and only the retiming's strobe stack nodes still move.
               f"optran 0 0 0 {SETTLE_STEP:g} {SETTLE_TIME:g} 0",
               # The transient stops at the first time point where every tap 8 is high, after
               # the edge that each measure reads; an edge that never comes fails its measure.

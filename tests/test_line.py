@@ -119,7 +119,7 @@ def test_deck_stops_once_every_tap_8_has_risen():
 
 def test_operating_point_settles_by_transient_before_the_run():
     text = line.body({"b0p000": (0, 0)}, 0.7).splitlines()
-    settle = text.index("optran 0 0 0 5e-12 1e-09 0")
+    settle = text.index("optran 0 0 0 5e-12 5e-10 0")
     assert settle < text.index("run")
 
 
