@@ -926,20 +926,20 @@ at the corner named.
    pump decks of the model's fit now run without KLU. The model bench at ff then met every
    row (run SM).
 
-12.7 Band units idle in the line bench at -40 C (not mended)
+12.7 Band units idle in the line bench at -40 C
    The line bench measures the first edge through the line from the operating point, before
-   any retiming window has opened. At the operating point each unit switch gate sits where
-   the leakage of its slvt pass gate and the deck's 10 GΩ node shunt balance, which at -40 C
-   is between the rails, so no band unit acts: at ff, -40 C, 0.735 V the lowest lockable
-   frequency read 2.7447 GHz against at most 2.4, and at ss, -40 C the eight bands lay within
-   0.4% of one another (run SM). Starting the gates at their band by .ic gave the right state,
-   but the operating point of a deck with 16 lines and 896 such conditions ran for over 20
-   minutes without finishing, against under 2.5 minutes without them, and a 1 TΩ shunt in
-   place of the 10 GΩ one ran as long; neither was kept. The benches that run the line for
-   cycles before they measure (loop, spacing, the model's fit, band step) refresh the gates
-   in their first cycles. The mend is a static hold for each gate that the retiming can
-   overdrive (a weak keeper), or a line bench that lets the windows run before its measured
-   edge; neither is built, and the row stands in the pending list.
+   any retiming window has opened. At the operating point each unit switch gate sat where the
+   leakage of its slvt pass gate and the deck's 10 GΩ node shunt balance, which at -40 C is
+   between the rails, so no band unit acted. At ff, -40 C, 0.735 V the lowest lockable
+   frequency read 2.7447 GHz against at most 2.4, and the eight bands lay within 0.7% of one
+   another. Starting the gates at their band by .ic on the floating gates ran the operating
+   point for over 20 minutes, and 100 GΩ or 1 TΩ shunts left the operating point unsolved.
+   Each switch gate now has a weak keeper from x_k, so it is a latch that the retiming writes
+   in its window, and the line bench starts every kept gate at its bit by an initial
+   condition (12.11). The same point then read 1.7017 GHz, with band 0 to band 7 from
+   2.7258 down to 1.7017 GHz at the bottom of the window, and 1.6707 GHz at 0.665 V (hand
+   runs of commit c83dccb). At tt the figures match those of the old circuit under the same
+   bench within 0.02%.
 
 12.8 Spacing line decks without an operating point at ff
    In run I every seed's line deck of the spacing bench at ff, -40 C found no operating point
@@ -960,6 +960,34 @@ at the corner named.
    inverter on every tap and its strobes, the starver line with two fins, whose offset now
    weighs twice that of the others, and the mismatch of the 56 new inverters (112 transistors).
 
+
+12.10 Keeper write at ss, 125 C
+   A keeper of one long fin holds each band gate against the pass gates' leakage and slows
+   the write in the window. At ss, 125 C, 0.665 V and a stage delay of 31 ps (4.0 GHz), the
+   window of stage 1 lasted 27.3 ps. The gate passed half the supply 12.2 ps into the window
+   against 9.6 ps without the keeper, and 90% at 22.5 ps against 16.2 ps. An rvt keeper of
+   80 nm reached 90% at 26.1 ps and an sram keeper of 40 nm at 24.1 ps, so the keeper is sram
+   at 80 nm. Above the range, near 5 GHz in band 0 at ss, 125 C, the window's strobe peaks at
+   0.42 V and the keeper restores the old bit, where the floating gate drifted to the new one
+   through leakage. Tap 8's edge moved by 0.013 ps with the keepers in. The loop bench at tt,
+   4.0 GHz locked with a static error of 0.879 ps (11.37 core-minutes), hand runs of commit
+   21a153d.
+
+12.11 Operating point of the line bench with kept gates
+   A nodeset on each kept gate did not hold, because gmin stepping releases it and every
+   latch fell low (ff, -40 C, bands within 1.2%). Initial conditions held the bits, but gmin
+   stepping with them took 244 s for a deck of 16 lines against 28 s before, and the bench
+   took 12.39 core-minutes. A settling transient from the initial conditions, with no gmin or
+   source stepping, gave the same figures in 7.81 core-minutes over 1 ns and 5.44 over
+   0.5 ns. After 0.5 ns every tap, load and bias node at ss, -40 C is within 1 mV of a 2 ns
+   settle. A 10 ps settling step failed ("Transient op failed, timestep too small"). The
+   other benches start the kept gates low and write the band in their first cycles.
+
+12.12 Line bench cost (not met)
+   The line bench aims at 3.3 core-minutes an invocation, so that twelve fit its allowance of
+   40. With the kept gates and the 0.5 ns settle it took 5.44 core-minutes at ff, -40 C and
+   6.5 to 6.9 at tt with the machine shared, about half of it in the settling transient. A
+   4 ps largest step saved 8% and moved fmax by 0.4%, so it was not kept.
 
 13 Sign-off time
 ================
