@@ -34,6 +34,11 @@ RETRY_STEPS       = (0.88, 0.5)
 DECK_STEP         = 3e-12
 WORKERS           = 2
 
+# Operating points go straight to source stepping. Gmin stepping failed in every line deck
+# and every loop deck at tt and cost 15 to 60 s a deck before source stepping found the same
+# point; a deck whose source stepping fails runs again with it.
+QUICK_OP          = "gminsteps=0"
+
 # largest step change when the lane interpolator replaces its fourth pi_load copy
 INTERPOLATOR_CHECK_PS = 0.01
 
@@ -173,7 +178,7 @@ def transient(name, outputs, tstop, step, uic=False):
         # At ff, -40 C every seed's line deck found no operating point with 10 Gohm on every
         # node once the band retiming held the unit gates (CI run of commit a824d4c); with
         # 1 Gohm seed 1's first deck found it and ran to its end.
-        ".options method=trap klu rshunt=1e9 cshunt=1e-18",
+        f".options method=trap klu rshunt=1e9 cshunt=1e-18 {QUICK_OP}",
         f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}" + (" uic" if uic else ""),
         ".control",
         "set wr_singlescale",
@@ -205,7 +210,15 @@ def pump_deck(fref, volts, tstop, step):
     return "\n".join(lines + transient("pump", "all", tstop, step))
 
 
-def line_deck(fref, band, volts, tstop, step):
+def switch_gates(band, vdd):
+    """The line's unit switch gates at their band bits, for .ic while the operating point is
+    found. Between retiming windows each gate floats on its own capacitance, and left free it
+    made the operating point fail gmin and source stepping (singular matrix at the gates)."""
+    return {f"xline.g{stage}_{unit}": vdd if unit <= band else 0.0
+            for stage in range(1, loop.STAGES + 1) for unit in range(1, loop.UNITS + 1)}
+
+
+def line_deck(fref, band, volts, vdd, tstop, step):
     """The line with the detector's buffers and every load on the taps, ref and fb at a held
     vctrl, clocked by a source, the detector held in reset."""
     lines = [
@@ -216,6 +229,7 @@ def line_deck(fref, band, volts, tstop, step):
         *controls(band),
         *line_blocks(),
     ]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(switch_gates(band, vdd).items())]
     return "\n".join(lines + transient("line", "v(ref) v(fb)", tstop, step))
 
 
@@ -246,7 +260,7 @@ def loop_deck(fref, band, duty, vdd, held, tstop, step, enable, release, interpo
         *corrector_blocks(),
     ]
     driven = {line.split()[1].lower() for line in lines if line[:1].lower() == "v"}
-    clamps = {**(start or {}), **held, "xpfd.m": vdd, "xpfd.mb": 0.0, "xpfd.enr": 0.0, "xpfd.enrb": vdd}
+    clamps = {**(start or {}), **switch_gates(band, vdd), **held, "xpfd.m": vdd, "xpfd.mb": 0.0, "xpfd.enr": 0.0, "xpfd.enrb": vdd}
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(clamps.items()) if node not in driven]
     return "\n".join(lines + transient(name, outputs, tstop, step, uic=start is not None))
 
@@ -324,16 +338,25 @@ class Runs:
     def simulate(self, name, deck_at, seed, tstop, step=None):
         step = step or self.step
         steps = (step,) + tuple(step * factor for factor in RETRY_STEPS)
-        _, used = spice.run_stepped(name, deck_at, steps, folder=self.folder, seed=seed or None, minutes=30,
-                                    tstop=tstop, mismatch_cells=self.cells)
-        return spice.run_folder(self.folder, name), used
+        place = spice.run_folder(self.folder, name)
+        try:
+            _, used = spice.run_stepped(name, deck_at, steps, folder=self.folder, seed=seed or None, minutes=30,
+                                        tstop=tstop, mismatch_cells=self.cells)
+        except spice.SimulationError:
+            log = place / f"{name}.log"
+            if not log.exists() or "source stepping failed" not in log.read_text():
+                raise
+            _, used = spice.run_stepped(name, lambda at: deck_at(at).replace(f" {QUICK_OP}", ""), steps,
+                                        folder=self.folder, seed=seed or None, minutes=30, tstop=tstop,
+                                        mismatch_cells=self.cells)
+        return place, used
 
     def line_error(self, seed, volts, tag):
         """tap 8 - tap 0 - T at the detector's buffers at a held vctrl, from the third
         reference edge on."""
         tstop = LINE_CYCLES / FREF
         place, _ = self.simulate(f"spacing_line{tag}_s{seed}",
-                                 lambda at: line_deck(FREF, self.band, volts, tstop, at), seed, tstop, self.deck_step)
+                                 lambda at: line_deck(FREF, self.band, volts, self.vdd, tstop, at), seed, tstop, self.deck_step)
         data = waves.read_wrdata(place / "line.dat")
         edges, errors = lockmeasure.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], self.vdd / 2)
         errors = errors[edges > LINE_SINCE / FREF]
@@ -407,7 +430,8 @@ class Runs:
                                  self.interpolator, name="state"),
             seed, None)
         data = waves.read_wrdata(place / "state.dat")
-        state = {name.lower(): float(values[0]) for name, values in data.items() if "#" not in name and name != "time"}
+        state = {name.lower(): float(values[0]) for name, values in data.items()
+                 if "#" not in name and name not in ("time", "tend")}
         for node in ("vctrl", "rclk", "tap8", "xcp.vrep", "ibias"):
             if node not in state:
                 raise waves.WaveformError(f"the operating point of seed {seed} holds no voltage for {node}")
