@@ -34,9 +34,9 @@ RETRY_STEPS       = (0.88, 0.5)
 DECK_STEP         = 3e-12
 WORKERS           = 2
 
-# Operating points go straight to source stepping. Gmin stepping failed in every line deck
-# and every loop deck at tt and cost 15 to 60 s a deck before source stepping found the same
-# point; a deck whose source stepping fails runs again with it.
+# Operating points go from Newton straight to source stepping. At tt gmin stepping failed in
+# 10 of 13 line decks and 3 of 4 operating point decks and cost 15 to 60 s a deck before
+# source stepping found the same point. A deck whose source stepping fails runs again with it.
 QUICK_OP          = "gminsteps=0"
 
 # largest step change when the lane interpolator replaces its fourth pi_load copy
@@ -212,8 +212,10 @@ def pump_deck(fref, volts, tstop, step):
 
 def switch_gates(band, vdd):
     """The line's unit switch gates at their band bits, for .ic while the operating point is
-    found. Between retiming windows each gate floats on its own capacitance, and left free it
-    made the operating point fail gmin and source stepping (singular matrix at the gates)."""
+    found. Between retiming windows each gate floats on its own capacitance. Left free, the
+    gates gave a singular matrix, and 3 of 8 first line decks at tt found no operating point."""
+    if not 0 <= band <= loop.UNITS:
+        raise ValueError(f"band {band} outside 0 to {loop.UNITS}")
     return {f"xline.g{stage}_{unit}": vdd if unit <= band else 0.0
             for stage in range(1, loop.STAGES + 1) for unit in range(1, loop.UNITS + 1)}
 

@@ -298,3 +298,60 @@ def test_lock_point_outside_the_window_fails():
     runs = LineOf(lock=0.600, guess=0.400, gain=-10e-9)
     with pytest.raises(waves.WaveformError):
         runs.lock_point(1)
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+
+def test_switch_gates_follow_the_band():
+    gates = spacing.switch_gates(3, VDD)
+    assert len(gates) == 56
+    assert gates["xline.g1_3"] == VDD and gates["xline.g8_4"] == 0.0
+    assert sum(1 for value in gates.values() if value == VDD) == 24
+
+
+@pytest.mark.parametrize("band", [-1, 8])
+def test_switch_gates_of_no_band_fail(band):
+    with pytest.raises(ValueError):
+        spacing.switch_gates(band, VDD)
+
+
+def test_line_deck_holds_the_gates_and_skips_gmin_stepping():
+    deck = spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, 3e-12)
+    assert ".ic v(xline.g2_1)=0.7" in deck and ".ic v(xline.g2_7)=0" in deck
+    assert spacing.QUICK_OP in deck
+
+
+class Failing(spacing.Runs):
+    """Runs whose first ngspice run fails, with the given log."""
+
+    def __init__(self, folder, log):
+        self.folder, self.step, self.cells, self.log, self.decks = folder, 3e-12, None, log, []
+
+
+def stepped(runs):
+    def run(name, deck_at, steps, folder=None, **_):
+        runs.decks.append(deck_at(steps[0]))
+        if len(runs.decks) == 1:
+            place = spice.run_folder(folder, name)
+            place.mkdir(parents=True, exist_ok=True)
+            (place / f"{name}.log").write_text(runs.log)
+            raise spice.SimulationError("failed")
+        return "", steps[0]
+    return run
+
+
+def test_a_failed_source_stepping_runs_again_with_gmin_stepping(tmp_path, monkeypatch):
+    runs = Failing(tmp_path, "Warning: source stepping failed\n")
+    monkeypatch.setattr(spice, "run_stepped", stepped(runs))
+    runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, at), 1, 0.6e-9)
+    assert spacing.QUICK_OP in runs.decks[0] and spacing.QUICK_OP not in runs.decks[1]
+
+
+def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
+    runs = Failing(tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
+    monkeypatch.setattr(spice, "run_stepped", stepped(runs))
+    with pytest.raises(spice.SimulationError):
+        runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, at), 1, 0.6e-9)
+    assert len(runs.decks) == 1
