@@ -34,10 +34,13 @@ RETRY_STEPS       = (0.88, 0.5)
 DECK_STEP         = 3e-12
 WORKERS           = 2
 
-# Operating points go from Newton straight to source stepping. At tt gmin stepping failed in
-# 10 of 13 line decks and 3 of 4 operating point decks and cost 15 to 60 s a deck before
-# source stepping found the same point. A deck whose source stepping fails runs again with it.
+# At tt operating points go from Newton straight to source stepping. There gmin stepping
+# failed in 10 of 13 line decks and 3 of 4 operating point decks and cost 15 to 60 s a deck
+# before source stepping found the same point. A deck whose source stepping fails runs again
+# with it. At ff with doubled wires source stepping failed in 10 of 16 line decks and 6 of 8
+# operating point decks, where gmin stepping then found the point, so ss and ff keep it.
 QUICK_OP          = "gminsteps=0"
+QUICK_CORNERS     = ("tt",)
 
 # largest step change when the lane interpolator replaces its fourth pi_load copy
 INTERPOLATOR_CHECK_PS = 0.01
@@ -341,17 +344,18 @@ class Runs:
         step = step or self.step
         steps = (step,) + tuple(step * factor for factor in RETRY_STEPS)
         place = spice.run_folder(self.folder, name)
-        try:
-            _, used = spice.run_stepped(name, deck_at, steps, folder=self.folder, seed=seed or None, minutes=30,
-                                        tstop=tstop, mismatch_cells=self.cells)
-        except spice.SimulationError:
-            log = place / f"{name}.log"
-            if not log.exists() or "source stepping failed" not in log.read_text():
-                raise
-            _, used = spice.run_stepped(name, lambda at: deck_at(at).replace(f" {QUICK_OP}", ""), steps,
-                                        folder=self.folder, seed=seed or None, minutes=30, tstop=tstop,
-                                        mismatch_cells=self.cells)
-        return place, used
+        attempts = [deck_at, lambda at: deck_at(at).replace(f" {QUICK_OP}", "")]
+        if self.corner not in QUICK_CORNERS:
+            attempts = attempts[1:]
+        for number, attempt in enumerate(attempts):
+            try:
+                _, used = spice.run_stepped(name, attempt, steps, folder=self.folder, seed=seed or None,
+                                            minutes=30, tstop=tstop, mismatch_cells=self.cells)
+                return place, used
+            except spice.SimulationError:
+                log = place / f"{name}.log"
+                if number == len(attempts) - 1 or not log.exists() or "source stepping failed" not in log.read_text():
+                    raise
 
     def line_error(self, seed, volts, tag):
         """tap 8 - tap 0 - T at the detector's buffers at a held vctrl, from the third

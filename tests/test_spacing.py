@@ -326,8 +326,9 @@ def test_line_deck_holds_the_gates_and_skips_gmin_stepping():
 class Failing(spacing.Runs):
     """Runs whose first ngspice run fails, with the given log."""
 
-    def __init__(self, folder, log):
+    def __init__(self, folder, log, corner="tt"):
         self.folder, self.step, self.cells, self.log, self.decks = folder, 3e-12, None, log, []
+        self.corner = corner
 
 
 def stepped(runs):
@@ -355,3 +356,11 @@ def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, at), 1, 0.6e-9)
     assert len(runs.decks) == 1
+
+
+def test_ff_keeps_gmin_stepping(tmp_path, monkeypatch):
+    runs = Failing(tmp_path, "Warning: source stepping failed\n", corner="ff")
+    monkeypatch.setattr(spice, "run_stepped", stepped(runs))
+    with pytest.raises(spice.SimulationError):
+        runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, at), 1, 0.6e-9)
+    assert len(runs.decks) == 1 and spacing.QUICK_OP not in runs.decks[0]
