@@ -265,7 +265,8 @@ def loop_deck(fref, band, duty, vdd, held, tstop, step, enable, release, interpo
         *corrector_blocks(),
     ]
     driven = {line.split()[1].lower() for line in lines if line[:1].lower() == "v"}
-    clamps = {**(start or {}), **switch_gates(band, vdd), **held, "xpfd.m": vdd, "xpfd.mb": 0.0, "xpfd.enr": 0.0, "xpfd.enrb": vdd}
+    clamps = {**(start or {}), **switch_gates(band, vdd), **held,
+              "xpfd.m": vdd, "xpfd.mb": 0.0, "xpfd.enr": 0.0, "xpfd.enrb": vdd}
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(clamps.items()) if node not in driven]
     return "\n".join(lines + transient(name, outputs, tstop, step, uic=start is not None))
 
@@ -354,7 +355,8 @@ class Runs:
                 return place, used
             except spice.SimulationError:
                 log = place / f"{name}.log"
-                if number == len(attempts) - 1 or not log.exists() or "source stepping failed" not in log.read_text():
+                stepping = log.exists() and "source stepping failed" in log.read_text()
+                if number == len(attempts) - 1 or not stepping:
                     raise
 
     def line_error(self, seed, volts, tag):
@@ -362,7 +364,8 @@ class Runs:
         reference edge on."""
         tstop = LINE_CYCLES / FREF
         place, _ = self.simulate(f"spacing_line{tag}_s{seed}",
-                                 lambda at: line_deck(FREF, self.band, volts, self.vdd, tstop, at), seed, tstop, self.deck_step)
+                                 lambda at: line_deck(FREF, self.band, volts, self.vdd, tstop, at), seed, tstop,
+                                 self.deck_step)
         data = waves.read_wrdata(place / "line.dat")
         edges, errors = lockmeasure.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], self.vdd / 2)
         errors = errors[edges > LINE_SINCE / FREF]
