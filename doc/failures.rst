@@ -850,6 +850,38 @@ at the corner named.
    at every seed may also help. The corrector's duty and the static phase error take the rest
    of the 7 ps.
 
+10.15 Free unit switch gates at the operating point
+   In a hand run of commit d4da14d at tt the first line decks of seeds 1, 3 and 5 found no
+   operating point, and the bench gave no figure. In the CI run of commit 6ade034 the second
+   line deck of seed 1 failed the same way with doubled wires at tt. Between retiming windows
+   each of the line's 56 unit switch gates floated on its own capacitance, and gmin stepping
+   stopped on a singular matrix there. The line and operating point decks now set the gates
+   to their band bits by .ic while the point is found (the keepers of 12.10 came later and
+   hold them after). Every seed then ran at tt with wscale 1 and 2 and at ff with wscale 2.
+   The second edge of a line deck now reads within 1 ps of the settled line, against 2.3 ps
+   before (seed 2), and the row figure at tt is 19.311 ps (hand run of commit 57888e4).
+
+10.16 Operating points through failed gmin stepping
+   At tt gmin stepping failed in 10 of 13 line decks and 3 of 4 operating point decks. Each
+   failure cost 15 to 60 s before source stepping found the point, and an operating point
+   deck took 37 to 101 s for one time step. At tt the decks now skip gmin stepping, which
+   gave seed 2 the same node voltages in 5.6 s against 35.7 s, and a deck whose source
+   stepping fails runs again with gmin stepping. At ff with doubled wires source stepping
+   failed in 10 of 16 line decks and 6 of 8 operating point decks, so ss and ff keep gmin
+   stepping first. The line, pump and operating point runs at tt fell from 12.11
+   core-minutes for five seeds to 2.71 to 4.23 for eight, and the invocation from about 29
+   to 14.29 to 16.88 core-minutes with the machine shared (hand runs).
+
+10.17 Loop run step (not met)
+   At half the step (1.5 ps) the row figure at tt moved from 19.311 to 18.699 ps, and a
+   seed's worst step by up to 0.66 ps, because of the loop run's step alone. At 0.75 ps seed
+   6 at 60% input read -18.546 ps, so the 3 ps figure is about 0.8 ps large, on the side of
+   a larger error. A 4 or 5 ps step stalled with "Timestep too small" at fclk or dcc_en, also
+   with gear and with xmu 0.45, and trtol of 1 or 3 changed no figure. The sixteen loop runs
+   take about 12 core-minutes at tt, so the bench's aim of 12 for an invocation is not met,
+   and a step that holds the figures within 0.1 ps (about 0.75 ps) would cost 2.5 times as
+   much.
+
 11 Bench decks
 ==============
 
