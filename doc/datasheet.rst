@@ -2958,16 +2958,23 @@ Each stage has a retiming block, ``analog/band_retime.sp``, placed in ``delay_li
 the stage's seven bits to the gates of its unit switches through one transmission gate a bit,
 opened by a strobe while the stage's output is high and the next tap is still high. That window
 lasts about one stage delay and starts just after the stage's output rises, so a unit switches
-while the output stands at the rail and never during its edge. Between windows the switch gates
-hold their level on their own capacitance. Stage 8 closes its window with tap 1 of the next
-reference edge.
+while the output stands at the rail and never during its edge. Between windows each switch gate
+is held by a weak keeper in the delay stage, an inverter from the unit's channel node x_k back to
+the gate, so gate and x_k form a latch that the pass gates overwrite in the window. Stage 8
+closes its window with tap 1 of the next reference edge.
 
 The only load that a block puts on its tap is one minimum inverter (one fin each side). Its
 output serves the block's own window and, as nextb, the window of the stage before, so every
 tap carries the same load. The strobe is a NOR of the two inverted taps and an inverter for the
-gates' other polarity. The pass gates are slvt, so that their off leakage holds each switch
-gate at its bit at DC, where the window never opens. At the operating point of a line deck at
-tt the held gates sit at 0.6929 V for a high bit and 20 µV for a low one.
+gates' other polarity. The pass gates are slvt, so that they write the gate and its keeper
+well inside the window. The keeper is one fin of the kit's sram threshold at 80 nm. At ss,
+125 °C, 0.665 V and a stage delay of 31 ps (4.0 GHz) the window of stage 1 lasts 27.3 ps, and
+the gate passes half the supply 12.2 ps into it and 90% at 22.5 ps (failures list, 12.10).
+Without the keepers the gates floated between windows. At -40 °C they sat between the rails at
+a deck's operating point, and at 125 °C the pass gates' leakage drew them toward the next bit
+before its window. A bench that measures from the operating point sets each kept gate to its
+bit by an initial condition (the line bench, failures list 12.11). The other benches start
+the gates low and write the band in their first cycles.
 
 The next table gives the devices that the retiming adds.
 
@@ -2986,11 +2993,14 @@ The next table gives the devices that the retiming adds.
    * - Transmission gates, seven bits
      - 14
      - 112
+   * - Keepers, seven bits (in the delay stage)
+     - 14
+     - 112
    * - Total
-     - 22
-     - 176
+     - 36
+     - 288
 
-The core grows from 1667 to 1843 transistors and from 932 to 1020 capacitors (each new local
+The core grows from 1667 to 1955 transistors and from 932 to 1020 capacitors (each new local
 net carries {0.15f*wscale}: 56 switch gates, 8 inverted taps and 3 nets a block).
 
 In a line deck of the loop bench at tt, 4.0 GHz, band 3 and vctrl 0.40 V (2026-12-21,
