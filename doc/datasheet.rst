@@ -872,6 +872,24 @@ the model. The runs are the following, all on this machine.
        2026-12-21 at 12:51 UTC on a quiet machine, the first run of the changed line with every
        bench. It had not finished when this datasheet was last written; the items it had
        finished by then are named where they are quoted.
+   * - BH
+     - ``HOYDA_CORNER=C SIGNOFF_DIR=... .venv/bin/python benches/NAME.py`` for the logic, loop,
+       model and agreement benches, and single ring decks of the model's fit run by hand with
+       ngspice, 2026-12-21 from 16:16 to 18:45 UTC, on commits 6ade034 to 4b77a1d, each named
+       where it is quoted (schematic, model figures from the model).
+   * - BL
+     - ``HOYDA_CORNER=C HOYDA_TEMP=T .venv/bin/python benches/line.py`` and a one-line write
+       deck outside the tree, before and after the kept band gates (commits d4da14d, 21a153d
+       and c83dccb), 2026-12-21 (schematic).
+   * - BS
+     - ``HOYDA_CORNER=C HOYDA_WSCALE=S .venv/bin/python benches/spacing.py`` before and after
+       the operating point changes (commits d4da14d, fc1b80d, 57888e4, 4c60cc2 and 878257d,
+       with ``--step-ps 1.5`` for the step study), and at tt and ff on the merged tree (commit
+       4b77a1d), 2026-12-21 (schematic).
+   * - B
+     - ``bash .ci/run`` in a fresh clone of commit e300caf with an empty HOME, started on
+       2026-12-21 at 18:45 UTC on a quiet machine: every bench at every corner, at-condition
+       and stretch point, and the planted faults (section 5.15).
    * - C
      - ``bash .ci/run`` in a fresh clone of commit e1846ea with an empty HOME, started on
        2026-12-20 at 23:37 UTC: ``signoff run signoff/hoyda.toml``, every bench at every
@@ -3425,6 +3443,116 @@ not reached.
      - core_minutes 20.28, step_error_ps 23.884
    * - spacing/tt
      - core_minutes 34.11, step_error_ps 19.270
+
+5.14 Kept band gates, operating points and bench cost
+----------------------------------------------------
+
+The band retiming's switch gates are now kept by a weak inverter in each unit (5.12.2), and the
+line bench starts them at their bits by an initial condition, with the operating point found by
+a 0.5 ns settling transient from there (failures list, 12.7, 12.10 and 12.11). The next table
+gives the line bench at ff, -40 °C before and after, from runs BL (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line bench, ff, -40 °C
+     - fmin_ghz
+     - fmax_ghz
+     - overlap_pct
+     - band_move_ps
+     - core_minutes
+   * - Floating gates, 0.735 V (d4da14d)
+     - 2.7447
+     - 8.2937
+     - 99.93
+     - 0.00
+     - 4.06
+   * - Kept gates, 0.735 V (c83dccb)
+     - 1.7017
+     - 8.2942
+     - 95.77
+     - 4.52
+     - 5.44
+   * - Kept gates, 0.665 V (c83dccb)
+     - 1.6707
+     - 7.0677
+     - 95.16
+     - 4.29
+     - 6.53
+
+At tt, 25 °C the bench read fmin 1.4578 GHz, fmax 6.3311 GHz, overlap 96.51% and band_move_ps
+3.56 on the kept gates (6.51 to 6.91 core-minutes with the machine shared), the same within
+0.02% as the old circuit under the new bench. The bench on the floating gates of commit d4da14d
+found no operating point at tt. The loop bench at tt, 4.0 GHz locked on the kept gates with a
+static error of 0.879 ps (run BL), and at ff, 4.0 GHz, where the preset band 7 is written in the
+first cycles from gates that start low, with 0.063 ps (13.50 core-minutes, run BH, commit
+9336d45).
+
+The spacing bench's line and operating-point decks set the switch gates by initial conditions
+while their operating point is found, and at tt they skip gmin stepping, which failed in most of
+them (failures list, 10.15 and 10.16). The next table gives the bench before and after, from
+runs BS (schematic, seeds 1 to 8, 40 and 60% input).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spacing bench
+     - step_error_ps
+     - core_minutes
+   * - tt, d4da14d
+     - none (seeds 1, 3 and 5 found no operating point)
+     - 19.99 for five seeds
+   * - tt, 57888e4
+     - 19.311
+     - 14.29 to 16.88
+   * - tt, 1.5 ps step (fc1b80d)
+     - 18.699
+     - 23.60
+   * - tt, wscale 2 (57888e4)
+     - 34.726
+     - 11.84
+   * - ff, wscale 2 (4c60cc2)
+     - 24.447
+     - 20.00
+   * - tt, kept gates (4b77a1d)
+     - 19.770
+     - 16.01
+   * - ff, kept gates (4b77a1d)
+     - 15.282
+     - 25.53
+
+The model's ring decks no longer take vctrl to VDD itself, where ngspice stalled, and below 0 °C
+they start at 2.9 ps (failures list, 13.2). The next table gives the benches that fit the model,
+from runs BH on a quiet machine or with the helpers' runs beside them (schematic, model figures
+from the model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Invocation (commit)
+     - Figures
+     - core_minutes
+   * - logic, before (6ade034)
+     - 0 failures in 151 checks, 9 min 50 s
+     - 11.96
+   * - logic, fits side by side (84345db)
+     - 0 failures in 151 checks, 2 min 45 s
+     - 7.15
+   * - loop tt 4.0 GHz, before (6ade034)
+     - locked 1, static_error_ps 0.877, ring fit 3.47
+     - 12.50
+   * - loop tt 4.0 GHz, 3 ps step (d4da14d)
+     - locked 1, static_error_ps 0.728, ring fit 1.55, whole core 7.30
+     - 9.86
+   * - loop ff 2.4 GHz (84345db)
+     - locked 1, static_error_ps 1.329, ring fit 2.40, whole core 13.19
+     - 16.40
+   * - model tt (84345db)
+     - every row met, bw_ratio_min 0.01383, bw_ratio_max 0.02878
+     - 4.68
+   * - agreement tt (84345db)
+     - step_error_pct 9.157
+     - 11.48
 
 6 Run table
 ===========
