@@ -322,7 +322,7 @@ def sensitivity(fref, duties, finders, step, workers, only=None):
                   + " ".join(f"{shifts[name] * 1e12:>+9.3f}" for name in FINDERS)
                   + f" {largest / len(devices):>9.3f}")
     print(f"dcc_sensitivity_worst_unit_ps = {worst:.3f}")
-    print(f"dcc_core_minutes = {core_minutes():.1f}")
+    print(f"core_minutes = {core_minutes():.1f}")
     if failures:
         sys.exit(1)
 
@@ -399,7 +399,7 @@ def main():
             for finder, shift in shifts.items():
                 print(f"dcc_seed{probe[0]}_in50_{finder}_edge_shift_ps = {shift * 1e12:+.2f}")
 
-    print(f"dcc_core_minutes = {core_minutes():.1f}")
+    print(f"core_minutes = {core_minutes():.1f}")
     for failure in failures:
         print(f"failed: {failure}", file=sys.stderr)
     if failures or not results:

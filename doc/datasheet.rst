@@ -3554,14 +3554,145 @@ from the model).
      - step_error_pct 9.157
      - 11.48
 
+5.15 Run B
+----------
+
+Run B is ``bash .ci/run`` in a fresh clone of commit e300caf with an empty HOME, on a quiet
+machine with 8 cores, started on 2026-12-21 at 18:45 UTC. Its spec check ended OPEN after
+4117 s, with 22 of 26 items passed and the spacing row and the three flow rows failing, each
+on the pending list. Its planted faults passed (3 of 3, 429 s), the verdict was SIGNOFF OPEN, and the whole run took 4586 s of wall time. The next table gives every bench invocation with the
+figures that the rows read and its core-minutes, from the invocations' command logs
+(schematic, model figures from the model). The invocations without a figure are the stretch
+points at ss with doubled wires, where the corrector drops rclk cycles at 60% input for seeds 6
+to 8 and the spacing bench's phases at the wire ends miss their edges (dcc-wires and
+spacing-wires in the pending list).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Invocation
+     - Figures
+   * - agreement/ff
+     - step_error_pct 3.724, core_minutes 15.103
+   * - agreement/ss
+     - step_error_pct 11.050, core_minutes 13.778
+   * - agreement/tt
+     - step_error_pct 9.346, core_minutes 14.057
+   * - dcc/ff
+     - duty_min_pct 48.976, duty_max_pct 50.757, dcc_core_minutes 8.5
+   * - dcc/ff_wscale_2.0
+     - duty_min_pct 48.942, duty_max_pct 50.886, dcc_core_minutes 7.3
+   * - dcc/ss
+     - duty_min_pct 48.274, duty_max_pct 50.572, dcc_core_minutes 8.1
+   * - dcc/ss_wscale_2.0
+     - dcc_core_minutes 6.8
+   * - dcc/tt
+     - duty_min_pct 48.891, duty_max_pct 50.512, dcc_core_minutes 8.3
+   * - dcc/tt_wscale_2.0
+     - duty_min_pct 48.965, duty_max_pct 50.847, dcc_core_minutes 7.3
+   * - divider/ff_fref_ghz_2.4
+     - count_errors 0, core_minutes 0.33
+   * - divider/ff_fref_ghz_4.0
+     - count_errors 0, core_minutes 0.22
+   * - divider/ss_fref_ghz_2.4
+     - count_errors 0, core_minutes 0.20
+   * - divider/ss_fref_ghz_4.0
+     - count_errors 0, core_minutes 0.17
+   * - divider/tt_fref_ghz_2.4
+     - count_errors 0, core_minutes 0.18
+   * - divider/tt_fref_ghz_4.0
+     - count_errors 0, core_minutes 0.17
+   * - interp/ff
+     - min_step_ps 1.8435, max_step_ps 2.3862, core_minutes 2.59
+   * - interp/ss
+     - min_step_ps 1.8813, max_step_ps 2.3853, core_minutes 2.46
+   * - interp/tt
+     - min_step_ps 1.8450, max_step_ps 2.3338, core_minutes 2.72
+   * - line/ff_temp_-40_vdd_0.665
+     - fmin_ghz 1.6707, fmax_ghz 7.0677, overlap_pct 95.1588, band_move_ps 4.29, core_minutes 6.51
+   * - line/ff_temp_-40_vdd_0.735
+     - fmin_ghz 1.7017, fmax_ghz 8.2942, overlap_pct 95.7730, band_move_ps 4.52, core_minutes 6.14
+   * - line/ff_temp_125_vdd_0.665
+     - fmin_ghz 1.5667, fmax_ghz 6.0159, overlap_pct 95.2564, band_move_ps 3.84, core_minutes 6.32
+   * - line/ff_temp_125_vdd_0.735
+     - fmin_ghz 1.5717, fmax_ghz 6.8241, overlap_pct 95.7649, band_move_ps 4.05, core_minutes 6.10
+   * - line/ss_temp_-40_vdd_0.665
+     - fmin_ghz 1.3393, fmax_ghz 5.4221, overlap_pct 96.8034, band_move_ps 3.11, core_minutes 7.17
+   * - line/ss_temp_-40_vdd_0.735
+     - fmin_ghz 1.3990, fmax_ghz 6.5117, overlap_pct 97.1666, band_move_ps 3.31, core_minutes 7.09
+   * - line/ss_temp_125_vdd_0.665
+     - fmin_ghz 1.2611, fmax_ghz 4.6888, overlap_pct 96.8015, band_move_ps 2.85, core_minutes 6.82
+   * - line/ss_temp_125_vdd_0.735
+     - fmin_ghz 1.2947, fmax_ghz 5.4027, overlap_pct 97.0977, band_move_ps 3.01, core_minutes 6.90
+   * - line/tt_temp_-40_vdd_0.665
+     - fmin_ghz 1.5125, fmax_ghz 6.2353, overlap_pct 96.1438, band_move_ps 3.60, core_minutes 6.80
+   * - line/tt_temp_-40_vdd_0.735
+     - fmin_ghz 1.5603, fmax_ghz 7.4008, overlap_pct 96.6066, band_move_ps 3.81, core_minutes 6.45
+   * - line/tt_temp_125_vdd_0.665
+     - fmin_ghz 1.4316, fmax_ghz 5.3563, overlap_pct 96.1312, band_move_ps 3.26, core_minutes 6.72
+   * - line/tt_temp_125_vdd_0.735
+     - fmin_ghz 1.4528, fmax_ghz 6.1174, overlap_pct 96.5194, band_move_ps 3.45, core_minutes 6.50
+   * - logic/tt
+     - failures 0, checks 151, reset_unknowns 0, core_minutes 8.036
+   * - loop/ff_fref_ghz_2.4
+     - locked 1, static_error_ps 1.3275, power_mw 1.32394, reset_ps 12.4382, core_minutes 16.94
+   * - loop/ff_fref_ghz_2.4_wscale_2.0
+     - locked 1, static_error_ps 1.03259, power_mw 1.67789, reset_ps 14.3332, core_minutes 17.75
+   * - loop/ff_fref_ghz_4.0
+     - locked 1, static_error_ps 0.0628011, power_mw 1.83327, reset_ps 12.7408, core_minutes 12.51
+   * - loop/ff_fref_ghz_4.0_wscale_2.0
+     - locked 1, static_error_ps 0.153367, power_mw 2.26484, reset_ps 14.5737, core_minutes 12.51
+   * - loop/ss_fref_ghz_2.4
+     - locked 1, static_error_ps 0.623271, power_mw 0.836958, reset_ps 20.3919, core_minutes 14.90
+   * - loop/ss_fref_ghz_2.4_wscale_2.0
+     - locked 1, static_error_ps 0.994208, power_mw 1.0095, reset_ps 24.5712, core_minutes 15.17
+   * - loop/ss_fref_ghz_4.0
+     - locked 1, static_error_ps 1.56051, power_mw 1.09841, reset_ps 20.6278, core_minutes 10.58
+   * - loop/ss_fref_ghz_4.0_wscale_2.0
+     - locked 1, static_error_ps 0.783105, power_mw 1.20184, reset_ps 24.2769, core_minutes 10.89
+   * - loop/tt_fref_ghz_2.4
+     - locked 1, static_error_ps 0.00508441, power_mw 1.02715, reset_ps 15.6476, core_minutes 15.13
+   * - loop/tt_fref_ghz_2.4_wscale_2.0
+     - locked 1, static_error_ps 0.163929, power_mw 1.30843, reset_ps 18.3664, core_minutes 14.78
+   * - loop/tt_fref_ghz_4.0
+     - locked 1, static_error_ps 0.878808, power_mw 1.40282, reset_ps 15.9121, core_minutes 10.45
+   * - loop/tt_fref_ghz_4.0_wscale_2.0
+     - locked 1, static_error_ps 1.09862, power_mw 1.6429, reset_ps 18.6796, core_minutes 10.93
+   * - model/ff
+     - lock_time_us 0.2933, false_locks 0, drift_error_ps 0.532, lock_drops 0, bw_ratio_min 0.01965, bw_ratio_max 0.03410, core_minutes 6.249
+   * - model/ss
+     - lock_time_us 0.2867, false_locks 0, drift_error_ps 1.258, lock_drops 0, bw_ratio_min 0.01241, bw_ratio_max 0.02582, core_minutes 5.387
+   * - model/tt
+     - lock_time_us 0.2933, false_locks 0, drift_error_ps 0.940, lock_drops 0, bw_ratio_min 0.01384, bw_ratio_max 0.02899, core_minutes 5.122
+   * - pump/ff
+     - mismatch_pct 1.762, reset_ps 12.69, core_minutes 2.04
+   * - pump/ss
+     - mismatch_pct 5.267, reset_ps 20.63, core_minutes 2.02
+   * - pump/tt
+     - mismatch_pct 2.326, reset_ps 15.85, core_minutes 1.85
+   * - spacing/ff
+     - step_error_ps 15.282, core_minutes 23.99
+   * - spacing/ff_wscale_2.0
+     - step_error_ps 25.699, core_minutes 20.30
+   * - spacing/ss
+     - step_error_ps 38.030, core_minutes 15.80
+   * - spacing/ss_wscale_2.0
+     - core_minutes 15.93
+   * - spacing/tt
+     - step_error_ps 19.770, core_minutes 16.51
+   * - spacing/tt_wscale_2.0
+     - step_error_ps 55.615, core_minutes 15.99
+
 6 Run table
 ===========
 
 Each bench prints ``core_minutes``, the user and system time of its ngspice runs (and, for the
 model, logic and loop benches, of its own process), and ``make run-table`` sums them over the
 folders of a sign-off run against the allowances of section 8 of the architecture. The table
-gives those sums for run C, which ran every invocation on 8 cores (two threads in most
-benches), with nothing else on the machine.
+gives those sums for run B, which ran every invocation on 8 cores with nothing else on the
+machine. In run B the corrector bench printed its time as ``dcc_core_minutes``, which ``make
+run-table`` does not read, so its row is summed from the command logs. It now prints
+``core_minutes`` like the other benches.
 
 .. list-table::
    :header-rows: 1
@@ -3569,71 +3700,74 @@ benches), with nothing else on the machine.
    * - Bench
      - Allowance
      - Invocations
-     - Core-minutes, run C
+     - Core-minutes, run B
      - Largest invocation
    * - line
      - 40
      - 12
-     - 26.0
-     - 
+     - 79.5 (over)
+     - 7.17 (ss, -40 °C, 0.665 V)
    * - dcc
      - 70
      - 6
-     - 70.3 (over by 0.3)
-     - 12.4 (ff, wscale 2)
+     - 46.3
+     - 8.5 (ff)
    * - pump
      - 20
      - 3
-     - 11.2
+     - 5.9
      - 
    * - divider
      - 10
      - 6
-     - 2.3
+     - 1.3
      - 
    * - interp
      - 30
      - 3
-     - 12.4
+     - 7.8
      - 
    * - loop
      - 90
      - 12
-     - 151.6 (over)
-     - 15.8 (ss 2.4 GHz)
+     - 162.5 (over)
+     - 17.75 (ff 2.4 GHz, wscale 2)
    * - model
      - 25
      - 3
-     - 8.0
+     - 16.8
      - 
    * - agreement
      - 36
      - 3
-     - 33.0
-     - 
+     - 42.9 (over)
+     - 15.10 (ff)
    * - logic
      - 5
      - 1
-     - 2.5
+     - 8.0 (over)
      - 
+   * - spacing
+     - 100
+     - 6
+     - 108.5 (over)
+     - 23.99 (ff)
    * - faults
      - 40
-     - 2 of 4 built
-     - 166 s of wall time
+     - 3 of 4 built
+     - 429 s of wall time
      - 
-   * - spacing, flow, jitter
-     - 100, 15, 15
-     - 
+   * - flow, jitter
+     - 15, 15
+     -
      - not built
      - 
 
-The benches took 317.3 core-minutes, and the whole ``.ci/run`` 2982 s of wall time (the
-sign-off's spec checks 2757 s, its faults 166 s). The dcc bench's ss point with doubled wires
-failed but printed its cost, which is counted. The loop and dcc benches are over their
-allowances, and ``signoff/pending`` holds both with their figures; the failures list records
-the attempts (1.24, 7.9, 7.15 and 7.17). The run table of the hand runs of section 5 gave like
-figures with the machine shared (loop 10.3 to 17.3 an invocation, dcc 11.2 to 12.5, agreement
-12.26 to 12.40).
+The benches took 479.6 core-minutes against the aim of 496 with the faults, and the whole
+``.ci/run`` 4586 s of wall time (the sign-off's spec checks 4117 s, its faults 429 s), against
+the 60 minutes that CI must keep to. The loop, line, agreement, logic and spacing benches are
+over their allowances, and ``signoff/pending`` holds each with its figure. The failures list
+records the attempts (7.9, 10.16, 10.17, 12.12, 13.1 to 13.3).
 
 7 Time steps and bench changes for cost
 =======================================
@@ -4018,16 +4152,15 @@ Every row not met, every part not built and every find not mended stands in
 and missed. Three attempts in the line and buffers (5.11.9) brought the hand-run figure at tt
 from 21.284 to 10.385 ps (attempt 2) and 11.699 ps (attempt 3, in the tree), and by the area
 law the line's matching would need about 17 times its area for the budget. With the band
-retiming, the balanced units' inverters and the nine-fin starvers also in the tree, run I read
-19.270 ps at tt and 23.884 ps at ss, and found no operating point at ff (failures list, 12.8);
-with the 1 GΩ node shunt since, the ff figure is 18.043 ps (run H3). Row range_low is missed at ff, because at -40 °C the line bench measures a line whose
-retimed band gates sit between the rails (failures list, 12.7). The parts not built are the
-logic's layout flow, the jitter estimate, the plain decks of the line, loop, spacing and model
-benches, and the planted slip in the layout of the logic. The band step in lock is built and
-run at tt, 2.4 GHz only. The wire-margins target is built and has not been run whole.
-Measured and not met are the CPU cost of the loop, dcc and spacing benches, the band
-retiming's added cost, the corrector and the spacing bench with doubled wires at ss, and the
-warm start with doubled wires until a CI run shows it. The finds are the model's range end at
-ss, its line offset, the lock window off centre, the offset of the upper vctrl monitors, the
-larger move of an odd stage's band step, the retiming's effect on the range end and the line
-bench's band figures at -40 °C.
+retiming and its kept gates in the tree, run B read 19.770 ps at tt, 38.030 ps at ss and
+15.282 ps at ff. At ss seed 2's steps alternate in sign at both input duties, which points at a
+difference between the rising and falling edges rather than at one stage, and the cause has
+not been analysed (failures list, 12.9). The parts not built are the logic's layout flow, the
+jitter estimate, the plain decks of the line, loop, spacing and model benches, and the planted
+slip in the layout of the logic. The band step in lock is built and run at tt, 2.4 GHz only,
+and on the floating gates, before the keepers. The wire-margins target is built and has not
+been run whole. Measured and not met are the CPU cost of the loop, line, logic and spacing
+benches, and so the whole run's 60 minutes, the band retiming's added cost, and the corrector
+and the spacing bench with doubled wires at ss. The finds are the model's range end at ss, its
+line offset, the lock window off centre, the offset of the upper vctrl monitors, the larger
+move of an odd stage's band step and the retiming's effect on the range end.

@@ -987,7 +987,13 @@ at the corner named.
    Attempt 3 alone read 11.699 ps at tt and 14.483 ps at ss (run SP3). With the band
    retiming, the balanced units' local inverters and the nine-fin starvers added, run I read
    19.270 ps at tt (seed 6, 60% input, phase 2 to 3) and 23.884 ps at ss (seed 4, 40%, phase
-   3 to 4). The run with the retiming alone on attempt 3 read 15.146 ps at tt (run SM). The
+   3 to 4). The run with the retiming alone on attempt 3 read 15.146 ps at tt (run SM). With
+   the kept band gates (12.10) and the spacing decks' operating points mended (10.15), run B
+   read 19.770 ps at tt, 38.030 ps at ss and 15.282 ps at ff. At ss seed 2's eight steps
+   alternate in sign at both input duties (+38.03, -19.09, +27.54, -25.71, +15.80, -31.76,
+   +31.02, -31.28 ps at 40%), which points at a difference between the line's rising and
+   falling edges for that seed rather than at one stage. The keepers add 112 transistors, so
+   every seed now draws its offsets onto different devices from the keepers onward. The
    cause was not analysed before the end of this work. Candidates are the retiming's sense
    inverter on every tap and its strobes, the starver line with two fins, whose offset now
    weighs twice that of the others, and the mismatch of the 56 new inverters (112 transistors).

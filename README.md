@@ -22,44 +22,36 @@ fclk -> inbuf -> DCC-ASMD -> rclk -+-> delay line (8 stages, band) -> taps 1..8 
 The table gives the figures of the specification's rows. Each says whether it is from the
 schematic (transistors, no extraction) or from the model, and names the run that made it; the
 runs are described in section 5 of `doc/datasheet.rst`, which holds the full tables, the run
-table and the time-step studies. Run C is `bash .ci/run` in a fresh clone of commit e1846ea
-(`signoff run`, every corner): spec OPEN, with only the parts not built failing, in 2982 s of
-wall time on 8 cores. Run E is the same on commit 2abfc83, with the spacing bench, the resized
-detector and the loop bench's warm start.
-
-The line has changed since run E: parallel starver, switch and bias lines, balanced band units,
-a tap 8 load, slvt phase buffer inputs, nine-fin starvers and the band retiming (datasheet,
-5.11.9 and 5.12). The table still gives run E's figures. The rows that the change moves were
-run by hand on the new line at single points (runs SP1 to SP3, R1 to R3 and SM): range_low is
-now missed at ff, -40 °C (failures list, 12.7), the model's bandwidth rows hold at ss and ff
-(bw_ratio_min 0.01239 at ss), the loop locks at ss 4.0 GHz with a static error of 1.56 ps, and
-the spacing row reads 19.270 ps at tt and 23.884 ps at ss in run I and 18.043 ps at ff by hand
-(run H3), and in run I the loop locked at all six wscale-1 points (static error 0.001 to 1.561 ps,
-1.403 mW at tt 4.0 GHz). A CI run of the new tree
-(run I, commit a824d4c) was started on 2026-12-21 at 12:51 UTC; section 5 of the datasheet says
-how far it got.
+table and the time-step studies. Run B is `bash .ci/run` in a fresh clone of commit e300caf
+(`signoff run`, every corner, at-condition, stretch point and planted fault) on this machine,
+with an empty HOME, on 2026-12-21. It ended SIGNOFF OPEN, with only the spacing row and the
+rows of the flow, which is not built yet, failing, in 4586 s of wall time on 8 cores. That is
+over the 60 minutes that CI must keep to, and section 6 of the datasheet gives each bench's
+cost against its allowance. Its circuits are those of this tree: the line with parallel starver, switch and
+bias lines, balanced band units, nine-fin starvers and the band retiming with kept switch
+gates (datasheet, 5.11.9, 5.12 and 5.14).
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.46 to 1.60 | 1.28 to 1.43 | 1.61 to 1.76 | schematic, line bench, run A |
-| Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.33 to 7.42 | 4.64 to 6.48 | 6.04 to 8.40 | schematic, line bench, run A |
-| Least adjacent-band overlap (%) | at least 10 | 95.6 | 96.3 | 94.6 | schematic, line bench, run A |
-| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 48.891 / 50.512 | 48.274 / 50.572 | 48.976 / 50.757 | schematic, dcc bench, runs D and C |
-| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 21.28 | 34.65 | 25.02 | schematic, spacing bench, run E (not met) |
-| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.87 / 2.38 | 1.84 / 2.39 | schematic, interp bench, runs T, A, S |
-| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run E |
-| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.16 / 0.93 | 0.75 / 1.77 | 1.56 / 0.14 | schematic, loop bench split runs, run E |
-| Power at 4.0 GHz, locked (mW) | at most 3 | 1.32 | | | schematic, loop bench, run E |
-| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run E |
-| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, runs T, A, S |
-| Lock from reset at 2.4 GHz, worst of 160 runs (µs) | at most 1.5 | 0.293 | 0.287 | 0.293 | model with the RTL, model bench, runs M and C |
-| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run M |
-| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 1.40 | 1.41 | 0.06 | model with the RTL, model bench, run C |
-| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run M |
-| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0141 / 0.0283 | 0.0109 / 0.0240 | 0.0185 / 0.0329 | model, model bench, run M |
-| Step decay constant, model against transistors (%) | at most 20 | 11.68 | 10.59 | 0.37 | model and schematic, agreement bench, run C |
-| Logic bench failed checks | 0 | 0 of 151 | | | RTL against the model fitted at tt, logic bench, run L |
-| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run L |
+| Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.43 to 1.56 | 1.26 to 1.40 | 1.57 to 1.70 | schematic, line bench, run B |
+| Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.36 to 7.40 | 4.69 to 6.51 | 6.02 to 8.29 | schematic, line bench, run B |
+| Least adjacent-band overlap (%) | at least 10 | 96.1 | 96.8 | 95.2 | schematic, line bench, run B |
+| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 48.891 / 50.512 | 48.274 / 50.572 | 48.976 / 50.757 | schematic, dcc bench, run B |
+| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 19.770 | 38.030 | 15.282 | schematic, spacing bench, run B (not met) |
+| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run B |
+| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run B |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.01 / 0.88 | 0.62 / 1.56 | 1.33 / 0.06 | schematic, loop bench split runs, run B |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.40 | | | schematic, loop bench, run B |
+| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run B |
+| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, run B |
+| Lock from reset at 2.4 GHz, worst of 160 runs (µs) | at most 1.5 | 0.293 | 0.287 | 0.293 | model with the RTL, model bench, run B |
+| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run B |
+| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 0.94 | 1.26 | 0.53 | model with the RTL, model bench, run B |
+| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run B |
+| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0138 / 0.0290 | 0.0124 / 0.0258 | 0.0197 / 0.0341 | model, model bench, run B |
+| Step decay constant, model against transistors (%) | at most 20 | 9.35 | 11.05 | 3.72 | model and schematic, agreement bench, run B |
+| Logic bench failed checks | 0 | 0 of 151 | | | RTL against the model fitted by the run, logic bench, run B |
+| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run B |
 
 The loop rows come from the split runs of the specification (section 5.3 of the datasheet): a
 settling run in the edge-by-edge model, fitted at the corner by the run's own transistor decks,
