@@ -48,8 +48,10 @@ the datasheet.
        tt, 14.483 at ss, 12.123 at ff; line mismatch alone 8.31 ps, buffers alone 3.24 ps,
        2.46 ps without mismatch). By the area law the line needs about 17 times its matching
        area for its 2 ps share. The row stays pending. With the band retiming also in the
-       tree the tt figure read 15.146 ps (run SM, before failures 12.3 to 12.5), and in run I
-       19.270 ps at tt and 23.884 ps at ss, with no figure at ff (failures list, 12.8).
+       tree the tt figure read 15.146 ps (run SM, before failures 12.3 to 12.5), in run I
+       19.270 ps at tt and 23.884 ps at ss, with no figure at ff (failures list, 12.8), and in
+       run B, with the kept band gates, 19.770 ps at tt, 38.030 ps at ss and 15.282 ps at ff
+       (failures list, 12.9).
    * - 3
      - With vctrl held, any error in the line delay moves every step by 3/8 or 5/8 of it.
      - medium
@@ -82,10 +84,11 @@ the datasheet.
      - medium
      - Device cost measured, run table kept, split runs where a loop run exceeds 30 minutes.
      - Run table in section 6 of the datasheet, from ``make run-table`` over the folders of
-       run C (``.ci/run`` on commit e1846ea): 317.3 core-minutes of benches and 2982 s of CI
-       wall time on 8 cores. The loop bench runs as the split runs of the specification. The
-       loop (151.6 against 90) and dcc (70.3 against 70) benches are over their allowances and
-       stand in ``signoff/pending``.
+       run B (``.ci/run`` on commit e300caf): 479.6 core-minutes of benches and 4586 s of CI
+       wall time on 8 cores, over the 60 minutes. The loop bench runs as the split runs of the
+       specification. The loop (162.5 against 90), spacing (108.5 against 100), line (79.5
+       against 40), agreement (42.9 against 36) and logic (8.0 against 5) benches are over
+       their allowances and stand in ``signoff/pending``.
    * - 7
      - A loop enable released between tap 8 and the next rclk edge pairs a reference edge with
        its own tap 8 edge and drives vctrl to the fast rail with no flag.
@@ -172,7 +175,10 @@ the datasheet.
        down, largest error 5.31 ps, the tap word one period at every clk_div edge (run R3,
        2026-12-21, schematic). With the retiming bypassed, a unit switched on tap 1's
        falling edge pushed that edge 1.5 to 2.4 ps the wrong way for one cycle (run R4, one
-       alignment, stage 1 only). Not run at ss or ff, nor at 4.0 GHz.
+       alignment, stage 1 only). Not run at ss or ff, nor at 4.0 GHz. The switch gates are
+       now kept by a weak inverter between windows (failures list, 12.10), and the band step
+       has not been run again on the kept gates; a one-line write deck at ss, 125 °C, 4.0 GHz
+       showed the write passing 90% 22.5 ps into a 27.3 ps window (run BL).
    * - 15
      - Corrector mismatch ten times its budget: at tt, seed 2, 40% input, the odd and even rise
        finders sat 33 ps apart (duty 55.5 to 63.1%), and the 1:2 ramp ratio was claimed free
