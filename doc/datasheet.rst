@@ -3151,7 +3151,10 @@ and figures.
      - 3.65
 
 The rows range_low (2.1401 GHz, at most 2.4), range_high (5.076 GHz, at least 4) and
-band_overlap (95.81%, at least 10%) were met at tt. The ss and ff corners were not run.
+band_overlap (95.81%, at least 10%) were met at tt. The ss and ff corners were not run. The
+-40 °C rows of this table were measured with the band units idle, because the switch gates
+then floated between the rails at the operating point (failures list, 12.7). With the kept
+gates run B read fmin 1.5125 and 1.5603 GHz at tt, -40 °C (section 5.15).
 
 5.12.5 Band step bench
 ......................
