@@ -993,8 +993,13 @@ at the corner named.
    alternate in sign at both input duties (+38.03, -19.09, +27.54, -25.71, +15.80, -31.76,
    +31.02, -31.28 ps at 40%), which points at a difference between the line's rising and
    falling edges for that seed rather than at one stage. The keepers add 112 transistors, so
-   every seed now draws its offsets onto different devices from the keepers onward. The
-   cause was not analysed before the end of this work. Candidates are the retiming's sense
+   every seed now draws its offsets onto different devices from the keepers onward. Single
+   runs of seed 2 at ss, 40% input, with the offsets on some blocks only (run BD) read 38.030 ps
+   with every block, 31.498 ps with the line alone, 25.623 ps with the delay stages alone,
+   7.320 ps with the line bias alone, 6.557 ps with the phase buffers alone and 5.058 ps
+   without mismatch, every one with the steps alternating in sign. The stages' own devices
+   therefore set the rising edges apart from the falling ones at ss. Which devices of the
+   stage do so was not found before the end of this work. Candidates are the retiming's sense
    inverter on every tap and its strobes, the starver line with two fins, whose offset now
    weighs twice that of the others, and the mismatch of the 56 new inverters (112 transistors).
 
