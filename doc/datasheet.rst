@@ -889,7 +889,7 @@ the model. The runs are the following, all on this machine.
    * - BD
      - ``HOYDA_CORNER=ss .venv/bin/python benches/spacing.py --seeds 2 --duties 40 --workers 1
        --mismatch M`` for M of all, line, stages, bias and buffers, and ``--seeds 0``, on
-       commit f0a3ef8 (the circuits of run B), 2026-12-21 (schematic).
+       commit 8d035fc (the circuits of run B), 2026-12-21 (schematic).
    * - B
      - ``bash .ci/run`` in a fresh clone of commit e300caf with an empty HOME, started on
        2026-12-21 at 18:45 UTC on a quiet machine: every bench at every corner, at-condition
