@@ -103,10 +103,7 @@ def held_gates(name, band, vdd):
     A nodeset does not hold these latches: the operating point's gmin stepping releases it
     and every latch falls to its low state.
     """
-    if band not in BANDS:
-        raise ValueError(f"band {band!r} is not one of the line's bands")
-    levels = " ".join(f"v(x{name}.g{stage}_{k})={vdd if k <= band else 0:g}"
-                      for stage in range(1, STAGES + 1) for k in range(1, 8))
+    levels = " ".join(f"v({node})={value:g}" for node, value in spice.band_gates(f"x{name}", band, vdd).items())
     return f".ic {levels}"
 
 

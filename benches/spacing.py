@@ -215,12 +215,9 @@ def pump_deck(fref, volts, tstop, step):
 
 def switch_gates(band, vdd):
     """The line's unit switch gates at their band bits, for .ic while the operating point is
-    found. Between retiming windows each gate floats on its own capacitance. Left free, the
-    gates gave a singular matrix, and 3 of 8 first line decks at tt found no operating point."""
-    if not 0 <= band <= loop.UNITS:
-        raise ValueError(f"band {band} outside 0 to {loop.UNITS}")
-    return {f"xline.g{stage}_{unit}": vdd if unit <= band else 0.0
-            for stage in range(1, loop.STAGES + 1) for unit in range(1, loop.UNITS + 1)}
+    found. Left free, the gates gave a singular matrix, and 3 of 8 first line decks at tt found
+    no operating point."""
+    return spice.band_gates("xline", band, vdd)
 
 
 def line_deck(fref, band, volts, vdd, tstop, step):

@@ -2991,7 +2991,8 @@ tap carries the same load. The strobe is a NOR of the two inverted taps and an i
 gates' other polarity. The pass gates are slvt, so that they write the gate and its keeper
 well inside the window. The keeper is one fin of the kit's sram threshold at 80 nm. At ss,
 125 °C, 0.665 V and a stage delay of 31 ps (4.0 GHz) the window of stage 1 lasts 27.3 ps, and
-the gate passes half the supply 12.2 ps into it and 90% at 22.5 ps (failures list, 12.10).
+the gate passes half the supply 12.2 ps into it and 90% at 22.5 ps (run BL, failures list,
+12.10).
 Without the keepers the gates floated between windows. At -40 °C they sat between the rails at
 a deck's operating point, and at 125 °C the pass gates' leakage drew them toward the next bit
 before its window. A bench that measures from the operating point sets each kept gate to its

@@ -870,7 +870,7 @@ at the corner named.
    failed in 10 of 16 line decks and 6 of 8 operating point decks, so ss and ff keep gmin
    stepping first. The line, pump and operating point runs at tt fell from 12.11
    core-minutes for five seeds to 2.71 to 4.23 for eight, and the invocation from about 29
-   to 14.29 to 16.88 core-minutes with the machine shared (hand runs).
+   to 14.29 to 16.88 core-minutes with the machine shared (runs BS).
 
 10.17 Loop run step (not met)
    At half the step (1.5 ps) the row figure at tt moved from 19.311 to 18.699 ps, and a
@@ -880,7 +880,7 @@ at the corner named.
    with gear and with xmu 0.45, and trtol of 1 or 3 changed no figure. The sixteen loop runs
    take about 12 core-minutes at tt, so the bench's aim of 12 for an invocation is not met,
    and a step that holds the figures within 0.1 ps (about 0.75 ps) would cost 2.5 times as
-   much.
+   much (runs BS, commit fc1b80d).
 
 11 Bench decks
 ==============
@@ -970,7 +970,7 @@ at the corner named.
    in its window, and the line bench starts every kept gate at its bit by an initial
    condition (12.11). The same point then read 1.7017 GHz, with band 0 to band 7 from
    2.7258 down to 1.7017 GHz at the bottom of the window, and 1.6707 GHz at 0.665 V (hand
-   runs of commit c83dccb). At tt the figures match those of the old circuit under the same
+   runs BL, commit c83dccb). At tt the figures match those of the old circuit under the same
    bench within 0.02%.
 
 12.8 Spacing line decks without an operating point at ff
@@ -1024,13 +1024,15 @@ at the corner named.
    source stepping, gave the same figures in 7.81 core-minutes over 1 ns and 5.44 over
    0.5 ns. After 0.5 ns every tap, load and bias node at ss, -40 C is within 1 mV of a 2 ns
    settle. A 10 ps settling step failed ("Transient op failed, timestep too small"). The
-   other benches start the kept gates low and write the band in their first cycles.
+   other benches start the kept gates low and write the band in their first cycles (runs
+   BL, commits 21a153d and c83dccb).
 
 12.12 Line bench cost (not met)
    The line bench aims at 3.3 core-minutes an invocation, so that twelve fit its allowance of
    40. With the kept gates and the 0.5 ns settle it took 5.44 core-minutes at ff, -40 C and
    6.5 to 6.9 at tt with the machine shared, about half of it in the settling transient. A
-   4 ps largest step saved 8% and moved fmax by 0.4%, so it was not kept.
+   4 ps largest step saved 8% and moved fmax by 0.4%, so it was not kept (runs BL). In run B
+   the twelve invocations took 79.5 core-minutes.
 
 13 Sign-off time
 ================
@@ -1051,7 +1053,7 @@ at the corner named.
    The model's ring decks stopped with "Timestep too small" about 70 ps after vctrl stepped
    to VDD (tt, 8 ps largest step) and ran again at 4.8 ps, so the ring fit of the loop bench
    at tt 4.0 GHz took 3.47 core-minutes. With the top vctrl point 5 mV below VDD the deck ran
-   at 8 ps in 86 s, and the fit took 1.55 core-minutes (hand runs). At ff, -40 C the decks
+   at 8 ps in 86 s, and the fit took 1.55 core-minutes (runs BH, commits 6ade034 and d4da14d). At ff, -40 C the decks
    also stalled at a mid-window vctrl, at 8 and at 4.8 ps, with the current into vc changing
    sign from step to step. A 10 fF capacitor on vc, vc driven with no resistor, method=gear,
    xmu=0.4, cshunt of 0.01 and 0.1 fF, gmin of 1e-11, rshunt of 1 GΩ and itl4 of 50 and 200
