@@ -89,6 +89,31 @@ LINE_STAGES = 8
 BAND_UNITS  = 7
 
 
+UNIT_HALVES = 2
+HALF_BITS   = BAND_UNITS * UNIT_HALVES
+
+
+def band_halves(band):
+    """Half units in each stage with every stage at one band."""
+    if band not in range(BAND_UNITS + 1):
+        raise ValueError(f"band {band!r} is not one of the line's bands 0 to {BAND_UNITS}")
+    return [UNIT_HALVES * band] * LINE_STAGES
+
+
+def band_bits(halves):
+    """The line's band bits in port order, stage 1 first. A stage's fourteen bits are unit 1's
+    first and second halves, then unit 2's and so on; a stage with h halves in has its first h
+    bits high."""
+    if len(halves) != LINE_STAGES or any(h not in range(HALF_BITS + 1) for h in halves):
+        raise ValueError(f"halves {halves!r} are not {LINE_STAGES} counts of 0 to {HALF_BITS}")
+    return [bit < count for count in halves for bit in range(HALF_BITS)]
+
+
+def band_ports(prefix="h"):
+    """The line's band port names in port order, h<stage>_<bit>."""
+    return [f"{prefix}{stage}_{bit}" for stage in range(1, LINE_STAGES + 1) for bit in range(1, HALF_BITS + 1)]
+
+
 def band_gates(line, band, vdd):
     """Node voltages of a delay_line instance's kept band gates at its band's bits, for .ic
     while a deck's operating point is found. The gates are latches, so a deck's operating

@@ -165,3 +165,20 @@ def test_bench_decks_have_a_title_banner_and_end_and_take_their_settings(name):
     assert lines[-1] == ".end"
     body = spice.deck(name, **BENCH_SETTINGS[name])
     assert "{vdd}" in body and "run_complete" in body
+
+
+def test_band_bits_thermometer_per_stage():
+    bits = spice.band_bits([1, 0, 0, 0, 0, 0, 0, 14])
+    assert len(bits) == 112
+    assert bits[:2] == [True, False]
+    assert not any(bits[14:98])
+    assert all(bits[98:])
+
+
+def test_band_halves_and_ports_agree():
+    assert spice.band_bits(spice.band_halves(3)).count(True) == 8 * 6
+    assert spice.band_ports()[14] == "h2_1"
+    with pytest.raises(ValueError):
+        spice.band_bits([15] * 8)
+    with pytest.raises(ValueError):
+        spice.band_halves(8)
