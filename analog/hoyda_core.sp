@@ -4,14 +4,14 @@
 
 .subckt hoyda_core
 + fclk dcc_en loop_en preset
-+ b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7
-+ b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b2_7
-+ b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b3_7
-+ b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 b4_7
-+ b5_1 b5_2 b5_3 b5_4 b5_5 b5_6 b5_7
-+ b6_1 b6_2 b6_3 b6_4 b6_5 b6_6 b6_7
-+ b7_1 b7_2 b7_3 b7_4 b7_5 b7_6 b7_7
-+ b8_1 b8_2 b8_3 b8_4 b8_5 b8_6 b8_7
++ h1_1 h1_2 h1_3 h1_4 h1_5 h1_6 h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13 h1_14
++ h2_1 h2_2 h2_3 h2_4 h2_5 h2_6 h2_7 h2_8 h2_9 h2_10 h2_11 h2_12 h2_13 h2_14
++ h3_1 h3_2 h3_3 h3_4 h3_5 h3_6 h3_7 h3_8 h3_9 h3_10 h3_11 h3_12 h3_13 h3_14
++ h4_1 h4_2 h4_3 h4_4 h4_5 h4_6 h4_7 h4_8 h4_9 h4_10 h4_11 h4_12 h4_13 h4_14
++ h5_1 h5_2 h5_3 h5_4 h5_5 h5_6 h5_7 h5_8 h5_9 h5_10 h5_11 h5_12 h5_13 h5_14
++ h6_1 h6_2 h6_3 h6_4 h6_5 h6_6 h6_7 h6_8 h6_9 h6_10 h6_11 h6_12 h6_13 h6_14
++ h7_1 h7_2 h7_3 h7_4 h7_5 h7_6 h7_7 h7_8 h7_9 h7_10 h7_11 h7_12 h7_13 h7_14
++ h8_1 h8_2 h8_3 h8_4 h8_5 h8_6 h8_7 h8_8 h8_9 h8_10 h8_11 h8_12 h8_13 h8_14
 + code0 code1 code2 code3 code4 code5 code6 phase0 phase1 phase2 phase3 phase4 phase5
 + phase6 phase7 pi_out s0 s1 s2 s3 s4 s5 s6 s7 s8
 + w_early w_late vc_min vc_low vc_high vc_max lost clk_div vdd_dcc vdd_line vdd_buf vdd_pump
@@ -23,14 +23,14 @@ xdcc    bclk bclkb dcc_en rclk vdd_dcc vss dcc_asmd
 
 * delay line
 xline   rclk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ b1_1 b1_2 b1_3 b1_4 b1_5 b1_6 b1_7
-+ b2_1 b2_2 b2_3 b2_4 b2_5 b2_6 b2_7
-+ b3_1 b3_2 b3_3 b3_4 b3_5 b3_6 b3_7
-+ b4_1 b4_2 b4_3 b4_4 b4_5 b4_6 b4_7
-+ b5_1 b5_2 b5_3 b5_4 b5_5 b5_6 b5_7
-+ b6_1 b6_2 b6_3 b6_4 b6_5 b6_6 b6_7
-+ b7_1 b7_2 b7_3 b7_4 b7_5 b7_6 b7_7
-+ b8_1 b8_2 b8_3 b8_4 b8_5 b8_6 b8_7
++ h1_1 h1_2 h1_3 h1_4 h1_5 h1_6 h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13 h1_14
++ h2_1 h2_2 h2_3 h2_4 h2_5 h2_6 h2_7 h2_8 h2_9 h2_10 h2_11 h2_12 h2_13 h2_14
++ h3_1 h3_2 h3_3 h3_4 h3_5 h3_6 h3_7 h3_8 h3_9 h3_10 h3_11 h3_12 h3_13 h3_14
++ h4_1 h4_2 h4_3 h4_4 h4_5 h4_6 h4_7 h4_8 h4_9 h4_10 h4_11 h4_12 h4_13 h4_14
++ h5_1 h5_2 h5_3 h5_4 h5_5 h5_6 h5_7 h5_8 h5_9 h5_10 h5_11 h5_12 h5_13 h5_14
++ h6_1 h6_2 h6_3 h6_4 h6_5 h6_6 h6_7 h6_8 h6_9 h6_10 h6_11 h6_12 h6_13 h6_14
++ h7_1 h7_2 h7_3 h7_4 h7_5 h7_6 h7_7 h7_8 h7_9 h7_10 h7_11 h7_12 h7_13 h7_14
++ h8_1 h8_2 h8_3 h8_4 h8_5 h8_6 h8_7 h8_8 h8_9 h8_10 h8_11 h8_12 h8_13 h8_14
 + vctrl vdd_line vss delay_line
 
 * phases, wires and lane loads

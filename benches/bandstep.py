@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# bandstep.py   band step in lock, one stage at a time
+# bandstep.py   band step in lock, one half unit at a time
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -24,10 +24,12 @@ BAND_FROM         = 3
 BAND_TO           = 4
 STAGES            = loop.STAGES
 UNITS             = loop.UNITS
-MOVE_CYCLES       = 8          # reference cycles in a clk_div period: one stage moves each
+MOVE_CYCLES       = 32         # four clk_div periods of eight reference cycles: one half moves each
+MOVES             = 2 * STAGES  # half moves in a band step
+STAGE_ORDER       = (1, 5, 3, 7, 2, 6, 4, 8)
 LEAD_CYCLES       = 16         # from release to the first move; the run starts at the lock point
 BASE_CYCLES       = 8          # cycles averaged for the settled error before a step
-SETTLE_CYCLES     = 40         # last move to the next step; a one-stage move settled in about 16
+SETTLE_CYCLES     = 40         # last move to the next step
 TAIL_CYCLES       = 40         # after the last move of the down step
 SETTLED_DRIFT     = 0.5e-12    # two successive BASE_CYCLES means closer than this: settled
 STEP              = 2e-12
@@ -46,20 +48,28 @@ class BenchError(RuntimeError):
 # Band drive
 # ------------------------------------------------------------------------------
 
-def move_times(first_rise, period, first_cycle, stages, delay=BIT_DELAY):
-    """Time of each stage's band change, stage 1 first: delay after the rclk rising edge that
-    starts each clk_div period, one clk_div period apart."""
-    if stages < 1 or stages > STAGES:
-        raise BenchError(f"{stages} stages to move, not 1 to {STAGES}")
-    return [first_rise + (first_cycle + MOVE_CYCLES * stage) * period + delay for stage in range(stages)]
+def move_times(first_rise, period, first_cycle, moves, delay=BIT_DELAY):
+    """Time of each half move, the first one first: delay after the rclk rising edge that
+    starts a clk_div period, MOVE_CYCLES reference cycles apart."""
+    if moves < 1 or moves > MOVES:
+        raise BenchError(f"{moves} half moves, not 1 to {MOVES}")
+    return [first_rise + (first_cycle + MOVE_CYCLES * move) * period + delay for move in range(moves)]
 
 
 def moving_unit(band_from, band_to):
     """The one unit of each stage that a one-code band step switches; the logic's thermometer
-    shift leaves every other unit of the stage as it was."""
+    code adds unit k going from band k - 1 to band k."""
     if not (0 <= band_from <= UNITS and 0 <= band_to <= UNITS) or abs(band_to - band_from) != 1:
         raise BenchError(f"band {band_from} to {band_to} is not a one-code step")
     return max(band_from, band_to)
+
+
+def half_order(unit, adding):
+    """(stage, bit) of each half move of one unit, in the logic's order: the first halves in
+    stages 1, 5, 3, 7, 2, 6, 4, 8, then the second halves in the same order, reversed when
+    the unit is taken out."""
+    order = [(stage, 2 * unit - 1) for stage in STAGE_ORDER] + [(stage, 2 * unit) for stage in STAGE_ORDER]
+    return order if adding else order[::-1]
 
 
 def bit_wave(start_level, changes, edge=BIT_EDGE):
@@ -76,39 +86,23 @@ def bit_wave(start_level, changes, edge=BIT_EDGE):
 
 
 def band_drive(band_from, band_to, up_times, down_times):
-    """Source lines and the 56 port nets for each band bit through its own source resistance,
-    as the logic drives it: band_from in every stage, the step to band_to at up_times (one a
-    stage, stage 1 first) and back at down_times."""
+    """Source lines and the 112 port nets for each band bit through its own source resistance,
+    as the logic drives it: band_from in every stage, the step to band_to one half at each of
+    up_times and back one half at each of down_times."""
     unit = moving_unit(band_from, band_to)
     rising = band_to > band_from
+    changes = {}
+    for time, place in zip(up_times, half_order(unit, rising)):
+        changes.setdefault(place, []).append((time, rising))
+    for time, place in zip(down_times, half_order(unit, not rising)):
+        changes.setdefault(place, []).append((time, not rising))
+    start = spice.band_bits(spice.band_halves(band_from))
     lines = []
-    for stage in range(1, STAGES + 1):
-        for k in range(1, UNITS + 1):
-            start = k <= band_from
-            changes = []
-            if k == unit:
-                if stage <= len(up_times):
-                    changes.append((up_times[stage - 1], rising))
-                if stage <= len(down_times):
-                    changes.append((down_times[stage - 1], not rising))
-            net = f"b{stage}_{k}"
-            lines += [f"vb{stage}_{k} {net}_s 0 {bit_wave(start, changes)}",
-                      f"rb{stage}_{k} {net}_s {net} {BIT_SOURCE_OHMS}"]
+    for index, net in enumerate(spice.band_ports()):
+        stage, bit = (int(part) for part in net[1:].split("_"))
+        lines += [f"v{net} {net}_s 0 {bit_wave(start[index], changes.get((stage, bit), []))}",
+                  f"r{net} {net}_s {net} {BIT_SOURCE_OHMS}"]
     return lines, loop.band_nets(shared=False)
-
-
-def bypassed(netlist):
-    """The cells with every retiming pass gate held open, so each band bit reaches its unit
-    switches at once, as with no retiming; the tap loads stay as they are."""
-    text, count = netlist, 0
-    for k in range(1, UNITS + 1):
-        for device, gate, rail in ((f"Nt{k}n", "open", "vdd"), (f"Nt{k}p", "shut", "vss")):
-            old = f"{device} g{k} {gate} b{k} "
-            count += text.count(old)
-            text = text.replace(old, f"{device} g{k} {rail} b{k} ")
-    if count != 2 * UNITS:
-        raise BenchError(f"found {count} retiming pass gates in the cells, not {2 * UNITS}")
-    return text
 
 
 # ------------------------------------------------------------------------------
@@ -219,14 +213,13 @@ def plot(path, fref, edges, errors, up_times, down_times, base):
 # ------------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="band step in lock, one stage each clk_div period")
+    parser = argparse.ArgumentParser(description="band step in lock, one half unit each four clk_div periods")
     parser.add_argument("--fref-ghz", type=float, default=spice.corner_value("fref_ghz", FREF / 1e9))
-    parser.add_argument("--stages", type=int, default=STAGES, help="stages moved in each step (short runs)")
+    parser.add_argument("--moves", type=int, default=MOVES, help="half moves in each step (short runs)")
     parser.add_argument("--lead-cycles", type=int, default=LEAD_CYCLES)
     parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES)
     parser.add_argument("--tail-cycles", type=int, default=TAIL_CYCLES)
     parser.add_argument("--bit-delay-ps", type=float, default=BIT_DELAY * 1e12)
-    parser.add_argument("--bypass", action="store_true", help="retiming pass gates held open")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
     parser.add_argument("--plot", help="phase error figure")
     arguments = parser.parse_args()
@@ -236,7 +229,7 @@ def main():
     fref = arguments.fref_ghz * 1e9
     period = 1.0 / fref
     rate = round(arguments.fref_ghz, 1)
-    name = "bypass" if arguments.bypass else "retimed"
+    name = "bandstep"
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bandstep" / f"{corner}_{arguments.fref_ghz:g}")
     step = arguments.step_ps * 1e-12
     try:
@@ -259,34 +252,30 @@ def main():
         # band changes at rclk edges counted from the first one of the core run
         first_rise = period - elapsed
         first_move = start + 1 + arguments.lead_cycles
-        up_times = move_times(first_rise, period, first_move, arguments.stages, arguments.bit_delay_ps * 1e-12)
-        down_first = first_move + MOVE_CYCLES * (arguments.stages - 1) + arguments.settle_cycles
-        down_times = move_times(first_rise, period, down_first, arguments.stages, arguments.bit_delay_ps * 1e-12)
-        stop = first_rise + (down_first + MOVE_CYCLES * (arguments.stages - 1) + arguments.tail_cycles) * period
+        up_times = move_times(first_rise, period, first_move, arguments.moves, arguments.bit_delay_ps * 1e-12)
+        down_first = first_move + MOVE_CYCLES * (arguments.moves - 1) + arguments.settle_cycles
+        down_times = move_times(first_rise, period, down_first, arguments.moves, arguments.bit_delay_ps * 1e-12)
+        stop = first_rise + (down_first + MOVE_CYCLES * (arguments.moves - 1) + arguments.tail_cycles) * period
         tstop = stop + loop.TAIL * period
         drive = band_drive(BAND_FROM, BAND_TO, up_times, down_times)
-        probes = ("v(clk_div)", "v(xcore.rclk)", "v(xcore.tap1)", "v(b1_4)", "v(xcore.xline.g1_4)")
-        cells = spice.cells
-        if arguments.bypass:
-            spice.cells = lambda: bypassed(cells())
+        unit = moving_unit(BAND_FROM, BAND_TO)
+        probes = ("v(clk_div)", "v(xcore.rclk)", "v(xcore.tap1)", f"v(h1_{2 * unit - 1})")
         _, step = spice.run_stepped(
             name, lambda at: loop.deck_body(fref, BAND_FROM, 0.25, 0.5, tstop, at, vdd, start_volts=lock_volts,
                                             pump=pump, start=start, corrector=corrector, band_drive=drive,
                                             probes=probes),
             (step, step / 2), folder=folder, minutes=600, tstop=tstop)
-        spice.cells = cells
         spent.append(spice.core_minutes())
         result, edges, errors = step_figures(spice.run_folder(folder, name), fref, vdd, release, up_times, down_times, stop)
     except (spice.SimulationError, waves.WaveformError, BenchError, ValueError, RuntimeError, OSError) as error:
         print(f"bandstep: {error}", file=sys.stderr)
         return 1
 
-    print(f"# band step at {corner}, {arguments.fref_ghz:g} GHz, whole core (schematic), retiming "
-          f"{'bypassed (pass gates held open)' if arguments.bypass else 'in place'}")
+    print(f"# band step at {corner}, {arguments.fref_ghz:g} GHz, whole core (schematic)")
     print(f"# lock point of band {BAND_FROM} from the line deck (" + ", ".join(
         f"{volts:.4f} V: {error * 1e12:+.2f} ps" for volts, error in points) + f") at {lock_volts:.4f} V; the "
           f"run starts there with the corrector and pump group warm, released after {start} cycles")
-    print(f"# band {BAND_FROM} to {BAND_TO} in {arguments.stages} stages, one each {MOVE_CYCLES} reference "
+    print(f"# band {BAND_FROM} to {BAND_TO} in {arguments.moves} half moves, one each {MOVE_CYCLES} reference "
           f"cycles, {arguments.bit_delay_ps:g} ps after the rclk rising edge, each bit through "
           f"{BIT_SOURCE_OHMS} ohm with {BIT_EDGE * 1e12:g} ps edges; {arguments.settle_cycles} cycles from the "
           f"last move to the step back, {arguments.tail_cycles} after the last move back")

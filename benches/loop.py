@@ -302,23 +302,25 @@ WARM_NOTE = (
 )
 
 
-STAGES = 8
-UNITS  = 7
+STAGES = spice.LINE_STAGES
+UNITS  = spice.BAND_UNITS
+HALVES = spice.HALF_BITS
 
 
 def band_nets(shared=True):
-    """The line's 56 band port nets, stage 1 first: with shared, the nets bt1 to bt7 that every
-    stage takes, one band in every stage; otherwise one net b<stage>_<unit> for each bit."""
+    """The line's 112 band port nets, stage 1 first: with shared, the nets bt1 to bt14 that
+    every stage takes, one band in every stage; otherwise the core's own port names."""
     if shared:
-        return " ".join(f"bt{unit}" for _ in range(STAGES) for unit in range(1, UNITS + 1))
-    return " ".join(f"b{stage}_{unit}" for stage in range(1, STAGES + 1) for unit in range(1, UNITS + 1))
+        return " ".join(f"bt{bit}" for _ in range(STAGES) for bit in range(1, HALVES + 1))
+    return " ".join(spice.band_ports())
 
 
 def band_sources(band):
-    """One band in every stage: seven bits through 1 kohm, as the logic drives them."""
+    """One band in every stage: fourteen half bits through 1 kohm, as the logic drives them."""
+    levels = spice.band_bits(spice.band_halves(band))[:HALVES]
     lines = []
-    for k in range(1, UNITS + 1):
-        lines += [f"vbt{k} bt{k}_s 0 {'{vdd}' if k <= band else '0'}", f"rbt{k} bt{k}_s bt{k} 1k"]
+    for k, high in enumerate(levels, start=1):
+        lines += [f"vbt{k} bt{k}_s 0 {'{vdd}' if high else '0'}", f"rbt{k} bt{k}_s bt{k} 1k"]
     return lines
 
 
@@ -331,7 +333,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
     before release (default: start_cycles). corrector holds node voltages (corrector_state)
     that the input buffer and corrector start from, at full supply with the corrector
     enabled, so rclk runs from the start. band_drive holds the band's source lines and the
-    56 port nets instead of one band in every stage; probes are further vectors written to
+    112 port nets instead of one band in every stage; probes are further vectors written to
     probe.dat."""
     period = 1.0 / fref
     release = release_time(fref, release_phase, start)
@@ -493,8 +495,8 @@ def lock_deck(fref, band, points, tstop, step):
     high = 0.5 * period - LOCK_EDGE
     lines = ["vdd vdd 0 {vdd}", "vlow low 0 0",
              f"vrclk rsrc 0 pulse(0 {{vdd}} 10p {LOCK_EDGE:.3e} {LOCK_EDGE:.3e} {high:.6e} {period:.6e})"]
-    for k in range(1, UNITS + 1):
-        lines += [f"vbt{k} bt{k} 0 {'{vdd}' if k <= band else '0'}"]
+    levels = spice.band_bits(spice.band_halves(band))[:HALVES]
+    lines += [f"vbt{k} bt{k} 0 {'{vdd}' if high else '0'}" for k, high in enumerate(levels, start=1)]
     outputs = []
     for i, volts in enumerate(points):
         taps = " ".join(f"tap{k}_{i}" for k in range(1, 9))

@@ -179,19 +179,20 @@ def line_schedule(cases, estimate):
 def ring_deck(vdd, celsius, segments, tstop):
     vctrl = [(0.0, segments[0][0])]
     supply = [(0.0, vdd * segments[0][2])]
-    bits = {k: [(0.0, 0.0)] for k in range(1, 8)}
+    bits = {k: [(0.0, 0.0)] for k in range(1, spice.HALF_BITS + 1)}
     for volts, band, factor, start, _, _ in segments:
         vctrl += [(start, vctrl[-1][1]), (start + EDGE, volts)]
         supply += [(start, supply[-1][1]), (start + EDGE, vdd * factor)]
-        for k in range(1, 8):
-            level = vdd * factor if k <= band else 0.0
-            bits[k] += [(start, bits[k][-1][1]), (start + 10e-12, level)]
+        levels = spice.band_bits(spice.band_halves(band))[:spice.HALF_BITS]
+        for k, high in enumerate(levels, start=1):
+            bits[k] += [(start, bits[k][-1][1]), (start + 10e-12, vdd * factor if high else 0.0)]
     taps = " ".join(f"t{k}" for k in range(1, 9))
     lines = [f".temp {celsius:g}", f"Vdd vdd 0 {pwl(supply)}", f"Vc vcs 0 {pwl(vctrl)}", "Rc vcs vc 1k",
              f"Ven en 0 pwl(0 0 60p 0 80p {vdd:.4f})"]
-    lines += [f"Vbt{k} bt{k} 0 {pwl(bits[k])}" for k in range(1, 8)]
+    lines += [f"Vbt{k} bt{k} 0 {pwl(bits[k])}" for k in bits]
+    shared = " ".join(f"bt{k}" for _ in range(spice.LINE_STAGES) for k in bits)
     lines += [
-        f"Xline t0 {taps} {' '.join(f'bt{k}' for _ in range(8) for k in range(1, 8))} vc vdd 0 delay_line",
+        f"Xline t0 {taps} {shared} vc vdd 0 delay_line",
         "* ring closure from tap 4, held still until en rises",
         "Nrp1 t0 t4 vdd vdd pmos_lvt l=20n nfin=2   $ NAND, fast against a stage",
         "Nrp2 t0 en vdd vdd pmos_lvt l=20n nfin=2   $ NAND, fast against a stage",

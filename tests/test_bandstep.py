@@ -20,16 +20,16 @@ PERIOD = 1 / 2.4e9
 # Band drive
 # ------------------------------------------------------------------------------
 
-def test_moves_are_one_clk_div_period_apart_after_the_rclk_edge():
+def test_moves_are_four_clk_div_periods_apart_after_the_rclk_edge():
     times = bandstep.move_times(0.1e-9, PERIOD, 10, 3, 70e-12)
     assert times[0] == pytest.approx(0.1e-9 + 10 * PERIOD + 70e-12)
-    assert np.diff(times) == pytest.approx([8 * PERIOD, 8 * PERIOD])
+    assert np.diff(times) == pytest.approx([32 * PERIOD, 32 * PERIOD])
 
 
-@pytest.mark.parametrize("stages", [0, 9])
-def test_moves_of_no_stage_or_too_many_fail(stages):
+@pytest.mark.parametrize("moves", [0, 17])
+def test_no_move_or_more_than_sixteen_fail(moves):
     with pytest.raises(bandstep.BenchError):
-        bandstep.move_times(0.0, PERIOD, 10, stages)
+        bandstep.move_times(0.0, PERIOD, 10, moves)
 
 
 def test_a_one_code_step_moves_the_upper_unit_either_way():
@@ -57,48 +57,45 @@ def test_bit_changes_out_of_order_fail():
         bandstep.bit_wave(False, [(2e-9, True), (1e-9, False)])
 
 
-def test_band_drive_moves_unit_four_of_each_stage_in_turn():
-    up = bandstep.move_times(0.0, PERIOD, 10, 8)
-    down = bandstep.move_times(0.0, PERIOD, 200, 8)
+def test_halves_move_in_bit_reversed_stage_order_first_halves_first():
+    order = bandstep.half_order(4, True)
+    assert order[:8] == [(s, 7) for s in (1, 5, 3, 7, 2, 6, 4, 8)]
+    assert order[8:] == [(s, 8) for s in (1, 5, 3, 7, 2, 6, 4, 8)]
+    assert bandstep.half_order(4, False) == order[::-1]
+
+
+def test_band_drive_moves_the_halves_of_unit_four_in_turn():
+    up = bandstep.move_times(0.0, PERIOD, 10, 16)
+    down = bandstep.move_times(0.0, PERIOD, 600, 16)
     lines, nets = bandstep.band_drive(3, 4, up, down)
-    assert nets.split() == [f"b{s}_{u}" for s in range(1, 9) for u in range(1, 8)]
+    assert nets.split() == [f"h{s}_{k}" for s in range(1, 9) for k in range(1, 15)]
     sources = {line.split()[0]: line for line in lines if line.startswith("v")}
     resistors = [line for line in lines if line.startswith("r")]
-    assert len(sources) == 56 and len(resistors) == 56
+    assert len(sources) == 112 and len(resistors) == 112
     assert all(line.endswith(" 1000") for line in resistors)
     for stage in range(1, 9):
-        for unit in (1, 2, 3):
-            assert sources[f"vb{stage}_{unit}"].endswith(" {vdd}")
-        for unit in (5, 6, 7):
-            assert sources[f"vb{stage}_{unit}"].endswith(" 0 0")
-        moving = sources[f"vb{stage}_4"]
-        assert f"{up[stage - 1]:.6e} 0 {up[stage - 1] + 20e-12:.6e} {{vdd}}" in moving
-        assert f"{down[stage - 1]:.6e} {{vdd}} {down[stage - 1] + 20e-12:.6e} 0" in moving
+        for bit in range(1, 7):
+            assert sources[f"vh{stage}_{bit}"].endswith(" {vdd}")
+        for bit in range(9, 15):
+            assert sources[f"vh{stage}_{bit}"].endswith(" 0 0")
+    # stage 5's first half is the second move up and the second-last move back
+    first = sources["vh5_7"]
+    assert f"{up[1]:.6e} 0 {up[1] + 20e-12:.6e} {{vdd}}" in first
+    assert f"{down[14]:.6e} {{vdd}} {down[14] + 20e-12:.6e} 0" in first
+    # stage 8's second half is the last move up and the first move back
+    second = sources["vh8_8"]
+    assert f"{up[15]:.6e} 0" in second and f"{down[0]:.6e} {{vdd}}" in second
 
 
-def test_band_drive_steps_down_with_the_unit_falling_first():
+def test_band_drive_steps_down_with_the_last_half_falling_first():
     up = bandstep.move_times(0.0, PERIOD, 10, 1)
     down = bandstep.move_times(0.0, PERIOD, 100, 1)
     lines, _ = bandstep.band_drive(4, 3, up, down)
-    first = next(line for line in lines if line.startswith("vb1_4 "))
-    assert first.startswith("vb1_4 b1_4_s 0 pwl(0.000000e+00 {vdd} ")
+    first = next(line for line in lines if line.startswith("vh8_8 "))
+    assert first.startswith("vh8_8 h8_8_s 0 pwl(0.000000e+00 {vdd} ")
     assert f"{up[0] + 20e-12:.6e} 0" in first
-    # stages past the moved ones stay at the first band
-    assert next(line for line in lines if line.startswith("vb2_4 ")).endswith(" {vdd}")
-
-
-def test_bypass_holds_every_pass_gate_of_the_retiming_block_open():
-    text = (ROOT / "analog" / "band_retime.sp").read_text()
-    held = bandstep.bypassed(text)
-    for k in range(1, 8):
-        assert f"Nt{k}n g{k} vdd b{k} " in held and f"Nt{k}p g{k} vss b{k} " in held
-        assert f"Nt{k}n g{k} open" not in held and f"Nt{k}p g{k} shut" not in held
-    assert "Nin  shut   open" in held
-
-
-def test_bypass_of_cells_without_the_retiming_block_fails():
-    with pytest.raises(bandstep.BenchError):
-        bandstep.bypassed("* no retiming here\n")
+    # halves past the moved one stay at the first band
+    assert next(line for line in lines if line.startswith("vh1_8 ")).endswith(" {vdd}")
 
 
 # ------------------------------------------------------------------------------
@@ -192,19 +189,19 @@ def test_divider_delay_is_taken_from_the_rclk_edge_before():
 # Core deck with the band drive
 # ------------------------------------------------------------------------------
 
-def test_one_band_ties_each_unit_of_every_stage_to_one_net():
+def test_one_band_ties_each_half_of_every_stage_to_one_net():
     nets = bandstep.loop.band_nets().split()
-    assert nets == [f"bt{unit}" for _ in range(8) for unit in range(1, 8)]
+    assert nets == [f"bt{bit}" for _ in range(8) for bit in range(1, 15)]
     body = bandstep.loop.deck_body(4e9, 3, 0.25, 0.5, 5e-9, 2e-12, 0.7)
-    assert "vbt3 bt3_s 0 {vdd}" in body and "vbt4 bt4_s 0 0" in body
+    assert "vbt6 bt6_s 0 {vdd}" in body and "vbt7 bt7_s 0 0" in body
     assert "+ " + " ".join(nets) in body
 
 
 def test_the_core_deck_takes_the_band_drive_and_probes():
-    up = bandstep.move_times(0.0, PERIOD, 10, 8)
+    up = bandstep.move_times(0.0, PERIOD, 10, 16)
     drive = bandstep.band_drive(3, 4, up, [])
     body = bandstep.loop.deck_body(2.4e9, 3, 0.25, 0.5, 5e-9, 2e-12, 0.7, band_drive=drive,
                                    probes=("v(clk_div)",))
     assert "vbt" not in body
-    assert "+ " + " ".join(f"b{s}_{u}" for s in range(1, 9) for u in range(1, 8)) in body
+    assert "+ " + " ".join(f"h{s}_{k}" for s in range(1, 9) for k in range(1, 15)) in body
     assert "wrdata probe.dat v(clk_div)" in body

@@ -204,7 +204,7 @@ def test_lock_deck_holds_the_core_loads_at_each_point():
     body = loop.lock_deck(4e9, 3, [0.39, 0.40], 1.25e-9, 2e-12)
     assert "vc_0 vctrl_0 0 0.39000" in body and "vc_1 vctrl_1 0 0.40000" in body
     assert body.count(" pi_load") == 2 * 8 * 4 and body.count(" sampler") == 2 * 11
-    assert "xline_1 rclk_1 tap1_1" in body and "vbt3 bt3 0 {vdd}" in body and "vbt4 bt4 0 0" in body
+    assert "xline_1 rclk_1 tap1_1" in body and "vbt6 bt6 0 {vdd}" in body and "vbt7 bt7 0 0" in body
 
 
 def test_lock_errors_read_each_instance_after_the_start():
