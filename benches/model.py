@@ -118,12 +118,12 @@ def bandwidths(params):
     return rows
 
 
-def largest_band_move(params):
-    """Largest one-stage band move from the tables, over 20 to 80% of the window and every
-    temperature row, s."""
+def largest_half_move(params):
+    """Largest move of one half unit of one stage from the tables, over 20 to 80% of the
+    window and every temperature row, s."""
     table = LineTable(params)
     low, high = window_volts(params, WINDOW_LOW), window_volts(params, WINDOW_HIGH)
-    return max(float(table.band_moves(low, high, celsius).max()) for celsius in params.line_temps)
+    return max(float(table.half_moves(low, high, celsius).max()) for celsius in params.line_temps)
 
 
 # ------------------------------------------------------------------------------
@@ -310,7 +310,7 @@ def bench_model(folder, corner):
     slow, fast = (lock_figures(entries, rate) for rate in RATES)
     drifts = drift_figures(entries)
     rows = bandwidths(params)
-    move = largest_band_move(params)
+    move = largest_half_move(params)
 
     for fref, band, vctrl, held, tau, ratio in rows:
         place = 100 * (vctrl - 0.2) / (params.vdd - 0.4)
@@ -318,7 +318,7 @@ def bench_model(folder, corner):
               f"{tau:.2f} cycles, bandwidth ratio {ratio:.4f}" + ("" if held else ", a point the tracker leaves"))
     for entry in drifts:
         print(f"# drift {entry['fref_ghz']:.1f} GHz: locked {int(entry['locked'])}, band "
-              f"{entry.get('band_start')} to {entry.get('band_end')}, {entry.get('band_changes')} stage moves")
+              f"{entry.get('band_start')} to {entry.get('band_end')}, {entry.get('half_moves')} half moves")
     ratios = [ratio for _, _, _, held, _, ratio in rows if held]
     print(f"lock_time_us = {slow['worst_us']:.4f}")
     print(f"lock_time_4g_us = {fast['worst_us']:.4f}")
@@ -331,11 +331,14 @@ def bench_model(folder, corner):
     unlocked = [entry for entry in drifts if not entry["locked"]]
     peaks = [entry["peak_error_s"] * 1e12 for entry in drifts if entry["locked"]] + [1000.0] * len(unlocked)
     print(f"drift_error_ps = {max(peaks):.3f}")
+    taps = [entry["tap_error_s"] * 1e12 for entry in drifts if entry["locked"]] + [1000.0] * len(unlocked)
+    print(f"drift_tap_error_ps = {max(taps):.3f}")
     print(f"lock_drops = {sum(entry['lock_drops'] for entry in drifts if entry['locked']) + len(unlocked)}")
     for entry in drifts:
         if entry["locked"]:
             print(f"drift_error_{entry['fref_ghz'] * 10:.0f}_ps = {entry['peak_error_s'] * 1e12:.3f}")
-    print(f"band_move_ps = {move * 1e12:.3f}")
+            print(f"drift_tap_error_{entry['fref_ghz'] * 10:.0f}_ps = {entry['tap_error_s'] * 1e12:.3f}")
+    print(f"half_move_ps = {move * 1e12:.3f}")
     print(f"bw_ratio_min = {min(ratios):.5f}")
     print(f"bw_ratio_max = {max(ratios):.5f}")
     print(f"core_minutes = {spice.process_minutes():.3f}")

@@ -9,7 +9,7 @@ import numpy as np
 from numba import njit
 
 from . import corrector, detector, divider, monitors, pump, reference, samplers
-from .line import LineTable, stage_delay
+from .line import UNIT_HALVES, LineTable, half_table, stage_delay
 from .params import BANDS, STAGES
 
 NEVER = detector.NEVER
@@ -26,15 +26,18 @@ TRACE_BLOCK = 4096
 # floats
 NOW, FCLK_NEXT, PERIOD, DUTY, LAST_RISE, LAST_FALL, HIGH_PREV, LOW_PREV = range(8)
 VCTRL, VDD, IREF, RCLK_LAST, RESET_END, ENABLE_AT, CLOCK_START, ERROR = range(8, 16)
-PENDING_T8, SAMPLE_AT, WINDOW_AT, WINDOW_RISE, SCALE, PEAK = range(16, 22)
-FLOATS = 22
+PENDING_T8, SAMPLE_AT, WINDOW_AT, WINDOW_RISE, SCALE, PEAK, TAP_PEAK = range(16, 23)
+FLOATS = 23
 
 # integers
 FCLK_RUNNING, FCLK_RISING, DCC_EN, CYCLES, LOOP_EN, LANDED, ENR, PRESET = range(8)
 UP, DN, RCLK_LEVEL, RUNNING, RISES, PENDING_M, WORD, W_EARLY = range(8, 16)
 W_LATE, EDGE_HEAD, EDGE_COUNT, HISTORY_COUNT, QUEUE_HEAD, QUEUE_COUNT, STATUS, TRACE_COUNT = range(16, 24)
-ARMED, ERRORS = range(24, 26)
-INTEGERS = 26
+ARMED, ERRORS, TAP_ARMED = range(24, 27)
+INTEGERS = 27
+
+# tap places, [launching edge, tap, entry]
+TAP_SUM, TAP_COUNT, TAP_REFERENCE = range(3)
 
 # constants
 GRID_MAX, CAP, RESET, DN_OFFSET, EARLY, LATE, SAMPLE, PRESET_V = range(8)
@@ -42,6 +45,7 @@ PRESET_TAU, REF_DEAD, REF_TAU, REF_STOP_TAU, CORR_DELAY, CORR_DUTY, READY = rang
 CONSTANTS = 15
 
 OVERFLOW = 1
+HALVES = UNIT_HALVES * (BANDS - 1)
 
 
 @dataclass
@@ -125,9 +129,9 @@ def _queue_rclk(ints, queue_time, queue_level, time, level):
 
 
 @njit(cache=False)
-def run_until(fs, ints, taps, edge_next, edge_pos, edge_level, edge_source, rises, queue_time,
-              queue_level, history_time, history_level, bands, line_table, pump_table, consts, trace,
-              horizon):
+def run_until(fs, ints, taps, edge_next, edge_pos, edge_level, edge_source, edge_launch, rises, queue_time,
+              queue_level, history_time, history_level, halves, line_table, pump_table, consts, trace,
+              tap_places, horizon):
     """Process every event before horizon in time order, then bring the analog state to it."""
     grid_max = consts[GRID_MAX]
     while ints[STATUS] == 0:
@@ -197,7 +201,8 @@ def run_until(fs, ints, taps, edge_next, edge_pos, edge_level, edge_source, rise
             ints[EDGE_COUNT] += 1
             edge_pos[slot] = 0
             edge_level[slot] = 1 - level
-            edge_next[slot] = now + stage_delay(line_table, bands[0], fs[VCTRL], level == 0, grid_max)
+            edge_next[slot] = now + stage_delay(line_table, halves[0], fs[VCTRL], level == 0, grid_max)
+            edge_launch[slot] = now
             edge_source[slot] = -1
             if level == 1:
                 m = ints[RISES]
@@ -224,6 +229,17 @@ def run_until(fs, ints, taps, edge_next, edge_pos, edge_level, edge_source, rise
             tap = edge_pos[which] + 1
             level = edge_level[which]
             taps[tap] = level
+
+            # Each tap's place is its delay from the launching rclk edge less k/8 of a
+            # period, kept apart for the two rclk edges because rise and fall differ.
+            launched = 0 if edge_source[which] >= 0 else 1
+            place = now - edge_launch[which] - tap * fs[PERIOD] / STAGES
+            tap_places[launched, tap, TAP_SUM] += place
+            tap_places[launched, tap, TAP_COUNT] += 1.0
+            if ints[TAP_ARMED] == 1:
+                moved = abs(place - tap_places[launched, tap, TAP_REFERENCE])
+                if moved > fs[TAP_PEAK]:
+                    fs[TAP_PEAK] = moved
             if tap == STAGES:
                 slot = ints[HISTORY_COUNT] % HISTORY_SLOTS
                 history_time[slot] = now
@@ -244,7 +260,7 @@ def run_until(fs, ints, taps, edge_next, edge_pos, edge_level, edge_source, rise
             else:
                 edge_pos[which] = tap
                 edge_level[which] = 1 - level
-                arrival = now + stage_delay(line_table, bands[tap], fs[VCTRL], level == 0, grid_max)
+                arrival = now + stage_delay(line_table, halves[tap], fs[VCTRL], level == 0, grid_max)
                 # An edge never overtakes the one ahead of it on the same stage.
                 if which != ints[EDGE_HEAD]:
                     ahead = (which - 1) % EDGE_SLOTS
@@ -314,12 +330,14 @@ class Core:
         self.edge_pos = np.zeros(EDGE_SLOTS, dtype=np.int64)
         self.edge_level = np.zeros(EDGE_SLOTS, dtype=np.int64)
         self.edge_source = np.zeros(EDGE_SLOTS, dtype=np.int64)
+        self.edge_launch = np.zeros(EDGE_SLOTS)
+        self.tap_places = np.zeros((2, STAGES + 1, 3))
         self.rises = np.zeros(RISE_SLOTS)
         self.queue_time = np.zeros(QUEUE_SLOTS)
         self.queue_level = np.zeros(QUEUE_SLOTS, dtype=np.int64)
         self.history_time = np.zeros(HISTORY_SLOTS)
         self.history_level = np.zeros(HISTORY_SLOTS, dtype=np.int64)
-        self.bands = np.full(STAGES, 3, dtype=np.int64)
+        self.halves = np.full(STAGES, UNIT_HALVES * 3, dtype=np.int64)
         self.trace_block = np.zeros((TRACE_BLOCK if record else 1, 3))
         self._traces = []
 
@@ -371,20 +389,30 @@ class Core:
         c[READY] = p.corrector_ready_cycles
 
     def _set_line(self):
-        self._line_table = np.ascontiguousarray(self.table.at(self._temp, self._vdd))
+        self._line_table = half_table(self.table.at(self._temp, self._vdd))
         self._line_temp = self._temp
 
     def _set_rate(self):
         self.fs[SCALE] = pump.rate_scale(self.params, 1.0 / self.fs[PERIOD])
 
-    def set_controls(self, dcc_en=None, loop_en=None, preset=None, stage_bands=None, pi_code=None):
-        """The logic's outputs, applied from now (the start of the next logic cycle)."""
+    def set_controls(self, dcc_en=None, loop_en=None, preset=None, stage_halves=None, stage_bands=None,
+                     pi_code=None):
+        """The logic's outputs, applied from now (the start of the next logic cycle). The line
+        takes either each stage's count of half units in or, with every half of a unit alike,
+        each stage's band code."""
         fs, ints = self.fs, self.ints
+        if stage_halves is not None and stage_bands is not None:
+            raise ValueError("give stage_halves or stage_bands, not both")
         if stage_bands is not None:
             bands = [int(band) for band in stage_bands]
             if len(bands) != STAGES or any(not 0 <= band < BANDS for band in bands):
                 raise ValueError(f"stage_bands must be {STAGES} codes from 0 to {BANDS - 1}, not {stage_bands!r}")
-            self.bands[:] = bands
+            stage_halves = [UNIT_HALVES * band for band in bands]
+        if stage_halves is not None:
+            halves = [int(count) for count in stage_halves]
+            if len(halves) != STAGES or any(not 0 <= count <= HALVES for count in halves):
+                raise ValueError(f"stage_halves must be {STAGES} counts from 0 to {HALVES}, not {stage_halves!r}")
+            self.halves[:] = halves
         if pi_code is not None:
             if not 0 <= int(pi_code) < 128:
                 raise ValueError(f"pi_code must lie in 0 to 127, not {pi_code!r}")
@@ -430,10 +458,12 @@ class Core:
 
     def _run(self, horizon):
         self.fs[PEAK] = 0.0
+        self.fs[TAP_PEAK] = 0.0
         self.ints[TRACE_COUNT] = 0
         run_until(self.fs, self.ints, self.taps, self.edge_next, self.edge_pos, self.edge_level, self.edge_source,
-                  self.rises, self.queue_time, self.queue_level, self.history_time, self.history_level,
-                  self.bands, self._line_table, self._pump_table, self.consts, self.trace_block, horizon)
+                  self.edge_launch, self.rises, self.queue_time, self.queue_level, self.history_time,
+                  self.history_level, self.halves, self._line_table, self._pump_table, self.consts, self.trace_block,
+                  self.tap_places, horizon)
         if self.ints[STATUS] != 0:
             raise RuntimeError("model state overflow: more edges in flight than the line can hold")
         if self.record and self.ints[TRACE_COUNT]:
@@ -522,8 +552,30 @@ class Core:
         return self._vdd
 
     @property
-    def stage_bands(self):
-        return tuple(int(band) for band in self.bands)
+    def stage_halves(self):
+        return tuple(int(count) for count in self.halves)
+
+    @property
+    def peak_tap_error_s(self):
+        """Largest change of any tap's place (taps 1 to 8, both rclk edges) from its
+        reference, over the edges of the last call; zero until a reference is held."""
+        return float(self.fs[TAP_PEAK])
+
+    def start_tap_reference(self):
+        """Start averaging every tap's place afresh, with no reference held."""
+        self.tap_places[:, :, TAP_SUM] = 0.0
+        self.tap_places[:, :, TAP_COUNT] = 0.0
+        self.ints[TAP_ARMED] = 0
+
+    def hold_tap_reference(self):
+        """Hold the mean place of every tap since start_tap_reference as its reference, from
+        which peak_tap_error_s is measured. Returns the references [edge, tap 1 to 8], s."""
+        counts = self.tap_places[:, 1:, TAP_COUNT]
+        if np.any(counts < 1):
+            raise RuntimeError("a tap saw no edge since start_tap_reference, so it has no place")
+        self.tap_places[:, 1:, TAP_REFERENCE] = self.tap_places[:, 1:, TAP_SUM] / counts
+        self.ints[TAP_ARMED] = 1
+        return self.tap_places[:, 1:, TAP_REFERENCE].copy()
 
     @property
     def reference_level(self):

@@ -6,6 +6,7 @@ import numpy as np
 from numba import njit
 
 FINE_POINTS = 1025
+UNIT_HALVES = 2
 
 
 def pchip(x, y, xq):
@@ -106,17 +107,34 @@ class LineTable:
         inside = (self.grid >= vctrl_low) & (self.grid <= vctrl_high)
         return np.abs(np.diff(stage[:, inside], axis=0)).max(axis=1)
 
+    def half_moves(self, vctrl_low, vctrl_high, celsius=None):
+        """Largest change of line delay when one stage moves one half unit, for each half
+        count 0-1 to 13-14, s. Each is half of its unit's move, since a stage with a half
+        unit in lies halfway between the two band rows."""
+        return np.repeat(self.band_moves(vctrl_low, vctrl_high, celsius) / UNIT_HALVES, UNIT_HALVES)
+
+
+def half_table(table):
+    """Stage delay [half count, grid point, edge] from a table [band, grid point, edge]. A
+    stage with h halves in lies between bands floor(h/2) and ceil(h/2), linear in the delay."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 3 or table.shape[0] < 2:
+        raise ValueError("half_table needs a table of at least two bands [band, point, edge]")
+    lower = table[np.arange(UNIT_HALVES * (table.shape[0] - 1) + 1) // UNIT_HALVES]
+    upper = table[(np.arange(UNIT_HALVES * (table.shape[0] - 1) + 1) + 1) // UNIT_HALVES]
+    return np.ascontiguousarray(0.5 * (lower + upper))
+
 
 @njit(cache=False)
-def stage_delay(table, band, vctrl, rising, grid_max):
-    """One stage's delay from the fine table, linear between its points."""
+def stage_delay(table, row, vctrl, rising, grid_max):
+    """One stage's delay from a row of the fine table, linear between its points."""
     points = table.shape[1]
     edge = 0 if rising else 1
     position = vctrl / grid_max * (points - 1)
     if position <= 0.0:
-        return table[band, 0, edge]
+        return table[row, 0, edge]
     if position >= points - 1:
-        return table[band, points - 1, edge]
+        return table[row, points - 1, edge]
     k = int(position)
     weight = position - k
-    return table[band, k, edge] * (1.0 - weight) + table[band, k + 1, edge] * weight
+    return table[row, k, edge] * (1.0 - weight) + table[row, k + 1, edge] * weight

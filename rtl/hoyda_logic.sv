@@ -5,36 +5,36 @@
 `timescale 1ps/1ps
 
 module hoyda_logic (
-    input  logic        clk_div,
-    input  logic        rst_n,
+    input  logic         clk_div,
+    input  logic         rst_n,
 
     // register port
-    input  logic        reg_we,
-    input  logic [3:0]  reg_addr,
-    input  logic [7:0]  reg_wdata,
-    output logic [7:0]  reg_rdata,
+    input  logic         reg_we,
+    input  logic [3:0]   reg_addr,
+    input  logic [7:0]   reg_wdata,
+    output logic [7:0]   reg_rdata,
 
     // core flags
-    input  logic [8:0]  word,
-    input  logic        w_early,
-    input  logic        w_late,
-    input  logic        vc_min,
-    input  logic        vc_low,
-    input  logic        vc_high,
-    input  logic        vc_max,
-    input  logic        lost,
+    input  logic [8:0]   word,
+    input  logic         w_early,
+    input  logic         w_late,
+    input  logic         vc_min,
+    input  logic         vc_low,
+    input  logic         vc_high,
+    input  logic         vc_max,
+    input  logic         lost,
 
     // core controls
-    output logic        dcc_en,
-    output logic        loop_en,
-    output logic        preset,
-    output logic [55:0] band,
-    output logic [6:0]  pi_code,
+    output logic         dcc_en,
+    output logic         loop_en,
+    output logic         preset,
+    output logic [111:0] band,
+    output logic [6:0]   pi_code,
 
     // flags
-    output logic        lock,
-    output logic        lol,
-    output logic        cal_fail
+    output logic         lock,
+    output logic         lol,
+    output logic         cal_fail
 );
 
     localparam logic [8:0] ODD_TAPS = 9'b0_1010_1010;

@@ -9,7 +9,12 @@ from cocotb.triggers import Timer
 
 STAGES = 8
 SLOWEST_BAND = 7
-STAGE_BITS = 7
+UNIT_HALVES = 2
+STAGE_BITS = SLOWEST_BAND * UNIT_HALVES
+STEP_MOVES = STAGES * UNIT_HALVES
+MOVE_CYCLES = 4
+# stages 1, 5, 3, 7, 2, 6, 4, 8, counted from 0
+MOVE_ORDER = (0, 4, 2, 6, 1, 5, 3, 7)
 REGISTER_SETTLE_PS = 1
 STOPPED_CHUNK_S = 10e-9
 
@@ -22,18 +27,34 @@ class HarnessError(RuntimeError):
 # Decoding
 # ------------------------------------------------------------------------------
 
-def stage_codes(band):
-    """Stage band codes from the 56-bit thermometer output, and whether every stage is a
-    thermometer (bt1 to btb high, the rest low)."""
+def stage_halves(band):
+    """Each stage's count of half units in, from the 112-bit band output (stage 1's fourteen
+    bits first, each stage a thermometer from its bit 0), and whether every stage is a
+    thermometer."""
     if not isinstance(band, int) or band < 0 or band >= 1 << (STAGES * STAGE_BITS):
-        raise HarnessError(f"band output {band!r} is not a 56-bit value")
-    codes, legal = [], True
+        raise HarnessError(f"band output {band!r} is not a 112-bit value")
+    counts, legal = [], True
     for stage in range(STAGES):
         field = (band >> (STAGE_BITS * stage)) & ((1 << STAGE_BITS) - 1)
-        code = bin(field).count("1")
-        legal = legal and field == (1 << code) - 1
-        codes.append(code)
-    return tuple(codes), legal
+        count = bin(field).count("1")
+        legal = legal and field == (1 << count) - 1
+        counts.append(count)
+    return tuple(counts), legal
+
+
+def band_of(halves):
+    """The band code of a line whose stages all hold the same whole number of units, else
+    None (a step in progress)."""
+    if len(set(halves)) != 1 or halves[0] % UNIT_HALVES:
+        return None
+    return halves[0] // UNIT_HALVES
+
+
+def step_sequence(step):
+    """The stages, counted from 0, of the sixteen half moves of a band step: the first halves
+    in MOVE_ORDER and then the second halves, slower; the exact reverse, faster."""
+    order = [MOVE_ORDER[move % STAGES] for move in range(STEP_MOVES)]
+    return order if step > 0 else order[::-1]
 
 
 @dataclass
@@ -42,48 +63,55 @@ class Move:
     end: int
     step: int
     code: int
+    spacing: int
 
 
 def band_moves(records):
-    """Band moves of the drift tracker in a run, and every way the band changed otherwise.
+    """Band steps of the drift tracker in a run, and every way the band changed otherwise.
 
-    A move starts at stage 1 in a closed loop and changes one stage a cycle or slower, each by
-    one code in the same direction, until stage 8 has moved. A change of every stage at once is
-    a load of the search, allowed only while the loop was open. Any other change, and a move
-    left unfinished at the end, is an error."""
+    A step starts from a whole band in a closed loop and makes sixteen half moves, one stage
+    by one half each, in the order of step_sequence, until all eight stages have moved. A
+    change of every stage to one band at once is a load of the search, allowed only while the
+    loop was open. Any other change, and a step left unfinished at the end, is an error. Each
+    step's spacing is the fewest cycles between two of its moves."""
     moves, errors, active = [], [], None
+    expected, last = [], 0
     for previous, record in zip(records, records[1:]):
-        changed = [s for s in range(STAGES) if previous.bands[s] != record.bands[s]]
+        changed = [s for s in range(STAGES) if previous.halves[s] != record.halves[s]]
         if not changed:
             continue
-        deltas = [record.bands[s] - previous.bands[s] for s in changed]
+        deltas = [record.halves[s] - previous.halves[s] for s in changed]
         where = f"cycle {record.cycle}"
-        if active is None and not previous.loop_en and len(set(record.bands)) == 1:
+        if active is None and not previous.loop_en and band_of(record.halves) is not None:
             continue
         if len(changed) > 1:
-            errors.append(f"{where}: stages {changed} changed at once by {deltas}")
+            errors.append(f"{where}: stages {[s + 1 for s in changed]} changed at once by {deltas}")
             active = None
             continue
         stage, delta = changed[0], deltas[0]
         if active is None:
-            if stage != 0 or abs(delta) != 1 or not (previous.loop_en and record.loop_en):
-                errors.append(f"{where}: stage {stage + 1} moved by {delta} outside a move")
+            code = band_of(previous.halves)
+            if code is None or abs(delta) != 1 or not (previous.loop_en and record.loop_en) \
+                    or stage != step_sequence(delta)[0]:
+                errors.append(f"{where}: stage {stage + 1} moved by {delta} outside a band step")
                 continue
-            active = Move(start=record.cycle, end=record.cycle, step=delta, code=previous.bands[0])
-            expected = 1
-        elif stage != expected or delta != active.step:
+            active = Move(start=record.cycle, end=record.cycle, step=delta, code=code, spacing=len(records))
+            expected = step_sequence(delta)[1:]
+        elif stage != expected[0] or delta != active.step:
             errors.append(f"{where}: stage {stage + 1} moved by {delta}, expected stage "
-                          f"{expected + 1} by {active.step}")
+                          f"{expected[0] + 1} by {active.step}")
             active = None
             continue
         else:
-            expected += 1
-        if active is not None and stage == STAGES - 1:
+            active.spacing = min(active.spacing, record.cycle - last)
+            expected = expected[1:]
+        last = record.cycle
+        if active is not None and not expected:
             active.end = record.cycle
             moves.append(active)
             active = None
     if active is not None:
-        errors.append(f"move from cycle {active.start} left unfinished")
+        errors.append(f"band step from cycle {active.start} left unfinished")
     return moves, errors
 
 
@@ -163,7 +191,7 @@ class Record:
     lol: int
     cal_fail: int
     state: int
-    bands: tuple
+    halves: tuple
     legal: bool
     loop_en: int
     preset: int
@@ -248,11 +276,11 @@ class Harness:
         return int(value) if value.is_resolvable else -1
 
     def _controls(self):
-        codes, legal = stage_codes(self._read("band"))
+        counts, legal = stage_halves(self._read("band"))
         if not legal:
             self.illegal_bands += 1
         return dict(dcc_en=self._read("dcc_en"), loop_en=self._read("loop_en"),
-                    preset=self._read("preset"), stage_bands=codes,
+                    preset=self._read("preset"), stage_halves=counts,
                     pi_code=self._read("pi_code")), legal
 
     def _record(self, controls, legal, running):
@@ -260,7 +288,7 @@ class Harness:
         self.records.append(Record(
             cycle=self.cycles, time_s=core.time_s, period_s=core.period_s, running=running,
             lock=self._read("lock"), lol=self._read("lol"), cal_fail=self._read("cal_fail"),
-            state=self._state(), bands=controls["stage_bands"], legal=legal,
+            state=self._state(), halves=controls["stage_halves"], legal=legal,
             loop_en=controls["loop_en"], preset=controls["preset"], vctrl=core.vctrl,
             phase_error_s=core.phase_error_s,
             word=int(flags.word), w_early=int(flags.w_early), w_late=int(flags.w_late),

@@ -9,7 +9,7 @@ module reset_tb;
     localparam int HALF_PERIOD    = 1667;
     localparam int CYCLES_IN      = 4;
     localparam int CYCLES_AFTER   = 8;
-    localparam int OUTPUT_BITS    = 77;
+    localparam int OUTPUT_BITS    = 133;
 
     logic        clk_div   = 1'b0;
     logic        rst_n     = 1'b1;
@@ -28,7 +28,7 @@ module reset_tb;
     logic        dcc_en;
     logic        loop_en;
     logic        preset;
-    logic [55:0] band;
+    logic [111:0] band;
     logic [6:0]  pi_code;
     logic        lock;
     logic        lol;

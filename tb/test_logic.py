@@ -9,8 +9,8 @@ import cocotb
 
 from model.samplers import periods as line_periods
 
-from harness import (Harness, band_moves, model_parameters, range_ends, raw_word, search_bands,
-                     window_runs)
+from harness import (MOVE_CYCLES, UNIT_HALVES, Harness, band_moves, band_of, model_parameters, range_ends,
+                     raw_word, search_bands, window_runs)
 
 LOCK_LIMIT_S = 1.5e-6
 LOCK_CYCLES = 32
@@ -129,8 +129,9 @@ async def lock_from_reset(harness, checks, label, vctrl=None):
     history = harness.records[start:]
     closed = first(history, lambda record: record.loop_en)
     allowed = search_bands(harness.params, history[0].period_s, harness.core.temperature_c)
-    checks.expect(f"{label}_search_band", closed is not None and closed.bands[0] in allowed,
-                  f"search kept band {closed.bands[0] if closed else None}, allowed {allowed}")
+    kept = band_of(closed.halves) if closed is not None else None
+    checks.expect(f"{label}_search_band", kept is not None and kept in allowed,
+                  f"search kept band {kept} (halves {closed.halves if closed else None}), allowed {allowed}")
 
     # lock is declared only after 32 good cycles, counted through the synchronisers
     before = history[-(LOCK_CYCLES + SYNC_CYCLES + 1):-(SYNC_CYCLES + 1)]
@@ -302,8 +303,8 @@ async def loss_rules(dut):
     checks = Checks(dut, "loss_rules")
     harness = Harness(dut, fref_hz=2.4e9)
     if await lock_from_reset(harness, checks, "rules_start"):
-        band = harness.records[-1].bands[0]
-        checks.figure("rules_band", band)
+        band = band_of(harness.records[-1].halves)
+        checks.figure("rules_band", band if band is not None else -1)
         await inject(harness, checks, "early_below_run", WINDOW_CYCLES - 1, 0, w_early=1)
         await inject(harness, checks, "early_run", WINDOW_CYCLES, WINDOW_CYCLES, w_early=1)
         await inject(harness, checks, "late_run", WINDOW_CYCLES, WINDOW_CYCLES, w_late=0)
@@ -449,12 +450,12 @@ async def registers(dut):
         checks.expect("outputs_unchanged",
                       record.lock == 1 and record.lol == 0 and record.cal_fail == 0
                       and record.loop_en == before_record.loop_en
-                      and record.bands == before_record.bands and int(dut.pi_code.value) == 0x5B,
-                      f"lock {record.lock}, lol {record.lol}, bands {record.bands}")
+                      and record.halves == before_record.halves and int(dut.pi_code.value) == 0x5B,
+                      f"lock {record.lock}, lol {record.lol}, halves {record.halves}")
         status = after[3]
         checks.expect("status_reads_lock", status & 0x07 == 0x01, f"status {status:#04x}")
-        checks.expect("sequence_reads_band", (after[4] >> 4) & 0x07 == record.bands[0],
-                      f"sequence {after[4]:#04x}, band {record.bands[0]}")
+        checks.expect("sequence_reads_band", (after[4] >> 4) & 0x07 == band_of(record.halves),
+                      f"sequence {after[4]:#04x}, halves {record.halves}")
 
         # force open, then release
         await harness.write(0, 0x04)
@@ -474,15 +475,15 @@ async def registers(dut):
         await harness.run(4)
         start = len(harness.records)
         relocked = await harness.run_until(lambda record: record.lock == 1, limit_cycles(harness))
-        seen = {record.bands for record in harness.records[start:] if record.loop_en}
-        checks.expect("manual_band_locks", relocked is not None and seen == {(MANUAL_BAND,) * 8},
+        seen = {record.halves for record in harness.records[start:] if record.loop_en}
+        checks.expect("manual_band_locks", relocked is not None and seen == {(UNIT_HALVES * MANUAL_BAND,) * 8},
                       f"closed-loop bands {sorted(seen)} after the restart, lock after {relocked} cycles")
         await harness.write(0, 0x01)
         await harness.run(4)
         relocked = await harness.run_until(lambda record: record.lock == 1, limit_cycles(harness))
         checks.expect("restart_searches_again", relocked is not None
-                      and harness.records[-1].bands == record.bands,
-                      f"bands {harness.records[-1].bands} after the search, {record.bands} before")
+                      and harness.records[-1].halves == record.halves,
+                      f"halves {harness.records[-1].halves} after the search, {record.halves} before")
     checks.finish(harness)
 
 
@@ -514,10 +515,13 @@ async def drift_tracker(dut):
                           len(moves) >= 1 and all(move.step == wanted for move in moves),
                           f"moves {[(move.start, move.step) for move in moves]}")
             checks.expect(f"tracker_{direction}_glitch_free", not errors, "; ".join(errors[:4]))
+            spacing = min((move.spacing for move in moves), default=MOVE_CYCLES)
+            checks.expect(f"tracker_{direction}_half_spacing", spacing >= MOVE_CYCLES,
+                          f"half moves as close as {spacing} cycles, allowed {MOVE_CYCLES}")
             end = 7 if direction == "slower" else 0
             checks.expect(f"tracker_{direction}_reaches_band_{end}",
-                          harness.records[-1].bands == (end,) * 8,
-                          f"bands {harness.records[-1].bands} at the end of the ramp")
+                          harness.records[-1].halves == (UNIT_HALVES * end,) * 8,
+                          f"halves {harness.records[-1].halves} at the end of the ramp")
         moves, _ = band_moves(harness.records[start - 1:])
         gaps = [later.start - earlier.end for earlier, later in zip(moves, moves[1:])]
         checks.expect("tracker_spacing", all(gap >= TRACKER_SPACING for gap in gaps),

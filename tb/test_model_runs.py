@@ -7,7 +7,7 @@ import os
 
 import cocotb
 
-from harness import Harness, model_parameters
+from harness import Harness, band_of, model_parameters
 
 LOCK_LIMIT_S = 1.5e-6
 RUN_LIMIT_S = 3.0e-6
@@ -69,7 +69,7 @@ async def lock_run(dut, params, fref, band, rail, phase):
         entry["held"] = all(record.lock == 1 for record in harness.records[-HOLD_CYCLES:])
         entry["periods"] = line_periods(core)
         entry["error_s"] = core.phase_error_s
-        entry["final_band"] = harness.records[-1].bands[0]
+        entry["final_band"] = band_of(harness.records[-1].halves)
         entry["vctrl"] = core.vctrl
     entry["illegal_bands"] = harness.illegal_bands
     entry["unknown_outputs"] = harness.unknown_outputs
@@ -103,22 +103,26 @@ async def drift_run(dut, params, fref):
     if cycles is None:
         write(entry)
         return
+    core.start_tap_reference()
     await harness.run(HOLD_CYCLES)
+    core.hold_tap_reference()
 
     ramp = int(round(DRIFT_TIME_S / (8 * core.period_s)))
     first = len(harness.records)
-    peak, drops, lock_before = 0.0, 0, 1
+    peak, tap_peak, drops, lock_before = 0.0, 0.0, 0, 1
     for index in range(ramp):
         core.set_temperature(DRIFT_FROM_C + (DRIFT_TO_C - DRIFT_FROM_C) * index / (ramp - 1))
         await harness.cycle()
         peak = max(peak, core.peak_error_s)
+        tap_peak = max(tap_peak, core.peak_tap_error_s)
         lock = harness.records[-1].lock
         drops += int(lock_before == 1 and lock == 0)
         lock_before = lock
     records = harness.records[first:]
-    moves = sum(1 for previous, record in zip(records, records[1:]) if previous.bands != record.bands)
-    entry.update(peak_error_s=peak, lock_drops=drops, unlocked_cycles=sum(1 for r in records if r.lock == 0),
-                 band_changes=moves, band_start=records[0].bands[0], band_end=records[-1].bands[0],
+    moves = sum(1 for previous, record in zip(records, records[1:]) if previous.halves != record.halves)
+    entry.update(peak_error_s=peak, tap_error_s=tap_peak, lock_drops=drops,
+                 unlocked_cycles=sum(1 for r in records if r.lock == 0), half_moves=moves,
+                 band_start=band_of(records[0].halves), band_end=band_of(records[-1].halves),
                  vctrl_start=records[0].vctrl, vctrl_end=records[-1].vctrl, cycles=ramp,
                  illegal_bands=harness.illegal_bands, unknown_outputs=harness.unknown_outputs)
     write(entry)
