@@ -158,7 +158,8 @@ def model_parameters(folder):
     import model
 
     corners = ("tt", *RANGE_CORNERS)
-    with ProcessPoolExecutor(len(corners), mp_context=multiprocessing.get_context("spawn")) as pool:
+    workers = min(len(corners), int(os.environ.get("HOYDA_WORKERS") or len(corners)))
+    with ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("spawn")) as pool:
         paths = dict(zip(corners, pool.map(fit_one, [folder] * len(corners), corners)))
     environment = {"HOYDA_MODEL_PARAMS": paths["tt"]}
     environment.update({f"HOYDA_MODEL_PARAMS_{corner.upper()}": paths[corner] for corner in RANGE_CORNERS})

@@ -17,7 +17,8 @@ from .params import BANDS, Params, ParamsError, load, nominal_params, save  # no
 
 EDGE = 20e-12
 SOURCE_OHMS = 200
-WORKERS = 2
+# HOYDA_WORKERS caps the ngspice runs a fit makes at once, for a machine shared with other runs
+WORKERS = int(os.environ.get("HOYDA_WORKERS") or 2)
 
 
 class FitError(RuntimeError):
