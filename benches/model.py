@@ -22,10 +22,17 @@ for path in (ROOT / "tb", ROOT):
 import model  # noqa: E402
 from hoyda import lockmeasure, rtlrun, spice, waves  # noqa: E402
 from model import fit  # noqa: E402
+from model import monitors  # noqa: E402
 from model.line import LineTable  # noqa: E402
 
 TEST_MODULE = "test_model_runs"
 RATES = (2.4e9, 4.0e9)
+DRIFT_FROM_C, DRIFT_TO_C = -40.0, 125.0
+DRIFT_SCAN_HZ = np.linspace(2.4e9, 4.0e9, 161)
+# The cold and hot lock points lie at least this far either side of the threshold, so the
+# loop locks before the tracker acts and the ramp still crosses it.
+DRIFT_MARGIN_V = 3e-3
+STEP_MOVES = 16
 STEP_S = 10e-12
 SETTLE_CYCLES = 400
 RESPONSE_CYCLES = 60
@@ -118,6 +125,37 @@ def bandwidths(params):
     return rows
 
 
+def drift_start(params, rates=DRIFT_SCAN_HZ):
+    """(rate, band, cold, hot, threshold) of the drift run that must move the band: the input
+    rate and band whose lock point crosses a drift threshold in the ramp by the largest margin
+    on both sides, the cold lock point inside and the hot one beyond. The threshold is the 80%
+    mark where the line slows with heat and the 20% mark where it speeds up, and the band must
+    have a neighbour on that side. The search keeps a band near mid-window, so the run sets
+    this band through the manual override and then hands it to the tracker."""
+    table = LineTable(params)
+    _, low, high, _ = monitors.thresholds(params, params.vdd)
+    best, best_margin = None, -math.inf
+    for rate in rates:
+        for band in range(BANDS):
+            cold = table.lock_vctrl(band, rate, DRIFT_FROM_C)
+            hot = table.lock_vctrl(band, rate, DRIFT_TO_C)
+            if cold is None or hot is None:
+                continue
+            if hot > cold and band > 0:
+                margin, threshold = min(high - cold, hot - high), high
+            elif hot < cold and band < BANDS - 1:
+                margin, threshold = min(cold - low, low - hot), low
+            else:
+                continue
+            if margin > best_margin:
+                best, best_margin = (float(rate), band, cold, hot, float(threshold)), margin
+    if best is None or best_margin < DRIFT_MARGIN_V:
+        raise BenchError("no input rate from 2.4 to 4.0 GHz and band whose lock point crosses a drift threshold "
+                         f"in the ramp by {DRIFT_MARGIN_V * 1e3:g} mV"
+                         + (f" (best {best_margin * 1e3:.1f} mV)" if best else ""))
+    return best
+
+
 def largest_half_move(params):
     """Largest move of one half unit of one stage from the tables, over 20 to 80% of the
     window and every temperature row, s."""
@@ -180,11 +218,30 @@ def lock_figures(entries, fref):
             "bad_outputs": sum(entry["illegal_bands"] + entry["unknown_outputs"] for entry in runs)}
 
 
-def drift_figures(entries):
+def drift_figures(entries, rates):
     runs = [entry for entry in entries if entry["kind"] == "drift"]
-    if len(runs) != len(RATES):
-        raise BenchError(f"{len(runs)} drift runs, not {len(RATES)}")
+    if sorted(round(entry["fref_ghz"], 6) for entry in runs) != sorted(round(rate / 1e9, 6) for rate in rates):
+        raise BenchError(f"drift runs at {[entry['fref_ghz'] for entry in runs]} GHz, not at "
+                         f"{[rate / 1e9 for rate in rates]} GHz")
     return runs
+
+
+def drift_peaks(runs, threshold_hz):
+    """Largest phase error and largest tap error (ps) of the drift runs. A run that never
+    locks counts 1000 ps, and so does the run at threshold_hz unless it made at least one
+    whole band step, because a dead tracker would otherwise pass."""
+    errors, taps = [], []
+    for entry in runs:
+        dead = math.isclose(entry["fref_ghz"], threshold_hz / 1e9) and entry.get("half_moves", 0) < STEP_MOVES
+        if not entry["locked"] or dead:
+            errors.append(1000.0)
+            taps.append(1000.0)
+        else:
+            errors.append(entry["peak_error_s"] * 1e12)
+            taps.append(entry["tap_error_s"] * 1e12)
+    if not errors:
+        raise BenchError("no drift runs")
+    return max(errors), max(taps)
 
 
 # ------------------------------------------------------------------------------
@@ -305,10 +362,13 @@ def bench_model(folder, corner):
     params, path = fitted(folder)
     print(f"# model figures (edge-by-edge model fitted at {corner} by this run, RTL in Icarus)")
     cache = {"PYTHONPYCACHEPREFIX": str(folder / "pycache"), "NUMBA_CACHE_DIR": str(folder / "numba")}
-    entries = run_rtl(folder, {"HOYDA_MODEL_PARAMS": str(path), **cache})
+    threshold_hz, threshold_band, cold, hot, threshold = drift_start(params)
+    drift_rates = (*RATES, threshold_hz)
+    entries = run_rtl(folder, {"HOYDA_MODEL_PARAMS": str(path), **cache,
+                               "HOYDA_MODEL_DRIFT_START": f"{threshold_hz / 1e9:.6f}:{threshold_band}"})
 
     slow, fast = (lock_figures(entries, rate) for rate in RATES)
-    drifts = drift_figures(entries)
+    drifts = drift_figures(entries, drift_rates)
     rows = bandwidths(params)
     move = largest_half_move(params)
 
@@ -316,8 +376,10 @@ def bench_model(folder, corner):
         place = 100 * (vctrl - 0.2) / (params.vdd - 0.4)
         print(f"# step {fref / 1e9:.1f} GHz band {band} at {vctrl:.3f} V ({place:.0f}% of the window): tau "
               f"{tau:.2f} cycles, bandwidth ratio {ratio:.4f}" + ("" if held else ", a point the tracker leaves"))
+    print(f"# drift threshold run at {threshold_hz / 1e9:.3f} GHz from band {threshold_band}: lock point "
+          f"{cold:.4f} V at {DRIFT_FROM_C:g} C and {hot:.4f} V at {DRIFT_TO_C:g} C, drift threshold {threshold:.4f} V")
     for entry in drifts:
-        print(f"# drift {entry['fref_ghz']:.1f} GHz: locked {int(entry['locked'])}, band "
+        print(f"# drift {entry['fref_ghz']:.3f} GHz: locked {int(entry['locked'])}, band "
               f"{entry.get('band_start')} to {entry.get('band_end')}, {entry.get('half_moves')} half moves")
     ratios = [ratio for _, _, _, held, _, ratio in rows if held]
     print(f"lock_time_us = {slow['worst_us']:.4f}")
@@ -327,17 +389,19 @@ def bench_model(folder, corner):
     print(f"false_locks = {slow['false'] + fast['false']}")
     bad = sum(entry.get("illegal_bands", 0) + entry.get("unknown_outputs", 0) for entry in drifts)
     print(f"rtl_bad_outputs = {slow['bad_outputs'] + fast['bad_outputs'] + bad}")
-    # a drift run that never locks counts as a 1000 ps error and a drop
+    # a drift run that never locks counts as a drop as well
     unlocked = [entry for entry in drifts if not entry["locked"]]
-    peaks = [entry["peak_error_s"] * 1e12 for entry in drifts if entry["locked"]] + [1000.0] * len(unlocked)
-    print(f"drift_error_ps = {max(peaks):.3f}")
-    taps = [entry["tap_error_s"] * 1e12 for entry in drifts if entry["locked"]] + [1000.0] * len(unlocked)
-    print(f"drift_tap_error_ps = {max(taps):.3f}")
+    peak, tap_peak = drift_peaks(drifts, threshold_hz)
+    print(f"drift_error_ps = {peak:.3f}")
+    print(f"drift_tap_error_ps = {tap_peak:.3f}")
     print(f"lock_drops = {sum(entry['lock_drops'] for entry in drifts if entry['locked']) + len(unlocked)}")
     for entry in drifts:
+        name = "threshold" if math.isclose(entry["fref_ghz"], threshold_hz / 1e9) else f"{entry['fref_ghz'] * 10:.0f}"
         if entry["locked"]:
-            print(f"drift_error_{entry['fref_ghz'] * 10:.0f}_ps = {entry['peak_error_s'] * 1e12:.3f}")
-            print(f"drift_tap_error_{entry['fref_ghz'] * 10:.0f}_ps = {entry['tap_error_s'] * 1e12:.3f}")
+            print(f"drift_error_{name}_ps = {entry['peak_error_s'] * 1e12:.3f}")
+            print(f"drift_tap_error_{name}_ps = {entry['tap_error_s'] * 1e12:.3f}")
+        print(f"drift_half_moves_{name} = {entry.get('half_moves', 0)}")
+    print(f"drift_threshold_ghz = {threshold_hz / 1e9:.3f}")
     print(f"half_move_ps = {move * 1e12:.3f}")
     print(f"bw_ratio_min = {min(ratios):.5f}")
     print(f"bw_ratio_max = {max(ratios):.5f}")

@@ -17,6 +17,10 @@ PHASES = 10
 DRIFT_TIME_S = float(os.environ.get("HOYDA_MODEL_DRIFT_S") or 100e-6)
 DRIFT_FROM_C = -40.0
 DRIFT_TO_C = 125.0
+CONTROL_REGISTER = 0
+BAND_REGISTER = 1
+RESTART = 0x01
+OVERRIDE = 0x02
 
 
 # ------------------------------------------------------------------------------
@@ -31,12 +35,13 @@ def write(entry):
         handle.write(json.dumps(entry) + "\n")
 
 
+def numbers(name, default, kind=float):
+    text = os.environ.get(name)
+    return [kind(item) for item in text.split(",")] if text else list(default)
+
+
 def settings():
     """Input rates, band codes, rails and enable phases to run, from the environment."""
-    def numbers(name, default, kind=float):
-        text = os.environ.get(name)
-        return [kind(item) for item in text.split(",")] if text else list(default)
-
     return (numbers("HOYDA_MODEL_RATES_GHZ", (2.4, 4.0)), numbers("HOYDA_MODEL_BANDS", range(8), int),
             numbers("HOYDA_MODEL_PHASES", range(PHASES), int))
 
@@ -92,17 +97,24 @@ async def lock_from_reset(dut):
 # Drift
 # ------------------------------------------------------------------------------
 
-async def drift_run(dut, params, fref):
-    """Lock at the cold end, then ramp to the hot end in DRIFT_TIME_S with the tracker acting."""
+async def drift_run(dut, params, fref, band=None):
+    """Lock at the cold end, then ramp to the hot end in DRIFT_TIME_S with the tracker acting.
+    With a band given, the loop locks in that band through the manual override, which is then
+    cleared so that the tracker takes over in lock."""
     harness = Harness(dut, params=params, fref_hz=fref, temp_c=DRIFT_FROM_C, seed=7)
     core = harness.core
     await harness.reset(RESET_CYCLES)
+    if band is not None:
+        await harness.write(BAND_REGISTER, band)
+        await harness.write(CONTROL_REGISTER, RESTART | OVERRIDE)
     limit = int(RUN_LIMIT_S / (8 * core.period_s)) + 1
     cycles = await harness.run_until(lambda record: record.lock == 1, limit)
-    entry = {"kind": "drift", "fref_ghz": fref / 1e9, "locked": cycles is not None}
+    entry = {"kind": "drift", "fref_ghz": fref / 1e9, "locked": cycles is not None, "start_band": band}
     if cycles is None:
         write(entry)
         return
+    if band is not None:
+        await harness.write(CONTROL_REGISTER, 0)
     core.start_tap_reference()
     await harness.run(HOLD_CYCLES)
     core.hold_tap_reference()
@@ -134,4 +146,8 @@ async def drift(dut):
     rates, _, _ = settings()
     for rate in rates:
         await drift_run(dut, params, rate * 1e9)
+    start = os.environ.get("HOYDA_MODEL_DRIFT_START")
+    if start:
+        rate, band = start.split(":")
+        await drift_run(dut, params, float(rate) * 1e9, int(band))
     write({"kind": "done", "test": "drift"})
