@@ -29,8 +29,8 @@ module hoyda_band (
     // A band step moves the halves of unit k+1 in bit-reversed stage order, stages 1, 5,
     // 3, 7, 2, 6, 4, 8 for the first halves and then the same for the second halves.
     // A step toward a faster band takes the same moves in reverse, so the line passes
-    // through the same settings either way.
-    // The rank of stage s in that order is s-1 with its three bits reversed.
+    // through the same settings either way. The rank of stage s in that order is s-1
+    // with its three bits reversed.
     function automatic int rank(input int stage_index);
         rank = 4 * (stage_index % 2) + 2 * ((stage_index / 2) % 2) + stage_index / 4;
     endfunction
@@ -45,8 +45,8 @@ module hoyda_band (
     logic       moving_faster;
     logic       last_move;
 
-    // Half moves made from every half out: the bit of half unit u, half h of stage s is
-    // set by move 16*(u-1) + 8*h + rank(s).
+    // Band bits after a number of half moves from every half out. The bit of half h of
+    // unit u in stage s is high once more than 16*(u-1) + 8*h + rank(s) moves are made.
     function automatic logic [111:0] halves_in(input logic [6:0] moves_made);
         for (int s = 0; s < STAGES; s++) begin
             for (int b = 0; b < STAGE_BITS; b++) begin
