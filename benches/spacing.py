@@ -236,7 +236,7 @@ def line_deck(fref, band, volts, vdd, tstop, step):
 
 
 def loop_deck(fref, band, duty, vdd, held, tstop, step, enable, release, interpolator=False, start=None,
-              name="spacing"):
+              name="spacing", probes=()):
     """The corrector, line, buffers, loads, detector and pump in a closed loop. The corrector
     powers up from zero, as in the dcc bench. Every other block starts from its operating point
     with rclk low and the detector's start gate in reset, the pump reference and vctrl held at
@@ -245,7 +245,8 @@ def loop_deck(fref, band, duty, vdd, held, tstop, step, enable, release, interpo
     period = 1 / fref
     width = duty / 100 * period - dcc.EDGE
     outputs = "all" if start is None else " ".join(
-        ["v(fin)", "v(dcc_en)", "v(rclk)", "v(ref)", "v(fb)", "v(vctrl)"] + [f"v(phase{k})" for k in range(8)])
+        ["v(fin)", "v(dcc_en)", "v(rclk)", "v(ref)", "v(fb)", "v(vctrl)"] + [f"v(phase{k})" for k in range(8)]
+        + [f"v({node})" for node in probes])
     lines = [
         "vdd vdd 0 {vdd}",
         "vdd_pump vdd_pump 0 {vdd}",
@@ -449,7 +450,7 @@ class Runs:
         place, used = self.simulate(
             f"spacing_s{seed}_d{duty}",
             lambda at: loop_deck(FREF, self.band, duty, self.vdd, held, tstop, at, enable, release, self.interpolator,
-                                 state),
+                                 state, probes=self.probes),
             seed, tstop)
         return run_figures(read_run(place / "spacing.dat"), self.vdd, FREF), used
 
@@ -475,6 +476,8 @@ def main():
                         help="blocks whose transistors get the seed's offsets")
     parser.add_argument("--held-error-ps", type=float,
                         help="vctrl set for tap 8 - tap 0 = T plus this, and the detector held open")
+    parser.add_argument("--probe", nargs="+", default=[], metavar="NODE",
+                        help="further nodes whose waveforms the loop runs keep")
     parser.add_argument("--interpolator", action="store_true",
                         help="the lane interpolator itself in place of the fourth pi_load copy on each phase")
     options = parser.parse_args()
@@ -486,6 +489,7 @@ def main():
     step = options.step_ps * 1e-12 if options.step_ps else STEP.get(corner, min(STEP.values()))
     runs = Runs(corner, vdd, folder, step, MISMATCH[options.mismatch],
                 options.held_error_ps * 1e-12 if held else 0.0, held, options.interpolator)
+    runs.probes = options.probe
 
     # lock points and the pump reference, then each seed's operating point, then the loop runs
     failures, locks, starts, results, steps = [], {}, {}, {}, set()
