@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# spacing.py   phase spacing of the closed loop over mismatch
+# spacing.py   phase spacing at each seed's own lock point
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -24,11 +24,11 @@ FREF              = 4.0e9
 SEEDS             = tuple(range(1, 9))
 DUTIES            = (40, 60)
 
-# Largest time step of the loop runs, and the steps tried after a stall. ASAP7's gate
+# Largest time step of the corrector runs, and the steps tried after a stall. ASAP7's gate
 # current stops Newton now and then (trouble reported at fclk, dcc_en, loop_en or a band bit,
 # each driven through a resistor), more often at ff: 3 ps stalled in every ff loop run, 2.5 ps
-# in 4 of 16, and a slightly finer step usually passes the same point. The line and pump
-# decks hold no corrector and run at 3 ps at every corner.
+# in 4 of 16, and a slightly finer step usually passes the same point. The line, detector
+# and pump decks hold no corrector and run at 3 ps at every corner.
 STEP              = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
 RETRY_STEPS       = (0.88, 0.5)
 DECK_STEP         = 3e-12
@@ -49,7 +49,7 @@ INTERPOLATOR_CHECK_PS = 0.01
 PHASE_TAPS = (8, 5, 2, 7, 4, 1, 6, 3)
 MISMATCH = {
     "all": None,
-    "line": ("delay_line", "delay_stage", "line_bias"),
+    "line": ("delay_line", "delay_stage", "line_bias", "band_retime"),
     "stages": ("delay_stage",),
     "bias": ("line_bias",),
     "buffers": ("phase_buffer",),
@@ -62,30 +62,82 @@ LOCK_GUESS = {"tt": (0.3945, -0.75e-9), "ss": (0.4093, -0.58e-9), "ff": (0.4155,
 LOCK_SPACING      = 3e-3       # least spacing of the two line deck points
 WINDOW_EDGE       = 0.20       # control window, from 0.20 V to VDD - 0.20 V
 
-# loop run, in periods of the input
+# spacing runs, in periods of the input
 ENABLE_CYCLES     = dcc.ENABLE_CYCLES
 RELEASE_CYCLES    = 3.35       # after enable; the first detector event then pairs ref and fb of regular rclk rises
 MEASURED_CYCLES   = 1
+# Cycles left out after the third input edge. The corrector's first rclk pulse after enable is
+# about 360 ps long, and it leaves the line's bias off its running level for about two
+# cycles: at ss, seed 2, tap 8 - tap 0 read 238.3, 242.2 and 245.5 ps after rclk's
+# successive rises against 245.4 ps in the line deck, and the third input edge's cycle is the
+# second of them.
+SETTLE_CYCLES     = 1
 FIRST_PHASE       = 5
 # Periods from the third input edge to the end of the run. The measured cycle's last phase 5
 # edge came 2.67 periods after it at tt, 2.88 at ss, 2.49 at ff and 2.85 at tt with wscale 2.
 TAIL_CYCLES       = {"tt": 2.75, "ss": 2.95, "ff": 2.55}
 TAIL_WIRES        = 0.25       # more for each unit of wscale above 1
+CONFIRM_LIMIT     = 0.5e-12    # closed loop against the held run, worst step
 
 # line and pump decks, clocked through 100 ohm with the corrector's 6 ps rclk edges
-LINE_CYCLES       = 2.45       # the third reference edge and a tap 8 edge up to 0.3 periods after it
+LINE_CYCLES       = 2.75       # the third reference edge, its tap 8 edge and the detector cycle around them
 LINE_SINCE        = 1.5        # the first edge through the idle line is 2.6 ps off, the second within 0.1 ps of later ones
 LINE_PAIRED       = 0.3        # largest error, in periods, that the line deck can pair
 PUMP_CYCLES       = 10         # ibias and vrep settle in about 2 ns from a stopped clock
+
+# Detector deck. fb's input follows rclk by each shift in turn, with linear edges near tap 8's.
+# The pump reference starts from the pump deck's running state, which the seed's own offsets
+# move by a little, and it settles again within about three cycles.
+DETECTOR_SHIFTS   = (-5e-12, 0.0, 5e-12)
+DETECTOR_WARM     = 4          # cycles at the first shift before any is measured
+DETECTOR_CYCLES   = 3          # cycles at each shift, the first of them not measured
+FB_EDGE           = 40e-12     # fb input ramp, rail to rail
 
 
 # ------------------------------------------------------------------------------
 # Blocks
 # ------------------------------------------------------------------------------
 
-# The loop run lists its blocks in this order, line and loads first, because the seed's
-# offsets are drawn instance by instance. The line deck, which lists the same first blocks,
-# then gives them the same offsets as the loop run does.
+# Every deck lists its blocks in one order (line, detector, phase buffers and wires, pump,
+# lane loads, rclk loads, corrector), because the seed's offsets are drawn instance by
+# instance. A deck that lists the first blocks only gives them the same offsets as the
+# spacing runs do.
+
+def band(code, vdd):
+    """The line's band port nets in port order, the sources that drive them (one band in
+    every stage, each bit through 1 kohm as the logic drives it), and the initial levels of
+    the line's kept band gates while an operating point is found."""
+    return loop.band_nets(), loop.band_sources(code), spice.band_gates("xline", code, vdd)
+
+
+def detector_blocks():
+    """The detector's two buffers and PFD, the tap samplers and the window delays, with their
+    local nets."""
+    lines = [
+        "xpbref  rclk ref vdd_pump 0 phase_buffer",
+        "xpbfb   tap8 fb vdd_pump 0 phase_buffer",
+        "xpfd    ref fb loop_en up upb dn dnb vdd_pump 0 pfd",
+        "xs0     rclk ref s0 vdd 0 sampler",
+    ]
+    lines += [f"xs{k}     tap{k} ref s{k} vdd 0 sampler" for k in range(1, 9)]
+    lines += [
+        "xwref   ref ref_early ref_mid ref_late vdd 0 window_delay",
+        "xwfb    fb fb_early fb_mid fb_late vdd 0 window_delay",
+    ]
+    nets = (["ref", "fb", "up", "upb", "dn", "dnb"]
+            + [f"{side}_{tap}" for side in ("ref", "fb") for tap in ("early", "mid", "late")])
+    return lines + [f"c_{net} {net} 0 {{0.15f*wscale}}" for net in nets]
+
+
+def line_blocks(nets):
+    """The line, the detector, the phase buffers and wires, and every load on the taps."""
+    taps = " ".join(f"tap{k}" for k in range(1, 9))
+    lines = [f"xline   rclk {taps} {nets} vctrl vdd 0 delay_line", *detector_blocks()]
+    lines += [f"xpb{k}    tap{tap} pnear{k} vdd 0 phase_buffer" for k, tap in enumerate(PHASE_TAPS)]
+    lines += [f"xwire{k}  pnear{k} phase{k} 0 dist_wire" for k in range(8)]
+    local = ["rclk"] + [f"tap{k}" for k in range(1, 9)] + [f"pnear{k}" for k in range(8)]
+    return lines + [f"c_{net} {net} 0 {{0.15f*wscale}}" for net in local]
+
 
 def pump_blocks():
     return [
@@ -94,30 +146,6 @@ def pump_blocks():
         "c_ibias ibias 0 {0.15f*wscale}",
         "c_vctrl vctrl 0 {0.15f*wscale}",
     ]
-
-
-def line_blocks():
-    """The line, the detector's buffers and detector, the phase buffers and wires, and every
-    load on the taps, ref and fb."""
-    taps = " ".join(f"tap{k}" for k in range(1, 9))
-    lines = [
-        f"xline   rclk {taps} {loop.band_nets()} vctrl vdd 0 delay_line",
-        "xpbref  rclk ref vdd_pump 0 phase_buffer",
-        "xpbfb   tap8 fb vdd_pump 0 phase_buffer",
-        "xpfd    ref fb loop_en up upb dn dnb vdd_pump 0 pfd",
-    ]
-    lines += [f"xpb{k}    tap{tap} pnear{k} vdd 0 phase_buffer" for k, tap in enumerate(PHASE_TAPS)]
-    lines += [f"xwire{k}  pnear{k} phase{k} 0 dist_wire" for k in range(8)]
-    lines += ["xs0     rclk ref s0 vdd 0 sampler"]
-    lines += [f"xs{k}     tap{k} ref s{k} vdd 0 sampler" for k in range(1, 9)]
-    lines += [
-        "xwref   ref ref_early ref_mid ref_late vdd 0 window_delay",
-        "xwfb    fb fb_early fb_mid fb_late vdd 0 window_delay",
-    ]
-    nets = (["rclk", "ref", "fb", "up", "upb", "dn", "dnb"] + [f"tap{k}" for k in range(1, 9)]
-            + [f"pnear{k}" for k in range(8)]
-            + [f"{side}_{tap}" for side in ("ref", "fb") for tap in ("early", "mid", "late")])
-    return lines + [f"c_{net} {net} 0 {{0.15f*wscale}}" for net in nets]
 
 
 def phase_loads(interpolator=False):
@@ -157,14 +185,22 @@ def corrector_blocks():
 # Decks
 # ------------------------------------------------------------------------------
 
-def controls(band, release=None):
-    """Band bits, preset and loop enable through 1 kohm, as the logic drives them; the loop
-    enable rises at release, or never."""
-    lines = loop.band_sources(band)
+# The detector's start gate in reset, and the pump reference at its running levels, while
+# an operating point is found. From the operating point the gate came out enabled, and the
+# corrector's first stray rclk edge then gave a 250 ps up pulse.
+def start_clamps(vdd, reference):
+    return {**reference, "xpfd.m": vdd, "xpfd.mb": 0.0, "xpfd.enr": 0.0, "xpfd.enrb": vdd}
+
+
+def controls(release=None):
+    """Preset and loop enable through 1 kohm, as the logic drives them; the loop enable rises
+    at release, at once with release 0, or never."""
     if release is None:
-        lines += ["vloopen loop_en_s 0 0"]
+        lines = ["vloopen loop_en_s 0 0"]
+    elif release == 0:
+        lines = ["vloopen loop_en_s 0 {vdd}"]
     else:
-        lines += [f"vloopen loop_en_s 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})"]
+        lines = [f"vloopen loop_en_s 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})"]
     return lines + ["rloopen loop_en_s loop_en 1k", "vpreset preset_s 0 0", "rpreset preset_s preset 1k"]
 
 
@@ -213,40 +249,40 @@ def pump_deck(fref, volts, tstop, step):
     return "\n".join(lines + transient("pump", "all", tstop, step))
 
 
-def switch_gates(band, vdd):
-    """The line's unit switch gates at their band bits, for .ic while the operating point is
-    found. Left free, the gates gave a singular matrix, and 3 of 8 first line decks at tt found
-    no operating point."""
-    return spice.band_gates("xline", band, vdd)
-
-
-def line_deck(fref, band, volts, vdd, tstop, step):
-    """The line with the detector's buffers and every load on the taps, ref and fb at a held
-    vctrl, clocked by a source, the detector held in reset."""
+def line_deck(fref, code, volts, vdd, reference, tstop, step):
+    """The line, detector, phase buffers and wires and the pump at a vctrl held by a source,
+    clocked by a source. The detector's start gate lets it go on rclk's first falling edge, so
+    its first event pairs rclk's second rising edge with the first tap 8 edge, and the
+    source on vctrl takes the pump's charge."""
+    nets, sources, gates = band(code, vdd)
     lines = [
         "vdd vdd 0 {vdd}",
         "vdd_pump vdd_pump 0 {vdd}",
         *clock(fref),
         f"vc vctrl 0 {volts:.5f}",
-        *controls(band),
-        *line_blocks(),
+        *sources,
+        *controls(release=0),
+        *line_blocks(nets),
+        *pump_blocks(),
     ]
-    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(switch_gates(band, vdd).items())]
-    return "\n".join(lines + transient("line", "v(ref) v(fb)", tstop, step))
+    clamps = {**gates, **start_clamps(vdd, reference)}
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(clamps.items())]
+    return "\n".join(lines + transient("line", "v(ref) v(fb) i(vc)", tstop, step))
 
 
-def loop_deck(fref, band, duty, vdd, held, tstop, step, enable, release, interpolator=False, start=None,
-              name="spacing", probes=()):
-    """The corrector, line, buffers, loads, detector and pump in a closed loop. The corrector
-    powers up from zero, as in the dcc bench. Every other block starts from its operating point
-    with rclk low and the detector's start gate in reset, the pump reference and vctrl held at
-    their running levels (held) while it is found. With start, the node voltages of that
-    operating point, the run starts from them without finding it again."""
+def spacing_deck(fref, code, duty, vdd, reference, tstop, step, enable, release, hold=None, interpolator=False,
+                 start=None, name="spacing", probes=()):
+    """The corrector, line, detector, buffers and wires, pump and loads. With hold, vctrl is
+    held there by a source and the detector stays in reset; otherwise the loop closes at
+    release. The corrector powers up from zero, as in the dcc bench. Every other block starts
+    from its operating point with rclk low, or, with start (the node voltages of that
+    operating point), from those voltages without finding it again."""
     period = 1 / fref
     width = duty / 100 * period - dcc.EDGE
     outputs = "all" if start is None else " ".join(
         ["v(fin)", "v(dcc_en)", "v(rclk)", "v(ref)", "v(fb)", "v(vctrl)"] + [f"v(phase{k})" for k in range(8)]
         + [f"v({node})" for node in probes])
+    nets, sources, gates = band(code, vdd)
     lines = [
         "vdd vdd 0 {vdd}",
         "vdd_pump vdd_pump 0 {vdd}",
@@ -255,16 +291,17 @@ def loop_deck(fref, band, duty, vdd, held, tstop, step, enable, release, interpo
         f"rfin fin fclk {dcc.SOURCE_OHMS}",
         f"ven en_s 0 pwl(0 0 {enable:.6g} 0 {enable + dcc.EDGE:.6g} {{vdd}})",
         "ren en_s dcc_en 1k",
-        *controls(band, release),
-        *line_blocks(),
-        *phase_loads(interpolator),
+        *sources,
+        *controls(None if hold is not None else release),
+        *([f"vc vctrl 0 {hold:.5f}"] if hold is not None else []),
+        *line_blocks(nets),
         *pump_blocks(),
+        *phase_loads(interpolator),
         *rclk_loads(),
         *corrector_blocks(),
     ]
     driven = {line.split()[1].lower() for line in lines if line[:1].lower() == "v"}
-    clamps = {**(start or {}), **switch_gates(band, vdd), **held,
-              "xpfd.m": vdd, "xpfd.mb": 0.0, "xpfd.enr": 0.0, "xpfd.enrb": vdd}
+    clamps = {**(start or {}), **gates, **start_clamps(vdd, reference)}
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(clamps.items()) if node not in driven]
     return "\n".join(lines + transient(name, outputs, tstop, step, uic=start is not None))
 
@@ -282,9 +319,10 @@ def read_run(path):
     return data
 
 
-def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES):
-    """Step errors, corrected duty and remaining phase error of one loop run, over the phase
-    cycles launched by rclk from the third input edge after the corrector's enable.
+def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES, skip=SETTLE_CYCLES):
+    """Step errors, corrected duty and remaining phase error of one spacing run, over the
+    phase cycles launched by rclk from its skip-th rise after the third input edge after the
+    corrector's enable.
 
     Each cycle starts at phase 5 (tap 1), the first phase that the falling rclk edge after
     that rise launches, and ends at phase 5 again. It holds every step once, and ends 0.4
@@ -292,7 +330,7 @@ def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES):
     period, level, time = 1 / fref, vdd / 2, data["time"]
     third = dcc.first_measured_edge(time, data["v(fin)"], data["v(dcc_en)"], level)
     rises = waves.crossings(time, data["v(rclk)"], level, "rise")
-    rises = rises[rises >= third]
+    rises = rises[rises >= third][skip:]
     if len(rises) < cycles + 1:
         raise waves.WaveformError(f"rclk has {len(rises)} rising edges after the third input edge, "
                                   f"fewer than {cycles + 1}")
@@ -324,6 +362,27 @@ def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES):
     }
 
 
+def line_figures(data, vdd, fref, since=LINE_SINCE, paired=LINE_PAIRED):
+    """tap 8 - tap 0 - T at the detector's buffers (mean over reference edges after since),
+    the pump's charge over the period centred on the first of those edges, and how much
+    longer tap 8 stays high than rclk there."""
+    period, level = 1 / fref, vdd / 2
+    for name in ("time", "v(ref)", "v(fb)", "i(vc)"):
+        if name not in data:
+            raise waves.WaveformError(f"the line deck's record lacks {name}")
+    time = data["time"]
+    edges, errors = lockmeasure.phase_errors(time, data["v(ref)"], data["v(fb)"], level)
+    late = edges > since * period
+    edges, errors = edges[late], errors[late]
+    if len(errors) < 1:
+        raise waves.WaveformError("the line deck has no reference edge to measure")
+    if np.any(np.abs(errors) >= paired * period):
+        raise waves.WaveformError(f"the line deck has no tap 8 edge within {paired:g} periods of a reference edge")
+    charge = phases.cycle_charges(time, data["i(vc)"], edges[:1], period)[0]
+    growth = phases.pulse_growth(time, data["v(ref)"], data["v(fb)"], level, since * period)
+    return {"error": float(np.mean(errors)), "charge": float(charge), "growth": growth}
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -331,78 +390,101 @@ def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES):
 class Runs:
     """The runs of one invocation: its corner, folder, step, mismatch and options."""
 
-    def __init__(self, corner, vdd, folder, step, cells, target, held, interpolator):
+    def __init__(self, corner, vdd, folder, step, cells, target, held, interpolator, probes=()):
         self.corner, self.vdd, self.folder, self.step = corner, vdd, folder, step
         self.cells, self.target, self.held, self.interpolator = cells, target, held, interpolator
+        self.probes = probes
         self.deck_step = DECK_STEP * step / STEP.get(corner, min(STEP.values()))
         self.band = loop.PRESET_BAND[(corner, round(FREF / 1e9, 1))]
         self.wscale = spice.corner_value("wscale", 1.0)
         self.guess, self.gain = LOCK_GUESS[corner]
+        self.minutes = {}
 
-    def simulate(self, name, deck_at, seed, tstop, step=None):
+    def simulate(self, name, deck_at, seed, tstop, step=None, kind=None):
         step = step or self.step
         steps = (step,) + tuple(step * factor for factor in RETRY_STEPS)
         place = spice.run_folder(self.folder, name)
         attempts = [deck_at, lambda at: deck_at(at).replace(f" {QUICK_OP}", "")]
         if self.corner not in QUICK_CORNERS:
             attempts = attempts[1:]
-        for number, attempt in enumerate(attempts):
-            try:
-                _, used = spice.run_stepped(name, attempt, steps, folder=self.folder, seed=seed or None,
-                                            minutes=30, tstop=tstop, mismatch_cells=self.cells)
-                return place, used
-            except spice.SimulationError:
-                log = place / f"{name}.log"
-                stepping = log.exists() and "source stepping failed" in log.read_text()
-                if number == len(attempts) - 1 or not stepping:
-                    raise
+        before = os.times()
+        try:
+            for number, attempt in enumerate(attempts):
+                try:
+                    _, used = spice.run_stepped(name, attempt, steps, folder=self.folder, seed=seed or None,
+                                                minutes=30, tstop=tstop, mismatch_cells=self.cells)
+                    return place, used
+                except spice.SimulationError:
+                    log = place / f"{name}.log"
+                    stepping = log.exists() and "source stepping failed" in log.read_text()
+                    if number == len(attempts) - 1 or not stepping:
+                        raise
+        finally:
+            if kind:
+                after = os.times()
+                # threads share the children's counters, so this is the kind's share only
+                # with one worker
+                used = (after.children_user + after.children_system - before.children_user
+                        - before.children_system) / 60
+                self.minutes[kind] = self.minutes.get(kind, 0.0) + used
 
-    def line_error(self, seed, volts, tag):
-        """tap 8 - tap 0 - T at the detector's buffers at a held vctrl, from the third
-        reference edge on."""
+    def line_point(self, seed, volts, tag, reference):
+        """The line deck's figures at a held vctrl (line_figures)."""
         tstop = LINE_CYCLES / FREF
-        place, _ = self.simulate(f"spacing_line{tag}_s{seed}",
-                                 lambda at: line_deck(FREF, self.band, volts, self.vdd, tstop, at), seed, tstop,
-                                 self.deck_step)
-        data = waves.read_wrdata(place / "line.dat")
-        edges, errors = lockmeasure.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], self.vdd / 2)
-        errors = errors[edges > LINE_SINCE / FREF]
-        if len(errors) < 1:
-            raise waves.WaveformError(f"the line deck of seed {seed} at {volts:.4f} V has no reference edge")
-        if np.any(np.abs(errors) >= LINE_PAIRED / FREF):
-            raise waves.WaveformError(f"the line deck of seed {seed} at {volts:.4f} V has no tap 8 edge within "
-                                      f"{LINE_PAIRED:g} periods of its reference edge")
-        return float(np.mean(errors))
+        place, _ = self.simulate(
+            f"spacing_line{tag}_s{seed}",
+            lambda at: line_deck(FREF, self.band, volts, self.vdd, reference, tstop, at), seed, tstop,
+            self.deck_step, kind="line")
+        try:
+            return line_figures(waves.read_wrdata(place / "line.dat"), self.vdd, FREF)
+        except waves.WaveformError as error:
+            raise waves.WaveformError(f"line deck of seed {seed} at {volts:.4f} V: {error}") from None
 
-    def lock_point(self, seed):
-        """vctrl at which the seed's own line spans one period plus target at the detector's
-        buffers. The first line deck runs at the corner's lock point, the second where a pure
-        vctrl offset would put the seed's lock, and the level between them comes from a
-        straight line in 1/D, because the starved current, and so 1/D, follows vctrl."""
-        period = 1 / FREF
-        rate = lambda error: period - period ** 2 / (period + error)  # noqa: E731
-        first = self.line_error(seed, self.guess, 1)
-        offset = rate(first) - rate(self.target)
+    def lock_point(self, seed, reference):
+        """vctrl at which the seed's own line spans one period plus the offset that its own
+        detector and pump hold in balance, at the detector's buffers, and that offset.
+
+        The first line deck runs at the corner's lock point, the second where a pure vctrl
+        offset would put the seed's lock. Each gives the error at the buffers and the pump's
+        charge, so the offset is where the charge, a straight line in the error, is zero. The
+        lock level comes from a straight line in 1/D, because the starved current, and so 1/D,
+        follows vctrl. A held invocation takes its offset as given."""
+        first = self.line_point(seed, self.guess, 1, reference)
+        offset = self.rate(first["error"]) - self.rate(self.target if self.held else 0.0)
         second_volts = self.guess - offset / self.gain
         if abs(second_volts - self.guess) < LOCK_SPACING:
             second_volts = self.guess + LOCK_SPACING * (1 if offset <= 0 else -1)
-        second = self.line_error(seed, second_volts, 2)
-        points = sorted([(self.guess, first), (second_volts, second)])
+        points = {self.guess: first, second_volts: self.line_point(seed, second_volts, 2, reference)}
+        target = self.balance(points)
         try:
-            volts, _ = lockmeasure.zero_crossing(*self.rates(points, rate))
+            volts, _ = lockmeasure.zero_crossing(*self.rates(points, target))
         except waves.WaveformError:
             # A lock point far from the corner's, as with doubled wires at ff, lies beyond the
             # reach of the two points; a third deck runs where their line crosses zero.
-            third_volts, _ = lockmeasure.zero_crossing(*self.rates(points, rate), reach=np.inf)
+            third_volts, _ = lockmeasure.zero_crossing(*self.rates(points, target), reach=np.inf)
             if not WINDOW_EDGE < third_volts < self.vdd - WINDOW_EDGE:
                 raise
-            points = sorted(points + [(third_volts, self.line_error(seed, third_volts, 3))])
-            volts, _ = lockmeasure.zero_crossing(*self.rates(points, rate))
-        return volts, points
+            points[third_volts] = self.line_point(seed, third_volts, 3, reference)
+            target = self.balance(points)
+            volts, _ = lockmeasure.zero_crossing(*self.rates(points, target))
+        return volts, target, dict(sorted(points.items()))
 
-    def rates(self, points, rate):
+    def balance(self, points):
+        if self.held:
+            return self.target
+        figures = sorted(points.values(), key=lambda point: point["error"])
+        return phases.balance_offset([point["error"] for point in figures], [point["charge"] for point in figures],
+                                     reach=1.0)
+
+    @staticmethod
+    def rate(error):
+        period = 1 / FREF
+        return period - period ** 2 / (period + error)
+
+    def rates(self, points, target):
         """vctrl of each line deck and its error in rate from the target's."""
-        return [v for v, _ in points], [rate(error) - rate(self.target) for _, error in points]
+        volts = sorted(points)
+        return volts, [self.rate(points[v]["error"]) - self.rate(target) for v in volts]
 
     def reference_state(self):
         """Node voltages of the pump reference after it has run clocked, ending with rclk low.
@@ -410,7 +492,7 @@ class Runs:
         stopped clock it needs about 2 ns to settle."""
         tstop = (PUMP_CYCLES + 0.75) / FREF
         place, _ = self.simulate("spacing_pump", lambda at: pump_deck(FREF, self.guess, tstop, at), 0, tstop,
-                                 self.deck_step)
+                                 self.deck_step, kind="pump")
         data = waves.read_wrdata(place / "pump.dat")
         state = {name: float(values[-1]) for name, values in data.items()
                  if name == "ibias" or name.startswith("xiref.")}
@@ -421,38 +503,50 @@ class Runs:
     def timing(self):
         period = 1 / FREF
         enable = dcc.FIRST_EDGE + ENABLE_CYCLES * period
-        release = None if self.held else enable + RELEASE_CYCLES * period
+        release = enable + RELEASE_CYCLES * period
         third = dcc.FIRST_EDGE + (np.floor(ENABLE_CYCLES) + 3) * period
         tail = TAIL_CYCLES.get(self.corner, max(TAIL_CYCLES.values())) + TAIL_WIRES * (self.wscale - 1)
-        return enable, release, third + (MEASURED_CYCLES - 1 + tail) * period
+        return enable, release, third + (SETTLE_CYCLES + MEASURED_CYCLES - 1 + tail) * period
 
     def start_state(self, seed, volts, reference):
-        """Node voltages of the loop run's operating point for a seed. The input is low at the
-        start at either duty, so both runs of a seed start from one operating point."""
+        """Node voltages of the spacing runs' operating point for a seed, vctrl held at its
+        lock point. The input is low at the start at either duty, so every run of a seed,
+        the closed-loop one too, starts from one operating point."""
         enable, release, _ = self.timing()
-        held = {**reference, "vctrl": volts}
         place, _ = self.simulate(
             f"spacing_state_s{seed}",
-            lambda at: loop_deck(FREF, self.band, DUTIES[0], self.vdd, held, at, at, enable, release,
-                                 self.interpolator, name="state"),
-            seed, None)
+            lambda at: spacing_deck(FREF, self.band, DUTIES[0], self.vdd, reference, at, at, enable, release,
+                                    hold=volts, interpolator=self.interpolator, name="state"),
+            seed, None, kind="state")
         data = waves.read_wrdata(place / "state.dat")
         state = {name.lower(): float(values[0]) for name, values in data.items()
-                 if "#" not in name and name not in ("time", "tend")}
+                 if "#" not in name and "(" not in name and name not in ("time", "tend")}
         for node in ("vctrl", "rclk", "tap8", "xcp.vrep", "ibias"):
             if node not in state:
                 raise waves.WaveformError(f"the operating point of seed {seed} holds no voltage for {node}")
-        return held, state
+        return state
 
-    def loop(self, seed, duty, start):
-        held, state = start
+    def spacing(self, seed, duty, volts, reference, state, closed=False):
+        """A spacing run at the seed's lock point: vctrl held there, or with closed, the loop
+        closed from there."""
         enable, release, tstop = self.timing()
+        name = f"spacing_s{seed}_d{duty}" + ("_loop" if closed else "")
         place, used = self.simulate(
-            f"spacing_s{seed}_d{duty}",
-            lambda at: loop_deck(FREF, self.band, duty, self.vdd, held, tstop, at, enable, release, self.interpolator,
-                                 state, probes=self.probes),
-            seed, tstop)
+            name,
+            lambda at: spacing_deck(FREF, self.band, duty, self.vdd, reference, tstop, at, enable, release,
+                                    hold=None if closed else volts, interpolator=self.interpolator, start=state,
+                                    probes=self.probes),
+            seed, tstop, kind="loop" if closed else "held")
         return run_figures(read_run(place / "spacing.dat"), self.vdd, FREF), used
+
+    def seed(self, seed, reference, duties):
+        """Lock point, operating point and held runs of one seed."""
+        volts, target, points = self.lock_point(seed, reference)
+        state = self.start_state(seed, volts, reference)
+        results = {}
+        for duty in duties:
+            results[duty] = guarded(self.spacing, seed, duty, volts, reference, state)
+        return {"volts": volts, "target": target, "points": points, "state": state, "results": results}
 
 
 def guarded(function, *arguments):
@@ -467,7 +561,7 @@ def guarded(function, *arguments):
 # ------------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="Phase spacing of the closed loop over mismatch.")
+    parser = argparse.ArgumentParser(description="Phase spacing at each seed's own lock point, over mismatch.")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="0 for a run without mismatch")
     parser.add_argument("--duties", type=int, nargs="+", default=list(DUTIES))
     parser.add_argument("--step-ps", type=float, help="largest time step (default: the corner's)")
@@ -475,9 +569,10 @@ def main():
     parser.add_argument("--mismatch", choices=sorted(MISMATCH), default="all",
                         help="blocks whose transistors get the seed's offsets")
     parser.add_argument("--held-error-ps", type=float,
-                        help="vctrl set for tap 8 - tap 0 = T plus this, and the detector held open")
+                        help="vctrl set for tap 8 - tap 0 = T plus this in place of the detector's balance; "
+                             "no closed-loop run")
     parser.add_argument("--probe", nargs="+", default=[], metavar="NODE",
-                        help="further nodes whose waveforms the loop runs keep")
+                        help="further nodes whose waveforms the spacing runs keep")
     parser.add_argument("--interpolator", action="store_true",
                         help="the lane interpolator itself in place of the fourth pi_load copy on each phase")
     options = parser.parse_args()
@@ -487,47 +582,56 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spacing" / corner)
     held = options.held_error_ps is not None
     step = options.step_ps * 1e-12 if options.step_ps else STEP.get(corner, min(STEP.values()))
-    runs = Runs(corner, vdd, folder, step, MISMATCH[options.mismatch],
-                options.held_error_ps * 1e-12 if held else 0.0, held, options.interpolator)
-    runs.probes = options.probe
+    cells = MISMATCH[options.mismatch]
+    if cells is not None:
+        present = {name.lower() for name in spice.SUBCKT.findall(spice.cells())}
+        cells = tuple(name for name in cells if name in present)
+    runs = Runs(corner, vdd, folder, step, cells, options.held_error_ps * 1e-12 if held else 0.0, held,
+                options.interpolator, options.probe)
 
-    # lock points and the pump reference, then each seed's operating point, then the loop runs
-    failures, locks, starts, results, steps = [], {}, {}, {}, set()
-    with ThreadPoolExecutor(options.workers) as pool:
-        reference = pool.submit(guarded, runs.reference_state)
-        for seed, outcome in zip(options.seeds, pool.map(lambda seed: guarded(runs.lock_point, seed), options.seeds)):
-            if isinstance(outcome, Exception):
-                failures.append(f"seed {seed} lock point: {outcome}")
-            else:
-                locks[seed] = outcome
-        reference = reference.result()
-        if isinstance(reference, Exception):
-            failures.append(f"pump reference: {reference}")
-            locks = {}
-        outcomes = pool.map(lambda seed: guarded(runs.start_state, seed, locks[seed][0], reference), list(locks))
-        for seed, outcome in zip(list(locks), outcomes):
-            if isinstance(outcome, Exception):
-                failures.append(f"seed {seed} operating point: {outcome}")
-            else:
-                starts[seed] = outcome
-    start_minutes = spice.core_minutes()
+    # pump reference, then each seed's lock point, operating point and held runs
+    failures, seeds, results, steps = [], {}, {}, set()
+    reference = guarded(runs.reference_state)
+    if isinstance(reference, Exception):
+        failures.append(f"pump reference: {reference}")
+    else:
+        with ThreadPoolExecutor(options.workers) as pool:
+            outcomes = pool.map(lambda seed: guarded(runs.seed, seed, reference, options.duties), options.seeds)
+            for seed, outcome in zip(options.seeds, outcomes):
+                if isinstance(outcome, Exception):
+                    failures.append(f"seed {seed}: {outcome}")
+                    continue
+                seeds[seed] = outcome
+                for duty, result in outcome["results"].items():
+                    if isinstance(result, Exception):
+                        failures.append(f"seed {seed}, {duty}% input: {result}")
+                    else:
+                        results[(seed, duty)], used = result
+                        steps.add(used)
 
-    jobs = [(seed, duty) for seed in options.seeds for duty in options.duties if seed in starts]
-    with ThreadPoolExecutor(options.workers) as pool:
-        outcomes = pool.map(lambda job: guarded(runs.loop, job[0], job[1], starts[job[0]]), jobs)
-        for job, outcome in zip(jobs, outcomes):
-            if isinstance(outcome, Exception):
-                failures.append(f"seed {job[0]}, {job[1]}% input: {outcome}")
-            else:
-                results[job], used = outcome
-                steps.add(used)
+    # the loop closed on the worst held run
+    confirm = None
+    if results and not held:
+        (seed, duty), _, _ = phases.worst_of_runs({job: result["errors"] for job, result in results.items()})
+        outcome = guarded(runs.spacing, seed, duty, seeds[seed]["volts"], reference, seeds[seed]["state"], True)
+        if isinstance(outcome, Exception):
+            failures.append(f"closed loop, seed {seed}, {duty}% input: {outcome}")
+        else:
+            confirm = (seed, duty, outcome[0])
+            steps.add(outcome[1])
 
     describe(runs, options)
-    for seed, (volts, points) in locks.items():
-        print(f"# seed {seed}: line deck " + ", ".join(f"{v:.4f} V {e * 1e12:+.2f} ps" for v, e in points)
-              + f", loop run from {volts:.4f} V")
-        print(f"start_vctrl_s{seed}_v = {volts:.5f}")
-    for (seed, duty), result in results.items():
+    window = vdd - 2 * WINDOW_EDGE
+    for seed, found in seeds.items():
+        print(f"# seed {seed}: line decks " + ", ".join(
+            f"{v:.4f} V {p['error'] * 1e12:+.2f} ps {p['charge'] * 1e18:+.1f} aC" for v, p in found["points"].items())
+            + f"; balance at {found['target'] * 1e12:+.2f} ps, lock point {found['volts']:.4f} V")
+        nearest = min(found["points"], key=lambda v: abs(v - found["volts"]))
+        print(f"lock_s{seed}_v = {found['volts']:.5f}")
+        print(f"lock_window_s{seed}_pct = {100 * (found['volts'] - WINDOW_EDGE) / window:.1f}")
+        print(f"balance_s{seed}_ps = {found['target'] * 1e12:+.3f}")
+        print(f"pulse_growth_s{seed}_ps = {found['points'][nearest]['growth'] * 1e12:+.3f}")
+    for (seed, duty), result in sorted(results.items()):
         worst, step = phases.worst_error(result["errors"])
         label = f"s{seed}_d{duty}"
         print(f"# seed {seed}, {duty}% input: step errors " + " ".join(f"{value * 1e12:+.2f}" for value in
@@ -536,11 +640,24 @@ def main():
         print(f"step_error_{label}_ps = {worst * 1e12:+.3f}")
         print(f"duty_{label}_pct = {result['duty_pct']:.3f}")
         print(f"phase_error_{label}_ps = {result['phase_error_ps']:+.3f}")
-        print(f"vctrl_move_{label}_mv = {result['vctrl_move_mv']:+.3f}")
+    if confirm:
+        seed, duty, result = confirm
+        closed, _ = phases.worst_error(result["errors"])
+        opened, _ = phases.worst_error(results[(seed, duty)]["errors"])
+        difference = abs(closed) - abs(opened)
+        print(f"# closed loop, seed {seed}, {duty}% input: step errors "
+              + " ".join(f"{value * 1e12:+.2f}" for value in result["errors"].ravel())
+              + f" ps, tap 8 - tap 0 - T {result['phase_error_ps']:+.3f} ps, vctrl moved {result['vctrl_move_mv']:+.3f} mV")
+        print(f"spacing_confirm_step_error_ps = {closed * 1e12:+.3f}")
+        print(f"spacing_confirm_diff_ps = {difference * 1e12:+.3f}")
+        if abs(difference) > CONFIRM_LIMIT:
+            failures.append(f"the closed loop's worst step differs from the held run's by {difference * 1e12:+.3f} ps, "
+                            f"more than {CONFIRM_LIMIT * 1e12:g} ps")
     if steps:
         print(f"time_step_ps = {max(steps) * 1e12:g}")
         print(f"finest_step_ps = {min(steps) * 1e12:g}")
-    print(f"start_core_minutes = {start_minutes:.2f}")
+    if options.workers == 1:
+        print("# core-minutes by deck: " + ", ".join(f"{kind} {minutes:.2f}" for kind, minutes in runs.minutes.items()))
     print(f"core_minutes = {spice.core_minutes():.2f}")
     for failure in failures:
         print(f"failed: {failure}", file=sys.stderr)
@@ -554,14 +671,17 @@ def main():
 
 def describe(runs, options):
     """The printed comment: what the decks hold, what they leave out and why."""
-    print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges. Per seed, two line decks (a third where their crossing lies beyond reach; line, buffers and "
-          "every load on the taps, ref and fb, clocked through 100 ohm) find the seed's own lock point; one pump deck "
-          "gives the running pump reference; each seed's operating point starts both its loop runs")
-    print("# loop run: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, PFD, "
-          "pump reference and charge pump, eight phase buffers, dist_wire and four lane inputs on every phase, "
-          "tap samplers, window delays, clock-loss detector and first divider stage; detector released "
-          f"{RELEASE_CYCLES:g} periods after enable; steps of the phase cycle launched by rclk from the third input "
-          "edge after enable, from phase 5")
+    print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges. Per seed, two line decks (a third where "
+          "their crossing lies beyond reach) hold vctrl by a source and clock the line, detector, phase buffers and "
+          "wires, every load on the taps, ref and fb, and the pump through 100 ohm; each gives tap 8 - tap 0 - T at "
+          "the detector's buffers and the pump's charge in one detector cycle, so the seed's balance offset is where "
+          "that charge is zero and its lock point where the line's error equals it")
+    print("# spacing runs: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, "
+          "PFD in reset, pump reference and charge pump, eight phase buffers, dist_wire and four lane inputs on every "
+          "phase, tap samplers, window delays, clock-loss detector and first divider stage, vctrl held at the seed's "
+          "lock point; steps of the phase cycle launched by rclk from the third input edge after enable, from phase 5. "
+          f"One closed-loop run, released {RELEASE_CYCLES:g} periods after enable from the same point, repeats the "
+          "worst of them")
     print("# left out: vc_monitor (four comparator gates on vctrl beside the 150 fF loop capacitor, clocked by "
           "clk_div), the second and third divider stages (they load div2, not rclk), the window samplers (behind the "
           "window delays' output buffers, two gates from ref and fb); the lane interpolator is a fourth pi_load copy, "
@@ -570,7 +690,7 @@ def describe(runs, options):
     mismatch = "every transistor" if runs.cells is None else "transistors of " + ", ".join(runs.cells) + " only"
     print(f"# mismatch: delvtrand 10 mV sigma on {mismatch}, seeds {' '.join(map(str, options.seeds))}")
     if runs.held:
-        print(f"# detector held open, vctrl set for tap 8 - tap 0 = T {runs.target * 1e12:+g} ps")
+        print(f"# vctrl set for tap 8 - tap 0 = T {runs.target * 1e12:+g} ps in place of the detector's balance")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from .waves import WaveformError, crossings
+from .waves import WaveformError, crossings, nearest_offsets
 
 PHASES = 8
 
@@ -96,3 +96,58 @@ def node_voltages(log, skip=()):
     if not all(np.isfinite(list(found.values()))):
         raise WaveformError("a node voltage is not finite")
     return found
+
+
+# ------------------------------------------------------------------------------
+# Detector balance and pulse growth
+# ------------------------------------------------------------------------------
+
+def cycle_charges(time, current, edges, period):
+    """Charge that current carries over the period centred on each edge. Every window must lie
+    inside the record."""
+    time, current, edges = (np.asarray(array, dtype=float) for array in (time, current, edges))
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2 or len(edges) == 0:
+        raise WaveformError("no current record or no edges to take the charge at")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(edges))):
+        raise WaveformError("the current or an edge is not finite")
+    starts, stops = edges - period / 2, edges + period / 2
+    if starts[0] < time[0] or stops[-1] > time[-1]:
+        raise WaveformError("a charge window runs past the record")
+    area = np.r_[0.0, np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)]
+    return np.interp(stops, time, area) - np.interp(starts, time, area)
+
+
+def balance_offset(offsets, charges, reach=0.0):
+    """Offset at which the net charge a cycle is zero, on the straight line through the two
+    neighbouring points around it. The charge must rise with the offset (a later fb pumps
+    up), and zero may lie at most reach spacings beyond the outer points."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or len(offsets) < 2:
+        raise WaveformError("the balance needs at least two offsets, each with a charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise WaveformError("an offset or its charge is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0) or np.any(np.diff(charges) <= 0):
+        raise WaveformError("the charge does not rise with the offset at every point")
+    k = int(np.clip(np.searchsorted(charges, 0.0) - 1, 0, len(offsets) - 2))
+    spacing = offsets[k + 1] - offsets[k]
+    zero = offsets[k] - charges[k] * spacing / (charges[k + 1] - charges[k])
+    if zero < offsets[0] - reach * spacing or zero > offsets[-1] + reach * spacing:
+        raise WaveformError(f"the charge does not cross zero within reach of the offsets ({zero:.4e} s)")
+    return float(zero)
+
+
+def pulse_growth(time, ref, fb, level, since):
+    """How much longer tap 8 stays high than rclk, at the detector's buffers: the mean offset of
+    fb's falling edges from ref's less that of its rising edges, over ref edges after since."""
+    time = np.asarray(time, dtype=float)
+    delays = []
+    for edge in ("rise", "fall"):
+        ref_edges = crossings(time, ref, level, edge)
+        fb_edges = crossings(time, fb, level, edge)
+        ref_edges = ref_edges[ref_edges > since]
+        if len(ref_edges) == 0 or len(fb_edges) == 0:
+            raise WaveformError(f"no {edge} of ref after {since:.4e} s, or none of fb, to pair")
+        delays.append(float(np.mean(nearest_offsets(ref_edges, fb_edges))))
+    return delays[1] - delays[0]
