@@ -80,25 +80,26 @@ TAIL_WIRES        = 0.25       # more for each unit of wscale above 1
 CONFIRM_LIMIT     = 0.5e-12    # closed loop against the held run, worst step
 
 # line and pump decks, clocked through 100 ohm with the corrector's 6 ps rclk edges
-LINE_CYCLES       = 2.75       # the third reference edge, its tap 8 edge and the detector cycle around them
+LINE_CYCLES       = 2.45       # the third reference edge and a tap 8 edge up to 0.3 periods after it
 LINE_SINCE        = 1.5        # the first edge through the idle line is 2.6 ps off, the second within 0.1 ps of later ones
 LINE_PAIRED       = 0.3        # largest error, in periods, that the line deck can pair
 PUMP_CYCLES       = 10         # ibias and vrep settle in about 2 ns from a stopped clock
 
 # Detector deck. fb's input follows rclk by each shift in turn, with linear edges near tap 8's.
 # The pump reference starts from the pump deck's running state, which the seed's own offsets
-# move by a little, and it settles again within about three cycles.
+# move a little, and settles again within about three cycles. The first cycle at each shift
+# is not measured, so the pump has recovered from the step in the error.
 DETECTOR_SHIFTS   = (-5e-12, 0.0, 5e-12)
-DETECTOR_WARM     = 4          # cycles at the first shift before any is measured
+DETECTOR_WARM     = 3          # detector events at the first shift before its own cycles
 DETECTOR_CYCLES   = 3          # cycles at each shift, the first of them not measured
+DETECTOR_REACH    = 1.0        # shift spacings beyond the outer shifts where the balance may lie
 FB_EDGE           = 40e-12     # fb input ramp, rail to rail
-
 
 # ------------------------------------------------------------------------------
 # Blocks
 # ------------------------------------------------------------------------------
 
-# Every deck lists its blocks in one order (line, detector, phase buffers and wires, pump,
+# Every deck lists its blocks in one order (detector and pump, line, phase buffers and wires,
 # lane loads, rclk loads, corrector), because the seed's offsets are drawn instance by
 # instance. A deck that lists the first blocks only gives them the same offsets as the
 # spacing runs do.
@@ -111,8 +112,8 @@ def band(code, vdd):
 
 
 def detector_blocks():
-    """The detector's two buffers and PFD, the tap samplers and the window delays, with their
-    local nets."""
+    """The detector's two buffers and PFD, the tap samplers, the window delays, the pump
+    reference and the charge pump, with their local nets."""
     lines = [
         "xpbref  rclk ref vdd_pump 0 phase_buffer",
         "xpbfb   tap8 fb vdd_pump 0 phase_buffer",
@@ -123,16 +124,18 @@ def detector_blocks():
     lines += [
         "xwref   ref ref_early ref_mid ref_late vdd 0 window_delay",
         "xwfb    fb fb_early fb_mid fb_late vdd 0 window_delay",
+        "xiref   rclk ibias vdd_pump 0 pump_reference",
+        "xcp     up upb dn dnb ibias preset vctrl vdd_pump 0 charge_pump",
     ]
-    nets = (["ref", "fb", "up", "upb", "dn", "dnb"]
+    nets = (["ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl"]
             + [f"{side}_{tap}" for side in ("ref", "fb") for tap in ("early", "mid", "late")])
     return lines + [f"c_{net} {net} 0 {{0.15f*wscale}}" for net in nets]
 
 
 def line_blocks(nets):
-    """The line, the detector, the phase buffers and wires, and every load on the taps."""
+    """The line, the phase buffers and wires, and the local nets of the taps."""
     taps = " ".join(f"tap{k}" for k in range(1, 9))
-    lines = [f"xline   rclk {taps} {nets} vctrl vdd 0 delay_line", *detector_blocks()]
+    lines = [f"xline   rclk {taps} {nets} vctrl vdd 0 delay_line"]
     lines += [f"xpb{k}    tap{tap} pnear{k} vdd 0 phase_buffer" for k, tap in enumerate(PHASE_TAPS)]
     lines += [f"xwire{k}  pnear{k} phase{k} 0 dist_wire" for k in range(8)]
     local = ["rclk"] + [f"tap{k}" for k in range(1, 9)] + [f"pnear{k}" for k in range(8)]
@@ -140,12 +143,8 @@ def line_blocks(nets):
 
 
 def pump_blocks():
-    return [
-        "xiref   rclk ibias vdd_pump 0 pump_reference",
-        "xcp     up upb dn dnb ibias preset vctrl vdd_pump 0 charge_pump",
-        "c_ibias ibias 0 {0.15f*wscale}",
-        "c_vctrl vctrl 0 {0.15f*wscale}",
-    ]
+    """The pump deck's reference and pump, as the detector lists them."""
+    return [line for line in detector_blocks() if line.split()[0] in ("xiref", "xcp", "c_ibias", "c_vctrl")]
 
 
 def phase_loads(interpolator=False):
@@ -249,11 +248,42 @@ def pump_deck(fref, volts, tstop, step):
     return "\n".join(lines + transient("pump", "all", tstop, step))
 
 
+def fb_source(fref, shifts, warm, cycles):
+    """fb's input: rclk's edges, each cycle late by its shift (the first shift for warm
+    cycles, then each shift for cycles), with linear edges through 100 ohm."""
+    period = 1 / fref
+    middle = 10e-12 + loop.LOCK_EDGE / 2
+    late = [shifts[0]] * warm + [shift for shift in shifts for _ in range(cycles)]
+    points = [(0.0, "0")]
+    for n, shift in enumerate(late):
+        for edge, before, after in ((0.0, "0", "{vdd}"), (period / 2, "{vdd}", "0")):
+            centre = middle + n * period + edge + shift
+            points += [(centre - FB_EDGE / 2, before), (centre + FB_EDGE / 2, after)]
+    pwl = " ".join(f"{time:.6e} {level}" for time, level in points)
+    return [f"vfb fbsrc 0 pwl({pwl})", "rfb fbsrc tap8 100"]
+
+
+def detector_deck(fref, volts, vdd, reference, tstop, step):
+    """The detector and pump with ref's buffer on rclk and fb's on a shifted copy of it,
+    vctrl held by a source that takes the pump's charge. The start gate lets the PFD go on
+    rclk's first falling edge."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vdd_pump vdd_pump 0 {vdd}",
+        *clock(fref),
+        *fb_source(fref, DETECTOR_SHIFTS, DETECTOR_WARM + 1, DETECTOR_CYCLES),
+        *[f"vtap{k} tap{k} 0 0" for k in range(1, 8)],
+        f"vc vctrl 0 {volts:.5f}",
+        *controls(release=0),
+        *detector_blocks(),
+    ]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(start_clamps(vdd, reference).items())]
+    return "\n".join(lines + transient("detector", "v(ref) v(fb) i(vc)", tstop, step))
+
+
 def line_deck(fref, code, volts, vdd, reference, tstop, step):
-    """The line, detector, phase buffers and wires and the pump at a vctrl held by a source,
-    clocked by a source. The detector's start gate lets it go on rclk's first falling edge, so
-    its first event pairs rclk's second rising edge with the first tap 8 edge, and the
-    source on vctrl takes the pump's charge."""
+    """The detector and pump in reset, the line, phase buffers and wires at a held vctrl,
+    clocked by a source."""
     nets, sources, gates = band(code, vdd)
     lines = [
         "vdd vdd 0 {vdd}",
@@ -261,13 +291,13 @@ def line_deck(fref, code, volts, vdd, reference, tstop, step):
         *clock(fref),
         f"vc vctrl 0 {volts:.5f}",
         *sources,
-        *controls(release=0),
+        *controls(),
+        *detector_blocks(),
         *line_blocks(nets),
-        *pump_blocks(),
     ]
     clamps = {**gates, **start_clamps(vdd, reference)}
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(clamps.items())]
-    return "\n".join(lines + transient("line", "v(ref) v(fb) i(vc)", tstop, step))
+    return "\n".join(lines + transient("line", "v(ref) v(fb)", tstop, step))
 
 
 def spacing_deck(fref, code, duty, vdd, reference, tstop, step, enable, release, hold=None, interpolator=False,
@@ -294,8 +324,8 @@ def spacing_deck(fref, code, duty, vdd, reference, tstop, step, enable, release,
         *sources,
         *controls(None if hold is not None else release),
         *([f"vc vctrl 0 {hold:.5f}"] if hold is not None else []),
+        *detector_blocks(),
         *line_blocks(nets),
-        *pump_blocks(),
         *phase_loads(interpolator),
         *rclk_loads(),
         *corrector_blocks(),
@@ -363,24 +393,46 @@ def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES, skip=SETTLE_CYCLES):
 
 
 def line_figures(data, vdd, fref, since=LINE_SINCE, paired=LINE_PAIRED):
-    """tap 8 - tap 0 - T at the detector's buffers (mean over reference edges after since),
-    the pump's charge over the period centred on the first of those edges, and how much
-    longer tap 8 stays high than rclk there."""
+    """tap 8 - tap 0 - T at the detector's buffers, the mean over reference edges after since,
+    and how much longer tap 8 stays high than rclk there."""
     period, level = 1 / fref, vdd / 2
-    for name in ("time", "v(ref)", "v(fb)", "i(vc)"):
+    for name in ("time", "v(ref)", "v(fb)"):
         if name not in data:
             raise waves.WaveformError(f"the line deck's record lacks {name}")
-    time = data["time"]
-    edges, errors = lockmeasure.phase_errors(time, data["v(ref)"], data["v(fb)"], level)
-    late = edges > since * period
-    edges, errors = edges[late], errors[late]
+    edges, errors = lockmeasure.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], level)
+    errors = errors[edges > since * period]
     if len(errors) < 1:
         raise waves.WaveformError("the line deck has no reference edge to measure")
     if np.any(np.abs(errors) >= paired * period):
         raise waves.WaveformError(f"the line deck has no tap 8 edge within {paired:g} periods of a reference edge")
-    charge = phases.cycle_charges(time, data["i(vc)"], edges[:1], period)[0]
-    growth = phases.pulse_growth(time, data["v(ref)"], data["v(fb)"], level, since * period)
-    return {"error": float(np.mean(errors)), "charge": float(charge), "growth": growth}
+    growth = phases.pulse_growth(data["time"], data["v(ref)"], data["v(fb)"], level, since * period)
+    return {"error": float(np.mean(errors)), "growth": growth}
+
+
+def detector_figures(data, vdd, fref, shifts=DETECTOR_SHIFTS, warm=DETECTOR_WARM + 1, cycles=DETECTOR_CYCLES):
+    """fb - ref at the detector's buffers and the pump's charge a cycle, each the mean over the
+    measured cycles of a shift: the cycles after the first warm reference edges, cycles to a
+    shift, less the first of each shift."""
+    period, level = 1 / fref, vdd / 2
+    for name in ("time", "v(ref)", "v(fb)", "i(vc)"):
+        if name not in data:
+            raise waves.WaveformError(f"the detector deck's record lacks {name}")
+    time = data["time"]
+    ref_edges = waves.crossings(time, data["v(ref)"], level, "rise")
+    fb_edges = waves.crossings(time, data["v(fb)"], level, "rise")
+    needed = warm + len(shifts) * cycles
+    if len(ref_edges) < needed or len(fb_edges) == 0:
+        raise waves.WaveformError(f"the detector deck has {len(ref_edges)} reference edges, fewer than {needed}, "
+                                  "or no feedback edge")
+    offsets, charges = [], []
+    for j in range(len(shifts)):
+        chosen = ref_edges[warm + j * cycles + 1:warm + (j + 1) * cycles]
+        paired = waves.nearest_offsets(chosen, fb_edges)
+        if np.any(np.abs(paired) >= period / 4):
+            raise waves.WaveformError("a reference edge of the detector deck has no feedback edge within a quarter period")
+        offsets.append(float(np.mean(paired)))
+        charges.append(float(np.mean(phases.cycle_charges(time, data["i(vc)"], chosen, period))))
+    return offsets, charges
 
 
 # ------------------------------------------------------------------------------
@@ -440,41 +492,55 @@ class Runs:
         except waves.WaveformError as error:
             raise waves.WaveformError(f"line deck of seed {seed} at {volts:.4f} V: {error}") from None
 
+    def balance(self, seed, volts, reference):
+        """fb - ref at the detector's buffers at which the seed's own detector and pump give
+        no net charge a cycle, with vctrl held at volts, and the deck's points."""
+        tstop = (DETECTOR_WARM + 1 + len(DETECTOR_SHIFTS) * DETECTOR_CYCLES + 0.6) / FREF
+        place, _ = self.simulate(
+            f"spacing_detector_s{seed}",
+            lambda at: detector_deck(FREF, volts, self.vdd, reference, tstop, at), seed, tstop,
+            self.deck_step, kind="detector")
+        try:
+            offsets, charges = detector_figures(waves.read_wrdata(place / "detector.dat"), self.vdd, FREF)
+            return phases.balance_offset(offsets, charges, reach=DETECTOR_REACH), list(zip(offsets, charges))
+        except waves.WaveformError as error:
+            raise waves.WaveformError(f"detector deck of seed {seed}: {error}") from None
+
     def lock_point(self, seed, reference):
         """vctrl at which the seed's own line spans one period plus the offset that its own
-        detector and pump hold in balance, at the detector's buffers, and that offset.
+        detector and pump hold in balance, at the detector's buffers, that offset and the
+        decks' points.
 
         The first line deck runs at the corner's lock point, the second where a pure vctrl
-        offset would put the seed's lock. Each gives the error at the buffers and the pump's
-        charge, so the offset is where the charge, a straight line in the error, is zero. The
-        lock level comes from a straight line in 1/D, because the starved current, and so 1/D,
-        follows vctrl. A held invocation takes its offset as given."""
+        offset would put the seed's lock. The detector deck runs where the two put the lock
+        with no offset. The lock level comes from a straight line in 1/D, because the starved
+        current, and so 1/D, follows vctrl. A held invocation takes its offset as given and
+        runs no detector deck."""
         first = self.line_point(seed, self.guess, 1, reference)
-        offset = self.rate(first["error"]) - self.rate(self.target if self.held else 0.0)
+        offset = self.rate(first["error"]) - self.rate(self.target)
         second_volts = self.guess - offset / self.gain
         if abs(second_volts - self.guess) < LOCK_SPACING:
             second_volts = self.guess + LOCK_SPACING * (1 if offset <= 0 else -1)
         points = {self.guess: first, second_volts: self.line_point(seed, second_volts, 2, reference)}
-        target = self.balance(points)
+        volts = self.crossing(seed, points, self.target, reference)
+        balance = None
+        if not self.held:
+            balance = self.balance(seed, volts, reference)
+            volts = self.crossing(seed, points, balance[0], reference)
+        return volts, balance[0] if balance else self.target, dict(sorted(points.items())), balance
+
+    def crossing(self, seed, points, target, reference):
+        """vctrl where the line decks' error in rate crosses the target's. A lock point far
+        from the corner's, as with doubled wires at ff, lies beyond the reach of two points,
+        and a third deck then runs where their line crosses."""
         try:
-            volts, _ = lockmeasure.zero_crossing(*self.rates(points, target))
+            return lockmeasure.zero_crossing(*self.rates(points, target))[0]
         except waves.WaveformError:
-            # A lock point far from the corner's, as with doubled wires at ff, lies beyond the
-            # reach of the two points; a third deck runs where their line crosses zero.
             third_volts, _ = lockmeasure.zero_crossing(*self.rates(points, target), reach=np.inf)
             if not WINDOW_EDGE < third_volts < self.vdd - WINDOW_EDGE:
                 raise
-            points[third_volts] = self.line_point(seed, third_volts, 3, reference)
-            target = self.balance(points)
-            volts, _ = lockmeasure.zero_crossing(*self.rates(points, target))
-        return volts, target, dict(sorted(points.items()))
-
-    def balance(self, points):
-        if self.held:
-            return self.target
-        figures = sorted(points.values(), key=lambda point: point["error"])
-        return phases.balance_offset([point["error"] for point in figures], [point["charge"] for point in figures],
-                                     reach=1.0)
+            points[third_volts] = self.line_point(seed, third_volts, len(points) + 1, reference)
+            return lockmeasure.zero_crossing(*self.rates(points, target))[0]
 
     @staticmethod
     def rate(error):
@@ -541,12 +607,13 @@ class Runs:
 
     def seed(self, seed, reference, duties):
         """Lock point, operating point and held runs of one seed."""
-        volts, target, points = self.lock_point(seed, reference)
+        volts, target, points, balance = self.lock_point(seed, reference)
         state = self.start_state(seed, volts, reference)
         results = {}
         for duty in duties:
             results[duty] = guarded(self.spacing, seed, duty, volts, reference, state)
-        return {"volts": volts, "target": target, "points": points, "state": state, "results": results}
+        return {"volts": volts, "target": target, "points": points, "balance": balance, "state": state,
+                "results": results}
 
 
 def guarded(function, *arguments):
@@ -623,13 +690,16 @@ def main():
     describe(runs, options)
     window = vdd - 2 * WINDOW_EDGE
     for seed, found in seeds.items():
+        detector = "" if found["balance"] is None else "; detector " + ", ".join(
+            f"{offset * 1e12:+.2f} ps {charge * 1e18:+.1f} aC" for offset, charge in found["balance"][1])
         print(f"# seed {seed}: line decks " + ", ".join(
-            f"{v:.4f} V {p['error'] * 1e12:+.2f} ps {p['charge'] * 1e18:+.1f} aC" for v, p in found["points"].items())
+            f"{v:.4f} V {p['error'] * 1e12:+.2f} ps" for v, p in found["points"].items()) + detector
             + f"; balance at {found['target'] * 1e12:+.2f} ps, lock point {found['volts']:.4f} V")
         nearest = min(found["points"], key=lambda v: abs(v - found["volts"]))
         print(f"lock_s{seed}_v = {found['volts']:.5f}")
         print(f"lock_window_s{seed}_pct = {100 * (found['volts'] - WINDOW_EDGE) / window:.1f}")
-        print(f"balance_s{seed}_ps = {found['target'] * 1e12:+.3f}")
+        if found["balance"] is not None:
+            print(f"balance_s{seed}_ps = {found['target'] * 1e12:+.3f}")
         print(f"pulse_growth_s{seed}_ps = {found['points'][nearest]['growth'] * 1e12:+.3f}")
     for (seed, duty), result in sorted(results.items()):
         worst, step = phases.worst_error(result["errors"])
@@ -672,10 +742,11 @@ def main():
 def describe(runs, options):
     """The printed comment: what the decks hold, what they leave out and why."""
     print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges. Per seed, two line decks (a third where "
-          "their crossing lies beyond reach) hold vctrl by a source and clock the line, detector, phase buffers and "
-          "wires, every load on the taps, ref and fb, and the pump through 100 ohm; each gives tap 8 - tap 0 - T at "
-          "the detector's buffers and the pump's charge in one detector cycle, so the seed's balance offset is where "
-          "that charge is zero and its lock point where the line's error equals it")
+          "their crossing lies beyond reach) hold vctrl by a source and clock the detector and pump in reset, the line, "
+          "phase buffers and wires through 100 ohm, and give tap 8 - tap 0 - T at the detector's buffers; a detector "
+          f"deck drives the detector and pump from rclk and a copy {', '.join(f'{s * 1e12:+g}' for s in DETECTOR_SHIFTS)} "
+          "ps late, and the seed's balance is the fb - ref at its buffers where the pump's charge a cycle is zero; the "
+          "lock point is where the line's error equals the balance")
     print("# spacing runs: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, "
           "PFD in reset, pump reference and charge pump, eight phase buffers, dist_wire and four lane inputs on every "
           "phase, tap samplers, window delays, clock-loss detector and first divider stage, vctrl held at the seed's "

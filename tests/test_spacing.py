@@ -231,7 +231,7 @@ def loop_record(duty=0.5, odd_shift=0.0, fb_late=0.0, stop=2.4e-9):
 
 
 def test_bench_figures_of_a_known_run():
-    figures = spacing.run_figures(loop_record(duty=0.52, odd_shift=-3e-12, fb_late=1.5e-12), VDD, 1 / PERIOD)
+    figures = spacing.run_figures(loop_record(duty=0.52, odd_shift=-3e-12, fb_late=1.5e-12), VDD, 1 / PERIOD, skip=0)
     assert figures["errors"][0] == pytest.approx([-3e-12, 3e-12] * 4, abs=0.02e-12)
     assert figures["duty_pct"] == pytest.approx(52.0, abs=0.01)
     assert figures["phase_error_ps"] == pytest.approx(1.5, abs=0.01)
@@ -245,15 +245,28 @@ def test_bench_measures_the_cycle_after_the_third_input_edge_after_enable():
     before = early["time"] < 1.45e-9
     for k in range(8):
         late[f"v(phase{k})"] = np.where(before, early[f"v(phase{k})"], late[f"v(phase{k})"])
-    figures = spacing.run_figures(late, VDD, 1 / PERIOD)
+    figures = spacing.run_figures(late, VDD, 1 / PERIOD, skip=0)
     assert np.abs(figures["errors"]).max() < 0.02e-12
-    figures = spacing.run_figures(early, VDD, 1 / PERIOD)
+    figures = spacing.run_figures(early, VDD, 1 / PERIOD, skip=0)
     assert np.abs(figures["errors"]).max() == pytest.approx(10e-12, abs=0.02e-12)
+
+
+def test_bench_leaves_out_the_settling_cycle():
+    # odd phases 10 ps early until 1.70 ns: the third input edge's cycle (phase 5 edges at
+    # 1.471 and 1.721 ns) is left out, and the next one, from 1.721 ns, is clean
+    early, late = loop_record(odd_shift=-10e-12, stop=2.7e-9), loop_record(stop=2.7e-9)
+    before = early["time"] < 1.70e-9
+    for k in range(8):
+        late[f"v(phase{k})"] = np.where(before, early[f"v(phase{k})"], late[f"v(phase{k})"])
+    assert np.abs(spacing.run_figures(late, VDD, 1 / PERIOD, skip=0)["errors"]).max() > 5e-12
+    assert np.abs(spacing.run_figures(late, VDD, 1 / PERIOD)["errors"]).max() < 0.02e-12
 
 
 def test_bench_fails_on_a_short_record_or_a_missing_column(tmp_path):
     with pytest.raises(waves.WaveformError):
-        spacing.run_figures(loop_record(stop=1.6e-9), VDD, 1 / PERIOD)
+        spacing.run_figures(loop_record(stop=1.6e-9), VDD, 1 / PERIOD, skip=0)
+    with pytest.raises(waves.WaveformError):
+        spacing.run_figures(loop_record(stop=1.9e-9), VDD, 1 / PERIOD)
     data = loop_record(stop=1.0e-9)
     path = tmp_path / "spacing.dat"
     names = [name for name in data if name != "v(fb)"]
@@ -268,59 +281,117 @@ def test_bench_fails_on_a_short_record_or_a_missing_column(tmp_path):
 
 class LineOf(spacing.Runs):
     """Runs whose line deck is a known line: 1/D rises 0.4% a mV from lock, so that D falls
-    about 1 ps a mV there, as the bench's straight line in 1/D assumes."""
+    about 1 ps a mV there, as the bench's straight line in 1/D assumes. The detector deck
+    gives offset as the balance and notes the vctrl it ran at."""
 
-    def __init__(self, lock, guess, gain):
-        self.vdd, self.target = VDD, 0.0
-        self.guess, self.gain, self.lock, self.decks = guess, gain, lock, []
+    def __init__(self, lock, guess, gain, offset=0.0, held=False):
+        self.vdd, self.target, self.held = VDD, offset if held else 0.0, held
+        self.guess, self.gain, self.lock, self.offset, self.decks = guess, gain, lock, offset, []
 
-    def line_error(self, seed, volts, tag):
+    def line_point(self, seed, volts, tag, reference):
         self.decks.append(tag)
-        return PERIOD / (1 + 4.0 * (volts - self.lock)) - PERIOD
+        return {"error": PERIOD / (1 + 4.0 * (volts - self.lock)) - PERIOD, "growth": 0.0}
+
+    def balance(self, seed, volts, reference):
+        self.decks.append(f"detector at {volts:.4f}")
+        return self.offset, []
 
 
 def test_lock_point_from_two_decks_near_the_guess():
     runs = LineOf(lock=0.400, guess=0.398, gain=-1e-9)
-    volts, points = runs.lock_point(1)
-    assert volts == pytest.approx(0.400, abs=1e-5)
-    assert runs.decks == [1, 2] and len(points) == 2
+    volts, target, points, _ = runs.lock_point(1, {})
+    assert volts == pytest.approx(0.400, abs=1e-5) and target == pytest.approx(0.0, abs=1e-15)
+    assert runs.decks == [1, 2, "detector at 0.4000"] and len(points) == 2
+
+
+def test_lock_point_follows_the_detector_balance():
+    # the detector holds tap 8 3 ps late, so the line locks where it is 3 ps slow, about
+    # 3 mV below its zero-error level; a sign slip would put it 3 mV above
+    runs = LineOf(lock=0.400, guess=0.398, gain=-1e-9, offset=3e-12)
+    volts, target, _, _ = runs.lock_point(1, {})
+    assert target == pytest.approx(3e-12, abs=0.01e-12)
+    slow = PERIOD / (1 + 4.0 * (volts - 0.400)) - PERIOD
+    assert slow == pytest.approx(3e-12, abs=0.05e-12) and volts < 0.3975
+
+
+def test_held_lock_point_takes_the_given_offset():
+    runs = LineOf(lock=0.400, guess=0.398, gain=-1e-9, offset=4e-12, held=True)
+    runs.offset = -2e-12
+    volts, target, _, balance = runs.lock_point(1, {})
+    assert target == pytest.approx(4e-12) and balance is None and len(runs.decks) == 2
+    assert PERIOD / (1 + 4.0 * (volts - 0.400)) - PERIOD == pytest.approx(4e-12, abs=0.05e-12)
 
 
 def test_lock_point_far_from_the_guess_takes_a_third_deck():
     # the gain is ten times too small, so the second deck lands 0.2 mV beside the first
     runs = LineOf(lock=0.440, guess=0.400, gain=-10e-9)
-    volts, points = runs.lock_point(1)
+    volts, _, points, _ = runs.lock_point(1, {})
     assert volts == pytest.approx(0.440, abs=1e-5)
-    assert runs.decks == [1, 2, 3] and len(points) == 3
+    assert runs.decks == [1, 2, 3, "detector at 0.4400"] and len(points) == 3
 
 
 def test_lock_point_outside_the_window_fails():
     runs = LineOf(lock=0.600, guess=0.400, gain=-10e-9)
     with pytest.raises(waves.WaveformError):
-        runs.lock_point(1)
+        runs.lock_point(1, {})
 
 
 # ------------------------------------------------------------------------------
 # Operating points
 # ------------------------------------------------------------------------------
 
-def test_switch_gates_follow_the_band():
-    gates = spacing.switch_gates(3, VDD)
+def test_band_gives_nets_sources_and_gate_levels():
+    nets, sources, gates = spacing.band(3, VDD)
+    assert len(nets.split()) == 56
+    assert sum(1 for line in sources if line.startswith("v")) == 7
     assert len(gates) == 56
     assert gates["xline.g1_3"] == VDD and gates["xline.g8_4"] == 0.0
     assert sum(1 for value in gates.values() if value == VDD) == 24
 
 
-@pytest.mark.parametrize("band", [-1, 8])
-def test_switch_gates_of_no_band_fail(band):
+@pytest.mark.parametrize("code", [-1, 8])
+def test_band_of_no_band_fails(code):
     with pytest.raises(ValueError):
-        spacing.switch_gates(band, VDD)
+        spacing.band(code, VDD)
 
 
-def test_line_deck_holds_the_gates_and_skips_gmin_stepping():
-    deck = spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, 3e-12)
+def test_line_deck_holds_the_gates_the_reference_and_the_start_gate():
+    deck = spacing.line_deck(4e9, 3, 0.39, VDD, {"ibias": 0.25}, 0.6e-9, 3e-12)
     assert ".ic v(xline.g2_1)=0.7" in deck and ".ic v(xline.g2_7)=0" in deck
+    assert ".ic v(ibias)=0.25" in deck and ".ic v(xpfd.enr)=0" in deck
+    assert "vloopen loop_en_s 0 0" in deck and "vc vctrl 0 0.39000" in deck
     assert spacing.QUICK_OP in deck
+
+
+def test_detector_deck_releases_the_detector_and_takes_the_pump_current():
+    deck = spacing.detector_deck(4e9, 0.39, VDD, {"ibias": 0.25}, 3e-9, 3e-12)
+    assert "vloopen loop_en_s 0 {vdd}" in deck and ".ic v(xpfd.enr)=0" in deck and "i(vc)" in deck
+    assert "xline" not in deck and "xcp" in deck and "xpbfb   tap8 fb" in deck
+
+
+def test_fb_source_edges_follow_the_shifts():
+    source = spacing.fb_source(1 / PERIOD, (-5e-12, 0.0, 5e-12), 2, 3)[0]
+    values = source[source.index("(") + 1:source.index(")")].split()
+    times = np.array([float(value) for value in values[0::2]])
+    rises = times[1::4] + spacing.FB_EDGE / 2
+    middle = 10e-12 + spacing.loop.LOCK_EDGE / 2
+    shifts = rises - middle - np.arange(len(rises)) * PERIOD
+    assert len(rises) == 11
+    assert shifts * 1e12 == pytest.approx([-5, -5, -5, -5, -5, 0, 0, 0, 5, 5, 5], abs=1e-6)
+
+
+def test_decks_list_the_blocks_in_one_order():
+    detector = spacing.detector_deck(4e9, 0.39, VDD, {}, 3e-9, 3e-12)
+    line = spacing.line_deck(4e9, 3, 0.39, VDD, {}, 0.6e-9, 3e-12)
+    held = spacing.spacing_deck(4e9, 3, 40, VDD, {}, 2e-9, 3e-12, 0.4e-9, 1.2e-9, hold=0.39)
+    closed = spacing.spacing_deck(4e9, 3, 40, VDD, {}, 2e-9, 3e-12, 0.4e-9, 1.2e-9)
+    order = [[line.split()[0] for line in deck.splitlines() if line[:1].lower() == "x"]
+             for deck in (detector, line, held, closed)]
+    assert order[2] == order[3]
+    assert order[1][:len(order[0])] == order[0] and order[2][:len(order[1])] == order[1]
+    assert order[0][:3] == ["xpbref", "xpbfb", "xpfd"] and order[2][-1] == "xdcc"
+    assert "vc vctrl 0 0.39000" in held and "vloopen loop_en_s 0 0" in held
+    assert "vc vctrl" not in closed and "pwl(0 0 1.200000e-09" in closed
 
 
 class Failing(spacing.Runs):
@@ -346,7 +417,7 @@ def stepped(runs):
 def test_a_failed_source_stepping_runs_again_with_gmin_stepping(tmp_path, monkeypatch):
     runs = Failing(tmp_path, "Warning: source stepping failed\n")
     monkeypatch.setattr(spice, "run_stepped", stepped(runs))
-    runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, at), 1, 0.6e-9)
+    runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, {}, 0.6e-9, at), 1, 0.6e-9)
     assert spacing.QUICK_OP in runs.decks[0] and spacing.QUICK_OP not in runs.decks[1]
 
 
@@ -354,7 +425,7 @@ def test_another_failure_is_not_run_again(tmp_path, monkeypatch):
     runs = Failing(tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
     monkeypatch.setattr(spice, "run_stepped", stepped(runs))
     with pytest.raises(spice.SimulationError):
-        runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, at), 1, 0.6e-9)
+        runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, {}, 0.6e-9, at), 1, 0.6e-9)
     assert len(runs.decks) == 1
 
 
@@ -362,5 +433,161 @@ def test_ff_keeps_gmin_stepping(tmp_path, monkeypatch):
     runs = Failing(tmp_path, "Warning: source stepping failed\n", corner="ff")
     monkeypatch.setattr(spice, "run_stepped", stepped(runs))
     with pytest.raises(spice.SimulationError):
-        runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, 0.6e-9, at), 1, 0.6e-9)
+        runs.simulate("deck", lambda at: spacing.line_deck(4e9, 3, 0.39, VDD, {}, 0.6e-9, at), 1, 0.6e-9)
     assert len(runs.decks) == 1 and spacing.QUICK_OP not in runs.decks[0]
+
+
+# ------------------------------------------------------------------------------
+# Detector balance
+# ------------------------------------------------------------------------------
+
+def pump_current(time, edges, up, down, amps=20e-6):
+    """Up for up seconds and down for down seconds after each edge, at amps."""
+    current = np.zeros_like(time)
+    for edge in edges:
+        current += np.where((time >= edge) & (time < edge + up), amps, 0.0)
+        current -= np.where((time >= edge) & (time < edge + down), amps, 0.0)
+    return current
+
+
+def test_cycle_charges_of_known_pulses():
+    time = np.arange(0, 1e-9, 0.05e-12)
+    edges = np.array([0.3e-9, 0.55e-9])
+    charges = phases.cycle_charges(time, pump_current(time, edges, 30e-12, 25e-12), edges, PERIOD)
+    assert charges == pytest.approx([100e-18, 100e-18], rel=0.01)
+    charges = phases.cycle_charges(time, pump_current(time, edges, 25e-12, 30e-12), edges, PERIOD)
+    assert charges == pytest.approx([-100e-18, -100e-18], rel=0.01)
+
+
+def test_cycle_charges_keep_to_their_own_period():
+    time = np.arange(0, 1e-9, 0.05e-12)
+    edges = np.array([0.3e-9, 0.55e-9])
+    current = pump_current(time, edges[:1], 60e-12, 0.0)
+    assert phases.cycle_charges(time, current, edges, PERIOD) == pytest.approx([1200e-18, 0.0], abs=1e-20)
+
+
+@pytest.mark.parametrize("edges", [[0.1e-9], [0.9e-9], []])
+def test_cycle_charges_outside_the_record_or_of_no_edge_fail(edges):
+    time = np.arange(0, 1e-9, 0.05e-12)
+    with pytest.raises(waves.WaveformError):
+        phases.cycle_charges(time, np.zeros_like(time), edges, PERIOD)
+
+
+def test_balance_offset_between_points_in_either_order():
+    offsets, charges = [1e-12, 3e-12], [-20e-18, 60e-18]
+    assert phases.balance_offset(offsets, charges) == pytest.approx(1.5e-12)
+    assert phases.balance_offset(offsets[::-1], charges[::-1]) == pytest.approx(1.5e-12)
+    assert phases.balance_offset([0, 2e-12, 4e-12], [-40e-18, -10e-18, 30e-18]) == pytest.approx(2.5e-12)
+
+
+def test_balance_offset_reaches_one_spacing_out_only_when_asked():
+    offsets, charges = [1e-12, 3e-12], [20e-18, 60e-18]
+    with pytest.raises(waves.WaveformError):
+        phases.balance_offset(offsets, charges)
+    assert phases.balance_offset(offsets, charges, reach=1.0) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(waves.WaveformError):
+        phases.balance_offset(offsets, [60e-18, 100e-18], reach=1.0)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([1e-12, 3e-12], [60e-18, -20e-18]),
+    ([1e-12, 1e-12], [-20e-18, 60e-18]),
+    ([1e-12], [0.0]),
+    ([1e-12, np.nan], [-20e-18, 60e-18]),
+])
+def test_balance_offset_of_a_falling_or_garbled_charge_fails(offsets, charges):
+    with pytest.raises(waves.WaveformError):
+        phases.balance_offset(offsets, charges)
+
+
+# ------------------------------------------------------------------------------
+# Pulse growth
+# ------------------------------------------------------------------------------
+
+def test_pulse_growth_of_a_long_tap_8_pulse():
+    # tap 8 rises 2 ps and falls 22 ps after a period, so it stays high 20 ps longer
+    time = np.arange(0, 1.2e-9, 0.1e-12)
+    ref = square(time, 20e-12, 0.5 * PERIOD)
+    fb = square(time, 20e-12 + 2e-12, 0.5 * PERIOD + 20e-12)
+    assert phases.pulse_growth(time, ref, fb, VDD / 2, 0.3e-9) == pytest.approx(20e-12, abs=0.05e-12)
+    fb = square(time, 20e-12 + 2e-12, 0.5 * PERIOD - 20e-12)
+    assert phases.pulse_growth(time, ref, fb, VDD / 2, 0.3e-9) == pytest.approx(-20e-12, abs=0.05e-12)
+
+
+def test_pulse_growth_without_edges_fails():
+    time = np.arange(0, 1.2e-9, 0.1e-12)
+    ref = square(time, 20e-12, 0.5 * PERIOD)
+    with pytest.raises(waves.WaveformError):
+        phases.pulse_growth(time, ref, np.zeros_like(time), VDD / 2, 0.3e-9)
+    with pytest.raises(waves.WaveformError):
+        phases.pulse_growth(time, ref, ref, VDD / 2, 1.2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Line deck figures
+# ------------------------------------------------------------------------------
+
+def line_record(late=3e-12, growth=0.0):
+    """A line deck: ref from 20 ps, fb a period plus late after it and high growth longer."""
+    time = np.arange(0, 2.45 * PERIOD, 0.05e-12)
+    ref = square(time, 20e-12, 0.5 * PERIOD)
+    fb = square(time, 20e-12 + late, 0.5 * PERIOD + growth)
+    return {"time": time, "v(ref)": ref, "v(fb)": np.where(time < PERIOD, 0.0, fb)}
+
+
+def test_line_figures_of_a_known_deck():
+    figures = spacing.line_figures(line_record(late=3e-12, growth=-6e-12), VDD, 1 / PERIOD)
+    assert figures["error"] == pytest.approx(3e-12, abs=0.05e-12)
+    assert figures["growth"] == pytest.approx(-6e-12, abs=0.05e-12)
+    assert spacing.line_figures(line_record(late=-4e-12), VDD, 1 / PERIOD)["error"] == pytest.approx(-4e-12, abs=0.05e-12)
+
+
+def test_line_figures_fail_on_a_missing_record_or_a_lost_edge():
+    data = line_record()
+    del data["v(fb)"]
+    with pytest.raises(waves.WaveformError):
+        spacing.line_figures(data, VDD, 1 / PERIOD)
+    with pytest.raises(waves.WaveformError):
+        spacing.line_figures(line_record(late=0.4 * PERIOD), VDD, 1 / PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Detector deck figures
+# ------------------------------------------------------------------------------
+
+def detector_record(late=(-5e-12, 0.0, 5e-12), warm=4, cycles=3, reset=25e-12, skew=2e-12):
+    """A detector deck: ref from 20 ps, fb late by each shift plus skew in turn, and the pump's
+    up pulse (reset plus fb - ref) and down pulse (reset) at 20 uA after every ref edge from
+    the second; the first cycle of each shift carries a stray 500 aC."""
+    shifts = [late[0]] * warm + [shift for shift in late for _ in range(cycles)]
+    time = np.arange(0, (len(shifts) + 0.6) * PERIOD, 0.05e-12)
+    ref = square(time, 20e-12, 0.5 * PERIOD)
+    fb, current = np.zeros_like(time), np.zeros_like(time)
+    for n, shift in enumerate(shifts):
+        edge = 20e-12 + n * PERIOD
+        inside = (time >= edge - PERIOD / 2) & (time < edge + PERIOD / 2)
+        fb = np.where(inside, square(time, edge + shift + skew, 0.5 * PERIOD), fb)
+        if n:
+            current += pump_current(time, [edge], reset + shift + skew, reset)
+        if n >= warm and (n - warm) % cycles == 0:
+            current += pump_current(time, [edge], 25e-12, 0.0)
+    return {"time": time, "v(ref)": ref, "v(fb)": fb, "i(vc)": current}
+
+
+def test_detector_figures_of_a_known_deck():
+    offsets, charges = spacing.detector_figures(detector_record(), VDD, 1 / PERIOD, warm=4, cycles=3)
+    assert np.array(offsets) * 1e12 == pytest.approx([-3, 2, 7], abs=0.05)
+    assert np.array(charges) * 1e18 == pytest.approx([-60, 40, 140], abs=1)
+    assert phases.balance_offset(offsets, charges) == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_detector_figures_fail_on_a_short_or_unpaired_record():
+    data = detector_record()
+    short = {name: values[data["time"] < 10 * PERIOD] for name, values in data.items()}
+    with pytest.raises(waves.WaveformError):
+        spacing.detector_figures(short, VDD, 1 / PERIOD, warm=4, cycles=3)
+    with pytest.raises(waves.WaveformError):
+        spacing.detector_figures(detector_record(skew=0.3 * PERIOD), VDD, 1 / PERIOD, warm=4, cycles=3)
+    del data["i(vc)"]
+    with pytest.raises(waves.WaveformError):
+        spacing.detector_figures(data, VDD, 1 / PERIOD, warm=4, cycles=3)
