@@ -87,11 +87,13 @@ PUMP_CYCLES       = 10         # ibias and vrep settle in about 2 ns from a stop
 
 # Detector deck. fb's input follows rclk by each shift in turn, with linear edges near tap 8's.
 # The pump reference starts from the pump deck's running state, which the seed's own offsets
-# move a little, and settles again within about three cycles. The first cycle at each shift
-# is not measured, so the pump has recovered from the step in the error.
+# move a little. At ss, seed 2, the charge a cycle read -231.2, -209.2, -201.2 and -201.3 aC
+# over the first four events at one shift, and the first and second cycles after a 5 ps
+# shift differed by 2.7 and 3.7 aC (0.1 ps of balance), the second and third by 0.7 and
+# 1.2 aC. So two events settle the deck, and the second cycle of each shift is measured.
 DETECTOR_SHIFTS   = (-5e-12, 0.0, 5e-12)
-DETECTOR_WARM     = 3          # detector events at the first shift before its own cycles
-DETECTOR_CYCLES   = 3          # cycles at each shift, the first of them not measured
+DETECTOR_WARM     = 2          # detector events at the first shift before its own cycles
+DETECTOR_CYCLES   = 2          # cycles at each shift, the first of them not measured
 DETECTOR_REACH    = 1.0        # shift spacings beyond the outer shifts where the balance may lie
 FB_EDGE           = 40e-12     # fb input ramp, rail to rail
 
