@@ -752,7 +752,8 @@ def describe(runs, options):
     print("# spacing runs: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, "
           "PFD in reset, pump reference and charge pump, eight phase buffers, dist_wire and four lane inputs on every "
           "phase, tap samplers, window delays, clock-loss detector and first divider stage, vctrl held at the seed's "
-          "lock point; steps of the phase cycle launched by rclk from the third input edge after enable, from phase 5. "
+          "lock point; steps of the phase cycle, from phase 5, launched by rclk's next rise after the one at the third "
+          f"input edge after enable ({SETTLE_CYCLES} cycle left out for the line to settle). "
           f"One closed-loop run, released {RELEASE_CYCLES:g} periods after enable from the same point, repeats the "
           "worst of them")
     print("# left out: vc_monitor (four comparator gates on vctrl beside the 150 fF loop capacitor, clocked by "
