@@ -109,8 +109,8 @@ FB_EDGE           = 40e-12     # fb input ramp, rail to rail
 def band(code, vdd):
     """The line's band port nets in port order, the sources that drive them (one band in
     every stage, each bit through 1 kohm as the logic drives it), and the initial levels of
-    the line's kept band gates while an operating point is found."""
-    return loop.band_nets(), loop.band_sources(code), spice.band_gates("xline", code, vdd)
+    held nodes while an operating point is found (none: the bits reach the units directly)."""
+    return loop.band_nets(), loop.band_sources(code), {}
 
 
 def detector_blocks():

@@ -114,16 +114,6 @@ def band_ports(prefix="h"):
     return [f"{prefix}{stage}_{bit}" for stage in range(1, LINE_STAGES + 1) for bit in range(1, HALF_BITS + 1)]
 
 
-def band_gates(line, band, vdd):
-    """Node voltages of a delay_line instance's kept band gates at its band's bits, for .ic
-    while a deck's operating point is found. The gates are latches, so a deck's operating
-    point keeps whichever level they start from."""
-    if band not in range(BAND_UNITS + 1):
-        raise ValueError(f"band {band!r} is not one of the line's bands 0 to {BAND_UNITS}")
-    return {f"{line}.g{stage}_{unit}": vdd if unit <= band else 0.0
-            for stage in range(1, LINE_STAGES + 1) for unit in range(1, BAND_UNITS + 1)}
-
-
 def with_mismatch(netlist, sigma_volts=0.010, cells=None):
     """Every transistor gets its own threshold offset, drawn from the deck's seed, or with cells
     given only those inside the named subcircuits. The offset goes ahead of an inline comment,

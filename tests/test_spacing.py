@@ -340,13 +340,13 @@ def test_lock_point_outside_the_window_fails():
 # Operating points
 # ------------------------------------------------------------------------------
 
-def test_band_gives_nets_sources_and_gate_levels():
+def test_band_gives_nets_and_sources_and_no_held_gates():
     nets, sources, gates = spacing.band(3, VDD)
-    assert len(nets.split()) == 56
-    assert sum(1 for line in sources if line.startswith("v")) == 7
-    assert len(gates) == 56
-    assert gates["xline.g1_3"] == VDD and gates["xline.g8_4"] == 0.0
-    assert sum(1 for value in gates.values() if value == VDD) == 24
+    assert len(nets.split()) == 112
+    levels = [line for line in sources if line.startswith("v")]
+    assert len(levels) == 14
+    assert levels[5].endswith(" {vdd}") and levels[6].endswith(" 0")
+    assert gates == {}
 
 
 @pytest.mark.parametrize("code", [-1, 8])
