@@ -355,9 +355,9 @@ def test_band_of_no_band_fails(code):
         spacing.band(code, VDD)
 
 
-def test_line_deck_holds_the_gates_the_reference_and_the_start_gate():
+def test_line_deck_holds_the_reference_and_the_start_gate():
     deck = spacing.line_deck(4e9, 3, 0.39, VDD, {"ibias": 0.25}, 0.6e-9, 3e-12)
-    assert ".ic v(xline.g2_1)=0.7" in deck and ".ic v(xline.g2_7)=0" in deck
+    assert ".ic v(xline." not in deck and "vbt6 bt6_s 0 {vdd}" in deck
     assert ".ic v(ibias)=0.25" in deck and ".ic v(xpfd.enr)=0" in deck
     assert "vloopen loop_en_s 0 0" in deck and "vc vctrl 0 0.39000" in deck
     assert spacing.QUICK_OP in deck
