@@ -26,10 +26,10 @@ Nppr1    pre_b   window  vdd     vdd     pmos_lvt  l=20n nfin=12    $ ends the p
 Nppr2    pre_b   held    prmid   vdd     pmos_lvt  l=20n nfin=4     $ idle pull-up
 Nppr3    prmid   decided vdd     vdd     pmos_lvt  l=20n nfin=4     $ idle pull-up
 Nnpr1    pre_b   held    prbot   vss     nmos_lvt  l=20n nfin=6     $ drives the precharge gates
-Nnpr2    pre_b   decided prbot   vss     nmos_lvt  l=20n nfin=6     $ opens the window at the decision
-Nnpr3    prbot   window  vss     vss     nmos_lvt  l=20n nfin=8     $ drives the precharge gates
-Npz1     ztop    edge    vdd     vdd     pmos_lvt  l=20n nfin=2     $ zeroing gate
-Npz2     zero    window_b ztop   vdd     pmos_lvt  l=20n nfin=2     $ zeroing gate
+Nnpr2    pre_b   decided prbot   vss     nmos_lvt  l=20n nfin=12    $ opens the window at the decision
+Nnpr3    prbot   window  vss     vss     nmos_lvt  l=20n nfin=16    $ drives the precharge gates
+Npz1     ztop    edge    vdd     vdd     pmos_lvt  l=20n nfin=4     $ zeroing gate
+Npz2     zero    window_b ztop   vdd     pmos_lvt  l=20n nfin=4     $ zeroing gate
 Nnz1     zero    edge    vss     vss     nmos_lvt  l=20n nfin=1     $ logic only
 Nnz2     zero    window_b vss    vss     nmos_lvt  l=20n nfin=2     $ ends the zeroing at the clock edge
 
@@ -79,6 +79,7 @@ Npreset2 edge    replay  rtop    vdd     pmos_lvt  l=20n nfin=2     $ resets the
 Nneval1  edge    decided efoot   vss     nmos_lvt  l=20n nfin=4     $ two units average the threshold
 Nneval2  edge    decided efoot   vss     nmos_lvt  l=20n nfin=4     $ second unit
 Nnfoot   efoot   replay  vss     vss     nmos_lvt  l=20n nfin=8     $ evaluates only while the replay is selected
+Nnlate   efoot   window  vss     vss     nmos_lvt  l=20n nfin=4     $ lets a late decision finish after the replay
 Nnhold   edge    enb     vss     vss     nmos_lvt  l=20n nfin=4     $ overpowers the reset stack
 Npkeep   edge    held    vdd     vdd     pmos_rvt  l=40n nfin=1     $ weak keeper, long
 Nnkeep   edge    held    vss     vss     nmos_rvt  l=40n nfin=1     $ weak keeper, long
