@@ -20,16 +20,16 @@ Nnsr2    srbot   edge    vss     vss     nmos_lvt  l=20n nfin=2     $ stops the 
 
 * precharge and zeroing window, until the next measure phase starts. The precharge opens on the
 * decision itself, a latch delay early; the zeroing waits for the latch, which it would
-* otherwise race. Both end one gate after the undelayed window clock:
+* otherwise race. Both end one gate after the window clock:
 * pre_b = not ((held or decided) and window), zero = held and window.
 Nppr1    pre_b   window  vdd     vdd     pmos_lvt  l=20n nfin=12    $ ends the precharge at the clock edge
 Nppr2    pre_b   held    prmid   vdd     pmos_lvt  l=20n nfin=4     $ idle pull-up
 Nppr3    prmid   decided vdd     vdd     pmos_lvt  l=20n nfin=4     $ idle pull-up
 Nnpr1    pre_b   held    prbot   vss     nmos_lvt  l=20n nfin=6     $ drives the precharge gates
-Nnpr2    pre_b   decided prbot   vss     nmos_lvt  l=20n nfin=12    $ opens the window at the decision
-Nnpr3    prbot   window  vss     vss     nmos_lvt  l=20n nfin=16    $ drives the precharge gates
-Npz1     ztop    edge    vdd     vdd     pmos_lvt  l=20n nfin=4     $ zeroing gate
-Npz2     zero    window_b ztop   vdd     pmos_lvt  l=20n nfin=4     $ zeroing gate
+Nnpr2    pre_b   decided prbot   vss     nmos_lvt  l=20n nfin=12    $ opens the window at the decision, fast on 96 precharge fins
+Nnpr3    prbot   window  vss     vss     nmos_lvt  l=20n nfin=16    $ in series, so twice the decision device
+Npz1     ztop    edge    vdd     vdd     pmos_lvt  l=20n nfin=4     $ starts the zeroing within a few ps of the latch
+Npz2     zero    window_b ztop   vdd     pmos_lvt  l=20n nfin=4     $ same as the other half of the stack
 Nnz1     zero    edge    vss     vss     nmos_lvt  l=20n nfin=1     $ logic only
 Nnz2     zero    window_b vss    vss     nmos_lvt  l=20n nfin=2     $ ends the zeroing at the clock edge
 
@@ -73,7 +73,9 @@ Npbuf2b  decided cross_b vdd     vdd     pmos_lvt  l=20n nfin=2     $ second uni
 Nnbuf2   decided cross_b vss     vss     nmos_lvt  l=20n nfin=2     $ resets them
 
 * fire latch, reset once the next measure phase has started, and held fired while enb is
-* high so that the window repeats every cycle during reset
+* high so that the window repeats every cycle during reset. The window clock keeps the foot on
+* after the replay select falls, because with doubled wires at ss the short phase's decision
+* comes after it.
 Npreset1 rtop    window  vdd     vdd     pmos_lvt  l=20n nfin=2     $ resets the latch, clocked device away from edge
 Npreset2 edge    replay  rtop    vdd     pmos_lvt  l=20n nfin=2     $ resets the latch
 Nneval1  edge    decided efoot   vss     nmos_lvt  l=20n nfin=4     $ two units average the threshold
