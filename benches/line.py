@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# line.py   delay line range, band overlap and delay gain
+# line.py   delay line range, band overlap, lock points and band moves
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -14,18 +14,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hoyda import spice  # noqa: E402
 
-BANDS = range(8)
-POINTS = (0, 20, 80, 100)        # control voltage, percent of the window 0.2 V to VDD - 0.2 V
-GAIN_BAND = 3
-GAIN_POINTS = (45, 55)
-LOCK_PERIOD_SLOW = 1 / 2.4e9
-STAGES = 8
+BANDS = range(spice.BAND_UNITS + 1)
+POINTS = (0, 50, 100)    # control voltage, percent of the window 0.2 V to VDD - 0.2 V
+MID = 50
+RATES_GHZ = (4.0, 2.4)
+HALF_MOVES = spice.LINE_STAGES * spice.UNIT_HALVES
+LOCK_WINDOW = (20, 80)
+STAGES = spice.LINE_STAGES
 PERIOD = 4e-9
 FIRST_EDGE = 50e-12
 STEP = 2e-12
-SETTLE_STEP = 5e-12              # operating point by a settling transient
-SETTLE_TIME = 0.5e-9
-WORKERS = 2
+# ngspice replaces a node named like a .param (vdd) by the parameter's value once an instance
+# line holds more than about 100 nodes, so the line's supply and high band bits use their own.
+SUPPLY = "vline"
+WORKERS = 3
 
 
 class TableError(ValueError):
@@ -37,7 +39,8 @@ class TableError(ValueError):
 # ------------------------------------------------------------------------------
 
 def check_table(table):
-    """Every band at every point with a finite positive delay in seconds."""
+    """Every band at every point with a finite positive delay in seconds, slower at the lower
+    point of each pair."""
     for band in BANDS:
         if band not in table:
             raise TableError(f"band {band} is missing")
@@ -47,11 +50,14 @@ def check_table(table):
             delay = table[band][point]
             if not isinstance(delay, (int, float)) or not math.isfinite(delay) or delay <= 0:
                 raise TableError(f"band {band} at {point}% has delay {delay!r}")
+        for low, high in zip(POINTS, POINTS[1:]):
+            if table[band][high] >= table[band][low]:
+                raise TableError(f"band {band} is not faster at {high}% than at {low}% of the window")
 
 
 def band_range_ghz(table, band):
     """Lowest and highest frequency a band locks to over the whole window."""
-    return 1e-9 / table[band][0], 1e-9 / table[band][100]
+    return 1e-9 / table[band][POINTS[0]], 1e-9 / table[band][POINTS[-1]]
 
 
 def range_figures(table):
@@ -62,23 +68,76 @@ def range_figures(table):
     """
     check_table(table)
     spans = [band_range_ghz(table, band) for band in BANDS]
-    for band, (low, high) in enumerate(spans):
-        if high <= low:
-            raise TableError(f"band {band} is not faster at the top of the window")
     overlaps = []
     for band in BANDS[:-1]:
         (low_a, high_a), (low_b, high_b) = spans[band], spans[band + 1]
         shared = min(high_a, high_b) - max(low_a, low_b)
         narrower = min(high_a - low_a, high_b - low_b)
         overlaps.append(100 * shared / narrower)
-    return {"fmin_ghz": spans[7][0], "fmax_ghz": spans[0][1], "overlap_pct": min(overlaps)}
+    return {"fmin_ghz": spans[-1][0], "fmax_ghz": spans[0][1], "overlap_pct": min(overlaps)}
 
 
-def band_move_ps(table):
-    """Largest one-stage band move at 2.4 GHz, from adjacent bands at equal vctrl."""
+def vctrl_ratio(table):
+    """Largest delay ratio over the window in any band."""
     check_table(table)
-    return max((table[band + 1][point] / table[band][point] - 1) * LOCK_PERIOD_SLOW / STAGES * 1e12
-               for band in BANDS[:-1] for point in POINTS)
+    return max(table[band][POINTS[0]] / table[band][POINTS[-1]] for band in BANDS)
+
+
+def picked_band(table, period):
+    """The band the search keeps: its mid-window delay nearest the period."""
+    check_table(table)
+    return min(BANDS, key=lambda band: abs(table[band][MID] - period))
+
+
+def lock_point(table, band, period):
+    """Window percentage where the band's delay equals the period, linear in delay between
+    table points. Outside the window it is carried on from the end pair, so a range end that
+    a band misses reads below 0 or above 100."""
+    check_table(table)
+    delays = [table[band][point] for point in POINTS]
+    pairs = list(zip(POINTS, POINTS[1:]))
+    for low, high in pairs:
+        if table[band][high] <= period <= table[band][low]:
+            break
+    else:
+        low, high = pairs[0] if period > delays[0] else pairs[-1]
+    slow, fast = table[band][low], table[band][high]
+    return low + (high - low) * (slow - period) / (slow - fast)
+
+
+def lock_gain(table, band, point, window):
+    """Line delay gain dD/dvctrl (s/V) at a window percentage, from the table pair around it."""
+    pairs = list(zip(POINTS, POINTS[1:]))
+    low, high = next(((a, b) for a, b in pairs if a <= point <= b), pairs[0] if point < 0 else pairs[-1])
+    return (table[band][low] - table[band][high]) / ((high - low) / 100 * window)
+
+
+def delay_at(table, band, point):
+    """A band's delay at a window percentage, linear between table points."""
+    pairs = list(zip(POINTS, POINTS[1:]))
+    low, high = next(((a, b) for a, b in pairs if a <= point <= b), pairs[0] if point < 0 else pairs[-1])
+    share = (point - low) / (high - low)
+    return table[band][low] + share * (table[band][high] - table[band][low])
+
+
+def half_move_ps(table, period):
+    """Largest change of the line delay for one half unit of one stage, up or down, in every
+    band that locks the period inside the window, at its lock point. A band step is sixteen
+    half moves, so one half is a sixteenth of the delay step between adjacent bands at the
+    same vctrl."""
+    check_table(table)
+    moves = []
+    for band in BANDS:
+        point = lock_point(table, band, period)
+        if not 0 <= point <= 100:
+            continue
+        here = delay_at(table, band, point)
+        for other in (band - 1, band + 1):
+            if other in BANDS:
+                moves.append(abs(delay_at(table, other, point) / here - 1) * period / HALF_MOVES)
+    if not moves:
+        raise TableError(f"no band locks {1e-9 / period:.2f} GHz inside the window")
+    return max(moves) * 1e12
 
 
 # ------------------------------------------------------------------------------
@@ -96,25 +155,13 @@ def control(point):
     return f"{{0.2+{point / 100:g}*(vdd-0.4)}}"
 
 
-def held_gates(name, band, vdd):
-    """An initial condition on every kept band gate of one line at its bit, as the retiming
-    would have written it before the first edge.
-
-    A nodeset does not hold these latches: the operating point's gmin stepping releases it
-    and every latch falls to its low state.
-    """
-    levels = " ".join(f"v({node})={value:g}" for node, value in spice.band_gates(f"x{name}", band, vdd).items())
-    return f".ic {levels}"
-
-
-def instance(name, band, point, vdd):
+def instance(name, band, point):
     # every stage at the band
-    bits = " ".join("vdd" if k <= band else "0" for _ in range(STAGES) for k in range(1, 8))
+    bits = " ".join(SUPPLY if bit else "0" for bit in spice.band_bits(spice.band_halves(band)))
     taps = " ".join(f"{name}_t{k}" for k in range(1, 9))
     lines = [f"Vc_{name} {name}_vc 0 {control(point)}",
              f"Rs_{name} clk {name}_in 200",
-             f"X{name} {name}_in {taps} {bits} {name}_vc vdd 0 delay_line",
-             held_gates(name, band, vdd)]
+             f"X{name} {name}_in {taps} {bits} {name}_vc {SUPPLY} 0 delay_line"]
     for k in range(1, 9):
         tap = f"{name}_t{k}"
         lines += [f"Xq_{name}_{k} {tap} {name}_q{k} vdd 0 line_sampler_load",
@@ -132,24 +179,19 @@ def body(points, vdd, step=STEP):
              "Np y a vdd vdd pmos_lvt l=20n nfin=2",
              ".ends line_sampler_load",
              "Vdd vdd 0 {vdd}",
+             f"Vline {SUPPLY} 0 {{vdd}}",
              f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})"]
     measures, risen = [], []
     for name, (band, point) in points.items():
-        lines += instance(name, band, point, vdd)
+        lines += instance(name, band, point)
         measures.append(f"meas tran d_{name} trig v({name}_in) val={vdd / 2:g} rise=1 "
                         f"targ v({name}_t8) val={vdd / 2:g} rise=1")
         risen.append(f"when v({name}_t8) > {vdd / 2:g}")
-    # The band units' MOS capacitors leave internal device nodes without a DC path when
-    # cold, so the operating point of a deck with several lines fails at -40 C. KLU with a
-    # 10 Gohm shunt on every node finds it.
-    lines += [".options method=trap klu rshunt=1e10", f".tran {step:.3g} {PERIOD / 2:g} 0 {step:.3g}",
+    # The band halves' MOS loads leave internal device nodes without a DC path when cold, so
+    # the operating point of a deck with several lines needs KLU and a 10 Gohm node shunt.
+    # Gear takes half the Newton iterations of trap on the line's edges.
+    lines += [".options method=gear klu rshunt=1e10", f".tran {step:.3g} {PERIOD / 2:g} 0 {step:.3g}",
               ".control",
-              # Gmin stepping with the kept gates held by their initial conditions took about
-              # 9 times as long as without them. A settling transient from those conditions,
-              # with no gmin or source stepping, is cheaper and costs in proportion to its
-              # length. After 0.5 ns every tap, load and bias is within 1 mV of a 2 ns settle
-              # at ss, -40 C, and only the retiming's strobe stack nodes still move.
-              f"optran 0 0 0 {SETTLE_STEP:g} {SETTLE_TIME:g} 0",
               # The transient stops at the first time point where every tap 8 is high, after
               # the edge that each measure reads; an edge that never comes fails its measure.
               "stop " + " ".join(risen),
@@ -169,9 +211,6 @@ def decks():
     for band in BANDS:
         for point in POINTS:
             grouped.setdefault(f"v{point:03d}", {})[f"b{band}p{point:03d}"] = (band, point)
-    for point in GAIN_POINTS:
-        grouped["v020"][f"b{GAIN_BAND}p{point:03d}"] = (GAIN_BAND, point)
-    grouped["v080"].update(grouped.pop("v100"))
     return grouped
 
 
@@ -179,34 +218,58 @@ def decks():
 # Main
 # ------------------------------------------------------------------------------
 
+def figures(table, window):
+    """Every printed figure from the band table, in print order."""
+    found = dict(range_figures(table))
+    found["vctrl_ratio"] = vctrl_ratio(table)
+    for rate in RATES_GHZ:
+        period = 1e-9 / rate
+        tag = f"{rate:.1f}".replace(".", "g")
+        band = picked_band(table, period)
+        point = lock_point(table, band, period)
+        gain = lock_gain(table, band, point, window)
+        found[f"lock_{tag}_band"] = band
+        found[f"lock_{tag}_pct"] = point
+        found[f"kline_{tag}_ps_per_v"] = gain * 1e12
+        found[f"gain_{tag}_per_v"] = gain / period
+        found[f"half_move_{tag}_ps"] = half_move_ps(table, period)
+    found["kline_ps_per_v"] = found["kline_4g0_ps_per_v"]
+    return found
+
+
 def main():
-    parser = argparse.ArgumentParser(description="delay line range, band overlap and delay gain")
+    parser = argparse.ArgumentParser(description="delay line range, band overlap, lock points and band moves")
     parser.add_argument("--step-scale", type=float, default=1.0, help="factor on the largest time step")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="decks run side by side")
     arguments = parser.parse_args()
     vdd = supply(spice.header())
     try:
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(arguments.workers) as pool:
             results = list(pool.map(lambda item: simulate(item[0], item[1], vdd, STEP * arguments.step_scale),
                                     decks().items()))
     except spice.SimulationError as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
     delays = {name: value for result, _ in results for name, value in result.items()}
-
     table = {band: {point: delays[f"b{band}p{point:03d}"] for point in POINTS} for band in BANDS}
-    window = vdd - 0.4
-    low, high = (delays[f"b{GAIN_BAND}p{point:03d}"] for point in GAIN_POINTS)
-    gain = (high - low) / ((GAIN_POINTS[1] - GAIN_POINTS[0]) / 100 * window) * 1e12
 
-    for name, value in range_figures(table).items():
-        print(f"{name} = {value:.4f}")
+    try:
+        found = figures(table, vdd - 0.4)
+    except TableError as error:
+        print(f"line: {error}", file=sys.stderr)
+        return 1
     for band in BANDS:
         for point in POINTS:
             print(f"band{band}_v{point:03d}_ghz = {1e-9 / table[band][point]:.4f}")
-    print(f"kline_ps_per_v = {gain:.1f}")
-    print(f"band_move_ps = {band_move_ps(table):.2f}")
+    for name, value in found.items():
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"time_step_ps = {max(used for _, used in results) * 1e12:g}")
     print(f"core_minutes = {spice.core_minutes():.2f}")
+    outside = [f"{name} {found[name]:.1f}%" for name in ("lock_4g0_pct", "lock_2g4_pct")
+               if not LOCK_WINDOW[0] <= found[name] <= LOCK_WINDOW[1]]
+    if outside:
+        print(f"line: lock outside {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]}% of the window: {', '.join(outside)}",
+              file=sys.stderr)
     return 0
 
 
