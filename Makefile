@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff deck run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources band-step clean
+.PHONY: all venv test unit signoff deck run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources band-step line-sensitivity clean
 
 all: test
 
@@ -76,7 +76,13 @@ demo: venv
 
 # tuning curves from the line bench at tt
 plots: venv
-	$(PYTHON) benches/plot_tuning.py doc/tuning_curves.png
+	mkdir -p build/plots
+	HOYDA_CORNER=tt SIGNOFF_DIR=build/plots/line $(PYTHON) benches/line.py > build/plots/line.txt
+	$(PYTHON) benches/plot_tuning.py build/plots/line.txt --output doc/tuning_curves.png
+
+# one-device offsets of the line stage and bias at the tt lock points, outside CI
+line-sensitivity: venv
+	HOYDA_CORNER=tt $(PYTHON) benches/line_sensitivity.py --folder build/line_sensitivity
 
 # loop enable released at three instants over one period, tt 4.0 GHz
 release-sweep: venv

@@ -10,34 +10,34 @@
 * offset an instance whatever its size, so every device that sets an edge is built from
 * parallel lines of one fin, and n lines average their offsets to 1/sqrt(n). Long
 * channels keep that many lines from making the stage fast.
-Npf1  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up, one of 16 lines, sets the rise at the bottom of the window
-Npf2  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf3  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf4  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf5  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf6  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf7  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf8  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf9  out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf10 out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf11 out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf12 out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf13 out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf14 out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf15 out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Npf16 out in vdd vdd pmos_lvt l=120n nfin=1   $ pull-up line
-Nnf1  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down, one of 12 lines, 12:16 evens rise and fall
-Nnf2  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf3  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf4  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf5  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf6  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf7  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf8  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf9  out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf10 out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf11 out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
-Nnf12 out in vss vss nmos_lvt l=120n nfin=1   $ pull-down line
+Npf1  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up, one of 16 lines, sets the rise at the bottom of the window
+Npf2  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf3  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf4  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf5  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf6  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf7  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf8  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf9  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf10 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf11 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf12 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf13 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf14 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf15 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf16 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Nnf1  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down, one of 12 lines, 12:16 evens rise and fall
+Nnf2  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf3  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf4  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf5  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf6  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf7  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf8  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf9  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf10 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf11 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
+Nnf12 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 
 * controlled part
 Nps1 np  vbp vdd vdd pmos_lvt l=20n nfin=1   $ pull-up starver, one of 7 lines, adds up to 0.6 of the fixed drive

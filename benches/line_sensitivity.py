@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,9 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 line = spice.bench_module("line")
 
 OFFSET = 0.010
-CHAIN = 5                        # stages in a chain, the one under test third
+CHAIN = 4                        # stages in a chain, the one under test third
 UNDER_TEST = 3
-STEP = 0.5e-12
+STEP = 1e-12
+CASES_A_DECK = 5
 FIRST_EDGE = 50e-12
 WORKERS = 3
 DEVICE = re.compile(r"(?im)^(n\S+)(\s+\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_\w+\b[^$\n]*?)(\s*\$.*)?$")
@@ -151,9 +153,9 @@ def cases_at(tag, band, vctrl):
     return found
 
 
-def run_point(tag, band, vctrl, vdd, period, folder):
-    cases = cases_at(tag, band, vctrl)
-    log = spice.run(f"sens_{tag}", body(cases, vdd, period), folder=folder, tstop=FIRST_EDGE + period)
+def run_deck(tag, number, cases, vdd, period, folder):
+    """Edge times of a few offset cases against the nominal chain of the same deck."""
+    log = spice.run(f"sens_{tag}_{number}", body(cases, vdd, period), folder=folder, tstop=FIRST_EDGE + period)
     edges = {name: (spice.measured(log, f"r_{name}"), spice.measured(log, f"f_{name}")) for name in cases}
     rise0, fall0 = edges[f"{tag}_nominal"]
     rows = []
@@ -166,13 +168,57 @@ def run_point(tag, band, vctrl, vdd, period, folder):
     return rise0, fall0, rows
 
 
+def decks_at(tag, band, vctrl):
+    """The cases of one lock point in decks of a few, each with its own nominal chain, so a
+    shift is read against time points that the same deck took."""
+    cases = cases_at(tag, band, vctrl)
+    nominal = f"{tag}_nominal"
+    offsets = [name for name in cases if name != nominal]
+    return [{nominal: cases[nominal], **{name: cases[name] for name in offsets[start:start + CASES_A_DECK]}}
+            for start in range(0, len(offsets), CASES_A_DECK)]
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+POWER_CYCLES = 6
+POWER_MEASURED = 2
+
+
+def power_body(band, vctrl, vdd, period):
+    """One whole line with its tap loads clocked at the rate, its own supply (line and bias)
+    averaged over the last cycles."""
+    lines = [".subckt line_sampler_load a y vdd vss",
+             "Nn y a vss vss nmos_lvt l=20n nfin=2",
+             "Np y a vdd vdd pmos_lvt l=20n nfin=2",
+             ".ends line_sampler_load",
+             "Vdd vdd 0 {vdd}", f"Vline {line.SUPPLY} 0 {{vdd}}",
+             f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {period / 2 - 20e-12:g} {period:g})"]
+    lines += [item.replace(f"{{0.2+{50 / 100:g}*(vdd-0.4)}}", f"{vctrl:.6g}")
+              for item in line.instance("p", band, 50)]
+    stop = FIRST_EDGE + POWER_CYCLES * period
+    start = stop - POWER_MEASURED * period
+    lines += [".options method=gear klu rshunt=1e10",
+              f".tran {line.STEP:.3g} {stop:.4g} 0 {line.STEP:.3g}",
+              ".control", "run", "let tend = time[length(time)-1]", "print tend",
+              f"meas tran supply_amps avg i(vline) from={start:.4g} to={stop:.4g}",
+              "echo run_complete", ".endc"]
+    return "\n".join(lines), stop
+
+
+def line_power_mw(band, vctrl, vdd, period, folder):
+    text, stop = power_body(band, vctrl, vdd, period)
+    log = spice.run("line_power", text, folder=folder, tstop=stop)
+    return -spice.measured(log, "supply_amps") * vdd * 1e3
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 def lock_points(vdd, folder):
     """Band and vctrl of each rate's lock at this corner, from the line bench's own decks."""
-    table = {}
     grouped = line.decks()
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda item: line.simulate(item[0], item[1], vdd), grouped.items()))
@@ -187,20 +233,45 @@ def lock_points(vdd, folder):
     return found
 
 
+def given_locks(items, vdd):
+    """Lock points written as GHZ:BAND:VCTRL, one for each rate of the line bench."""
+    found = {}
+    for item in items:
+        try:
+            rate, band, vctrl = item.split(":")
+            rate, band, vctrl = float(rate), int(band), float(vctrl)
+        except ValueError:
+            raise spice.SimulationError(f"lock point {item!r} is not GHZ:BAND:VCTRL") from None
+        if band not in line.BANDS or not 0.2 <= vctrl <= vdd - 0.2:
+            raise spice.SimulationError(f"lock point {item!r} lies outside the bands or the window")
+        found[rate] = (band, 100 * (vctrl - 0.2) / (vdd - 0.4), vctrl)
+    if sorted(found) != sorted(line.RATES_GHZ):
+        raise spice.SimulationError(f"lock points are needed at {', '.join(map(str, line.RATES_GHZ))} GHz")
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description="one-device offsets of the line stage and bias")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "line_sensitivity")
+    parser.add_argument("--lock", action="append", default=[], metavar="GHZ:BAND:VCTRL",
+                        help="a lock point from a line bench run of the same tree, in place of the search")
     arguments = parser.parse_args()
     vdd = line.supply(spice.header())
-    import os
     os.environ.setdefault("SIGNOFF_DIR", str(arguments.folder))
     try:
-        locks = lock_points(vdd, arguments.folder)
+        locks = given_locks(arguments.lock, vdd) if arguments.lock else lock_points(vdd, arguments.folder)
         with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = {rate: pool.submit(run_point, f"f{rate:.1f}".replace(".", "g"), band, vctrl, vdd, 1e-9 / rate,
-                                      arguments.folder)
-                    for rate, (band, _, vctrl) in locks.items()}
-            results = {rate: job.result() for rate, job in jobs.items()}
+            jobs = {}
+            for rate, (band, _, vctrl) in locks.items():
+                tag = f"f{rate:.1f}".replace(".", "g")
+                jobs[rate] = [pool.submit(run_deck, tag, number, cases, vdd, 1e-9 / rate, arguments.folder)
+                              for number, cases in enumerate(decks_at(tag, band, vctrl))]
+            band, _, vctrl = locks[4.0]
+            power = pool.submit(line_power_mw, band, vctrl, vdd, 1e-9 / 4.0, arguments.folder)
+            results = {}
+            for rate, parts in jobs.items():
+                done = [part.result() for part in parts]
+                results[rate] = (done[0][0], done[0][1], [row for _, _, rows in done for row in rows])
     except spice.SimulationError as error:
         print(f"line_sensitivity: {error}", file=sys.stderr)
         return 1
@@ -217,6 +288,7 @@ def main():
               f"fall sigma {edge_sigma(stage_rows, 'fall'):.3f} ps")
         print(f"  with the bias: rise sigma {edge_sigma(rows, 'rise'):.3f} ps, "
               f"fall sigma {edge_sigma(rows, 'fall'):.3f} ps")
+    print(f"line_power_mw = {power.result():.4f}   (line and bias, 4.0 GHz lock)")
     print(f"core_minutes = {spice.core_minutes():.2f}")
     return 0
 

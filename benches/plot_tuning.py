@@ -24,15 +24,18 @@ def read_curves(text):
         curves.setdefault(int(band), {})[int(point)] = float(value)
     if sorted(curves) != list(range(8)):
         raise ValueError("the run does not hold all eight bands")
+    if len({tuple(sorted(points)) for points in curves.values()}) != 1 or len(curves[0]) < 2:
+        raise ValueError("the bands do not share their window points")
     return curves
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="line tuning curves from a line bench run")
     parser.add_argument("run", type=Path, help="printed figures of one line bench run")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "tuning_curves.png")
     parser.add_argument("--title", default="tt, 25 C, 0.70 V")
-    args = parser.parse_args()
-    curves = read_curves(args.run.read_text())
+    arguments = parser.parse_args()
+    curves = read_curves(arguments.run.read_text())
 
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for band, points in sorted(curves.items()):
@@ -45,12 +48,11 @@ def main():
     axes.axvspan(20, 80, color="grey", alpha=0.1)
     axes.set_xlabel("vctrl, % of window (0.2 V to VDD - 0.2 V)")
     axes.set_ylabel("1 / (tap 8 - tap 0), GHz")
-    axes.set_title(args.title, fontsize=9)
+    axes.set_title(arguments.title, fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    output = ROOT / "doc" / "tuning_curves.png"
-    output.parent.mkdir(exist_ok=True)
-    figure.savefig(output)
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(arguments.output)
     return 0
 
 
