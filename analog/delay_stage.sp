@@ -40,7 +40,7 @@ Nnf11 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf12 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 
 * controlled part
-Nps1 np  vbp vdd vdd pmos_lvt l=20n nfin=1   $ pull-up starver, one of 7 lines, adds up to 0.6 of the fixed drive
+Nps1 np  vbp vdd vdd pmos_lvt l=20n nfin=1   $ pull-up starver, one of 7 lines, about half the fixed drive at the top
 Nps2 np  vbp vdd vdd pmos_lvt l=20n nfin=1   $ pull-up starver line
 Nps3 np  vbp vdd vdd pmos_lvt l=20n nfin=1   $ pull-up starver line
 Nps4 np  vbp vdd vdd pmos_lvt l=20n nfin=1   $ pull-up starver line
@@ -64,7 +64,7 @@ Nns6 nn  vbn vss vss nmos_lvt l=20n nfin=1   $ pull-down starver line
 * its gate on h_k and its channel on the output (large with the output low, slowing the
 * rise). h_k is driven by the logic directly, and a half switching during an edge gives
 * that edge a delay between the old and the new.
-Ncf1  x1  out x1  vss nmos_lvt l=100n nfin=5   $ loads the fall, half of one unit
+Ncf1  x1  out x1  vss nmos_lvt l=100n nfin=5   $ fall load, a unit is about 20% of band 0
 Ncr1  out h1  out vss nmos_lvt l=100n nfin=5   $ loads the rise, as the fall load
 Nxn1  x1  h1  vss vss nmos_lvt l=20n  nfin=1   $ grounds x, half in
 Nxp1  x1  h1  vdd vdd pmos_lvt l=20n  nfin=1   $ lifts x, half out
