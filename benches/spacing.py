@@ -49,7 +49,7 @@ INTERPOLATOR_CHECK_PS = 0.01
 PHASE_TAPS = (8, 5, 2, 7, 4, 1, 6, 3)
 MISMATCH = {
     "all": None,
-    "line": ("delay_line", "delay_stage", "line_bias", "band_retime"),
+    "line": ("delay_line", "delay_stage", "line_bias"),
     "stages": ("delay_stage",),
     "bias": ("line_bias",),
     "buffers": ("phase_buffer",),

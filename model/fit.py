@@ -120,10 +120,10 @@ LINE_STEP = 8e-12
 COLD_STEP_FACTOR = 0.36
 VCTRL_SETTLE = 150e-12
 BAND_SETTLE = 40e-12
-# The band retiming passes a band change to a stage just after that stage's output rises, so
-# up to one ring period after the bits change; the wait is in units of the schedule's estimate.
-# The ring decks therefore step vctrl inside a band and change the band as seldom as they can.
-RETIME_WAIT = 1.7
+# A band change can reach a stage during its edge, so the measure waits one ring period after
+# it, in units of the schedule's estimate. The ring decks step vctrl inside a band and change
+# the band as seldom as they can.
+BAND_WAIT = 1.0
 SUPPLY_STEP = 1.05
 SUPPLY_POINTS = (0.3, 0.7)
 SUPPLY_BAND = 7
@@ -149,8 +149,7 @@ def window_points(vdd, fractions):
 
 def line_estimator(corner):
     """A generous line delay (band, vctrl, temperature) for the schedule, from the hand-set
-    tables of the corner. The line with its parallel lines, balanced band units and band
-    retiming runs up to about 50% slower than those tables at the slow end of ss."""
+    tables of the corner, times 1.6."""
     from .line import LineTable
     table = LineTable(nominal_params(corner))
     return lambda band, volts, celsius: 1.6 * float(table.line_delay(band, volts, celsius))
@@ -160,14 +159,14 @@ def line_schedule(cases, estimate):
     """Segments (vctrl, band, supply factor, start, measure from, end) in time order.
 
     vctrl steps inside a band, each step followed by VCTRL_SETTLE for the bias, and a band
-    change waits for the band retiming as well (RETIME_WAIT). Each segment lasts one ring
+    change waits a ring period as well (BAND_WAIT). Each segment lasts one ring
     period and more.
     """
     segments, t, previous, previous_band = [], 150e-12, None, 0
     for volts, band, supply in cases:
         settle = VCTRL_SETTLE if (volts, supply) != previous else BAND_SETTLE
         if band != previous_band:
-            settle += RETIME_WAIT * estimate(band, volts)
+            settle += BAND_WAIT * estimate(band, volts)
         previous, previous_band = (volts, supply), band
         start = t
         begin = start + settle

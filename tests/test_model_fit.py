@@ -184,7 +184,7 @@ def test_schedule_waits_for_the_retiming_only_after_a_band_change():
     settles = [begin - start for _, _, _, start, begin, _ in segments]
     assert settles[0] == pytest.approx(fit.VCTRL_SETTLE)
     assert settles[1] == pytest.approx(fit.VCTRL_SETTLE)
-    assert settles[2] == pytest.approx(fit.VCTRL_SETTLE + fit.RETIME_WAIT * 100e-12)
+    assert settles[2] == pytest.approx(fit.VCTRL_SETTLE + fit.BAND_WAIT * 100e-12)
     assert settles[3] == pytest.approx(fit.VCTRL_SETTLE)
 
 
