@@ -77,22 +77,26 @@ xload7c phase7 vdd_aux vss pi_load
 xpi     phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 code0 code1 code2 code3 code4 code5 code6 pi_out vdd_pi vss interpolator
 
 * detector and pump
-xpbref  rclk ref vdd_pump vss phase_buffer
-xpbfb   tap8 fb vdd_pump vss phase_buffer
-xpfd    ref fb loop_en up upb dn dnb vdd_pump vss pfd
+* ref and fb each drive the detector and a window delay and nothing else, so the two
+* buffers carry the same load. The samplers and the start gate take clk, a third buffer
+* of rclk.
+xdbref  rclk ref vdd_pump vss detector_buffer
+xdbfb   tap8 fb vdd_pump vss detector_buffer
+xdbclk  rclk clk vdd_pump vss detector_buffer
+xpfd    ref fb clk loop_en up upb dn dnb vdd_pump vss pfd
 xiref   rclk ibias vdd_pump vss pump_reference
 xcp     up upb dn dnb ibias preset vctrl vdd_pump vss charge_pump
 
-* samplers, taken by the buffered reference
-xs0     rclk ref s0 vdd_aux vss sampler
-xs1     tap1 ref s1 vdd_aux vss sampler
-xs2     tap2 ref s2 vdd_aux vss sampler
-xs3     tap3 ref s3 vdd_aux vss sampler
-xs4     tap4 ref s4 vdd_aux vss sampler
-xs5     tap5 ref s5 vdd_aux vss sampler
-xs6     tap6 ref s6 vdd_aux vss sampler
-xs7     tap7 ref s7 vdd_aux vss sampler
-xs8     tap8 ref s8 vdd_aux vss sampler
+* samplers on clk, lock window from ref and fb
+xs0     rclk clk s0 vdd_aux vss sampler
+xs1     tap1 clk s1 vdd_aux vss sampler
+xs2     tap2 clk s2 vdd_aux vss sampler
+xs3     tap3 clk s3 vdd_aux vss sampler
+xs4     tap4 clk s4 vdd_aux vss sampler
+xs5     tap5 clk s5 vdd_aux vss sampler
+xs6     tap6 clk s6 vdd_aux vss sampler
+xs7     tap7 clk s7 vdd_aux vss sampler
+xs8     tap8 clk s8 vdd_aux vss sampler
 xwref   ref ref_early ref_mid ref_late vdd_aux vss window_delay
 xwfb    fb fb_early fb_mid fb_late vdd_aux vss window_delay
 xwe     fb_mid ref_early w_early vdd_aux vss sampler
@@ -127,6 +131,7 @@ c_pnear6     pnear6     vss {0.15f*wscale}
 c_pnear7     pnear7     vss {0.15f*wscale}
 c_ref        ref        vss {0.15f*wscale}
 c_fb         fb         vss {0.15f*wscale}
+c_clk        clk        vss {0.15f*wscale}
 c_up         up         vss {0.15f*wscale}
 c_upb        upb        vss {0.15f*wscale}
 c_dn         dn         vss {0.15f*wscale}

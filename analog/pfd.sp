@@ -38,7 +38,7 @@ Cmid   mid   vss {0.15f*wscale}
 * Detector
 * ------------------------------------------------------------------------------
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb clk en up upb dn dnb vdd vss
 Xup ref rstd enr enrb holdup up upb vdd vss pfd_flop
 Xdn fb  rstd enr enrb holddn dn dnb vdd vss pfd_flop
 
@@ -56,33 +56,34 @@ Nd1n   rsti  rst    vss  vss nmos_slvt l=20n nfin=3   $ delay, sized to the seco
 Nd2p   rstd  rsti   vdd  vdd pmos_slvt l=20n nfin=4   $ drives two 5-fin clears and two arming gates
 Nd2n   rstd  rsti   vss  vss nmos_slvt l=20n nfin=4   $ drives two 5-fin clears and two arming gates
 
-* start gate, en retimed on the falling edge of ref
+* start gate, en retimed on the falling edge of clk
 * A release on the falling edge pairs each reference edge with the tap 8 edge of
-* the one before it for any line delay from T/2 to 3T/2.
-Nckp   refb  ref  vdd  vdd pmos_slvt l=20n nfin=1   $ local clock inverse
-Nckn   refb  ref  vss  vss nmos_slvt l=20n nfin=1   $ local clock inverse
+* the one before it for any line delay from T/2 to 3T/2. clk is rclk through a
+* third buffer like those of ref and fb, so the latch loads neither of them.
+Nckp   clkb  clk  vdd  vdd pmos_slvt l=20n nfin=1   $ local clock inverse
+Nckn   clkb  clk  vss  vss nmos_slvt l=20n nfin=1   $ local clock inverse
 
-Nm1p   m1s   en   vdd  vdd pmos_lvt  l=20n nfin=1   $ master input, open while ref high
-Nm2p   m     refb m1s  vdd pmos_lvt  l=20n nfin=1   $ master input, open while ref high
-Nm2n   m     ref  m1n  vss nmos_lvt  l=20n nfin=1   $ master input, open while ref high
-Nm1n   m1n   en   vss  vss nmos_lvt  l=20n nfin=1   $ master input, open while ref high
+Nm1p   m1s   en   vdd  vdd pmos_lvt  l=20n nfin=1   $ master input, open while clk high
+Nm2p   m     clkb m1s  vdd pmos_lvt  l=20n nfin=1   $ master input, open while clk high
+Nm2n   m     clk  m1n  vss nmos_lvt  l=20n nfin=1   $ master input, open while clk high
+Nm1n   m1n   en   vss  vss nmos_lvt  l=20n nfin=1   $ master input, open while clk high
 Nmip   mb    m    vdd  vdd pmos_lvt  l=20n nfin=1   $ master loop
 Nmin   mb    m    vss  vss nmos_lvt  l=20n nfin=1   $ master loop
-Nk1p   k1s   mb   vdd  vdd pmos_lvt  l=20n nfin=1   $ master hold, open while ref low
-Nk2p   m     ref  k1s  vdd pmos_lvt  l=20n nfin=1   $ master hold, open while ref low
-Nk2n   m     refb k1n  vss nmos_lvt  l=20n nfin=1   $ master hold, open while ref low
-Nk1n   k1n   mb   vss  vss nmos_lvt  l=20n nfin=1   $ master hold, open while ref low
+Nk1p   k1s   mb   vdd  vdd pmos_lvt  l=20n nfin=1   $ master hold, open while clk low
+Nk2p   m     clk  k1s  vdd pmos_lvt  l=20n nfin=1   $ master hold, open while clk low
+Nk2n   m     clkb k1n  vss nmos_lvt  l=20n nfin=1   $ master hold, open while clk low
+Nk1n   k1n   mb   vss  vss nmos_lvt  l=20n nfin=1   $ master hold, open while clk low
 
-Ns1p   s1s   m    vdd  vdd pmos_lvt  l=20n nfin=1   $ slave input, open while ref low
-Ns2p   enr   ref  s1s  vdd pmos_lvt  l=20n nfin=1   $ slave input, open while ref low
-Ns2n   enr   refb s1n  vss nmos_lvt  l=20n nfin=1   $ slave input, open while ref low
-Ns1n   s1n   m    vss  vss nmos_lvt  l=20n nfin=1   $ slave input, open while ref low
+Ns1p   s1s   m    vdd  vdd pmos_lvt  l=20n nfin=1   $ slave input, open while clk low
+Ns2p   enr   clk  s1s  vdd pmos_lvt  l=20n nfin=1   $ slave input, open while clk low
+Ns2n   enr   clkb s1n  vss nmos_lvt  l=20n nfin=1   $ slave input, open while clk low
+Ns1n   s1n   m    vss  vss nmos_lvt  l=20n nfin=1   $ slave input, open while clk low
 Nsip   enrb  enr  vdd  vdd pmos_lvt  l=20n nfin=1   $ slave loop, also clears both arms
 Nsin   enrb  enr  vss  vss nmos_lvt  l=20n nfin=1   $ slave loop, also clears both arms
-Nh1p   h1s   enrb vdd  vdd pmos_lvt  l=20n nfin=1   $ slave hold, open while ref high
-Nh2p   enr   refb h1s  vdd pmos_lvt  l=20n nfin=1   $ slave hold, open while ref high
-Nh2n   enr   ref  h1n  vss nmos_lvt  l=20n nfin=1   $ slave hold, open while ref high
-Nh1n   h1n   enrb vss  vss nmos_lvt  l=20n nfin=1   $ slave hold, open while ref high
+Nh1p   h1s   enrb vdd  vdd pmos_lvt  l=20n nfin=1   $ slave hold, open while clk high
+Nh2p   enr   clkb h1s  vdd pmos_lvt  l=20n nfin=1   $ slave hold, open while clk high
+Nh2n   enr   clk  h1n  vss nmos_lvt  l=20n nfin=1   $ slave hold, open while clk high
+Nh1n   h1n   enrb vss  vss nmos_lvt  l=20n nfin=1   $ slave hold, open while clk high
 
 Crst    rst    vss {0.15f*wscale}
 Crsti   rsti   vss {0.15f*wscale}
@@ -92,7 +93,7 @@ Choldup holdup vss {0.15f*wscale}
 Cholddn holddn vss {0.15f*wscale}
 Cenr    enr    vss {0.15f*wscale}
 Cenrb   enrb   vss {0.15f*wscale}
-Crefb   refb   vss {0.15f*wscale}
+Cclkb   clkb   vss {0.15f*wscale}
 Cm      m      vss {0.15f*wscale}
 Cmb     mb     vss {0.15f*wscale}
 Cm1s    m1s    vss {0.15f*wscale}

@@ -5,11 +5,8 @@
 .subckt phase_buffer in out vdd vss
 
 * input inverter
-* The detector's feedback buffer takes tap 8's slow edge and its reference buffer rclk's
-* sharp one. A low trip point (slvt n side) lets the slow rising edge through sooner and
-* brings the two buffers within 2.1 ps of each other at tt, against 4.7 ps with lvt.
-Nn1 mid in vss vss nmos_slvt l=20n nfin=1    $ low trip point, split in two lines for matching
-Nn2 mid in vss vss nmos_slvt l=20n nfin=1    $ second line
+Nn1 mid in vss vss nmos_lvt  l=20n nfin=1    $ small tap load, split in two lines for matching
+Nn2 mid in vss vss nmos_lvt  l=20n nfin=1    $ second line
 Np1 mid in vdd vdd pmos_lvt  l=20n nfin=1    $ small tap load
 Np2 mid in vdd vdd pmos_lvt  l=20n nfin=1    $ second line
 

@@ -9,6 +9,8 @@ pump balance bench: PFD and pump balance near zero phase error
 * the last period of the run, so their difference is the drift at that shift.
 * Each pump keeps its own reference, because the switching of three pumps on
 * one reference moved the balance by 0.1 ps.
+* Each detector's start gate is clocked by its ref, which leaves its buffer
+* with clk in the core.
 *
 * The deck holds no models or cells. For a hand run at tt, make deck
 * NAME=pump_balance writes build/deck/pump_balance/ with the typical header and
@@ -47,7 +49,7 @@ cref0  ref0 0 2f                            $ one phase buffer output
 cfb0   fb0  0 2f                            $ one phase buffer output
 ren0   enable_src en0 200                   $ source impedance
 xref0  rclk0 ibias0 vdd 0 pump_reference
-xpfd0  ref0 fb0 en0 up0 upb0 dn0 dnb0 vdd 0 pfd
+xpfd0  ref0 fb0 ref0 en0 up0 upb0 dn0 dnb0 vdd 0 pfd
 xpump0 up0 upb0 dn0 dnb0 ibias0 preset vc0 vdd 0 charge_pump
 
 * loop 1
@@ -61,7 +63,7 @@ cref1  ref1 0 2f                            $ one phase buffer output
 cfb1   fb1  0 2f                            $ one phase buffer output
 ren1   enable_src en1 200                   $ source impedance
 xref1  rclk1 ibias1 vdd 0 pump_reference
-xpfd1  ref1 fb1 en1 up1 upb1 dn1 dnb1 vdd 0 pfd
+xpfd1  ref1 fb1 ref1 en1 up1 upb1 dn1 dnb1 vdd 0 pfd
 xpump1 up1 upb1 dn1 dnb1 ibias1 preset vc1 vdd 0 charge_pump
 
 * loop 2
@@ -75,7 +77,7 @@ cref2  ref2 0 2f                            $ one phase buffer output
 cfb2   fb2  0 2f                            $ one phase buffer output
 ren2   enable_src en2 200                   $ source impedance
 xref2  rclk2 ibias2 vdd 0 pump_reference
-xpfd2  ref2 fb2 en2 up2 upb2 dn2 dnb2 vdd 0 pfd
+xpfd2  ref2 fb2 ref2 en2 up2 upb2 dn2 dnb2 vdd 0 pfd
 xpump2 up2 upb2 dn2 dnb2 ibias2 preset vc2 vdd 0 charge_pump
 
 * The operating point of three loops needs a shunt on every node, of 10 Gohm at

@@ -46,8 +46,9 @@ rfb  fb_src  fb  200       $ source impedance
 ren  enable_src en 200     $ source impedance
 ven  enable_src 0 {vdd}
 
-* PFD into a pump on a held vctrl
-xpfd  ref fb en up upb dn dnb vddpfd 0 pfd
+* PFD into a pump on a held vctrl, the start gate clocked by ref, which leaves its
+* buffer with clk in the core
+xpfd  ref fb ref en up upb dn dnb vddpfd 0 pfd
 xpump up upb dn dnb ibias low vcloop vddpump 0 charge_pump
 vcloop vcloop 0 {vdd/2}
 

@@ -16,6 +16,36 @@ def phase_errors(time, ref, fb, level):
     return ref_edges, nearest_offsets(ref_edges, fb_edges)
 
 
+
+def buffer_delays(time, source, output, level, since, most):
+    """Delay from each rising crossing of a buffer's input to the rising output crossing that
+    follows it, for the output edges after since. A delay outside 0 to most means the edges
+    do not pair."""
+    inputs = crossings(time, source, level, "rise")
+    outputs = crossings(time, output, level, "rise")
+    outputs = outputs[outputs > since]
+    if len(inputs) == 0 or len(outputs) == 0:
+        raise WaveformError("no input edge, or no output edge after the start, to read a buffer delay from")
+    index = np.searchsorted(inputs, outputs) - 1
+    if np.any(index < 0):
+        raise WaveformError("an output edge comes before every input edge")
+    delays = outputs - inputs[index]
+    if np.any(delays <= 0) or np.any(delays > most):
+        raise WaveformError(f"a buffer delay of {1e12 * float(np.max(delays)):.1f} ps does not pair its edges")
+    return delays
+
+
+def path_difference(time, ref_in, ref_out, fb_in, fb_out, level, since, cycles, most):
+    """Mean feedback buffer delay minus mean reference buffer delay over the first cycles
+    output edges of each after since."""
+    means = []
+    for source, output in ((fb_in, fb_out), (ref_in, ref_out)):
+        delays = buffer_delays(time, source, output, level, since, most)
+        if len(delays) < cycles:
+            raise WaveformError(f"only {len(delays)} buffer output edges after the start, fewer than {cycles}")
+        means.append(float(np.mean(delays[:cycles])))
+    return means[0] - means[1]
+
 def settled(errors, window, limit):
     """Mean of the last window errors, and whether each of them lies within limit."""
     if len(errors) < window:

@@ -219,3 +219,53 @@ def test_zero_crossing_takes_the_bracketing_pair():
 def test_zero_crossing_with_garbled_or_unreachable_points_fails(volts, errors):
     with pytest.raises(waves.WaveformError):
         lockmeasure.zero_crossing(volts, errors)
+
+
+# ------------------------------------------------------------------------------
+# Detector buffers
+# ------------------------------------------------------------------------------
+
+def test_buffer_delays_pair_each_output_with_its_input():
+    time, source = square(250e-12, 0.5, 10)
+    _, output = square(250e-12, 0.5, 10, delay=12e-12)
+    delays = lockmeasure.buffer_delays(time, source, output, 0.35, 1e-9, 125e-12)
+    assert len(delays) == 6
+    assert delays == pytest.approx(12e-12, abs=0.15e-12)
+
+
+@pytest.mark.parametrize("fb_delay, ref_delay, difference", [(15e-12, 12e-12, 3e-12), (12e-12, 15e-12, -3e-12)])
+def test_path_difference_is_fb_minus_ref(fb_delay, ref_delay, difference):
+    time, rclk = square(250e-12, 0.5, 12)
+    _, tap8 = square(250e-12, 0.5, 12, delay=2e-12)
+    _, ref = square(250e-12, 0.5, 12, delay=ref_delay)
+    _, fb = square(250e-12, 0.5, 12, delay=2e-12 + fb_delay)
+    found = lockmeasure.path_difference(time, rclk, ref, tap8, fb, 0.35, 1e-9, 6, 125e-12)
+    assert found == pytest.approx(difference, abs=0.05e-12)
+
+
+def test_path_difference_averages_only_the_first_cycles():
+    time, rclk = square(250e-12, 0.5, 12)
+    _, ref = square(250e-12, 0.5, 12, delay=10e-12)
+    fb = ref.copy()
+    late = time > 2.3e-9
+    fb[late] = square(250e-12, 0.5, 12, delay=20e-12)[1][late]
+    assert lockmeasure.path_difference(time, rclk, ref, rclk, fb, 0.35, 1e-9, 6, 125e-12) == pytest.approx(
+        0.0, abs=0.05e-12)
+    assert lockmeasure.path_difference(time, rclk, ref, rclk, fb, 0.35, 1e-9, 7, 125e-12) == pytest.approx(
+        10e-12 / 7, abs=0.05e-12)
+
+
+def test_buffer_delays_with_missing_or_unpaired_edges_fail():
+    time, source = square(250e-12, 0.5, 10)
+    _, output = square(250e-12, 0.5, 10, delay=12e-12)
+    with pytest.raises(waves.WaveformError):
+        lockmeasure.buffer_delays(time, np.zeros_like(time), output, 0.35, 1e-9, 125e-12)
+    with pytest.raises(waves.WaveformError):
+        lockmeasure.buffer_delays(time, source, np.zeros_like(time), 0.35, 1e-9, 125e-12)
+    with pytest.raises(waves.WaveformError):
+        lockmeasure.buffer_delays(time, source, output, 0.35, 3e-9, 125e-12)
+    _, output = square(250e-12, 0.5, 10, delay=-12e-12)
+    with pytest.raises(waves.WaveformError):
+        lockmeasure.buffer_delays(time, source, output, 0.35, 1e-9, 125e-12)
+    with pytest.raises(waves.WaveformError):
+        lockmeasure.path_difference(time, source, source, source, source, 0.35, 1e-9, 12, 125e-12)

@@ -5,6 +5,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "loop.py"
@@ -234,3 +235,50 @@ def test_settling_run_locks_from_the_preset_start():
 def test_correction_figures_with_a_missing_file_fail(tmp_path):
     with pytest.raises(loop.waves.WaveformError):
         loop.correction_figures(tmp_path, 4e9, 0.7, 5e-9)
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+
+
+def loop_waves(tmp_path, skip=()):
+    from test_waves import square
+
+    period, cycles, step = 250e-12, 48, 0.5e-12
+    time, rclk = square(period, 0.5, cycles, step=step)
+    columns = {
+        "time": time,
+        "ref": square(period, 0.5, cycles, delay=15e-12, step=step)[1],
+        "fb": square(period, 0.5, cycles, delay=17e-12, step=step)[1],
+        "rclk": rclk,
+        "tap8": square(period, 0.5, cycles, delay=1e-12, step=step)[1],
+        "vctrl": np.full_like(time, 0.39),
+        "up": np.zeros_like(time),
+        "dn": np.zeros_like(time),
+        "ibias": np.full_like(time, 0.07),
+        "replica": np.zeros_like(time),
+    }
+    columns |= {f"i_{group}": np.full_like(time, 1e-4) for group in loop.ALL_GROUPS}
+    write_columns(tmp_path / "loop.dat", {name: values for name, values in columns.items() if name not in skip})
+    word = {"time": time[-2:]}
+    word |= {f"v(s{k})": np.full(2, 0.7 if k < 4 else 0.0) for k in range(9)}
+    word |= {"v(w_early)": np.zeros(2), "v(w_late)": np.full(2, 0.7)}
+    write_columns(tmp_path / "word.dat", word)
+    return period
+
+
+def test_figures_give_the_detector_buffers_difference(tmp_path):
+    period = loop_waves(tmp_path)
+    result, _, _, _ = loop.figures(tmp_path, 1 / period, 0.7, 5e-9)
+    # fb path 16 ps (tap 8 to fb), ref path 15 ps (rclk to ref)
+    assert result["detector_buffer_diff_ps"] == pytest.approx(1.0, abs=0.1)
+    assert result["static_error_signed_ps"] == pytest.approx(2.0, abs=0.1)
+
+
+@pytest.mark.parametrize("skip", ["rclk", "tap8"])
+def test_figures_without_a_buffer_input_fail(tmp_path, skip):
+    period = loop_waves(tmp_path, skip=(skip,))
+    with pytest.raises(loop.waves.WaveformError):
+        loop.figures(tmp_path, 1 / period, 0.7, 5e-9)

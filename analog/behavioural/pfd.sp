@@ -9,10 +9,10 @@
 .model pfd_or d_or(rise_delay=1p fall_delay=1p)
 .model pfd_inv d_inverter(rise_delay=1p fall_delay=1p)
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
-Aad [ref fb en vdd vss] [dref dfb den one zero] pfd_adc
-Ainv dref drefb pfd_inv
-Agate den drefb zero zero enr enrb pfd_ff
+.subckt pfd ref fb clk en up upb dn dnb vdd vss
+Aad [ref fb clk en vdd vss] [dref dfb dclk den one zero] pfd_adc
+Ainv dclk dclkb pfd_inv
+Agate den dclkb zero zero enr enrb pfd_ff
 Aup one dref zero clr dup dupb pfd_ff
 Adn one dfb zero clr ddn ddnb pfd_ff
 Arst [dup ddn] rst pfd_and
