@@ -14,8 +14,10 @@ sys.path[:] = [path for path in sys.path if Path(path or ".").resolve() != ROOT 
 sys.path.insert(0, str(ROOT))
 from hoyda import lockmeasure, spice, waves  # noqa: E402
 
-RCLK_EDGE = 4.8e-12            # rclk into the core, 10 to 90%, from the loop bench's line deck at tt
-TAP8_EDGES = (4.8e-12, 10e-12, 15e-12, 20e-12, 30e-12, 45e-12, 60e-12)   # up to tap 8's edge at tt, band 3
+# 10 to 90% edges from the loop bench's line deck at tt: rclk 4.8 ps, tap 8 59.7 ps in band 3 at
+# 4.0 GHz and 99.6 ps in band 7 at 2.4 GHz
+RCLK_EDGE  = 4.8e-12
+TAP8_EDGES = (4.8e-12, 10e-12, 15e-12, 20e-12, 30e-12, 45e-12, 60e-12, 80e-12, 100e-12)
 CYCLES = 3
 STEP = 0.25e-12
 
