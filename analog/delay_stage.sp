@@ -10,7 +10,7 @@
 * offset an instance whatever its size, so every device that sets an edge is built from
 * parallel lines of one fin, and n lines average their offsets to 1/sqrt(n). Long
 * channels keep that many lines from making the stage fast.
-Npf1  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up, one of 16 lines, sets the rise at the bottom of the window
+Npf1  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up, one of 18 lines, sets the rise at the bottom of the window
 Npf2  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf3  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf4  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
@@ -26,7 +26,9 @@ Npf13 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf14 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf15 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf16 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
-Nnf1  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down, one of 12 lines, 12:16 evens rise and fall
+Npf17 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf18 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Nnf1  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down, one of 11 lines, 11:18 evens rise and fall
 Nnf2  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf3  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf4  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
@@ -37,7 +39,6 @@ Nnf8  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf9  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf10 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf11 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
-Nnf12 out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 
 * controlled part
 Nps1 np  vbp vdd vdd pmos_lvt l=20n nfin=1   $ pull-up starver, one of 7 lines, about half the fixed drive at the top

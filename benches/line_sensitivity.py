@@ -217,10 +217,10 @@ def line_power_mw(band, vctrl, vdd, period, folder):
 # Main
 # ------------------------------------------------------------------------------
 
-def lock_points(vdd, folder):
+def lock_points(vdd, folder, workers=WORKERS):
     """Band and vctrl of each rate's lock at this corner, from the line bench's own decks."""
     grouped = line.decks()
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda item: line.simulate(item[0], item[1], vdd), grouped.items()))
     delays = {name: value for result, _ in results for name, value in result.items()}
     table = {band: {point: delays[f"b{band}p{point:03d}"] for point in line.POINTS} for band in line.BANDS}
@@ -255,12 +255,13 @@ def main():
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "line_sensitivity")
     parser.add_argument("--lock", action="append", default=[], metavar="GHZ:BAND:VCTRL",
                         help="a lock point from a line bench run of the same tree, in place of the search")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="decks run side by side")
     arguments = parser.parse_args()
     vdd = line.supply(spice.header())
     os.environ.setdefault("SIGNOFF_DIR", str(arguments.folder))
     try:
-        locks = given_locks(arguments.lock, vdd) if arguments.lock else lock_points(vdd, arguments.folder)
-        with ThreadPoolExecutor(WORKERS) as pool:
+        locks = given_locks(arguments.lock, vdd) if arguments.lock else lock_points(vdd, arguments.folder, arguments.workers)
+        with ThreadPoolExecutor(arguments.workers) as pool:
             jobs = {}
             for rate, (band, _, vctrl) in locks.items():
                 tag = f"f{rate:.1f}".replace(".", "g")
