@@ -10,7 +10,7 @@
 * offset an instance whatever its size, so every device that sets an edge is built from
 * parallel lines of one fin, and n lines average their offsets to 1/sqrt(n). Long
 * channels keep that many lines from making the stage fast.
-Npf1  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up, one of 18 lines, sets the rise at the bottom of the window
+Npf1  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up, one of 22 lines, sets the rise at the bottom of the window
 Npf2  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf3  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf4  out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
@@ -28,7 +28,11 @@ Npf15 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf16 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf17 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
 Npf18 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
-Nnf1  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down, one of 11 lines, 11:18 evens rise and fall
+Npf19 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf20 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf21 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Npf22 out in vdd vdd pmos_lvt l=114n nfin=1   $ pull-up line
+Nnf1  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down, one of 11 lines, 11:22 evens rise and fall
 Nnf2  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf3  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
 Nnf4  out in vss vss nmos_lvt l=114n nfin=1   $ pull-down line
