@@ -161,7 +161,7 @@ def instance(name, band, point):
     taps = " ".join(f"{name}_t{k}" for k in range(1, 9))
     lines = [f"Vc_{name} {name}_vc 0 {control(point)}",
              f"Rs_{name} clk {name}_in 200",
-             f"X{name} {name}_in {taps} {bits} {name}_vc {SUPPLY} 0 delay_line"]
+             f"X{name} {name}_in {taps} {name}_vc {SUPPLY} 0 {bits} delay_line"]
     for k in range(1, 9):
         tap = f"{name}_t{k}"
         lines += [f"Xq_{name}_{k} {tap} {name}_q{k} vdd 0 line_sampler_load",

@@ -514,7 +514,7 @@ def lock_deck(fref, band, points, tstop, step):
             f"* point {i}, vctrl {volts:.5f} V",
             f"rrclk_{i} rsrc rclk_{i} 100",
             f"vc_{i} vctrl_{i} 0 {volts:.5f}",
-            f"xline_{i} rclk_{i} {taps} {band_nets()} vctrl_{i} vdd 0 delay_line",
+            f"xline_{i} rclk_{i} {taps} vctrl_{i} vdd 0 {band_nets()} delay_line",
             f"xdbref_{i} rclk_{i} ref_{i} vdd 0 detector_buffer",
             f"xdbfb_{i} tap8_{i} fb_{i} vdd 0 detector_buffer",
             f"xdbclk_{i} rclk_{i} clk_{i} vdd 0 detector_buffer",

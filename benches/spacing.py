@@ -114,22 +114,23 @@ def band(code, vdd):
 
 
 def detector_blocks():
-    """The detector's two buffers and PFD, the tap samplers, the window delays, the pump
+    """The detector's three buffers and PFD, the tap samplers, the window delays, the pump
     reference and the charge pump, with their local nets."""
     lines = [
-        "xpbref  rclk ref vdd_pump 0 phase_buffer",
-        "xpbfb   tap8 fb vdd_pump 0 phase_buffer",
-        "xpfd    ref fb loop_en up upb dn dnb vdd_pump 0 pfd",
-        "xs0     rclk ref s0 vdd 0 sampler",
+        "xdbref  rclk ref vdd_pump 0 detector_buffer",
+        "xdbfb   tap8 fb vdd_pump 0 detector_buffer",
+        "xdbclk  rclk clk vdd_pump 0 detector_buffer",
+        "xpfd    ref fb clk loop_en up upb dn dnb vdd_pump 0 pfd",
+        "xs0     rclk clk s0 vdd 0 sampler",
     ]
-    lines += [f"xs{k}     tap{k} ref s{k} vdd 0 sampler" for k in range(1, 9)]
+    lines += [f"xs{k}     tap{k} clk s{k} vdd 0 sampler" for k in range(1, 9)]
     lines += [
         "xwref   ref ref_early ref_mid ref_late vdd 0 window_delay",
         "xwfb    fb fb_early fb_mid fb_late vdd 0 window_delay",
         "xiref   rclk ibias vdd_pump 0 pump_reference",
         "xcp     up upb dn dnb ibias preset vctrl vdd_pump 0 charge_pump",
     ]
-    nets = (["ref", "fb", "up", "upb", "dn", "dnb", "ibias", "vctrl"]
+    nets = (["ref", "fb", "clk", "up", "upb", "dn", "dnb", "ibias", "vctrl"]
             + [f"{side}_{tap}" for side in ("ref", "fb") for tap in ("early", "mid", "late")])
     return lines + [f"c_{net} {net} 0 {{0.15f*wscale}}" for net in nets]
 
@@ -137,7 +138,7 @@ def detector_blocks():
 def line_blocks(nets):
     """The line, the phase buffers and wires, and the local nets of the taps."""
     taps = " ".join(f"tap{k}" for k in range(1, 9))
-    lines = [f"xline   rclk {taps} {nets} vctrl vdd 0 delay_line"]
+    lines = [f"xline   rclk {taps} vctrl vdd 0 {nets} delay_line"]
     lines += [f"xpb{k}    tap{tap} pnear{k} vdd 0 phase_buffer" for k, tap in enumerate(PHASE_TAPS)]
     lines += [f"xwire{k}  pnear{k} phase{k} 0 dist_wire" for k in range(8)]
     local = ["rclk"] + [f"tap{k}" for k in range(1, 9)] + [f"pnear{k}" for k in range(8)]

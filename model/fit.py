@@ -192,7 +192,7 @@ def ring_deck(vdd, celsius, segments, tstop):
     lines += [f"Vbt{k} bt{k} 0 {pwl(bits[k])}" for k in bits]
     shared = " ".join(f"bt{k}" for _ in range(spice.LINE_STAGES) for k in bits)
     lines += [
-        f"Xline t0 {taps} {shared} vc vdd 0 delay_line",
+        f"Xline t0 {taps} vc vdd 0 {shared} delay_line",
         "* ring closure from tap 4, held still until en rises",
         "Nrp1 t0 t4 vdd vdd pmos_lvt l=20n nfin=2   $ NAND, fast against a stage",
         "Nrp2 t0 en vdd vdd pmos_lvt l=20n nfin=2   $ NAND, fast against a stage",
@@ -207,7 +207,7 @@ def ring_deck(vdd, celsius, segments, tstop):
         tap = f"t{k}"
         lines += [f"X{tap}q {tap} 0 {tap}q vdd 0 sampler", f"X{tap}p {tap} {tap}p vdd 0 phase_buffer",
                   f"X{tap}w {tap}p {tap}w 0 dist_wire", f"C{tap}w {tap}w 0 8f", f"C{tap} {tap} 0 {{0.15f*wscale}}"]
-    lines += ["Xfb t8 fb vdd 0 phase_buffer", "Cfb fb 0 4f"]
+    lines += ["Xfb t8 fb vdd 0 detector_buffer", "Cfb fb 0 4f"]
     outputs = " ".join(f"v(t{k})" for k in range(9))
     step = LINE_STEP * (COLD_STEP_FACTOR if celsius < 0 else 1.0)
     lines += control_block(f"ring.dat {outputs}", tstop, step)
@@ -357,9 +357,10 @@ def pump_deck(vdd, period, tstop, detector=True):
                   "xpre low high low high ibias high vpre vdd 0 charge_pump", ".ic v(vpre)=0",
                   "* detector at zero phase error through two phase buffers",
                   *clock_source("refin", "refin", period), *clock_source("fbin", "fbin", period),
-                  "xpbref refin ref vdd 0 phase_buffer", "xpbfb fbin fb vdd 0 phase_buffer",
+                  "xdbref refin ref vdd 0 detector_buffer", "xdbfb fbin fb vdd 0 detector_buffer",
+                  "xdbclk refin clk vdd 0 detector_buffer",
                   "ven en_src 0 {vdd}", f"ren en_src en {SOURCE_OHMS}",
-                  "xpfd ref fb en up upb dn dnb vdd 0 pfd",
+                  "xpfd ref fb clk en up upb dn dnb vdd 0 pfd",
                   "xpump up upb dn dnb ibias low vcpfd vdd 0 charge_pump",
                   f"vcpfd vcpfd 0 {middle:.5f}",
                   "cref ref 0 {0.15f*wscale}", "cfb fb 0 {0.15f*wscale}"]
@@ -599,13 +600,13 @@ def window_deck(vdd):
         "vdd vdd 0 {vdd}",
         *clock_source("refin", "refin", WINDOW_PERIOD),
         f"vtap tap_src 0 {pwl(edges)}", f"rtap tap_src tap {SOURCE_OHMS}",
-        "xpbref refin ref vdd 0 phase_buffer", "xpbfb tap fb vdd 0 phase_buffer",
+        "xdbref refin ref vdd 0 detector_buffer", "xdbfb tap fb vdd 0 detector_buffer",
         "xwref ref ref_early ref_mid ref_late vdd 0 window_delay",
         "xwfb fb fb_early fb_mid fb_late vdd 0 window_delay",
         "xwe fb_mid ref_early w_early vdd 0 sampler",
         "xwl fb_mid ref_late w_late vdd 0 sampler",
-        "* the other loads of ref and fb in the core: nine sampler clocks, the detector",
-        "cref ref 0 3f", "cfb fb 0 1f",
+        "* the other load of ref and fb in the core: one detector flop clock each",
+        "cref ref 0 1f", "cfb fb 0 1f",
     ]
     lines += control_block("window.dat v(w_early) v(w_late)", tstop, WINDOW_STEP)
     return "\n".join(lines), first, tstop

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from hoyda import phases, spice, waves
+from model import fit
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "spacing.py"
 spec = importlib.util.spec_from_file_location("spacing_bench", BENCH)
@@ -366,7 +367,7 @@ def test_line_deck_holds_the_reference_and_the_start_gate():
 def test_detector_deck_releases_the_detector_and_takes_the_pump_current():
     deck = spacing.detector_deck(4e9, 0.39, VDD, {"ibias": 0.25}, 3e-9, 3e-12)
     assert "vloopen loop_en_s 0 {vdd}" in deck and ".ic v(xpfd.enr)=0" in deck and "i(vc)" in deck
-    assert "xline" not in deck and "xcp" in deck and "xpbfb   tap8 fb" in deck
+    assert "xline" not in deck and "xcp" in deck and "xdbfb   tap8 fb" in deck
 
 
 def test_fb_source_edges_follow_the_shifts():
@@ -389,7 +390,7 @@ def test_decks_list_the_blocks_in_one_order():
              for deck in (detector, line, held, closed)]
     assert order[2] == order[3]
     assert order[1][:len(order[0])] == order[0] and order[2][:len(order[1])] == order[1]
-    assert order[0][:3] == ["xpbref", "xpbfb", "xpfd"] and order[2][-1] == "xdcc"
+    assert order[0][:3] == ["xdbref", "xdbfb", "xdbclk"] and order[2][-1] == "xdcc"
     assert "vc vctrl 0 0.39000" in held and "vloopen loop_en_s 0 0" in held
     assert "vc vctrl" not in closed and "pwl(0 0 1.200000e-09" in closed
 
@@ -591,3 +592,25 @@ def test_detector_figures_fail_on_a_short_or_unpaired_record():
     del data["i(vc)"]
     with pytest.raises(waves.WaveformError):
         spacing.detector_figures(data, VDD, 1 / PERIOD, warm=4, cycles=3)
+
+
+def _late_vdd(text):
+    """Nodes named vdd past the 99th of an instance line, which ngspice reads as the parameter."""
+    found = []
+    for row in text.splitlines():
+        words = row.split()
+        if words and words[0][0] in "xX":
+            found += [word for word in words[100:-1] if word == "vdd"]
+    return found
+
+
+def test_line_instances_keep_vdd_among_the_first_nodes():
+    nets, _, _ = spacing.band(3, VDD)
+    assert not _late_vdd("\n".join(spacing.line_blocks(nets)))
+    assert not _late_vdd(spacing.loop.lock_deck(4e9, 3, [0.39], 1.25e-9, 2e-12))
+    segments, tstop = fit.line_schedule([(0.3, 3, 1.0)], lambda *_: 100e-12)
+    assert not _late_vdd(fit.ring_deck(0.7, 25.0, segments, tstop))
+
+
+def test_late_vdd_is_found():
+    assert _late_vdd("xa " + " ".join(["n"] * 100) + " vdd cell") == ["vdd"]
