@@ -4,25 +4,62 @@
 
 .subckt phase_buffer in out vdd vss
 
-* input inverter
-* The detector's feedback buffer takes tap 8's slow edge and its reference buffer rclk's
-* sharp one. A low trip point (slvt n side) lets the slow rising edge through sooner and
-* brings the two buffers within 2.1 ps of each other at tt, against 4.7 ps with lvt.
-Nn1 mid in vss vss nmos_slvt l=20n nfin=1    $ low trip point, split in two lines for matching
-Nn2 mid in vss vss nmos_slvt l=20n nfin=1    $ second line
-Np1 mid in vdd vdd pmos_lvt  l=20n nfin=1    $ small tap load
-Np2 mid in vdd vdd pmos_lvt  l=20n nfin=1    $ second line
+* stage 1
+Nn1a a in vss vss nmos_lvt l=20n nfin=1
+Nn1b a in vss vss nmos_lvt l=20n nfin=1
+Np1a a in vdd vdd pmos_lvt l=20n nfin=1
+Np1b a in vdd vdd pmos_lvt l=20n nfin=1
+Np1c a in vdd vdd pmos_lvt l=20n nfin=1
 
-* wire driver
-* The pull-up sets the phase's rising edge, so it is split into five lines for matching.
-Nn3 out mid vss vss nmos_lvt l=20n nfin=8    $ drives 30 fF of wire and four 2 fF inputs
-Np3 out mid vdd vdd pmos_lvt l=20n nfin=2    $ matches the n side drive, one of five lines
-Np4 out mid vdd vdd pmos_lvt l=20n nfin=2    $ second line
-Np5 out mid vdd vdd pmos_lvt l=20n nfin=2    $ third line
-Np6 out mid vdd vdd pmos_lvt l=20n nfin=2    $ fourth line
-Np7 out mid vdd vdd pmos_lvt l=20n nfin=2    $ fifth line
+* stage 2
+Nn2a b a vss vss nmos_lvt l=20n nfin=1
+Nn2b b a vss vss nmos_lvt l=20n nfin=1
+Np2a b a vdd vdd pmos_lvt l=20n nfin=1
+Np2b b a vdd vdd pmos_lvt l=20n nfin=1
+Np2c b a vdd vdd pmos_lvt l=20n nfin=1
+
+* stage 3
+Nn3a c b vss vss nmos_lvt l=20n nfin=2
+Nn3b c b vss vss nmos_lvt l=20n nfin=2
+Nn3c c b vss vss nmos_lvt l=20n nfin=2
+Nn3d c b vss vss nmos_lvt l=20n nfin=2
+Nn3e c b vss vss nmos_lvt l=20n nfin=2
+Np3a c b vdd vdd pmos_lvt l=20n nfin=2
+Np3b c b vdd vdd pmos_lvt l=20n nfin=2
+Np3c c b vdd vdd pmos_lvt l=20n nfin=2
+Np3d c b vdd vdd pmos_lvt l=20n nfin=2
+Np3e c b vdd vdd pmos_lvt l=20n nfin=2
+
+* stage 4
+Nn4a out c vss vss nmos_lvt l=20n nfin=4
+Nn4b out c vss vss nmos_lvt l=20n nfin=4
+Nn4c out c vss vss nmos_lvt l=20n nfin=4
+Nn4d out c vss vss nmos_lvt l=20n nfin=4
+Nn4e out c vss vss nmos_lvt l=20n nfin=4
+Nn4f out c vss vss nmos_lvt l=20n nfin=4
+Nn4g out c vss vss nmos_lvt l=20n nfin=4
+Nn4h out c vss vss nmos_lvt l=20n nfin=4
+Nn4i out c vss vss nmos_lvt l=20n nfin=4
+Nn4j out c vss vss nmos_lvt l=20n nfin=4
+Nn4k out c vss vss nmos_lvt l=20n nfin=4
+Nn4l out c vss vss nmos_lvt l=20n nfin=4
+Nn4m out c vss vss nmos_lvt l=20n nfin=4
+Np4a out c vdd vdd pmos_lvt l=20n nfin=4
+Np4b out c vdd vdd pmos_lvt l=20n nfin=4
+Np4c out c vdd vdd pmos_lvt l=20n nfin=4
+Np4d out c vdd vdd pmos_lvt l=20n nfin=4
+Np4e out c vdd vdd pmos_lvt l=20n nfin=4
+Np4f out c vdd vdd pmos_lvt l=20n nfin=4
+Np4g out c vdd vdd pmos_lvt l=20n nfin=4
+Np4h out c vdd vdd pmos_lvt l=20n nfin=4
+Np4i out c vdd vdd pmos_lvt l=20n nfin=4
+Np4j out c vdd vdd pmos_lvt l=20n nfin=4
+Np4k out c vdd vdd pmos_lvt l=20n nfin=4
+Np4l out c vdd vdd pmos_lvt l=20n nfin=4
 
 * local nets
-Cmid mid vss {0.15f*wscale}
+Ca a vss {0.15f*wscale}
+Cb b vss {0.15f*wscale}
+Cc c vss {0.15f*wscale}
 
 .ends phase_buffer
