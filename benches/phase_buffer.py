@@ -139,6 +139,20 @@ def buffer_devices(cells):
     raise spice.SimulationError("the cells hold no phase_buffer")
 
 
+def device_groups(devices):
+    """Parallel lines grouped by name, the line letter dropped (Nn4a to Nn4m are group Nn4).
+    Lines of one group are equal, so one offset run stands for each of them."""
+    groups = {}
+    for device in devices:
+        match = re.fullmatch(r"(?i)(n[np]\d+)[a-z]?", device)
+        if not match:
+            raise MeasurementError(f"device {device!r} is not named as a buffer line")
+        groups.setdefault(match[1], []).append(device)
+    if not groups:
+        raise MeasurementError("no devices to group")
+    return groups
+
+
 def offset_copy(cells, device, offset):
     """A copy of phase_buffer named phase_buffer_<device> with offset on that one device."""
     for match in spice.SUBCKT.finditer(cells):
@@ -235,15 +249,16 @@ def corner_run(folder, corner, wscale, vdd):
 
 def device_run(folder, vdd, edge=20e-12):
     cells = spice.cells()
-    devices = buffer_devices(cells)
+    groups = device_groups(buffer_devices(cells))
+    devices = [members[0] for members in groups.values()]
     extra = "\n".join(offset_copy(cells, device, OFFSET) for device in devices)
     copies = [(0.5, edge, "phase_buffer")] + [(0.5, edge, f"phase_buffer_{device}") for device in devices]
     log, wave = simulate("buffer_devices", copies, folder, extra)
     nominal = copy_figures(log, wave, 0, vdd)
     shifts = {}
-    for index, device in enumerate(devices, start=1):
+    for index, (group, members) in enumerate(groups.items(), start=1):
         figures = copy_figures(log, wave, index, vdd)
-        shifts[device] = (figures["rise_ps"] - nominal["rise_ps"], figures["fall_ps"] - nominal["fall_ps"])
+        shifts[group] = (len(members), figures["rise_ps"] - nominal["rise_ps"], figures["fall_ps"] - nominal["fall_ps"])
     return nominal, shifts
 
 
@@ -280,10 +295,10 @@ def main():
     if arguments.devices:
         nominal, shifts = device_run(folder, vdd)
         print(f"nominal rise {nominal['rise_ps']:.3f} ps fall {nominal['fall_ps']:.3f} ps")
-        for device, (rise, fall) in shifts.items():
-            print(f"{device:8s} rise {rise:+.4f} fall {fall:+.4f}")
-        print(f"rss_rise = {root_sum_square([(rise, 1) for rise, _ in shifts.values()]):.4f} ps")
-        print(f"rss_fall = {root_sum_square([(fall, 1) for _, fall in shifts.values()]):.4f} ps")
+        for group, (count, rise, fall) in shifts.items():
+            print(f"{group:6s} {count:3d} rise {rise:+.4f} fall {fall:+.4f}")
+        print(f"rss_rise = {root_sum_square([(rise, count) for count, rise, _ in shifts.values()]):.4f} ps")
+        print(f"rss_fall = {root_sum_square([(fall, count) for count, _, fall in shifts.values()]):.4f} ps")
         return
     report(corner_run(folder, corner, wscale, vdd), vdd)
 
