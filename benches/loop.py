@@ -22,22 +22,20 @@ from hoyda import lockmeasure, spice, waves  # noqa: E402
 # Preset start
 # ------------------------------------------------------------------------------
 
-# The band that the search would leave, per corner and input rate; from the line bench's band
-# table.
+# The band that the search would leave, per corner and input rate; from the line bench's lock
+# points (the band whose mid-window delay lies nearest the period).
 PRESET_BAND = {
-    ("tt", 2.4): 7, ("tt", 4.0): 3,
+    ("tt", 2.4): 6, ("tt", 4.0): 1,
     ("ss", 2.4): 4, ("ss", 4.0): 0,
-    ("ff", 2.4): 7, ("ff", 4.0): 7,
+    ("ff", 2.4): 7, ("ff", 4.0): 3,
 }
 
-# vctrl on C_loop at the start, about 26 ps from lock with wire loads as drawn, the line slow
-# (below the lock level) except at ff 4.0 GHz. There band 7 passes no edge to tap 8 once
-# vctrl falls near mid-window, so the line starts fast. Doubled wire loads slow the line and
-# move the start error toward positive. From the lock levels of the loop runs at 2 ps.
+# vctrl on C_loop at the start of a whole run (--full), about 25 ps of line delay below the
+# lock level, so the line starts slow; from the line bench's lock points and delay gain.
 START_VOLTS = {
-    ("tt", 2.4): 0.3001, ("tt", 4.0): 0.3606,
-    ("ss", 2.4): 0.3040, ("ss", 4.0): 0.3759,
-    ("ff", 2.4): 0.2729, ("ff", 4.0): 0.4500,
+    ("tt", 2.4): 0.300, ("tt", 4.0): 0.240,
+    ("ss", 2.4): 0.290, ("ss", 4.0): 0.290,
+    ("ff", 2.4): 0.260, ("ff", 4.0): 0.320,
 }
 
 # cycles from release to the judged window; the loop factor is near 0.06 a cycle at ss 4.0 GHz

@@ -185,17 +185,18 @@ def load(path):
 # Hand-set values
 # ------------------------------------------------------------------------------
 
-# Corner delay factors at 25 C against tt, from the loop bench's start errors at mid-window
-# (run A): band 7 and band 3 at tt, band 4 and band 0 at ss, band 7 at ff.
-SPEED = {"tt": 1.0, "ss": 1.187, "ff": 0.865}
+# Corner delay factors at 25 C against tt, from the line bench's range ends (schematic, hand
+# runs of the lightly starved line): band 0 at the top of the window and band 7 at its foot.
+SPEED = {"tt": 1.0, "ss": 1.28, "ff": 0.81}
 TEMP_COEFFICIENT = 0.0008
 
 # Band 0 stage delay against vctrl / VDD at tt and 25 C, and the growth of the rising and
-# falling stage delay per band code, from the line measured as a ring (tt, 25 C).
-BASE_FRACTIONS = np.array([0.0, 0.143, 0.286, 0.4, 0.5, 0.6, 0.714, 0.857, 1.0])
-BASE_DELAY = np.array([69.2, 70.0, 61.5, 44.2, 31.9, 25.2, 21.8, 19.7, 18.7]) * 1e-12
-BAND_RISE = 0.0215
-BAND_FALL = 0.104
+# falling stage delay per band code, from the line bench at tt (about 1.46:1 over the window,
+# band 7 about 2.4 times band 0).
+BASE_FRACTIONS = np.array([0.0, 0.286, 0.5, 0.714, 1.0])
+BASE_DELAY = np.array([33.0, 30.7, 25.0, 21.0, 19.5]) * 1e-12
+BAND_RISE = 0.2
+BAND_FALL = 0.2
 
 PUMP_CURRENT = {"tt": (12.3e-6, 19.0e-6), "ss": (13.4e-6, 20.4e-6), "ff": (11.8e-6, 18.2e-6)}
 RESET = {"tt": 15.9e-12, "ss": 20.6e-12, "ff": 12.7e-12}
@@ -227,7 +228,7 @@ def nominal_params(corner="tt"):
         line_vctrl=vctrl, line_temps=temps, line_delay=delay, line_vdd_gain=-1.5,
         pump_vctrl=pump_vctrl, pump_up=up, pump_down=down, pump_leak=np.zeros_like(pump_vctrl),
         pump_freqs=np.array([2.4e9, 4.0e9]), pump_scale=np.array([slow / fast, 1.0]),
-        pump_down_offset_s=0.0, loop_cap_f=150e-15 * cscale,
+        pump_down_offset_s=0.0, loop_cap_f=50e-15 * cscale,
         reference_dead_s=0.3e-9, reference_tau_s=tau, reference_stop_tau_s=5e-9,
         reset_s=RESET[corner], window_early_s=10.5e-12, window_late_s=11.5e-12, sample_offset_s=23e-12,
         monitor_fractions=np.array([100, 130, 220, 250]) / 350.0,

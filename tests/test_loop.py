@@ -225,7 +225,7 @@ def test_lock_errors_read_each_instance_after_the_start():
 def test_settling_run_locks_from_the_preset_start():
     from model.params import nominal_params
 
-    figures, trace = loop.settling_run(nominal_params("tt"), 4.0e9, 3, 0.3606, 0.25, 25)
+    figures, trace = loop.settling_run(nominal_params("tt"), 4.0e9, 1, 0.240, 0.25, 25)
     assert figures["model_locked"] == 1
     assert figures["model_initial_error_ps"] > 20
     assert 0 < figures["model_settle_ns"] < 25 / 4.0
