@@ -33,33 +33,40 @@ a fire pulse goes to the balanced clock generator. After the decision the finder
 ramps and stores the comparator's offsets until its next measure phase, so each finder measures,
 replays and restores over two cycles, and rclk is ready two input cycles after enable.
 
-The switch clocks (switch_clock) are two-gate copies of bclk and bclkb, so every precharge and
-offset store, which ends on the undelayed clock, is over before a measure starts. The toggle flops
-select the odd and even finders. The balanced clock generator makes both edges of rclk from a
-rising fire pulse. A NOR merge of the two rise finders sets rclk and a like NOR merge of the two
-fall finders resets it. The set path then passes an inverter and the reset path a transmission
-gate of the same two device types, and both end in the same output buffer. No element is
-trimmed or tuned at one corner.
+The switch clocks (switch_clock) are two-gate copies of bclk and bclkb, and the window clocks
+are one-gate copies of the other input clock, so every precharge and offset store, which ends on
+a window clock, is over before a measure starts, and no measured phase passes through a window
+clock. The toggle flops select the odd and even finders. The balanced clock generator makes both
+edges of rclk from a rising fire pulse. A NOR merge of the two rise finders sets rclk and a like
+NOR merge of the two fall finders resets it. The set path then passes an inverter and the reset
+path a transmission gate of the same two device types, and both end in the same output buffer.
+No element is trimmed or tuned at one corner.
 
-The delay line has eight inverting current-starved stages. Tap 0 is rclk and tap k the output of
-stage k, so tap 8 is rclk delayed by the line and the odd taps carry rclk's falling edge. Output
-phase k is tap (5k mod 8), with tap 8 for phase 0. Each stage carries seven equal band units,
-each a pair of MOS gate loads on the stage output, one large above threshold and one below it,
-so that rise and fall see the same load, set by the stage's own thermometer code (band 0
-fastest). Each stage's code reaches its units through a retiming block that passes it only just
-after that stage's output rises (section 5.12). The starvers, switches and bias mirrors are
-split into parallel lines for matching, tap 8 carries a load like a next stage's, and the
-control voltage vctrl sets the starving current through line_bias.
+The delay line has eight inverting stages, lightly starved. Tap 0 is rclk and tap k the output
+of stage k, so tap 8 is rclk delayed by the line and the odd taps carry rclk's falling edge.
+Output phase k is tap (5k mod 8), with tap 8 for phase 0. Each stage is a fixed inverter in
+parallel with a current-starved inverter, so vctrl carries at most about 1.5:1 of the delay and
+no starver runs at a high g/I. The band carries the rest of the range: each stage holds seven
+equal units of about a fifth of its band-0 load, each split into two halves that switch
+separately, so a band step is sixteen half moves. A half is a pair of MOS gate loads on the
+stage output, one large above threshold and one below it, so that rise and fall see the same
+load. The logic drives the 112 half bits directly (section 5.16). Every device that sets an edge
+is split into parallel one-fin lines for matching, in the stages and in line_bias, and tap 8
+drives a whole dummy stage, as every other tap drives its next stage.
 
-The phase-frequency detector compares tap 0 and tap 8 through two buffers identical to the phase
-buffers. It is held in reset while the loop is open, and its enable is retimed on the falling
-edge of the buffered reference, which pairs edges correctly for any line delay from half a
-period to one and a half periods. Its up and down outputs drive a replica-biased steering charge
-pump onto a 150 fF loop capacitor. The pump current comes from a switched-capacitor reference
-clocked by rclk, so it follows the input rate and the loop factor per cycle does not follow the
-period. Eleven samplers read the taps and a ±10 ps window around tap 0, four clocked comparators
-watch vctrl, a clock-loss detector watches rclk, and a TSPC divide-by-8 makes clk_div for the
-logic.
+The phase-frequency detector compares tap 0 and tap 8 through two detector buffers whose first
+stage is skewed so that their delay hardly follows the input edge, so rclk's sharp edge and tap
+8's slower one see the same delay. A third buffer of rclk clocks the nine tap samplers and the
+detector's start gate, so the two compared buffers carry equal loads. The detector is held in
+reset while the loop is open, and its enable is retimed on the falling edge of the third
+buffer's output, which pairs edges correctly for any line delay from half a period to one and a
+half periods. Its up and down outputs drive a replica-biased steering charge pump onto a 50 fF
+loop capacitor. The pump current comes from a switched-capacitor reference clocked by rclk, so
+it follows the input rate and the loop factor per cycle does not follow the period. The eight
+phase buffers are four tapered inverters that bring each wire end to the rails every half
+period. Eleven samplers read the taps and a ±10 ps window around tap 0, four clocked
+comparators watch vctrl, a clock-loss detector watches rclk, and a TSPC divide-by-8 makes
+clk_div for the logic.
 
 The logic (section 3) searches the band, closes the loop, flags lock and loss of lock, and
 tracks drift. The edge-by-edge model (section 4), fitted at each corner by its own block runs,

@@ -208,6 +208,116 @@ Figures come from the schematic at the corner named.
 Seed 0 entries give the duty at 40% and 60% input. The starting design was run at ss only
 (``SIGNOFF_DIR=build/dcc_ss_now HOYDA_CORNER=ss .venv/bin/python benches/dcc.py --workers 4``).
 
+1.25 Where the low reading at ss came from
+   The ss low of 48.274% (commit 82305f2, ``HOYDA_CORNER=ss benches/dcc.py``, schematic) is
+   seed 2 at 60% input. At 50% input seed 2 read 48.727% against 49.603% for seed 0, with its
+   two fall finders' edges 1.63 and 1.59 ps early and its rise finders' edges 0.39 and 0.75 ps
+   late. The seed was run again with its offsets multiplied by zero outside one group of cells,
+   so that every draw stayed in place. With offsets in the edge finders and comparators alone it
+   read 48.855 to 48.970%, and with offsets in the shared blocks alone 49.291 to 49.424%, so two
+   thirds of the shift came from the finders' own devices. The one-device run of the shared
+   blocks at ss, 50% input (``--sensitivity --duties 50``, 9.8 core-minutes) gives them 0.57 ps
+   rms on a duty, 0.39 ps of it from the output buffer of the balanced clock generator. The rest
+   of the low reading was systematic. Seed 0 read 49.924, 49.603 and 49.295% at 40, 50 and 60%
+   input, and its saved ramps showed that the finder which had measured the long phase decided
+   1.1 ps later than the other. That finder zeroes in the short phase, so this is the
+   zeroing-window effect of 1.14. The changes of 1.27 and 1.30 removed it (seed 0 at ss then
+   read 50.082, 50.045 and 50.008%).
+
+1.26 Fire latch closed before a late decision with doubled wires (kept, with 1.27)
+   An evaluate device on the window clock (Nnlate), in parallel with the foot on the replay
+   select, keeps the fire latch able to switch after the select falls. The window clock is high
+   from the end of the replay phase to the start of the next measure phase, when the comparator
+   output is either decided or held. At ss with wscale 2, seed 0, the short-phase finders then
+   fired in turn, but the duty read 50.220 to 58.925% at 40% input and 42.816 to 49.631% at 60%.
+   The decision delay of fall_odd at 40% input grew from 64 to 78 and 100 ps over three cycles.
+   pre_b fell over 30 to 40 ps, because a stack of 6 and 8 fins drove the 96 fins of the
+   precharge gates, so the ramps and the offset store were not restored by the end of the
+   100 ps zeroing window, and each late decision shortened the next window.
+
+1.27 Stronger precharge and zeroing drivers (kept)
+   The decision device of the pre_b stack went from 6 to 12 fins and the window device from 8
+   to 16, and the zeroing pull-up stack from 2 to 4 fins, with Nnlate kept. Both ramps are then
+   within 0.7 mV of each other at the end of the short zeroing window at ss with wscale 2. With
+   wscale 1 (commit 4bb0eff) the duty read 49.274 to 50.831% at tt, 49.055 to 50.897% at ss and
+   49.268 to 50.857% at ff. With wscale 2 at ss the run failed: seed 6 at 60% input had too few
+   whole rclk cycles, the other seeds read 51.060 to 67.078% at 40% input and 26.371 to 49.881%
+   at 60%, and the long-phase finders' decision delay still grew from cycle to cycle.
+
+1.28 Stronger first offset-store switches (reverted)
+   Nnzero2m, Nnzero2r and Nnzerod at 4 fins in place of 2, to settle the first stored offset
+   faster, made the doubled-wire run at ss much worse (seed 0, 66.231 to 66.764% at 40% input,
+   34.427 to 36.536% at 60%). The switches share vaz between the four finders, and the larger
+   ones disturb it more when a finder starts or ends its zeroing.
+
+1.29 Switch clocks from the other input clock (not kept)
+   Each switch clock as one inverter of the other input clock (sclk from bclkb, sclkb from
+   bclk) moved every crossing and decision one gate earlier. With wscale 1 seed 0 read 49.114,
+   48.879 and 48.622% at 40, 50 and 60% input at ss, about 1% low. bclkb falls 1.0 ps after
+   bclk rises and rises 3.0 ps before bclk falls at ss, so the rise and fall finders' midpoints
+   moved apart by the mean of the two skews.
+
+1.30 Window clocks one gate after bclk and bclkb (kept)
+   The switch clocks stay two-gate chains of their own input clock, so each measured phase is
+   set as before. The precharge, the zeroing, the latch reset and Nnlate now run on window
+   clocks that are one inverter of the other input clock (wclk from bclkb, wclkb from bclk), in
+   switch_clock. A window clock sets no measured phase, so the skew of 1.29 does not reach the
+   edges through it, and every zeroing window gains one gate.
+
+1.31 Cross-coupled switch clocks (not kept)
+   Half-size cross-coupled inverters between the two switch-clock chains moved seed 0 at ss
+   from 50.082, 50.045 and 50.008% (40, 50 and 60% input) to 49.904, 49.790 and 49.678%.
+
+1.32 More units in the decision chain and the switches (not kept)
+   The one-device run of rise_odd at ss, 50% input, on the design of 1.30 (13.1 core-minutes)
+   gives 0.84 ps rms on one finder's edge, spread over about twenty groups. The largest are the
+   second decision inverter's PMOS (0.26 ps), the restoring buffer's NMOS (0.26 ps), the
+   second-stage tail (0.26 ps), the replay switch (0.21 ps), the PMOS half of the decision
+   zeroing switch (0.21 ps) and the first decision inverter's PMOS (0.20 ps). Doubling the units
+   of the largest groups read 48.726 to 50.989% at ss and took 5.1 core-minutes against 4.3.
+   The spread of the seed means at 50% input was 0.46% against 0.37%, so eight seeds show no
+   gain for 72 more devices.
+
+1.33 Coarser time step and fewer cycles (not taken)
+   On the design of 1.27 at ss the bench read 49.027 / 50.925% at a 1.5 ps step, 49.055 /
+   50.897% at 2 ps and 49.139 / 50.883% at 3 ps. The 3 ps step moves the low figure by 0.112%,
+   so the step stays at 2 ps. The third measured cycle of a run differs from the first by up to
+   0.179% at ss, and it sets the greatest duty of some runs, so the four measured cycles stay.
+   On the design of 1.30 at ss a 1 ps step against 2 ps moved every run's mean by at most
+   0.029% and every edge shift by at most 0.05 ps.
+
+1.34 Duty within 49 to 51% (not met)
+   With the changes of 1.26, 1.27 and 1.30 (commit be94a80, schematic, hand runs of the dcc
+   bench) every run gives figures, with doubled wires too, and seed 0 at ss reads 50.082,
+   50.045 and 50.008% at 40, 50 and 60% input. The high side exceeds 51% at every corner, set
+   by seed 5 at 40% input, whose rise_even and fall_even edges sit 1.45 ps early and 2.87 ps
+   late at ss. The design of 1.27 met 49 to 51% with the draws it had, but not the doubled-wire
+   run, and both designs have about the same spread (standard deviation of the seed means at
+   ss, 50% input, 0.33% and 0.37%). Holding 49 to 51% over eight seeds needs the finder's
+   0.84 ps rms at ss (1.32) roughly halved.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - wscale 1 (%)
+        - wscale 2 (%)
+      * - tt
+        - 49.505 to 51.518
+        - 49.621 to 51.785
+      * - ss
+        - 49.334 to 51.484
+        - 48.919 to 53.579
+      * - ff
+        - 49.496 to 51.544
+        - 49.434 to 52.023
+
+1.35 Seed 0 falls with input duty at tt and ff (not found)
+   The seed-0 duty of the design of 1.30 still falls with input duty at tt and ff (50.513,
+   50.232 and 49.991% at tt, 50.741, 50.274 and 49.974% at ff, for 40, 50 and 60% input). A
+   24-fin precharge release in place of 12 changed it little (50.573, 50.292 and 50.063% at
+   tt), so the release is not the cause. The cause is not found.
+
 2 Delay line
 ============
 
@@ -231,6 +341,61 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
 2.5 Rise and fall delay (not fixed)
    At the tt 4.0 GHz lock a stage's rise and fall differ by 2.5 ps, against a 1 ps aim. Fixing
    it at tt moves the ff -40 °C 2.4 GHz lock below 20% of the window.
+
+2.6 Hard-starved line replaced
+   The line of run B starved hard. vctrl carried about 70% of the range (2.7:1 a band),
+   adjacent bands overlapped by 96%, the starvers ran near g/I = 12/V, and the spacing row read
+   19.8, 38.0 and 15.3 ps at tt, ss and ff. Each stage is now a fixed inverter (22 pull-up and
+   11 pull-down lines of one fin, l=114n) in parallel with a controlled part (two switch lines
+   of three fins a side, seven pull-up and six pull-down starver lines), and seven units of two
+   halves carry the range. A fixed part in parallel was chosen over one starved path with a
+   large overdrive because the delay ratio then follows the ratio of two like currents and
+   needs no bias near the rails. At the lock points of tt, ss and ff the line's gain dD/dvctrl
+   over D reads 0.89 to 1.48 /V, and vctrl carries at most 1.46:1 of the delay in any band
+   (line bench, hand runs of commit 8f9726f). A whole starver set offset by 10 mV moves a
+   stage edge by at most 1.7% at the tt lock points (one-device table, datasheet).
+
+2.7 Supply lost on the line instance
+   The first deck of the new line found an operating point with every line node near 0 V and
+   no current from the supply. Once an instance line holds more than 99 nodes, ngspice reads
+   each later node that is named like a .param (here vdd) as the parameter's value, and that
+   net is left floating. The delay_line instance holds 124 nodes, so with the supply at the end
+   of the port list the supply and the band bits of stages 7 and 8 that were tied to vdd
+   floated. The supply and control now come ahead of the band bits in delay_line's ports, the
+   line bench ties its high bits to a node named vline, and a test of the spacing bench checks
+   that no deck of the line, loop or model passes vdd past the 99th node.
+
+2.8 Band loads of four fins
+   With each half's two gate loads at l=100n and four fins, band 7 ran 2.2 times band 0
+   against the planned 2.5, and at ff 2.4 GHz locked in band 7 at 21.2% of the window, with
+   fmin 2.194 GHz (hand run of the tree of commit 34f0eb8 with four-fin loads). Five fins
+   brought the band ratio to 2.4 and the ff lock to 55.3%, but slowed band 0 by 6%, and ss
+   4.0 GHz then locked in band 0 at 75.6% with fmax 4.330 GHz (commit 34f0eb8). Fixed lines of
+   l=114n in place of 120n made the line about 4% faster, and ss 4.0 GHz now locks in band 0 at
+   63.0% with fmax 4.449 GHz (commit 8f9726f).
+
+2.9 Rise slower than fall (not fixed)
+   With 16 pull-up and 12 pull-down fixed lines a stage rose in 35.32 ps and fell in 30.11 ps
+   at the tt 4.0 GHz lock (one-device runs, commit 42f5535), against the 1 ps that the spacing
+   budget allows. 18 and 11 lines gave 34.46 and 30.58 ps (commit d2946a5). 22 and 11 give
+   33.85 and 31.23 ps, and 54.43 and 51.75 ps at the 2.4 GHz lock (commit 8f9726f). The fixed
+   pull-up's own gate load on the previous stage slows both edges as it grows, so the
+   remaining 2.6 ps need the controlled part's ratio (seven pull-up against six pull-down
+   starver lines) or the band halves' rise and fall loads to move as well.
+
+2.10 Line bench cost (not met)
+   The line bench simulates 24 line instances (every band at 0, 50 and 100% of the window) of
+   about 1,100 transistors each with their tap loads. One invocation took 4.90 core-minutes at
+   tt, 6.77 at ss and 14.12 at ff with the machine shared (commit 8f9726f), against about 1.2
+   (15 for twelve invocations). At half the step (1 ps) the tt invocation of commit d2946a5
+   took 11.79 core-minutes and moved fmax from 6.0059 to 5.9447 GHz and the vctrl ratio from
+   1.504 to 1.548, and the 2.4 GHz lock went from band 5 at 40.7% to band 6 at 54.1%, as the
+   mid-window delays of bands 5 and 6 lie nearly equally far from 2.4 GHz. The 2 ps step
+   therefore does not leave the figures unchanged at the fast end. Trap took nine Newton
+   iterations a time point on the line's edges and gear about five, which cut a one-line deck
+   from 8.1 to 5.4 s with the delay moved by 0.1%, so the bench runs gear. The remaining levers
+   are fewer instances (the range rows need only 0 and 100%), a two-pass lock search and a
+   coarser step where the step study allows.
 
 3 Detector and pump
 ===================
@@ -301,6 +466,39 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    the solver's path through nodes that only leakage holds failed, not the circuit. The 10 GΩ
    shunt of 6.11 serves here too, and the pump bench at ff then gives balance_ps -1.31 ps and
    mismatch 1.762% (run Y2).
+
+3.13 Detector buffers unequal with the input edge
+   The detector's buffers were phase buffers, and the reference buffer also clocked the nine
+   samplers, the start gate and a window delay. At tt, 4.0 GHz, band 3, rclk rises in 4.8 ps
+   and tap 8 in 59.7 ps (10 to 90%), and the buffers differed by 2.08 ps (line deck). A
+   buffer's delay grows with its input's transition time whatever its trip point. In a hand deck
+   of ramps from 4.8 to 60 ps into one buffer under a detector-like gate load, the phase buffer
+   grew by 9.46, 10.85 and 7.87 ps at tt, ss and ff with an lvt input and by 4.91, 6.21 and
+   3.57 ps with the slvt input NMOS of 10.13. Balanced chains did no better (4.54 ps at tt). A
+   first stage skewed toward its pull-down takes a slow rising edge sooner and cancels the
+   growth, and a small next stage keeps the growth small. A 2:1 stage of 3 fins left 0.94, 1.39
+   and 1.24 ps. A 4:3 slvt stage of 7 fins into a one-fin stage, with the core's loads
+   (benches/detector.py), left 0.56, 0.95 and -0.49 ps, and with its pull-ups at 22 nm 0.46,
+   0.81 and -0.72 ps (commit 5fcf1d8). That stage is detector_buffer. The samplers and the
+   start gate take clk, a third buffer of rclk, and ref and fb each drive the detector and one
+   window delay, so both carry the same load. The phase buffer's input is lvt again. The loop
+   bench at tt, 4.0 GHz read detector_buffer_diff_ps -0.066 ps and a static error of 0.248 ps,
+   and at ss 0.555 and 0.034 ps, on the line of run B (commit 5fcf1d8).
+
+3.14 Detector buffers at tap 8's slowest edges (not met)
+   The skew that centres the range up to 60 ps takes slower edges too soon. With ramps of 80
+   and 100 ps the detector deck reads -0.68 and -1.38 ps at tt, -0.04 and -0.66 ps at ss and
+   -1.44 and -2.26 ps at ff (commit 3d1dda1). On the line of run B tap 8 rose in 99.6 ps at tt,
+   2.4 GHz, band 7, and the loop bench there read -1.82 ps (commit 3d1dda1). Less skew raises
+   the ss figure near 30 ps past 1 ps, and a coupling MOS from the input to the first node
+   moved the 100 ps figure at tt by 0.1 ps only.
+
+3.15 Detector buffers with doubled wire loads (not met)
+   The first node's 0.15 fF·wscale capacitor doubles with wscale 2, which slows that node and
+   raises the growth with the input's transition time. The loop bench at 4.0 GHz read 1.069 ps
+   at tt and 1.750 ps at ss with wscale 2 on the line of run B (commit 5fcf1d8). A 6:5 first
+   stage of 11 fins read 0.72, 1.28 and 0.32 ps there, but it puts 11 fins on tap 8 and was not
+   kept.
 
 4 Samplers, divider and clock loss
 ==================================
@@ -882,6 +1080,59 @@ at the corner named.
    and a step that holds the figures within 0.1 ps (about 0.75 ps) would cost 2.5 times as
    much (runs BS, commit fc1b80d).
 
+10.18 Line deck and spacing run out of step in the first cycle
+   With the measured cycle launched by rclk's rise after the third input edge, the line had
+   not settled from its start. Tap 8 followed rclk's successive rises by 238.3, 242.2 (the
+   measured cycle) and 245.5 ps, against 245.4 ps in a ten-period line deck of the same seed
+   at the same vctrl (ss, seed 2, line of run B). The corrector's first rclk pulse after enable
+   is 359 ps high. A run held at the line decks' lock point therefore read tap 8 - tap 0 - T of
+   -3.17 ps where the decks' balance was +1.25 ps, and a closed-loop run from the same point
+   read a worst step 0.997 ps from the held run's, against the 0.5 ps that the bench allows.
+   The bench now leaves one cycle out (SETTLE_CYCLES), which costs a period a run, and the
+   difference fell to -0.426 ps.
+
+10.19 Detector balance from the line decks (attempt, not kept)
+   The first version of the spacing bench at each seed's lock point took the detector's
+   balance from the line decks themselves, with the detector released and the pump feeding the
+   source that holds vctrl. The charge of the one detector event that a 2.75-period deck allows
+   was not a clean figure: the first event after the release, often tens of ps off, leaves the
+   pump unsettled for the next, and the slopes read 14 to 129 aC/ps where the detector decks
+   read 11 to 27 aC/ps. The balance now comes from a deck of the detector and pump alone,
+   driven by rclk and a copy of it shifted by -5, 0 and +5 ps, with two settling events and one
+   measured cycle a shift. Its charge a cycle settles within 1.3 aC (0.05 ps) from the third
+   event on. The detector and pump are listed first in every deck, so that deck gives them the
+   spacing runs' offsets, and every seed draws new offsets for the line and what follows it.
+
+10.20 Spacing bench cost at each seed's lock point (not met)
+   The spacing runs hold vctrl at each seed's lock point, and one closed-loop run on the worst
+   seed and duty checks the figure. On the line of run B at tt, wscale 1, one invocation took
+   12.31 core-minutes: 8.50 for the sixteen held runs, 1.97 for sixteen line decks, 0.67 for
+   eight detector decks, 0.48 for eight operating points, 0.67 for the closed-loop run and 0.02
+   for the pump deck, and 14.31 at ss. The bench before took 10.46 in the same conditions. The
+   aim is about 5 an invocation (30 over six). A held run costs what a closed-loop run did,
+   because its length is set by the corrector's start and the measured cycle, not by the loop.
+   Levers not taken: both input duties in one run with the input duty stepped (about 20% of the
+   held runs), a coarser step (4 ps stalls in the corrector's start, 10.17), and fewer line
+   decks.
+
+10.21 Phase buffers that did not settle on the wire
+   At ss (seed 2, 40% input, 4.0 GHz) the phase buffers' wire ends never reached the rails
+   within half a period: phase 0 swung 0.205 to 0.658 V and phase 3 0.013 to 0.567 V, with 10
+   to 90% edges near 117 ps (12.13). The cause was a two-stage buffer whose wire driver (8 n
+   fins, 5 x 2 p fins) saw a fan-out near 9 from a starved input edge, too weak for 30 fF of
+   wire and four 2 fF lane inputs. The phase buffer bench (benches/phase_buffer.py: buffer,
+   dist_wire and four pi_load at 6, 20 and 40 ps input edges and 40 to 60% duty) read the old
+   buffer's wire end at ss as 0.830 of VDD at best on the high side and -0.87 ps per percent of
+   duty, and -3.66 ps per percent at wscale 2. The buffer is now four lvt inverters of parallel
+   one-instance lines (3n:4p one-fin input, 3n:4p, 5 x 2 each side, 14 x 4 n against 10 x 5 p).
+   At ss the wire end comes within 1.5% of both rails at wscale 1 and 2, the delay moves by at
+   most 0.027 ps per percent of duty, and rise and fall are within 0.91 ps at tt, ss and ff at
+   wscale 1 (hand runs of commit 8950393). With doubled wires rise is slower than fall by up to
+   1.66 ps at tt and 3.98 ps at ss (not fixed). The eight buffers take 0.684 mW at tt against
+   0.504 mW before, and the input presents 0.41 fF against 0.24 fF. On the line of run B, seed 2
+   at ss then gave a worst step of 11.21 ps at 40% input (hand run of the spacing bench), where
+   the line's alternating odd and even steps remained.
+
 11 Bench decks
 ==============
 
@@ -1034,6 +1285,55 @@ at the corner named.
    4 ps largest step saved 8% and moved fmax by 0.4%, so it was not kept (runs BL). In run B
    the twelve invocations took 79.5 core-minutes.
 
+12.13 Seed 2's alternating steps at ss
+   One spacing run of seed 2 at ss with 40% input on the line of run B, with rclk, every tap,
+   the phase buffers' outputs and stage 1's internal nodes written, gave the same figures as
+   run B (step errors +38.03, -19.09, +27.54, -25.71, +15.80, -31.76, +31.02, -31.28 ps, rclk
+   duty 49.95%). The band gates, unit nodes and kept gates sat at their band 0 levels through
+   the run (gates -5 to +6 mV, x_k 0.662 to 0.668 V, y_k within 4 mV of ground), and the steps
+   read by hand from the edges match the bench's, so neither a band unit nor the bench's edge
+   pairing is the cause, and rclk's fall was in place. The phase positions quoted for this case
+   (+36.6 to +46.5 ps for the odd taps) are those at the phase buffers' outputs. At the taps
+   themselves the odd taps sat 12.8 to 20.7 ps and the even taps 2.3 to 6.4 ps behind their
+   places. Two effects add up.
+
+   The line stretched the high phase of its even taps. From rclk's rise to tap 8's rise the
+   line took 242.2 ps, and from rclk's fall to tap 8's fall 266.0 ps, against 246.7 and 250.0
+   ps without mismatch. Tap 8's duty was 58.7% from a 50% rclk, tap 7's 40.6%. The seed's
+   offsets shifted each stage's rising and falling outputs apart, and the shifts added along
+   the line, all but one of the eight in the same direction for this seed. Stage 6 alone
+   accounted for 9.3 ps (37.0 ps falling against 27.7 ps rising). The same line driven for ten
+   periods by a 50% source kept tap 8 at 58.1%, so the stretch was the line's own.
+
+   The phase buffers then turned each tap's duty into delay. With the wire and the four lane
+   inputs at ss their outputs did not settle within half a period (phase 0 swung only from
+   0.205 to 0.658 V, with 10 to 90% edges near 117 ps), so a phase whose tap was high for longer
+   started its rise from higher up. The buffer and wire delay ranged from 35.7 to 61.6 ps,
+   about 1.2 ps for each percent of tap duty, and the worst step grew from 15.8 ps at the taps
+   to 38.0 ps at the wire ends.
+
+   The fixes are the lightly starved line (2.6), whose one-device table bounds a stage edge's
+   shift, and the tapered phase buffer (10.21). The case is kept as printed figures: the spacing
+   bench prints each seed's worst step at each input duty and the stretch of tap 8's high phase
+   at the detector's buffers (pulse_growth_s<seed>_ps, from the line decks). With the offsets of
+   run B it read +22.35 ps for this seed at ss. The per-block runs of 12.9 did not keep the
+   seed's offsets on the chosen block, because only the chosen devices drew: with the delay
+   stages alone the stages took the draws that line_bias takes in the whole run, so 25.623 ps is
+   another sample, and so is the phase buffers' 6.557 ps.
+
+12.14 Band retiming removed
+   With half moves of at most 5 ps the band bits are driven directly (the logic drives them
+   through about 1 kohm), and the retiming, its kept gates and their keepers are gone. An edge
+   that passes a stage while one of its halves switches sees a delay between the old and the
+   new, so no edge is lost or doubled. The error is bounded by one half move, 2.44 to 3.20 ps
+   at the lock points of tt, ss and ff (line bench, commit 8f9726f). The retiming had cost
+   about 8.5% of every whole-core deck and tripled the line bench's cost, left the held gates
+   to leakage and keepers, and moved the range ends by 3.5 to 4.7% (12.2, 12.10, 12.12).
+   Keeping it for the split halves would have needed fourteen pass gates and keepers a stage.
+   Each half's rising load now has its gate on the band bit itself, which 12.3 ruled out only
+   while the retiming held that bit on its own capacitance. The band step in lock on
+   transistors has not been run on the halves.
+
 13 Sign-off time
 ================
 
@@ -1070,3 +1370,20 @@ at the corner named.
    locked at tt and ss (static error 1.070 and 1.809 ps, as the tail of the start now
    weighs more). The architecture defines the static error as the mean over the last 32
    cycles of a run, so the 32 judged cycles stay.
+
+14 Band halves
+==============
+
+14.1 Drift runs that never moved the band
+   The model bench's drift runs lock from reset at 2.4 and 4.0 GHz, and the search keeps a
+   band whose lock point lies near mid-window. At tt the ramp from -40 to 125 C moved the lock
+   point from 0.304 to 0.320 V at 2.4 GHz and from 0.358 to 0.395 V at 4.0 GHz, while the drift
+   thresholds sit at 0.26 and 0.456 V, so both runs made no half move (model fitted at tt on
+   the line of run B, RTL in Icarus, commit 4a86f0b). A dead tracker would have passed the
+   drift rows. The bench now adds a third drift run at the rate and band whose cold and hot
+   lock points lie farthest either side of a threshold, found by scanning 2.4 to 4.0 GHz in
+   10 MHz steps. It locks in that band through the manual override, which is cleared in lock
+   so that the tracker acts, and a run with less than one whole band step counts 1000 ps. At tt
+   it ran at 3.840 GHz from band 7 (0.4238 V cold, 0.4888 V hot, threshold 0.4560 V) and
+   stepped to band 5 in 32 half moves, with a largest phase error of 1.766 ps and a largest
+   tap error of 1.777 ps.
