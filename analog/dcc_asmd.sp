@@ -8,15 +8,15 @@ Npen     enb     en      vdd     vdd     pmos_lvt  l=20n nfin=2     $ resets the
 Nnen     enb     en      vss     vss     nmos_lvt  l=20n nfin=2     $ resets the flops and the finders
 
 Xbias    vbn     vaz     vdd     vss     ramp_bias
-Xclocks  bclk    bclkb   sclk    sclkb   wclk    wclkb   vdd     vss     switch_clock
+Xclocks  bclk    bclkb   sclk    sclkb   vdd     vss     switch_clock
 Xtoggle  sclk    sclkb   enb     p       pb      q       qb      vdd     vss     toggle
 
 * edge finders: switch clock (low while measuring), window clock (high between replay and
 * measure) and its complement, measure, replay, reset, biases, fire
-Xrise_odd    sclkb wclkb wclk  q   qb  enb  vbn  vaz  rise_odd   vdd  vss  edge_finder
-Xrise_even   sclkb wclkb wclk  qb  q   enb  vbn  vaz  rise_even  vdd  vss  edge_finder
-Xfall_odd    sclk  wclk  wclkb p   pb  enb  vbn  vaz  fall_odd   vdd  vss  edge_finder
-Xfall_even   sclk  wclk  wclkb pb  p   enb  vbn  vaz  fall_even  vdd  vss  edge_finder
+Xrise_odd    sclkb bclkb bclk  q   qb  enb  vbn  vaz  rise_odd   vdd  vss  edge_finder
+Xrise_even   sclkb bclkb bclk  qb  q   enb  vbn  vaz  rise_even  vdd  vss  edge_finder
+Xfall_odd    sclk  bclk  bclkb p   pb  enb  vbn  vaz  fall_odd   vdd  vss  edge_finder
+Xfall_even   sclk  bclk  bclkb pb  p   enb  vbn  vaz  fall_even  vdd  vss  edge_finder
 
 Xclock   rise_odd rise_even fall_odd fall_even en rclk vdd vss balanced_clock
 
@@ -25,8 +25,6 @@ Cvbn         vbn         vss     {0.15f*wscale}
 Cvaz         vaz         vss     {0.15f*wscale}
 Csclk        sclk        vss     {0.15f*wscale}
 Csclkb       sclkb       vss     {0.15f*wscale}
-Cwclk        wclk        vss     {0.15f*wscale}
-Cwclkb       wclkb       vss     {0.15f*wscale}
 Cp           p           vss     {0.15f*wscale}
 Cpb          pb          vss     {0.15f*wscale}
 Cq           q           vss     {0.15f*wscale}

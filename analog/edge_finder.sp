@@ -20,7 +20,7 @@ Nnsr2    srbot   edge    vss     vss     nmos_lvt  l=20n nfin=2     $ stops the 
 
 * precharge and zeroing window, until the next measure phase starts. The precharge opens on the
 * decision itself, a latch delay early; the zeroing waits for the latch, which it would
-* otherwise race. Both end one gate after the window clock:
+* otherwise race. Both end one gate after the undelayed window clock:
 * pre_b = not ((held or decided) and window), zero = held and window.
 Nppr1    pre_b   window  vdd     vdd     pmos_lvt  l=20n nfin=12    $ ends the precharge at the clock edge
 Nppr2    pre_b   held    prmid   vdd     pmos_lvt  l=20n nfin=4     $ idle pull-up
@@ -73,9 +73,7 @@ Npbuf2b  decided cross_b vdd     vdd     pmos_lvt  l=20n nfin=2     $ second uni
 Nnbuf2   decided cross_b vss     vss     nmos_lvt  l=20n nfin=2     $ resets them
 
 * fire latch, reset once the next measure phase has started, and held fired while enb is
-* high so that the window repeats every cycle during reset. The window clock keeps the foot on
-* after the replay select falls, because with doubled wires at ss the short phase's decision
-* comes after it.
+* high so that the window repeats every cycle during reset
 Npreset1 rtop    window  vdd     vdd     pmos_lvt  l=20n nfin=2     $ resets the latch, clocked device away from edge
 Npreset2 edge    replay  rtop    vdd     pmos_lvt  l=20n nfin=2     $ resets the latch
 Nneval1  edge    decided efoot   vss     nmos_lvt  l=20n nfin=4     $ two units average the threshold

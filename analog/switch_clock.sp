@@ -1,12 +1,12 @@
 * ------------------------------------------------------------------------------
-* switch_clock.sp   delayed clocks for the edge-finder switches and windows
+* switch_clock.sp   delayed clocks for the edge-finder ramp switches
 * ------------------------------------------------------------------------------
-.subckt switch_clock bclk bclkb sclk sclkb wclk wclkb vdd vss
+.subckt switch_clock bclk bclkb sclk sclkb vdd vss
 
-* The ramp switches run on these copies, two gates later than bclk and bclkb. Each finder's
-* precharge and offset storage end on a window clock one gate after bclk or bclkb, so they are
-* over before its measure begins. Both chains are alike and every stage has two units, so that
-* their offsets average.
+* The ramp switches run on these copies, two gates later than bclk and bclkb, so that every
+* finder's precharge and offset storage, which end on the undelayed clock, are over before its
+* measure begins. Both chains are alike and every stage has two units, so that their offsets
+* average.
 
 * true chain
 Npt1a    t1      bclk    vdd     vdd     pmos_lvt  l=20n nfin=1     $ light load on bclk, two units
@@ -27,18 +27,6 @@ Npc2a    sclkb   c1      vdd     vdd     pmos_lvt  l=20n nfin=2     $ same as th
 Npc2b    sclkb   c1      vdd     vdd     pmos_lvt  l=20n nfin=2     $ second unit
 Nnc2a    sclkb   c1      vss     vss     nmos_lvt  l=20n nfin=2     $ same as the true chain
 Nnc2b    sclkb   c1      vss     vss     nmos_lvt  l=20n nfin=2     $ second unit
-
-* window clocks, each the inverse of the other input clock
-* A window clock sets no measured phase, so the skew between bclk and bclkb does not reach
-* the edges through it. Taking one gate here lengthens every zeroing window by one gate.
-Npw1a    wclk    bclkb   vdd     vdd     pmos_lvt  l=20n nfin=8     $ precharge and zeroing gates of four finders
-Npw1b    wclk    bclkb   vdd     vdd     pmos_lvt  l=20n nfin=8     $ second unit
-Nnw1a    wclk    bclkb   vss     vss     nmos_lvt  l=20n nfin=6     $ precharge and zeroing gates of four finders
-Nnw1b    wclk    bclkb   vss     vss     nmos_lvt  l=20n nfin=6     $ second unit
-Npw2a    wclkb   bclk    vdd     vdd     pmos_lvt  l=20n nfin=8     $ same as wclk
-Npw2b    wclkb   bclk    vdd     vdd     pmos_lvt  l=20n nfin=8     $ second unit
-Nnw2a    wclkb   bclk    vss     vss     nmos_lvt  l=20n nfin=6     $ same as wclk
-Nnw2b    wclkb   bclk    vss     vss     nmos_lvt  l=20n nfin=6     $ second unit
 
 Ct1      t1      vss     {0.15f*wscale}
 Cc1      c1      vss     {0.15f*wscale}

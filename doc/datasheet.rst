@@ -33,10 +33,8 @@ a fire pulse goes to the balanced clock generator. After the decision the finder
 ramps and stores the comparator's offsets until its next measure phase, so each finder measures,
 replays and restores over two cycles, and rclk is ready two input cycles after enable.
 
-The switch clocks (switch_clock) are two-gate copies of bclk and bclkb, and the window clocks
-are one-gate copies of the other input clock, so every precharge and offset store, which ends on
-a window clock, is over before a measure starts, and no measured phase passes through a window
-clock. The toggle flops select the odd and even finders. The balanced clock generator makes both
+The switch clocks (switch_clock) are two-gate copies of bclk and bclkb, so every precharge and
+offset store, which ends on the undelayed clock, is over before a measure starts. The toggle flops select the odd and even finders. The balanced clock generator makes both
 edges of rclk from a rising fire pulse. A NOR merge of the two rise finders sets rclk and a like
 NOR merge of the two fall finders resets it. The set path then passes an inverter and the reset
 path a transmission gate of the same two device types, and both end in the same output buffer.

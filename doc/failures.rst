@@ -224,7 +224,7 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    zeroing-window effect of 1.14. The changes of 1.27 and 1.30 removed it (seed 0 at ss then
    read 50.082, 50.045 and 50.008%).
 
-1.26 Fire latch closed before a late decision with doubled wires (kept, with 1.27)
+1.26 Fire latch closed before a late decision with doubled wires (kept)
    An evaluate device on the window clock (Nnlate), in parallel with the foot on the replay
    select, keeps the fire latch able to switch after the select falls. The window clock is high
    from the end of the replay phase to the start of the next measure phase, when the comparator
@@ -257,7 +257,7 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    bclk rises and rises 3.0 ps before bclk falls at ss, so the rise and fall finders' midpoints
    moved apart by the mean of the two skews.
 
-1.30 Window clocks one gate after bclk and bclkb (kept)
+1.30 Window clocks one gate after bclk and bclkb (not kept)
    The switch clocks stay two-gate chains of their own input clock, so each measured phase is
    set as before. The precharge, the zeroing, the latch reset and Nnlate now run on window
    clocks that are one inverter of the other input clock (wclk from bclkb, wclkb from bclk), in
@@ -286,29 +286,34 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    On the design of 1.30 at ss a 1 ps step against 2 ps moved every run's mean by at most
    0.029% and every edge shift by at most 0.05 ps.
 
-1.34 Duty within 49 to 51% (not met)
+1.34 Duty within 49 to 51%
    With the changes of 1.26, 1.27 and 1.30 (commit be94a80, schematic, hand runs of the dcc
-   bench) every run gives figures, with doubled wires too, and seed 0 at ss reads 50.082,
-   50.045 and 50.008% at 40, 50 and 60% input. The high side exceeds 51% at every corner, set
-   by seed 5 at 40% input, whose rise_even and fall_even edges sit 1.45 ps early and 2.87 ps
-   late at ss. The design of 1.27 met 49 to 51% with the draws it had, but not the doubled-wire
-   run, and both designs have about the same spread (standard deviation of the seed means at
-   ss, 50% input, 0.33% and 0.37%). Holding 49 to 51% over eight seeds needs the finder's
-   0.84 ps rms at ss (1.32) roughly halved.
+   bench) every run gave figures, with doubled wires too, and seed 0 at ss read 50.082, 50.045
+   and 50.008% at 40, 50 and 60% input. The high side exceeded 51% at every corner, set by seed 5
+   at 40% input, whose rise_even and fall_even edges sat 1.45 ps early and 2.87 ps late at ss.
+   The design of 1.27 alone (commit 4bb0eff) meets 49 to 51% at every corner with wscale 1, and
+   is the one kept (1.36). Both designs have about the same spread (standard deviation of the
+   seed means at ss, 50% input, 0.33% and 0.37%), so its margin inside 49 to 51% rests partly
+   on the eight seeds' draws. Holding 49 to 51% over any eight seeds needs the finder's 0.84 ps
+   rms at ss (1.32) roughly halved.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - wscale 1 (%)
-        - wscale 2 (%)
+        - 1.27, wscale 1 (%)
+        - 1.30, wscale 1 (%)
+        - 1.30, wscale 2 (%)
       * - tt
+        - 49.274 to 50.831
         - 49.505 to 51.518
         - 49.621 to 51.785
       * - ss
+        - 49.055 to 50.897
         - 49.334 to 51.484
         - 48.919 to 53.579
       * - ff
+        - 49.268 to 50.857
         - 49.496 to 51.544
         - 49.434 to 52.023
 
@@ -317,6 +322,15 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    50.232 and 49.991% at tt, 50.741, 50.274 and 49.974% at ff, for 40, 50 and 60% input). A
    24-fin precharge release in place of 12 changed it little (50.573, 50.292 and 50.063% at
    tt), so the release is not the cause. The cause is not found.
+
+1.36 Window clocks dropped an rclk cycle at 2.4 GHz (reverted)
+   The loop bench at tt, 2.4 GHz with wscale 2 stopped with "rclk does not run at the input
+   rate 7 cycles after power-up" on the corrector of 1.30: rclk fell at 2.140 ns and next rose
+   at 2.763 ns, a whole period late. The same corrector deck with the circuits of 1.27 (commit
+   4bb0eff) and with those before 1.26 ran every cycle (rises at 2.353 and 2.769 ns). The dcc
+   bench runs at 4.0 GHz only, so it had not shown this. The window clocks of 1.30 are taken
+   out, and the corrector is that of 1.27, which leaves the doubled-wire point at ss, 4.0 GHz
+   without a figure, as before 1.26.
 
 2 Delay line
 ============
