@@ -378,7 +378,10 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         "cpi pi_out 0 4f",
         "",
         "* the off band units leave device nodes with no DC path when cold",
-        f".options method={method} klu rshunt=1e10",
+        # With 10 Gohm on every node the whole core at ff, -40 C found no operating point from
+        # its warm-start levels (gmin and source stepping failed); 1 Gohm finds it, and leaks
+        # under 1 nA from vctrl, a few fs of static error.
+        f".options method={method} klu rshunt=1e9",
         "",
         *(WARM_NOTE if corrector else COLD_NOTE),
         *(f".ic v({node})={volts:.6g}" for node, volts in pump.items()),

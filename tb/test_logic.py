@@ -30,7 +30,7 @@ STOP_S = 1e-6
 STOP_STEP_S = 1e-9
 TRACKER_SPACING = 32
 RAMP_CYCLES = 1500
-RAMP_REACH = 0.87
+RAMP_REACH = 0.95
 ZERO_PERIODS = raw_word([1, 0, 0, 0, 0, 0, 0, 0, 0])
 TWO_PERIODS = raw_word([1, 0, 0, 1, 1, 0, 0, 1, 1])
 UNUSED_ADDRESSES = range(5, 16)
@@ -299,9 +299,12 @@ async def inject(harness, checks, label, cycles, expect_lol, **flags):
 
 @cocotb.test()
 async def loss_rules(dut):
-    """Each loss-of-lock rule at its threshold, with the flags forced while the model runs."""
+    """Each loss-of-lock rule at its threshold, with the flags forced while the model runs. The
+    rate lies just inside the slowest band's reach, so the search ends at band 7 and the rule of
+    a window edge with no band left can be shown."""
     checks = Checks(dut, "loss_rules")
-    harness = Harness(dut, fref_hz=2.4e9)
+    low_hz, _ = range_ends(corner_parameters("tt"))
+    harness = Harness(dut, fref_hz=low_hz / RAMP_REACH)
     if await lock_from_reset(harness, checks, "rules_start"):
         band = band_of(harness.records[-1].halves)
         checks.figure("rules_band", band if band is not None else -1)
@@ -316,7 +319,8 @@ async def loss_rules(dut):
         elif band == 0:
             await inject(harness, checks, "no_band_left", 4, 1, vc_max=1, vc_high=1)
         else:
-            checks.expect("no_band_left_band", False, f"lock at 2.4 GHz in band {band}, not at a range end")
+            checks.expect("no_band_left_band", False,
+                          f"lock at {low_hz / RAMP_REACH / 1e9:.3f} GHz in band {band}, not at a range end")
     checks.finish(harness)
 
 
