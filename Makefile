@@ -170,8 +170,8 @@ spacing-sources: venv
 	  HOYDA_CORNER=tt SIGNOFF_DIR=build/spacing/sources_$$name $(PYTHON) benches/spacing.py "$$@" | sed "s/^/$$name: /"; \
 	done
 
-# band 3 to 4 and back in lock at tt, 2.4 GHz, one stage each clk_div period, outside CI
-# (whole core on transistors); --bypass holds the retiming pass gates open for comparison
+# band 3 to 4 and back in lock at tt, 2.4 GHz, one half unit each four clk_div periods in the
+# logic's order, outside CI (whole core on transistors)
 band-step: venv
 	mkdir -p build/bandstep
 	HOYDA_CORNER=tt SIGNOFF_DIR=build/bandstep/tt_2.4 $(PYTHON) benches/bandstep.py --fref-ghz 2.4 \

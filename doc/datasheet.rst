@@ -3696,6 +3696,191 @@ spacing-wires in the pending list).
    * - spacing/tt_wscale_2.0
      - step_error_ps 55.615, core_minutes 15.99
 
+5.16 Lightly starved line
+-------------------------
+
+Each stage is a fixed inverter (22 pull-up and 11 pull-down lines of one fin, l=114n) in
+parallel with a current-starved inverter (two switch lines of three fins a side, seven pull-up
+and six pull-down starver lines of one fin). At the top of the window the starved part adds about
+half the fixed drive, so vctrl carries at most about 1.5:1 of the delay in any band and the
+starvers never work at a high g/I. The band carries the rest of the range. Seven units of about
+20% of the band-0 load each, band 7 about 2.4 times band 0, are split into fourteen halves. A
+half is an NMOS gate load on the output with its channel grounded while the half is in (it slows
+the fall), a like load with its gate on the half's bit and its channel on the output (it slows
+the rise), and a two-device inverter that lifts the first load's channel while the half is out.
+line_bias holds the control device, the p diode, the mirror and the n diode as 16 lines of one
+fin each at l=120n. Tap 8 drives a whole dummy stage that takes stage 8's bits. The logic drives
+the 112 bits directly, with no retiming (failures list, 12.14).
+
+The line's ports put the supply and control ahead of the band bits, because once an instance line
+holds more than 99 nodes ngspice reads a later node named like a .param (vdd) as the parameter's
+value (failures list, 2.7).
+
+5.16.1 Band bits
+~~~~~~~~~~~~~~~~
+
+The band port of the line and of the core holds fourteen bits a stage, stage 1 first. The table
+gives their order, which the logic's ``band[111:0]`` follows with stage 1's first bit at index 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Bit
+     - Meaning
+   * - h<s>_<2u-1>
+     - First half of unit u of stage s, in when high
+   * - h<s>_<2u>
+     - Second half of unit u of stage s, in when high
+   * - Band k
+     - The first 2k bits of every stage high (band 0 fastest, band 7 slowest)
+
+The drift tracker moves a band one half every four logic cycles: the first halves of the new unit
+in stages 1, 5, 3, 7, 2, 6, 4 and 8, then the second halves in the same order, and the exact
+reverse toward a faster band. Band steps are at least 32 logic cycles apart, and a started step
+always finishes.
+
+5.16.2 One-device table
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the shift of a stage's output edge, in ps, for 10 mV of threshold offset on one
+instance alone, at the tt lock points of 4.0 GHz (band 1, vctrl 0.3071 V) and 2.4 GHz (band 6,
+0.3623 V). Each sigma is the root-sum-square of each shift times the root of its count, and the
+bias rows count once for the whole line. It was made by ``make line-sensitivity`` at commit
+8f9726f (schematic, 3.90 core-minutes). Halves are counted as in (2) and out (12) at band 1.
+
+============== ====== ====== ========= ========= ========= =========
+Cell           Device Count  Rise, 4.0 Fall, 4.0 Rise, 2.4 Fall, 2.4
+============== ====== ====== ========= ========= ========= =========
+delay_stage    Npf    22     -0.043    +0.007    -0.063    +0.008
+delay_stage    Nnf    11     +0.009    -0.073    +0.011    -0.115
+delay_stage    Nps    7      -0.052    -0.003    -0.069    -0.001
+delay_stage    Npw    2      -0.031    +0.004    -0.125    +0.009
+delay_stage    Nnw    2      +0.008    -0.019    +0.018    -0.079
+delay_stage    Nns    6      -0.001    -0.081    +0.002    -0.147
+delay_stage    Ncf    2 / 12 +0.020    +0.007    +0.022    +0.010
+delay_stage    Ncr    2 / 12 +0.016    +0.039    +0.014    +0.035
+delay_stage    Nxn    2 / 12 +0.001    +0.003    +0.001    +0.001
+delay_stage    Nxp    2 / 12 +0.000    +0.000    +0.000    -0.000
+line_bias      Nin    16     -0.044    -0.041    -0.062    -0.065
+line_bias      Npd    16     +0.032    +0.030    +0.045    +0.048
+line_bias      Npm    16     -0.010    -0.023    -0.016    -0.040
+line_bias      Nnd    16     +0.013    +0.031    +0.023    +0.056
+Stage          sigma         0.251     0.321     0.404     0.553
+Stage and bias sigma         0.339     0.411     0.518     0.697
+============== ====== ====== ========= ========= ========= =========
+
+No single instance moves an edge by more than 0.15 ps. The edge sigma at 4.0 GHz is 0.34 ps on a
+rise and 0.41 ps on a fall, against the 0.25 ps of the spacing budget, and the fixed pull-down
+lines, the pull-down starvers and the control device's lines carry most of it. At the tt 4.0 GHz
+lock a stage rises in 33.85 ps and falls in 31.23 ps, 2.6 ps apart against the 1 ps that the
+budget allows (failures list, 2.9).
+
+The phase buffer is four lvt inverters of parallel one-instance lines (3n:4p one-fin input,
+3n:4p, 5 x 2 fins each side, 14 x 4 n fins against 10 x 5 p fins). Its one-device table at tt,
+50% duty, a 20 ps input edge and wscale 1 (``benches/phase_buffer.py --devices``, commit
+8950393, schematic) follows. The root-sum-square edge sigma at the wire's far end is 0.229 ps on a
+rise and 0.222 ps on a fall.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - Lines
+     - Shift on rise (ps)
+     - Shift on fall (ps)
+   * - Input n (1 fin)
+     - 3
+     - -0.100
+     - +0.019
+   * - Input p (1 fin)
+     - 4
+     - +0.015
+     - -0.076
+   * - Second n (1 fin)
+     - 3
+     - +0.006
+     - -0.054
+   * - Second p (1 fin)
+     - 4
+     - -0.039
+     - +0.005
+   * - Third n (2 fins)
+     - 5
+     - -0.043
+     - +0.007
+   * - Third p (2 fins)
+     - 5
+     - +0.007
+     - -0.049
+   * - Wire driver n (4 fins)
+     - 14
+     - +0.005
+     - -0.016
+   * - Wire driver p (5 fins)
+     - 10
+     - -0.023
+     - +0.007
+
+5.16.3 Tuning curves
+~~~~~~~~~~~~~~~~~~~~
+
+The figure shows the line's frequency against vctrl in every band at tt, from the line bench
+(``make plots``, drawn from a hand run of the tt line bench at commit 8f9726f, schematic).
+
+.. image:: tuning_curves.png
+
+The line bench at tt, ss and ff (hand runs of commit 8f9726f, schematic) gives the figures below.
+The four at-conditions of ss (-40 and 125 °C, 0.665 and 0.735 V, ``signoff sim signoff/hoyda.toml
+line --corner ss`` at commit 5e2ac18) gave fmin 1.4355 to 1.951 GHz, fmax 4.3804 to 6.3524 GHz and
+an overlap of at least 61.75%. The figures of every corner and at-condition in the last CI run are
+in 5.17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - fmin_ghz (at most 2.4)
+     - 1.7591
+     - 1.4458
+     - 2.0819
+   * - fmax_ghz (at least 4.0)
+     - 5.9355
+     - 4.4486
+     - 7.6198
+   * - overlap_pct (at least 10)
+     - 58.29
+     - 63.25
+     - 48.28
+   * - vctrl_ratio (at most 1.6)
+     - 1.4585
+     - 1.4462
+     - 1.4357
+   * - 4.0 GHz lock, band and % of window
+     - 1, 35.70
+     - 0, 63.03
+     - 3, 55.83
+   * - 2.4 GHz lock, band and % of window
+     - 6, 54.10
+     - 4, 58.43
+     - 7, 36.47
+   * - Largest half move at 4.0 / 2.4 GHz (ps)
+     - 2.49 / 2.83
+     - 2.50 / 3.20
+     - 2.44 / 2.52
+   * - g/I at the 4.0 / 2.4 GHz lock (/V)
+     - 1.48 / 1.03
+     - 1.03 / 1.04
+     - 0.89 / 1.25
+
+The line's delay gain fell about threefold from the hard-starved line (0.37 against 1.1 ns/V at
+tt, 4.0 GHz), so the loop capacitor went from 150 to 50 fF to keep the loop factor near 0.12 a
+cycle. The line and its bias take 0.26 mW at tt, 4.0 GHz, locked in band 1.
+
+
 6 Run table
 ===========
 

@@ -9,7 +9,10 @@ Design review
 The plan was reviewed against the Hoyda specification by reviewers who had no part in it, each
 working concrete cases at the worst corner. Every finding below was shown with a failing case,
 and the plan was changed. No limit was eased. Rows 13 and 14 come from a second reading of the
-plan, and rows 15 to 19 from a review of the first closed loop. The last column says which test
+plan, rows 15 to 19 from a review of the first closed loop, and rows 20 to 23 and 29 to 32 from
+a review of the logic, model and corrector landing and of the revised plan. Rows 24 to 28 and
+33 of that review (lock and drift runs, agreement, figures and checks, CI cost) are not closed in
+the tree yet and stand in ``signoff/pending``. The last column says which test
 or run covers the row today, and plainly where that test is not built yet (each such part stands
 in ``signoff/pending``). Figures in it name their run; the runs are described in section 5 of
 the datasheet.
@@ -237,3 +240,82 @@ the datasheet.
        The agreement bench applies its step one cycle after a release at 5.63 ns, after the
        reference has settled (2.71 ns at tt, run F), and the model carries the reference's
        start-up in its lock from reset.
+   * - 20
+     - The line is starved hard: band overlap 96%, vctrl carrying about 70% of the range,
+       starvers near g/I = 12/V, 10 mV on a pull-down set moving a fall by 12%; spacing 19.8,
+       38.0 and 15.3 ps at tt, ss and ff.
+     - high
+     - A lightly starved line: a fixed inverter in parallel with a starved one, the range in
+       seven band units of two halves, parallel one-fin lines sized from one-device runs.
+     - One-device table of the stage and bias at the tt lock points of 4.0 and 2.4 GHz
+       (datasheet 5.16, ``make line-sensitivity`` at commit 8f9726f): edge sigma 0.34 ps on a
+       rise and 0.41 ps on a fall at 4.0 GHz, stage and bias, against 0.25. Line bench at every
+       corner and at-condition, with vctrl carrying at most 1.46:1 of the delay and g/I of 0.89
+       to 1.60 /V at the lock points (hand runs, commits 8f9726f and 5e2ac18). Spacing bench at
+       every corner (run LS). The spacing row is not met (signoff/pending).
+   * - 21
+     - ss, seed 2, 40% input: the odd phases sat about a whole step late and the steps
+       alternated in sign, cause not found.
+     - high
+     - Found from one run with every tap and stage 1's nodes written (failures list, 12.13):
+       the seed's offsets set each stage's rise and fall apart and the differences added along
+       the line (tap 8 high for 58.7% of a 50% rclk), and the phase buffers, too weak for the
+       wire, turned each tap's duty into delay (1.2 ps a percent). Fixed by the lightly starved
+       line and the tapered phase buffer (failures list, 10.21).
+     - Spacing bench, printing each seed's worst step at each input duty and the stretch of
+       tap 8's high phase (``pulse_growth_s<seed>_ps``): with the line of run B it read
+       +22.35 ps for seed 2 at ss; the new line and buffers in run LS. The buffer alone brought
+       seed 2 at ss from 38.0 to 11.2 ps on the old line (hand run, commit 43d82a6).
+   * - 22
+     - The detector's buffers were unequal in load and input edge, trimmed at tt, 2.1 ps apart
+       at tt and moving with corner.
+     - medium
+     - detector_buffer cells with a skewed first stage, a third buffer of rclk for the
+       samplers and the start gate, a whole dummy stage on tap 8, every one-corner trim
+       removed.
+     - Loop bench printing ``detector_buffer_diff_ps`` at every corner and rate (run LS); the
+       detector deck ``benches/detector.py`` over input edges of 4.8 to 100 ps (failures list,
+       3.13 to 3.15). Over 1 ps with doubled wires and at edges slower than 60 ps, listed.
+   * - 23
+     - Single bias devices: 10 mV on Npd moved every starver current by 6 to 9%, and the seeds
+       locked from 0.305 to 0.448 V at tt, near the window's end at ss.
+     - medium
+     - The control device, the diode, the mirror and the n diode of line_bias are each 16
+       lines of one fin.
+     - One-device table (datasheet 5.16): no bias line moves an edge by more than 0.065 ps at
+       the tt lock points. The spacing bench prints each seed's lock point against the window
+       (``lock_window_s<seed>_pct``): 36.6 to 42.6% at tt (hand run, commit 809c46a), and every
+       corner in run LS.
+   * - 29
+     - A 45° step mixes rising and falling edges with independent offsets, so the steps carry
+       1.6 to 3.9 edge sigmas; at 0.5 ps an edge the worst step is 3.6 to 5.0 ps.
+     - high
+     - The line's budget counts edges: an edge sigma near 0.25 ps.
+     - One-device table (datasheet 5.16): 0.34 and 0.41 ps at 4.0 GHz with the bias, 0.52 and
+       0.70 ps at 2.4 GHz; not yet at 0.25 ps. ``make spacing-sources`` (line-only mismatch)
+       not run on the new line.
+   * - 30
+     - A dummy stage ahead of stage 1 would move tap 0 a stage after rclk, so the window
+       samplers could not see lock at both rates.
+     - high
+     - No dummy ahead of stage 1. A third buffer clocks the samplers, and the detector
+       buffers are made insensitive to input slope.
+     - Logic bench at both rates (0 failures in run LS) and loop bench at both rates and every
+       corner (run LS).
+   * - 31
+     - Moving both halves of one stage before the next leaves an interior tap up to two units
+       off while the loop restores tap 8.
+     - medium
+     - Halves move in bit-reversed stage order, four logic cycles apart, band steps 32 apart;
+       the model keeps each stage's delay.
+     - The logic bench checks every band step's order and spacing (0 failures in run LS). The
+       model bench's drift runs print the largest error of every tap during the moves
+       (``drift_tap_error_ps``, run LS). The band step on transistors has not been run on the
+       halves (signoff/pending, band-step-in-lock).
+   * - 32
+     - With units of 18% the usable span inside 20 to 80% of the window is the bare need, so a
+       fixed part of the stage load pushes a range end out of it.
+     - medium
+     - Units of about 20% of the band-0 load (band 7 about 2.4 times band 0).
+     - Line bench prints where 4.0 and 2.4 GHz lock (``lock_4g0_pct``, ``lock_2g4_pct``): at
+       tt, ss and ff inside 35.7 to 63.0% (hand runs, commit 8f9726f) and in run LS.

@@ -79,10 +79,13 @@ three instants over one period), `make crossings` (every block bench at the cros
 ranges), `make spacing-sources` (the spacing bench with mismatch in the line only, in the phase
 buffers only, with the detector held at tap 8 - tap 0 = T + 4 ps, and without mismatch), `make
 wire-margins` (every binding row's margin at single and doubled wire loads, recorded in
-`doc/wire_margins.rst`), `make band-step` (the band stepped from 3 to 4 and back, one stage each clk_div period, in
-lock on the whole core at tt, 2.4 GHz, about 60 core-minutes), `make step-study` (every block and loop figure at its time step and at half of
-it), `make run-table` (core-minutes of each bench in the last sign-off run) and `make
-behavioural` (the loop closed on behavioural blocks, for development).
+`doc/wire_margins.rst`), `make band-step` (the band stepped from 3 to 4 and back, one half unit
+each four clk_div periods in the logic's order, in lock on the whole core at tt, 2.4 GHz; not run
+on the present line), `make line-sensitivity` (the one-device table of the line at the tt lock
+points), `make step-study` (every block and loop figure at its time step and at half of it),
+`make run-table` (core-minutes of each bench in the last sign-off run) and `make behavioural`
+(the loop closed on behavioural blocks, for development). `benches/phase_buffer.py` and
+`benches/detector.py` are the phase buffer's and the detector buffers' own decks, run by hand.
 
 The circuits of the divider, pump, interpolator and corrector benches stand as plain ngspice
 decks in `benches/` (`divider.sp`, `pump_sweep.sp`, `pump_detector.sp`, `pump_rate.sp`,
