@@ -64,19 +64,7 @@ def deck(fref, edges, rclk_edge=RCLK_EDGE, cycles=CYCLES, step=STEP):
                    "fb_early", "fb_mid", "fb_late")]
         outputs += [f"v(rclk_{i})", f"v(tap8_{i})", f"v(ref_{i})", f"v(fb_{i})", f"v(clk_{i})"]
     tstop = cycles * period
-    lines += [
-        ".options method=trap klu rshunt=1e10",
-        f".tran {step:.3e} {tstop:.6e} 0 {step:.3e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "let tend = time[length(time)-1]",
-        'echo "tend = $&tend"',
-        "wrdata detector.dat " + " ".join(outputs),
-        "echo run_complete",
-        ".endc",
-    ]
+    lines += spice.transient("detector.dat", " ".join(outputs), tstop, step)
     return "\n".join(lines), tstop
 
 

@@ -192,21 +192,7 @@ def body(copies, tstop, data):
     currents = [f"meas tran ibuf{k} avg i(vbuf{k}) from={start:.6e} to={tstop:.6e}" for k in range(len(copies))]
     currents += [f"meas tran ilane{k} avg i(vlane{k}) from={start:.6e} to={tstop:.6e}" for k in range(len(copies))]
     currents += [f"meas tran qin{k} integ i(vin{k}) from={start:.6e} to={start + 0.35 / FREF:.6e}" for k in range(len(copies))]
-    return "\n".join([
-        *lines,
-        ".options method=trap klu rshunt=1e10",
-        f".tran {STEP:.4e} {tstop:.6e} 0 {STEP:.4e}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        *currents,
-        "let tend = time[length(time)-1]",
-        'echo "tend = $&tend"',
-        f"wrdata {data} {vectors}",
-        "echo run_complete",
-        ".endc",
-    ])
+    return "\n".join([*lines, *spice.transient(data, vectors, tstop, STEP, currents)])
 
 
 def simulate(name, copies, folder, extra=""):

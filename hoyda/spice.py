@@ -114,6 +114,25 @@ def band_ports(prefix="h"):
     return [f"{prefix}{stage}_{bit}" for stage in range(1, LINE_STAGES + 1) for bit in range(1, HALF_BITS + 1)]
 
 
+def transient(data, vectors, tstop, step, measures=(), shunt="1e10"):
+    """The closing lines of a bench deck: trap with KLU and a shunt on every node, a transient of
+    tstop at step, the measures, the last time point and the vectors written to data."""
+    return [
+        f".options method=trap klu rshunt={shunt}",
+        f".tran {step:.4e} {tstop:.6e} 0 {step:.4e}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        *measures,
+        "let tend = time[length(time)-1]",
+        'echo "tend = $&tend"',
+        f"wrdata {data} {vectors}",
+        "echo run_complete",
+        ".endc",
+    ]
+
+
 def with_mismatch(netlist, sigma_volts=0.010, cells=None):
     """Every transistor gets its own threshold offset, drawn from the deck's seed, or with cells
     given only those inside the named subcircuits. The offset goes ahead of an inline comment,

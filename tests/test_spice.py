@@ -182,3 +182,11 @@ def test_band_halves_and_ports_agree():
         spice.band_bits([15] * 8)
     with pytest.raises(ValueError):
         spice.band_halves(8)
+
+
+def test_transient_closes_a_deck_with_its_measures_and_vectors():
+    lines = spice.transient("x.dat", "v(a) v(b)", 2e-9, 1e-12, ["meas tran q avg v(a)"], shunt="1e9")
+    assert lines[0] == ".options method=trap klu rshunt=1e9"
+    assert lines[1] == ".tran 1.0000e-12 2.000000e-09 0 1.0000e-12"
+    assert lines.index("meas tran q avg v(a)") == lines.index("run") + 1
+    assert "wrdata x.dat v(a) v(b)" in lines and lines[-2:] == ["echo run_complete", ".endc"]
