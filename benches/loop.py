@@ -49,10 +49,12 @@ STEP              = 2e-12
 POWER_GROUPS = ("dcc", "line", "buf", "pump", "div", "pi")
 ALL_GROUPS = POWER_GROUPS + ("aux",)
 
-# The transistor run starts this far slow of the lock point. vctrl on C_loop rises by about
-# 0.5 mV as the other supplies ramp up, which takes about 0.4 ps off the start error at 4.0 GHz
-# and 0.9 ps at 2.4 GHz, so the error at release is near 4 and 5 ps, as from power-up before.
-SPLIT_OFFSET = {2.4: 5.5e-12, 4.0: 4e-12}
+# The transistor run starts this far slow of the lock point. vctrl on C_loop rises as the
+# other supplies ramp up, and on the 50 fF loop capacitor that took up to 4.6 ps off a 5.5 ps
+# start at ff 2.4 GHz, so the run began 0.95 ps from a lock point of its own 1.5 ps the other
+# side and its first response read as the wrong sign. The start stands off far enough that
+# the error at release lies well beyond the static error.
+SPLIT_OFFSET = {2.4: 8e-12, 4.0: 6e-12}
 
 # Reference cycles before the transistor run's release. rclk and the pump group run from the
 # start (warm start below), and the line's error holds from the third reference edge, which
