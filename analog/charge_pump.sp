@@ -10,9 +10,9 @@
 
 * loop capacitor
 * C_loop with I_cp sets the loop gain. With the line's delay gain near 0.37 ns/V at
-* 4.0 GHz (g/I near 1.5/V) and I_cp near 19 uA, 50 fF gives a loop factor near 0.14 a
-* cycle, and the lock points' g/I of 0.9 to 1.6/V keep it within about 0.085 to 0.15.
-Cloop  vctrl vss  {50f*cscale}
+* 4.0 GHz and I_cp near 19 uA, 60 fF gives a loop factor near 0.12 a cycle and keeps the
+* bandwidth ratio near the middle of its window at every corner.
+Cloop  vctrl vss  {60f*cscale}
 
 * switch drivers
 * A steering pair hands its current over when the switch going off cuts off, so

@@ -50,7 +50,7 @@ POWER_GROUPS = ("dcc", "line", "buf", "pump", "div", "pi")
 ALL_GROUPS = POWER_GROUPS + ("aux",)
 
 # The transistor run starts this far slow of the lock point. vctrl on C_loop rises as the
-# other supplies ramp up, and on the 50 fF loop capacitor that took up to 4.6 ps off a 5.5 ps
+# other supplies ramp up, and on the 50 fF loop capacitor of then that took up to 4.6 ps off a 5.5 ps
 # start at ff 2.4 GHz, so the run began 0.95 ps from a lock point of its own 1.5 ps the other
 # side and its first response read as the wrong sign. The start stands off far enough that
 # the error at release lies well beyond the static error.

@@ -757,7 +757,7 @@ def describe(runs, options):
           f"input edge after enable ({SETTLE_CYCLES} cycle left out for the line to settle). "
           f"One closed-loop run, released {RELEASE_CYCLES:g} periods after enable from the same point, repeats the "
           "worst of them")
-    print("# left out: vc_monitor (four comparator gates on vctrl beside the 50 fF loop capacitor, clocked by "
+    print("# left out: vc_monitor (four comparator gates on vctrl beside the 60 fF loop capacitor, clocked by "
           "clk_div), the second and third divider stages (they load div2, not rclk), the window samplers (behind the "
           "window delays' output buffers, two gates from ref and fb); the lane interpolator is a fourth pi_load copy, "
           f"which moved no step by more than {INTERPOLATOR_CHECK_PS:g} ps against the interpolator itself (tt, no "

@@ -58,7 +58,7 @@ stage is skewed so that their delay hardly follows the input edge, so rclk's sha
 detector's start gate, so the two compared buffers carry equal loads. The detector is held in
 reset while the loop is open, and its enable is retimed on the falling edge of the third
 buffer's output, which pairs edges correctly for any line delay from half a period to one and a
-half periods. Its up and down outputs drive a replica-biased steering charge pump onto a 50 fF
+half periods. Its up and down outputs drive a replica-biased steering charge pump onto a 60 fF
 loop capacitor. The pump current comes from a switched-capacitor reference clocked by rclk, so
 it follows the input rate and the loop factor per cycle does not follow the period. The eight
 phase buffers are four tapered inverters that bring each wire end to the rails every half
@@ -2464,7 +2464,7 @@ A loop run holds inbuf and dcc_asmd, the line, the detector's buffers, the PFD, 
 reference and charge pump with C_loop, eight phase buffers with dist_wire and four lane inputs
 on every phase, the tap samplers, the window delays, and the clock-loss detector and first
 divider stage on rclk. It leaves out the vctrl monitor (four comparator gates on vctrl beside
-the 150 fF loop capacitor, clocked by clk_div), the second and third divider stages (they load
+the 60 fF loop capacitor, clocked by clk_div), the second and third divider stages (they load
 div2, not rclk) and the window samplers (behind the window delays' output buffers, two gates
 from ref and fb). The lane interpolator is a fourth pi_load copy on each phase. With the
 interpolator itself in its place no step moved by more than 0.01 ps (run R, tt, no mismatch).
@@ -3877,8 +3877,8 @@ in 5.17.
      - 0.89 / 1.25
 
 The line's delay gain fell about threefold from the hard-starved line (0.37 against 1.1 ns/V at
-tt, 4.0 GHz), so the loop capacitor went from 150 to 50 fF to keep the loop factor near 0.12 a
-cycle. The line and its bias take 0.26 mW at tt, 4.0 GHz, locked in band 1.
+tt, 4.0 GHz), so the loop capacitor went from 150 to 60 fF to keep the loop factor near 0.12 a
+cycle (failures list, 3.16). The line and its bias take 0.26 mW at tt, 4.0 GHz, locked in band 1.
 
 
 6 Run table

@@ -514,6 +514,16 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    stage of 11 fins read 0.72, 1.28 and 0.32 ps there, but it puts 11 fins on tap 8 and was not
    kept.
 
+3.16 Loop factor after the line's gain fell
+   The lightly starved line's delay gain at the tt 4.0 GHz lock is about 0.37 ns/V against
+   1.1 ns/V for the hard-starved line, so with the 150 fF loop capacitor the loop factor would
+   have fallen to about 0.05 a cycle and the bandwidth ratio below its 1/100 limit. At 50 fF
+   the model bench read bandwidth ratios of 0.01718 to 0.03278 at tt, 0.01836 to 0.03071 at ss
+   and 0.03319 to 0.03690 at ff (hand runs of ``signoff sim signoff/hoyda.toml model``, commits
+   5e2ac18 and d12656b), met but 8% inside the upper limit at ff. 60 fF moves the range toward
+   the middle of the window, near the 0.116 a cycle of the plan at tt. The model reads the
+   capacitance from its own deck, and the planted fault now halves 60 fF.
+
 4 Samplers, divider and clock loss
 ==================================
 

@@ -573,7 +573,7 @@ def monitor_deck(vdd):
     tstop = max(t, LOSS_RUN + LOSS_WAIT)
     lines = [
         "vdd vdd 0 {vdd}", f"vsweep sweep 0 {pwl(steps)}", f"rsweep sweep vctrl {SOURCE_OHMS}",
-        "cvctrl vctrl 0 {50f*cscale}",
+        "cvctrl vctrl 0 {60f*cscale}",
         f"vclk clk_src 0 pulse(0 {{vdd}} {MONITOR_PERIOD / 2:.4e} {EDGE:.4e} {EDGE:.4e} "
         f"{MONITOR_PERIOD / 2 - EDGE:.4e} {MONITOR_PERIOD:.4e})",
         f"rclk clk_src clk {SOURCE_OHMS}",

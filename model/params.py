@@ -228,7 +228,7 @@ def nominal_params(corner="tt"):
         line_vctrl=vctrl, line_temps=temps, line_delay=delay, line_vdd_gain=-1.5,
         pump_vctrl=pump_vctrl, pump_up=up, pump_down=down, pump_leak=np.zeros_like(pump_vctrl),
         pump_freqs=np.array([2.4e9, 4.0e9]), pump_scale=np.array([slow / fast, 1.0]),
-        pump_down_offset_s=0.0, loop_cap_f=50e-15 * cscale,
+        pump_down_offset_s=0.0, loop_cap_f=60e-15 * cscale,
         reference_dead_s=0.3e-9, reference_tau_s=tau, reference_stop_tau_s=5e-9,
         reset_s=RESET[corner], window_early_s=10.5e-12, window_late_s=11.5e-12, sample_offset_s=23e-12,
         monitor_fractions=np.array([100, 130, 220, 250]) / 350.0,
