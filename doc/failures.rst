@@ -521,8 +521,9 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    the model bench read bandwidth ratios of 0.01718 to 0.03278 at tt, 0.01836 to 0.03071 at ss
    and 0.03319 to 0.03690 at ff (hand runs of ``signoff sim signoff/hoyda.toml model``, commits
    5e2ac18 and d12656b), met but 8% inside the upper limit at ff. 60 fF moves the range toward
-   the middle of the window, near the 0.116 a cycle of the plan at tt. The model reads the
-   capacitance from its own deck, and the planted fault now halves 60 fF.
+   the middle of the window, near the 0.116 a cycle of the plan at tt: 0.01398 to 0.02715 at tt
+   and 0.02739 to 0.03059 at ff (hand runs, commit 63514f8). The model reads the capacitance
+   from its own deck, and the planted fault now halves 60 fF.
 
 4 Samplers, divider and clock loss
 ==================================
