@@ -4346,19 +4346,16 @@ spacing, line and model decks already used KLU.
 ============
 
 Every row not met, every part not built and every find not mended stands in
-``signoff/pending`` with its reason and figure, which CI prints. The spacing row is measured
-and missed. Three attempts in the line and buffers (5.11.9) brought the hand-run figure at tt
-from 21.284 to 10.385 ps (attempt 2) and 11.699 ps (attempt 3, in the tree), and by the area
-law the line's matching would need about 17 times its area for the budget. With the band
-retiming and its kept gates in the tree, run B read 19.770 ps at tt, 38.030 ps at ss and
-15.282 ps at ff. At ss seed 2's steps alternate in sign at both input duties, which points at a
-difference between the rising and falling edges rather than at one stage, and the cause has
-not been analysed (failures list, 12.9). The parts not built are the logic's layout flow, the
-jitter estimate, the plain decks of the line, loop, spacing and model benches, and the planted
-slip in the layout of the logic. The band step in lock is built and run at tt, 2.4 GHz only,
-and on the floating gates, before the keepers. The wire-margins target is built and has not
-been run whole. Measured and not met are the CPU cost of the loop, line, logic and spacing
-benches, and so the whole run's 60 minutes, the band retiming's added cost, and the corrector
-and the spacing bench with doubled wires at ss. The finds are the model's range end at ss, its
-line offset, the lock window off centre, the offset of the upper vctrl monitors, the larger
-move of an odd stage's band step and the retiming's effect on the range end.
+``signoff/pending`` with its reason and figure, which CI prints. The spacing row is measured and
+missed on the lightly starved line (attempt 1 on that line). Run LS read 14.082 ps (held runs; the bench failed its own 0.5 ps check), 13.494 ps and 13.947 ps (held runs, as at tt) at tt, ss and
+ff. Every seed's steps are one-signed and the worst is seed 5 at 60% input at every corner, so a
+systematic part (a stage that rises 2.6 ps slower than it falls) adds to an edge sigma of 0.34
+and 0.41 ps against the 0.25 ps of the budget (5.16.2). The seed 2 case of the hard-starved line
+is explained in the failures list (12.13). The parts not built are the logic's layout flow, the
+jitter estimate, the plain decks of the line, loop, spacing and model benches, the planted slip
+in the layout of the logic, and design review rows 24 to 28 and 33. The band step in lock is
+built and has not been run on the present line. The wire-margins target is built and has not
+been run whole. Measured and not met are the CPU cost of the whole run and of the line and
+spacing benches, the corrector with doubled wires at ss, the detector buffers with slow edges
+and doubled wires, and the phase buffer's rise and fall with doubled wires. The finds are the
+model's line offset, the lock window off centre and the offset of the upper vctrl monitors.

@@ -1158,6 +1158,23 @@ at the corner named.
    at ss then gave a worst step of 11.21 ps at 40% input (hand run of the spacing bench), where
    the line's alternating odd and even steps remained.
 
+10.22 Attempt 1 on the lightly starved line (not met)
+   With the lightly starved line (2.6), the tapered phase buffers (10.21), the detector buffers
+   (3.13) and the corrector of 1.27, run LS read a worst held step of 14.082 ps at tt, 13.494 ps
+   at ss and 13.947 ps at ff, each from seed 5 at 60% input, against 19.770, 38.030 and 15.282 ps
+   in run B. At tt and ff the bench failed its own check, the closed-loop run on that seed
+   reading 0.737 and 0.749 ps from the held run, against 0.5 ps. Every seed's steps are of one
+   sign (at ss from +5.3 to +13.5 ps), and the worst step at ss is phase 7 to 0 (tap 3 to tap 8),
+   so a systematic part rides on the mismatch. The one-device table (datasheet 5.16.2) gives it:
+   a stage rises 2.6 ps slower than it falls, which a step spanning an odd number of like edges
+   carries in full, and the edge sigma is 0.34 ps on a rise and 0.41 ps on a fall at 4.0 GHz
+   against 0.25. Seed 5's held runs also saw the corrector at 48.280% at tt and 47.950% at ss
+   (60% input), about 2% from 50%, which puts about 5 ps on its odd steps. That seed draws
+   other offsets in the spacing bench than in the dcc bench, whose seeds read 49.055 to
+   50.897% in the same run. The next attempt evens the stage's rise and
+   fall at the lock points (the controlled part's pull-up to pull-down ratio, 2.9) and halves
+   the corrector finder's spread (1.32).
+
 11 Bench decks
 ==============
 

@@ -1,8 +1,8 @@
 # Hoyda
 
 Hoyda is the eight-phase receive clock IP of a four-lane forwarded-clock serial receiver. A
-multiphase delay-locked loop of eight inverting current-starved stages runs from 2.4 to 4.0 GHz on
-ASAP7 at 0.7 V, and its reference first passes a duty-cycle-corrected analog synchronous mirror
+multiphase delay-locked loop of eight lightly starved inverting stages, whose range is set by a
+band of split gate-load units, runs from 2.4 to 4.0 GHz on ASAP7 at 0.7 V, and its reference first passes a duty-cycle-corrected analog synchronous mirror
 delay (DCC-ASMD), so that the odd phases, launched by the reference's falling edge, keep their
 spacing for 40 to 60% input duty. Every block is a hand-written SPICE subcircuit of ASAP7
 transistors in `analog/`, simulated in ngspice. The logic that calibrates it is synthesisable
@@ -20,38 +20,35 @@ fclk -> inbuf -> DCC-ASMD -> rclk -+-> delay line (8 stages, band) -> taps 1..8 
 ## Results
 
 The table gives the figures of the specification's rows. Each says whether it is from the
-schematic (transistors, no extraction) or from the model, and names the run that made it; the
-runs are described in section 5 of `doc/datasheet.rst`, which holds the full tables, the run
-table and the time-step studies. Run B is `bash .ci/run` in a fresh clone of commit e300caf
-(`signoff run`, every corner, at-condition, stretch point and planted fault) on this machine,
-with an empty HOME, on 2026-12-21. It ended SIGNOFF OPEN, with only the spacing row and the
-rows of the flow, which is not built yet, failing, in 4586 s of wall time on 8 cores. That is
-over the 60 minutes that CI must keep to, and section 6 of the datasheet gives each bench's
-cost against its allowance. Its circuits are those of this tree: the line with parallel starver, switch and
-bias lines, balanced band units, nine-fin starvers and the band retiming with kept switch
-gates (datasheet, 5.11.9, 5.12 and 5.14).
+schematic (transistors, no extraction) or from the model, and names the run that made it. Run LS
+is `bash .ci/run` in a fresh clone of commit 1ee36e8 (`signoff run`, every corner, at-condition,
+stretch point and planted fault) on this machine, with an empty HOME, on 2026-12-22. Its verdict, wall time and core-minutes
+are in section 5.17 of the datasheet. Its circuits are those of
+this tree: the lightly starved line with band halves, the tapered phase buffers, the detector
+buffers and the corrector of datasheet 5.16 and the failures list, 1.27. Section 5.17 of
+`doc/datasheet.rst` holds the run's full figures, and section 5 describes the earlier runs.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest lockable frequency, band 7 at 0.2 V (GHz) | at most 2.4 | 1.43 to 1.56 | 1.26 to 1.40 | 1.57 to 1.70 | schematic, line bench, run B |
-| Highest lockable frequency, band 0 at VDD - 0.2 V (GHz) | at least 4.0 | 5.36 to 7.40 | 4.69 to 6.51 | 6.02 to 8.29 | schematic, line bench, run B |
-| Least adjacent-band overlap (%) | at least 10 | 96.1 | 96.8 | 95.2 | schematic, line bench, run B |
-| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 48.891 / 50.512 | 48.274 / 50.572 | 48.976 / 50.757 | schematic, dcc bench, run B |
-| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 19.770 | 38.030 | 15.282 | schematic, spacing bench, run B (not met) |
-| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run B |
-| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run B |
-| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.01 / 0.88 | 0.62 / 1.56 | 1.33 / 0.06 | schematic, loop bench split runs, run B |
-| Power at 4.0 GHz, locked (mW) | at most 3 | 1.40 | | | schematic, loop bench, run B |
-| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run B |
-| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, run B |
-| Lock from reset at 2.4 GHz, worst of 160 runs (µs) | at most 1.5 | 0.293 | 0.287 | 0.293 | model with the RTL, model bench, run B |
-| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run B |
-| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 0.94 | 1.26 | 0.53 | model with the RTL, model bench, run B |
-| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run B |
-| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0138 / 0.0290 | 0.0124 / 0.0258 | 0.0197 / 0.0341 | model, model bench, run B |
-| Step decay constant, model against transistors (%) | at most 20 | 9.35 | 11.05 | 3.72 | model and schematic, agreement bench, run B |
-| Logic bench failed checks | 0 | 0 of 151 | | | RTL against the model fitted by the run, logic bench, run B |
-| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run B |
+| Lowest lockable frequency, band 7 at 0.2 V, over temperature and supply ends (GHz) | at most 2.4 | 1.518 to 2.040 | 1.436 to 1.951 | 1.558 to 2.071 | schematic, line bench, run LS |
+| Highest lockable frequency, band 0 at VDD - 0.2 V, over temperature and supply ends (GHz) | at least 4.0 | 4.845 to 6.988 | 4.380 to 6.352 | 5.225 to 7.512 | schematic, line bench, run LS |
+| Least adjacent-band overlap (%) | at least 10 | 56.2 | 61.8 | 48.0 | schematic, line bench, run LS |
+| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.274 / 50.831 | 49.055 / 50.897 | 49.268 / 50.857 | schematic, dcc bench, run LS |
+| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 14.082 (held runs; the bench failed its 0.5 ps check) | 13.494 | 13.947 (held runs; as tt) | schematic, spacing bench, run LS (not met) |
+| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run LS |
+| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run LS |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 1.06 / 0.49 | 0.46 / 0.27 | 1.45 / 1.03 | schematic, loop bench split runs, run LS |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.71 | | | schematic, loop bench, run LS |
+| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run LS |
+| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, run LS |
+| Lock from reset at 2.4 GHz, worst of 320 runs (µs) | at most 1.5 | 0.287 | 0.287 | 0.287 | model with the RTL, model bench, run LS |
+| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run LS |
+| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 3.81 | 2.45 | 2.31 | model with the RTL, model bench, run LS |
+| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run LS |
+| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0140 / 0.0272 | 0.0151 / 0.0253 | 0.0274 / 0.0306 | model, model bench, run LS |
+| Step decay constant, model against transistors (%) | at most 20 | 14.08 | 15.98 | 14.43 | model and schematic, agreement bench, run LS |
+| Logic bench failed checks | 0 | 0 of 153 | | | RTL against the model fitted by the run, logic bench, run LS |
+| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run LS |
 
 The loop rows come from the split runs of the specification (section 5.3 of the datasheet): a
 settling run in the edge-by-edge model, fitted at the corner by the run's own transistor decks,
@@ -60,7 +57,8 @@ not met, parts not built and finds not mended stand in `signoff/pending`, which 
 wire-doubled stretch rows are in the datasheet.
 
 The lock transient below comes from `make demo` on the deck of commit 9441318 (tt, 4.0 GHz, the
-whole transient from a preset start, with that commit's corrector).
+whole transient from a preset start, with that commit's hard-starved line and corrector). It has
+not been redrawn on the present line.
 
 ![Lock transient at tt, 4.0 GHz](doc/lock_transient.png)
 
