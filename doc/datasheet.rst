@@ -3881,6 +3881,381 @@ tt, 4.0 GHz), so the loop capacitor went from 150 to 60 fF to keep the loop fact
 cycle (failures list, 3.16). The line and its bias take 0.26 mW at tt, 4.0 GHz, locked in band 1.
 
 
+5.17 Run LS
+-----------
+
+Run LS is ``bash .ci/run`` in a fresh clone of commit 1ee36e8, with an empty HOME and CI=true, on
+this machine on 2026-12-22 (``signoff run signoff/hoyda.toml``: every corner, at-condition,
+stretch point and planted fault). Its spec check ended OPEN with 22 of 26 items passed in 4545 s, the spacing row and the three flow rows failing, each on the pending list; the planted faults ran after it. Every figure below is from the schematic except the
+model bench's, which come from the model fitted at the corner by the run's own decks, and the
+logic bench's (0 failures in 153 checks, 0 unknown outputs after reset). The pump bench read a
+mismatch of 2.326, 5.267 and 1.762% at tt, ss and ff, the divider 0 count errors at every point,
+and the interpolator 1.84 to 2.39 ps steps.
+
+The line bench ran at each corner's four temperature and supply ends. The lock columns give the band and the point in the window (%) where 4.0 and 2.4 GHz lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - fmin (GHz)
+     - fmax (GHz)
+     - Overlap (%)
+     - 4.0 GHz lock
+     - 2.4 GHz lock
+     - Half move, 2.4 GHz (ps)
+     - vctrl ratio
+     - Core-min
+   * - tt, -40 °C, 0.665 V
+     - 1.8881
+     - 6.1488
+     - 56.18
+     - 1, 29.2
+     - 6, 50.9
+     - 2.52
+     - 1.425
+     - 12.93
+   * - tt, -40 °C, 0.735 V
+     - 2.0398
+     - 6.9877
+     - 56.90
+     - 2, 35.0
+     - 7, 41.3
+     - 2.37
+     - 1.456
+     - 16.95
+   * - tt, 125 °C, 0.665 V
+     - 1.5181
+     - 4.8449
+     - 58.35
+     - 0, 36.9
+     - 4, 42.0
+     - 3.03
+     - 1.431
+     - 8.65
+   * - tt, 125 °C, 0.735 V
+     - 1.6243
+     - 5.4123
+     - 58.69
+     - 1, 46.0
+     - 5, 42.0
+     - 2.80
+     - 1.456
+     - 7.49
+   * - ss, -40 °C, 0.665 V
+     - 1.7940
+     - 5.5310
+     - 61.75
+     - 1, 60.1
+     - 5, 43.8
+     - 2.60
+     - 1.434
+     - 19.38
+   * - ss, -40 °C, 0.735 V
+     - 1.9510
+     - 6.3524
+     - 62.44
+     - 2, 55.5
+     - 7, 53.9
+     - 2.45
+     - 1.469
+     - 20.51
+   * - ss, 125 °C, 0.665 V
+     - 1.4355
+     - 4.3804
+     - 63.80
+     - 0, 68.7
+     - 4, 61.8
+     - 3.17
+     - 1.446
+     - 7.91
+   * - ss, 125 °C, 0.735 V
+     - 1.5456
+     - 4.9292
+     - 64.00
+     - 1, 77.6
+     - 5, 54.9
+     - 2.93
+     - 1.472
+     - 7.64
+   * - ff, -40 °C, 0.665 V
+     - 1.9322
+     - 6.6848
+     - 47.98
+     - 2, 54.0
+     - 6, 41.6
+     - 2.69
+     - 1.407
+     - 10.37
+   * - ff, -40 °C, 0.735 V
+     - 2.0705
+     - 7.5124
+     - 49.02
+     - 3, 58.7
+     - 7, 37.8
+     - 2.50
+     - 1.435
+     - 10.18
+   * - ff, 125 °C, 0.665 V
+     - 1.5578
+     - 5.2254
+     - 51.02
+     - 1, 63.1
+     - 5, 62.4
+     - 3.27
+     - 1.411
+     - 7.70
+   * - ff, 125 °C, 0.735 V
+     - 1.6550
+     - 5.7940
+     - 51.62
+     - 1, 35.0
+     - 6, 64.6
+     - 2.99
+     - 1.436
+     - 7.09
+
+The dcc bench (seeds 1 to 8, 40, 50 and 60% input, 4.0 GHz) gave the following duty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least (%)
+     - Greatest (%)
+     - Core-min
+   * - tt
+     - 49.274
+     - 50.831
+     - 5.8
+   * - tt (wscale 2)
+     - 49.553
+     - 51.318
+     - 5.4
+   * - ss
+     - 49.055
+     - 50.897
+     - 5.5
+   * - ss (wscale 2)
+     - no figure
+     - no figure
+     - 5.2
+   * - ff
+     - 49.268
+     - 50.857
+     - 6.0
+   * - ff (wscale 2)
+     - 49.181
+     - 51.355
+     - 5.3
+
+The spacing bench gave the following. The row's figure is step_error_ps, printed only when the closed-loop run confirms the held runs within 0.5 ps; the worst held step is printed in either case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - step_error_ps
+     - Worst held step, seed and duty (ps)
+     - Closed against held (ps)
+     - Core-min
+   * - tt
+     - no figure
+     - 14.082 (s5_d60)
+     - -0.737
+     - 17.27
+   * - tt (wscale 2)
+     - no figure
+     - 12.681 (s5_d60)
+     - -0.673
+     - 17.40
+   * - ss
+     - 13.494
+     - 13.494 (s5_d60)
+     - -0.439
+     - 19.38
+   * - ss (wscale 2)
+     - no figure
+     - 39.586 (s2_d40)
+     - 0.240
+     - 20.92
+   * - ff
+     - no figure
+     - 13.947 (s5_d60)
+     - -0.749
+     - 30.94
+   * - ff (wscale 2)
+     - no figure
+     - 14.964 (s5_d60)
+     - -0.738
+     - 24.58
+
+The loop bench's split runs gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Locked
+     - Static error (ps)
+     - Power (mW)
+     - Detector buffers (ps)
+     - Reset (ps)
+     - Core-min
+   * - tt, 2.4 GHz
+     - 1
+     - 1.060
+     - 1.328
+     - -0.353
+     - 15.78
+     - 14.29
+   * - tt, 2.4 GHz (wscale 2)
+     - 1
+     - 0.779
+     - 1.660
+     - 0.554
+     - 18.62
+     - 15.23
+   * - tt, 4.0 GHz
+     - 1
+     - 0.490
+     - 1.707
+     - 0.425
+     - 15.95
+     - 10.77
+   * - tt, 4.0 GHz (wscale 2)
+     - 1
+     - 0.270
+     - 2.249
+     - 0.872
+     - 18.68
+     - 10.39
+   * - ss, 2.4 GHz
+     - 1
+     - 0.457
+     - 1.042
+     - -0.019
+     - 20.60
+     - 13.61
+   * - ss, 2.4 GHz (wscale 2)
+     - 1
+     - 0.226
+     - 1.339
+     - 1.036
+     - 24.72
+     - 13.80
+   * - ss, 4.0 GHz
+     - 1
+     - 0.268
+     - 1.404
+     - 0.580
+     - 20.74
+     - 9.83
+   * - ss, 4.0 GHz (wscale 2)
+     - 1
+     - 0.244
+     - 1.889
+     - 1.209
+     - 24.72
+     - 10.43
+   * - ff, 2.4 GHz
+     - 1
+     - 1.447
+     - 1.780
+     - -0.687
+     - 12.68
+     - 16.52
+   * - ff, 2.4 GHz (wscale 2)
+     - 1
+     - 1.793
+     - 2.148
+     - -0.078
+     - 14.40
+     - 16.79
+   * - ff, 4.0 GHz
+     - 1
+     - 1.034
+     - 2.349
+     - -0.087
+     - 12.79
+     - 11.92
+   * - ff, 4.0 GHz (wscale 2)
+     - 1
+     - 1.097
+     - 2.958
+     - 0.359
+     - 14.62
+     - 11.67
+
+The model bench (model fitted at the corner by its own decks, RTL in Icarus) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock time (µs)
+     - False locks
+     - Drift error (ps)
+     - Drift tap error (ps)
+     - Lock drops
+     - Bandwidth least
+     - Bandwidth greatest
+     - Core-min
+   * - tt
+     - 0.2867
+     - 0
+     - 3.810
+     - 3.894
+     - 0
+     - 0.01398
+     - 0.02715
+     - 7.09
+   * - ss
+     - 0.2867
+     - 0
+     - 2.446
+     - 3.990
+     - 0
+     - 0.01508
+     - 0.02532
+     - 6.48
+   * - ff
+     - 0.2867
+     - 0
+     - 2.310
+     - 3.955
+     - 0
+     - 0.02739
+     - 0.03059
+     - 7.23
+
+The agreement bench gave the following decay constants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model (cycles)
+     - Transistors (cycles)
+     - step_error_pct
+     - Core-min
+   * - tt
+     - 6.414
+     - 5.622
+     - 14.076
+     - 15.02
+   * - ss
+     - 8.255
+     - 7.117
+     - 15.978
+     - 14.62
+   * - ff
+     - 5.479
+     - 6.402
+     - 14.427
+     - 15.52
+
+
 6 Run table
 ===========
 
