@@ -3886,7 +3886,7 @@ cycle (failures list, 3.16). The line and its bias take 0.26 mW at tt, 4.0 GHz, 
 
 Run LS is ``bash .ci/run`` in a fresh clone of commit 1ee36e8, with an empty HOME and CI=true, on
 this machine on 2026-12-22 (``signoff run signoff/hoyda.toml``: every corner, at-condition,
-stretch point and planted fault). Its spec check ended OPEN with 22 of 26 items passed in 4545 s, the spacing row and the three flow rows failing, each on the pending list; the planted faults ran after it. Every figure below is from the schematic except the
+stretch point and planted fault). It ended SIGNOFF OPEN, exit 0, in 5130 s of wall time and 572.5 core-minutes: its spec check passed 22 of 26 items in 4545 s (the spacing row and the three flow rows failed, each on the pending list), and the three planted faults were caught in 551 s. Every figure below is from the schematic except the
 model bench's, which come from the model fitted at the corner by the run's own decks, and the
 logic bench's (0 failures in 153 checks, 0 unknown outputs after reset). The pump bench read a
 mismatch of 2.326, 5.267 and 1.762% at tt, ss and ff, the divider 0 count errors at every point,

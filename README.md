@@ -22,8 +22,11 @@ fclk -> inbuf -> DCC-ASMD -> rclk -+-> delay line (8 stages, band) -> taps 1..8 
 The table gives the figures of the specification's rows. Each says whether it is from the
 schematic (transistors, no extraction) or from the model, and names the run that made it. Run LS
 is `bash .ci/run` in a fresh clone of commit 1ee36e8 (`signoff run`, every corner, at-condition,
-stretch point and planted fault) on this machine, with an empty HOME, on 2026-12-22. Its verdict, wall time and core-minutes
-are in section 5.17 of the datasheet. Its circuits are those of
+stretch point and planted fault) on this machine, with an empty HOME, on 2026-12-22. It ended
+SIGNOFF OPEN (exit 0) in 5130 s of wall time on 8 cores and 572.5 core-minutes, over the 76
+minutes of the run before it and far over the 240 core-minutes that CI must keep to, with only
+the spacing row and the rows of the flow, which is not built yet, failing, and the three planted
+faults caught. Its circuits are those of
 this tree: the lightly starved line with band halves, the tapered phase buffers, the detector
 buffers and the corrector of datasheet 5.16 and the failures list, 1.27. Section 5.17 of
 `doc/datasheet.rst` holds the run's full figures, and section 5 describes the earlier runs.
