@@ -102,14 +102,19 @@ def chain(name, band, vctrl, stage_cell, bias_cell):
     return lines
 
 
+def stimulus(period):
+    """The sampler stand-in, the supplies and the clock that every deck of this script holds."""
+    return [".subckt line_sampler_load a y vdd vss",
+            "Nn y a vss vss nmos_lvt l=20n nfin=2",
+            "Np y a vdd vdd pmos_lvt l=20n nfin=2",
+            ".ends line_sampler_load",
+            "Vdd vdd 0 {vdd}", f"Vline {line.SUPPLY} 0 {{vdd}}",
+            f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {period / 2 - 20e-12:g} {period:g})"]
+
+
 def body(cases, vdd, period):
     """Chains side by side, so that every case shares the time points of the nominal one."""
-    lines = [".subckt line_sampler_load a y vdd vss",
-             "Nn y a vss vss nmos_lvt l=20n nfin=2",
-             "Np y a vdd vdd pmos_lvt l=20n nfin=2",
-             ".ends line_sampler_load",
-             "Vdd vdd 0 {vdd}", f"Vline {line.SUPPLY} 0 {{vdd}}",
-             f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {period / 2 - 20e-12:g} {period:g})"]
+    lines = stimulus(period)
     measures = []
     before, after = f"t{UNDER_TEST - 1}", f"t{UNDER_TEST}"
     for name, case in cases.items():
@@ -189,12 +194,7 @@ POWER_MEASURED = 2
 def power_body(band, vctrl, vdd, period):
     """One whole line with its tap loads clocked at the rate, its own supply (line and bias)
     averaged over the last cycles."""
-    lines = [".subckt line_sampler_load a y vdd vss",
-             "Nn y a vss vss nmos_lvt l=20n nfin=2",
-             "Np y a vdd vdd pmos_lvt l=20n nfin=2",
-             ".ends line_sampler_load",
-             "Vdd vdd 0 {vdd}", f"Vline {line.SUPPLY} 0 {{vdd}}",
-             f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {period / 2 - 20e-12:g} {period:g})"]
+    lines = stimulus(period)
     lines += [item.replace(f"{{0.2+{50 / 100:g}*(vdd-0.4)}}", f"{vctrl:.6g}")
               for item in line.instance("p", band, 50)]
     stop = FIRST_EDGE + POWER_CYCLES * period
