@@ -58,7 +58,7 @@ Nd2n   rstd  rsti   vss  vss nmos_slvt l=20n nfin=4   $ drives two 5-fin clears 
 
 * start gate, en retimed on the falling edge of clk
 * A release on the falling edge pairs each reference edge with the tap 8 edge of
-* the one before it for any line delay from T/2 to 3T/2. clk is rclk through a
+* the one before it for any line delay from T/2 to 3T/2. clk is tap 0 through a
 * third buffer like those of ref and fb, so the latch loads neither of them.
 Nckp   clkb  clk  vdd  vdd pmos_slvt l=20n nfin=1   $ local clock inverse
 Nckn   clkb  clk  vss  vss nmos_slvt l=20n nfin=1   $ local clock inverse
@@ -85,6 +85,13 @@ Nh2p   enr   clkb h1s  vdd pmos_lvt  l=20n nfin=1   $ slave hold, open while clk
 Nh2n   enr   clk  h1n  vss nmos_lvt  l=20n nfin=1   $ slave hold, open while clk high
 Nh1n   h1n   enrb vss  vss nmos_lvt  l=20n nfin=1   $ slave hold, open while clk high
 
+* A low en clears both latches at once, not only through their clocked paths. At power-up
+* the latch can come up set, and the detector then pumps the preset vctrl before en rises.
+Nenp   enb   en   vdd  vdd pmos_lvt  l=20n nfin=1   $ local en inverse
+Nenn   enb   en   vss  vss nmos_lvt  l=20n nfin=1   $ local en inverse
+Nclm   m     en   vdd  vdd pmos_lvt  l=20n nfin=3   $ sets the master while en is low, beats its 1-fin hold stack
+Ncls   enr   enb  vss  vss nmos_lvt  l=20n nfin=2   $ clears the slave while en is low, beats its 1-fin hold stack
+
 Crst    rst    vss {0.15f*wscale}
 Crsti   rsti   vss {0.15f*wscale}
 Crstd   rstd   vss {0.15f*wscale}
@@ -104,4 +111,5 @@ Cs1s    s1s    vss {0.15f*wscale}
 Cs1n    s1n    vss {0.15f*wscale}
 Ch1s    h1s    vss {0.15f*wscale}
 Ch1n    h1n    vss {0.15f*wscale}
+Cenb    enb    vss {0.15f*wscale}
 .ends pfd
