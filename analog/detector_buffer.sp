@@ -2,8 +2,9 @@
 * detector_buffer.sp   slope-insensitive buffer for the detector inputs
 * ------------------------------------------------------------------------------
 
-* The reference buffer takes rclk's sharp edge (about 5 ps) and the feedback buffer tap 8's
-* starved one (up to 60 ps), and only the rising input is compared. A ramp input makes a
+* The two buffers take the starved edges of tap 0 and tap 8, and only the rising input is
+* compared. Doubled wires and the corners move the two slopes apart (up to 60 ps), so the
+* buffer is made insensitive to slope as well. A ramp input makes a
 * stage's delay grow with the input's transition time, while a trip point below VDD/2 takes
 * a slow rising edge sooner. The first stage is skewed toward its pull-down so that the two
 * cancel over that range, and it drives a one-fin stage so its own node stays fast and the

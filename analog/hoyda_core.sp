@@ -22,7 +22,7 @@ xinbuf  fclk bclk bclkb vdd_dcc vss inbuf
 xdcc    bclk bclkb dcc_en rclk vdd_dcc vss dcc_asmd
 
 * delay line
-xline   rclk tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl vdd_line vss
+xline   rclk tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vctrl vdd_line vss
 + h1_1 h1_2 h1_3 h1_4 h1_5 h1_6 h1_7 h1_8 h1_9 h1_10 h1_11 h1_12 h1_13 h1_14
 + h2_1 h2_2 h2_3 h2_4 h2_5 h2_6 h2_7 h2_8 h2_9 h2_10 h2_11 h2_12 h2_13 h2_14
 + h3_1 h3_2 h3_3 h3_4 h3_5 h3_6 h3_7 h3_8 h3_9 h3_10 h3_11 h3_12 h3_13 h3_14
@@ -79,16 +79,16 @@ xpi     phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 code0 code1 code
 * detector and pump
 * ref and fb each drive the detector and a window delay and nothing else, so the two
 * buffers carry the same load. The samplers and the start gate take clk, a third buffer
-* of rclk.
-xdbref  rclk ref vdd_pump vss detector_buffer
+* of tap 0.
+xdbref  tap0 ref vdd_pump vss detector_buffer
 xdbfb   tap8 fb vdd_pump vss detector_buffer
-xdbclk  rclk clk vdd_pump vss detector_buffer
+xdbclk  tap0 clk vdd_pump vss detector_buffer
 xpfd    ref fb clk loop_en up upb dn dnb vdd_pump vss pfd
 xiref   rclk ibias vdd_pump vss pump_reference
 xcp     up upb dn dnb ibias preset vctrl vdd_pump vss charge_pump
 
 * samplers on clk, lock window from ref and fb
-xs0     rclk clk s0 vdd_aux vss sampler
+xs0     tap0 clk s0 vdd_aux vss sampler
 xs1     tap1 clk s1 vdd_aux vss sampler
 xs2     tap2 clk s2 vdd_aux vss sampler
 xs3     tap3 clk s3 vdd_aux vss sampler
@@ -113,6 +113,7 @@ xdiv3   div4 clk_div clk_divb vdd_div vss tspc_div2
 c_bclk       bclk       vss {0.15f*wscale}
 c_bclkb      bclkb      vss {0.15f*wscale}
 c_rclk       rclk       vss {0.15f*wscale}
+c_tap0       tap0       vss {0.15f*wscale}
 c_tap1       tap1       vss {0.15f*wscale}
 c_tap2       tap2       vss {0.15f*wscale}
 c_tap3       tap3       vss {0.15f*wscale}

@@ -158,10 +158,14 @@ def control(point):
 def instance(name, band, point):
     # every stage at the band
     bits = " ".join(SUPPLY if bit else "0" for bit in spice.band_bits(spice.band_halves(band)))
-    taps = " ".join(f"{name}_t{k}" for k in range(1, 9))
+    taps = " ".join(f"{name}_t{k}" for k in range(0, 9))
     lines = [f"Vc_{name} {name}_vc 0 {control(point)}",
              f"Rs_{name} clk {name}_in 200",
-             f"X{name} {name}_in {taps} {name}_vc {SUPPLY} 0 {bits} delay_line"]
+             f"X{name} {name}_in {taps} {name}_vc {SUPPLY} 0 {bits} delay_line",
+             f"Xq_{name}_0 {name}_t0 {name}_q0 vdd 0 line_sampler_load",
+             f"Xr_{name} {name}_t0 {name}_ref vdd 0 detector_buffer",
+             f"Xc_{name} {name}_t0 {name}_clk vdd 0 detector_buffer",
+             f"Xf_{name} {name}_t8 {name}_fb vdd 0 detector_buffer"]
     for k in range(1, 9):
         tap = f"{name}_t{k}"
         lines += [f"Xq_{name}_{k} {tap} {name}_q{k} vdd 0 line_sampler_load",
@@ -184,7 +188,7 @@ def body(points, vdd, step=STEP):
     measures, risen = [], []
     for name, (band, point) in points.items():
         lines += instance(name, band, point)
-        measures.append(f"meas tran d_{name} trig v({name}_in) val={vdd / 2:g} rise=1 "
+        measures.append(f"meas tran d_{name} trig v({name}_t0) val={vdd / 2:g} rise=1 "
                         f"targ v({name}_t8) val={vdd / 2:g} rise=1")
         risen.append(f"when v({name}_t8) > {vdd / 2:g}")
     # The band halves' MOS loads leave internal device nodes without a DC path when cold, so

@@ -398,6 +398,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
         "let ref = v(xcore.ref)",
         "let fb = v(xcore.fb)",
         "let rclk = v(xcore.rclk)",
+        "let tap0 = v(xcore.tap0)",
         "let tap8 = v(xcore.tap8)",
         "let vctrl = v(xcore.vctrl)",
         "let up = v(xcore.up)",
@@ -408,7 +409,7 @@ def deck_body(fref, band, release_phase, duty, tstop, tstep, vdd, method="trap",
     lines += [f"let i_{group} = -i(vdd_{group})" for group in ALL_GROUPS]
     samples = " ".join(f"v(s{k})" for k in range(9))
     lines += [
-        "wrdata loop.dat ref fb rclk tap8 vctrl up dn ibias replica " + " ".join(f"i_{group}" for group in ALL_GROUPS),
+        "wrdata loop.dat ref fb rclk tap0 tap8 vctrl up dn ibias replica " + " ".join(f"i_{group}" for group in ALL_GROUPS),
         f"wrdata word.dat {samples} v(w_early) v(w_late)",
         *([f"wrdata probe.dat {' '.join(probes)}"] if probes else []),
         "echo run_complete",
@@ -426,7 +427,7 @@ def figures(folder, fref, vdd, release):
     waves_ = waves.read_wrdata(folder / "loop.dat")
     word = waves.read_wrdata(folder / "word.dat")
     time, level = waves_["time"], vdd / 2
-    missing = [name for name in ("ref", "fb", "rclk", "tap8") if name not in waves_]
+    missing = [name for name in ("ref", "fb", "rclk", "tap0", "tap8") if name not in waves_]
     if missing:
         raise waves.WaveformError(f"the loop waveforms hold no {', '.join(missing)}")
     edges, errors = lockmeasure.phase_errors(time, waves_["ref"], waves_["fb"], level)
@@ -457,7 +458,7 @@ def figures(folder, fref, vdd, release):
     # Each buffer's fb edge comes within a few ps of its ref edge at lock, so half a period
     # ahead of the first judged ref edge holds the judged fb edges too.
     result["detector_buffer_diff_ps"] = lockmeasure.path_difference(
-        time, waves_["rclk"], waves_["ref"], waves_["tap8"], waves_["fb"], level, start - 0.5 * period,
+        time, waves_["tap0"], waves_["ref"], waves_["tap8"], waves_["fb"], level, start - 0.5 * period,
         JUDGED_CYCLES, 0.5 * period) * 1e12
     try:
         result["reset_ps"] = lockmeasure.overlap_width(time, waves_["up"], waves_["dn"], level, start) * 1e12
@@ -512,24 +513,24 @@ def lock_deck(fref, band, points, tstop, step):
     lines += [f"vbt{k} bt{k} 0 {'{vdd}' if high else '0'}" for k, high in enumerate(levels, start=1)]
     outputs = []
     for i, volts in enumerate(points):
-        taps = " ".join(f"tap{k}_{i}" for k in range(1, 9))
+        taps = " ".join(f"tap{k}_{i}" for k in range(0, 9))
         lines += [
             f"* point {i}, vctrl {volts:.5f} V",
             f"rrclk_{i} rsrc rclk_{i} 100",
             f"vc_{i} vctrl_{i} 0 {volts:.5f}",
             f"xline_{i} rclk_{i} {taps} vctrl_{i} vdd 0 {band_nets()} delay_line",
-            f"xdbref_{i} rclk_{i} ref_{i} vdd 0 detector_buffer",
+            f"xdbref_{i} tap0_{i} ref_{i} vdd 0 detector_buffer",
             f"xdbfb_{i} tap8_{i} fb_{i} vdd 0 detector_buffer",
-            f"xdbclk_{i} rclk_{i} clk_{i} vdd 0 detector_buffer",
+            f"xdbclk_{i} tap0_{i} clk_{i} vdd 0 detector_buffer",
             f"xpfd_{i} ref_{i} fb_{i} clk_{i} low up_{i} upb_{i} dn_{i} dnb_{i} vdd 0 pfd",
             f"xwref_{i} ref_{i} ref_early_{i} ref_mid_{i} ref_late_{i} vdd 0 window_delay",
             f"xwfb_{i} fb_{i} fb_early_{i} fb_mid_{i} fb_late_{i} vdd 0 window_delay",
             f"xwe_{i} fb_mid_{i} ref_early_{i} w_early_{i} vdd 0 sampler",
             f"xwl_{i} fb_mid_{i} ref_late_{i} w_late_{i} vdd 0 sampler",
-            f"xs0_{i} rclk_{i} clk_{i} s0_{i} vdd 0 sampler",
+            f"xs0_{i} tap0_{i} clk_{i} s0_{i} vdd 0 sampler",
         ]
         lines += [f"c_{node}_{i} {node}_{i} 0 {{0.15f*wscale}}" for node in
-                  ("rclk", "ref", "fb", "clk", "ref_early", "ref_mid", "ref_late", "fb_early", "fb_mid", "fb_late")]
+                  ("rclk", "tap0", "ref", "fb", "clk", "ref_early", "ref_mid", "ref_late", "fb_early", "fb_mid", "fb_late")]
         for k in range(1, 9):
             tap = f"tap{k}_{i}"
             lines += [f"xpb{k}_{i} {tap} pnear{k}_{i} vdd 0 phase_buffer",

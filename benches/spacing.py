@@ -85,7 +85,8 @@ LINE_SINCE        = 1.5        # the first edge through the idle line is 2.6 ps 
 LINE_PAIRED       = 0.3        # largest error, in periods, that the line deck can pair
 PUMP_CYCLES       = 10         # ibias and vrep settle in about 2 ns from a stopped clock
 
-# Detector deck. fb's input follows rclk by each shift in turn, with linear edges near tap 8's.
+# Detector deck. tap 0 follows rclk, and tap 8 follows it by each shift in turn, both with
+# linear edges near a tap's.
 # The pump reference starts from the pump deck's running state, which the seed's own offsets
 # move a little. At ss, seed 2, the charge a cycle read -231.2, -209.2, -201.2 and -201.3 aC
 # over the first four events at one shift, and the first and second cycles after a 5 ps
@@ -95,7 +96,7 @@ DETECTOR_SHIFTS   = (-5e-12, 0.0, 5e-12)
 DETECTOR_WARM     = 2          # detector events at the first shift before its own cycles
 DETECTOR_CYCLES   = 2          # cycles at each shift, the first of them not measured
 DETECTOR_REACH    = 1.0        # shift spacings beyond the outer shifts where the balance may lie
-FB_EDGE           = 40e-12     # fb input ramp, rail to rail
+TAP_EDGE          = 40e-12     # tap input ramp, rail to rail
 
 # ------------------------------------------------------------------------------
 # Blocks
@@ -117,11 +118,11 @@ def detector_blocks():
     """The detector's three buffers and PFD, the tap samplers, the window delays, the pump
     reference and the charge pump, with their local nets."""
     lines = [
-        "xdbref  rclk ref vdd_pump 0 detector_buffer",
+        "xdbref  tap0 ref vdd_pump 0 detector_buffer",
         "xdbfb   tap8 fb vdd_pump 0 detector_buffer",
-        "xdbclk  rclk clk vdd_pump 0 detector_buffer",
+        "xdbclk  tap0 clk vdd_pump 0 detector_buffer",
         "xpfd    ref fb clk loop_en up upb dn dnb vdd_pump 0 pfd",
-        "xs0     rclk clk s0 vdd 0 sampler",
+        "xs0     tap0 clk s0 vdd 0 sampler",
     ]
     lines += [f"xs{k}     tap{k} clk s{k} vdd 0 sampler" for k in range(1, 9)]
     lines += [
@@ -137,11 +138,11 @@ def detector_blocks():
 
 def line_blocks(nets):
     """The line, the phase buffers and wires, and the local nets of the taps."""
-    taps = " ".join(f"tap{k}" for k in range(1, 9))
+    taps = " ".join(f"tap{k}" for k in range(0, 9))
     lines = [f"xline   rclk {taps} vctrl vdd 0 {nets} delay_line"]
     lines += [f"xpb{k}    tap{tap} pnear{k} vdd 0 phase_buffer" for k, tap in enumerate(PHASE_TAPS)]
     lines += [f"xwire{k}  pnear{k} phase{k} 0 dist_wire" for k in range(8)]
-    local = ["rclk"] + [f"tap{k}" for k in range(1, 9)] + [f"pnear{k}" for k in range(8)]
+    local = ["rclk"] + [f"tap{k}" for k in range(0, 9)] + [f"pnear{k}" for k in range(8)]
     return lines + [f"c_{net} {net} 0 {{0.15f*wscale}}" for net in local]
 
 
@@ -251,9 +252,10 @@ def pump_deck(fref, volts, tstop, step):
     return "\n".join(lines + transient("pump", "all", tstop, step))
 
 
-def fb_source(fref, shifts, warm, cycles):
-    """fb's input: rclk's edges, each cycle late by its shift (the first shift for warm
-    cycles, then each shift for cycles), with linear edges through 100 ohm."""
+def tap_source(node, fref, shifts, warm, cycles):
+    """A tap for the detector's buffers: rclk's edges, each cycle late by its shift (the
+    first shift for warm cycles, then each shift for cycles), with linear edges through
+    100 ohm."""
     period = 1 / fref
     middle = 10e-12 + loop.LOCK_EDGE / 2
     late = [shifts[0]] * warm + [shift for shift in shifts for _ in range(cycles)]
@@ -261,20 +263,21 @@ def fb_source(fref, shifts, warm, cycles):
     for n, shift in enumerate(late):
         for edge, before, after in ((0.0, "0", "{vdd}"), (period / 2, "{vdd}", "0")):
             centre = middle + n * period + edge + shift
-            points += [(centre - FB_EDGE / 2, before), (centre + FB_EDGE / 2, after)]
+            points += [(centre - TAP_EDGE / 2, before), (centre + TAP_EDGE / 2, after)]
     pwl = " ".join(f"{time:.6e} {level}" for time, level in points)
-    return [f"vfb fbsrc 0 pwl({pwl})", "rfb fbsrc tap8 100"]
+    return [f"v{node} {node}src 0 pwl({pwl})", f"r{node} {node}src {node} 100"]
 
 
 def detector_deck(fref, volts, vdd, reference, tstop, step):
-    """The detector and pump with ref's buffer on rclk and fb's on a shifted copy of it,
-    vctrl held by a source that takes the pump's charge. The start gate lets the PFD go on
-    rclk's first falling edge."""
+    """The detector and pump with ref's buffer on a tap 0 source and fb's on a shifted copy
+    of it, vctrl held by a source that takes the pump's charge. The start gate lets the PFD go
+    on tap 0's first falling edge."""
     lines = [
         "vdd vdd 0 {vdd}",
         "vdd_pump vdd_pump 0 {vdd}",
         *clock(fref),
-        *fb_source(fref, DETECTOR_SHIFTS, DETECTOR_WARM + 1, DETECTOR_CYCLES),
+        *tap_source("tap0", fref, (0.0,), DETECTOR_WARM + 1 + len(DETECTOR_SHIFTS) * DETECTOR_CYCLES, 0),
+        *tap_source("tap8", fref, DETECTOR_SHIFTS, DETECTOR_WARM + 1, DETECTOR_CYCLES),
         *[f"vtap{k} tap{k} 0 0" for k in range(1, 8)],
         f"vc vctrl 0 {volts:.5f}",
         *controls(release=0),
@@ -397,7 +400,7 @@ def run_figures(data, vdd, fref, cycles=MEASURED_CYCLES, skip=SETTLE_CYCLES):
 
 def line_figures(data, vdd, fref, since=LINE_SINCE, paired=LINE_PAIRED):
     """tap 8 - tap 0 - T at the detector's buffers, the mean over reference edges after since,
-    and how much longer tap 8 stays high than rclk there."""
+    and how much longer tap 8 stays high than tap 0 there."""
     period, level = 1 / fref, vdd / 2
     for name in ("time", "v(ref)", "v(fb)"):
         if name not in data:

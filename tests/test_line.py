@@ -191,9 +191,9 @@ def test_deck_stops_once_every_tap_8_has_risen():
 def test_line_takes_its_band_and_a_supply_not_named_vdd():
     text = line.instance("b3p050", 3, 50)
     row = next(item for item in text if item.startswith("Xb3p050 ")).split()
-    assert row[-1] == "delay_line" and len(row) == 2 + 9 + 112 + 3
-    assert row[10:13] == ["b3p050_vc", line.SUPPLY, "0"]
-    bits = row[13:125]
+    assert row[-1] == "delay_line" and len(row) == 2 + 10 + 112 + 3
+    assert row[11:14] == ["b3p050_vc", line.SUPPLY, "0"]
+    bits = row[14:126]
     assert bits.count(line.SUPPLY) == 8 * 6 and "vdd" not in row
     assert bits[:7] == [line.SUPPLY] * 6 + ["0"]
 

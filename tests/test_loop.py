@@ -205,7 +205,7 @@ def test_lock_deck_holds_the_core_loads_at_each_point():
     body = loop.lock_deck(4e9, 3, [0.39, 0.40], 1.25e-9, 2e-12)
     assert "vc_0 vctrl_0 0 0.39000" in body and "vc_1 vctrl_1 0 0.40000" in body
     assert body.count(" pi_load") == 2 * 8 * 4 and body.count(" sampler") == 2 * 11
-    assert "xline_1 rclk_1 tap1_1" in body and "vbt6 bt6 0 {vdd}" in body and "vbt7 bt7 0 0" in body
+    assert "xline_1 rclk_1 tap0_1 tap1_1" in body and "xdbref_1 tap0_1 ref_1" in body and "vbt6 bt6 0 {vdd}" in body and "vbt7 bt7 0 0" in body
 
 
 def test_lock_errors_read_each_instance_after_the_start():
@@ -253,6 +253,7 @@ def loop_waves(tmp_path, skip=()):
         "ref": square(period, 0.5, cycles, delay=15e-12, step=step)[1],
         "fb": square(period, 0.5, cycles, delay=17e-12, step=step)[1],
         "rclk": rclk,
+        "tap0": square(period, 0.5, cycles, delay=-3e-12, step=step)[1],
         "tap8": square(period, 0.5, cycles, delay=1e-12, step=step)[1],
         "vctrl": np.full_like(time, 0.39),
         "up": np.zeros_like(time),
@@ -272,12 +273,12 @@ def loop_waves(tmp_path, skip=()):
 def test_figures_give_the_detector_buffers_difference(tmp_path):
     period = loop_waves(tmp_path)
     result, _, _, _ = loop.figures(tmp_path, 1 / period, 0.7, 5e-9)
-    # fb path 16 ps (tap 8 to fb), ref path 15 ps (rclk to ref)
-    assert result["detector_buffer_diff_ps"] == pytest.approx(1.0, abs=0.1)
+    # fb path 16 ps (tap 8 to fb), ref path 18 ps (tap 0 to ref)
+    assert result["detector_buffer_diff_ps"] == pytest.approx(-2.0, abs=0.1)
     assert result["static_error_signed_ps"] == pytest.approx(2.0, abs=0.1)
 
 
-@pytest.mark.parametrize("skip", ["rclk", "tap8"])
+@pytest.mark.parametrize("skip", ["rclk", "tap0", "tap8"])
 def test_figures_without_a_buffer_input_fail(tmp_path, skip):
     period = loop_waves(tmp_path, skip=(skip,))
     with pytest.raises(loop.waves.WaveformError):

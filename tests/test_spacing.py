@@ -370,11 +370,12 @@ def test_detector_deck_releases_the_detector_and_takes_the_pump_current():
     assert "xline" not in deck and "xcp" in deck and "xdbfb   tap8 fb" in deck
 
 
-def test_fb_source_edges_follow_the_shifts():
-    source = spacing.fb_source(1 / PERIOD, (-5e-12, 0.0, 5e-12), 2, 3)[0]
+def test_tap_source_edges_follow_the_shifts():
+    source, resistor = spacing.tap_source("tap8", 1 / PERIOD, (-5e-12, 0.0, 5e-12), 2, 3)
+    assert resistor.split()[1:3] == ["tap8src", "tap8"]
     values = source[source.index("(") + 1:source.index(")")].split()
     times = np.array([float(value) for value in values[0::2]])
-    rises = times[1::4] + spacing.FB_EDGE / 2
+    rises = times[1::4] + spacing.TAP_EDGE / 2
     middle = 10e-12 + spacing.loop.LOCK_EDGE / 2
     shifts = rises - middle - np.arange(len(rises)) * PERIOD
     assert len(rises) == 11
