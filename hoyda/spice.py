@@ -7,6 +7,8 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -250,18 +252,15 @@ def run(name, body, folder=None, seed=None, minutes=30, tstop=None, mismatch_cel
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         init = f"set num_threads=1\nset ng_nomodcheck\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
         (place / ".spiceinit").write_text(init)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran over {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    code, log = _counted(["ngspice", "-b", deck.name], place, minutes)
+    if code is None:
+        raise SimulationError(f"{deck} ran over {minutes} minutes")
     (place / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
                 if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                              r"Unable to open|Too (few|many) parameters|no such vector", line)]
-    if done.returncode != 0 or problems:
-        raise SimulationError(f"{deck} failed: {problems[0] if problems else 'exit code ' + str(done.returncode)}")
+    if code != 0 or problems:
+        raise SimulationError(f"{deck} failed: {problems[0] if problems else 'exit code ' + str(code)}")
     if "run_complete" not in log:
         raise SimulationError(f"{deck} did not reach the end of its analysis")
     if tstop is not None:
@@ -269,6 +268,36 @@ def run(name, body, folder=None, seed=None, minutes=30, tstop=None, mismatch_cel
         if not ends or min(ends) < 0.999 * tstop:
             raise SimulationError(f"{deck} stopped its transient before {tstop:g} s")
     return log
+
+
+_THREAD = threading.local()
+
+
+def _counted(command, place, minutes):
+    """Exit code and output of a command, or no code when it ran over minutes. Its CPU time
+    adds to the calling thread's count, which benches that run ngspice side by side in
+    threads read with thread_minutes."""
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(command, cwd=place, stdout=out, stderr=err, text=True)
+        expired = threading.Event()
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        _THREAD.minutes = thread_minutes() + (usage.ru_utime + usage.ru_stime) / 60
+        out.seek(0)
+        err.seek(0)
+        log = out.read() + err.read()
+    return (None if expired.is_set() else process.returncode), log
+
+
+def thread_minutes():
+    """CPU time, user and system, of the ngspice runs that this thread has waited for, in
+    minutes."""
+    return getattr(_THREAD, "minutes", 0.0)
 
 
 def run_stepped(name, body_at, steps, folder=None, seed=None, minutes=30, tstop=None, mismatch_cells=None):

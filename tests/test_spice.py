@@ -2,6 +2,7 @@
 # test_spice.py   mismatch insertion and log reading
 # ------------------------------------------------------------------------------
 
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -190,3 +191,22 @@ def test_transient_closes_a_deck_with_its_measures_and_vectors():
     assert lines[1] == ".tran 1.0000e-12 2.000000e-09 0 1.0000e-12"
     assert lines.index("meas tran q avg v(a)") == lines.index("run") + 1
     assert "wrdata x.dat v(a) v(b)" in lines and lines[-2:] == ["echo run_complete", ".endc"]
+
+
+def test_thread_minutes_count_only_the_threads_own_runs(tmp_path):
+    busy = [sys.executable, "-c", "sum(range(20_000_000))"]
+
+    def one(command):
+        before = spice.thread_minutes()
+        code, _ = spice._counted(command, tmp_path, 1)
+        return code, spice.thread_minutes() - before
+
+    with ThreadPoolExecutor(2) as pool:
+        (busy_code, busy_minutes), (idle_code, idle_minutes) = pool.map(one, [busy, ["true"]])
+    assert busy_code == 0 and idle_code == 0
+    assert busy_minutes > 0.1 / 60 and idle_minutes < 0.05 / 60
+
+
+def test_a_run_over_its_minutes_gives_no_code(tmp_path):
+    code, _ = spice._counted(["sleep", "5"], tmp_path, 0.002)
+    assert code is None
