@@ -6,6 +6,7 @@
 import argparse
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -55,17 +56,20 @@ MISMATCH = {
     "buffers": ("phase_buffer",),
 }
 
-# The corner's lock point of the line with the core's loads at 4.0 GHz (split loop runs) and
-# the line's delay gain there (line decks of seeds 2, 3 and 8). Each seed's own lock point is
-# found from here.
-LOCK_GUESS = {"tt": (0.3945, -0.75e-9), "ss": (0.4093, -0.58e-9), "ff": (0.4155, -0.73e-9)}
+# The corner's lock point of the line with the core's loads at 4.0 GHz and the line's gain in
+# rate there, from this bench's line decks without mismatch (seed 0) on the line with its input
+# stage. Each seed's own lock point is found from here.
+LOCK_GUESS = {"tt": (0.3344, -0.48e-9), "ss": (0.3861, -0.28e-9), "ff": (0.3918, -0.39e-9)}
 LOCK_SPACING      = 3e-3       # least spacing of the two line deck points
+LOCK_BEYOND       = 1.5e-3     # second deck past the aimed lock, so that the decks lie about it
 WINDOW_EDGE       = 0.20       # control window, from 0.20 V to VDD - 0.20 V
 
 # spacing runs, in periods of the input
 ENABLE_CYCLES     = dcc.ENABLE_CYCLES
 RELEASE_CYCLES    = 3.35       # after enable; the first detector event then pairs ref and fb of regular rclk rises
-MEASURED_CYCLES   = 1
+# The corrector's two edge finders take turns, so rclk's odd and even periods differ by a few
+# tenths of a ps to a ps, and one cycle sees only one of them.
+MEASURED_CYCLES   = 2
 # Cycles left out after the third input edge. The corrector's first rclk pulse after enable is
 # about 360 ps long, and it leaves the line's bias off its running level for about two
 # cycles: at ss, seed 2, tap 8 - tap 0 read 238.3, 242.2 and 245.5 ps after rclk's
@@ -73,11 +77,19 @@ MEASURED_CYCLES   = 1
 # second of them.
 SETTLE_CYCLES     = 1
 FIRST_PHASE       = 5
-# Periods from the third input edge to the end of the run. The measured cycle's last phase 5
-# edge came 2.67 periods after it at tt, 2.88 at ss, 2.49 at ff and 2.85 at tt with wscale 2.
-TAIL_CYCLES       = {"tt": 2.75, "ss": 2.95, "ff": 2.55}
+# Periods from the third input edge to the end of a run of one cycle and no settling, and a
+# period more for each further cycle. That cycle's last phase 5 edge came 2.67 periods after
+# the edge at tt, 2.88 at ss, 2.49 at ff and 2.85 at tt with wscale 2. The line's input stage
+# puts every tap a stage later, and at tt seed 5 it came 2.79 periods after the edge.
+TAIL_CYCLES       = {"tt": 2.90, "ss": 3.10, "ff": 2.70}
 TAIL_WIRES        = 0.25       # more for each unit of wscale above 1
 CONFIRM_LIMIT     = 0.5e-12    # closed loop against the held run, worst step
+
+# Slow nodes of the closed-loop run, each held at its operating point value through 10 mS
+# until the release. Left free from the start they wandered while the corrector came up, and
+# the run closed the loop from another point than the held run measured (0.74 ps at tt).
+PINNED_NODES      = ("vctrl", "ibias", "xiref.gate", "xiref.vref", "xiref.xnode", "xcp.vrep")
+PIN_SIEMENS       = 10e-3
 
 # line and pump decks, clocked through 100 ohm with the corrector's 6 ps rclk edges
 LINE_CYCLES       = 2.45       # the third reference edge and a tap 8 edge up to 0.3 periods after it
@@ -306,13 +318,23 @@ def line_deck(fref, code, volts, vdd, reference, tstop, step):
     return "\n".join(lines + transient("line", "v(ref) v(fb)", tstop, step))
 
 
+def pins(nodes, release):
+    """Each node held at its value through PIN_SIEMENS by a conductance that opens over
+    20 ps from release."""
+    lines = [f"vpin pin 0 pwl(0 1 {release:.6e} 1 {release + 20e-12:.6e} 0)"]
+    lines += [f"bpin{n} {node} 0 i={PIN_SIEMENS:g}*v(pin)*(v({node})-{value:.6g})"
+              for n, (node, value) in enumerate(sorted(nodes.items()))]
+    return lines
+
+
 def spacing_deck(fref, code, duty, vdd, reference, tstop, step, enable, release, hold=None, interpolator=False,
-                 start=None, name="spacing", probes=()):
+                 start=None, name="spacing", probes=(), pinned=None):
     """The corrector, line, detector, buffers and wires, pump and loads. With hold, vctrl is
     held there by a source and the detector stays in reset; otherwise the loop closes at
-    release. The corrector powers up from zero, as in the dcc bench. Every other block starts
-    from its operating point with rclk low, or, with start (the node voltages of that
-    operating point), from those voltages without finding it again."""
+    release, and pinned nodes are held at their values until then. The corrector powers up
+    from zero, as in the dcc bench. Every other block starts from its operating point with
+    rclk low, or, with start (the node voltages of that operating point), from those voltages
+    without finding it again."""
     period = 1 / fref
     width = duty / 100 * period - dcc.EDGE
     outputs = "all" if start is None else " ".join(
@@ -329,7 +351,7 @@ def spacing_deck(fref, code, duty, vdd, reference, tstop, step, enable, release,
         "ren en_s dcc_en 1k",
         *sources,
         *controls(None if hold is not None else release),
-        *([f"vc vctrl 0 {hold:.5f}"] if hold is not None else []),
+        *([f"vc vctrl 0 {hold:.5f}"] if hold is not None else pins(pinned, release) if pinned else []),
         *detector_blocks(),
         *line_blocks(nets),
         *phase_loads(interpolator),
@@ -456,7 +478,7 @@ class Runs:
         self.band = loop.PRESET_BAND[(corner, round(FREF / 1e9, 1))]
         self.wscale = spice.corner_value("wscale", 1.0)
         self.guess, self.gain = LOCK_GUESS[corner]
-        self.minutes = {}
+        self.minutes, self.counting = {}, threading.Lock()
 
     def simulate(self, name, deck_at, seed, tstop, step=None, kind=None):
         step = step or self.step
@@ -465,7 +487,7 @@ class Runs:
         attempts = [deck_at, lambda at: deck_at(at).replace(f" {QUICK_OP}", "")]
         if self.corner not in QUICK_CORNERS:
             attempts = attempts[1:]
-        before = os.times()
+        before = spice.thread_minutes()
         try:
             for number, attempt in enumerate(attempts):
                 try:
@@ -479,12 +501,8 @@ class Runs:
                         raise
         finally:
             if kind:
-                after = os.times()
-                # threads share the children's counters, so this is the kind's share only
-                # with one worker
-                used = (after.children_user + after.children_system - before.children_user
-                        - before.children_system) / 60
-                self.minutes[kind] = self.minutes.get(kind, 0.0) + used
+                with self.counting:
+                    self.minutes[kind] = self.minutes.get(kind, 0.0) + spice.thread_minutes() - before
 
     def line_point(self, seed, volts, tag, reference):
         """The line deck's figures at a held vctrl (line_figures)."""
@@ -517,23 +535,21 @@ class Runs:
         detector and pump hold in balance, at the detector's buffers, that offset and the
         decks' points.
 
-        The first line deck runs at the corner's lock point, the second where a pure vctrl
-        offset would put the seed's lock. The detector deck runs where the two put the lock
-        with no offset. The lock level comes from a straight line in 1/D, because the starved
-        current, and so 1/D, follows vctrl. A held invocation takes its offset as given and
-        runs no detector deck."""
+        The first line deck and the detector deck run at the corner's lock point, and the
+        second line deck just past where the corner's gain puts the lock with the seed's
+        balance, so that the two decks lie about the lock. The lock level comes from a straight line in
+        1/D, because the starved current, and so 1/D, follows vctrl. A held invocation takes
+        its offset as given and runs no detector deck."""
         first = self.line_point(seed, self.guess, 1, reference)
-        offset = self.rate(first["error"]) - self.rate(self.target)
-        second_volts = self.guess - offset / self.gain
-        if abs(second_volts - self.guess) < LOCK_SPACING:
-            second_volts = self.guess + LOCK_SPACING * (1 if offset <= 0 else -1)
+        balance = None if self.held else self.balance(seed, self.guess, reference)
+        target = balance[0] if balance else self.target
+        offset = self.rate(first["error"]) - self.rate(target)
+        aim = self.guess - offset / self.gain
+        side = 1.0 if aim >= self.guess else -1.0
+        second_volts = self.guess + side * max(abs(aim - self.guess) + LOCK_BEYOND, LOCK_SPACING)
         points = {self.guess: first, second_volts: self.line_point(seed, second_volts, 2, reference)}
-        volts = self.crossing(seed, points, self.target, reference)
-        balance = None
-        if not self.held:
-            balance = self.balance(seed, volts, reference)
-            volts = self.crossing(seed, points, balance[0], reference)
-        return volts, balance[0] if balance else self.target, dict(sorted(points.items())), balance
+        volts = self.crossing(seed, points, target, reference)
+        return volts, target, dict(sorted(points.items())), balance
 
     def crossing(self, seed, points, target, reference):
         """vctrl where the line decks' error in rate crosses the target's. A lock point far
@@ -593,7 +609,7 @@ class Runs:
         data = waves.read_wrdata(place / "state.dat")
         state = {name.lower(): float(values[0]) for name, values in data.items()
                  if "#" not in name and "(" not in name and name not in ("time", "tend")}
-        for node in ("vctrl", "rclk", "tap8", "xcp.vrep", "ibias"):
+        for node in ("rclk", "tap8") + PINNED_NODES:
             if node not in state:
                 raise waves.WaveformError(f"the operating point of seed {seed} holds no voltage for {node}")
         return state
@@ -603,11 +619,12 @@ class Runs:
         closed from there."""
         enable, release, tstop = self.timing()
         name = f"spacing_s{seed}_d{duty}" + ("_loop" if closed else "")
+        pinned = {node: volts if node == "vctrl" else state[node] for node in PINNED_NODES} if closed else None
         place, used = self.simulate(
             name,
             lambda at: spacing_deck(FREF, self.band, duty, self.vdd, reference, tstop, at, enable, release,
                                     hold=None if closed else volts, interpolator=self.interpolator, start=state,
-                                    probes=self.probes),
+                                    probes=self.probes, pinned=pinned),
             seed, tstop, kind="loop" if closed else "held")
         return run_figures(read_run(place / "spacing.dat"), self.vdd, FREF), used
 
@@ -620,6 +637,13 @@ class Runs:
             results[duty] = guarded(self.spacing, seed, duty, volts, reference, state)
         return {"volts": volts, "target": target, "points": points, "balance": balance, "state": state,
                 "results": results}
+
+
+def cycle_text(errors):
+    """Step errors in ps, a cycle to a group, and the worst of each cycle."""
+    groups = [" ".join(f"{value * 1e12:+.2f}" for value in cycle) for cycle in errors]
+    worst = [f"{phases.worst_error(cycle)[0] * 1e12:+.2f}" for cycle in errors]
+    return " | ".join(groups) + f" (worst of each cycle {', '.join(worst)})"
 
 
 def guarded(function, *arguments):
@@ -710,8 +734,7 @@ def main():
     for (seed, duty), result in sorted(results.items()):
         worst, step = phases.worst_error(result["errors"])
         label = f"s{seed}_d{duty}"
-        print(f"# seed {seed}, {duty}% input: step errors " + " ".join(f"{value * 1e12:+.2f}" for value in
-                                                                    result["errors"].ravel())
+        print(f"# seed {seed}, {duty}% input: step errors " + cycle_text(result["errors"])
               + f" ps, worst phase {step} to {(step + 1) % 8}")
         print(f"step_error_{label}_ps = {worst * 1e12:+.3f}")
         print(f"duty_{label}_pct = {result['duty_pct']:.3f}")
@@ -721,8 +744,7 @@ def main():
         closed, _ = phases.worst_error(result["errors"])
         opened, _ = phases.worst_error(results[(seed, duty)]["errors"])
         difference = abs(closed) - abs(opened)
-        print(f"# closed loop, seed {seed}, {duty}% input: step errors "
-              + " ".join(f"{value * 1e12:+.2f}" for value in result["errors"].ravel())
+        print(f"# closed loop, seed {seed}, {duty}% input: step errors " + cycle_text(result["errors"])
               + f" ps, tap 8 - tap 0 - T {result['phase_error_ps']:+.3f} ps, vctrl moved {result['vctrl_move_mv']:+.3f} mV")
         print(f"spacing_confirm_step_error_ps = {closed * 1e12:+.3f}")
         print(f"spacing_confirm_diff_ps = {difference * 1e12:+.3f}")
@@ -732,7 +754,7 @@ def main():
     if steps:
         print(f"time_step_ps = {max(steps) * 1e12:g}")
         print(f"finest_step_ps = {min(steps) * 1e12:g}")
-    if options.workers == 1:
+    if runs.minutes:
         print("# core-minutes by deck: " + ", ".join(f"{kind} {minutes:.2f}" for kind, minutes in runs.minutes.items()))
     print(f"core_minutes = {spice.core_minutes():.2f}")
     for failure in failures:
@@ -750,16 +772,19 @@ def describe(runs, options):
     print("# spacing: 4.0 GHz, input through 200 ohm with 20 ps edges. Per seed, two line decks (a third where "
           "their crossing lies beyond reach) hold vctrl by a source and clock the detector and pump in reset, the line, "
           "phase buffers and wires through 100 ohm, and give tap 8 - tap 0 - T at the detector's buffers; a detector "
-          f"deck drives the detector and pump from rclk and a copy {', '.join(f'{s * 1e12:+g}' for s in DETECTOR_SHIFTS)} "
+          f"deck drives the detector and pump from tap 0 and a copy {', '.join(f'{s * 1e12:+g}' for s in DETECTOR_SHIFTS)} "
           "ps late, and the seed's balance is the fb - ref at its buffers where the pump's charge a cycle is zero; the "
-          "lock point is where the line's error equals the balance")
+          "first line deck and the detector deck run at the corner's lock point, the second line deck just past the "
+          "lock that the balance gives, and the lock point is where the line's error equals the balance")
     print("# spacing runs: inbuf and dcc_asmd from power-up, enabled as in the dcc bench; line, detector buffers, "
           "PFD in reset, pump reference and charge pump, eight phase buffers, dist_wire and four lane inputs on every "
           "phase, tap samplers, window delays, clock-loss detector and first divider stage, vctrl held at the seed's "
-          "lock point; steps of the phase cycle, from phase 5, launched by rclk's next rise after the one at the third "
+          f"lock point; steps of {MEASURED_CYCLES} phase cycles (odd and even rclk periods), from phase 5, launched by "
+          "rclk's rises after the one at the third "
           f"input edge after enable ({SETTLE_CYCLES} cycle left out for the line to settle). "
           f"One closed-loop run, released {RELEASE_CYCLES:g} periods after enable from the same point, repeats the "
-          "worst of them")
+          f"worst of them, with {', '.join(PINNED_NODES)} held at that point through {PIN_SIEMENS * 1e3:g} mS until "
+          "the release")
     print("# left out: vc_monitor (four comparator gates on vctrl beside the 60 fF loop capacitor, clocked by "
           "clk_div), the second and third divider stages (they load div2, not rclk), the window samplers (behind the "
           "window delays' output buffers, two gates from ref and fb); the lane interpolator is a fourth pi_load copy, "

@@ -263,11 +263,30 @@ def test_bench_leaves_out_the_settling_cycle():
     assert np.abs(spacing.run_figures(late, VDD, 1 / PERIOD)["errors"]).max() < 0.02e-12
 
 
+def test_bench_measures_two_cycles_and_the_worst_of_both():
+    # odd phases 4 ps late inside the second measured cycle only (phase 5 edges at 1.971 and
+    # 2.221 ns), as an even rclk period would put them
+    clean, shifted = loop_record(stop=2.7e-9), loop_record(odd_shift=4e-12, stop=2.7e-9)
+    second = (clean["time"] > 1.98e-9) & (clean["time"] < 2.20e-9)
+    for k in range(8):
+        clean[f"v(phase{k})"] = np.where(second, shifted[f"v(phase{k})"], clean[f"v(phase{k})"])
+    figures = spacing.run_figures(clean, VDD, 1 / PERIOD)
+    assert figures["errors"].shape == (2, 8)
+    assert np.abs(figures["errors"][0]).max() < 0.02e-12
+    assert figures["errors"][1] * 1e12 == pytest.approx([4, -4, 4, -4, 0, 0, 4, -4], abs=0.02)
+    assert abs(phases.worst_error(figures["errors"])[0]) == pytest.approx(4e-12, abs=0.02e-12)
+    text = spacing.cycle_text(figures["errors"])
+    assert "-0.00 | +4.00 -4.00 +4.00" in text and "(worst of each cycle +0.00, " in text
+
+
 def test_bench_fails_on_a_short_record_or_a_missing_column(tmp_path):
     with pytest.raises(waves.WaveformError):
         spacing.run_figures(loop_record(stop=1.6e-9), VDD, 1 / PERIOD, skip=0)
     with pytest.raises(waves.WaveformError):
         spacing.run_figures(loop_record(stop=1.9e-9), VDD, 1 / PERIOD)
+    with pytest.raises(waves.WaveformError):
+        spacing.run_figures(loop_record(stop=2.1e-9), VDD, 1 / PERIOD)
+    assert spacing.run_figures(loop_record(stop=2.1e-9), VDD, 1 / PERIOD, cycles=1)["errors"].shape == (1, 8)
     data = loop_record(stop=1.0e-9)
     path = tmp_path / "spacing.dat"
     names = [name for name in data if name != "v(fb)"]
@@ -302,7 +321,29 @@ def test_lock_point_from_two_decks_near_the_guess():
     runs = LineOf(lock=0.400, guess=0.398, gain=-1e-9)
     volts, target, points, _ = runs.lock_point(1, {})
     assert volts == pytest.approx(0.400, abs=1e-5) and target == pytest.approx(0.0, abs=1e-15)
-    assert runs.decks == [1, 2, "detector at 0.4000"] and len(points) == 2
+    assert runs.decks == [1, "detector at 0.3980", 2] and len(points) == 2
+
+
+def test_second_deck_aims_at_the_lock_that_the_balance_gives():
+    # with tap 8 held 3 ps late the line locks near 0.3970 V, 7 mV above the guess, and the
+    # second deck lands just past it, so the crossing lies between the decks
+    runs = LineOf(lock=0.400, guess=0.390, gain=-1e-9, offset=3e-12)
+    volts, _, points, _ = runs.lock_point(1, {})
+    second = max(points)
+    assert runs.decks == [1, "detector at 0.3900", 2]
+    assert volts == pytest.approx(0.3970, abs=0.1e-3)
+    assert second - volts == pytest.approx(spacing.LOCK_BEYOND, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("guess", [0.399, 0.401])
+def test_second_deck_near_the_guess_lies_past_the_lock(guess):
+    # a lock 1 mV from the guess puts the second deck the least spacing from the guess, on
+    # the lock's side
+    runs = LineOf(lock=0.400, guess=guess, gain=-1e-9)
+    volts, _, points, _ = runs.lock_point(1, {})
+    assert volts == pytest.approx(0.400, abs=1e-5)
+    assert min(points) < volts < max(points)
+    assert max(points) - min(points) == pytest.approx(spacing.LOCK_SPACING, abs=1e-6)
 
 
 def test_lock_point_follows_the_detector_balance():
@@ -328,7 +369,7 @@ def test_lock_point_far_from_the_guess_takes_a_third_deck():
     runs = LineOf(lock=0.440, guess=0.400, gain=-10e-9)
     volts, _, points, _ = runs.lock_point(1, {})
     assert volts == pytest.approx(0.440, abs=1e-5)
-    assert runs.decks == [1, 2, 3, "detector at 0.4400"] and len(points) == 3
+    assert runs.decks == [1, "detector at 0.4000", 2, 3] and len(points) == 3
 
 
 def test_lock_point_outside_the_window_fails():
@@ -393,7 +434,17 @@ def test_decks_list_the_blocks_in_one_order():
     assert order[1][:len(order[0])] == order[0] and order[2][:len(order[1])] == order[1]
     assert order[0][:3] == ["xdbref", "xdbfb", "xdbclk"] and order[2][-1] == "xdcc"
     assert "vc vctrl 0 0.39000" in held and "vloopen loop_en_s 0 0" in held
-    assert "vc vctrl" not in closed and "pwl(0 0 1.200000e-09" in closed
+    assert "vc vctrl" not in closed and "pwl(0 0 1.200000e-09" in closed and "bpin" not in closed
+
+
+def test_closed_run_pins_its_slow_nodes_until_the_release():
+    pinned = {"vctrl": 0.39, "xcp.vrep": 0.3912}
+    held = spacing.spacing_deck(4e9, 3, 40, VDD, {}, 2e-9, 3e-12, 0.4e-9, 1.2e-9, hold=0.39, pinned=pinned)
+    closed = spacing.spacing_deck(4e9, 3, 40, VDD, {}, 2e-9, 3e-12, 0.4e-9, 1.2e-9, pinned=pinned)
+    assert "bpin" not in held and "vpin" not in held
+    assert "vpin pin 0 pwl(0 1 1.200000e-09 1 1.220000e-09 0)" in closed
+    assert "bpin0 vctrl 0 i=0.01*v(pin)*(v(vctrl)-0.39)" in closed
+    assert "bpin1 xcp.vrep 0 i=0.01*v(pin)*(v(xcp.vrep)-0.3912)" in closed
 
 
 class Failing(spacing.Runs):
