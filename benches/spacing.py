@@ -86,8 +86,9 @@ TAIL_WIRES        = 0.25       # more for each unit of wscale above 1
 CONFIRM_LIMIT     = 0.5e-12    # closed loop against the held run, worst step
 
 # Slow nodes of the closed-loop run, each held at its operating point value through 10 mS
-# until the release. Left free from the start they wandered while the corrector came up, and
-# the run closed the loop from another point than the held run measured (0.74 ps at tt).
+# until the release. Left free they wandered while the corrector came up, and the loop
+# closed from another point than the held run measured: at tt, seed 5, the worst step then
+# read 0.67 ps from the held run's, against 0.07 ps with them held.
 PINNED_NODES      = ("vctrl", "ibias", "xiref.gate", "xiref.vref", "xiref.xnode", "xcp.vrep")
 PIN_SIEMENS       = 10e-3
 

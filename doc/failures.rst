@@ -1175,6 +1175,56 @@ at the corner named.
    fall at the lock points (the controlled part's pull-up to pull-down ratio, 2.9) and halves
    the corrector finder's spread (1.32).
 
+10.23 Closed-loop check from a wandering start
+   In run LS the closed-loop run on the worst seed read 0.737 ps (tt) and 0.749 ps (ff) from
+   the held run, against 0.5 ps. It started from the held run's operating point, but until the
+   release vctrl floated on C_loop and the pump reference and replica node ran free, so the
+   loop closed from another point than the held run measured. The closed-loop run now holds
+   vctrl, ibias, the reference's gate, vref and xnode and the pump's replica node at their
+   operating point values, each through 10 mS that opens over 20 ps at the release. On seed 5
+   at 60% input, tt, the difference fell from +0.673 ps (vctrl moved by -1.638 mV over the
+   measured cycles) to +0.070 ps (-0.098 mV) (``HOYDA_CORNER=tt .venv/bin/python benches/spacing.py
+   --seeds 5 --duties 60 --workers 1`` at commit 3cdc2ac, with and without the pins,
+   schematic).
+
+10.24 One measured cycle saw one of rclk's two periods
+   The corrector's two edge finders take turns, so rclk's odd and even periods differ, and
+   one measured cycle saw only one of them. The bench now measures two cycles and takes the
+   worst step of both. At tt the first cycles alone give 7.082 ps (seed 6, 40% input), and
+   both give 7.352 ps (seed 7, 40% input, phase 5 to 6, -6.41 ps in the first cycle and
+   -7.35 ps in the second), so the row is missed at tt. 7 of the 16 runs had their worst step
+   in the second cycle (``signoff sim signoff/hoyda.toml spacing --corner tt`` at commit
+   3cdc2ac, schematic).
+   Seed 5's held run at 60% input costs 0.85 core-minutes against 0.72 with one cycle. The
+   line's input stage puts every tap a stage later, and that run stopped 0.04 periods before
+   the measured cycle's last phase 5 edge (hand run of commit c1a5bee). The tail is now 2.90
+   periods at tt (3.10 at ss, 2.70 at ff) against 2.75.
+
+10.25 Lock point extrapolated from a stale guess
+   With the input stage the line decks without mismatch put the tt lock at 0.3344 V (0.3945 V
+   -24.71 ps, 0.3600 V -11.75 ps, 0.3320 V +1.14 ps), and the gain in rate near it at -0.48
+   ps/mV, against the bench's 0.3945 V and -0.75 ps/mV. Seed 5's two line decks then lay at
+   0.3945 and 0.3598 V, and its lock point at 0.3345 V was extrapolated 25 mV beyond them (hand
+   run of commit c1a5bee). The line's rate is not straight over that span, and a held run there
+   (with the tail of 10.24) read tap 8 - tap 0 - T of +1.45 ps against a balance of +0.33 ps.
+   The detector deck now runs with the first line deck at the corner's guess, and the second
+   deck lands 1.5 mV past the lock that the balance gives, or 3 mV from the guess on the lock's
+   side (the old rule put it on the far side). The guesses are now tt 0.3344 V, ss 0.3861 V
+   (0.4093 V -6.39 ps, 0.3700 V +4.63 ps) and ff 0.3918 V (0.4155 V -8.95 ps, 0.3700 V +8.83
+   ps), from the bench's line deck at seed 0. At tt every seed's lock then lay between its two
+   decks, no third deck ran, and seed 5 read +0.743 ps against a balance of +0.406 ps (run of
+   10.24).
+
+10.26 Spacing bench cost with two measured cycles (not met)
+   At tt one invocation took 18.95 core-minutes: 14.11 for the sixteen held runs, 2.89 for
+   sixteen line decks, 0.77 for eight detector decks, 0.37 for eight operating points, 0.79
+   for the closed-loop run and 0.02 for the pump deck (run of 10.24, counted a run at a time
+   since commit dbaaaec). The aim is 5. The line deck's step cannot grow: at 6 ps seed 5's
+   line error at 0.3945 V read -21.38 ps against -23.54 ps at 3 ps and -23.68 ps at 1.5 ps,
+   and the detector deck at 6 ps took 0.23 core-minutes against 0.10 at 3 ps (the bench's
+   decks of commit c1a5bee, seed 5). The held runs stay the cost, and their step moves a
+   figure (10.17). Not mended.
+
 11 Bench decks
 ==============
 
