@@ -1213,7 +1213,11 @@ at the corner named.
    (0.4093 V -6.39 ps, 0.3700 V +4.63 ps) and ff 0.3918 V (0.4155 V -8.95 ps, 0.3700 V +8.83
    ps), from the bench's line deck at seed 0. At tt every seed's lock then lay between its two
    decks, no third deck ran, and seed 5 read +0.743 ps against a balance of +0.406 ps (run of
-   10.24).
+   10.24). Seed 7 at 40% input locked between its decks at ss (0.3861 V +0.87 ps, 0.4047 V
+   -4.17 ps, lock 0.4036 V, worst step -7.423 ps, check -0.005 ps) and at ff (0.3918 V +2.15
+   ps, 0.4166 V -7.35 ps, lock 0.4150 V, worst step -8.551 ps, check -0.167 ps)
+   (``HOYDA_CORNER=ss .venv/bin/python benches/spacing.py --seeds 7 --duties 40 --workers 1``
+   and the same at ff, commit a1e2eec, schematic).
 
 10.26 Spacing bench cost with two measured cycles (not met)
    At tt one invocation took 18.95 core-minutes: 14.11 for the sixteen held runs, 2.89 for
@@ -1223,7 +1227,9 @@ at the corner named.
    line error at 0.3945 V read -21.38 ps against -23.54 ps at 3 ps and -23.68 ps at 1.5 ps,
    and the detector deck at 6 ps took 0.23 core-minutes against 0.10 at 3 ps (the bench's
    decks of commit c1a5bee, seed 5). The held runs stay the cost, and their step moves a
-   figure (10.17). Not mended.
+   figure (10.17). At ff seed 7's held and closed-loop runs both stalled at 2.5 ps and ran
+   again at 2.2 ps, 1.65 and 1.38 core-minutes with the stalled attempt (runs of 10.25). Not
+   mended.
 
 11 Bench decks
 ==============
