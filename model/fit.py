@@ -54,7 +54,7 @@ def check_end(log, tstop):
         raise FitError(f"a fitting transient stopped before {tstop:g} s")
 
 
-RETRIES = 2
+RETRIES = 3
 RETRY_FACTOR = 0.6
 TRAN = re.compile(r"(?m)^(\.tran \S+ \S+ 0 )(\S+)((?: uic)?)$")
 
@@ -200,10 +200,8 @@ def ring_deck(vdd, celsius, segments, tstop):
         "Nrn2 mid en 0 0 nmos_lvt l=20n nfin=4       $ NAND, fast against a stage",
         "Cmid mid 0 {0.15f*wscale}",
         "Crin rin 0 {0.15f*wscale}",
-        "* tap 0 loads as in the core",
-        "Xt0q t0 0 t0q vdd 0 sampler",
-        "Xt0r t0 t0r vdd 0 detector_buffer",
-        "Xt0c t0 t0c vdd 0 detector_buffer",
+        "* Tap 0 carries only its wire. Its sampler and detector buffers load stage 0 alone, which",
+        "* the fit does not read, and with them every retry of the tt deck stalled at vctrl 0.",
         "Ct0 t0 0 {0.15f*wscale}",
         "* tap loads as in the core; the samplers' clocks are parked low, because the clocked",
         "* TSPC nodes stall ngspice's time step at ring start",
