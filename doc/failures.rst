@@ -1231,6 +1231,19 @@ at the corner named.
    again at 2.2 ps, 1.65 and 1.38 core-minutes with the stalled attempt (runs of 10.25). Not
    mended.
 
+10.27 Attempt 2 on the lightly starved line, tap 0 from a whole stage (not met)
+   rclk reached stage 1 and the detector's reference buffer with the corrector's 6 ps edge,
+   while every later stage and tap 8's buffer took a starved edge of 40 to 60 ps, so stage 1
+   ran faster than the others and the detector compared edges of unlike slope. The line now
+   makes tap 0 with an input inverter and a whole stage on stage 1's band, and the reference
+   buffer, the clock buffer and sampler 0 take tap 0 (commit d5c55ec). The detector buffers
+   then differ by -0.050 ps at tt 4.0 GHz with doubled wires (loop bench, commit c1a5bee,
+   schematic). The worst held step fell from 14.082 ps (run LS) to 7.352 ps at tt (seed 7,
+   40% input, run of 10.24), and seed 7 at 40% input read 7.423 ps at ss and 8.551 ps at ff
+   (runs of 10.25). The largest steps now sit on phase 5 to 6 (tap 1 to tap 6), which spans
+   five stages and so carries the stage's rise and fall difference (2.9). The next attempt
+   evens the stage's rise and fall.
+
 11 Bench decks
 ==============
 
