@@ -40,8 +40,10 @@ NOR merge of the two fall finders resets it. The set path then passes an inverte
 path a transmission gate of the same two device types, and both end in the same output buffer.
 No element is trimmed or tuned at one corner.
 
-The delay line has eight inverting stages, lightly starved. Tap 0 is rclk and tap k the output
-of stage k, so tap 8 is rclk delayed by the line and the odd taps carry rclk's falling edge.
+The delay line has eight inverting stages, lightly starved, behind an input stage. rclk drives
+an inverter and a whole stage on stage 1's band, whose output is tap 0, so stage 1 and the
+detector see a tap 0 edge of the same shape and load as every other tap. Tap k is the output of
+stage k, so tap 8 is tap 0 delayed by the line and the odd taps carry rclk's falling edge.
 Output phase k is tap (5k mod 8), with tap 8 for phase 0. Each stage is a fixed inverter in
 parallel with a current-starved inverter, so vctrl carries at most about 1.5:1 of the delay and
 no starver runs at a high g/I. The band carries the rest of the range: each stage holds seven
@@ -53,9 +55,11 @@ is split into parallel one-fin lines for matching, in the stages and in line_bia
 drives a whole dummy stage, as every other tap drives its next stage.
 
 The phase-frequency detector compares tap 0 and tap 8 through two detector buffers whose first
-stage is skewed so that their delay hardly follows the input edge, so rclk's sharp edge and tap
-8's slower one see the same delay. A third buffer of rclk clocks the nine tap samplers and the
-detector's start gate, so the two compared buffers carry equal loads. The detector is held in
+stage is skewed so that their delay hardly follows the input edge, so tap 0 and tap 8 see the
+same delay when wire loads or corners move their slopes apart. A third buffer of tap 0 clocks
+the nine tap samplers and the detector's start gate, so the two compared buffers carry equal
+loads. A low enable clears the start gate at once, so the detector cannot pump the preset
+vctrl at power-up. The detector is held in
 reset while the loop is open, and its enable is retimed on the falling edge of the third
 buffer's output, which pairs edges correctly for any line delay from half a period to one and a
 half periods. Its up and down outputs drive a replica-biased steering charge pump onto a 60 fF
