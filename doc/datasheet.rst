@@ -2443,26 +2443,31 @@ Each invocation takes the corner, supply, temperature and wire scale from the de
 makes all its runs in its own folder. For each seed it runs the following, all with the seed's
 offsets (10 mV sigma of delvtrand on every transistor).
 
-1. Two line decks find the seed's own lock point. Each holds the line, the detector's two
-   phase buffers, the detector, the eight phase buffers and wires, the nine tap samplers and
-   the two window delays, with vctrl held and rclk driven through 100 Ω with 6 ps edges for
-   2.45 periods. The first runs at the corner's lock point from the loop bench (0.3945 V at
-   tt, 0.4093 V at ss, 0.4155 V at ff), and the second where a pure offset of vctrl would put
-   the seed's lock. The lock point is read between the two by a straight line in 1/D, since
-   the starved current, and so 1/D, follows vctrl. The loop run lists the same blocks first,
-   and ngspice draws the offsets instance by instance, so the line decks carry the same
-   offsets as the loop runs.
-2. One operating point of the loop run, with rclk low, the detector's start gate in reset
-   and vctrl and the pump reference held, starts both loop runs of the seed. The pump
-   reference comes from one clocked pump deck of the invocation (ten cycles, no offsets),
-   because a switched-capacitor reference has no operating point to start from and needs
-   about 2 ns to settle from a stopped clock.
-3. Two loop runs, at 40% and 60% input, close the loop. fclk comes from a source through
-   200 Ω with 20 ps edges, and the corrector powers up from zero and is enabled 1.25 periods
-   after the first input edge, as in the dcc bench. The detector is released 3.35 periods
-   after the enable. The measured cycle holds the eight steps launched by rclk from the third
-   input edge after enable, from phase 5 (tap 1, launched by the falling edge) round to phase
-   5, which holds every step once and ends 0.4 periods sooner than a cycle from phase 0.
+1. A line deck and a detector deck find the seed's own lock point. The line deck holds the
+   line, the detector's buffers, the detector, the eight phase buffers and wires, the nine tap
+   samplers and the two window delays, with vctrl held and rclk driven through 100 Ω with 6 ps
+   edges. The first runs at the corner's lock guess (0.3344 V at tt, 0.3861 V at ss, 0.3918 V
+   at ff). The detector deck drives tap 0 and a copy of it shifted by -5, 0 and +5 ps into the
+   seed's own detector buffers, PFD and pump, and gives the offset of tap 8 - tap 0 - T at
+   which they hold no net charge a cycle. A second line deck runs 1.5 mV past the lock that
+   this balance gives, and the lock point is read between the two decks by a straight line in
+   1/D, since the starved current, and so 1/D, follows vctrl. A third deck runs only when the
+   lock lies outside the two.
+2. One operating point, with rclk low, the detector's start gate in reset and vctrl and the
+   pump reference held, starts every run of the seed. The pump reference comes from one
+   clocked pump deck of the invocation, because a switched-capacitor reference has no
+   operating point to start from.
+3. Two held runs, at 40% and 60% input, with vctrl held at the lock point. fclk comes from a
+   source through 200 Ω with 20 ps edges, and the corrector powers up from zero and is enabled
+   1.25 periods after the first input edge, as in the dcc bench. Two measured cycles, because
+   the corrector's two edge finders take turns and rclk's odd and even periods differ, each
+   hold the eight steps launched by rclk from phase 5 (tap 1, launched by the falling edge)
+   round to phase 5.
+4. One closed-loop run a corner, on the seed and duty with the worst held step, releases the
+   loop 3.35 periods after the enable. Until the release vctrl, ibias, the reference's gate
+   and internal nodes and the pump's replica node are held at the operating point's values
+   through 10 mS, so that the loop closes from the state that the held run measured. Its worst
+   step must lie within 0.5 ps of the held run's, or the bench prints no row figure.
 
 A loop run holds inbuf and dcc_asmd, the line, the detector's buffers, the PFD, the pump
 reference and charge pump with C_loop, eight phase buffers with dist_wire and four lane inputs
