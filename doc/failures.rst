@@ -525,6 +525,15 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    and 0.02739 to 0.03059 at ff (hand runs, commit 63514f8). The model reads the capacitance
    from its own deck, and the planted fault now halves 60 fF.
 
+3.17 Start gate cleared only by its clock
+   The start gate's latch was cleared only through its clocked paths, so a latch that came up
+   set at power-up could let the detector pump the preset vctrl before the enable rose. A low
+   enable now
+   sets the master and clears the slave at once (commit f03d227). The pump bench read 2.326% at
+   tt, as in run LS, and the loop bench locked at tt 2.4 GHz with a static error of 0.547 ps
+   (``signoff sim signoff/hoyda.toml pump --corner tt`` and ``loop --corner tt --at
+   fref_ghz=2.4`` at commit 5288f2b, schematic).
+
 4 Samplers, divider and clock loss
 ==================================
 
