@@ -22,12 +22,17 @@ HALF_MOVES = spice.LINE_STAGES * spice.UNIT_HALVES
 LOCK_WINDOW = (20, 80)
 STAGES = spice.LINE_STAGES
 PERIOD = 4e-9
-FIRST_EDGE = 50e-12
-STEP = 2e-12
+FIRST_EDGE = 10e-12
+FAST_DELAY = 170e-12      # band 0 at the top of the window
+BAND_RATIO = 1.128        # delay from one band to the next
+WINDOW_RATIO = 1.44       # bottom of the window over the top
+STEP_SHARE = 0.009        # largest time step over the expected delay
+# From about 4.3 ps tap 0's edge stops ngspice at -40 C (Timestep too small).
+STEP_LIMIT = 4e-12
 # ngspice replaces a node named like a .param (vdd) by the parameter's value once an instance
 # line holds more than about 100 nodes, so the line's supply and high band bits use their own.
 SUPPLY = "vline"
-WORKERS = 3
+WORKERS = 2
 
 
 class TableError(ValueError):
@@ -155,28 +160,32 @@ def control(point):
     return f"{{0.2+{point / 100:g}*(vdd-0.4)}}"
 
 
-def instance(name, band, point):
+def expected_delay(band, point):
+    """Tap 0 to tap 8 delay at tt, -40 C, 0.665 V, near enough to set a deck's time step."""
+    return FAST_DELAY * BAND_RATIO ** band * (1 + (WINDOW_RATIO - 1) * (100 - point) / 100)
+
+
+def instance(band, point):
     # every stage at the band
     bits = " ".join(SUPPLY if bit else "0" for bit in spice.band_bits(spice.band_halves(band)))
-    taps = " ".join(f"{name}_t{k}" for k in range(0, 9))
-    lines = [f"Vc_{name} {name}_vc 0 {control(point)}",
-             f"Rs_{name} clk {name}_in 200",
-             f"X{name} {name}_in {taps} {name}_vc {SUPPLY} 0 {bits} delay_line",
-             f"Xq_{name}_0 {name}_t0 {name}_q0 vdd 0 line_sampler_load",
-             f"Xr_{name} {name}_t0 {name}_ref vdd 0 detector_buffer",
-             f"Xc_{name} {name}_t0 {name}_clk vdd 0 detector_buffer",
-             f"Xf_{name} {name}_t8 {name}_fb vdd 0 detector_buffer"]
+    taps = " ".join(f"t{k}" for k in range(0, 9))
+    lines = [f"Vc vc 0 {control(point)}",
+             "Rs clk in 200",
+             f"Xline in {taps} vc {SUPPLY} 0 {bits} delay_line",
+             "Xq0 t0 q0 vdd 0 line_sampler_load",
+             "Xr t0 ref vdd 0 detector_buffer",
+             "Xc t0 clkout vdd 0 detector_buffer",
+             "Xf t8 fb vdd 0 detector_buffer"]
     for k in range(1, 9):
-        tap = f"{name}_t{k}"
-        lines += [f"Xq_{name}_{k} {tap} {name}_q{k} vdd 0 line_sampler_load",
-                  f"Xb_{name}_{k} {tap} {name}_b{k} vdd 0 phase_buffer",
-                  f"Xw_{name}_{k} {name}_b{k} {name}_w{k} 0 dist_wire",
-                  f"Cl_{name}_{k} {name}_w{k} 0 8f"]
+        lines += [f"Xq{k} t{k} q{k} vdd 0 line_sampler_load",
+                  f"Xb{k} t{k} b{k} vdd 0 phase_buffer",
+                  f"Xw{k} b{k} w{k} 0 dist_wire",
+                  f"Cl{k} w{k} 0 8f"]
     return lines
 
 
-def body(points, vdd, step=STEP):
-    """One deck of line instances, stopped once every instance's tap 8 has risen."""
+def body(band, point, vdd, step):
+    """One line deck, stopped once tap 8 has risen."""
     lines = ["* sampler input stand-in: a minimum inverter",
              ".subckt line_sampler_load a y vdd vss",
              "Nn y a vss vss nmos_lvt l=20n nfin=2",
@@ -184,38 +193,32 @@ def body(points, vdd, step=STEP):
              ".ends line_sampler_load",
              "Vdd vdd 0 {vdd}",
              f"Vline {SUPPLY} 0 {{vdd}}",
-             f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})"]
-    measures, risen = [], []
-    for name, (band, point) in points.items():
-        lines += instance(name, band, point)
-        measures.append(f"meas tran d_{name} trig v({name}_t0) val={vdd / 2:g} rise=1 "
-                        f"targ v({name}_t8) val={vdd / 2:g} rise=1")
-        risen.append(f"when v({name}_t8) > {vdd / 2:g}")
-    # The band halves' MOS loads leave internal device nodes without a DC path when cold, so
-    # the operating point of a deck with several lines needs KLU and a 10 Gohm node shunt.
-    # Gear takes half the Newton iterations of trap on the line's edges.
-    lines += [".options method=gear klu rshunt=1e10", f".tran {step:.3g} {PERIOD / 2:g} 0 {step:.3g}",
-              ".control",
-              # The transient stops at the first time point where every tap 8 is high, after
-              # the edge that each measure reads; an edge that never comes fails its measure.
-              "stop " + " ".join(risen),
-              "run", "let tend = time[length(time)-1]", "print tend", *measures, "echo run_complete", ".endc"]
+             f"Vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:g} 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})",
+             *instance(band, point),
+             # The band halves' MOS loads leave internal device nodes without a DC path when
+             # cold, so the operating point needs KLU and a 10 Gohm node shunt. Gear takes half
+             # the Newton iterations of trap on the line's edges.
+             ".options method=gear klu rshunt=1e10",
+             f".tran {step:.3g} {PERIOD / 2:g} 0 {step:.3g}",
+             ".control",
+             # The transient stops at the first time point after tap 8's edge, which the
+             # measure reads. An edge that never comes fails the measure.
+             f"stop when v(t8) > {vdd / 2:g}",
+             "run",
+             "let tend = time[length(time)-1]",
+             "print tend",
+             f"meas tran delay trig v(t0) val={vdd / 2:g} rise=1 targ v(t8) val={vdd / 2:g} rise=1",
+             "echo run_complete",
+             ".endc"]
     return "\n".join(lines)
 
 
-def simulate(tag, points, vdd, step=STEP):
-    """Delay of every instance in one deck, and the time step that ran."""
-    log, used = spice.run_stepped(f"line_{tag}", lambda at: body(points, vdd, at), (step, step / 2))
-    return {name: spice.measured(log, f"d_{name}") for name in points}, used
-
-
-def decks():
-    """Instances grouped by window point, so each deck stops near its own slowest delay."""
-    grouped = {}
-    for band in BANDS:
-        for point in POINTS:
-            grouped.setdefault(f"v{point:03d}", {})[f"b{band}p{point:03d}"] = (band, point)
-    return grouped
+def simulate(band, point, vdd, scale=1.0):
+    """Tap 0 to tap 8 delay of one line at a band and window point, and the time step that ran."""
+    step = min(STEP_SHARE * expected_delay(band, point), STEP_LIMIT) * scale
+    log, used = spice.run_stepped(f"line_b{band}p{point:03d}", lambda at: body(band, point, vdd, at),
+                                  (step, step / 2))
+    return spice.measured(log, "delay"), used
 
 
 # ------------------------------------------------------------------------------
@@ -247,15 +250,14 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS, help="decks run side by side")
     arguments = parser.parse_args()
     vdd = supply(spice.header())
+    pairs = [(band, point) for band in BANDS for point in POINTS]
     try:
         with ThreadPoolExecutor(arguments.workers) as pool:
-            results = list(pool.map(lambda item: simulate(item[0], item[1], vdd, STEP * arguments.step_scale),
-                                    decks().items()))
+            results = dict(zip(pairs, pool.map(lambda pair: simulate(*pair, vdd, arguments.step_scale), pairs)))
     except spice.SimulationError as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
-    delays = {name: value for result, _ in results for name, value in result.items()}
-    table = {band: {point: delays[f"b{band}p{point:03d}"] for point in POINTS} for band in BANDS}
+    table = {band: {point: results[band, point][0] for point in POINTS} for band in BANDS}
 
     try:
         found = figures(table, vdd - 0.4)
@@ -267,7 +269,7 @@ def main():
             print(f"band{band}_v{point:03d}_ghz = {1e-9 / table[band][point]:.4f}")
     for name, value in found.items():
         print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    print(f"time_step_ps = {max(used for _, used in results) * 1e12:g}")
+    print(f"time_step_ps = {max(used for _, used in results.values()) * 1e12:.3g}")
     print(f"core_minutes = {spice.core_minutes():.2f}")
     outside = [f"{name} {found[name]:.1f}%" for name in ("lock_4g0_pct", "lock_2g4_pct")
                if not LOCK_WINDOW[0] <= found[name] <= LOCK_WINDOW[1]]

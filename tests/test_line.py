@@ -174,28 +174,48 @@ def test_header_without_supply_raises():
 # Decks
 # ------------------------------------------------------------------------------
 
-def test_decks_hold_every_band_point_once():
-    decks = line.decks()
-    names = [name for points in decks.values() for name in points]
-    assert len(names) == len(set(names)) == 8 * len(line.POINTS)
-    for points in decks.values():
-        assert len({point for _, point in points.values()}) == 1
-
-
-def test_deck_stops_once_every_tap_8_has_risen():
-    text = line.body({"b0p000": (0, 0), "b7p100": (7, 100)}, 0.7)
-    assert "stop when v(b0p000_t8) > 0.35 when v(b7p100_t8) > 0.35" in text
+def test_deck_stops_once_tap_8_has_risen():
+    text = line.body(7, 100, 0.7, 2e-12)
+    assert "stop when v(t8) > 0.35" in text
     assert ".tran 2e-12 2e-09 0 2e-12" in text
+    assert text.count("delay_line") == 1
 
 
 def test_line_takes_its_band_and_a_supply_not_named_vdd():
-    text = line.instance("b3p050", 3, 50)
-    row = next(item for item in text if item.startswith("Xb3p050 ")).split()
+    text = line.instance(3, 50)
+    row = next(item for item in text if item.startswith("Xline ")).split()
     assert row[-1] == "delay_line" and len(row) == 2 + 10 + 112 + 3
-    assert row[11:14] == ["b3p050_vc", line.SUPPLY, "0"]
+    assert row[11:14] == ["vc", line.SUPPLY, "0"]
     bits = row[14:126]
     assert bits.count(line.SUPPLY) == 8 * 6 and "vdd" not in row
     assert bits[:7] == [line.SUPPLY] * 6 + ["0"]
+
+
+def test_step_follows_the_expected_delay(monkeypatch):
+    for band in range(7):
+        assert line.expected_delay(band + 1, 50) > line.expected_delay(band, 50)
+    assert line.expected_delay(0, 0) > line.expected_delay(0, 50) > line.expected_delay(0, 100)
+    decks = []
+
+    def run_stepped(name, body_at, steps):
+        decks.append(body_at(steps[0]))
+        return "delay = 3e-10", steps[0]
+
+    monkeypatch.setattr(line.spice, "run_stepped", run_stepped)
+    delay, step = line.simulate(0, 100, 0.7, scale=0.5)
+    assert delay == pytest.approx(3e-10)
+    assert step == pytest.approx(0.5 * line.STEP_SHARE * line.expected_delay(0, 100))
+    assert f".tran {step:.3g} " in decks[0]
+    assert line.simulate(7, 0, 0.7)[1] == line.STEP_LIMIT
+
+
+def test_a_failed_deck_fails_the_bench(monkeypatch):
+    def fail(*arguments, **keywords):
+        raise line.spice.SimulationError("line_b0p000.sp failed: Timestep too small")
+    monkeypatch.setattr(line.spice, "run_stepped", fail)
+    monkeypatch.setattr(line.spice, "header", lambda: ".param vdd=0.7\n")
+    monkeypatch.setattr(line.sys, "argv", ["line.py"])
+    assert line.main() == 1
 
 
 # ------------------------------------------------------------------------------
