@@ -189,6 +189,7 @@ def decks_at(tag, band, vctrl):
 
 POWER_CYCLES = 6
 POWER_MEASURED = 2
+POWER_STEP = 2e-12
 
 
 def power_body(band, vctrl, vdd, period):
@@ -196,11 +197,11 @@ def power_body(band, vctrl, vdd, period):
     averaged over the last cycles."""
     lines = stimulus(period)
     lines += [item.replace(f"{{0.2+{50 / 100:g}*(vdd-0.4)}}", f"{vctrl:.6g}")
-              for item in line.instance("p", band, 50)]
+              for item in line.instance(band, 50)]
     stop = FIRST_EDGE + POWER_CYCLES * period
     start = stop - POWER_MEASURED * period
     lines += [".options method=gear klu rshunt=1e10",
-              f".tran {line.STEP:.3g} {stop:.4g} 0 {line.STEP:.3g}",
+              f".tran {POWER_STEP:.3g} {stop:.4g} 0 {POWER_STEP:.3g}",
               ".control", "run", "let tend = time[length(time)-1]", "print tend",
               f"meas tran supply_amps avg i(vline) from={start:.4g} to={stop:.4g}",
               "echo run_complete", ".endc"]
@@ -219,11 +220,10 @@ def line_power_mw(band, vctrl, vdd, period, folder):
 
 def lock_points(vdd, folder, workers=WORKERS):
     """Band and vctrl of each rate's lock at this corner, from the line bench's own decks."""
-    grouped = line.decks()
+    pairs = [(band, point) for band in line.BANDS for point in line.POINTS]
     with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(lambda item: line.simulate(item[0], item[1], vdd), grouped.items()))
-    delays = {name: value for result, _ in results for name, value in result.items()}
-    table = {band: {point: delays[f"b{band}p{point:03d}"] for point in line.POINTS} for band in line.BANDS}
+        delays = dict(zip(pairs, pool.map(lambda pair: line.simulate(*pair, vdd)[0], pairs)))
+    table = {band: {point: delays[band, point] for point in line.POINTS} for band in line.BANDS}
     found = {}
     for rate in line.RATES_GHZ:
         period = 1e-9 / rate

@@ -411,6 +411,30 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    are fewer instances (the range rows need only 0 and 100%), a two-pass lock search and a
    coarser step where the step study allows.
 
+2.11 Line bench cost with one line a deck (not met)
+   The four invocations of ``signoff sim signoff/hoyda.toml line --corner tt`` (-40 and 125 C
+   at 0.665 and 0.735 V, two cores) took 4.88, 5.04, 3.20 and 3.06 core-minutes on commit
+   c1a5bee, three decks of eight lines each. With one line a deck, two decks at a time, the
+   clock's edge 10 ps after the operating point and each deck's largest step at 0.9% of its
+   expected delay (1.5 ps for band 0 at the top of the window, at most 4 ps), they took 3.04,
+   3.30, 3.02 and 2.86 (commit 1d136d6). Every band frequency stayed within 0.13% of the old
+   bench, the lock points within 0.24 points of the window and kline within 0.25%. Half the
+   step at -40 C, 0.665 V raised every band frequency by 0.05 to 0.10% and moved the 4.0 GHz
+   lock from 38.46 to 38.21% (4.28 core-minutes). Steps from 4.3 ps up stopped some decks at
+   -40 C (band 7 at 6 ps on tap 0's edge, Timestep too small at the input or at vbp, with or
+   without the source resistor), and each such deck runs again at half its step, so the step is
+   held to 4 ps. Twice the share with a 4.5 ps limit sent 10 of the 24 decks back to half their
+   step, cost 3.58 against 3.38 core-minutes (hand runs at -40 C, 0.665 V) and moved fmax by
+   0.4%. About a third of a deck's Newton iterations find its operating point (286 of 874 for
+   band 7 at the top of the window, -40 C, 0.665 V). For band 7 at the bottom of the window,
+   nodesets at the rails on the taps and band nodes raised them from 231 to 330, that deck's
+   operating point as the nodeset of the top of the window gave 275, and only a deck's own
+   solution brought them to 4. Without KLU the operating point took 3.5 times as long. Starting
+   a deck by uic from another point's operating point, with the clock's edge at 150 ps, saved
+   19% of the deck and was not taken. At ff the four invocations took 2.75, 2.78, 2.36 and 2.50
+   core-minutes (one deck, band 5 at the top of the window, -40 C, 0.735 V, ran again at half
+   of 2.8 ps). With ss not run, twelve invocations come to about 35 core-minutes against 15.
+
 3 Detector and pump
 ===================
 
