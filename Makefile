@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff deck run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources band-step line-sensitivity clean
+.PHONY: all venv test unit signoff deck run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources band-step line-sensitivity stage-edges clean
 
 all: test
 
@@ -83,6 +83,22 @@ plots: venv
 # one-device offsets of the line stage and bias at the tt lock points, outside CI
 line-sensitivity: venv
 	HOYDA_CORNER=tt $(PYTHON) benches/line_sensitivity.py --folder build/line_sensitivity
+
+# rise and fall delay of one line stage at the tt, ss and ff lock points, outside CI; each
+# corner's lock points come from a line bench run of that corner, made again once a cell or
+# the line bench changes (about 5, 7 and 14 core-minutes), then 1 to 2 for the stages
+EDGES := build/stage_edges
+EDGE_CORNERS = tt ss ff
+$(EDGES)/line_%.txt: analog/*.sp benches/line.py
+	mkdir -p $(EDGES)
+	HOYDA_CORNER=$* SIGNOFF_DIR=$(EDGES)/line_$* $(PYTHON) benches/line.py > $@.part
+	mv $@.part $@
+
+stage-edges: venv $(foreach corner,$(EDGE_CORNERS),$(EDGES)/line_$(corner).txt)
+	for corner in $(EDGE_CORNERS); do \
+	  HOYDA_CORNER=$$corner $(PYTHON) benches/stage_edges.py --line $(EDGES)/line_$$corner.txt \
+	    --folder $(EDGES)/edges_$$corner; \
+	done
 
 # loop enable released at three instants over one period, tt 4.0 GHz
 release-sweep: venv
