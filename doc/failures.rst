@@ -411,6 +411,47 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    are fewer instances (the range rows need only 0 and 100%), a two-pass lock search and a
    coarser step where the step study allows.
 
+2.11 Rise and fall of one stage at each corner
+   ``benches/stage_edges.py`` (commit 94f9daf, schematic, 0.5 ps step) times the third stage
+   of a four-stage chain with the line's tap loads. At the lock points of the tree of 2.9 (tt
+   band 1 at 0.3071 V and band 6 at 0.3623 V, datasheet 5.16.2; ss 125 °C 0.665 V band 0 at
+   0.3821 V and band 4 at 0.3638 V, ff -40 °C 0.735 V band 3 at 0.3966 V and band 7 at
+   0.3266 V, run LS) rise - fall read +2.668 and +2.699 ps at tt (4.0 and 2.4 GHz), -0.473
+   and -0.241 ps at ss, and +4.158 and +3.458 ps at ff.
+
+2.12 slvt pull-up and four-fin grounding switches (not kept alone)
+   Eight pmos_slvt l=112n lines and eight pmos_lvt l=114n lines in place of the 22 pull-up
+   lines, with Nxn of four fins so that the fall load comes in at once, read +0.600 and
+   +0.119 ps at tt, -1.205 and -2.067 ps at ss and +0.636 and +0.308 ps at ff (same tool and
+   lock points as 2.11, hand edits of the stage on commit 94f9daf, as in 2.13 and 2.14). The ss figure comes from the fixed inverter and the temperature: at
+   ss and 25 °C the same design read -0.130 and -0.537 ps, and at band 0 and vctrl 0.25 V it
+   read +0.648 ps at tt against -1.676 ps at ss.
+
+2.13 Single changes on 2.12
+   Shifts of rise - fall (tt, ss, ff at 4.0 then 2.4 GHz, ps, same tool and lock points):
+   seven pull-down starvers +0.32 +0.83, +0.57 +1.03, +0.47 +0.53; six pull-up starvers
+   +0.25 +0.69, +0.41 +0.74, +0.38 +0.43; a ninth slvt pull-up -0.63 -1.02, -0.52 -1.00,
+   -0.54 -1.17; ten pull-down lines -0.79 -1.44, -0.62 -1.41, -0.71 -1.76; two lvt pull-down
+   lines as one slvt -0.15 -0.47, -0.03 -0.37, -0.22 -0.78; two slvt pull-up lines as four lvt
+   +0.14 -0.10, +0.09 -0.15, +0.10 -0.15; rise loads at l=90n -0.37 -1.86, 0 -1.22, -0.88
+   -2.26. A fixed-part change moves tt and ss alike, the pull-down starvers move ss up to 1.8
+   times as much as tt, and the rise load moves each point by its halves in, so ss can be
+   lifted only with tt and ff held back by the others.
+
+2.14 Eight pull-down starvers, eleven slvt pull-up lines, rise loads of l=96n (kept)
+   Eleven slvt and four lvt pull-up lines, eight pull-down starvers and Ncr at l=96n read
+   +0.277 and +0.030 ps at tt, -0.768 and -1.481 ps at ss and +0.531 and -0.610 ps at ff at
+   the lock points of 2.11. Nine starvers with Ncr at l=94n read -0.348 and -0.933 ps at ss,
+   but at their own tt lock (band 2 at 0.3782 V and band 6 at 0.3390 V, line bench at tt
+   25 °C, 12.21 core-minutes) +0.772 and +0.071 ps at tt, over the aim. At that lock the kept
+   design read +0.464 and -0.221 ps, and at its own (band 2 at 0.3929 V, band 6 at 0.3485 V,
+   line bench at tt 25 °C, 12.47 core-minutes) +0.526 and -0.115 ps (commit d56d3e0). Its ss
+   and ff figures above are at the lock points of 2.11, as the lock points of its own at ss
+   and ff were not run. ``signoff sim signoff/hoyda.toml line --corner tt`` on commit d56d3e0
+   met range_low (1.9863 GHz), range_high (5.3453 GHz) and band_overlap (58.75%) at the four
+   ends, in 44.0 core-minutes. At 125 °C and 0.735 V it locks 4.0 GHz in band 2 at 79.8% of
+   the window (band 1 at 46.0% in run LS), next to the 80% edge (not mended).
+
 3 Detector and pump
 ===================
 
