@@ -452,6 +452,16 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    ends, in 44.0 core-minutes. At 125 °C and 0.735 V it locks 4.0 GHz in band 2 at 79.8% of
    the window (band 1 at 46.0% in run LS), next to the 80% edge (not mended).
 
+2.15 Edge sigma of the kept stage at 2.4 GHz (not mended)
+   The one-device table of the stage of 2.14 at its tt lock points (``line_sensitivity.py
+   --lock 4.0:2:0.3929 --lock 2.4:6:0.3485``, commit d56d3e0, schematic, 13.35 core-minutes)
+   gives a stage sigma of 0.248 ps on a rise and 0.301 ps on a fall at 4.0 GHz (0.251 and
+   0.321 ps in datasheet 5.16.2), but 0.457 and 0.572 ps at 2.4 GHz against 0.404 and 0.553
+   ps, and 0.603 and 0.777 ps with the bias against 0.518 and 0.697 ps. The fifteen pull-up
+   lines (-0.085 ps each on a rise, against -0.063 ps for each of 22), the pull-up starvers
+   (-0.090 against -0.069 ps) and the control lines of the bias (-0.076 against -0.062 ps)
+   carry the rise.
+
 3 Detector and pump
 ===================
 
