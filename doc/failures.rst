@@ -434,6 +434,56 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    19% of the deck and was not taken. At ff the four invocations took 2.75, 2.78, 2.36 and 2.50
    core-minutes (one deck, band 5 at the top of the window, -40 C, 0.735 V, ran again at half
    of 2.8 ps). With ss not run, twelve invocations come to about 35 core-minutes against 15.
+2.12 Rise and fall of one stage at each corner
+   ``benches/stage_edges.py`` (commit 94f9daf, schematic, 0.5 ps step) times the third stage
+   of a four-stage chain with the line's tap loads. At the lock points of the tree of 2.9 (tt
+   band 1 at 0.3071 V and band 6 at 0.3623 V, datasheet 5.16.2; ss 125 °C 0.665 V band 0 at
+   0.3821 V and band 4 at 0.3638 V, ff -40 °C 0.735 V band 3 at 0.3966 V and band 7 at
+   0.3266 V, run LS) rise - fall read +2.668 and +2.699 ps at tt (4.0 and 2.4 GHz), -0.473
+   and -0.241 ps at ss, and +4.158 and +3.458 ps at ff.
+
+2.13 slvt pull-up and four-fin grounding switches (not kept alone)
+   Eight pmos_slvt l=112n lines and eight pmos_lvt l=114n lines in place of the 22 pull-up
+   lines, with Nxn of four fins so that the fall load comes in at once, read +0.600 and
+   +0.119 ps at tt, -1.205 and -2.067 ps at ss and +0.636 and +0.308 ps at ff (same tool and
+   lock points as 2.12, hand edits of the stage on commit 94f9daf, as in 2.14 and 2.15). The ss figure comes from the fixed inverter and the temperature: at
+   ss and 25 °C the same design read -0.130 and -0.537 ps, and at band 0 and vctrl 0.25 V it
+   read +0.648 ps at tt against -1.676 ps at ss.
+
+2.14 Single changes on 2.13
+   Shifts of rise - fall (tt, ss, ff at 4.0 then 2.4 GHz, ps, same tool and lock points):
+   seven pull-down starvers +0.32 +0.83, +0.57 +1.03, +0.47 +0.53; six pull-up starvers
+   +0.25 +0.69, +0.41 +0.74, +0.38 +0.43; a ninth slvt pull-up -0.63 -1.02, -0.52 -1.00,
+   -0.54 -1.17; ten pull-down lines -0.79 -1.44, -0.62 -1.41, -0.71 -1.76; two lvt pull-down
+   lines as one slvt -0.15 -0.47, -0.03 -0.37, -0.22 -0.78; two slvt pull-up lines as four lvt
+   +0.14 -0.10, +0.09 -0.15, +0.10 -0.15; rise loads at l=90n -0.37 -1.86, 0 -1.22, -0.88
+   -2.26. A fixed-part change moves tt and ss alike, the pull-down starvers move ss up to 1.8
+   times as much as tt, and the rise load moves each point by its halves in, so ss can be
+   lifted only with tt and ff held back by the others.
+
+2.15 Eight pull-down starvers, eleven slvt pull-up lines, rise loads of l=96n (kept)
+   Eleven slvt and four lvt pull-up lines, eight pull-down starvers and Ncr at l=96n read
+   +0.277 and +0.030 ps at tt, -0.768 and -1.481 ps at ss and +0.531 and -0.610 ps at ff at
+   the lock points of 2.12. Nine starvers with Ncr at l=94n read -0.348 and -0.933 ps at ss,
+   but at their own tt lock (band 2 at 0.3782 V and band 6 at 0.3390 V, line bench at tt
+   25 °C, 12.21 core-minutes) +0.772 and +0.071 ps at tt, over the aim. At that lock the kept
+   design read +0.464 and -0.221 ps, and at its own (band 2 at 0.3929 V, band 6 at 0.3485 V,
+   line bench at tt 25 °C, 12.47 core-minutes) +0.526 and -0.115 ps (commit d56d3e0). Its ss
+   and ff figures above are at the lock points of 2.12, as the lock points of its own at ss
+   and ff were not run. ``signoff sim signoff/hoyda.toml line --corner tt`` on commit d56d3e0
+   met range_low (1.9863 GHz), range_high (5.3453 GHz) and band_overlap (58.75%) at the four
+   ends, in 44.0 core-minutes. At 125 °C and 0.735 V it locks 4.0 GHz in band 2 at 79.8% of
+   the window (band 1 at 46.0% in run LS), next to the 80% edge (not mended).
+
+2.16 Edge sigma of the kept stage at 2.4 GHz (not mended)
+   The one-device table of the stage of 2.15 at its tt lock points (``line_sensitivity.py
+   --lock 4.0:2:0.3929 --lock 2.4:6:0.3485``, commit d56d3e0, schematic, 13.35 core-minutes)
+   gives a stage sigma of 0.248 ps on a rise and 0.301 ps on a fall at 4.0 GHz (0.251 and
+   0.321 ps in datasheet 5.16.2), but 0.457 and 0.572 ps at 2.4 GHz against 0.404 and 0.553
+   ps, and 0.603 and 0.777 ps with the bias against 0.518 and 0.697 ps. The fifteen pull-up
+   lines (-0.085 ps each on a rise, against -0.063 ps for each of 22), the pull-up starvers
+   (-0.090 against -0.069 ps) and the control lines of the bias (-0.076 against -0.062 ps)
+   carry the rise.
 
 3 Detector and pump
 ===================
