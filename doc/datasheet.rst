@@ -3834,16 +3834,15 @@ rise and 0.222 ps on a fall.
 5.16.3 Tuning curves
 ~~~~~~~~~~~~~~~~~~~~
 
-The figure shows the line's frequency against vctrl in every band at tt, from the line bench
-(``make plots``, drawn from a hand run of the tt line bench at commit 8f9726f, schematic).
+The figure shows the line's frequency, 1/(tap 8 - tap 0), against vctrl in every band at tt,
+25 °C, 0.7 V (``benches/plot_tuning.py`` on the output of the line bench run by hand at
+commit c8ded74, ``HOYDA_CORNER=tt .venv/bin/python benches/line.py``, schematic).
 
 .. image:: tuning_curves.png
 
-The line bench at tt, ss and ff (hand runs of commit 8f9726f, schematic) gives the figures below.
-The four at-conditions of ss (-40 and 125 °C, 0.665 and 0.735 V, ``signoff sim signoff/hoyda.toml
-line --corner ss`` at commit 5e2ac18) gave fmin 1.4355 to 1.951 GHz, fmax 4.3804 to 6.3524 GHz and
-an overlap of at least 61.75%. The figures of every corner and at-condition in the last CI run are
-in 5.17.
+The line bench at each corner's own temperature and supply (hand runs of commit c8ded74 as above,
+schematic) gives the figures below. The four temperature and supply ends of every corner are in
+the last CI run (5.17).
 
 .. list-table::
    :header-rows: 1
@@ -3853,41 +3852,41 @@ in 5.17.
      - ss
      - ff
    * - fmin_ghz (at most 2.4)
-     - 1.7591
-     - 1.4458
-     - 2.0819
+     - 1.6288
+     - 1.3329
+     - 1.9417
    * - fmax_ghz (at least 4.0)
-     - 5.9355
-     - 4.4486
-     - 7.6198
+     - 6.2385
+     - 4.6197
+     - 8.0936
    * - overlap_pct (at least 10)
-     - 58.29
-     - 63.25
-     - 48.28
+     - 61.88
+     - 66.67
+     - 51.48
    * - vctrl_ratio (at most 1.6)
-     - 1.4585
-     - 1.4462
-     - 1.4357
+     - 1.5542
+     - 1.5398
+     - 1.5193
    * - 4.0 GHz lock, band and % of window
-     - 1, 35.70
-     - 0, 63.03
-     - 3, 55.83
+     - 1, 36.79
+     - 0, 54.15
+     - 3, 57.74
    * - 2.4 GHz lock, band and % of window
-     - 6, 54.10
-     - 4, 58.43
-     - 7, 36.47
+     - 6, 61.53
+     - 4, 64.34
+     - 7, 44.00
    * - Largest half move at 4.0 / 2.4 GHz (ps)
-     - 2.49 / 2.83
-     - 2.50 / 3.20
-     - 2.44 / 2.52
-   * - g/I at the 4.0 / 2.4 GHz lock (/V)
-     - 1.48 / 1.03
-     - 1.03 / 1.04
-     - 0.89 / 1.25
+     - 2.72 / 2.97
+     - 2.81 / 3.44
+     - 2.61 / 2.89
+   * - Delay gain at the 4.0 GHz lock (ps/V)
+     - 463
+     - 276
+     - 241
 
-The line's delay gain fell about threefold from the hard-starved line (0.37 against 1.1 ns/V at
-tt, 4.0 GHz), so the loop capacitor went from 150 to 60 fF to keep the loop factor near 0.12 a
-cycle (failures list, 3.16). The line and its bias take 0.26 mW at tt, 4.0 GHz, locked in band 1.
+The line's delay gain is less than half that of the hard-starved line (1.1 ns/V at tt, 4.0 GHz),
+so the loop capacitor went from 150 to 60 fF to keep the loop factor near 0.12 a cycle
+(failures list, 3.16).
 
 
 5.17 Run LS
