@@ -211,6 +211,9 @@ def ring_deck(vdd, celsius, segments, tstop):
         lines += [f"X{tap}q {tap} 0 {tap}q vdd 0 sampler", f"X{tap}p {tap} {tap}p vdd 0 phase_buffer",
                   f"X{tap}w {tap}p {tap}w 0 dist_wire", f"C{tap}w {tap}w 0 8f", f"C{tap} {tap} 0 {{0.15f*wscale}}"]
     lines += ["Xfb t8 fb vdd 0 detector_buffer", "Cfb fb 0 4f"]
+    # Low in the window and cold the bias carries almost no current, and the operating point
+    # of the ss -40 C deck failed every stepping on vbp until Newton started near the bias.
+    lines += [f".nodeset v(xline.vbp)={0.6 * vdd:.4f} v(xline.vbn)={0.33 * vdd:.4f}"]
     outputs = " ".join(f"v(t{k})" for k in range(9))
     step = LINE_STEP * (COLD_STEP_FACTOR if celsius < 0 else 1.0)
     lines += control_block(f"ring.dat {outputs}", tstop, step)
