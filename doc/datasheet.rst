@@ -3708,17 +3708,21 @@ spacing-wires in the pending list).
 5.16 Lightly starved line
 -------------------------
 
-Each stage is a fixed inverter (22 pull-up and 11 pull-down lines of one fin, l=114n) in
-parallel with a current-starved inverter (two switch lines of three fins a side, seven pull-up
-and six pull-down starver lines of one fin). At the top of the window the starved part adds about
-half the fixed drive, so vctrl carries at most about 1.5:1 of the delay in any band and the
+Each stage is a fixed inverter (11 slvt and 4 lvt pull-up lines and 11 lvt pull-down lines of
+one fin, l=112n to 114n) in parallel with a current-starved inverter (two switch lines of three
+fins a side, seven pull-up and eight pull-down starver lines of one fin). The slvt pull-up lines
+and the eighth starver even the stage's rise and fall at every corner (failures list, 2.12 to
+2.15). At the top of the window the starved part adds about half the fixed drive, so vctrl
+carries at most about 1.6:1 of the delay in any band and the
 starvers never work at a high g/I. The band carries the rest of the range. Seven units of about
 20% of the band-0 load each, band 7 about 2.4 times band 0, are split into fourteen halves. A
 half is an NMOS gate load on the output with its channel grounded while the half is in (it slows
 the fall), a like load with its gate on the half's bit and its channel on the output (it slows
-the rise), and a two-device inverter that lifts the first load's channel while the half is out.
+the rise, l=96n), and a two-device inverter whose four-fin NMOS grounds the first load's
+channel at once when the half comes in and whose PMOS lifts it while the half is out.
 line_bias holds the control device, the p diode, the mirror and the n diode as 16 lines of one
-fin each at l=120n. Tap 8 drives a whole dummy stage that takes stage 8's bits. The logic drives
+fin each at l=120n. An inverter and a whole stage on stage 1's bits make tap 0 from rclk, and
+tap 8 drives a whole dummy stage that takes stage 8's bits. The logic drives
 the 112 bits directly, with no retiming (failures list, 12.14).
 
 The line's ports put the supply and control ahead of the band bits, because once an instance line
@@ -3753,37 +3757,39 @@ always finishes.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives the shift of a stage's output edge, in ps, for 10 mV of threshold offset on one
-instance alone, at the tt lock points of 4.0 GHz (band 1, vctrl 0.3071 V) and 2.4 GHz (band 6,
-0.3623 V). Each sigma is the root-sum-square of each shift times the root of its count, and the
-bias rows count once for the whole line. It was made by ``make line-sensitivity`` at commit
-8f9726f (schematic, 3.90 core-minutes). Halves are counted as in (2) and out (12) at band 1.
+instance alone, at the tt lock points of 4.0 GHz (band 1, vctrl 0.3104 V) and 2.4 GHz (band 6,
+0.3846 V). Each sigma is the root-sum-square of each shift times the root of its count, and the
+bias rows count once for the whole line. It was made by ``benches/line_sensitivity.py --lock
+4.0:1:0.31036 --lock 2.4:6:0.38460`` at commit ff646b8 (schematic, 7.35 core-minutes), with the
+lock points of the line bench at that commit. The band halves are counted as in, 2 at band 1
+and 12 at band 6.
 
 ============== ====== ====== ========= ========= ========= =========
 Cell           Device Count  Rise, 4.0 Fall, 4.0 Rise, 2.4 Fall, 2.4
 ============== ====== ====== ========= ========= ========= =========
-delay_stage    Npf    22     -0.043    +0.007    -0.063    +0.008
-delay_stage    Nnf    11     +0.009    -0.073    +0.011    -0.115
-delay_stage    Nps    7      -0.052    -0.003    -0.069    -0.001
-delay_stage    Npw    2      -0.031    +0.004    -0.125    +0.009
-delay_stage    Nnw    2      +0.008    -0.019    +0.018    -0.079
-delay_stage    Nns    6      -0.001    -0.081    +0.002    -0.147
-delay_stage    Ncf    2 / 12 +0.020    +0.007    +0.022    +0.010
-delay_stage    Ncr    2 / 12 +0.016    +0.039    +0.014    +0.035
-delay_stage    Nxn    2 / 12 +0.001    +0.003    +0.001    +0.001
-delay_stage    Nxp    2 / 12 +0.000    +0.000    +0.000    -0.000
-line_bias      Nin    16     -0.044    -0.041    -0.062    -0.065
-line_bias      Npd    16     +0.032    +0.030    +0.045    +0.048
-line_bias      Npm    16     -0.010    -0.023    -0.016    -0.040
-line_bias      Nnd    16     +0.013    +0.031    +0.023    +0.056
-Stage          sigma         0.251     0.321     0.404     0.553
-Stage and bias sigma         0.339     0.411     0.518     0.697
+delay_stage    Npf    15     -0.053    +0.010    -0.074    +0.010
+delay_stage    Nnf    11     +0.008    -0.072    +0.009    -0.101
+delay_stage    Nps    7      -0.059    -0.002    -0.065    -0.001
+delay_stage    Npw    2      -0.034    +0.008    -0.150    +0.012
+delay_stage    Nnw    2      +0.009    -0.035    +0.016    -0.141
+delay_stage    Nns    8      -0.002    -0.076    -0.000    -0.105
+delay_stage    Ncf    2 / 12 +0.035    +0.014    +0.030    +0.013
+delay_stage    Ncr    2 / 12 +0.018    +0.035    +0.014    +0.029
+delay_stage    Nxn    2 / 12 +0.000    +0.001    +0.000    +0.000
+delay_stage    Nxp    2 / 12 +0.000    +0.000    +0.000    +0.000
+line_bias      Nin    16     -0.050    -0.053    -0.054    -0.060
+line_bias      Npd    16     +0.036    +0.039    +0.040    +0.044
+line_bias      Npm    16     -0.011    -0.029    -0.014    -0.036
+line_bias      Nnd    16     +0.015    +0.040    +0.020    +0.053
+Stage          sigma         0.271     0.330     0.413     0.506
+Stage and bias sigma         0.374     0.465     0.503     0.641
 ============== ====== ====== ========= ========= ========= =========
 
-No single instance moves an edge by more than 0.15 ps. The edge sigma at 4.0 GHz is 0.34 ps on a
-rise and 0.41 ps on a fall, against the 0.25 ps of the spacing budget, and the fixed pull-down
-lines, the pull-down starvers and the control device's lines carry most of it. At the tt 4.0 GHz
-lock a stage rises in 33.85 ps and falls in 31.23 ps, 2.6 ps apart against the 1 ps that the
-budget allows (failures list, 2.9).
+No single instance moves an edge by more than 0.15 ps. The edge sigma at 4.0 GHz is 0.37 ps on a
+rise and 0.47 ps on a fall with the bias, against the 0.25 ps of the spacing budget, and the
+fixed pull-down lines, the pull-down starvers and the control device's lines carry most of it.
+At the tt 4.0 GHz lock a stage rises in 31.71 ps and falls in 31.41 ps, and at the 2.4 GHz lock
+in 50.35 and 50.10 ps, within the 1 ps that the budget allows (failures list, 2.15).
 
 The phase buffer is four lvt inverters of parallel one-instance lines (3n:4p one-fin input,
 3n:4p, 5 x 2 fins each side, 14 x 4 n fins against 10 x 5 p fins). Its one-device table at tt,
