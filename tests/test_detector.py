@@ -16,7 +16,7 @@ def test_deck_holds_one_core_detector_per_edge():
     assert tstop == pytest.approx(750e-12)
     assert body.count(" detector_buffer") == 2 * 3 and body.count(" pfd") == 2
     assert body.count(" sampler") == 2 * 11 and body.count(" window_delay") == 2 * 2
-    assert "xpfd_1 ref_1 fb_1 clk_1 low" in body and "xs8_0 rclk_0 clk_0 s8_0" in body
+    assert "xpfd_1 ref_1 fb_1 clk_1 low" in body and "xs8_0 tap0_0 clk_0 s8_0" in body
 
 
 def test_ramp_source_centres_each_edge():
@@ -28,7 +28,7 @@ def test_ramp_source_centres_each_edge():
 
 def waveforms(fb_delay, ref_delay, clk_delay, skip=None):
     time, rclk = square(250e-12, 0.5, 4)
-    data = {"time": time, "v(rclk_0)": rclk, "v(tap8_0)": rclk,
+    data = {"time": time, "v(tap0_0)": rclk, "v(tap8_0)": rclk,
             "v(ref_0)": square(250e-12, 0.5, 4, delay=ref_delay)[1],
             "v(fb_0)": square(250e-12, 0.5, 4, delay=fb_delay)[1],
             "v(clk_0)": square(250e-12, 0.5, 4, delay=clk_delay)[1]}
@@ -44,7 +44,7 @@ def test_differences_are_fb_minus_ref(fb_delay, ref_delay):
     assert clocks[0] == pytest.approx(19e-12, abs=0.15e-12)
 
 
-@pytest.mark.parametrize("skip", ["v(rclk_0)", "v(tap8_0)", "v(fb_0)", "v(clk_0)"])
+@pytest.mark.parametrize("skip", ["v(tap0_0)", "v(tap8_0)", "v(fb_0)", "v(clk_0)"])
 def test_differences_with_a_missing_waveform_fail(skip):
     with pytest.raises(waves.WaveformError):
         detector.differences(waveforms(16e-12, 15e-12, 19e-12, skip), 1, 4e9, 0.7, 250e-12)
