@@ -56,10 +56,10 @@ MISMATCH = {
     "buffers": ("phase_buffer",),
 }
 
-# The corner's lock point of the line with the core's loads at 4.0 GHz and the line's gain in
-# rate there, from this bench's line decks without mismatch (seed 0) on the line with its input
-# stage. Each seed's own lock point is found from here.
-LOCK_GUESS = {"tt": (0.3344, -0.48e-9), "ss": (0.3861, -0.28e-9), "ff": (0.3918, -0.39e-9)}
+# The corner's lock point of the line with the core's loads at 4.0 GHz and the line's gain
+# there, from the loop bench's line deck and fitted line on the line with its input stage and
+# even stage. Each seed's own lock point is found from here.
+LOCK_GUESS = {"tt": (0.3167, -0.57e-9), "ss": (0.3365, -0.51e-9), "ff": (0.3770, -0.52e-9)}
 LOCK_SPACING      = 3e-3       # least spacing of the two line deck points
 LOCK_BEYOND       = 1.5e-3     # second deck past the aimed lock, so that the decks lie about it
 WINDOW_EDGE       = 0.20       # control window, from 0.20 V to VDD - 0.20 V
