@@ -270,12 +270,15 @@ the datasheet.
      - The detector's buffers were unequal in load and input edge, trimmed at tt, 2.1 ps apart
        at tt and moving with corner.
      - medium
-     - detector_buffer cells with a skewed first stage, a third buffer of rclk for the
-       samplers and the start gate, a whole dummy stage on tap 8, every one-corner trim
-       removed.
-     - Loop bench printing ``detector_buffer_diff_ps`` at every corner and rate (run LS); the
-       detector deck ``benches/detector.py`` over input edges of 4.8 to 100 ps (failures list,
-       3.13 to 3.15). Over 1 ps with doubled wires and at edges slower than 60 ps, listed.
+     - detector_buffer cells with a skewed first stage, a third buffer for the samplers and
+       the start gate, a whole dummy stage on tap 8, every one-corner trim removed. Both
+       compared inputs are now line taps (tap 0 from the input stage, row 30), so their edges
+       are alike.
+     - Loop bench printing ``detector_buffer_diff_ps`` at every corner and rate: -0.089 to
+       -0.007 ps at 4.0 GHz over tt, ss and ff (hand runs of commit c8ded74, schematic) and
+       the last CI run (datasheet 5.17). ``benches/detector.py`` with tap 0 at a 60 ps edge and
+       tap 8 from 4.8 to 100 ps: within 0.6 ps up to 80 ps, -1.29 ps at 100 ps (tt, commit
+       394e588), listed in ``signoff/pending``.
    * - 23
      - Single bias devices: 10 mV on Npd moved every starver current by 6 to 9%, and the seeds
        locked from 0.305 to 0.448 V at tt, near the window's end at ss.
@@ -291,17 +294,24 @@ the datasheet.
        1.6 to 3.9 edge sigmas; at 0.5 ps an edge the worst step is 3.6 to 5.0 ps.
      - high
      - The line's budget counts edges: an edge sigma near 0.25 ps.
-     - One-device table (datasheet 5.16): 0.34 and 0.41 ps at 4.0 GHz with the bias, 0.52 and
-       0.70 ps at 2.4 GHz; not yet at 0.25 ps. ``make spacing-sources`` (line-only mismatch)
+     - One-device table (datasheet 5.16.2): 0.37 and 0.47 ps at 4.0 GHz with the bias, 0.50 and
+       0.64 ps at 2.4 GHz; not yet at 0.25 ps. ``make spacing-sources`` (line-only mismatch)
        not run on the new line.
    * - 30
      - A dummy stage ahead of stage 1 would move tap 0 a stage after rclk, so the window
        samplers could not see lock at both rates.
      - high
-     - No dummy ahead of stage 1. A third buffer clocks the samplers, and the detector
-       buffers are made insensitive to input slope.
-     - Logic bench at both rates (0 failures in run LS) and loop bench at both rates and every
-       corner (run LS).
+     - A third buffer clocks the samplers, and the detector buffers are made insensitive to
+       input slope. rclk's sharp edge into stage 1 and the reference buffer still left a step
+       of 14 ps (failures list, 10.22 and 10.27), so the line now makes tap 0 with an inverter
+       and a whole stage on stage 1's band. The inverter keeps tap 0 in rclk's sense, and the
+       reference buffer, the clock buffer of the samplers, window and start gate, and sampler
+       0 all take tap 0, so nothing compares a tap with rclk and the fault's delay between
+       them is never seen.
+     - Loop bench at both rates and every corner, which requires the window samplers to see
+       lock (``window_ok``) and the tap word to span one period: 1 and 1 at tt, ss and ff at
+       4.0 GHz and at tt 2.4 GHz (hand runs of commits c8ded74 and 5288f2b), and in the last
+       CI run. Logic bench at both rates.
    * - 31
      - Moving both halves of one stage before the next leaves an interior tap up to two units
        off while the loop restores tap 8.
