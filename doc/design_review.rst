@@ -302,9 +302,9 @@ the datasheet.
        samplers could not see lock at both rates.
      - high
      - A third buffer clocks the samplers, and the detector buffers are made insensitive to
-       input slope. rclk's sharp edge into stage 1 and the reference buffer still left a step
-       of 14 ps (failures list, 10.22 and 10.27), so the line now makes tap 0 with an inverter
-       and a whole stage on stage 1's band. The inverter keeps tap 0 in rclk's sense, and the
+       input slope. With rclk's sharp edge into stage 1 and the reference buffer the worst step
+       read 14.082 ps at tt in run LS, and 7.352 ps once the line made tap 0 with an inverter
+       and a whole stage on stage 1's band (failures list, 10.22 and 10.27), which it now does. The inverter keeps tap 0 in rclk's sense, and the
        reference buffer, the clock buffer of the samplers, window and start gate, and sampler
        0 all take tap 0, so nothing compares a tap with rclk and the fault's delay between
        them is never seen.
