@@ -27,10 +27,11 @@ DUTIES            = (40, 60)
 
 # Largest time step of the corrector runs, and the steps tried after a stall. ASAP7's gate
 # current stops Newton now and then (trouble reported at fclk, dcc_en, loop_en or a band bit,
-# each driven through a resistor), more often at ff: 3 ps stalled in every ff loop run, 2.5 ps
-# in 4 of 16, and a slightly finer step usually passes the same point. The line, detector
-# and pump decks hold no corrector and run at 3 ps at every corner.
-STEP              = {"tt": 3e-12, "ss": 3e-12, "ff": 2.5e-12}
+# each driven through a resistor), more often at ff: 3 ps stalled in every ff loop run, and
+# with the even stage 2.5 ps stalled in 14 of 17 ff runs, 13 of which then ran at 2.2 ps, so
+# ff starts there. The line, detector and pump decks hold no corrector and run at 3 ps at
+# every corner.
+STEP              = {"tt": 3e-12, "ss": 3e-12, "ff": 2.2e-12}
 RETRY_STEPS       = (0.88, 0.5)
 DECK_STEP         = 3e-12
 WORKERS           = 2
