@@ -1332,7 +1332,7 @@ at the corner named.
    +0.30 ps at the tt 4.0 GHz lock (datasheet 5.16.2), the worst held step read 5.508 ps at tt
    (seed 6, 60% input), 6.109 ps at ss (seed 6, 60%) and 5.326 ps at ff (seed 7, 40%), and the
    closed-loop run on that seed read -0.183, -0.090 and -0.252 ps from its held run
-   (``HOYDA_CORNER=C .venv/bin/python benches/spacing.py`` at commit 4a5be47 with the lock
+   (``HOYDA_CORNER=C .venv/bin/python benches/spacing.py`` at commit d730f1a with the lock
    guesses of the loop bench's line decks, schematic). The runs cost 19.79, 20.37 and 34.98
    core-minutes. At ff 14 of the 17 runs stalled at 2.5 ps and ran again at 2.2 or 1.25 ps,
    so ff now starts at 2.2 ps.
