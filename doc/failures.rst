@@ -997,6 +997,30 @@ at the corner named.
    corrector's netlists of commit 37fdd3c. Section 5.4 of the datasheet gives the
    agreement on the redesigned corrector (7.18).
 
+9.11 Ring decks of the line with its input stage
+   With tap 0 a stage's output the ring closes from tap 4 through a NAND into the input
+   stage. With a sampler and two detector buffers on tap 0, as in the core, the tt ring deck
+   stopped with 'Timestep too small' at vctrl 0 at 8, 4.8 and 2.88 ps, which failed the loop
+   bench at tt 4.0 GHz (commit c1a5bee). Without them it ran at 4.8 ps, and the same deck of
+   the line before the input stage also stalled at 8 ps. Tap 0 now carries only its wire,
+   since its loads set stage 0's delay, which the fit does not read, and a deck may retry
+   three times. The ss -40 C probe deck then found no operating point (every gmin and source
+   stepping failed on vbp, where the bias carries almost no current low in the window and
+   cold); a nodeset near the bias (0.6 and 0.33 of VDD on vbp and vbn) found it and the deck
+   ran to its end (commit d1a897d).
+
+9.12 Agreement on the line with its input stage and even stage (not met at ss)
+   The agreement bench read 9.025% at tt, 37.746% at ss and 18.980% at ff against 20%
+   (commits d1a897d and 6e1dc18), where run LS read 14.08, 15.98 and 14.43%. The lock points
+   moved low in the window, where the line's gain is higher, and the transistor loop now
+   loses about 19% of the error a cycle at ss over the first five cycles against 16% in the
+   model. With the settled value free the 24-cycle fit turns that and the transistors'
+   unsettled tail (-0.7 to -0.3 ps, still moving) into 4.52 against 6.22 cycles, and the model
+   settles to a static error of its own (-1.06 ps at tt, +2.26 ps at ff). With tap 0 moving
+   with vctrl the transistor loop should be about an eighth slower than a model whose
+   reference does not, so the rest lies in the pump, the capacitance or the detector's gain.
+   Not mended.
+
 10 Phase spacing
 ================
 
