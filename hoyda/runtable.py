@@ -8,10 +8,10 @@ import re
 import sys
 from pathlib import Path
 
-# allowance of each bench over all its corners, at-conditions and stretch rows
+# allowance of each bench over all its corners, at-conditions and stretch rows, in core-minutes
 ALLOWANCE = {
-    "line": 40, "dcc": 70, "spacing": 100, "pump": 20, "divider": 10, "interp": 30, "loop": 90,
-    "model": 25, "agreement": 36, "logic": 5, "flow": 15, "jitter": 15, "faults": 40,
+    "line": 15, "dcc": 25, "spacing": 30, "pump": 6, "divider": 3, "interp": 6, "loop": 40,
+    "model": 12, "agreement": 15, "logic": 5, "flow": 12, "jitter": 6, "faults": 50,
 }
 FIGURE = re.compile(r"(?m)^\s*core_minutes\s*=\s*(\S+)\s*$")
 

@@ -30,7 +30,7 @@ def test_run_without_the_figure_leaves_no_total(tmp_path):
     write_run(tmp_path, "loop", "tt_2.4", "core_minutes = 6.0\n")
     write_run(tmp_path, "loop", "tt_4.0", "locked = 1\n")
     [(_, count, total, allowance)] = runtable.table(runtable.collect(tmp_path))
-    assert count == 2 and total is None and allowance == 90
+    assert count == 2 and total is None and allowance == 40
 
 
 @pytest.mark.parametrize("text", ["core_minutes = lots\n", "core_minutes = nan\n", "core_minutes = -1\n"])
