@@ -2,18 +2,18 @@
 
 Hoyda is the eight-phase receive clock IP of a four-lane forwarded-clock serial receiver. A
 multiphase delay-locked loop of eight lightly starved inverting stages, whose range is set by a
-band of split gate-load units, runs from 2.4 to 4.0 GHz on ASAP7 at 0.7 V, and its reference first passes a duty-cycle-corrected analog synchronous mirror
-delay (DCC-ASMD), so that the odd phases, launched by the reference's falling edge, keep their
+band of split gate-load units, runs from 2.4 to 4.0 GHz on ASAP7 at 0.7 V, and its reference
+first passes a duty-cycle-corrected analog synchronous mirror delay (DCC-ASMD), so that the odd phases, launched by the reference's falling edge, keep their
 spacing for 40 to 60% input duty. Every block is a hand-written SPICE subcircuit of ASAP7
 transistors in `analog/`, simulated in ngspice. The logic that calibrates it is synthesisable
 SystemVerilog in `rtl/`, and an edge-by-edge model in `model/` closes the loop around it. It is a
 pre-layout design.
 
 ```
-fclk -> inbuf -> DCC-ASMD -> rclk -+-> delay line (8 stages, band) -> taps 1..8 -> phase buffers -> wires -> 4 x PI
-                                   |        ^ vctrl                      |
-                                   |   pump + C_loop <- PFD <- tap 0, tap 8 (released on rclk's falling edge)
-                                   |        ^ I_cp <- switched-capacitor reference (rclk)
+fclk -> inbuf -> DCC-ASMD -> rclk -+-> input stage -> tap 0 -> delay line (8 stages, band) -> taps 1..8 -> phase buffers -> wires -> 4 x PI
+                                   |                            ^ vctrl                      |
+                                   |       pump + C_loop <- PFD <- tap 0, tap 8 (released on tap 0's falling edge)
+                                   |            ^ I_cp <- switched-capacitor reference (rclk)
                                    +-> divide-by-8 -> clk_div -> logic <- samplers, vctrl monitor, clock loss
 ```
 
