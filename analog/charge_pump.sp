@@ -9,9 +9,9 @@
 .subckt charge_pump up upb dn dnb ibias preset vctrl vdd vss
 
 * loop capacitor
-* C_loop with I_cp sets the loop gain. With the line's delay gain near 0.37 ns/V at
-* 4.0 GHz and I_cp near 19 uA, 60 fF gives a loop factor near 0.12 a cycle and keeps the
-* bandwidth ratio near the middle of its window at every corner.
+* C_loop with I_cp sets the loop gain. With the line's delay gain of 0.5 to 0.57 ns/V at
+* the 4.0 GHz lock and I_cp near 20 uA, 60 fF gives a loop factor of 0.12 to 0.23 a cycle
+* and keeps the bandwidth ratio inside its window at every corner.
 Cloop  vctrl vss  {60f*cscale}
 
 * switch drivers

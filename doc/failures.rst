@@ -1599,6 +1599,16 @@ at the corner named.
    weighs more). The architecture defines the static error as the mean over the last 32
    cycles of a run, so the 32 judged cycles stay.
 
+13.4 Planted loop-capacitor fault gave no figure at tt
+   In run IS the fault that halves C_loop (30 fF) raised the model's loop factor so far that
+   the tt step response was no longer one exponential decay, and the model bench stopped with
+   an error there, so bandwidth_high had no figure at tt and the fault check failed, although
+   the row failed at ss (0.07028) and ff (0.08086). The fault now plants 40 fF, a loop factor
+   half as large again, and the model bench gave a figure at every corner and failed the row
+   at each (greatest bandwidth ratio 0.05068 at tt, 0.05009 at ss, 0.05789 at ff; hand runs of
+   ``benches/model.py model`` on a copy of commit 5dfc93e with the planted value, model). The
+   design's 60 fF is unchanged.
+
 14 Band halves
 ==============
 

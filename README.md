@@ -20,38 +20,42 @@ fclk -> inbuf -> DCC-ASMD -> rclk -+-> input stage -> tap 0 -> delay line (8 sta
 ## Results
 
 The table gives the figures of the specification's rows. Each says whether it is from the
-schematic (transistors, no extraction) or from the model, and names the run that made it. Run LS
-is `bash .ci/run` in a fresh clone of commit 1ee36e8 (`signoff run`, every corner, at-condition,
-stretch point and planted fault) on this machine, with an empty HOME, on 2026-12-22. It ended
-SIGNOFF OPEN (exit 0) in 5130 s of wall time on 8 cores and 572.5 core-minutes, over the 76
-minutes of the run before it and far over the 240 core-minutes that CI must keep to, with only
-the spacing row and the rows of the flow, which is not built yet, failing, and the three planted
-faults caught. Its circuits are those of
-this tree: the lightly starved line with band halves, the tapered phase buffers, the detector
-buffers and the corrector of datasheet 5.16 and the failures list, 1.27. Section 5.17 of
-`doc/datasheet.rst` holds the run's full figures, and section 5 describes the earlier runs.
+schematic (transistors, no extraction) or from the model, and names the run that made it. Run IS
+is `bash .ci/run` in a fresh clone of commit 5dfc93e (`signoff run`, every corner, at-condition,
+stretch point and planted fault) on this machine, with an empty HOME, on 2026-12-22. It took
+4365 s of wall time on 8 cores and 478.9 core-minutes. Its spec check ended open, with only the
+agreement row at ss and the rows of the flow, which is not built yet, failing, each on the
+pending list. Its fault check failed: the planted loop-capacitor fault (30 fF) stopped the model
+bench at tt with a step response that was no longer one exponential decay, so bandwidth_high
+gave no figure there, although it failed at ss and ff (0.070 and 0.081). The run therefore ended
+SIGNOFF FAIL (make exit 2). The fault now plants 40 fF, with which the model bench gives a
+figure at every corner (failures list, 13.4); the whole CI has not been run again since. Its
+circuits are those of this tree: the lightly starved line with its input stage and even stage,
+band halves, the tapered phase buffers, the detector buffers on tap 0 and tap 8 and the
+corrector of the failures list, 1.27. Section 5.17 of `doc/datasheet.rst` holds the run's full
+figures.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest lockable frequency, band 7 at 0.2 V, over temperature and supply ends (GHz) | at most 2.4 | 1.518 to 2.040 | 1.436 to 1.951 | 1.558 to 2.071 | schematic, line bench, run LS |
-| Highest lockable frequency, band 0 at VDD - 0.2 V, over temperature and supply ends (GHz) | at least 4.0 | 4.845 to 6.988 | 4.380 to 6.352 | 5.225 to 7.512 | schematic, line bench, run LS |
-| Least adjacent-band overlap (%) | at least 10 | 56.2 | 61.8 | 48.0 | schematic, line bench, run LS |
-| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.274 / 50.831 | 49.055 / 50.897 | 49.268 / 50.857 | schematic, dcc bench, run LS |
-| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 14.082 (held runs; the bench failed its 0.5 ps check) | 13.494 | 13.947 (held runs; as tt) | schematic, spacing bench, run LS (not met) |
-| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run LS |
-| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run LS |
-| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 1.06 / 0.49 | 0.46 / 0.27 | 1.45 / 1.03 | schematic, loop bench split runs, run LS |
-| Power at 4.0 GHz, locked (mW) | at most 3 | 1.71 | | | schematic, loop bench, run LS |
-| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run LS |
-| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, run LS |
-| Lock from reset at 2.4 GHz, worst of 320 runs (µs) | at most 1.5 | 0.287 | 0.287 | 0.287 | model with the RTL, model bench, run LS |
-| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run LS |
-| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 3.81 | 2.45 | 2.31 | model with the RTL, model bench, run LS |
-| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run LS |
-| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0140 / 0.0272 | 0.0151 / 0.0253 | 0.0274 / 0.0306 | model, model bench, run LS |
-| Step decay constant, model against transistors (%) | at most 20 | 14.08 | 15.98 | 14.43 | model and schematic, agreement bench, run LS |
-| Logic bench failed checks | 0 | 0 of 153 | | | RTL against the model fitted by the run, logic bench, run LS |
-| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run LS |
+| Lowest lockable frequency, band 7 at 0.2 V, over temperature and supply ends (GHz) | at most 2.4 | 1.419 to 1.904 | 1.333 to 1.815 | 1.467 to 1.942 | schematic, line bench, run IS |
+| Highest lockable frequency, band 0 at VDD - 0.2 V, over temperature and supply ends (GHz) | at least 4.0 | 5.150 to 7.485 | 4.620 to 6.762 | 5.600 to 8.094 | schematic, line bench, run IS |
+| Least adjacent-band overlap (%) | at least 10 | 59.5 | 65.1 | 51.1 | schematic, line bench, run IS |
+| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.274 / 50.831 | 49.055 / 50.897 | 49.268 / 50.857 | schematic, dcc bench, run IS |
+| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 5.508 | 6.109 | 5.370 | schematic, spacing bench, run IS |
+| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run IS |
+| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run IS |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.40 / 0.12 | 0.08 / 0.23 | 1.41 / 0.28 | schematic, loop bench split runs, run IS |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.71 | | | schematic, loop bench, run IS |
+| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run IS |
+| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, run IS |
+| Lock from reset at 2.4 GHz, worst of 320 runs (µs) | at most 1.5 | 0.287 | 0.287 | 0.287 | model with the RTL, model bench, run IS |
+| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run IS |
+| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 3.76 | 2.58 | 2.31 | model with the RTL, model bench, run IS |
+| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run IS |
+| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0191 / 0.0324 | 0.0256 / 0.0319 | 0.0328 / 0.0374 | model, model bench, run IS |
+| Step decay constant, model against transistors (%) | at most 20 | 9.03 | 37.75 (not met) | 18.98 | model and schematic, agreement bench, run IS |
+| Logic bench failed checks | 0 | 0 of 153 | | | RTL against the model fitted by the run, logic bench, run IS |
+| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run IS |
 
 The loop rows come from the split runs of the specification (section 5.3 of the datasheet): a
 settling run in the edge-by-edge model, fitted at the corner by the run's own transistor decks,
