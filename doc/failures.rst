@@ -597,7 +597,7 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    5e2ac18 and d12656b), met but 8% inside the upper limit at ff. 60 fF moves the range toward
    the middle of the window, near the 0.116 a cycle of the plan at tt: 0.01398 to 0.02715 at tt
    and 0.02739 to 0.03059 at ff (hand runs, commit 63514f8). The model reads the capacitance
-   from its own deck, and the planted fault now halves 60 fF.
+   from its own deck, and the planted fault now sets 40 fF (13.4).
 
 3.17 Start gate cleared only by its clock
    The start gate's latch was cleared only through its clocked paths, so a latch that came up
