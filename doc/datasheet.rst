@@ -3895,18 +3895,24 @@ so the loop capacitor went from 150 to 60 fF to keep the loop factor near 0.12 a
 (failures list, 3.16).
 
 
-5.17 Run LS
+5.17 Run IS
 -----------
 
-Run LS is ``bash .ci/run`` in a fresh clone of commit 1ee36e8, with an empty HOME and CI=true, on
+Run IS is ``bash .ci/run`` in a fresh clone of commit 5dfc93e, with an empty HOME and CI=true, on
 this machine on 2026-12-22 (``signoff run signoff/hoyda.toml``: every corner, at-condition,
-stretch point and planted fault). It ended SIGNOFF OPEN, exit 0, in 5130 s of wall time and 572.5 core-minutes: its spec check passed 22 of 26 items in 4545 s (the spacing row and the three flow rows failed, each on the pending list), and the three planted faults were caught in 551 s. Every figure below is from the schematic except the
-model bench's, which come from the model fitted at the corner by the run's own decks, and the
-logic bench's (0 failures in 153 checks, 0 unknown outputs after reset). The pump bench read a
-mismatch of 2.326, 5.267 and 1.762% at tt, ss and ff, the divider 0 count errors at every point,
-and the interpolator 1.84 to 2.39 ps steps.
+stretch point and planted fault). It took 4365 s of wall time on 8 cores and 478.9
+core-minutes. Its spec check passed 22 of 26 items in 3801 s, with the agreement row at ss and
+the three flow rows failing, each on the pending list. Its fault check caught the tracker and
+divider faults but not the loop-capacitor fault, whose model bench at tt gave no figure, so the
+run ended SIGNOFF FAIL (failures list, 13.4, where the fault's new value is measured). Every
+figure below is from the schematic except the model bench's, which come from the model fitted
+at the corner by the run's own decks, and the logic bench's (0 failures in 153 checks, 0
+unknown outputs after reset). The pump bench read a mismatch of 2.326, 5.267 and 1.762% at tt,
+ss and ff, the divider 0 count errors at every point, and the interpolator 1.84 to 2.39 ps
+steps.
 
-The line bench ran at each corner's four temperature and supply ends. The lock columns give the band and the point in the window (%) where 4.0 and 2.4 GHz lock.
+The line bench ran at each corner's four temperature and supply ends. The lock columns give the
+band and the point in the window (%) where 4.0 and 2.4 GHz lock.
 
 .. list-table::
    :header-rows: 1
@@ -3920,116 +3926,117 @@ The line bench ran at each corner's four temperature and supply ends. The lock c
      - Half move, 2.4 GHz (ps)
      - vctrl ratio
      - Core-min
-   * - tt, -40 °C, 0.665 V
-     - 1.8881
-     - 6.1488
-     - 56.18
-     - 1, 29.2
-     - 6, 50.9
-     - 2.52
-     - 1.425
-     - 12.93
-   * - tt, -40 °C, 0.735 V
-     - 2.0398
-     - 6.9877
-     - 56.90
-     - 2, 35.0
-     - 7, 41.3
-     - 2.37
-     - 1.456
-     - 16.95
-   * - tt, 125 °C, 0.665 V
-     - 1.5181
-     - 4.8449
-     - 58.35
-     - 0, 36.9
-     - 4, 42.0
-     - 3.03
-     - 1.431
-     - 8.65
-   * - tt, 125 °C, 0.735 V
-     - 1.6243
-     - 5.4123
-     - 58.69
-     - 1, 46.0
-     - 5, 42.0
-     - 2.80
-     - 1.456
-     - 7.49
-   * - ss, -40 °C, 0.665 V
-     - 1.7940
-     - 5.5310
-     - 61.75
-     - 1, 60.1
-     - 5, 43.8
-     - 2.60
-     - 1.434
-     - 19.38
-   * - ss, -40 °C, 0.735 V
-     - 1.9510
-     - 6.3524
-     - 62.44
-     - 2, 55.5
-     - 7, 53.9
-     - 2.45
-     - 1.469
-     - 20.51
-   * - ss, 125 °C, 0.665 V
-     - 1.4355
-     - 4.3804
-     - 63.80
-     - 0, 68.7
-     - 4, 61.8
-     - 3.17
-     - 1.446
-     - 7.91
-   * - ss, 125 °C, 0.735 V
-     - 1.5456
-     - 4.9292
-     - 64.00
-     - 1, 77.6
-     - 5, 54.9
-     - 2.93
-     - 1.472
-     - 7.64
    * - ff, -40 °C, 0.665 V
-     - 1.9322
-     - 6.6848
-     - 47.98
-     - 2, 54.0
-     - 6, 41.6
-     - 2.69
-     - 1.407
-     - 10.37
+     - 1.8305
+     - 7.2081
+     - 51.13
+     - 2, 50.8
+     - 6, 47.5
+     - 2.82
+     - 1.487
+     - 3.78
    * - ff, -40 °C, 0.735 V
-     - 2.0705
-     - 7.5124
-     - 49.02
-     - 3, 58.7
-     - 7, 37.8
-     - 2.50
-     - 1.435
-     - 10.18
+     - 1.9417
+     - 8.0936
+     - 51.48
+     - 3, 57.7
+     - 7, 44.0
+     - 2.89
+     - 1.519
+     - 3.61
    * - ff, 125 °C, 0.665 V
-     - 1.5578
-     - 5.2254
-     - 51.02
-     - 1, 63.1
-     - 5, 62.4
-     - 3.27
-     - 1.411
-     - 7.70
+     - 1.4668
+     - 5.6004
+     - 53.39
+     - 1, 49.5
+     - 5, 64.4
+     - 3.50
+     - 1.488
+     - 3.05
    * - ff, 125 °C, 0.735 V
-     - 1.6550
-     - 5.7940
-     - 51.62
-     - 1, 35.0
-     - 6, 64.6
-     - 2.99
-     - 1.436
-     - 7.09
+     - 1.5451
+     - 6.2184
+     - 53.79
+     - 2, 76.5
+     - 6, 69.8
+     - 3.61
+     - 1.519
+     - 3.14
+   * - ss, -40 °C, 0.665 V
+     - 1.6866
+     - 5.8887
+     - 65.14
+     - 1, 56.1
+     - 5, 50.5
+     - 2.76
+     - 1.529
+     - 3.71
+   * - ss, -40 °C, 0.735 V
+     - 1.8146
+     - 6.7615
+     - 65.40
+     - 2, 54.0
+     - 7, 60.5
+     - 2.60
+     - 1.571
+     - 4.03
+   * - ss, 125 °C, 0.665 V
+     - 1.3329
+     - 4.6197
+     - 66.67
+     - 0, 54.1
+     - 4, 64.3
+     - 3.44
+     - 1.540
+     - 3.44
+   * - ss, 125 °C, 0.735 V
+     - 1.4218
+     - 5.2061
+     - 66.84
+     - 1, 67.5
+     - 5, 60.8
+     - 3.58
+     - 1.575
+     - 3.26
+   * - tt, -40 °C, 0.665 V
+     - 1.7806
+     - 6.5874
+     - 59.52
+     - 2, 67.3
+     - 6, 55.9
+     - 2.94
+     - 1.513
+     - 3.42
+   * - tt, -40 °C, 0.735 V
+     - 1.9040
+     - 7.4846
+     - 59.74
+     - 2, 36.5
+     - 7, 47.3
+     - 2.73
+     - 1.550
+     - 3.94
+   * - tt, 125 °C, 0.665 V
+     - 1.4188
+     - 5.1500
+     - 61.05
+     - 1, 75.9
+     - 4, 44.4
+     - 3.25
+     - 1.517
+     - 2.97
+   * - tt, 125 °C, 0.735 V
+     - 1.5046
+     - 5.7614
+     - 61.31
+     - 1, 42.8
+     - 5, 45.3
+     - 3.36
+     - 1.550
+     - 3.13
 
-The dcc bench (seeds 1 to 8, 40, 50 and 60% input, 4.0 GHz) gave the following duty.
+The dcc bench (seeds 1 to 8, 40, 50 and 60% input, 4.0 GHz) gave the following duty. At ss
+with doubled wires the corrector drops rclk cycles, and the bench gives no figure.
 
 .. list-table::
    :header-rows: 1
@@ -4038,32 +4045,35 @@ The dcc bench (seeds 1 to 8, 40, 50 and 60% input, 4.0 GHz) gave the following d
      - Least (%)
      - Greatest (%)
      - Core-min
-   * - tt
-     - 49.274
-     - 50.831
-     - 5.8
-   * - tt (wscale 2)
-     - 49.553
-     - 51.318
-     - 5.4
-   * - ss
-     - 49.055
-     - 50.897
-     - 5.5
-   * - ss (wscale 2)
-     - no figure
-     - no figure
-     - 5.2
    * - ff
      - 49.268
      - 50.857
-     - 6.0
+     - 6.00
    * - ff (wscale 2)
      - 49.181
      - 51.355
-     - 5.3
+     - 5.10
+   * - ss
+     - 49.055
+     - 50.897
+     - 6.00
+   * - ss (wscale 2)
+     - no figure
+     - no figure
+     - 4.80
+   * - tt
+     - 49.274
+     - 50.831
+     - 6.10
+   * - tt (wscale 2)
+     - 49.553
+     - 51.318
+     - 4.90
 
-The spacing bench gave the following. The row's figure is step_error_ps, printed only when the closed-loop run confirms the held runs within 0.5 ps; the worst held step is printed in either case.
+The spacing bench gave the following. The row's figure is step_error_ps, printed only when the
+closed-loop run confirms the held runs within 0.5 ps, and the worst held step is printed in
+either case. At ss with doubled wires the corrector drops cycles (dcc-wires), and the closed
+run read 2.04 ps from the held one.
 
 .. list-table::
    :header-rows: 1
@@ -4073,36 +4083,36 @@ The spacing bench gave the following. The row's figure is step_error_ps, printed
      - Worst held step, seed and duty (ps)
      - Closed against held (ps)
      - Core-min
-   * - tt
-     - no figure
-     - 14.082 (s5_d60)
-     - -0.737
-     - 17.27
-   * - tt (wscale 2)
-     - no figure
-     - 12.681 (s5_d60)
-     - -0.673
-     - 17.40
+   * - ff
+     - 5.370
+     - 5.370 (s8_d40)
+     - -0.476
+     - 30.80
+   * - ff (wscale 2)
+     - 5.569
+     - 5.569 (s7_d40)
+     - +0.053
+     - 24.71
    * - ss
-     - 13.494
-     - 13.494 (s5_d60)
-     - -0.439
-     - 19.38
+     - 6.109
+     - 6.109 (s6_d60)
+     - -0.090
+     - 23.50
    * - ss (wscale 2)
      - no figure
-     - 39.586 (s2_d40)
-     - 0.240
-     - 20.92
-   * - ff
-     - no figure
-     - 13.947 (s5_d60)
-     - -0.749
-     - 30.94
-   * - ff (wscale 2)
-     - no figure
-     - 14.964 (s5_d60)
-     - -0.738
-     - 24.58
+     - 55.260 (s6_d40)
+     - +2.040
+     - 19.52
+   * - tt
+     - 5.508
+     - 5.508 (s6_d60)
+     - -0.183
+     - 22.72
+   * - tt (wscale 2)
+     - 5.884
+     - 5.884 (s6_d60)
+     - -0.112
+     - 18.37
 
 The loop bench's split runs gave the following.
 
@@ -4116,92 +4126,92 @@ The loop bench's split runs gave the following.
      - Detector buffers (ps)
      - Reset (ps)
      - Core-min
-   * - tt, 2.4 GHz
-     - 1
-     - 1.060
-     - 1.328
-     - -0.353
-     - 15.78
-     - 14.29
-   * - tt, 2.4 GHz (wscale 2)
-     - 1
-     - 0.779
-     - 1.660
-     - 0.554
-     - 18.62
-     - 15.23
-   * - tt, 4.0 GHz
-     - 1
-     - 0.490
-     - 1.707
-     - 0.425
-     - 15.95
-     - 10.77
-   * - tt, 4.0 GHz (wscale 2)
-     - 1
-     - 0.270
-     - 2.249
-     - 0.872
-     - 18.68
-     - 10.39
-   * - ss, 2.4 GHz
-     - 1
-     - 0.457
-     - 1.042
-     - -0.019
-     - 20.60
-     - 13.61
-   * - ss, 2.4 GHz (wscale 2)
-     - 1
-     - 0.226
-     - 1.339
-     - 1.036
-     - 24.72
-     - 13.80
-   * - ss, 4.0 GHz
-     - 1
-     - 0.268
-     - 1.404
-     - 0.580
-     - 20.74
-     - 9.83
-   * - ss, 4.0 GHz (wscale 2)
-     - 1
-     - 0.244
-     - 1.889
-     - 1.209
-     - 24.72
-     - 10.43
    * - ff, 2.4 GHz
      - 1
-     - 1.447
-     - 1.780
-     - -0.687
-     - 12.68
-     - 16.52
+     - 1.407
+     - 1.817
+     - -0.176
+     - 12.9
+     - 18.39
    * - ff, 2.4 GHz (wscale 2)
      - 1
-     - 1.793
-     - 2.148
-     - -0.078
-     - 14.40
-     - 16.79
+     - 0.834
+     - 2.185
+     - -0.233
+     - 14.8
+     - 14.82
    * - ff, 4.0 GHz
      - 1
-     - 1.034
-     - 2.349
-     - -0.087
-     - 12.79
-     - 11.92
+     - 0.282
+     - 2.367
+     - -0.089
+     - 13.1
+     - 11.80
    * - ff, 4.0 GHz (wscale 2)
      - 1
-     - 1.097
-     - 2.958
-     - 0.359
-     - 14.62
-     - 11.67
+     - 0.729
+     - 2.973
+     - -0.048
+     - 14.6
+     - 10.42
+   * - ss, 2.4 GHz
+     - 1
+     - 0.078
+     - 1.053
+     - -0.141
+     - 20.8
+     - 15.85
+   * - ss, 2.4 GHz (wscale 2)
+     - 1
+     - 0.042
+     - 1.350
+     - -0.113
+     - 24.8
+     - 12.60
+   * - ss, 4.0 GHz
+     - 1
+     - 0.233
+     - 1.399
+     - -0.007
+     - 20.8
+     - 11.12
+   * - ss, 4.0 GHz (wscale 2)
+     - 1
+     - 0.133
+     - 1.882
+     - -0.007
+     - 24.8
+     - 9.00
+   * - tt, 2.4 GHz
+     - 1
+     - 0.397
+     - 1.348
+     - -0.113
+     - 16.3
+     - 15.97
+   * - tt, 2.4 GHz (wscale 2)
+     - 1
+     - 0.452
+     - 1.681
+     - -0.059
+     - 19.0
+     - 13.25
+   * - tt, 4.0 GHz
+     - 1
+     - 0.124
+     - 1.711
+     - -0.056
+     - 15.9
+     - 12.85
+   * - tt, 4.0 GHz (wscale 2)
+     - 1
+     - 0.453
+     - 2.253
+     - +0.026
+     - 18.4
+     - 9.10
 
-The model bench (model fitted at the corner by its own decks, RTL in Icarus) gave the following.
+The model bench gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -4210,40 +4220,37 @@ The model bench (model fitted at the corner by its own decks, RTL in Icarus) gav
      - Lock time (µs)
      - False locks
      - Drift error (ps)
-     - Drift tap error (ps)
      - Lock drops
-     - Bandwidth least
-     - Bandwidth greatest
+     - Bandwidth ratio, least
+     - Bandwidth ratio, greatest
      - Core-min
-   * - tt
-     - 0.2867
-     - 0
-     - 3.810
-     - 3.894
-     - 0
-     - 0.01398
-     - 0.02715
-     - 7.09
-   * - ss
-     - 0.2867
-     - 0
-     - 2.446
-     - 3.990
-     - 0
-     - 0.01508
-     - 0.02532
-     - 6.48
    * - ff
-     - 0.2867
+     - 0.287
      - 0
-     - 2.310
-     - 3.955
+     - 2.311
      - 0
-     - 0.02739
-     - 0.03059
-     - 7.23
+     - 0.0328
+     - 0.0374
+     - 6.72
+   * - ss
+     - 0.287
+     - 0
+     - 2.575
+     - 0
+     - 0.0256
+     - 0.0319
+     - 6.81
+   * - tt
+     - 0.287
+     - 0
+     - 3.764
+     - 0
+     - 0.0191
+     - 0.0324
+     - 7.27
 
-The agreement bench gave the following decay constants.
+The agreement bench gave the following decay constants. The row is not met at ss (failures
+list, 9.12).
 
 .. list-table::
    :header-rows: 1
@@ -4253,21 +4260,21 @@ The agreement bench gave the following decay constants.
      - Transistors (cycles)
      - step_error_pct
      - Core-min
-   * - tt
-     - 6.414
-     - 5.622
-     - 14.076
-     - 15.02
-   * - ss
-     - 8.255
-     - 7.117
-     - 15.978
-     - 14.62
    * - ff
-     - 5.479
-     - 6.402
-     - 14.427
-     - 15.52
+     - 4.552
+     - 3.826
+     - 18.980
+     - 13.48
+   * - ss
+     - 6.224
+     - 4.518
+     - 37.746
+     - 11.84
+   * - tt
+     - 4.918
+     - 4.511
+     - 9.025
+     - 12.82
 
 
 6 Run table
@@ -4276,10 +4283,9 @@ The agreement bench gave the following decay constants.
 Each bench prints ``core_minutes``, the user and system time of its ngspice runs (and, for the
 model, logic and loop benches, of its own process), and ``make run-table`` sums them over the
 folders of a sign-off run against the allowances of section 8 of the architecture. The table
-gives those sums for run B, which ran every invocation on 8 cores with nothing else on the
-machine. In run B the corrector bench printed its time as ``dcc_core_minutes``, which ``make
-run-table`` does not read, so its row is summed from the command logs. It now prints
-``core_minutes`` like the other benches.
+gives those sums for run IS, which ran every invocation on 8 cores with nothing else on the
+machine. The benches took 449.6 core-minutes against the 225 of their allowances, and the whole
+``.ci/run`` 478.9 against 240, with the faults (527 s of wall time) and the install and tests.
 
 .. list-table::
    :header-rows: 1
@@ -4287,74 +4293,51 @@ run-table`` does not read, so its row is summed from the command logs. It now pr
    * - Bench
      - Allowance
      - Invocations
-     - Core-minutes, run B
-     - Largest invocation
+     - Core-minutes, run IS
    * - line
+     - 15
+     - 12
+     - 41.5 (over)
+   * - dcc
+     - 25
+     - 6
+     - 32.9 (over)
+   * - spacing
+     - 30
+     - 6
+     - 139.6 (over)
+   * - pump
+     - 6
+     - 3
+     - 5.4
+   * - divider
+     - 3
+     - 6
+     - 1.0
+   * - interp
+     - 6
+     - 3
+     - 5.6
+   * - loop
      - 40
      - 12
-     - 79.5 (over)
-     - 7.17 (ss, -40 °C, 0.665 V)
-   * - dcc
-     - 70
-     - 6
-     - 46.3
-     - 8.5 (ff)
-   * - pump
-     - 20
-     - 3
-     - 5.9
-     - 
-   * - divider
-     - 10
-     - 6
-     - 1.3
-     - 
-   * - interp
-     - 30
-     - 3
-     - 7.8
-     - 
-   * - loop
-     - 90
-     - 12
-     - 162.5 (over)
-     - 17.75 (ff 2.4 GHz, wscale 2)
+     - 155.2 (over)
    * - model
-     - 25
+     - 12
      - 3
-     - 16.8
-     - 
+     - 20.8 (over)
    * - agreement
-     - 36
+     - 15
      - 3
-     - 42.9 (over)
-     - 15.10 (ff)
+     - 38.1 (over)
    * - logic
      - 5
      - 1
-     - 8.0 (over)
-     - 
-   * - spacing
-     - 100
-     - 6
-     - 108.5 (over)
-     - 23.99 (ff)
-   * - faults
-     - 40
-     - 3 of 4 built
-     - 429 s of wall time
-     - 
+     - 9.4 (over)
    * - flow, jitter
-     - 15, 15
+     - 12, 6
      -
      - not built
-     - 
-
-The benches took 479.6 core-minutes against the aim of 496 with the faults, and the whole
-``.ci/run`` 4586 s of wall time (the sign-off's spec checks 4117 s, its faults 429 s), against
-the 60 minutes that CI must keep to. The loop, line, agreement, logic and spacing benches are
-over their allowances, and ``signoff/pending`` holds each with its figure. The failures list
-records the attempts (7.9, 10.16, 10.17, 12.12, 13.1 to 13.3).
 
 7 Time steps and bench changes for cost
 =======================================
