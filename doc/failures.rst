@@ -1606,8 +1606,9 @@ at the corner named.
    the row failed at ss (0.07028) and ff (0.08086). The fault now plants 40 fF, a loop factor
    half as large again, and the model bench gave a figure at every corner and failed the row
    at each (greatest bandwidth ratio 0.05068 at tt, 0.05009 at ss, 0.05789 at ff; hand runs of
-   ``benches/model.py model`` on a copy of commit 5dfc93e with the planted value, model). The
-   design's 60 fF is unchanged.
+   ``benches/model.py model`` on a copy of commit 5dfc93e with the planted value, model), and
+   the fault run of ``signoff run signoff/hoyda.toml --only faults`` in a fresh clone of commit
+   b2637b2 read the same three figures. The design's 60 fF is unchanged.
 
 14 Band halves
 ==============
