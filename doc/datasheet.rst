@@ -2447,7 +2447,8 @@ offsets (10 mV sigma of delvtrand on every transistor).
    line, the detector's buffers, the detector, the eight phase buffers and wires, the nine tap
    samplers and the two window delays, with vctrl held and rclk driven through 100 Ω with 6 ps
    edges. The first runs at the corner's lock guess (0.3167 V at tt, 0.3365 V at ss, 0.3770 V
-   at ff). The detector deck drives tap 0 and a copy of it shifted by -5, 0 and +5 ps into the
+   at ff, the transistor lock points of the loop bench's line decks at 4.0 GHz, hand runs of
+   commit c8ded74). The detector deck drives tap 0 and a copy of it shifted by -5, 0 and +5 ps into the
    seed's own detector buffers, PFD and pump, and gives the offset of tap 8 - tap 0 - T at
    which they hold no net charge a cycle. A second line deck runs 1.5 mV past the lock that
    this balance gives, and the lock point is read between the two decks by a straight line in
