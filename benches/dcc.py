@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# dcc.py   corrected duty of the DCC-ASMD over input duty and mismatch
+# dcc.py   corrected duty of the DCC-ASMD over input duty and mismatch, and its restart
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -31,6 +31,18 @@ MIN_CYCLES = 4
 STEP = DECK["step"]
 WORKERS = 2
 OFFSET_VOLTS = 0.010
+
+# restart runs: 40% input, no mismatch, the clock stopped held high or held low, or the supply
+# ramped with the clock running, judged over the cycles from 2 ns to 6 ns after the clock
+# returns or the supply is up, against the input period and 50% duty
+RESTARTS = ("stop_high", "stop_low", "powerup")
+RESTART_DUTY = 40
+RESTART_RUNNING = 12          # input periods before the stop
+RESTART_STOP = 20e-9          # length of the stop
+RESTART_RAMP = 20e-9          # supply ramp of the power-up
+RESTART_SETTLE = 2e-9         # from the return or the supply's top to the first judged cycle
+RESTART_JUDGED = 4e-9         # judged span
+RESTART_LEAST = 4           # fewest whole cycles in the judged span
 
 
 # ------------------------------------------------------------------------------
@@ -253,6 +265,58 @@ def simulate(name, fref, duty, seed, step=STEP, extra="", corrector="dcc_asmd", 
     return read_run(spice.run_folder(folder, name) / "dcc.dat")
 
 
+def restart_timing(mode, fref, duty=RESTART_DUTY):
+    """Deck parameters, the first judged time and the end of a restart run. A stop starts in the
+    middle of the high or low phase and lasts whole periods, so fclk returns in its own phase."""
+    period = 1 / fref
+    if mode == "powerup":
+        judged = RESTART_RAMP + RESTART_SETTLE
+        return {"supply_ramp": RESTART_RAMP}, judged, judged + RESTART_JUDGED
+    if mode not in ("stop_high", "stop_low"):
+        raise ValueError(f"restart mode {mode!r} is not one of {', '.join(RESTARTS)}")
+    high = duty / 100 * period
+    held = mode == "stop_high"
+    start = RESTART_RUNNING * period + (high / 2 if held else (high + period) / 2)
+    length = round(RESTART_STOP / period) * period
+    judged = start + length + RESTART_SETTLE
+    return {"stop_at": start, "stop_len": length, "held": int(held)}, judged, judged + RESTART_JUDGED
+
+
+def simulate_restart(mode, fref, step=STEP):
+    """One restart run without mismatch; its waveforms and the first judged time."""
+    values, judged, tstop = restart_timing(mode, fref)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "dcc")
+    deck = spice.deck("dcc_restart", fref=fref, duty=RESTART_DUTY, step=step, tstop=tstop, **values)
+    name = f"dcc_restart_{mode}"
+    spice.run(name, deck, folder=folder, tstop=tstop, minutes=30)
+    data = waves.read_wrdata(spice.run_folder(folder, name) / "dcc_restart.dat")
+    if "v(rclk)" not in data:
+        raise waves.WaveformError(f"restart run {mode} wrote no rclk")
+    return data, judged
+
+
+def restart_figures(data, vdd, judged, period, least=RESTART_LEAST):
+    """Largest |period - input period| and largest |duty - 50%| of rclk's whole cycles that
+    start at or after judged, with the least and greatest of each."""
+    rises, duties = waves.high_fractions(data["time"], data["v(rclk)"], vdd / 2)
+    every = waves.crossings(data["time"], data["v(rclk)"], vdd / 2, "rise")
+    periods = np.diff(every)[: len(rises)]
+    chosen = rises >= judged
+    if np.count_nonzero(chosen) < least:
+        raise waves.WaveformError(f"rclk has {np.count_nonzero(chosen)} whole cycles in the judged span, "
+                                  f"fewer than {least}")
+    periods, duties = periods[chosen], 100 * duties[chosen]
+    return {
+        "period_error_ps": float(np.max(np.abs(periods - period))) * 1e12,
+        "duty_error_pct": float(np.max(np.abs(duties - 50))),
+        "period_least_ps": float(np.min(periods)) * 1e12,
+        "period_greatest_ps": float(np.max(periods)) * 1e12,
+        "duty_least_pct": float(np.min(duties)),
+        "duty_greatest_pct": float(np.max(duties)),
+        "cycles": int(np.count_nonzero(chosen)),
+    }
+
+
 def core_minutes():
     """CPU time of every finished ngspice run of this process, in core-minutes."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -337,6 +401,9 @@ def main():
     parser.add_argument("--duties", type=int, nargs="+", default=list(DUTIES))
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS),
                         help="mismatch seeds, 0 for a run without mismatch")
+    parser.add_argument("--restarts", nargs="*", default=list(RESTARTS), choices=RESTARTS,
+                        help="restart runs (clock stops and a power-up), none with an empty list; "
+                             "they run with wire loads as built only")
     parser.add_argument("--step-ps", type=float, default=STEP * 1e12, help="largest time step")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
     parser.add_argument("--sensitivity", action="store_true",
@@ -364,8 +431,15 @@ def main():
         data = simulate(f"dcc_seed{seed}_in{duty}", fref, duty, seed or None, step)
         return data, cycle_duties(data, vdd)
 
-    results, waveforms, failures = {}, {}, []
+    wscale = spice.corner_value("wscale", 1.0)
+    restarts = options.restarts if wscale == 1.0 else []
+    if options.restarts and not restarts:
+        print(f"# restart runs are judged with wire loads as built; at wscale {wscale:g} they are not run")
+
+    results, waveforms, failures, restarted = {}, {}, [], {}
     with ThreadPoolExecutor(max_workers=options.workers) as pool:
+        pending = [(mode, pool.submit(_guarded, lambda mode: simulate_restart(mode, fref, step), mode))
+                   for mode in restarts]
         every = runs + extra
         for run, outcome in zip(every, pool.map(lambda run: _guarded(one, run), every)):
             seed, duty = run
@@ -379,6 +453,21 @@ def main():
             results[run] = duties
             print(f"dcc_seed{seed}_in{duty}_duty_pct = {np.mean(duties):.3f}"
                   f"   (cycles {len(duties)}, least {np.min(duties):.3f}, greatest {np.max(duties):.3f})")
+
+    # restart runs, at 40% input without mismatch
+    for mode, future in pending:
+        outcome = future.result()
+        if not isinstance(outcome, Exception):
+            data, judged = outcome
+            outcome = _guarded(lambda data: restart_figures(data, vdd, judged, period), data)
+        if isinstance(outcome, Exception):
+            failures.append(f"restart {mode}: {outcome}")
+            continue
+        print(f"restart_{mode}_period_error_ps = {outcome['period_error_ps']:.3f}"
+              f"   (cycles {outcome['cycles']}, periods {outcome['period_least_ps']:.2f} to "
+              f"{outcome['period_greatest_ps']:.2f} ps)")
+        print(f"restart_{mode}_duty_error_pct = {outcome['duty_error_pct']:.3f}"
+              f"   (duty {outcome['duty_least_pct']:.3f} to {outcome['duty_greatest_pct']:.3f}%)")
 
     # supply power and delay at 50% input, each finder's edge shift per seed
     sample = reference if reference in waveforms else next((run for run in runs if run in waveforms

@@ -251,3 +251,67 @@ def test_sensitivity_deck_without_the_instance_fails():
 def test_run_length_covers_the_skipped_and_measured_cycles():
     # en, three skipped input edges, four measured cycles and a tail of more than a period
     assert dcc.RUN_CYCLES - dcc.ENABLE_CYCLES - dcc.SKIP_EDGES - dcc.MIN_CYCLES > 1
+
+
+# ------------------------------------------------------------------------------
+# Restart runs
+# ------------------------------------------------------------------------------
+
+def restarted(rclk_period, judged=6e-9, stop=12e-9, duty=0.5):
+    """rclk at the input period before judged and at rclk_period from there on."""
+    time = np.arange(0, stop, 0.25e-12)
+    before = square(time, 0.1e-9, duty * PERIOD)
+    after = square(time, judged + 0.05e-9, duty * rclk_period, rclk_period)
+    return {"time": time, "v(rclk)": np.where(time < judged, before, after)}
+
+
+def test_a_restart_at_the_input_rate_reads_a_small_error():
+    figures = dcc.restart_figures(restarted(PERIOD), VDD, 6e-9, PERIOD)
+    assert figures["period_error_ps"] < 0.01
+    assert figures["duty_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["cycles"] >= 20
+
+
+def test_a_restart_at_half_the_rate_reads_the_period_and_duty_it_made():
+    figures = dcc.restart_figures(restarted(2 * PERIOD, duty=0.25), VDD, 6e-9, PERIOD)
+    assert figures["period_error_ps"] == pytest.approx(250.0, abs=0.01)
+    assert figures["duty_error_pct"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_cycles_before_the_judged_time_do_not_count():
+    data = restarted(PERIOD, judged=6e-9)
+    data["v(rclk)"] = np.where(data["time"] < 3e-9, 0.0, data["v(rclk)"])
+    figures = dcc.restart_figures(data, VDD, 6e-9, PERIOD)
+    assert figures["period_error_ps"] < 0.01
+
+
+def test_a_restart_with_too_few_cycles_fails():
+    data = restarted(PERIOD)
+    data["v(rclk)"] = np.where(data["time"] > 7e-9, 0.0, data["v(rclk)"])
+    with pytest.raises(waves.WaveformError):
+        dcc.restart_figures(data, VDD, 6e-9, PERIOD)
+
+
+@pytest.mark.parametrize("mode", ["stop_high", "stop_low"])
+def test_a_stop_holds_the_level_it_names_and_returns_in_phase(mode):
+    values, judged, tstop = dcc.restart_timing(mode, 4e9)
+    high = 0.4 * PERIOD
+    within = values["stop_at"] % PERIOD
+    assert (within < high) == (mode == "stop_high")
+    assert values["held"] == int(mode == "stop_high")
+    assert values["stop_len"] / PERIOD == pytest.approx(round(values["stop_len"] / PERIOD))
+    assert values["stop_len"] == pytest.approx(20e-9)
+    assert judged == pytest.approx(values["stop_at"] + values["stop_len"] + 2e-9)
+    assert tstop == pytest.approx(judged + 4e-9)
+
+
+def test_a_power_up_is_judged_after_the_ramp():
+    values, judged, tstop = dcc.restart_timing("powerup", 4e9)
+    assert values == {"supply_ramp": 20e-9}
+    assert judged == pytest.approx(22e-9)
+    assert tstop == pytest.approx(26e-9)
+
+
+def test_an_unknown_restart_fails():
+    with pytest.raises(ValueError):
+        dcc.restart_timing("brownout", 4e9)
