@@ -86,6 +86,21 @@ Nnkeep   edge    held    vss     vss     nmos_rvt  l=40n nfin=1     $ weak keepe
 Npheld   held    edge    vdd     vdd     pmos_lvt  l=20n nfin=2     $ held until the next measure phase
 Nnheld   held    edge    vss     vss     nmos_lvt  l=20n nfin=2     $ ends the window promptly
 
+* rescue: a measure ramp that has run down below the lowest crossing in range means that the
+* measured half lasted far too long (the clock stopped, or the finder woke from a power-up in
+* no known state), and its replay would never cross it. The finder then fires at once, while
+* its foot is open, so that its window precharges both ramps and the next measure starts
+* clean; without it the finder would never fire again. The detector switches at 0.22 to
+* 0.26 V over the corners, below the lowest crossing in range (0.43 V: 60% input at 2.4 GHz,
+* ff), so it stays low in running and the ramp sees only its gates.
+Nprm1    mlow    mramp   vdd     vdd     pmos_rvt  l=60n nfin=1     $ weak and long, puts the threshold near the pull-down's, two units
+Nprm2    mlow    mramp   vdd     vdd     pmos_rvt  l=60n nfin=1     $ second unit
+Nnrm1    mlow    mramp   vss     vss     nmos_slvt l=20n nfin=1     $ on above a third of the supply, two units
+Nnrm2    mlow    mramp   vss     vss     nmos_slvt l=20n nfin=1     $ second unit
+Nprl     rlow    rramp   vdd     vdd     pmos_rvt  l=60n nfin=1     $ half the measure detector's gates, so the replay ramp
+Nnrl     rlow    rramp   vss     vss     nmos_slvt l=20n nfin=1     $ keeps half the measure ramp's load; drives nothing
+Nnres    edge    mlow    efoot   vss     nmos_lvt  l=20n nfin=2     $ fires the latch on a run-down measure ramp
+
 * fire pulse, rising with the latch and ending a few gates later, so that the set and reset
 * pulses of rclk never overlap
 Npdly1   hd1     held    vdd     vdd     pmos_lvt  l=20n nfin=1     $ pulse width only
@@ -126,4 +141,6 @@ Chd1     hd1     vss     {0.15f*wscale}
 Cheld_d  held_d  vss     {0.15f*wscale}
 Cpa      pa      vss     {0.15f*wscale}
 Cefoot   efoot   vss     {0.15f*wscale}
+Crlow    rlow    vss     {0.15f*wscale}
+Cmlow    mlow    vss     {0.15f*wscale}
 .ends edge_finder

@@ -10,7 +10,8 @@ The plan was reviewed against the Hoyda specification by reviewers who had no pa
 working concrete cases at the worst corner. Every finding below was shown with a failing case,
 and the plan was changed. No limit was eased. Rows 13 and 14 come from a second reading of the
 plan, rows 15 to 19 from a review of the first closed loop, and rows 20 to 23 and 29 to 32 from
-a review of the logic, model and corrector landing and of the revised plan. Rows 24 to 28 and
+a review of the logic, model and corrector landing and of the revised plan, and row 34 from a
+restart run of the corrector. Rows 24 to 28 and
 33 of that review (lock and drift runs, agreement, figures and checks, CI cost) are not closed in
 the tree yet and stand in ``signoff/pending``. The last column says which test
 or run covers the row today, and plainly where that test is not built yet (each such part stands
@@ -329,3 +330,8 @@ the datasheet.
      - Units of about 20% of the band-0 load (band 7 about 2.4 times band 0).
      - Line bench prints where 4.0 and 2.4 GHz lock (``lock_4g0_pct``, ``lock_2g4_pct``): at
        tt, ss and ff inside 35.7 to 63.0% (hand runs, commit 8f9726f) and in run LS.
+   * - 34
+     - With dcc_en high, a clock stop or supply ramp left one finder's measure ramp run down, undecided, so rclk stayed at half rate.
+     - high
+     - A run-down measure ramp fires its finder, which then precharges.
+     - dcc bench restart rows, tt, ss, ff.

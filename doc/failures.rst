@@ -332,6 +332,26 @@ Seed 0 entries give the duty at 40% and 60% input. The starting design was run a
    out, and the corrector is that of 1.27, which leaves the doubled-wire point at ss, 4.0 GHz
    without a figure, as before 1.26.
 
+1.37 Finder left with a run-down measure ramp after a clock stop or power-up (mended)
+   With dcc_en high from the start, as the logic drives it, the corrector stayed at half the
+   input rate: rclk at 500 ps and 25.1% duty from 2 to 6 ns after fclk returned from a 20 ns
+   stop held high at tt and ff, 500 ps and 75.2% after a stop held low at ff and after a 20 ns
+   supply ramp with fclk running at ff; ss came up right (restart runs of the dcc bench, 40%
+   input at 4.0 GHz, no mismatch, hand runs of ``benches/dcc.py --duties 50 --seeds 0`` on
+   commit 96431fd, schematic). Cause: a finder precharges its ramps only while it has fired or
+   decided and its window clock is high, and decides only when the replay ramp crosses the
+   measure ramp. A stop in a finder's measure phase runs its measure ramp down to 0 V; its
+   replay then never crosses, so it never fires and never precharges again, and rclk is set
+   and reset by the other three finders on alternate cycles. Only a low dcc_en cleared it, and
+   every corrector deck raised dcc_en after the supply and the clock had started. Fix: a
+   detector on the measure ramp, switching at 0.22 to 0.26 V, below the lowest crossing in
+   range (0.43 V), fires the latch through the finder's foot; the finder then precharges in its
+   window and measures afresh. A first form that fired only when both ramps had run down
+   recovered too slowly after a stop held high at tt (a 507 ps cycle 2.1 ns after the return),
+   because the replay ramp needed about five replays to run down. With the measure ramp alone
+   every restart row is met at tt, ss and ff (0.029 to 0.039 ps and 0.204 to 0.286%), and the
+   duty rows hold (hand runs named in section 5.2.9 of the datasheet).
+
 2 Delay line
 ============
 
