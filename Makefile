@@ -10,7 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all venv test unit signoff deck run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources band-step line-sensitivity stage-edges clean
+.PHONY: all venv test unit signoff deck run-table step-study demo plots crossings release-sweep behavioural wire-margins spacing-sources band-step line-sensitivity stage-edges spacing-seeds clean
 
 all: test
 
@@ -185,6 +185,20 @@ spacing-sources: venv
 	  set -- $$run; name=$$1; shift; \
 	  HOYDA_CORNER=tt SIGNOFF_DIR=build/spacing/sources_$$name $(PYTHON) benches/spacing.py "$$@" | sed "s/^/$$name: /"; \
 	done
+
+# the spacing bench over seeds 1 to 32 at tt, ss and ff, both duties, outside CI; the record
+# doc/spacing_seeds.rst is generated from the three logs
+SWEEP_SEEDS   ?= $(shell seq 1 32)
+SWEEP_WORKERS ?= 8
+spacing-seeds: venv
+	mkdir -p build/spacing
+	for corner in tt ss ff; do \
+	  HOYDA_CORNER=$$corner SIGNOFF_DIR=build/spacing/seeds_$$corner $(PYTHON) benches/spacing.py \
+	    --seeds $(SWEEP_SEEDS) --workers $(SWEEP_WORKERS) > build/spacing/seeds_$$corner.log 2>&1 \
+	    || echo "spacing bench at $$corner exited with an error; the record lists its failures"; \
+	done
+	$(PYTHON) benches/spacing_record.py tt=build/spacing/seeds_tt.log ss=build/spacing/seeds_ss.log \
+	  ff=build/spacing/seeds_ff.log > doc/spacing_seeds.rst
 
 # band 3 to 4 and back in lock at tt, 2.4 GHz, one half unit each four clk_div periods in the
 # logic's order, outside CI (whole core on transistors)
