@@ -31,7 +31,11 @@ the shape of the decay, and it crosses the held measure ramp at the middle of th
 offset-stored comparator (ramp_comparator) fires at the crossing, a latch holds the decision, and
 a fire pulse goes to the balanced clock generator. After the decision the finder precharges both
 ramps and stores the comparator's offsets until its next measure phase, so each finder measures,
-replays and restores over two cycles, and rclk is ready two input cycles after enable.
+replays and restores over two cycles, and rclk is ready two input cycles after enable. A measure
+ramp that has run down below the lowest crossing in range (a stopped clock, or a finder that
+woke from power-up in no known state) makes its finder fire at once, so that its window
+precharges both ramps again. The corrector therefore comes up with dcc_en held high, from a
+power-up with fclk running and after a stop of fclk with it held high or low (section 5.2.9).
 
 The switch clocks (switch_clock) are two-gate copies of bclk and bclkb, so every precharge and
 offset store, which ends on the undelayed clock, is over before a measure starts. The toggle flops select the odd and even finders. The balanced clock generator makes both
@@ -155,7 +159,9 @@ returns, and the start-up sequence then runs again.
 
 The corrector makes rclk, and clk_div is rclk divided by 8, so the corrector enable (dcc_en) is
 held high through reset and clock loss. A logic that lowered it in reset could never raise it
-again (failures list, logic).
+again (failures list, logic). The corrector needs no low pulse on dcc_en: with dcc_en high it
+comes up from a power-up with fclk running and after a stop of fclk, and runs at the input rate
+with 50 ±2% duty from 2 ns after the supply is up or the clock returns (section 5.2.9).
 
 The band output is 56 flip-flops, a 7-bit thermometer for each stage, so no decode glitch
 reaches the band switches. loop_en and preset are flip-flops too.
@@ -1549,6 +1555,54 @@ therefore wrong. From the table of 5.2.7, these devices move the rise_odd edge b
 and replay precharge) and -0.028 and -0.076 ps (first-stage input units) for +10 mV. With every
 unit drawn independently, they add 0.16 ps rms to one edge at tt, 50% input, which includes the
 switches' timing as well as their resistance.
+
+5.2.9 Restart
+.............
+
+The logic holds dcc_en high from power-up and through clock loss, so the corrector must come
+up with it high. The dcc bench's restart runs (``benches/dcc_restart.sp``) hold the input
+buffer and the corrector as hoyda_core instances them, with rclk loaded as in the core (the
+line's input inverter and a whole stage with its own line_bias, the pump reference, the
+clock-loss detector and the three divider stages) and 0.15 fF on every local net. dcc_en comes
+from the supply through 1 kΩ, fclk is 4.0 GHz with 40% duty from a 200 Ω source with 25 ps
+edges, following the supply while it ramps, and no transistor has an offset. There are three
+runs at each corner: a 0.1 ns supply ramp, then fclk held high for 20 ns from the middle of a
+high phase, or held low from the middle of a low phase, or a 20 ns supply ramp with fclk
+running from time zero. Each reads every whole rclk cycle from 2 ns to 6 ns after the clock
+returns or the supply is up (15 cycles), against the input period and 50% duty (rows
+restart_*_period at most 2.5 ps, restart_*_duty at most 2%, in ``signoff/hoyda.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stop held high: period error (ps) / duty error (%)
+     - Stop held low
+     - 20 ns supply ramp
+   * - tt
+     - 0.031 / 0.286
+     - 0.031 / 0.286
+     - 0.032 / 0.286
+   * - ss
+     - 0.035 / 0.204
+     - 0.039 / 0.204
+     - 0.039 / 0.204
+   * - ff
+     - 0.029 / 0.254
+     - 0.029 / 0.254
+     - 0.029 / 0.253
+
+These are hand runs of ``signoff sim signoff/hoyda.toml dcc --corner C`` on the tree of commit
+d732f08 (schematic), which also gave the corrected duty over seeds 1 to 8 and 40 to 60% input:
+49.115 to 51.088% at tt, 48.710 to 50.781% at ss and 49.220 to 51.276% at ff, and with doubled
+wires 49.203 to 51.333% at tt and 49.094 to 51.655% at ff (at ss seed 6 at 60% input gave 2 rclk
+cycles, so there is no figure, as before). The power of the input buffer and corrector at 50%
+input was 584.9 µW at tt, 452.7 µW at ss and 802.8 µW at ff. An invocation with the restart
+runs took 16.1 to 17.1 core-minutes.
+
+The restart works because a finder whose measure ramp has run down below 0.22 to 0.26 V fires at
+once (section 1). In running, the lowest crossing in range is 0.43 V (60% input at 2.4 GHz,
+ff), so the detector never acts then.
 
 5.3 Closed loop
 ---------------

@@ -32,7 +32,8 @@ SIGNOFF FAIL (make exit 2). The fault now plants 40 fF, with which the model ben
 figure at every corner (failures list, 13.4); the whole CI has not been run again since. Its
 circuits are those of this tree: the lightly starved line with its input stage and even stage,
 band halves, the tapered phase buffers, the detector buffers on tap 0 and tap 8 and the
-corrector of the failures list, 1.27. Section 5.17 of `doc/datasheet.rst` holds the run's full
+corrector of the failures list, 1.27. The corrector's rescue of a run-down measure ramp (1.37)
+came after it; the duty and restart rows below are from hand runs with it. Section 5.17 of `doc/datasheet.rst` holds the run's full
 figures.
 
 | Row | Limit | tt | ss | ff | Source, run |
@@ -40,7 +41,8 @@ figures.
 | Lowest lockable frequency, band 7 at 0.2 V, over temperature and supply ends (GHz) | at most 2.4 | 1.419 to 1.904 | 1.333 to 1.815 | 1.467 to 1.942 | schematic, line bench, run IS |
 | Highest lockable frequency, band 0 at VDD - 0.2 V, over temperature and supply ends (GHz) | at least 4.0 | 5.150 to 7.485 | 4.620 to 6.762 | 5.600 to 8.094 | schematic, line bench, run IS |
 | Least adjacent-band overlap (%) | at least 10 | 59.5 | 65.1 | 51.1 | schematic, line bench, run IS |
-| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.274 / 50.831 | 49.055 / 50.897 | 49.268 / 50.857 | schematic, dcc bench, run IS |
+| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.115 / 51.088 | 48.710 / 50.781 | 49.220 / 51.276 | schematic, dcc bench, hand runs of commit d732f08 |
+| Restart: largest rclk period error / duty error, 2 to 6 ns after a 20 ns stop held high, held low, or a 20 ns supply ramp, dcc_en high (ps / %) | 2.5 / 2 | 0.032 / 0.286 | 0.039 / 0.204 | 0.029 / 0.254 | schematic, dcc bench, hand runs of commit d732f08 (rows of signoff/hoyda.toml) |
 | Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 5.508 | 6.109 | 5.370 | schematic, spacing bench, run IS |
 | Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run IS |
 | Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run IS |
