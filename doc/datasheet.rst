@@ -70,7 +70,8 @@ half periods. Its up and down outputs drive a replica-biased steering charge pum
 loop capacitor. The pump current comes from a switched-capacitor reference clocked by rclk, so
 it follows the input rate and the loop factor per cycle does not follow the period. The eight
 phase buffers are four tapered inverters that bring each wire end to the rails every half
-period. Eleven samplers read the taps and a ±10 ps window around tap 0, four clocked
+period. Eleven samplers read the taps and a lock window around tap 0 (about ±10 ps at tt;
+section 3.4 gives it at each corner), four clocked
 comparators watch vctrl, a clock-loss detector watches rclk, and a TSPC divide-by-8 makes
 clk_div for the logic.
 
@@ -102,11 +103,12 @@ inputs are driven as levels through 1 kohm; the logic drives them in the model r
    * - preset
      - in
      - ties vctrl to mid-window while high
-   * - b1_1 to b8_7
+   * - h1_1 to h8_14
      - in
-     - band, one thermometer code a stage (b<s>_<u> is band[7(s-1)+u-1] of the logic, stage 1
-       at the line input); b<s>_1 to b<s>_b high selects band b in stage s. Each stage's bits
-       reach its units through its own retiming block (section 5.12)
+     - band, fourteen half bits a stage, stage 1 at the line input: h<s>_<2u-1> and h<s>_<2u>
+       are the first and second halves of unit u of stage s, in when high, and band k has the
+       first 2k bits of every stage high. h<s>_<b> is band[14(s-1)+b-1] of the logic, which
+       drives the bits directly (section 5.16.1)
    * - code0 to code6
      - in
      - interpolator code, code x 360/128 degrees
@@ -121,7 +123,8 @@ inputs are driven as levels through 1 kohm; the logic drives them in the model r
      - tap samplers, taken by the buffered reference (odd taps inverted)
    * - w_early, w_late
      - out
-     - window samplers; tap 8 lies within ±10 ps of tap 0 when they read 0 and 1
+     - window samplers; they read 0 and 1 when tap 8 lies inside the lock window around tap 0:
+       -10.5 to +10.5 ps at tt, -14.0 to +16.5 ps at ss, -7.5 to +10.5 ps at ff (section 3.4)
    * - vc_min, vc_low, vc_high, vc_max
      - out
      - vctrl above 0.2 V, 20% of the window, 80% of the window and VDD - 0.2 V
@@ -163,8 +166,8 @@ again (failures list, logic). The corrector needs no low pulse on dcc_en: with d
 comes up from a power-up with fclk running and after a stop of fclk, and runs at the input rate
 with 50 ±2% duty from 2 ns after the supply is up or the clock returns (section 5.2.9).
 
-The band output is 56 flip-flops, a 7-bit thermometer for each stage, so no decode glitch
-reaches the band switches. loop_en and preset are flip-flops too.
+The band output is 112 flip-flops, one for each half unit of the eight stages (section 5.16.1),
+so no decode glitch reaches the band switches. loop_en and preset are flip-flops too.
 
 3.2 Ports
 ---------
@@ -209,11 +212,13 @@ The module has the ports below. Band 0 is the fastest and band 7 the slowest.
    * - w_early
      - in
      - 1
-     - window sampler, 0 when tap 8 is not more than 10 ps early
+     - window sampler, 0 when tap 8 is no earlier than the lock window's early edge (10.5 ps
+       early at tt, 14.0 at ss, 7.5 at ff)
    * - w_late
      - in
      - 1
-     - window sampler, 1 when tap 8 is not more than 10 ps late
+     - window sampler, 1 when tap 8 is no later than the lock window's late edge (10.5 ps late
+       at tt, 16.5 at ss, 10.5 at ff)
    * - vc_min, vc_low, vc_high, vc_max
      - in
      - 1 each
@@ -236,8 +241,9 @@ The module has the ports below. Band 0 is the fastest and band 7 the slowest.
      - ties vctrl to mid-window while high
    * - band
      - out
-     - 56
-     - band[7*s +: 7] = bt1 to bt7 of stage s+1; code b sets bt1 to btb high
+     - 112
+     - band[14*(s-1) + 2*(u-1) + h] is half h (0 first, 1 second) of unit u of stage s, the
+       core's h<s>_<2(u-1)+h+1>; band k has the first 2k bits of every stage high
    * - pi_code
      - out
      - 7
@@ -369,8 +375,15 @@ START asynchronously.
      - START
      - restart only
 
-A good sample has a word of exactly one period, w_early low and w_late high (tap 8 within
-±10 ps of rclk), and vc_min high and vc_max low (vctrl inside the window edges). The first two
+A good sample has a word of exactly one period, w_early low and w_late high (tap 8 inside the
+lock window around tap 0), and vc_min high and vc_max low (vctrl inside the window edges). The
+lock window is two inverters of each window_delay chain wide and follows process: tap 8 may be
+10.5 ps early to 10.5 ps late at tt, 14.0 ps early to 16.5 ps late at ss, and 7.5 ps early to
+10.5 ps late at ff. These edges are from the model fit's window deck (``model/fit.py``, the
+detector buffers, window delays and window samplers as in the core, with tap 8 stepped against
+tap 0 on a grid of 3 to 5 ps), which the model takes as its window; hand runs of its
+``run_window`` at tt, ss and ff on commit 339b3fa (schematic). Each edge is the midpoint of the
+two grid offsets around it, so it holds to 1.5 ps (2 ps for the early edge at ss). The first two
 samples after closing come from the open loop through the synchronisers, so CLOSE counts none of
 them. No band is left when the band is 7 and vc_min is low, or the band is 0 and vc_max is high.
 
@@ -393,9 +406,9 @@ line of one period, so a step at tap 5 or above marks a clearly short line and a
 or below a clearly long one. Near one period the window samplers give the sign.
 
 The search takes three binary decisions from the most significant bit, starting at band 4 with
-vctrl preset to mid-window. A line of no period, or of one period that is short or not more than
-10 ps late, keeps the bit (a slower band). A line of two periods, or of one period that is long
-or more than 10 ps late, clears it. The kept band is the slowest whose mid-window delay is not
+vctrl preset to mid-window. A line of no period, or of one period that is short or no later
+than the lock window's late edge (section 3.4), keeps the bit (a slower band). A line of two
+periods, or of one period that is long or later than that edge, clears it. The kept band is the slowest whose mid-window delay is not
 over one period. Its slower neighbour is over one period, so the kept band is one of the two
 nearest, and the loop then pulls vctrl below mid-window to lock. The samplers give only the sign
 of the error, so the search cannot tell which of the two lies nearer. When every band is short
@@ -415,8 +428,10 @@ raised the starving current to keep a slow band at one period, so the band moves
 row, and a move starts only 32 cycles or more after the last one ended. At band 0 or 7 the
 tracker holds.
 
-A move changes stage 1's thermometer by one unit, then stage 2 on the next cycle, and so on to
-stage 8, so it takes 8 cycles. A started move always runs to stage 8. The band and the tracker
+A move is sixteen half moves, one every four logic cycles: the first halves of the new unit in
+stages 1, 5, 3, 7, 2, 6, 4 and 8, then the second halves in the same order, and the exact
+reverse toward a faster band (section 5.16.1). A move therefore takes 64 cycles, and a started
+move always makes all sixteen half moves. The band and the tracker
 are reset by rst_n alone, so a move that a clock loss interrupts finishes when clk_div returns,
 and the sequencer waits for it before it loads a band.
 
@@ -3024,7 +3039,9 @@ stand in the README's results table.
 5.12 Band retiming and band step in lock
 ----------------------------------------
 
-The runs of this section are named R1 to R4 in the run list.
+This section records the hard-starved line of an earlier tree, with 56 thermometer bits and a
+retiming block a stage. The present line has neither: its 112 half bits come straight from the
+logic (sections 2, 3.2 and 5.16.1). The runs of this section are named R1 to R4 in the run list.
 
 5.12.1 Per-stage band ports
 ...........................
