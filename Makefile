@@ -197,8 +197,8 @@ spacing-seeds: venv
 	    --seeds $(SWEEP_SEEDS) --workers $(SWEEP_WORKERS) > build/spacing/seeds_$$corner.log 2>&1 \
 	    || echo "spacing bench at $$corner exited with an error; the record lists its failures"; \
 	done
-	$(PYTHON) benches/spacing_record.py tt=build/spacing/seeds_tt.log ss=build/spacing/seeds_ss.log \
-	  ff=build/spacing/seeds_ff.log > doc/spacing_seeds.rst
+	$(PYTHON) benches/spacing_record.py --tree "the tree of commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+	  tt=build/spacing/seeds_tt.log ss=build/spacing/seeds_ss.log ff=build/spacing/seeds_ff.log > doc/spacing_seeds.rst
 
 # band 3 to 4 and back in lock at tt, 2.4 GHz, one half unit each four clk_div periods in the
 # logic's order, outside CI (whole core on transistors)

@@ -23,6 +23,11 @@ loop = spice.bench_module("loop")
 
 FREF              = 4.0e9
 SEEDS             = tuple(range(1, 9))
+# Seeds of make spacing-seeds (seeds 1 to 32 at tt, ss and ff, doc/spacing_seeds.rst) whose
+# worst step missed 7 ps at some corner. They stay cases of the spacing row, so the bench runs
+# them after seeds 1 to 8 with wire loads as built. The doubled-wire point (stretch row
+# spacing_wires) keeps seeds 1 to 8.
+MISSED_SEEDS      = (12,)
 DUTIES            = (40, 60)
 
 # Largest time step of the corrector runs, and the steps tried after a stall. ASAP7's gate
@@ -661,7 +666,9 @@ def guarded(function, *arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="Phase spacing at each seed's own lock point, over mismatch.")
-    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS), help="0 for a run without mismatch")
+    parser.add_argument("--seeds", type=int, nargs="+",
+                        help="0 for a run without mismatch (default: seeds 1 to 8, and the missed seeds with wire "
+                             "loads as built)")
     parser.add_argument("--duties", type=int, nargs="+", default=list(DUTIES))
     parser.add_argument("--step-ps", type=float, help="largest time step (default: the corner's)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs side by side")
@@ -675,6 +682,8 @@ def main():
     parser.add_argument("--interpolator", action="store_true",
                         help="the lane interpolator itself in place of the fourth pi_load copy on each phase")
     options = parser.parse_args()
+    if options.seeds is None:
+        options.seeds = default_seeds(spice.corner_value("wscale", 1.0))
 
     corner = os.environ.get("SIGNOFF_CORNER", os.environ.get("HOYDA_CORNER", "tt"))
     vdd = spice.corner_value("vdd", spice.CORNERS.get(corner, spice.CORNERS["tt"])[1])
@@ -767,6 +776,11 @@ def main():
     print(f"# worst step: seed {seed}, {duty}% input, phase {step} to {(step + 1) % 8}, {worst * 1e12:+.3f} ps")
     print(f"step_error_ps = {abs(worst) * 1e12:.3f}")
     return 0
+
+
+def default_seeds(wscale):
+    """Seeds 1 to 8, and with wire loads as built the missed seeds after them."""
+    return list(SEEDS) + (list(MISSED_SEEDS) if wscale == 1.0 else [])
 
 
 def describe(runs, options):

@@ -4186,6 +4186,9 @@ run read 2.04 ps from the held one.
      - -0.112
      - 18.37
 
+These figures are over seeds 1 to 8. Seed 12, which the bench has run since, misses the row at
+tt and ss (section 8).
+
 The loop bench's split runs gave the following.
 
 .. list-table::
@@ -4791,15 +4794,17 @@ spacing, line and model decks already used KLU.
 
 Every row not met, every part not built and every find not mended stands in
 ``signoff/pending`` with its reason and figure, which CI prints. The spacing row is measured and
-missed on the lightly starved line (attempt 1 on that line). Run LS read 14.082 ps (held runs; the bench failed its own 0.5 ps check), 13.494 ps and 13.947 ps (held runs, as at tt) at tt, ss and
-ff. Every seed's steps are one-signed and the worst is seed 5 at 60% input at every corner, so a
-systematic part (a stage that rises 2.6 ps slower than it falls) adds to an edge sigma of 0.34
-and 0.41 ps against the 0.25 ps of the budget (5.16.2). The seed 2 case of the hard-starved line
-is explained in the failures list (12.13). The parts not built are the logic's layout flow, the
+not met. The spacing bench's seeds 1 to 8 met it in run IS (5.508, 6.109 and 5.370 ps at tt, ss
+and ff), but over seeds 1 to 32 (``make spacing-seeds``, ``doc/spacing_seeds.rst``) seed 12 at
+60% input reads 7.885 ps at tt and 9.711 ps at ss, and 6.813 ps at ff. Seed 12 is now one of the
+bench's seeds; its odd taps sit early by 4.9 to 6.8 ps, of which rclk's 48.64% duty gives 3.4 ps
+and the line's stage-by-stage offsets the rest (failures list, 10.29). The agreement row is
+missed at ss. The parts not built are the logic's layout flow, the
 jitter estimate, the plain decks of the line, loop, spacing and model benches, the planted slip
 in the layout of the logic, and design review rows 24 to 28 and 33. The band step in lock is
 built and has not been run on the present line. The wire-margins target is built and has not
 been run whole. Measured and not met are the CPU cost of the whole run and of the line and
 spacing benches, the corrector with doubled wires at ss, the detector buffers with slow edges
 and doubled wires, and the phase buffer's rise and fall with doubled wires. The finds are the
-model's line offset, the lock window off centre and the offset of the upper vctrl monitors.
+model's line offset, the lock window's offset from centre at ss and ff, and the offset of the upper
+vctrl monitors.

@@ -1381,6 +1381,24 @@ at the corner named.
    core-minutes. At ff 14 of the 17 runs stalled at 2.5 ps and ran again at 2.2 or 1.25 ps,
    so ff now starts at 2.2 ps.
 
+10.29 Other draws of the specified mismatch miss the spacing row (not mended)
+   The spacing bench's eight seeds met the row (worst 5.508 ps at tt, 6.109 at ss, 5.370 at
+   ff in run IS), but other draws of the same distribution miss it. ``make spacing-seeds`` ran
+   the bench over seeds 1 to 32 at tt, ss and ff, both duties (commit 1a8c6e3, schematic,
+   245.7 core-minutes; doc/spacing_seeds.rst). Seed 12 at 60% input missed at tt (7.885 ps,
+   closed loop -8.103 ps) and at ss (9.711 ps, closed loop -9.590 ps); at 40% input it read
+   5.430 and 7.458 ps. Every other seed met 7 ps at every corner (next worst 6.857 ps at tt
+   and 6.984 ps at ss, both seed 21, and 6.813 ps at ff, seed 12). Seed 12 is now a case of
+   the spacing bench (``MISSED_SEEDS``), and the row stands in signoff/pending. On seed 12 at
+   tt, 60% input, the steps alternate in sign (-5.49, +6.88, -7.88, +6.32, -3.98, +4.84,
+   -5.01, +5.12 ps): the odd taps, which carry rclk's falling edge, sit early against their
+   even neighbours by 4.85, 4.93, 5.75 and 6.84 ps at taps 1, 3, 5 and 7. Of this, rclk's duty
+   of 48.64% gives 3.4 ps at every odd tap (49.41% and 1.5 ps at 40% input), and the rest grows
+   along the line by about 2 ps over six stages, the alternating sum of each stage's
+   fall-minus-rise offset, whose sigma is about 0.43 ps a stage from the one-device table
+   (datasheet 5.16.2). Splitting seed 12's error between the line, the corrector and the
+   buffers, and the three attempts at the line, have not been run.
+
 11 Bench decks
 ==============
 

@@ -666,3 +666,14 @@ def test_line_instances_keep_vdd_among_the_first_nodes():
 
 def test_late_vdd_is_found():
     assert _late_vdd("xa " + " ".join(["n"] * 100) + " vdd cell") == ["vdd"]
+
+
+def test_missed_seeds_follow_seeds_1_to_8_with_wires_as_built():
+    seeds = spacing.default_seeds(1.0)
+    assert seeds[:8] == list(range(1, 9))
+    assert seeds[8:] == list(spacing.MISSED_SEEDS)
+    assert not set(spacing.MISSED_SEEDS) & set(range(1, 9))
+
+
+def test_doubled_wires_keep_seeds_1_to_8():
+    assert spacing.default_seeds(2.0) == list(range(1, 9))

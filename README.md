@@ -25,7 +25,8 @@ is `bash .ci/run` in a fresh clone of commit 5dfc93e (`signoff run`, every corne
 stretch point and planted fault) on this machine, with an empty HOME, on 2026-12-22. It took
 4365 s of wall time on 8 cores and 478.9 core-minutes. Its spec check ended open, with only the
 agreement row at ss and the rows of the flow, which is not built yet, failing, each on the
-pending list. Its fault check failed: the planted loop-capacitor fault (30 fF) stopped the model
+pending list (the spacing row, met there on seeds 1 to 8, is now pending too: seed 12, which
+`make spacing-seeds` found, misses it at tt and ss). Its fault check failed: the planted loop-capacitor fault (30 fF) stopped the model
 bench at tt with a step response that was no longer one exponential decay, so bandwidth_high
 gave no figure there, although it failed at ss and ff (0.070 and 0.081). The run therefore ended
 SIGNOFF FAIL (make exit 2). The fault now plants 40 fF, with which the model bench gives a
@@ -43,7 +44,7 @@ figures.
 | Least adjacent-band overlap (%) | at least 10 | 59.5 | 65.1 | 51.1 | schematic, line bench, run IS |
 | Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.115 / 51.088 | 48.710 / 50.781 | 49.220 / 51.276 | schematic, dcc bench, hand runs of commit d732f08 |
 | Restart: largest rclk period error / duty error, 2 to 6 ns after a 20 ns stop held high, held low, or a 20 ns supply ramp, dcc_en high (ps / %) | 2.5 / 2 | 0.032 / 0.286 | 0.039 / 0.204 | 0.029 / 0.254 | schematic, dcc bench, hand runs of commit d732f08 (rows of signoff/hoyda.toml) |
-| Phase step error, seeds 1 to 8, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 5.508 | 6.109 | 5.370 | schematic, spacing bench, run IS |
+| Phase step error, seeds 1 to 8 and 12, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 7.885 (not met) | 9.711 (not met) | 6.813 | schematic, spacing bench as in `make spacing-seeds`, commit 1a8c6e3 (seeds 1 to 8 alone: 5.285, 6.222, 6.159) |
 | Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run IS |
 | Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run IS |
 | Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.40 / 0.12 | 0.08 / 0.23 | 1.41 / 0.28 | schematic, loop bench split runs, run IS |
@@ -85,6 +86,8 @@ Other targets are `make plots` (tuning curves), `make release-sweep` (loop enabl
 three instants over one period), `make crossings` (every block bench at the crossings of the
 ranges), `make spacing-sources` (the spacing bench with mismatch in the line only, in the phase
 buffers only, with the detector held at tap 8 - tap 0 = T + 4 ps, and without mismatch), `make
+spacing-seeds` (the spacing bench over seeds 1 to 32 at tt, ss and ff, about 250 core-minutes,
+recorded in `doc/spacing_seeds.rst`), `make
 wire-margins` (every binding row's margin at single and doubled wire loads, recorded in
 `doc/wire_margins.rst`), `make band-step` (the band stepped from 3 to 4 and back, one half unit
 each four clk_div periods in the logic's order, in lock on the whole core at tt, 2.4 GHz; not run
