@@ -4358,9 +4358,11 @@ list, 9.12).
 Each bench prints ``core_minutes``, the user and system time of its ngspice runs (and, for the
 model, logic and loop benches, of its own process), and ``make run-table`` sums them over the
 folders of a sign-off run against the allowances of section 8 of the architecture. The table
-gives those sums for run IS, which ran every invocation on 8 cores with nothing else on the
-machine. The benches took 449.6 core-minutes against the 225 of their allowances, and the whole
-``.ci/run`` 478.9 against 240, with the faults (527 s of wall time) and the install and tests.
+gives those sums for run RC (``bash .ci/run`` in a fresh clone of commit f6570db, 2026-12-23),
+which ran on 8 cores shared for about an hour with a spacing run of 3 workers, so its CPU times
+carry some contention. The benches took 491.0 core-minutes against the 225 of their
+allowances, and the whole ``.ci/run`` 529.4 against 240 in 5775 s, with the faults (748 s of
+wall time) and the install and tests. The dcc bench now holds the corrector's restart runs.
 
 .. list-table::
    :header-rows: 1
@@ -4368,51 +4370,56 @@ machine. The benches took 449.6 core-minutes against the 225 of their allowances
    * - Bench
      - Allowance
      - Invocations
-     - Core-minutes, run IS
+     - Core-minutes, run RC
    * - line
      - 15
      - 12
-     - 41.5 (over)
+     - 34.3 (over)
    * - dcc
      - 25
      - 6
-     - 32.9 (over)
+     - 63.2 (over)
    * - spacing
      - 30
      - 6
-     - 139.6 (over)
+     - 144.6 (over)
    * - pump
      - 6
      - 3
-     - 5.4
+     - 5.3
+   * - interp
+     - 6
+     - 3
+     - 4.7
    * - divider
      - 3
      - 6
      - 1.0
-   * - interp
-     - 6
-     - 3
-     - 5.6
    * - loop
      - 40
      - 12
-     - 155.2 (over)
+     - 157.5 (over)
    * - model
      - 12
      - 3
-     - 20.8 (over)
+     - 23.5 (over)
    * - agreement
      - 15
      - 3
-     - 38.1 (over)
+     - 45.2 (over)
    * - logic
      - 5
      - 1
-     - 9.4 (over)
+     - 11.7 (over)
    * - flow, jitter
      - 12, 6
      -
      - not built
+
+Runs outside CI that documents cite: ``make spacing-seeds`` on commit 1a8c6e3 (245.7
+core-minutes, ``doc/spacing_seeds.rst``), the dcc bench by ``signoff sim`` at tt, ss and ff on
+commit d732f08 (section 5.2.9), and the model fit's window deck at tt, ss and ff on commit
+339b3fa (section 3.4).
 
 7 Time steps and bench changes for cost
 =======================================

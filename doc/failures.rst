@@ -1397,7 +1397,28 @@ at the corner named.
    along the line by about 2 ps over six stages, the alternating sum of each stage's
    fall-minus-rise offset, whose sigma is about 0.43 ps a stage from the one-device table
    (datasheet 5.16.2). Splitting seed 12's error between the line, the corrector and the
-   buffers, and the three attempts at the line, have not been run.
+   buffers has not been run; attempt 1 follows (10.30).
+
+10.30 Attempt 1 on the spacing over seeds: twice the stage's lines (not met, not kept)
+   Every edge-setting group of delay_stage (Npf, Nnf, Nps, Nns, Npw, Nnw) took twice its
+   lines, the band halves twice their fins, and the line's input inverter 8:6 fins, so that the
+   stage's own offsets average to 1/sqrt(2) of today's with the same delay against its own
+   load. At tt the line locked 4.0 GHz at 0.3065 V (35.5% of the window, against 0.3167 V), and
+   the spacing bench over seeds 1 to 32 (``benches/spacing.py --seeds 1 ... 32`` on a copy of
+   commit f6570db with that change and LOCK_GUESS 0.3065 V, schematic, 95.6 core-minutes) read
+   a worst step of 7.468 ps (seed 7, 60% input; closed loop -7.294 ps) and 7.003 ps at 40%
+   input. The draws are not those of 10.29, since the seeds fall on more devices. The spread
+   over the 32 seeds did not shrink: the mean and standard deviation of each seed's worst step
+   were 3.30 and 1.30 ps at 40% input and 4.39 and 1.33 ps at 60%, against 3.41 and 1.07 ps
+   and 4.19 and 1.42 ps for the present line (make spacing-seeds, 10.29). Halving the variance
+   of the stages' offsets should have cut the spread by about 30% if they dominated it, so at
+   tt they do not; the same bench without mismatch on that copy read 1.279 ps at 40% and
+   3.005 ps at 60% input, with the odd phases about 2.2 ps early at 60% although rclk's duty
+   was 49.715%, and the present line without mismatch read 1.987 and 3.648 ps (rclk 50.217 and
+   49.743%; ``benches/spacing.py --seeds 0`` at tt on commit 1a8c6e3). A systematic part of
+   about 3 ps at 60% input, which mismatch does not cause, therefore takes much of the 7 ps.
+   The line of the tree is unchanged. Only tt was run; ss, ff, the line bench and
+   the loop were not.
 
 11 Bench decks
 ==============
