@@ -1417,7 +1417,17 @@ at the corner named.
    was 49.715%, and the present line without mismatch read 1.987 and 3.648 ps (rclk 50.217 and
    49.743%; ``benches/spacing.py --seeds 0`` at tt on commit 1a8c6e3). A systematic part of
    about 3 ps at 60% input, which mismatch does not cause, therefore takes much of the 7 ps.
-   The line of the tree is unchanged. Only tt was run; ss, ff, the line bench and
+   The same run with the taps kept (``--duties 60 --probe tap0 ... tap8``, 3.72 core-minutes)
+   splits it. Every phase buffer and wire adds 32.0 to 32.4 ps to its tap's rising edge, so the
+   phases follow the taps. The odd taps' rising edges sit about 2.1 ps early against their even
+   neighbours at every tap: rclk's high time of 124.33 ps gives 0.67 ps, and the line's input
+   inverter and input stage pass rclk's fall 1.47 ps sooner than its rise, so tap 0 is high
+   for 122.86 ps. The stages are not
+   alike in delay: taps 0 to 6 step by 30.97 to 31.13 ps and the last two stages by about
+   31.4 ps, tap 0 and tap 8 carrying the detector buffers and tap 8 the dummy stage, and tap 8
+   locks 1.05 ps short of a period. The line alone from an ideal 50% source with the core's tap
+   loads (a hand deck, tt) keeps its two waves within 0.33 ps of each other, and at 48% and
+   52% they part by 0.12 ps a stage. The line of the tree is unchanged. Only tt was run; ss, ff, the line bench and
    the loop were not.
 
 11 Bench decks
