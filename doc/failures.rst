@@ -1430,6 +1430,20 @@ at the corner named.
    52% they part by 0.12 ps a stage. The line of the tree is unchanged. Only tt was run; ss, ff, the line bench and
    the loop were not.
 
+10.31 Attempt 2 on the spacing over seeds: the line's input path trimmed (met at tt, not kept yet)
+   A fourth pull-down line on the line's input inverter, Nni2 (nmos_lvt, l=160n, one fin,
+   beside Nni1's three fins), speeds rclk's rise into tap 0 against its fall. In the hand deck
+   of the line from an ideal 50% source (10.30) tap 0's rise path took 45.37 ps and its fall
+   path 46.35 ps, against 46.90 and 45.97 ps without it (a whole fourth 20n fin overshot to
+   42.06 and 46.19 ps, and l=60n to 43.60 and 46.22 ps). The spacing bench over seeds 0 to 32
+   at tt (``benches/spacing.py --seeds 0 1 ... 32`` on a copy of commit e4f3e1f with that
+   device, schematic, 129.7 core-minutes) read a worst step of 6.743 ps (seed 27, 40% input;
+   closed loop -6.719 ps), every seed inside 7 ps. Seed 0 read 3.091 ps at 40% and 1.529 ps at
+   60% input (1.987 and 3.648 ps before), so the trim moves the systematic part from 60% to 40%
+   input; the mean and standard deviation of the seeds' worst steps were 3.89 and 1.20 ps at
+   40% and 3.14 and 0.94 ps at 60%. It is not in the tree: ss, ff, the line, loop, dcc and
+   model benches were not run on it, and no CI has run it.
+
 11 Bench decks
 ==============
 
