@@ -1444,6 +1444,15 @@ at the corner named.
    40% and 3.14 and 0.94 ps at 60%. It is not in the tree: ss, ff, the line, loop, dcc and
    model benches were not run on it, and no CI has run it.
 
+10.32 Attempt 3 on the spacing over seeds: a weaker trim (met at tt, not kept yet)
+   Nni2 of 10.31 at l=240n in place of 160n, to share the systematic part between the two
+   input duties. The spacing bench over seeds 0 to 32 at tt (as in 10.31, 93.8
+   core-minutes) read a worst step of 6.170 ps (seed 27, 40% input; closed loop -6.166 ps),
+   every seed inside 7 ps; seed 0 read 2.543 ps at 40% and 1.771 ps at 60% input, and the
+   seeds' worst steps had a mean of 3.46 and 3.24 ps and a standard deviation of 1.02 and
+   0.96 ps at 40% and 60%. Like 10.31 it has not run at ss or ff, in the other benches or in
+   CI, and it is not in the tree.
+
 11 Bench decks
 ==============
 
