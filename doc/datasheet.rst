@@ -3970,6 +3970,13 @@ so the loop capacitor went from 150 to 60 fF to keep the loop factor near 0.12 a
 5.17 Run IS
 -----------
 
+The last CI run is run RC (``bash .ci/run`` in a fresh clone of commit f6570db, 2026-12-23,
+SIGNOFF OPEN, section 6). It read the figures of run IS below within their last digit, except
+the corrector's duty and restart (section 5.2.9, the same figures as its hand runs), the
+spacing with seed 12 added (7.885, 9.711 and 6.813 ps at tt, ss and ff; section 8), the static
+error (0.39 and 0.13 ps at tt, 0.08 and 0.23 ps at ss, 1.24 and 0.28 ps at ff, 2.4 and
+4.0 GHz) and the agreement (9.781, 37.481 and 18.845%). The README's table gives run RC.
+
 Run IS is ``bash .ci/run`` in a fresh clone of commit 5dfc93e, with an empty HOME and CI=true, on
 this machine on 2026-12-22 (``signoff run signoff/hoyda.toml``: every corner, at-condition,
 stretch point and planted fault). It took 4365 s of wall time on 8 cores and 478.9
