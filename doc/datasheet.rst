@@ -4812,7 +4812,9 @@ not met. The spacing bench's seeds 1 to 8 met it in run IS (5.508, 6.109 and 5.3
 and ff), but over seeds 1 to 32 (``make spacing-seeds``, ``doc/spacing_seeds.rst``) seed 12 at
 60% input reads 7.885 ps at tt and 9.711 ps at ss, and 6.813 ps at ff. Seed 12 is now one of the
 bench's seeds; its odd taps sit early by 4.9 to 6.8 ps, of which rclk's 48.64% duty gives 3.4 ps
-and the line's stage-by-stage offsets the rest (failures list, 10.29). The agreement row is
+and the line's stage-by-stage offsets the rest (failures list, 10.29). No change to the line
+has met the row at every corner, and on the draws that still miss, rclk's duty and the detector's
+offset carry much of the error (failures list, 10.30 to 10.33). The agreement row is
 missed at ss. The parts not built are the logic's layout flow, the
 jitter estimate, the plain decks of the line, loop, spacing and model benches, the planted slip
 in the layout of the logic, and design review rows 24 to 28 and 33. The band step in lock is

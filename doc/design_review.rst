@@ -8,10 +8,11 @@ Design review
 
 The plan was reviewed against the Hoyda specification by reviewers who had no part in it, each
 working concrete cases at the worst corner. Every finding below was shown with a failing case,
-and the plan was changed. No limit was eased. Rows 13 and 14 come from a second reading of the
+and the plan was changed except where a row says it is not mended. No limit was eased. Rows 13 and 14 come from a second reading of the
 plan, rows 15 to 19 from a review of the first closed loop, and rows 20 to 23 and 29 to 32 from
-a review of the logic, model and corrector landing and of the revised plan, and row 34 from a
-restart run of the corrector. Rows 24 to 28 and
+a review of the logic, model and corrector landing and of the revised plan, row 34 from a
+restart run of the corrector, and row 35 from the spacing bench over 32 seeds; row 35 is not
+mended and stands in ``signoff/pending``. Rows 24 to 28 and
 33 of that review (lock and drift runs, agreement, figures and checks, CI cost) are not closed in
 the tree yet and stand in ``signoff/pending``. The last column says which test
 or run covers the row today, and plainly where that test is not built yet (each such part stands
@@ -335,3 +336,8 @@ the datasheet.
      - high
      - A run-down measure ramp fires its finder, which then precharges.
      - dcc bench restart rows, tt, ss, ff.
+   * - 35
+     - Eight mismatch seeds seldom reach the draws that miss the spacing row.
+     - high
+     - Not mended; seed 12, which misses, is a spacing bench seed.
+     - ``make spacing-seeds``, seeds 1 to 32, tt, ss, ff; signoff/pending.

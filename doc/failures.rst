@@ -1430,7 +1430,7 @@ at the corner named.
    52% they part by 0.12 ps a stage. The line of the tree is unchanged. Only tt was run; ss, ff, the line bench and
    the loop were not.
 
-10.31 Attempt 2 on the spacing over seeds: the line's input path trimmed (met at tt, not kept yet)
+10.31 Attempt 2 on the spacing over seeds: a pull-down added to the line's input inverter (met at tt, not kept)
    A fourth pull-down line on the line's input inverter, Nni2 (nmos_lvt, l=160n, one fin,
    beside Nni1's three fins), speeds rclk's rise into tap 0 against its fall. In the hand deck
    of the line from an ideal 50% source (10.30) tap 0's rise path took 45.37 ps and its fall
@@ -1439,19 +1439,45 @@ at the corner named.
    at tt (``benches/spacing.py --seeds 0 1 ... 32`` on a copy of commit e4f3e1f with that
    device, schematic, 129.7 core-minutes) read a worst step of 6.743 ps (seed 27, 40% input;
    closed loop -6.719 ps), every seed inside 7 ps. Seed 0 read 3.091 ps at 40% and 1.529 ps at
-   60% input (1.987 and 3.648 ps before), so the trim moves the systematic part from 60% to 40%
+   60% input (1.987 and 3.648 ps before), so the device moves the systematic part from 60% to 40%
    input; the mean and standard deviation of the seeds' worst steps were 3.89 and 1.20 ps at
    40% and 3.14 and 0.94 ps at 60%. It is not in the tree: ss, ff, the line, loop, dcc and
-   model benches were not run on it, and no CI has run it.
+   model benches were not run on it, and no CI has run it. Attempt 3 (10.32) took its place.
 
-10.32 Attempt 3 on the spacing over seeds: a weaker trim (met at tt, not kept yet)
+10.32 Attempt 3 on the spacing over seeds: a weaker pull-down (met at tt, missed at ss and ff, not kept)
    Nni2 of 10.31 at l=240n in place of 160n, to share the systematic part between the two
    input duties. The spacing bench over seeds 0 to 32 at tt (as in 10.31, 93.8
    core-minutes) read a worst step of 6.170 ps (seed 27, 40% input; closed loop -6.166 ps),
    every seed inside 7 ps; seed 0 read 2.543 ps at 40% and 1.771 ps at 60% input, and the
    seeds' worst steps had a mean of 3.46 and 3.24 ps and a standard deviation of 1.02 and
-   0.96 ps at 40% and 60%. Like 10.31 it has not run at ss or ff, in the other benches or in
-   CI, and it is not in the tree.
+   0.96 ps at 40% and 60%. ``make spacing-seeds`` on the tree of commit e33d284 with that
+   device (schematic, 252.2 core-minutes: 76.8, 80.0 and 95.4 at tt, ss and ff) repeated the
+   tt figures and read a worst step of 7.108 ps at ss (seed 27, 40% input; closed loop -7.159
+   ps) and 8.487 ps at ff (seed 30, 40% input; closed loop +8.799 ps), where seed 27 read
+   7.09 ps too. The seeds' worst steps had a mean and standard deviation of 4.37 and 1.28 ps at
+   ss and 40% input and 4.08 and 1.13 ps at 60% (4.36 and 1.25, 4.43 and 1.50 on the tree, 10.29),
+   and 4.46 and 1.45 ps at ff and 40% input and 3.44 and 1.18 ps at 60% (3.54 and 1.36, 3.49 and
+   1.33). It met the row at tt and gained at ss at 60% input, but lost at ff and 40% input,
+   where the tree meets the row (6.813 ps), so it is not kept and the line is as before. The
+   record of that run is not kept either, since doc/spacing_seeds.rst records the tree.
+
+10.33 Where the spacing error lies after the three attempts (not mended)
+   Runs of the spacing bench on the tree of 10.32 with Nni2 (schematic, hand runs with
+   ``--seeds 0`` and with ``--mismatch line``, 3.5 to 4 core-minutes each) split the misses of
+   10.32. Without mismatch the worst step read 2.837 ps at ss and 3.413 ps at ff at 40% input
+   (2.543 ps at tt): the odd taps sit about 1.2 ps late at ss and 2.9 ps late at ff, so one
+   device of l=240n levels the input path at tt and overshoots at ss and ff, since it does
+   not follow the 20n devices over process. Seed 27 at ss with mismatch in the line only read
+   2.298 ps, less than without mismatch; with every block's offsets its rclk duty was 50.81%
+   at 40% input, which puts every odd tap 2.0 ps late, and its detector balanced at -2.48 ps
+   against -0.77 ps without mismatch. Seed 30 at ff with mismatch in the line only read 4.116
+   ps; with every block's offsets its detector balanced at +5.32 ps against -1.83 ps, the
+   closed loop locked tap 8 5.1 ps late, and its steps differed by up to 2.3 ps between odd and
+   even rclk periods. On the tree, seed 12's miss holds 3.4 ps of rclk's duty of 48.64% (10.29).
+   So on the two draws that miss after the three attempts the line's own offsets are not what
+   carries them past 7 ps: the corrector's duty (find dcc-target) and the detector's offset do, on top of a systematic part of 2 to 3.6 ps that one fixed device in the line does not
+   level at every corner. The row stays pending with the tree's figures (7.885, 9.711 and
+   6.813 ps at tt, ss and ff over seeds 1 to 32) and attempt 3's (6.170, 7.108 and 8.487 ps).
 
 11 Bench decks
 ==============
