@@ -3970,12 +3970,12 @@ so the loop capacitor went from 150 to 60 fF to keep the loop factor near 0.12 a
 5.17 Run IS
 -----------
 
-The last CI run is run RC (``bash .ci/run`` in a fresh clone of commit f6570db, 2026-12-23,
+The last CI run is run RD (``bash .ci/run`` in a fresh clone of commit 8587fa9, 2026-12-23,
 SIGNOFF OPEN, section 6). It read the figures of run IS below within their last digit, except
 the corrector's duty and restart (section 5.2.9, the same figures as its hand runs), the
 spacing with seed 12 added (7.885, 9.711 and 6.813 ps at tt, ss and ff; section 8), the static
 error (0.39 and 0.13 ps at tt, 0.08 and 0.23 ps at ss, 1.24 and 0.28 ps at ff, 2.4 and
-4.0 GHz) and the agreement (9.781, 37.481 and 18.845%). The README's table gives run RC.
+4.0 GHz) and the agreement (9.781, 37.481 and 18.845%). The README's table gives run RD.
 
 Run IS is ``bash .ci/run`` in a fresh clone of commit 5dfc93e, with an empty HOME and CI=true, on
 this machine on 2026-12-22 (``signoff run signoff/hoyda.toml``: every corner, at-condition,
@@ -4365,10 +4365,9 @@ list, 9.12).
 Each bench prints ``core_minutes``, the user and system time of its ngspice runs (and, for the
 model, logic and loop benches, of its own process), and ``make run-table`` sums them over the
 folders of a sign-off run against the allowances of section 8 of the architecture. The table
-gives those sums for run RC (``bash .ci/run`` in a fresh clone of commit f6570db, 2026-12-23),
-which ran on 8 cores shared for about an hour with a spacing run of 3 workers, so its CPU times
-carry some contention. The benches took 491.0 core-minutes against the 225 of their
-allowances, and the whole ``.ci/run`` 529.4 against 240 in 5775 s, with the faults (748 s of
+gives those sums for run RD (``bash .ci/run`` in a fresh clone of commit 8587fa9, 2026-12-23),
+which had the 8 cores to itself. The benches took 414.3 core-minutes against the 225 of their
+allowances, and the whole ``.ci/run`` 442.7 against 240 in 4148 s, with the faults (534 s of
 wall time) and the install and tests. The dcc bench now holds the corrector's restart runs.
 
 .. list-table::
@@ -4377,23 +4376,23 @@ wall time) and the install and tests. The dcc bench now holds the corrector's re
    * - Bench
      - Allowance
      - Invocations
-     - Core-minutes, run RC
+     - Core-minutes, run RD
    * - line
      - 15
      - 12
-     - 34.3 (over)
+     - 35.5 (over)
    * - dcc
      - 25
      - 6
-     - 63.2 (over)
+     - 54.9 (over)
    * - spacing
      - 30
      - 6
-     - 144.6 (over)
+     - 123.0 (over)
    * - pump
      - 6
      - 3
-     - 5.3
+     - 4.2
    * - interp
      - 6
      - 3
@@ -4401,30 +4400,31 @@ wall time) and the install and tests. The dcc bench now holds the corrector's re
    * - divider
      - 3
      - 6
-     - 1.0
+     - 0.9
    * - loop
      - 40
      - 12
-     - 157.5 (over)
+     - 129.8 (over)
    * - model
      - 12
      - 3
-     - 23.5 (over)
+     - 17.8 (over)
    * - agreement
      - 15
      - 3
-     - 45.2 (over)
+     - 34.9 (over)
    * - logic
      - 5
      - 1
-     - 11.7 (over)
+     - 8.6 (over)
    * - flow, jitter
      - 12, 6
      -
      - not built
 
 Runs outside CI that documents cite: ``make spacing-seeds`` on commit 1a8c6e3 (245.7
-core-minutes, ``doc/spacing_seeds.rst``), the dcc bench by ``signoff sim`` at tt, ss and ff on
+core-minutes, ``doc/spacing_seeds.rst``) and on commit e33d284 with the pull-down of failures
+list 10.32 (252.2 core-minutes, not kept), the dcc bench by ``signoff sim`` at tt, ss and ff on
 commit d732f08 (section 5.2.9), and the model fit's window deck at tt, ss and ff on commit
 339b3fa (section 3.4).
 

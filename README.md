@@ -20,42 +20,41 @@ fclk -> inbuf -> DCC-ASMD -> rclk -+-> input stage -> tap 0 -> delay line (8 sta
 ## Results
 
 The table gives the figures of the specification's rows. Each says whether it is from the
-schematic (transistors, no extraction) or from the model, and names the run that made it. Run RC
-is `bash .ci/run` in a fresh clone of commit f6570db (`signoff run`, every corner, at-condition,
+schematic (transistors, no extraction) or from the model, and names the run that made it. Run RD
+is `bash .ci/run` in a fresh clone of commit 8587fa9 (`signoff run`, every corner, at-condition,
 stretch point and planted fault) on this machine, with an empty HOME, on 2026-12-23. It took
-5775 s of wall time on 8 cores, which another bench shared for about an hour, and 529.4
-core-minutes. It ended SIGNOFF OPEN (exit 0): its spec check passed 27 of 32 items, with the
-spacing row at tt and ss, the agreement row at ss and the three rows of the flow, which is not
-built yet, failing, each on the pending list, and its fault check caught all three planted
-faults. Its circuits are those of this tree. The restart rows of the corrector stand in
-`signoff/hoyda.toml`, not in the locked limits. Section 5.17 of `doc/datasheet.rst` holds the
-full figures of the run before it (run IS, commit 5dfc93e). Run RC read the same line,
-interpolator, pump, divider, power, lock, drift, bandwidth and logic figures as run IS (within the
-last digit shown in the table), and new figures for the corrector's duty and restart, the
-spacing (with seed 12 added), the static error and the agreement, as given below.
+4148 s of wall time on 8 cores and 442.7 core-minutes. It ended SIGNOFF OPEN (exit 0): its spec
+check passed 27 of 32 items, with the spacing row at tt and ss, the agreement row at ss and the
+three rows of the flow, which is not built yet, failing, each on the pending list, and its fault
+check caught all three planted faults. Its circuits are those of this tree. The restart rows of
+the corrector stand in `signoff/hoyda.toml`, not in the locked limits. Section 5.17 of
+`doc/datasheet.rst` holds the full figures of an earlier run (run IS, commit 5dfc93e). Run RD
+read the same line, interpolator, pump, divider, power, lock, drift, bandwidth and logic figures
+as run IS (within the last digit shown in the table), and new figures for the corrector's duty and
+restart, the spacing (with seed 12 added), the static error and the agreement, as given below.
 
 | Row | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Lowest lockable frequency, band 7 at 0.2 V, over temperature and supply ends (GHz) | at most 2.4 | 1.419 to 1.904 | 1.333 to 1.815 | 1.467 to 1.942 | schematic, line bench, run RC |
-| Highest lockable frequency, band 0 at VDD - 0.2 V, over temperature and supply ends (GHz) | at least 4.0 | 5.150 to 7.485 | 4.620 to 6.761 | 5.600 to 8.094 | schematic, line bench, run RC |
-| Least adjacent-band overlap (%) | at least 10 | 59.5 | 65.1 | 51.1 | schematic, line bench, run RC |
-| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.115 / 51.088 | 48.710 / 50.781 | 49.220 / 51.276 | schematic, dcc bench, run RC |
-| Restart: largest rclk period error / duty error, 2 to 6 ns after a 20 ns stop held high, held low, or a 20 ns supply ramp, dcc_en high (ps / %) | 2.5 / 2 | 0.032 / 0.286 | 0.039 / 0.204 | 0.029 / 0.254 | schematic, dcc bench, run RC (rows of signoff/hoyda.toml) |
-| Phase step error, seeds 1 to 8 and 12, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 7.885 (not met) | 9.711 (not met) | 6.813 | schematic, spacing bench, run RC (seeds 1 to 8 alone, in `make spacing-seeds` at commit 1a8c6e3: 5.285, 6.222, 6.159) |
-| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run RC |
-| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run RC |
-| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.39 / 0.13 | 0.08 / 0.23 | 1.24 / 0.28 | schematic, loop bench split runs, run RC |
-| Power at 4.0 GHz, locked (mW) | at most 3 | 1.71 | | | schematic, loop bench, run RC |
-| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run RC |
-| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, run RC |
-| Lock from reset at 2.4 GHz, worst of 320 runs (µs) | at most 1.5 | 0.287 | 0.287 | 0.287 | model with the RTL, model bench, run RC |
-| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run RC |
-| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 3.76 | 2.58 | 2.31 | model with the RTL, model bench, run RC |
-| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run RC |
-| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0191 / 0.0324 | 0.0256 / 0.0319 | 0.0328 / 0.0374 | model, model bench, run RC |
-| Step decay constant, model against transistors (%) | at most 20 | 9.78 | 37.48 (not met) | 18.85 | model and schematic, agreement bench, run RC |
-| Logic bench failed checks | 0 | 0 of 153 | | | RTL against the model fitted by the run, logic bench, run RC |
-| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run RC |
+| Lowest lockable frequency, band 7 at 0.2 V, over temperature and supply ends (GHz) | at most 2.4 | 1.419 to 1.904 | 1.333 to 1.815 | 1.467 to 1.942 | schematic, line bench, run RD |
+| Highest lockable frequency, band 0 at VDD - 0.2 V, over temperature and supply ends (GHz) | at least 4.0 | 5.150 to 7.485 | 4.620 to 6.761 | 5.600 to 8.094 | schematic, line bench, run RD |
+| Least adjacent-band overlap (%) | at least 10 | 59.5 | 65.1 | 51.1 | schematic, line bench, run RD |
+| Corrected duty, least / greatest, seeds 1 to 8, 40 to 60% input (%) | 48 / 52 | 49.115 / 51.088 | 48.710 / 50.781 | 49.220 / 51.276 | schematic, dcc bench, run RD |
+| Restart: largest rclk period error / duty error, 2 to 6 ns after a 20 ns stop held high, held low, or a 20 ns supply ramp, dcc_en high (ps / %) | 2.5 / 2 | 0.032 / 0.286 | 0.039 / 0.204 | 0.029 / 0.254 | schematic, dcc bench, run RD (rows of signoff/hoyda.toml) |
+| Phase step error, seeds 1 to 8 and 12, 40 and 60% input, 4.0 GHz (ps) | at most 7 | 7.885 (not met) | 9.711 (not met) | 6.813 | schematic, spacing bench, run RD (seeds 1 to 8 alone, in `make spacing-seeds` at commit 1a8c6e3: 5.285, 6.222, 6.159) |
+| Interpolator least / greatest step (ps) | above 0 / at most 4 | 1.85 / 2.33 | 1.88 / 2.39 | 1.84 / 2.39 | schematic, interp bench, run RD |
+| Loop locked at 2.4 / 4.0 GHz | 1 | 1, 1 | 1, 1 | 1, 1 | schematic and model, loop bench split runs, run RD |
+| Static phase error at 2.4 / 4.0 GHz (ps) | at most 4 | 0.39 / 0.13 | 0.08 / 0.23 | 1.24 / 0.28 | schematic, loop bench split runs, run RD |
+| Power at 4.0 GHz, locked (mW) | at most 3 | 1.71 | | | schematic, loop bench, run RD |
+| Pump up and down mismatch over the window (%) | at most 10 | 2.33 | 5.27 | 1.76 | schematic, pump bench, run RD |
+| Divider count errors at 2.4 and 4.0 GHz | 0 | 0 | 0 | 0 | schematic, divider bench, run RD |
+| Lock from reset at 2.4 GHz, worst of 320 runs (µs) | at most 1.5 | 0.287 | 0.287 | 0.287 | model with the RTL, model bench, run RD |
+| False locks in 320 runs from every band code and both rails | 0 | 0 | 0 | 0 | model with the RTL, model bench, run RD |
+| Drift -40 to 125 °C in 100 µs, largest error (ps) | at most 8 | 3.76 | 2.58 | 2.31 | model with the RTL, model bench, run RD |
+| Drift, lock drops | 0 | 0 | 0 | 0 | model with the RTL, model bench, run RD |
+| Bandwidth over input rate, least / greatest | at least 0.01 / at most 0.04 | 0.0191 / 0.0324 | 0.0256 / 0.0319 | 0.0328 / 0.0374 | model, model bench, run RD |
+| Step decay constant, model against transistors (%) | at most 20 | 9.78 | 37.48 (not met) | 18.85 | model and schematic, agreement bench, run RD |
+| Logic bench failed checks | 0 | 0 of 153 | | | RTL against the model fitted by the run, logic bench, run RD |
+| Output bits unknown after reset | 0 | 0 | | | RTL in Icarus, logic bench, run RD |
 
 The loop rows come from the split runs of the specification (section 5.3 of the datasheet): a
 settling run in the edge-by-edge model, fitted at the corner by the run's own transistor decks,
